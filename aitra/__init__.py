@@ -1,0 +1,1 @@
+"""Aitra clock generator: bench drivers, measurements and the loop model."""

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from aitra.waveform import MeasurementError, crossings, duty_cycle, frequency, periods
+
+
+def square(freq, duty, stop, points=20000, delay=0.0):
+    t = np.linspace(0, stop, points)
+    phase = ((t - delay) * freq) % 1.0
+    return t, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_frequency_of_known_square():
+    t, v = square(700e6, 0.5, 40e-9, 400001)
+    assert frequency(t, v, 0.9) == pytest.approx(700e6, rel=1e-3)
+
+
+def test_duty_cycle_tells_high_from_low():
+    t, v = square(50e6, 0.3, 400e-9, 400001)
+    assert duty_cycle(t, v, 0.9) == pytest.approx(0.3, abs=0.002)
+    assert duty_cycle(t, 1.8 - v, 0.9) == pytest.approx(0.7, abs=0.002)
+
+
+def test_rising_and_falling_edges_are_not_swapped():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert crossings(t, v, 1.0, "rise") == pytest.approx([0.5])
+    assert crossings(t, v, 1.0, "fall") == pytest.approx([2.5])
+
+
+def test_periods_after_a_time():
+    t, v = square(100e6, 0.5, 100e-9, 100001, delay=1e-9)
+    assert np.allclose(periods(t, v, 0.9, after=20e-9), 10e-9, rtol=1e-3)
+
+
+def test_flat_or_garbled_input_fails():
+    t = np.linspace(0, 1e-8, 100)
+    with pytest.raises(MeasurementError):
+        frequency(t, np.zeros_like(t), 0.9)
+    bad = np.ones_like(t)
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        crossings(t, bad, 0.5)
+    with pytest.raises(MeasurementError):
+        crossings(t[::-1], bad, 0.5)
