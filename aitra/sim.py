@@ -98,13 +98,15 @@ class Session:
     """Where a bench runs: header, netlist and a working folder."""
 
     def __init__(self, workdir=None, corner=None, cells=CELLS):
-        self.corner = corner or corner_from_env()
         if "SIGNOFF_DIR" in os.environ:
+            # under signoff the corner, models and cells are always its own
+            self.corner = corner_from_env()
             self.workdir = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         else:
-            self.workdir = Path(workdir or ROOT / "build" / "bench" / self.corner.name)
+            self.corner = corner or corner_from_env()
+            self.workdir = Path(workdir or ROOT / "build" / "bench" / self.corner.name).resolve()
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = write_header(self.corner, self.workdir / "header.spice")
             self.netlist = write_netlist(self.workdir / "cells.spice", cells)
@@ -131,14 +133,20 @@ class Session:
         log.write_text(proc.stdout + proc.stderr)
         if proc.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-        bad = re.search(r"(?im)^.*(error|failed|timestep too small|singular matrix).*$",
-                        proc.stdout + proc.stderr)
-        if bad and "warning" not in bad.group(0).lower():
-            raise SimulationError(f"{name}: {bad.group(0).strip()}; see {log}")
+        for line in (proc.stdout + proc.stderr).splitlines():
+            if FIGURE.match(line) or "warning" in line.lower():
+                continue
+            if NGSPICE_FAULT.search(line):
+                raise SimulationError(f"{name}: {line.strip()}; see {log}")
         return parse_figures(proc.stdout)
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# print gives "name = value"; meas adds "from= ... to= ..." or "at= ..." after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s*$|\s+(?:from|at|targ|trig)\s*=.*$)")
+
+
+NGSPICE_FAULT = re.compile(r"(?i)(^\s*error\b|\berror\s*:|failed|timestep too small|singular matrix|aborted)")
 
 
 def parse_figures(text):

@@ -43,3 +43,18 @@ def test_flat_or_garbled_input_fails():
         crossings(t, bad, 0.5)
     with pytest.raises(MeasurementError):
         crossings(t[::-1], bad, 0.5)
+
+
+def test_figures_from_print_and_meas_lines():
+    from aitra.sim import parse_figures
+    text = "f = 7.08e+02\nvmid_v              =  1.430043e+00 from=  3.0e-07 to=  4.0e-07\n" \
+           "t1 = 5.8e-09 at= 1e-9\nnoise = 12 volts\nReference value :  3.0e-07\n"
+    assert parse_figures(text) == {"f": 708.0, "vmid_v": 1.430043, "t1": 5.8e-09}
+
+
+def test_ngspice_fault_lines_are_found():
+    from aitra.sim import FIGURE, NGSPICE_FAULT
+    for line in ["Error: no such vector vmid", "doAnalyses: TRAN:  Timestep too small",
+                 "measure vmid_v failed!", "Simulation(s) aborted"]:
+        assert NGSPICE_FAULT.search(line) and not FIGURE.match(line)
+    assert FIGURE.match("phase_error_ns = 1.2")

@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+export AITRA_CORNER := $(CORNER)
+
+BENCH = $(PYTHON) benches/aitra_bench.py
+
+.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model test signoff ci plots clean
+
+all: test
+
+# WHOLE BENCHES
+loop:
+	$(BENCH) loop
+
+blocks:
+	$(BENCH) blocks
+
+modes:
+	$(BENCH) modes
+
+# SINGLE BLOCKS
+ring regulator divider detector edges window outbuf:
+	$(PYTHON) benches/$@.py
+
+behavioural: model
+	$(PYTHON) benches/behavioural_loop.py
+
+model:
+	$(MAKE) -C model
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/aitra.toml
+
+ci:
+	bash .ci/run
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build spec

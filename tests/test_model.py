@@ -1,0 +1,281 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from aitra.model import (Loop, ModelError, bandwidth, filter_memory, gain_span, largest_band_step,
+                         loop_gain, peaking_db, slave_share, static_error, static_error_bound)
+from aitra.sim import ROOT
+from aitra.waveform import MeasurementError
+from benches.behavioural_loop import (MODEL_DIR, band_frequency, deck_body, distinct_times, lock_figures,
+                                      nearest_band, phase_errors, read_params, spice_number, time_average)
+
+REF = 20e-9
+
+
+def first_order(gain):
+    """The loop with no filter memory, no slave lag and an instant regulator."""
+    return Loop(gain, memory=0.0, share=1.0, regulator_hz=1e12, update=0.0)
+
+
+# STATIC RELATIONS
+
+def test_slow_band_gives_late_divided_edge():
+    assert static_error(-0.01, 1e7) == pytest.approx(1e-9)
+    assert static_error(0.01, 1e7) == pytest.approx(-1e-9)
+
+
+def test_static_error_needs_positive_gain():
+    with pytest.raises(ModelError):
+        static_error(0.01, 0.0)
+    with pytest.raises(ModelError):
+        static_error(0.01, -1e7)
+
+
+def test_gain_is_kv_times_kpd():
+    assert loop_gain(1.1, 9e6) == pytest.approx(9.9e6)
+
+
+def test_filter_shares_from_capacitors():
+    assert filter_memory(2.5e-12, 0.83e-12) == pytest.approx(0.249, abs=1e-3)
+    assert slave_share(0.83e-12, 0.28e-12) == pytest.approx(0.748, abs=1e-3)
+
+
+def test_error_bound_with_design_values():
+    kpd = 8e-3 / 1e-9
+    bound = static_error_bound(1.35e-9, 0.05, 1e-3 / kpd, 1.5e-3 / kpd, 0.15e-9)
+    assert bound == pytest.approx(1.786e-9, rel=1e-3)
+    assert bound < 1.8e-9
+
+
+def test_error_bound_weights_window_and_hysteresis_differently():
+    assert static_error_bound(1e-9, 0.1, 0, 0.4e-9, 0) == pytest.approx(1.3e-9)
+    assert static_error_bound(0.4e-9, 0.1, 0, 1e-9, 0) == pytest.approx(0.94e-9)
+
+
+def test_band_step_limit_with_design_values():
+    kpd = 8e-3 / 1e-9
+    step = largest_band_step(1e7, 1.35e-9, 0.05, 1e-3 / kpd, 1.5e-3 / kpd)
+    assert step == pytest.approx(0.0213, abs=2e-4)
+
+
+def test_band_step_limit_fails_without_margin():
+    with pytest.raises(ModelError):
+        largest_band_step(1e7, 0.2e-9, 0.05, 0.1e-9, 0.2e-9)
+
+
+# DISCRETE-TIME LOOP
+
+def test_first_order_step_response_is_geometric():
+    gain = 1e7
+    errors = first_order(gain).step_response(1e-9, 10)
+    expected = -1e-9 * (1 - gain * REF) ** np.arange(10)
+    assert errors == pytest.approx(expected, rel=1e-6)
+
+
+def test_first_order_bandwidth_matches_closed_form():
+    gain = 1e7
+    pole = 1 - gain * REF
+    cosine = (1 + pole ** 2 - 2 * (gain * REF) ** 2) / (2 * pole)
+    expected = math.acos(cosine) / (2 * math.pi * REF)
+    assert bandwidth(first_order(gain)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tracking_is_unity_at_low_frequency():
+    assert abs(Loop(1.14e7).response(1e3)[0]) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_reference_step_first_shows_as_early_divided_edge():
+    errors = Loop(1.14e7).step_response(1e-9, 80)
+    assert errors[0] == pytest.approx(-1e-9)
+    assert abs(errors[-1]) < 1e-12
+
+
+def test_transient_settles_at_the_static_error():
+    errors = Loop(1e7).transient(300, start=1e-9, offset=-0.005)
+    assert errors[0] == pytest.approx(1e-9)
+    assert errors[-1] == pytest.approx(static_error(-0.005, 1e7), rel=1e-4)
+
+
+def test_bandwidth_and_peaking_rise_with_gain():
+    gains = [6e6, 9e6, 12e6, 16e6, 20e6]
+    widths = [bandwidth(Loop(g)) for g in gains]
+    peaks = [peaking_db(Loop(g)) for g in gains]
+    assert all(np.diff(widths) > 0)
+    assert all(np.diff(peaks) >= 0)
+
+
+def test_more_filter_memory_gives_more_peaking():
+    assert peaking_db(Loop(2e7, memory=0.4)) > peaking_db(Loop(2e7, memory=0.1))
+
+
+def test_design_range_of_gain():
+    assert 2.5e6 < bandwidth(Loop(1.0e7)) < 2.8e6
+    assert 3.4e6 < bandwidth(Loop(1.3e7)) < 3.8e6
+    assert peaking_db(Loop(1.3e7)) < 0.1
+
+
+def test_gain_span_ends():
+    lowest, highest = gain_span(0.25, 0.75)
+    assert bandwidth(Loop(lowest)) == pytest.approx(2e6, rel=1e-3)
+    assert peaking_db(Loop(highest)) == pytest.approx(1.5, abs=0.01)
+    assert lowest < highest
+
+
+@pytest.mark.xfail(strict=True, reason="this model gives 1.72 MHz at 7.5e6/s and 1.5 dB only near 2e7/s")
+def test_span_quoted_in_the_architecture():
+    assert bandwidth(Loop(7.5e6, 0.3, 0.75)) == pytest.approx(2e6, rel=0.05)
+    assert peaking_db(Loop(13.5e6, 0.3, 0.75)) == pytest.approx(1.5, abs=0.3)
+
+
+def test_unstable_loop_is_refused():
+    with pytest.raises(ModelError):
+        peaking_db(Loop(1.2e8))
+
+
+def test_bad_loop_settings_are_refused():
+    for settings in [dict(gain=0.0), dict(gain=float("nan")), dict(gain=1e7, memory=1.0),
+                     dict(gain=1e7, share=0.0), dict(gain=1e7, update=25e-9)]:
+        with pytest.raises(ModelError):
+            Loop(**settings)
+
+
+# BENCH MEASUREMENTS
+
+def test_spice_numbers():
+    assert spice_number("22.5u") == pytest.approx(22.5e-6)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("3.3n") == pytest.approx(3.3e-9)
+    assert spice_number("1.05828e9") == pytest.approx(1.05828e9)
+    assert spice_number("12mV") == pytest.approx(12e-3)
+    for text in ["", "abc", "1.2.3", "{vdd}"]:
+        with pytest.raises(ValueError):
+            spice_number(text)
+
+
+def test_params_and_band_choice(tmp_path):
+    path = tmp_path / "params.sp"
+    weights = " ".join(f"vco_w{bit}={math.log(1.013) * 2 ** bit:.6f}" for bit in range(6))
+    kv = " ".join(f"vco_kv{bit}=0" for bit in range(6))
+    path.write_text(f"* OSCILLATOR\n.param vco_f_zero = 1.05828e9 ; code 0\n.param {weights}\n"
+                    f".param vco_kv_zero=1.1 {kv}\n")
+    params = read_params(path)
+    assert params["vco_f_zero"] == pytest.approx(1.05828e9)
+    assert nearest_band(params, 800e6) == 22
+    assert nearest_band(params, 700e6) == 32
+    empty = tmp_path / "empty.sp"
+    empty.write_text("* nothing\n")
+    with pytest.raises(ValueError):
+        read_params(empty)
+
+
+def test_phase_error_sign():
+    ref = np.arange(40) * REF
+    _, late, _ = phase_errors(ref, ref + 0.5e-9, REF)
+    _, early, _ = phase_errors(ref, ref - 0.5e-9, REF)
+    assert late == pytest.approx(0.5e-9)
+    assert early == pytest.approx(-0.5e-9)
+
+
+def test_lock_on_steady_phase():
+    ref = np.arange(60) * REF
+    settling = 1e-9 * np.exp(-np.arange(60) / 5.0)
+    figures = lock_figures(ref, ref + 0.4e-9 + settling, REF)
+    assert figures["locked"] == 1.0
+    assert figures["static_phase"] == pytest.approx(0.4e-9, abs=1e-12)
+    assert figures["initial_phase"] == pytest.approx(1.4e-9)
+    assert figures["settle_time"] == pytest.approx(20 * REF, abs=1e-9)
+
+
+def test_no_lock_on_frequency_offset():
+    ref = np.arange(60) * REF
+    figures = lock_figures(ref, np.arange(60) * REF * 1.002 + 0.1e-9, REF)
+    assert figures["locked"] == 0.0
+    assert figures["period_mismatch"] == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_no_lock_on_slow_drift():
+    ref = np.arange(60) * REF
+    figures = lock_figures(ref, ref + np.arange(60) * 2e-12, REF)
+    assert figures["phase_drift"] == pytest.approx(40e-12, rel=1e-6)
+    assert figures["locked"] == 0.0
+
+
+def test_missing_or_unpaired_edges_fail():
+    ref = np.arange(60) * REF
+    with pytest.raises(MeasurementError):
+        lock_figures(ref, np.array([]), REF)
+    with pytest.raises(MeasurementError):
+        lock_figures(ref[:10], ref[:10] + 100 * REF, REF)
+    with pytest.raises(MeasurementError):
+        lock_figures(ref[:10], ref[:10] + 1e-9, REF)
+
+
+def test_repeated_time_points_are_dropped():
+    t, v = distinct_times([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0])
+    assert list(t) == [0.0, 1.0, 2.0]
+    assert list(v) == [0.0, 2.0, 3.0]
+
+
+def test_time_average_weights_by_duration():
+    t = np.array([0.0, 1.0, 1.001, 4.0])
+    v = np.array([0.0, 0.0, 3.0, 3.0])
+    assert time_average(t, v) == pytest.approx(3.0 * 2.9995 / 4.0)
+    with pytest.raises(MeasurementError):
+        time_average([1.0], [1.0])
+
+
+# BEHAVIOURAL CELLS
+
+PORTS = {
+    "refbuf": "vdd vss pd ref_in ref ref_on",
+    "pfd": "vdd vss ref div up dn",
+    "chargepump": "vdd vss pd ref vreg up dn vp iwin",
+    "sampfilt": "vdd vss pd preset ref vmid vp vctrl",
+    "regulator": "vdd vss pd vctrl vreg gate",
+    "vco": "vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring",
+    "levelshift": "vdd vss vreg ring div_in",
+    "divider": "vdd vss n4 n3 n2 n1 n0 hold div_in div",
+    "wincomp": "vdd vss pd ref vctrl vmid iwin hi lo",
+    "outbuf": "vdd vss vreg ring ref gate bypass pd clk_out",
+}
+
+
+def subckt_ports(path, cell):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    assert match, f"no .subckt {cell} in {path}"
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_behavioural_ports_match_the_cell(cell):
+    assert subckt_ports(MODEL_DIR / f"{cell}.sp", cell) == PORTS[cell].split()
+    transistor = ROOT / "spice" / f"{cell}.sp"
+    if transistor.exists():
+        assert subckt_ports(transistor, cell) == PORTS[cell].split()
+
+
+def instances(text):
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    return sorted(" ".join(line.split()[1:]) for line in lines if re.match(r"(?i)^X\w+\s", line))
+
+
+def test_deck_wires_cells_like_the_transistor_top(tmp_path):
+    top = ROOT / "spice" / "aitra_pll.sp"
+    if not top.exists():
+        pytest.skip("no transistor top yet")
+    body = deck_body(1.8, tmp_path / "params.sp", [], 22, 16, 15e-9, tmp_path / "data.txt", [])
+    assert instances(body) == instances(top.read_text())
+
+
+def test_typical_parameters_hold_the_starting_values():
+    params = read_params(MODEL_DIR / "params_tt.sp")
+    assert band_frequency(params, 32) == pytest.approx(700e6, rel=1e-4)
+    assert band_frequency(params, 0) / band_frequency(params, 63) == pytest.approx(2.26, abs=0.01)
+    assert band_frequency(params, 21) / band_frequency(params, 22) == pytest.approx(1.013, abs=1e-4)
+    assert params["chargepump_icp"] / params["filter_cp"] == pytest.approx(9e6)
+    assert params["vco_kv_zero"] == pytest.approx(1.1)
+    assert params["window_delta"] == pytest.approx(12e-3)
+    assert params["vco_v_mid"] == params["window_v_mid"] == pytest.approx(1.4)

@@ -1,0 +1,39 @@
+import numpy as np
+import pytest
+
+from aitra.modes import bypass_errors, mean_current_ua
+from aitra.waveform import MeasurementError
+
+REF = np.arange(20) * 20e-9
+
+
+def test_clean_bypass_has_no_error():
+    assert bypass_errors(REF, REF + 1.5e-9, 0, 400e-9, 3e-9) == 0
+
+
+def test_missing_late_and_extra_edges_count():
+    out = REF + 1.5e-9
+    assert bypass_errors(REF, np.delete(out, 5), 0, 400e-9, 3e-9) == 1
+    late = out.copy()
+    late[7] += 5e-9
+    assert bypass_errors(REF, late, 0, 400e-9, 3e-9) == 2
+    assert bypass_errors(REF, np.sort(np.append(out, 101e-9)), 0, 400e-9, 3e-9) == 1
+
+
+def test_output_before_reference_is_an_error():
+    assert bypass_errors(REF, REF - 1e-9, 0, 400e-9, 3e-9) > 0
+
+
+def test_flat_output_misses_every_edge_and_empty_input_fails():
+    assert bypass_errors(REF, np.array([]), 0, 400e-9, 3e-9) == 20
+    with pytest.raises(MeasurementError):
+        bypass_errors(np.array([]), REF, 0, 400e-9, 3e-9)
+
+
+def test_mean_current_of_known_waveform():
+    t = np.linspace(0, 1e-6, 101)
+    current = np.where(t < 0.5e-6, 2e-6, 6e-6)
+    assert mean_current_ua(t, current, 0.6e-6, 1e-6) == pytest.approx(6.0)
+    assert mean_current_ua(t, current, 0, 1e-6) == pytest.approx(4.0, rel=0.02)
+    with pytest.raises(MeasurementError):
+        mean_current_ua(t, current, 2e-6, 3e-6)

@@ -1,0 +1,106 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from window import flags_at, nominal_window_mv, trip_band, window_figures
+from aitra.waveform import MeasurementError
+
+
+def test_nominal_window_is_a_charge_over_capacitance():
+    # 5.5 uA / 4 for 20 ns on 0.5692 pF + 2 x 9.245 fF, a quarter of that step
+    assert nominal_window_mv(5.5, 0.5692e-12, 9.245e-15) == pytest.approx(11.698, abs=0.01)
+    assert nominal_window_mv(11.0, 0.5692e-12, 9.245e-15) == pytest.approx(23.40, abs=0.02)
+
+
+def test_nominal_window_rejects_bad_values():
+    with pytest.raises(MeasurementError):
+        nominal_window_mv(-5.5, 0.5692e-12, 9.245e-15)
+    with pytest.raises(MeasurementError):
+        nominal_window_mv(5.5, 0.0, 9.245e-15)
+
+
+def test_trip_band_up_and_down():
+    levels = np.arange(10.0, 14.01, 0.1)
+    flags = (levels > 12.05).astype(int)
+    assert trip_band(levels, flags) == pytest.approx((12.05, 12.05), abs=1e-9)
+    assert trip_band(levels[::-1], flags[::-1]) == pytest.approx((12.05, 12.05), abs=1e-9)
+
+
+def test_trip_band_keeps_the_dither():
+    levels = np.arange(0.0, 1.0, 0.1)
+    flags = np.array([0, 0, 1, 0, 1, 1, 1, 1, 1, 1])
+    assert trip_band(levels, flags) == pytest.approx((0.15, 0.35), abs=1e-9)
+
+
+def test_trip_band_fails_without_a_switch():
+    levels = np.arange(0.0, 1.0, 0.1)
+    with pytest.raises(MeasurementError):
+        trip_band(levels, np.zeros(levels.size, dtype=int))
+    with pytest.raises(MeasurementError):
+        trip_band(levels, np.ones(levels.size, dtype=int))
+
+
+def test_trip_band_reaches_a_comparator_that_never_settles():
+    levels = np.arange(0.0, 1.0, 0.1)
+    flags = np.array([0, 0, 1, 0, 1, 0, 1, 0, 1, 0])
+    assert trip_band(levels, flags) == pytest.approx((0.15, 0.85), abs=1e-9)
+
+
+def test_trip_band_fails_on_garbled_input():
+    levels = np.arange(0.0, 1.0, 0.1)
+    flags = (levels > 0.5).astype(int)
+    with pytest.raises(MeasurementError):
+        trip_band(levels[:-1], flags)
+    bad = levels.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasurementError):
+        trip_band(bad, flags)
+    with pytest.raises(MeasurementError):
+        trip_band(levels, flags * 2)
+
+
+def test_window_figures_known_answer():
+    figures = window_figures((12.6, 12.6), (12.4, 12.4), (-12.3, -12.3), (-12.5, -12.5), 12.0)
+    assert figures["window_hi_mv"] == pytest.approx(12.5)
+    assert figures["window_lo_mv"] == pytest.approx(-12.4)
+    assert figures["window_half_mv"] == pytest.approx(12.45)
+    assert figures["trip_error_mv"] == pytest.approx(0.6)
+    assert figures["hysteresis_mv"] == pytest.approx(0.2)
+    assert figures["dither_mv"] == pytest.approx(0.0)
+
+
+def test_window_figures_pick_the_worst_in_both_orders():
+    hi_worse = window_figures((13.0, 13.0), (12.9, 12.9), (-12.1, -12.1), (-12.2, -12.2), 12.0)
+    lo_worse = window_figures((12.1, 12.1), (12.2, 12.2), (-12.9, -12.9), (-13.0, -13.0), 12.0)
+    assert hi_worse["trip_error_mv"] == pytest.approx(1.0)
+    assert lo_worse["trip_error_mv"] == pytest.approx(1.0)
+    hi_wide = window_figures((12.5, 12.5), (12.0, 12.0), (-12.1, -12.1), (-12.2, -12.2), 12.0)
+    lo_wide = window_figures((12.1, 12.1), (12.2, 12.2), (-12.0, -12.0), (-12.5, -12.5), 12.0)
+    assert hi_wide["hysteresis_mv"] == pytest.approx(0.5)
+    assert lo_wide["hysteresis_mv"] == pytest.approx(0.5)
+    hi_dither = window_figures((12.0, 12.8), (12.0, 12.0), (-12.0, -12.0), (-12.0, -12.0), 12.0)
+    lo_dither = window_figures((12.0, 12.0), (12.0, 12.0), (-12.0, -12.0), (-12.8, -12.0), 12.0)
+    assert hi_dither["dither_mv"] == pytest.approx(0.8)
+    assert lo_dither["dither_mv"] == pytest.approx(0.8)
+    assert hi_dither["trip_error_mv"] == pytest.approx(0.8)
+    assert lo_dither["trip_error_mv"] == pytest.approx(0.8)
+
+
+def test_window_figures_see_a_sign_error():
+    # a lo trip on the wrong side of vmid is a large error, not a small one
+    figures = window_figures((12.0, 12.0), (12.0, 12.0), (12.0, 12.0), (12.0, 12.0), 12.0)
+    assert figures["trip_error_mv"] == pytest.approx(24.0)
+
+
+def test_flags_need_full_swing():
+    t = np.linspace(0, 100e-9, 101)
+    wave = np.where(t > 50e-9, 1.8, 0.0)
+    assert list(flags_at(t, wave, np.array([20e-9, 80e-9]), 1.8)) == [0, 1]
+    with pytest.raises(MeasurementError):
+        flags_at(t, np.full_like(t, 0.9), np.array([20e-9]), 1.8)
+    with pytest.raises(MeasurementError):
+        flags_at(t, wave, np.array([200e-9]), 1.8)
