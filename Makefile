@@ -26,8 +26,14 @@ ring regulator divider detector edges window outbuf:
 behavioural: model
 	$(PYTHON) benches/behavioural_loop.py
 
-model:
-	$(MAKE) -C model
+VERILOG_A := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
+
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # CHECKS
 test:

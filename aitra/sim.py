@@ -167,4 +167,7 @@ def read_wrdata(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < 2 or data.shape[1] % 2:
         raise SimulationError(f"unexpected wrdata layout in {path}: {data.shape}")
+    # ngspice can write a breakpoint twice; keep the later sample of a repeated time
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return data[:, 0], [data[:, k] for k in range(1, data.shape[1], 2)]

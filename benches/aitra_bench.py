@@ -18,6 +18,7 @@ from aitra.waveform import crossings
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
+WINDOW_NS = 1.35  # comparator half-window in detector time, a capacitor ratio times T_ref
 
 
 def bench(name):
@@ -33,7 +34,7 @@ Vdd vdd 0 {session.corner.vdd:g}
 Vsource source 0 PULSE(0 {session.corner.vdd:g} 1n 200p 200p 9.8n 20n)
 Rsource source ref 50
 Vvctrl vctrl 0 1.4
-Iwin vdd iwin 5.5u
+Iwin vdd iwin 8u
 Xwin vdd 0 0 ref vctrl vmid iwin hi lo wincomp
 .options method=trap
 .control
@@ -60,19 +61,24 @@ def blocks(session, figures):
     for temp, value in vmid.items():
         figures[f"vmid_{'m' if temp < 0 else ''}{abs(temp):g}c_v"] = value
 
-    ring = bench("ring").measure(session, vmid=vmid)
+    vmid_corner = vmid[session.corner.temp] if session.corner.temp in vmid else vmid[27.0]
+    detector = bench("detector").measure(session, vreg=vmid_corner, vmid=vmid_corner)
+    figures.update(detector)
+    window_mv = WINDOW_NS * detector["kpd_mv_per_ns"]
+    figures["window_half_nominal_mv"] = window_mv
+
+    # The sweep loads the ring with the vco's own copies of the next stages' inputs, three times
+    # faster than the real cells, and one band checks the two against each other.
+    ring = bench("ring").measure(session, vmid=vmid, window_mv=window_mv, real_load=False)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
+    figures["ring_load_error_pct"] = bench("ring").load_check(session, vmid_corner)
     figures.update({k: v for k, v in ring.items() if k != "table"})
+    figures["loop_gain_min_per_us"] = ring["kv_min_per_v"] * detector["kpd_mv_per_ns"]
+    figures["loop_gain_max_per_us"] = ring["kv_max_per_v"] * detector["kpd_mv_per_ns"]
     figures.update(bench("regulator").measure(session))
 
     fmax_mhz = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values()) / 1e6
     figures.update(bench("divider").measure(session, fmax_mhz=fmax_mhz))
-
-    vmid_corner = vmid[session.corner.temp] if session.corner.temp in vmid else vmid[27.0]
-    detector = bench("detector").measure(session, vreg=vmid_corner, vmid=vmid_corner)
-    figures.update(detector)
-    figures["loop_gain_min_per_us"] = ring["kv_min_per_v"] * detector["kpd_mv_per_ns"]
-    figures["loop_gain_max_per_us"] = ring["kv_max_per_v"] * detector["kpd_mv_per_ns"]
 
     figures.update(bench("edges").measure(session))
 
@@ -80,7 +86,7 @@ def blocks(session, figures):
 def loop(session, figures):
     temp = session.corner.temp
     vmid = vmid_at(session, (temp,))
-    ring = bench("ring").measure(session, vmid=vmid, temps=(temp,), voltages=("mid",))
+    ring = bench("ring").measure(session, vmid=vmid, temps=(temp,), voltages=("mid",), real_load=False)
     band, ring_hz = nearest_band(ring["table"], vmid[temp], temp, TARGET_HZ)
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6

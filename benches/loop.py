@@ -10,8 +10,8 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 SOURCE_DELAY = 1e-9
 START_CYCLES = 15
-SETTLE = 0.7e-6
-WINDOW = 0.8e-6
+SETTLE = 0.5e-6
+WINDOW = 0.6e-6
 START_ERROR = 1e-9
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf's delay at tt; only aims the start
 
@@ -132,7 +132,7 @@ def run(session, band, ring_hz, vmid, ratio=16):
 
     # WHOLE RUN
     body = deck_body(vdd, band, ratio, hold_release, preset_release, stop, step, PROBES)
-    session.run("loop", body)
+    session.run("loop", body, timeout=3300)
     t, (ref, div, out, supply, vctrl, vreg, vmid_wave, vp) = read_wrdata(session.workdir / "loop.txt")
 
     ref_edges = crossings(t, ref, vdd / 2)

@@ -91,7 +91,7 @@ def band_figures(rows, window_v, span=SPAN):
         "tune": float(np.min((high - low) / mid * 100.0)),
         "overlap": float(np.min(overlap)),
         "reversals": reversals,
-        "gap": gap / 700.0 * 100.0,
+        "gap": float(gap / 700.0 * 100.0),
         "kv_max": float(np.max(kv[near])),
         "kv_min": float(np.min(kv[near])),
         "range": float(np.max(mid) / np.min(mid)),
@@ -129,10 +129,10 @@ def code_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(6)]
 
 
-def ring_load(session):
+def ring_load(session, real=True):
     """Level shifter and output buffer on ring where their cells exist, otherwise the same gate load."""
     netlist = session.netlist.read_text().lower()
-    if ".subckt levelshift" in netlist and ".subckt outbuf" in netlist:
+    if real and ".subckt levelshift" in netlist and ".subckt outbuf" in netlist:
         return "\n".join([
             "XLS vdd vss vreg ring div_in levelshift",
             "CDIV div_in vss 5f",
@@ -145,7 +145,7 @@ def ring_load(session):
     return "XLA vdd vreg vss ring vco_shift_load\nXLB vdd vreg vss ring vco_buffer_load"
 
 
-def sweep_deck(session, voltages, tag):
+def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES)):
     vdd = session.corner.vdd
     lines = [
         "VDD vdd 0 {vdd}",
@@ -157,14 +157,14 @@ def sweep_deck(session, voltages, tag):
     lines += [
         "XREG vdd vss pd vctrl vreg gate regulator",
         "XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco",
-        ring_load(session),
+        ring_load(session, real_load),
         # Kick from the balanced operating point, which sits near the running supply current
         "IKICK 0 ring PULSE(0 100u 0 20p 20p 200p 1)",
         ".options method=trap",
         ".control",
         "set num_threads=1",
     ]
-    for code in range(CODES):
+    for code in codes:
         for bit, level in enumerate(code_levels(code, vdd)):
             lines.append(f"alter VB{bit} dc={level:g}")
         for index, volt in enumerate(voltages):
@@ -183,12 +183,12 @@ def ring_frequency(path, level):
     return frequency(t, v, level, after=SETTLE) / 1e6
 
 
-def sweep(session, temp, voltages):
+def sweep(session, temp, voltages, real_load=True):
     """Frequencies in MHz, codes by voltages, from one ngspice session at one temperature."""
     tag = f"ring_{'m' if temp < 0 else ''}{abs(temp):g}"
     for stale in session.workdir.glob(f"{tag}_*.dat"):
         stale.unlink()
-    session.run(tag, sweep_deck(session, voltages, tag), temp=temp)
+    session.run(tag, sweep_deck(session, voltages, tag, real_load), temp=temp)
     rows = np.zeros((CODES, len(voltages)))
     for code in range(CODES):
         for index, volt in enumerate(voltages):
@@ -207,7 +207,17 @@ def centre_at(vmid, temp):
     return float(vmid)
 
 
-def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tuple(LEVELS)):
+def load_check(session, vmid, code=0):
+    """Frequency with the real level shifter and output buffer against the equal load, in percent."""
+    rates = []
+    for real in (True, False):
+        tag = f"load_{'real' if real else 'equal'}"
+        session.run(tag, sweep_deck(session, [vmid], tag, real, codes=[code]), temp=session.corner.temp)
+        rates.append(ring_frequency(session.workdir / f"{tag}_{code}_0.dat", vmid / 2.0))
+    return 100.0 * (rates[0] / rates[1] - 1.0)
+
+
+def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tuple(LEVELS), real_load=True):
     unknown = [label for label in voltages if label not in LEVELS]
     if unknown or not voltages or not temps:
         raise ValueError(f"voltages must be chosen from {tuple(LEVELS)}, got {voltages}")
@@ -215,7 +225,7 @@ def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tup
     settings = {temp: [centre[temp] + LEVELS[label] for label in voltages] for temp in temps}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        rows = dict(zip(temps, pool.map(lambda temp: sweep(session, temp, settings[temp]), temps)))
+        rows = dict(zip(temps, pool.map(lambda temp: sweep(session, temp, settings[temp], real_load), temps)))
 
     result = {}
     if set(voltages) == set(LEVELS):

@@ -17,7 +17,7 @@ WINDOW_CAP_SIDE_UM = 16.59  # C_w, square cap_mim_m3_1
 UNIT_CAP_SIDE_UM = 2.0  # C_off, one of the four units of C_in
 MIRROR_RATIO = 0.25  # iwin to each window source
 STEP_RATIO = 0.25  # C_off / C_in
-ICP_TT_UA = 22.0
+ICP_TT_UA = 32.0  # the charge pump at tt, 27 C (detector bench)
 OVERDRIVE_TT_V = 0.887  # vmid minus the replica's threshold at tt, 27 C
 
 # SWEEP

@@ -92,3 +92,55 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - minor
      - e = −δ/G.
      - None needed. The loop measurement is tested for the sign of e.
+   * - C1
+     - Reset sets power_down, refbuf stops its output, and the bypass path and the logic clocked
+       from it have no clock, so power_down can never be cleared.
+     - serious
+     - refbuf has a second output, ``ref_on``, that pd never stops. It feeds the output buffer's
+       bypass path and clocks the logic. pd stops only the analog branch ``ref``.
+     - Bench ``modes``: bypass with pd set from the start (``bypass_errors``) and
+       ``pd_current_ua`` with ``ref_on`` running. Bench ``blocks`` (edges) prints
+       ``ref_on_edges_in_pd`` and ``ref_edges_in_pd``. The first register write with power_down set
+       needs the logic bench (pending ``review_register_write_in_pd``).
+   * - C2
+     - After a RATIO write or restart the gate stays open, so the band search puts trial bands
+       (up to about 960 MHz in a fast part) on clk_out.
+     - serious
+     - The gate closes whenever lock is low, and the divider hold and band changes start only after
+       it has closed. The rule is in the logic's description.
+     - Logic bench cases for a RATIO write and restart (pending ``review_gate_until_lock``).
+   * - C3
+     - The reset phase ends at a fixed delay after the falling reference edge. Late at a slow
+       corner, it swallows early down pulses, so a fast band can settle about 10 ns off with vctrl
+       inside the window.
+     - serious
+     - The reset and slave phase ends 4.3 ns after the falling edge at tt and at most 15.7 ns
+       after the rising edge at ss, more than 1.3 ns before the -3 ns edge of the pulse zone.
+     - Row ``filter_reset_end`` (bench ``blocks`` prints every phase edge at each corner). Fitting
+       the edges in the model comes with the model (pending ``model``).
+   * - C4
+     - The static phase bound leaves out the offset between the charge on C_P and vctrl, which the
+       comparators can't see, and the transistor run doesn't test the worst point.
+     - serious
+     - The filter's offset is measured at each corner and held by row ``filter_offset``. The
+       comparators' sampling kick on vctrl scales the loop gain rather than shifting it, and the
+       vmid buffer's output resistance does the same; both are in the measured Kpd of the loop.
+     - Row ``filter_offset``. A transistor run with the control line just inside each trip point
+       is not built yet (pending ``review_static_phase_at_trip``).
+   * - C5
+     - Entering power-down from lock can cut an output pulse short, because pd and the gate
+       close the ring path in no fixed order.
+     - moderate
+     - The output buffer forces its ring side closed in power-down only at a low ring phase, and the
+       sequencer closes the gate two reference cycles before pd reaches any block.
+     - Bench ``outbuf``: pd toggled at 16 rising and 16 falling ring phases, counted by
+       ``runt_count``. The sequencer order needs the logic bench (pending
+       ``review_pd_entry_order``).
+   * - C6
+     - When the reference stops, the lock flags and the gate, clocked by the reference, freeze at
+       locked with the output open.
+     - moderate
+     - The watchdog sets loss_of_lock and clears lock and the gate request asynchronously, with the
+       release synchronised to the reference. The rule is in the logic's description.
+     - Logic bench case that checks the outputs while the reference is still stopped (pending
+       ``review_reference_loss``).

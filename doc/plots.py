@@ -1,4 +1,4 @@
-"""Tuning curves and the lock transient, drawn from the last bench runs at tt."""
+"""Tuning curves and the lock transient at tt, drawn from the last signoff run's bench folders."""
 
 import json
 import sys
@@ -31,7 +31,7 @@ def tuning_curves(table_path, out):
     axes.axhspan(600, 800, color="0.9", zorder=0)
     axes.set_xlabel("band code")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring bands at tt, V_mid ± 0.1 V (schematic)")
+    axes.set_title("Ring bands at tt: V_mid solid, -0.1 V dotted, +0.1 V dashed (schematic)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -62,7 +62,8 @@ def lock_transient(waves_path, out, vdd=1.8):
 
 
 if __name__ == "__main__":
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "aitra" / "spec"
     images = ROOT / "doc" / "img"
     images.mkdir(exist_ok=True)
-    tuning_curves(ROOT / "build" / "blocks" / "tt" / "ring_table.json", images / "tuning_curves.png")
-    lock_transient(ROOT / "build" / "loop" / "tt" / "loop_waves.npz", images / "lock_transient.png")
+    tuning_curves(runs / "blocks" / "tt" / "ring_table.json", images / "tuning_curves.png")
+    lock_transient(runs / "loop" / "tt" / "loop_waves.npz", images / "lock_transient.png")

@@ -27,7 +27,6 @@ Cw_dn dn vss 5f
 Cw_vp vp vss 5f
 Cw_vctrl vctrl vss 10f
 Cw_vmid vmid vss 10f
-Cw_ring ring vss 8f
 Cw_div_in div_in vss 5f
 Cw_iwin iwin vss 5f
 Cw_ref_on ref_on vss 15f

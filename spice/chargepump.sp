@@ -48,16 +48,16 @@ XMb2n dischargedly dischargen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * The follower is an LVT device at the ring's length, so Cref charges to vreg less one gate-source
 * voltage of a ring transistor and Icp follows the ring's overdrive.
 XMfol drain vreg source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XChold source vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1 ; about three times Cref, spreads each packet
+XChold source vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1 ; about three times Cref, spreads each packet
 XMsn source charge plate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsp source chargen plate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; Cref settles well inside half a period
 XMdis plate discharge vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCref plate vss sky130_fd_pr__cap_mim_m3_1 w=18.92 l=18.92 m=1 ; Icp = Cref * V * f_ref
+XCref plate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1 ; Icp = Cref * V * f_ref
 
 * CURRENT REFERENCE AND FILTER
 * Cdrain keeps the diode's ripple small against its slope, so the mirrors copy the mean current.
 XMdio drain drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 ; long, for output resistance
-XCdrain drain vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31 m=1 ; 50 mV ripple
+XCdrain drain vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36 m=1 ; 50 mV ripple
 XRfilter drain bias vss sky130_fd_pr__res_high_po w=0.35 l=15 ; about 70 ns with the mirror gates
 XMoffp bias pdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

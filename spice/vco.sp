@@ -20,6 +20,12 @@ XDB1 vdd vreg vss n1 vco_buffer_load
 XDS2 vdd vreg vss n2 vco_shift_load
 XDB2 vdd vreg vss n2 vco_buffer_load
 
+* The route from ring to the level shifter and output buffer is repeated on n1 and n2,
+* so that the three stages stay equal.
+CWT0 ring vss 8f ; wire estimate
+CWT1 n1 vss 8f ; wire estimate
+CWT2 n2 vss 8f ; wire estimate
+
 * WIRE ESTIMATES
 CWR vreg vss 20f
 CWG gate vss 5f

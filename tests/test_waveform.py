@@ -58,3 +58,17 @@ def test_ngspice_fault_lines_are_found():
                  "measure vmid_v failed!", "Simulation(s) aborted"]:
         assert NGSPICE_FAULT.search(line) and not FIGURE.match(line)
     assert FIGURE.match("phase_error_ns = 1.2")
+
+
+def test_wrdata_columns_and_repeated_times(tmp_path):
+    from aitra.sim import SimulationError, read_wrdata
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
+    t, (first, second) = read_wrdata(path)
+    assert list(t) == [0, 1e-9, 2e-9]
+    assert list(first) == [1, 3, 4] and list(second) == [5, 7, 8]
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "empty.txt")
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "missing.txt")

@@ -58,3 +58,35 @@ Each entry is a design failure met while building Aitra, with its cause and the 
 - The output buffer's power-down clear took 40 to 57 ns and swallowed the bench's 40 ns pd pulses,
   so the pd test showed nothing. Shorter stages bring it to 9 to 17 ns.
 
+## Ring oscillator and regulator
+
+- A plain LVT ring at 1.4 V had Kv of 1.5 /V at ss and -40 °C. A series res_high_po in each stage
+  now makes about a quarter of the stage delay a fixed RC, which holds Kv under 1.25 /V.
+- MOS capacitors with their gates on the ring node kept too much capacitance when off, and the
+  range was 1.8. The switch now sits on the ring side with the capacitor behind it.
+- Transmission-gate band switches gave a range ratio that moved from 2.34 to 2.77 over corner and
+  temperature, with steps near 3%. Fixed with an NMOS-only switch and a PMOS capacitor to vreg.
+- A standard-Vt PMOS mirror in the regulator put the mirror node at 0.66 V, with the input pair
+  in triode and a 34 mV offset. Fixed with LVT loads sized at the pass device's current density.
+- Starting the ring bench from `.ic` on a ring node let vreg settle over about 15 ns, so
+  frequencies read up to 4% high with ±0.5% scatter and one false band reversal. The bench now
+  kicks the ring from its operating point with a 100 µA, 200 ps pulse and settles for 12 ns.
+- The regulator's bandwidth was 26 MHz at ss with 0.6 pF of compensation. Fixed with 0.25 pF
+  (55 MHz at ss, 0.3 dB peaking at ff).
+
+## Behavioural blocks
+
+- The divided edge came 1 ns late. XSPICE's d_dff adds a 1 ns default rise and fall delay to its
+  clock delay. Every flop now sets its rise, fall, set and reset delays.
+- ngspice reported a singular matrix at pass_gate. The integrating OTA had no DC path at its
+  output. It now has a finite gain of 10⁴ referred to vdd/2.
+- A 246 ps runt left the behavioural output buffer when bypass switched while the ring was high.
+  Bypass is now taken with the gate on the ring's falling edge.
+- With the transistor level shifter the static error read 0.21 ns in place of 0.44 ns. The
+  behavioural oscillator integrated its control one time point at a time, so supply ripple biased
+  its rate by 0.2%. The control is now averaged over 0.3 ns.
+- Mixed runs stopped with "timestep too small" near 500 ns. A 2 ps step grid ended a few ulps short
+  of a bridge breakpoint. The step is now 1.9873 ps, which divides none of the logic delays.
+- A transistor PFD's operating point sank vp and started vctrl at 1.17 V. The filter is now
+  preset until 2 ns before the first reference edge.
+
