@@ -90,3 +90,24 @@ Each entry is a design failure met while building Aitra, with its cause and the 
 - A transistor PFD's operating point sank vp and started vctrl at 1.17 V. The filter is now
   preset until 2 ns before the first reference edge.
 
+## Closing the loop
+
+- While the filter was preset and the divider held, vctrl and vmid rose by 0.2 V. vmid came from
+  a diode stack of a few kΩ, and with div held low the PFD's up output stays high, so the charge
+  pump drove 25 µA into the preset nodes. Each vp reset also returns a charge proportional to the
+  phase error into vmid. Fixed with a unity-gain buffer on vmid (five-transistor OTA, about 190 µA,
+  under 1 kΩ, 3.6 pF), which the filter and the comparators share.
+- The closed loop settled 2.56 ns off in a band that the sweep put 0.3% below target. An 8 fF wire
+  estimate on the ring tap sat on one stage only, so the loop's ring ran about 2.5% slower than
+  the sweep's. The estimate moved into the vco with equal copies on the other two stages; the next
+  run settled at -0.29 ns.
+- The loop gain at tt measured 6.8 to 8.7·10⁶/s against a target of 10 to 13·10⁶/s. The comparators'
+  sampling kick on vctrl and the vmid buffer's output resistance each take about 10% of Kpd.
+  Cref was scaled by 1.35, for Icp of 32 µA and Kpd of 11.8 mV/ns at tt.
+- At ss (1.71 V, 125 °C) the fastest band reached only 756 MHz at V_mid after the equal wire
+  estimates, so the loop locked 7.5 ns off with a -31.8 dBc spur. The ring's band range of about
+  2.0 is short of the 2.2 that the plan asks for. Not fixed yet; the rows stand in the pending list.
+- The loop run at ff took over 30 minutes with two other loops beside it and was stopped by the
+  run's time limit. The settling and measurement windows were cut to 0.5 and 0.6 µs, which the
+  tt run shows to be enough (settled within 0.3 µs).
+
