@@ -7,11 +7,12 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(t, v):
+def checked(t, v, minimum=3):
+    """Time and value as float arrays, refused unless finite, equal in length and rising in time."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise MeasurementError("time and value must be equal 1-D arrays of 3 or more samples")
+    if t.ndim != 1 or t.shape != v.shape or t.size < minimum:
+        raise MeasurementError(f"time and value must be equal 1-D arrays of {minimum} or more samples")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("waveform holds a non-finite sample")
     if np.any(np.diff(t) <= 0):
@@ -21,7 +22,7 @@ def _checked(t, v):
 
 def crossings(t, v, level, edge="rise"):
     """Interpolated times at which v crosses level; edge is rise, fall or both."""
-    t, v = _checked(t, v)
+    t, v = checked(t, v)
     above = v > level
     change = np.nonzero(above[1:] != above[:-1])[0]
     if edge == "rise":

@@ -3,7 +3,7 @@
 import numpy as np
 
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, read_wrdata
-from aitra.waveform import MeasurementError, crossings
+from aitra.waveform import MeasurementError, checked, crossings
 
 PERIOD = 20e-9
 SOURCE_DELAY = 1e-9
@@ -18,12 +18,7 @@ BUFFER_DELAY = 0.1e-9  # estimate only, the measured edges are used for the phas
 
 def cycle_average(t, x, start, stop):
     """Mean of x over [start, stop] by the trapezoid rule."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 3:
-        raise MeasurementError("time and value must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise MeasurementError("waveform holds a non-finite sample")
+    t, x = checked(t, x)
     if not stop > start or start < t[0] or stop > t[-1]:
         raise MeasurementError(f"interval {start:g} to {stop:g} s outside the waveform")
     inside = (t > start) & (t < stop)

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra.sim import Session, corner_from_env, read_wrdata
-from aitra.waveform import MeasurementError, crossings
+from aitra.waveform import MeasurementError, checked, crossings
 
 # BENCH SETTINGS
 RING_FREQUENCIES = (800e6, 1.3e9)
@@ -33,12 +33,7 @@ BYPASS_JITTER = 50e-12
 
 # MEASUREMENTS
 def _checked(t, v, vdd):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
-        raise MeasurementError("time and value must be equal 1-D arrays of 3 or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasurementError("waveform must be finite with rising time")
+    t, v = checked(t, v)
     if not vdd > 0:
         raise MeasurementError("supply must be positive")
     return t, v

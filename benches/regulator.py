@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra.sim import ROOT, Session, SimulationError, read_wrdata  # noqa: E402
-from aitra.waveform import MeasurementError  # noqa: E402
+from aitra.waveform import MeasurementError, checked  # noqa: E402
 
 VMID = 1.4
 BASE = 5e6
@@ -28,12 +28,7 @@ CODES = (0, 63)
 
 def tone(t, v, freq, start, stop):
     """Complex amplitude of one tone over whole cycles from start to stop."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 16:
-        raise MeasurementError("time and value must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise MeasurementError("waveform is not finite or time does not rise")
+    t, v = checked(t, v, minimum=16)
     if freq <= 0 or start < t[0] or stop > t[-1] * (1 + 1e-9) or stop <= start:
         raise MeasurementError("tone window lies outside the waveform")
     cycles = np.floor((stop - start) * freq + 1e-6)
