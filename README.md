@@ -25,7 +25,47 @@ typical corner with preset codes. The logic, the fitted phase-domain model, the 
 other corners' loop are not built yet. Every row of the specification that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
-RESULTS_TABLE
+## Results
+
+Figures from the sign-off run `signoff run signoff/aitra.toml` of this revision, made by
+`bash .ci/run` on a clean clone on 2026-12-20 (8 cores). Every figure is from the schematic:
+first-cut transistors with junction areas and estimated wire loads, no extraction. Rows marked
+pending stand in `signoff/pending` with their reasons.
+
+Transistor loop at tt (1.8 V, 27 °C), N = 16, preset band from the bench's own ring sweep, 1 ns
+start error, 20 fF load (bench `loop`):
+
+| figure | limit | tt |
+|---|---|---|
+LOOP_ROWS
+
+Blocks (bench `blocks`, oscillator figures worst over -40, 27 and 125 °C at each corner's process
+and supply):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| slowest band at V_mid − 0.1 V (MHz) | ≤ 600 | 486.8 | 458.0 | 520.7 |
+| fastest band at V_mid + 0.1 V (MHz) | ≥ 800 | 899.9 | 808.3 | 1012.8 |
+| largest band step (%) | ≤ 6 | 1.72 | 1.55 | 1.80 |
+| least tuning of a band (%) | ≥ 9 | 14.2 | 12.6 | 12.1 |
+| least overlap (steps) | ≥ 0.5 | 7.3 | 7.9 | 6.6 |
+| band reversals | 0 | 0 | 0 | 0 |
+| gap in 600 to 800 MHz within the window (%) | 0 | 0 | 5.2 (pending) | 0 |
+| band range at V_mid (ratio) | plan: 2.2 | 1.97 | 1.87 | 2.03 |
+| Kv at V_mid (1/V) | plan: ≤ 1.25 | 0.72 to 0.93 | 0.71 to 0.87 | 0.64 to 0.88 |
+| Kpd (mV/ns) | plan: ≥ 8 | 12.1 | 11.2 | 12.0 |
+| loop gain G = Kv·Kpd (10⁶/s) | plan: 10 to 13 | 8.7 to 11.2 | 8.0 to 9.8 | 7.6 to 10.6 |
+| divider miscounts, N = 12 to 16 | 0 | 0 | 0 | 0 |
+| end of the filter's reset phase (ns) | ≤ 17 | 14.3 | 15.7 | 13.3 |
+| filter offset (mV) | ±0.5 | -0.24 | 0.16 | -0.48 |
+| regulator rejection at 1 MHz (dB) | stretch ≥ 20 | 34.8 | 29.9 | 36.3 |
+
+MODE_ROWS
+
+The model rows (cold start, bandwidth, peaking, jitter, temperature ramp and the model's
+agreement with the transistors) wait for the fitted model, and the logic rows wait for the logic.
+The charts in `doc/img/` (tuning curves and the lock transient at tt) are drawn by `doc/plots.py`
+from that run's bench folders.
 
 ## Set-up
 

@@ -111,3 +111,8 @@ Each entry is a design failure met while building Aitra, with its cause and the 
   run's time limit. The settling and measurement windows were cut to 0.5 and 0.6 µs, which the
   tt run shows to be enough (settled within 0.3 µs).
 
+- After the charge-pump current rose by 1.35 the window widened to about 16 mV, and under
+  mismatch the comparators' trip error grew from 0.75 to 1.55 mV (five samples, earlier) to 0.75
+  to 2.95 mV (20 samples in the sign-off run), with three samples tripping outside the bench's
+  sweep. The cause is not isolated. Not fixed; the row stands in the pending list.
+
