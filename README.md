@@ -37,7 +37,18 @@ start error, 20 fF load (bench `loop`):
 
 | figure | limit | tt |
 |---|---|---|
-LOOP_ROWS
+| settled lock (1 = locked) | 1 | 1 |
+| static phase error at the detector (ns) | ±1.8 | -0.24 |
+| reference spur at 50 MHz offset (dBc) | ≤ -32 | -48.9 |
+| supply power at 800 MHz (mW) | ≤ 14 | 2.27 |
+| preset band and its rate at V_mid (MHz) | | 12, 801.8 |
+| start error after the hold release (ns) | about 1 | 1.01 |
+| vctrl ripple (mV peak to peak) | | 2.9 |
+| run time of the bench at tt (minutes) | | 42 |
+
+At ss (1.71 V, 125 °C) the same run locks (1), but its fastest band runs at 756 MHz at V_mid, so
+the loop settles 6.0 ns off with a -30.9 dBc spur. These rows stand in the pending list until the
+ring gets more range. FF_SENTENCE
 
 Blocks (bench `blocks`, oscillator figures worst over -40, 27 and 125 °C at each corner's process
 and supply):
@@ -60,7 +71,19 @@ and supply):
 | filter offset (mV) | ±0.5 | -0.24 | 0.16 | -0.48 |
 | regulator rejection at 1 MHz (dB) | stretch ≥ 20 | 34.8 | 29.9 | 36.3 |
 
-MODE_ROWS
+Output and modes (benches `outbuf` and `modes`):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| runt pulses over gate, bypass and pd toggles | 0 | 0 | 0 | 0 |
+| output edges with the gate closed | 0 | 0 | 0 | 0 |
+| bypass errors, from power-down and with the ring running | 0 | 0 | 0 | 0 |
+| power-down current (µA) | ≤ 10 at tt | 6.4 | 7.4 | 53.8 |
+| window comparator trip error over 20 mismatch samples (mV) | ≤ 1.5 | 0.75 to 2.95, three samples unmeasured (pending) | | |
+
+The power-down current includes `ref_on`, which keeps running for the logic. At ff (-40 °C) the
+53.8 µA is not judged, because the specification gives this row at tt, but it is far above the
+tt figure and not yet explained.
 
 The model rows (cold start, bandwidth, peaking, jitter, temperature ramp and the model's
 agreement with the transistors) wait for the fitted model, and the logic rows wait for the logic.

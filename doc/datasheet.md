@@ -37,8 +37,23 @@ figure comes from an extracted layout yet, because the ring is not drawn.
 | hi, lo | output | window comparators: vctrl above or below the window |
 
 In the finished IP the logic drives pd, preset, hold, bypass, gate_en, n and band from its
-registers (see the logic's description in `doc/logic.md`).
+registers, as the Logic note describes.
 
 ## Performance
 
-PERFORMANCE_TABLE
+The measured figures, each with its limit and the run that made it, are in the Results section of
+the README. All of them come from the schematic. The loop figures come from the transistor loop
+run at each corner with preset codes, and the band figures from the block bench's ring sweep at
+-40, 27 and 125 °C. Figures that the specification takes from the model (cold start, bandwidth,
+peaking, jitter and the temperature ramp) are not given yet, because the model is not fitted.
+
+| figure at tt (1.8 V, 27 °C, N = 16) | value | source |
+|---|---|---|
+| output frequency in lock | 800.0 MHz | schematic, loop bench |
+| static phase error | -0.24 ns | schematic, loop bench |
+| reference spur | -48.9 dBc | schematic, loop bench |
+| supply power into 20 fF | 2.27 mW | schematic, loop bench |
+| power-down current | 6.4 µA | schematic, modes bench |
+| Kv at V_mid | 0.72 to 0.93 /V | schematic, blocks bench |
+| Kpd | 12.1 mV/ns | schematic, blocks bench |
+| V_mid | 1.419 V | schematic, blocks bench |
