@@ -132,7 +132,7 @@ def run(session, band, ring_hz, vmid, ratio=16):
 
     # WHOLE RUN
     body = deck_body(vdd, band, ratio, hold_release, preset_release, stop, step, PROBES)
-    session.run("loop", body, timeout=4500)
+    session.run("loop", body, timeout=3300)
     t, (ref, div, out, supply, vctrl, vreg, vmid_wave, vp) = read_wrdata(session.workdir / "loop.txt")
 
     ref_edges = crossings(t, ref, vdd / 2)

@@ -48,12 +48,12 @@ start error, 20 fF load (bench `loop`):
 
 At ss (1.71 V, 125 °C) the same run locks (1), but its fastest band runs at 756 MHz at V_mid, so
 the loop settles 6.0 ns off with a -30.9 dBc spur. These rows stand in the pending list until the
-ring gets more range. At ff (1.89 V, -40 °C) the loop run was still going after 52 CPU minutes
-when that check ended, so no ff loop figure is given here. Its limits are now 75 minutes for the
-simulation and 80 for the bench.
+ring gets more range. At ff (1.89 V, -40 °C) the loop simulation ran past its 3300 s limit
+(over 53 CPU minutes), so no ff loop figure exists. The ff loop stands in the pending list until
+the specification's two-run form replaces it there.
 
 The whole check took over 80 minutes of wall time on 8 cores, beyond the 60 minutes aimed at:
-signoff starts the three loop runs (38 to over 52 minutes each) only after the block benches
+signoff starts the three loop runs (38 minutes and more each) only after the block benches
 (22 to 29 minutes each).
 
 Blocks (bench `blocks`, oscillator figures worst over -40, 27 and 125 °C at each corner's process

@@ -116,3 +116,7 @@ Each entry is a design failure met while building Aitra, with its cause and the 
   to 2.95 mV (20 samples in the sign-off run), with three samples tripping outside the bench's
   sweep. The cause is not isolated. Not fixed; the row stands in the pending list.
 
+- With the shorter windows the ff loop still ran past its 3300 s simulation limit in the sign-off
+  run (over 53 CPU minutes, against 35 to 38 at tt and ss). Not fixed; the ff loop is listed as
+  pending until the two-run form of the specification replaces it at that corner.
+
