@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from aitra.waveform import MeasurementError, crossings
+from aitra.waveform import MeasurementError
 
 
 def pair_edges(ref_edges, div_edges):
@@ -86,7 +86,3 @@ def average_power_mw(t, current, vdd, start, stop):
         raise MeasurementError("too few samples in the power window")
     energy = np.trapezoid(current[inside], t[inside]) * vdd
     return 1e3 * energy / (t[inside][-1] - t[inside][0])
-
-
-def edges(t, v, level):
-    return crossings(t, v, level, "rise")
