@@ -144,3 +144,84 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        release synchronised to the reference. The rule is in the logic's description.
      - Logic bench case that checks the outputs while the reference is still stopped (pending
        ``review_reference_loss``).
+   * - L1
+     - The bands were centred too low for the slow corner. At ss and 125 °C the fastest band ran
+       at 756 MHz at V_mid, the window left a 5.2% gap, and the loop settled 6.0 ns off with a
+       -30.9 dBc spur. V_mid also fell from 1.498 to 1.406 V between -40 and 125 °C.
+     - serious
+     - Centring targets for the ring: code 0 at least 824 MHz at V_mid at the slowest corner and
+       temperature, code 63 at most 582 MHz at the fastest, a range of at least 2.15 and a step of
+       at most 2.0% among the bands in use.
+     - Row ``window_coverage`` at every corner. Bench ``blocks`` prints ``osc_code0_vmid_min_mhz``,
+       ``osc_code63_vmid_max_mhz``, ``osc_range_ratio`` and ``osc_step_in_use_max_pct``.
+   * - L2
+     - The loop gain sat under its floor (G of 7.6 to 11.2·10⁶/s against 8.3·10⁶/s for 2 MHz),
+       and the bench multiplied one Kpd by Kv from all three temperatures.
+     - serious
+     - Kpd raised through Icp to about 17 mV/ns at tt and at least 14 mV/ns wherever a band is in
+       use. G is the product of Kv and Kpd taken at the same temperature.
+     - Bench ``blocks`` prints Kpd and G at each temperature. Rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``peaking`` from the model, and the project's Kpd row.
+   * - L3
+     - CI took 83 minutes, and the ff loop ran past its limit in a DC operating point that
+       ngspice could not settle.
+     - serious
+     - Every transistor deck starts from a supply ramp with uic and checks that its biases started.
+       Pools are sized to the cores. The whole loop runs where it takes at most 30 minutes a
+       corner, otherwise the two-run form.
+     - Bench ``loop`` at every corner within its limit. CI prints its wall and CPU minutes.
+   * - L4
+     - The window comparators' trip error read 0.75 to 2.95 mV under mismatch against 1.5 mV,
+       and 3 of 20 samples tripped outside the sweep and gave no figure.
+     - serious
+     - Every sample's trip points are searched, and a sample without a figure fails. The
+       dominant mismatch is found by sample and fixed at its cause.
+     - Row ``window_trip`` over 20 mismatch samples.
+   * - L5
+     - Power-down current read 53.8 µA at ff and -40 °C against 6.4 µA at tt.
+     - moderate
+     - The conducting path is found block by block and fixed.
+     - Bench ``modes`` at every corner and a project row at ss and ff.
+   * - L6
+     - While the filter was preset and the divider held, up stayed high and about 32 µA reached
+       vmid, which rose 28 mV. The band search would calibrate above V_mid.
+     - serious
+     - No pump current reaches the preset nodes while preset.
+     - The largest move of vmid during preset, a project row of at most 1 mV.
+   * - V1
+     - A settling run that made the whole vco behavioural left the regulator driving no pass
+       device, so its pole and Icp's tracking of vreg were not the design's own.
+     - serious
+     - Only the ring is behavioural, with its supply current and capacitance fitted. The pass
+       device and the vreg decoupling stay transistors.
+     - The regulator bench compares vreg's step into the fitted load with the transistor ring at
+       each corner.
+   * - V2
+     - The tracker read the closing transient as drift. Closing 8 ns late with the search ended
+       at code 0 set no_band_fits and loss_of_lock at the slowest corner.
+     - serious
+     - The preset and the divider hold are released on the same reference edge, and the tracker,
+       no_band_fits and the loss rules are blanked for 16 cycles after every start.
+     - Logic bench case sweeping the closing phase over ±18 ns with the slow corner's parameters
+       and the search ending at code 0.
+   * - V3
+     - The static bound closed only at the typical Kpd. The millivolt terms cost 0.24 ns at
+       11.3 mV/ns, which gives 1.81 ns.
+     - serious
+     - Kpd at least 14 mV/ns wherever a band is in use and Δt_w = 1.30 ns, for a bound of 1.71 ns.
+     - The project's Kpd row (lowest over temperature and bands in use) in bench ``blocks``.
+   * - V4
+     - The static-phase runs never put the control line at the trip points.
+     - serious
+     - The loop starts from the band that the model's cold start ends with, and the error is
+       ramped slowly through each trip until hi or lo holds. The band-switch hit p is added.
+     - The loop bench's trip ramps at every corner, printed as the project's static phase at trip
+       row.
+   * - V5
+     - Spur and power were taken over a record that held the injected correction, which alone
+       reads -32.2 to -32.6 dBc.
+     - serious
+     - Spur and power come from ten or more Hann-windowed cycles after settling with no stimulus
+       in the window.
+     - The loop bench's window, and a pytest of the spur measurement on a record with a known
+       correction and no ripple.
