@@ -1,5 +1,5 @@
 .subckt aitra_pll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
-+ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo
++ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div
 
 * REFERENCE AND DETECTOR
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf
