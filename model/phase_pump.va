@@ -1,0 +1,26 @@
+`include "disciplines.vams"
+
+module phase_pump(phase, shift, gate, vp, vss);
+    inout phase, shift, gate, vp, vss;
+    electrical phase, shift, gate, vp, vss;
+
+    parameter real f_ref = 50e6 from (0:inf);
+    parameter real cp = 2.5e-12 from (0:inf);
+    parameter real kpd = 17e6 from (0:inf);        // V/s at the control line
+    parameter real mismatch = 0.0;                 // (up - down) / mean
+    parameter real offset = 0.0;                   // control line at zero error, V
+    parameter real window = 2e-9 from (0:inf);     // length of the gate from the reference edge
+    parameter real shift_unit = 1e-9 from (0:inf); // seconds of reference delay per volt
+
+    real error, charge;
+
+    analog begin
+        // Divided edge minus reference edge. The reference moves late by V(shift) units.
+        error = -V(phase) / f_ref - V(shift) * shift_unit;
+
+        // Late divided edges are corrected by the up current, early ones by the down current.
+        charge = cp * kpd * (max(error, 0.0) * (1.0 + 0.5 * mismatch)
+                             + min(error, 0.0) * (1.0 - 0.5 * mismatch)) + cp * offset;
+        I(vss, vp) <+ min(max(V(gate, vss), 0.0), 1.0) * charge / window;
+    end
+endmodule
