@@ -62,7 +62,7 @@ module aitra_logic (
   localparam logic [7:0] COUNT_TARGET = 8'd64;
 
   logic       ref_reset_n;
-  logic       reference_toggle;
+  logic [2:0] reference_phase;
   logic       gate_request;
   logic [7:0] divided_count;
   logic       count_toggle;
@@ -130,16 +130,16 @@ module aitra_logic (
 
   always_ff @(posedge ref_on or negedge ref_reset_n) begin
     if (!ref_reset_n)
-      reference_toggle <= 1'b0;
+      reference_phase <= '0;
     else
-      reference_toggle <= !reference_toggle;
+      reference_phase <= {reference_phase[1:0], !reference_phase[2]};
   end
 
   aitra_divided divided (
     .div,
     .reset_n(rst_n),
     .gate_request,
-    .reference_toggle,
+    .reference_phase,
     .count(divided_count),
     .count_toggle,
     .watchdog
