@@ -1,0 +1,290 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from aitra import jitter  # noqa: E402
+from aitra.jitter import JitterError  # noqa: E402
+from aitra.model import Loop  # noqa: E402
+from aitra.sim import SimulationError  # noqa: E402
+
+import jitter as bench  # noqa: E402
+
+
+# SAMPLED kT/C
+
+def test_ktc_on_one_picofarad():
+    # 1.380649e-23 * 300.15 / 1e-12
+    assert jitter.ktc_variance(1e-12, 27.0) == pytest.approx(4.1440e-9, rel=1e-4)
+    assert math.sqrt(jitter.ktc_variance(2.5e-12, 27.0)) == pytest.approx(40.7e-6, rel=1e-3)
+
+
+def test_ktc_refuses_a_missing_capacitor():
+    for capacitance in (0.0, -1e-12, float("nan")):
+        with pytest.raises(JitterError):
+            jitter.ktc_variance(capacitance)
+
+
+def test_filter_noise_of_equal_capacitors():
+    # a = k = 1/2, beta = 1/4: reset kT/C/16, master kT/C/8, slave kT/(2C) with echo 1 + a^2,
+    # so each sample carries 0.8125 kT/C referred through beta Kpd.
+    offsets = np.linspace(1.0, 25e6, 200001)
+    psd = jitter.filter_noise(offsets, 1e-12, 1e-12, 1e-12, 1e7)
+    variance = np.sum((psd[1:] + psd[:-1]) / 2 * np.diff(offsets))
+    expected = 0.8125 * jitter.ktc_variance(1e-12) / (0.25 * 1e7) ** 2
+    assert variance == pytest.approx(expected, rel=1e-3)
+    assert math.sqrt(expected) == pytest.approx(23.2e-12, rel=2e-3)
+
+
+def test_filter_noise_falls_with_kpd_squared():
+    offsets = np.geomspace(1e5, 25e6, 50)
+    low = jitter.filter_noise(offsets, 2.45e-12, 0.92e-12, 0.25e-12, 1e7)
+    high = jitter.filter_noise(offsets, 2.45e-12, 0.92e-12, 0.25e-12, 2e7)
+    assert np.allclose(low / high, 4.0)
+
+
+# INTEGRATION
+
+def test_flat_psd_integrates_to_its_band():
+    offsets = np.geomspace(1e4, 1e8, 300)
+    rms = jitter.integrated(offsets, np.full(offsets.size, 1e-30), 100e3, 25e6)
+    assert rms == pytest.approx(math.sqrt(1e-30 * (25e6 - 100e3)), rel=1e-6)
+
+
+def test_falling_psd_integrates_to_its_closed_form():
+    offsets = np.geomspace(1e4, 1e8, 300)
+    rms = jitter.integrated(offsets, 1e-18 / offsets ** 2)
+    assert rms == pytest.approx(math.sqrt(1e-18 * (1 / 100e3 - 1 / 25e6)), rel=1e-4)
+
+
+def test_integration_refuses_a_short_grid():
+    offsets = np.geomspace(1e6, 1e8, 30)
+    with pytest.raises(JitterError):
+        jitter.integrated(offsets, np.ones(30))
+    with pytest.raises(JitterError):
+        jitter.integrated(np.geomspace(1e4, 1e8, 30), np.ones(29))
+
+
+# IMPULSE SENSITIVITY
+
+def kicked_crossings(shape, charge=2e-15, period=1.25e-9, kicks=24, spacing=6, seed=3):
+    """Rising crossings of an ideal ring kicked at spread phases, each kick moving it by shape."""
+    rng = np.random.default_rng(seed)
+    kick_times = (10 + spacing * np.arange(kicks) + rng.uniform(0, 1, kicks)) * period
+    shift = 0.0
+    times = []
+    pending = list(kick_times)
+    for cycle in range(10 + spacing * kicks + 6):
+        while pending and pending[0] < cycle * period + shift:
+            phase = ((pending.pop(0) - shift) / period) % 1.0
+            shift += shape(phase) * charge
+        times.append(cycle * period + shift)
+    return np.array(times), kick_times, charge
+
+
+def test_sensitivity_of_a_known_shape():
+    def shape(phase):
+        return 1500.0 * math.sin(2 * math.pi * phase) + 200.0
+
+    rises, kicks, charge = kicked_crossings(shape)
+    phase, sensitivity, period = jitter.sensitivity_from_kicks(rises, kicks, charge)
+    assert period == pytest.approx(1.25e-9, rel=1e-6)
+    assert np.all(np.diff(phase) > 0)
+    expected = 1500.0 * np.sin(2 * np.pi * phase) + 200.0
+    assert np.allclose(sensitivity, expected, atol=5.0)
+
+
+def test_delaying_kick_gives_positive_sensitivity():
+    rises, kicks, charge = kicked_crossings(lambda phase: 1000.0)
+    _, sensitivity, _ = jitter.sensitivity_from_kicks(rises, kicks, charge)
+    assert np.allclose(sensitivity, 1000.0, rtol=1e-3)
+    _, negative, _ = jitter.sensitivity_from_kicks(rises, kicks, -charge)
+    assert np.allclose(negative, -1000.0, rtol=1e-3)
+
+
+def test_kicks_too_close_together_fail():
+    rises, kicks, charge = kicked_crossings(lambda phase: 1000.0, spacing=2)
+    with pytest.raises(JitterError):
+        jitter.sensitivity_from_kicks(rises, kicks, charge)
+
+
+def test_kicks_outside_the_run_fail():
+    rises, kicks, charge = kicked_crossings(lambda phase: 1000.0)
+    with pytest.raises(JitterError):
+        jitter.sensitivity_from_kicks(rises, np.append(kicks, rises[-1]), charge)
+
+
+# RING PHASE NOISE
+
+def flat_tables(points, white, flicker_at_1hz, frequency):
+    return [{"m.xvco.xs3.xn": (np.full(frequency.size, white), flicker_at_1hz / frequency)}
+            for _ in range(points)]
+
+
+def test_white_noise_through_a_sine_sensitivity():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.geomspace(1e5, 25e6, 40)
+    phase = np.arange(64) / 64
+    bias = np.arange(16) / 16
+    tables = flat_tables(16, 1e-23, 0.0, frequency)
+    psd = jitter.ring_noise(offsets, phase, 1000.0 * np.sin(2 * np.pi * phase), bias, frequency, tables)
+    expected = 3 * (1000.0 ** 2 / 2) * 1e-23 / (2 * np.pi * offsets) ** 2
+    assert np.allclose(psd, expected, rtol=2e-2)
+
+
+def test_flicker_passes_only_through_the_mean_sensitivity():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.geomspace(1e5, 25e6, 40)
+    phase = np.arange(64) / 64
+    bias = np.arange(16) / 16
+    tables = flat_tables(16, 0.0, 1e-17, frequency)
+
+    sine = jitter.ring_noise(offsets, phase, 1000.0 * np.sin(2 * np.pi * phase), bias, frequency, tables)
+    assert np.all(sine < 1e-6 * 3 * 1000.0 ** 2 * 1e-17 / offsets / (2 * np.pi * offsets) ** 2)
+
+    for level in (300.0, -300.0):
+        flat = jitter.ring_noise(offsets, phase, np.full(64, level), bias, frequency, tables)
+        expected = 3 * level ** 2 * 1e-17 / offsets / (2 * np.pi * offsets) ** 2
+        assert np.allclose(flat, expected, rtol=1e-3)
+
+
+def test_ring_noise_refuses_uneven_bias_points():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.geomspace(1e5, 25e6, 40)
+    phase = np.arange(32) / 32
+    tables = flat_tables(8, 1e-23, 0.0, frequency)
+    with pytest.raises(JitterError):
+        jitter.ring_noise(offsets, phase, np.sin(2 * np.pi * phase), np.arange(8) / 10, frequency, tables)
+    tables[3] = {"m.other": tables[3]["m.xvco.xs3.xn"]}
+    with pytest.raises(JitterError):
+        jitter.ring_noise(offsets, phase, np.sin(2 * np.pi * phase), np.arange(8) / 8, frequency, tables)
+
+
+# OTHER SOURCES
+
+def test_supply_noise_of_a_flat_vreg_noise():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.array([1e6, 2e6])
+    psd = jitter.supply_noise(offsets, frequency, np.full(61, 1e-15), 0.8)
+    # fractional frequency 0.8 * 31.6 nV/rtHz, integrated once
+    assert psd == pytest.approx(0.64e-15 / (2 * np.pi * offsets) ** 2, rel=1e-6)
+
+
+def test_pump_white_noise_per_cycle():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.array([1e6, 2e6])
+    psd = jitter.pump_noise(offsets, frequency, 1e-22, np.zeros(61), 0.3e-9, 40e-6)
+    # charge variance W t / 2 each cycle, spread over half the reference
+    assert psd == pytest.approx(np.full(2, 1e-22 * 0.3e-9 / 2 * 2 / 50e6 / 40e-6 ** 2), rel=1e-6)
+
+
+def test_edge_noise_of_one_stage():
+    offsets = np.array([1e6])
+    psd = jitter.edge_noise(offsets, [(10e-15, 20e9)])
+    variance = psd[0] * 25e6
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(2 * 4.1440e-21 / 10e-15) / 20e9, rel=1e-3)
+
+
+# LOOP SHAPING
+
+def test_loop_transfers_add_to_one():
+    offsets = np.geomspace(1e4, 25e6, 100)
+    reference, ring = jitter.loop_transfers(Loop(13e6), offsets)
+    assert np.allclose(reference + ring, 1.0, atol=1e-9)
+    assert abs(ring[0]) < 0.01 and abs(reference[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(ring[-1]) > 0.9
+
+
+def test_budget_puts_each_source_through_its_own_transfer():
+    offsets = np.geomspace(1e5, 25e6, 200)
+    flat = np.full(offsets.size, 1e-30)
+    loop = Loop(13e6)
+    figures, _ = jitter.budget(offsets, {"ring": flat}, {"filter": 2 * flat}, loop)
+    reference, ring = jitter.loop_transfers(loop, offsets)
+    assert figures["jitter_ring_ps"] == pytest.approx(
+        jitter.integrated(offsets, np.abs(ring) ** 2 * flat) * 1e12, rel=1e-9)
+    assert figures["jitter_filter_ps"] == pytest.approx(
+        jitter.integrated(offsets, np.abs(reference) ** 2 * 2 * flat) * 1e12, rel=1e-9)
+    assert figures["model_jitter_ps"] == pytest.approx(
+        math.hypot(figures["jitter_ring_ps"], figures["jitter_filter_ps"]), rel=1e-9)
+
+    swapped, _ = jitter.budget(offsets, {"filter": 2 * flat}, {"ring": flat}, loop)
+    assert swapped["jitter_ring_ps"] != pytest.approx(figures["jitter_ring_ps"], rel=0.1)
+
+
+def test_budget_refuses_a_missing_or_shared_source():
+    offsets = np.geomspace(1e5, 25e6, 20)
+    flat = np.full(20, 1e-30)
+    with pytest.raises(JitterError):
+        jitter.budget(offsets, {}, {"filter": flat}, Loop(13e6))
+    with pytest.raises(JitterError):
+        jitter.budget(offsets, {"ring": flat}, {"ring": flat}, Loop(13e6))
+    with pytest.raises(JitterError):
+        jitter.budget(offsets, {"ring": flat[:-1]}, {"filter": flat}, Loop(13e6))
+
+
+# NOISE TABLES
+
+TABLE = """ frequency onoise_spectrum onoise.m.xa.m1 onoise.m.xa.m1.1overf onoise.m.xa.m1.id onoise_r.xa.r1 onoise_r.xa.r1_1overf onoise_r.xa.r1_thermal
+ 1e3 5e-11 4e-11 3e-11 2.6e-11 3e-11 0 3e-11
+ 1e6 3e-11 2e-11 0 2e-11 3e-11 0 3e-11
+"""
+
+
+def test_noise_table_splits_white_and_flicker(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(TABLE)
+    frequency, devices = jitter.read_noise(path)
+    assert list(frequency) == [1e3, 1e6]
+    assert set(devices) == {"m.xa.m1", "r.xa.r1"}
+    white, flicker = devices["m.xa.m1"]
+    assert white == pytest.approx([16e-22 - 9e-22, 4e-22])
+    assert flicker == pytest.approx([9e-22, 0.0])
+    assert devices["r.xa.r1"][0] == pytest.approx([9e-22, 9e-22])
+    assert set(jitter.select_devices(devices, ("xa.r",))) == {"r.xa.r1"}
+
+
+def test_noise_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(JitterError):
+        jitter.read_noise(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(TABLE.replace("3e-11 2.6e-11", "3e-11 nan?"))
+    with pytest.raises(JitterError):
+        jitter.read_noise(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text(TABLE.replace(" onoise_r.xa.r1_thermal", ""))
+    with pytest.raises(JitterError):
+        jitter.read_noise(short)
+    bare = tmp_path / "bare.dat"
+    bare.write_text(" frequency onoise_spectrum\n 1e3 1e-11\n 1e6 1e-11\n")
+    with pytest.raises(JitterError):
+        jitter.read_noise(bare)
+    with pytest.raises(JitterError):
+        jitter.select_devices({}, ("xa.",))
+
+
+# BENCH HELPERS
+
+def test_deck_parameters_are_set_and_unknown_ones_fail():
+    body = bench.deck_body("jitter_ring_noise", {"v_ring": 0.5, "b4": 0})
+    assert ".param v_ring=0.5 v_n1=0.7 v_n2=0.7" in body
+    assert ".param b5=0 b4=0 b3=0" in body
+    assert ".include" not in body and ".end\n" not in body
+    with pytest.raises(SimulationError):
+        bench.deck_body("jitter_ring_noise", {"no_such_param": 1.0})
+    with pytest.raises(SimulationError):
+        bench.deck_body("jitter_absent", {})
+
+
+def test_band_search_keeps_the_slowest_code_above_the_target(monkeypatch):
+    for rate_of_code, expected in ((lambda code: 900e6 - 3e6 * code, 33),
+                                   (lambda code: 900e6 - 2e6 * code, 50),
+                                   (lambda code: 700e6 - 2e6 * code, 0)):
+        monkeypatch.setattr(bench, "ring_rate", lambda session, code, vreg, rate=rate_of_code: rate(code))
+        assert bench.search_band(None, 1.45) == expected
