@@ -103,6 +103,8 @@ module aitra_logic (
   logic       gate_bad;
   logic       lock_qualified;
   logic       gates_lost;
+  logic       gate_no_fit;
+  logic       frequency_held;
 
   logic       tracking;
   logic       step_down;
@@ -276,16 +278,25 @@ module aitra_logic (
   assign gates_lost     = (state == STATE_ACQUIRE || state == STATE_LOCKED) && result_valid
                           && gate_bad && bad_gates == 2'd1;
 
+  // A ring that misses the reference even at an end code is caught by its count, because a
+  // slipping loop drives both comparators in turn and tells the tracker nothing.
+  assign gate_no_fit    = (state == STATE_ACQUIRE || state == STATE_LOCKED) && result_valid
+                          && (band_in_use == 6'd0 && result < COUNT_TARGET - 8'd1
+                              || band_in_use == 6'd63 && result > COUNT_TARGET + 8'd1);
+
   always_ff @(posedge ref_on or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
-      good_gates <= '0;
-      bad_gates  <= '0;
+      good_gates     <= '0;
+      bad_gates      <= '0;
+      frequency_held <= 1'b0;
     end else if (state != STATE_ACQUIRE && state != STATE_LOCKED || lost_sync) begin
-      good_gates <= '0;
-      bad_gates  <= '0;
+      good_gates     <= '0;
+      bad_gates      <= '0;
+      frequency_held <= 1'b0;
     end else if (result_valid) begin
-      good_gates <= gate_good && !hi_seen && !lo_seen ? 2'd1 : 2'd0;
-      bad_gates  <= gate_bad ? 2'd1 : 2'd0;
+      good_gates     <= gate_good && !hi_seen && !lo_seen ? 2'd1 : 2'd0;
+      bad_gates      <= gate_bad ? 2'd1 : 2'd0;
+      frequency_held <= gate_good;
     end
   end
 
@@ -304,10 +315,11 @@ module aitra_logic (
   end
 
   // TRACKER
+  // The tracker waits for a gate with the count in range, so it reads drift and never a slipping loop.
   // A reverse step is refused for the whole hold, and its outside cycles are not counted,
   // so the loop's own settling after a step is never read as drift the other way.
   assign tracking     = (state == STATE_ACQUIRE || state == STATE_LOCKED) && blank == '0
-                        && !lost_sync && !band_force;
+                        && frequency_held && !lost_sync && !band_force;
   assign step_down    = hi_seen && !lo_seen;
   assign step_due     = tracking && outside == OUTSIDE_CYCLES;
   assign step_reverse = step_hold != '0 && outside_down != last_step_down;
@@ -469,7 +481,7 @@ module aitra_logic (
       else if (write_status && reg_wdata[1])
         loss_flag <= 1'b0;
 
-      if (tracker_lost)
+      if (tracker_lost || gate_no_fit)
         no_band_fits <= 1'b1;
       else if (state == STATE_POWER)
         no_band_fits <= 1'b0;

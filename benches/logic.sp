@@ -1,0 +1,42 @@
+Aitra logic bench: the logic co-simulated around the phase-domain model
+
+* logic_case.sp brings the model, its parameters, the case's overrides and the stimulus levels,
+* and .csparam stop_time and step_time. benches/logic.py writes it into the run folder with the
+* compiled models and aitra_logic_cosim.vvp.
+.include logic_case.sp
+
+* MODEL
+Xmodel temp shift pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
++ ref div hi lo vctrl vreg phase aitra_model
+
+* STIMULUS
+Astimulus [rst_level write_level addr1_level addr0_level data7_level data6_level data5_level
++ data4_level data3_level data2_level data1_level data0_level run_level]
++ [rst_n write addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0 reference_run] stimulus_bridge
+
+* The stopped-reference case stops only the logic's copy of the reference.
+Areference [ref reference_run] ref_on reference_gate
+
+* LOGIC
+Alogic [data7 data6 data5 data4 data3 data2 data1 data0 addr1 addr0 write lo hi rst_n div ref_on]
++ [state3 state2 state1 state0 bad_ratio no_band_fits loss_of_lock lock band5 band4 band3 band2 band1
++ band0 n4 n3 n2 n1 n0 gate_en bypass hold preset pd] logic
+
+.model logic d_cosim simulation="ivlng" sim_args=["aitra_logic_cosim.vvp"]
+.model stimulus_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model reference_gate d_and(rise_delay=10p fall_delay=10p)
+
+.options method=trap
+.control
+set num_threads=1
+pre_osdi phase_pump.osdi
+pre_osdi phase_ring.osdi
+pre_osdi sampling_filter.osdi
+pre_osdi supply_pole.osdi
+pre_osdi window_trip.osdi
+tran $&step_time $&stop_time
+eprvcd ref_on div hi lo write pd preset hold bypass gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2
++ band1 band0 lock loss_of_lock no_band_fits bad_ratio state3 state2 state1 state0 > logic.vcd
+quit
+.endc
+.end

@@ -1,0 +1,139 @@
+# Runs of the logic bench and the cases judged on them. Times are in microseconds from the start of
+# the run. CTRL data: enable 1, bypass 2, power_down 4, restart 8. STATUS data 2 clears loss_of_lock.
+
+[[run]]
+name = "sequence"
+corner = "tt"
+stop_us = 103.5
+writes = [
+  {event = "ratio_in_pd", at_us = 0.4, register = "RATIO", data = 13},
+  {event = "bad_ratio_in_pd", at_us = 0.5, register = "RATIO", data = 20},
+  {event = "bypass_in_pd", at_us = 0.6, register = "CTRL", data = 6},
+  {event = "start_n13", at_us = 1.0, register = "CTRL", data = 1},
+  {event = "ratio_n14", at_us = 17.0, register = "RATIO", data = 14},
+  {event = "ratio_n15", at_us = 33.0, register = "RATIO", data = 15},
+  {event = "ratio_n16", at_us = 49.0, register = "RATIO", data = 16},
+  {event = "ratio_n12", at_us = 65.0, register = "RATIO", data = 12},
+  {event = "restart", at_us = 81.0, register = "CTRL", data = 9},
+  {event = "clear_loss", at_us = 102.0, register = "STATUS", data = 2},
+  {event = "power_down", at_us = 102.5, register = "CTRL", data = 5},
+]
+reference_stops = [{event = "reference_stop", at_us = 97.0, length_us = 0.4}]
+
+[[run]]
+name = "no_band"
+corner = "tt"
+stop_us = 18.5
+ring_scale = 1.3
+writes = [
+  {event = "start", at_us = 0.4, register = "CTRL", data = 1},
+  {event = "bypass", at_us = 17.0, register = "CTRL", data = 3},
+]
+
+[[run]]
+name = "offset"
+corner = "tt"
+stop_us = 40.0
+window_offset_mv = 1.5
+kpd_v_per_s = 14e6
+temperature = [[0.0, 27.0], [16.0, 27.0], [36.0, 125.0]]
+writes = [{event = "start", at_us = 0.4, register = "CTRL", data = 1}]
+
+[[run]]
+name = "closing"
+corner = "ss"
+stop_us = 80.4
+shift = [[0.0, -18.0], [16.7, -9.0], [32.7, 0.0], [48.7, 9.0], [64.7, 18.0]]
+writes = [
+  {event = "start_early", at_us = 0.4, register = "CTRL", data = 1},
+  {event = "restart_half_early", at_us = 16.4, register = "CTRL", data = 9},
+  {event = "restart_on_time", at_us = 32.4, register = "CTRL", data = 9},
+  {event = "restart_half_late", at_us = 48.4, register = "CTRL", data = 9},
+  {event = "restart_late", at_us = 64.4, register = "CTRL", data = 9},
+]
+
+[[case]]
+name = "register_write_in_pd"
+run = "sequence"
+check = "register_write_in_pd"
+events = ["ratio_in_pd", "bad_ratio_in_pd", "bypass_in_pd", "start_n13"]
+
+[[case]]
+name = "search_lock_n13"
+run = "sequence"
+check = "search_lock"
+ratio = 13
+events = ["start_n13", "ratio_n14"]
+
+[[case]]
+name = "search_lock_n14"
+run = "sequence"
+check = "search_lock"
+ratio = 14
+events = ["ratio_n14", "ratio_n15"]
+
+[[case]]
+name = "search_lock_n15"
+run = "sequence"
+check = "search_lock"
+ratio = 15
+events = ["ratio_n15", "ratio_n16"]
+
+[[case]]
+name = "search_lock_n16"
+run = "sequence"
+check = "search_lock"
+ratio = 16
+events = ["ratio_n16", "ratio_n12"]
+
+[[case]]
+name = "search_lock_n12"
+run = "sequence"
+check = "search_lock"
+ratio = 12
+events = ["ratio_n12", "restart"]
+
+[[case]]
+name = "ratio_write_locked"
+run = "sequence"
+check = "commanded_change"
+ratio = 12
+events = ["ratio_n12", "restart"]
+
+[[case]]
+name = "restart_locked"
+run = "sequence"
+check = "commanded_change"
+ratio = 12
+events = ["restart", "reference_stop"]
+
+[[case]]
+name = "reference_stop"
+run = "sequence"
+check = "reference_stop"
+events = ["reference_stop", "clear_loss"]
+
+[[case]]
+name = "power_down_from_lock"
+run = "sequence"
+check = "power_down"
+events = ["clear_loss", "power_down"]
+
+[[case]]
+name = "no_band_fits"
+run = "no_band"
+check = "no_band_fits"
+events = ["start", "bypass"]
+
+[[case]]
+name = "window_offset_lowest_gain"
+run = "offset"
+check = "no_toggling"
+events = ["start"]
+
+[[case]]
+name = "closing_phase_slow"
+run = "closing"
+check = "closing_phase"
+ratio = 16
+events = ["start_early", "restart_half_early", "restart_on_time", "restart_half_late", "restart_late"]
