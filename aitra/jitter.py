@@ -1,6 +1,7 @@
 """Jitter budget of the locked loop from impulse sensitivity, device noise and the fitted loop."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -72,7 +73,7 @@ def read_noise(path):
     that also has a 1overf contribution, and its white part is its total less that flicker.
     """
     try:
-        lines = open(path).read().splitlines()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise JitterError(f"noise table unreadable: {path}") from error
     if len(lines) < 3:
@@ -173,10 +174,13 @@ def periodic_interpolation(phase, values, points):
 def ring_noise(offsets, sensitivity_phase, sensitivity, bias_phase, frequency, bias_devices, stages=3):
     """One-sided PSD (s^2/Hz) of the free-running ring's time error.
 
-    Every device at bias point j adds white current W_j and flicker F_j(f) to the held node. With
-    h the time shift per charge there, the time error diffuses as <h^2 W> and the flicker enters
-    through <h sqrt(F)>, both averaged over the cycle, so S_x = (<h^2 W> + <h sqrt(F)>^2)/(2 pi f)^2.
-    The three stages are alike, so the node's figure is taken three times.
+    Every device at bias point j adds white current W_j (its level at the top of the table) and
+    flicker F_j(f) to the held node. With h the time shift per charge there, the time error diffuses
+    as <h^2 W> and the flicker enters through <h sqrt(F)>, both averaged over the cycle, so
+    S_x = (<h^2 W> + <h sqrt(F)>^2)/(2 pi f)^2 for each device. This is the relation of "A general
+    theory of phase noise in electrical oscillators" (IEEE JSSC, 1998) written for one-sided current
+    PSDs, and it gives Leeson's 2kT/P (f0/2Qf)^2 for the resistor of an LC tank. The three stages
+    are alike, so the node's figure is taken three times.
     """
     offsets = _grid(offsets)
     bias_phase = _finite("bias phases", bias_phase)
@@ -191,7 +195,7 @@ def ring_noise(offsets, sensitivity_phase, sensitivity, bias_phase, frequency, b
 
     white = 0.0
     flicker = np.zeros_like(offsets)
-    for name in names:
+    for name in sorted(names):
         level = np.array([table[name][0][-1] for table in bias_devices])
         white += np.mean(h ** 2 * level)
         amplitude = np.array([np.sqrt(interpolate(frequency, table[name][1], offsets))
@@ -257,7 +261,8 @@ def loop_transfers(loop, offsets):
     a, _, c = loop.matrices()
     z = np.exp(2j * math.pi * offsets / loop.reference_hz)
     systems = z[:, None, None] * np.eye(3) - a
-    own = np.linalg.solve(systems, np.broadcast_to(np.array([1.0, 0.0, 0.0]), (z.size, 3))[..., None])[..., 0] @ c
+    kick = np.broadcast_to(np.array([1.0, 0.0, 0.0]), (z.size, 3))[..., None]
+    own = np.linalg.solve(systems, kick)[..., 0] @ c
     return loop.response(offsets), (z - 1) * own
 
 

@@ -51,7 +51,7 @@ DIVIDER_EDGES = [(10e-15, 20e9)] * 8
 # DECKS
 
 def deck_body(name, values):
-    """A bench deck with its .param defaults replaced, less its title and include lines."""
+    """A bench deck with its .param defaults replaced, less its title and its models line."""
     path = BENCHES / f"{name}.sp"
     if not path.exists():
         raise SimulationError(f"bench deck missing: {path}")
@@ -59,11 +59,11 @@ def deck_body(name, values):
     unused = dict(values)
     body = []
     for line in lines[1:]:
-        if line.lower().startswith(".include") or line.lower() == ".end":
+        if line.strip().lower() in (".include models.spice", ".end"):
             continue
         if line.lower().startswith(".param"):
             for key in list(unused):
-                line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={unused[key]:.6g}", line)
+                line, count = re.subn(rf"^(\.param\s+{key}\s*=\s*)\S+$", rf"\g<1>{unused[key]:.9g}", line)
                 if count:
                     unused.pop(key)
         body.append(line)
@@ -120,17 +120,26 @@ def search_band(session, vreg, target=TARGET_HZ):
 # IMPULSE SENSITIVITY
 
 def kick_run(session, code, vreg, rate):
+    """Sensitivity from two kick trains of opposite charge, bias points and the ring's mean current.
+
+    The two trains are averaged, which cancels the part of the shift that grows with the square
+    of the charge. That part moved the sensitivity's mean by a fifth at 2 fC.
+    """
     period = 1.0 / rate
     kick_period = (KICK_CYCLES + 1.0 / KICKS) * period
     stop = WARM_UP + KICKS * kick_period + (KICK_CYCLES - 1) * period
-    t, ring, node1, node2, supply = ring_run(session, "jitter_kicks", code, vreg, stop, KICK_CURRENT,
-                                             kick_period, period / STEPS_PER_CYCLE)
-    started(t, ring, vreg, WARM_UP / 2)
-    rises = crossings(t, ring, vreg / 2)
-    rises = rises[rises > WARM_UP / 2]
     kicks = WARM_UP + KICK_EDGE + KICK_WIDTH / 2 + kick_period * np.arange(KICKS)
-    charge = KICK_CURRENT * (KICK_EDGE + KICK_WIDTH)
-    phase, sensitivity, period = jitter.sensitivity_from_kicks(rises, kicks, charge)
+    trains = []
+    for sign, tag in ((1, "jitter_kicks_in"), (-1, "jitter_kicks_out")):
+        t, ring, node1, node2, supply = ring_run(session, tag, code, vreg, stop, sign * KICK_CURRENT,
+                                                 kick_period, period / STEPS_PER_CYCLE)
+        started(t, ring, vreg, WARM_UP / 2)
+        rises = crossings(t, ring, vreg / 2)
+        rises = rises[rises > WARM_UP / 2]
+        charge = sign * KICK_CURRENT * (KICK_EDGE + KICK_WIDTH)
+        trains.append(jitter.sensitivity_from_kicks(rises, kicks, charge))
+    (phase, into, period), (other_phase, out_of, _) = trains
+    sensitivity = (into + jitter.periodic_interpolation(other_phase, out_of, phase)) / 2
 
     # bias points and mean current from settled cycles before the first kick
     first = rises[rises < WARM_UP - 4 * period][-1]

@@ -1,9 +1,10 @@
 * aitra jitter: charge-pump current noise with both switches on
-* Run by hand from a folder holding header.spice and cells.spice (the chargepump cell).
-.include header.spice
-.include cells.spice
+* By hand, models.spice holds the corner's model header and the netlists of the chargepump cell.
+.include models.spice
 
-.param vreg_v=1.45 vmid_v=1.45 icp=46u
+.param vreg_v=1.45
+.param vmid_v=1.45
+.param icp=46u
 
 * SUPPLIES AND INPUTS
 * Up and down are held on together, as in the overlap of every locked cycle.

@@ -1,10 +1,15 @@
 * aitra jitter: regulator output noise into the pass device and ring load
-* Run by hand from a folder holding header.spice and cells.spice (the regulator and vco cells).
-.include header.spice
-.include cells.spice
+* By hand, models.spice holds the corner's model header and the netlists of the regulator and vco cells.
+.include models.spice
 
-.param vctrl_v=1.45 iring=430u
-.param b5=0 b4=1 b3=0 b2=0 b1=0 b0=0
+.param vctrl_v=1.45
+.param iring=430u
+.param b5=0
+.param b4=1
+.param b3=0
+.param b2=0
+.param b1=0
+.param b0=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}

@@ -1,13 +1,21 @@
 * aitra jitter: charge kicks on the free-running ring
-* Run by hand from a folder holding header.spice and cells.spice (the vco cell).
-.include header.spice
-.include cells.spice
+* By hand, models.spice holds the corner's model header and the netlists of the vco cell.
+.include models.spice
 
 .param vreg_v=1.45
-.param b5=0 b4=1 b3=0 b2=0 b1=0 b0=0
-.param kick_a=100u kick_edge=20p kick_width=1p
-.param kick_start=30n kick_period=7.54n
-.param step=6.25p stop=60n
+.param b5=0
+.param b4=1
+.param b3=0
+.param b2=0
+.param b1=0
+.param b0=0
+.param kick_a=100u
+.param kick_edge=20p
+.param kick_width=1p
+.param kick_start=30n
+.param kick_period=7.54n
+.param step=6.25p
+.param stop=60n
 
 * SUPPLIES
 VDD vdd 0 PWL(0 0 2n {vdd})

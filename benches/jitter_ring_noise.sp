@@ -1,11 +1,17 @@
 * aitra jitter: device noise into a ring node held at one point of the cycle
-* Run by hand from a folder holding header.spice and cells.spice (the vco cell).
-.include header.spice
-.include cells.spice
+* By hand, models.spice holds the corner's model header and the netlists of the vco cell.
+.include models.spice
 
 .param vreg_v=1.45
-.param b5=0 b4=1 b3=0 b2=0 b1=0 b0=0
-.param v_ring=0.7 v_n1=0.7 v_n2=0.7
+.param b5=0
+.param b4=1
+.param b3=0
+.param b2=0
+.param b1=0
+.param b0=0
+.param v_ring=0.7
+.param v_n1=0.7
+.param v_n2=0.7
 
 * SUPPLIES
 VDD vdd 0 {vdd}

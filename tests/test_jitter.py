@@ -138,6 +138,23 @@ def test_white_noise_through_a_sine_sensitivity():
     assert np.allclose(psd, expected, rtol=2e-2)
 
 
+def test_lc_tank_resistor_gives_leeson():
+    # 1 GHz tank of 1 pF at 1 V with 1 kohm: Q = 6.28, P = 0.5 mW, L(1 MHz) = -129.8 dBc/Hz
+    carrier, capacitance, amplitude, resistance = 1e9, 1e-12, 1.0, 1e3
+    frequency = np.geomspace(1e3, 1e9, 61)
+    offsets = np.array([1e6, 4e6])
+    phase = np.arange(64) / 64
+    shape = -np.sin(2 * np.pi * phase) / (2 * np.pi * carrier * capacitance * amplitude)
+    white = 4 * jitter.BOLTZMANN * 300.15 / resistance
+    tables = flat_tables(16, white, 0.0, frequency)
+    psd = jitter.ring_noise(offsets, phase, shape, np.arange(16) / 16, frequency, tables, stages=1)
+    quality = 2 * np.pi * carrier * resistance * capacitance
+    power = amplitude ** 2 / (2 * resistance)
+    leeson = 2 * jitter.BOLTZMANN * 300.15 / power * (carrier / (2 * quality * offsets)) ** 2
+    assert jitter.phase_noise_dbc(psd, carrier) == pytest.approx(10 * np.log10(leeson), abs=0.05)
+    assert jitter.phase_noise_dbc(psd, carrier)[0] == pytest.approx(-129.8, abs=0.1)
+
+
 def test_flicker_passes_only_through_the_mean_sensitivity():
     frequency = np.geomspace(1e3, 1e9, 61)
     offsets = np.geomspace(1e5, 25e6, 40)
@@ -273,9 +290,9 @@ def test_noise_table_missing_or_garbled_fails(tmp_path):
 
 def test_deck_parameters_are_set_and_unknown_ones_fail():
     body = bench.deck_body("jitter_ring_noise", {"v_ring": 0.5, "b4": 0})
-    assert ".param v_ring=0.5 v_n1=0.7 v_n2=0.7" in body
-    assert ".param b5=0 b4=0 b3=0" in body
-    assert ".include" not in body and ".end\n" not in body
+    assert ".param v_ring=0.5\n.param v_n1=0.7\n" in body
+    assert ".param b5=0\n.param b4=0\n.param b3=0\n" in body
+    assert ".include" not in body and ".end" not in body.splitlines()
     with pytest.raises(SimulationError):
         bench.deck_body("jitter_ring_noise", {"no_such_param": 1.0})
     with pytest.raises(SimulationError):
