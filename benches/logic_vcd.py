@@ -34,7 +34,8 @@ class Trace:
     def at(self, name, time):
         """Value just after time; -1 for an unknown state."""
         times, values = self.times(name), self.values(name)
-        index = np.searchsorted(times, time, side="right") - 1
+        # A femtosecond of slack absorbs the rounding of integer VCD times into seconds.
+        index = np.searchsorted(times, time + 1e-15, side="right") - 1
         if index < 0:
             raise VcdError(f"{name} has no value at {time:g} s")
         return int(values[index])
@@ -76,6 +77,8 @@ def read_vcd(text):
     time = None
     for token in body.split():
         if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise VcdError(f"unreadable VCD time {token!r}")
             time = int(token[1:]) * unit
         elif token == "$dumpvars":
             time = 0.0 if time is None else time

@@ -1,58 +1,177 @@
 # Logic
 
-The logic is synthesizable SystemVerilog clocked by the reference (`ref_on`, the reference buffer's
-output that power-down never stops). A small part runs on the divided clock: the gated counter
-and the watchdog. It is not built yet, and it stands in the pending list as `logic` with its
-bench, reset test and flow. This note fixes the rules that it must keep.
+The logic is synthesizable SystemVerilog in `rtl/`. Almost all of it is clocked by `ref_on`, the
+reference buffer's output that power-down never stops, so the register port, the sequencer and the
+bypass bit work from reset with power_down set. The divided clock `div` clocks a small part of its
+own (`aitra_divided`): the gated counter for the band search and the lock detector, and the
+reference watchdog. The divided clock reaches about 100 MHz during the search at ff and −40 °C, so
+that domain is timed at 110 MHz.
+
+| file | contents |
+|---|---|
+| `aitra_logic.sv` | registers, sequencer, gate engine, lock detector, tracker, flags |
+| `aitra_divided.sv` | gated counter and watchdog in the divided-clock domain |
+| `aitra_sync.sv`, `aitra_reset_sync.sv` | two-flop synchroniser and reset synchroniser |
+| `aitra_logic_cosim.sv` | flat-vector wrapper for d_cosim |
+| `aitra_logic.f` | source list, in compile order, for every tool |
+
+## Crossings
+
+- The gate request crosses into the divided domain through a two-flop synchroniser. Both of its
+  edges see the same delay, so the counted window is 64 reference cycles within one count.
+- The count returns by a toggle handshake. The divided side holds the count and flips a toggle
+  when the gate closes, and the reference side reads the count when the synchronised toggle
+  moves. With no divided clock, the count is taken as 0 after 16 reference cycles.
+- `hi` and `lo` each pass a two-flop synchroniser before the tracker and the lock detector see them.
+- The watchdog reads a 3-bit Johnson count of reference edges through three synchronisers. One bit
+  moves per edge, so every sampled word is a real count. A single toggle would alias whenever two
+  reference edges fall between divided edges. The Johnson count tells a running reference from a
+  stopped one for divided clocks above 8.4 MHz.
+- Each domain has its own reset synchroniser on `rst_n`. Every flop is reset asynchronously, so
+  all outputs are known during reset whether or not a clock runs.
 
 ## Registers
 
-| register | address | fields |
+Writes are sampled on the rising edge of `ref_on`. Unlisted bits read 0 and are ignored.
+
+| register | address | bits | reset |
+|---|---|---|---|
+| CTRL | 0 | 0 enable, 1 bypass, 2 power_down, 3 restart (write only, reads 0) | 0x04 |
+| RATIO | 1 | 4:0 n | 16 |
+| STATUS | 2 | 0 lock, 1 loss_of_lock, 2 no_band_fits, 3 bad_ratio, 7:4 state | 0x00 |
+| BAND | 3 | 5:0 band in use (reads the forced band while forced), 6 force; writes set the forced band | 0x20 |
+
+- A RATIO write outside 12 to 16 is refused. n keeps its value and bad_ratio is set. An accepted
+  write clears bad_ratio and restarts the loop. Writing 1 to STATUS bit 3 also clears bad_ratio.
+- loss_of_lock is sticky and is cleared by writing 1 to STATUS bit 1.
+- no_band_fits is cleared when a new start-up begins.
+- The force bit overrides the band at once and stops the tracker. It is meant for test, with the
+  loop open or the gate closed.
+
+## Sequencer
+
+| state | code | pd | preset | hold | what happens |
+|---|---|---|---|---|---|
+| OFF | 0 | 1 | 1 | 1 | power_down set |
+| IDLE | 1 | 0 | 1 | 1 | powered, enable clear |
+| POWER | 2 | 0 | 1 | 1 | 50 cycles (1 µs) for bias and regulator; n loads |
+| SETTLE | 3 | 0 | 1 | 0 | 4 cycles on the trial band |
+| TRIAL | 4 | 0 | 1 | 0 | 64-cycle gate, then the count returns |
+| CLOSE | 5 | 0 | 1 | 1 | 4 cycles with the final band and the divider held |
+| ACQUIRE | 6 | 0 | 0 | 0 | loop closed, waiting for lock |
+| LOCKED | 7 | 0 | 0 | 0 | lock and gate_en high |
+| DRAIN | 8 | as before | as before | as before | 2 cycles with the gate closed before a commanded change |
+
+- Start-up runs OFF or IDLE, POWER, six search trials, CLOSE, ACQUIRE and LOCKED. n loads only in
+  OFF, IDLE and POWER, where the divider is held, and at least 49 cycles (over 900 ring cycles)
+  pass between the load and the release.
+- The band search is binary from the MSB, starting at code 32. A trial keeps its bit when the count
+  is above 64, because the ring runs fast and a higher code adds capacitance. One trial takes 73
+  reference cycles, so the six take 8.8 µs.
+- The preset and the divider hold are released by the same reference edge, at the end of CLOSE.
+- A commanded change is an accepted RATIO write, restart, or a change of enable or power_down while
+  the loop is starting or running. It clears lock, and with it gate_en, at the write edge, without
+  loss_of_lock. The sequencer then spends two cycles in DRAIN with every analog output unchanged,
+  so the divider is held and the band moves only once the gate has been closed for two cycles.
+  DRAIN leads to OFF, IDLE or POWER as the registers then say.
+- Power-down entry is a commanded change, so gate_en falls at the write edge and pd rises exactly
+  two reference cycles later.
+
+## Lock, loss of lock and the tracker
+
+- In ACQUIRE and LOCKED the gate engine runs back to back, one gate about every 70 cycles.
+- Lock asserts after two consecutive gates with a count of 64 ± 1 and neither comparator set at
+  the end of the gate. gate_en is the lock flop itself, so the ring path is open exactly while
+  lock is high.
+- loss_of_lock is set by two consecutive gates outside 64 ± 1, by the tracker at an end code, and
+  by the watchdog. Either of the first two drops lock and returns the sequencer to ACQUIRE with the
+  loop still closed.
+- no_band_fits is set by the tracker at an end code, and by a gate whose count is short at code 0
+  or long at code 63. The count rule is needed because a loop that slips cycles drives `hi` and
+  `lo` in turn and gives the tracker no direction.
+- The tracker acts only after a gate with its count in range. After 4 synchronised cycles outside
+  the window it steps the band by one (`hi` means the ring is slow, so the code goes down). It then
+  holds for 32 cycles. A step in the same direction waits for the hold to end, and a reverse step
+  is refused for the whole hold, with its outside cycles not counted. A step never touches lock.
+- The tracker, the lock detector and its loss and no_band_fits rules are blanked for 16 cycles
+  after the loop closes (every start, restart and RATIO write) and after the reference returns.
+
+## Watchdog
+
+The watchdog counts divided cycles with no new reference edge. It arms at the first reference edge
+that it sees after reset and fires after 4 divided cycles with none. Its output sets loss_of_lock
+and clears lock, and so gate_en, asynchronously, because no reference edge may come to clock them.
+The release comes through two reference flops, so the flags move again only on reference edges,
+and the sequencer then returns to ACQUIRE with the 16-cycle blanking. loss_of_lock stays set until
+it is cleared by a write.
+
+## Bypass
+
+The bypass bit is a plain register output clocked by `ref_on`. The output buffer's bypass path
+takes the reference from `ref_on` as well, so bypass gives a clock from reset, during start-up and
+after a failed calibration, whatever the sequencer does.
+
+## Co-simulation wrapper
+
+`aitra_logic_cosim` carries a timescale and has one input and one output vector, because d_cosim's
+vlnggen reorders ports. The read port is not brought out. In an ngspice instance, both bracket lists
+are given most significant bit first: `[in15 ... in0]` and `[out23 ... out0]`.
+
+| bits | input | bits | output |
+|---|---|---|---|
+| in[0] | ref_clk (`ref_on`) | out[0] | pd |
+| in[1] | div_clk | out[1] | preset |
+| in[2] | rst_n | out[2] | hold |
+| in[3] | hi | out[3] | bypass |
+| in[4] | lo | out[4] | gate_en |
+| in[5] | reg_write | out[9:5] | n[4:0] |
+| in[7:6] | reg_addr | out[15:10] | band[5:0] |
+| in[15:8] | reg_wdata | out[16] | lock |
+| | | out[17] | loss_of_lock |
+| | | out[18] | no_band_fits |
+| | | out[19] | bad_ratio |
+| | | out[23:20] | state[3:0] |
+
+The image is built with `iverilog -g2012 -o aitra_logic_cosim.vvp $(cat rtl/aitra_logic.f)
+rtl/aitra_logic_cosim.sv` and loaded with `.model logic d_cosim simulation="ivlng"
+sim_args=["aitra_logic_cosim.vvp"]`.
+
+## Checks
+
+Lint and elaboration:
+
+```
+verilator --lint-only -Wall --top-module aitra_logic_cosim rtl/waivers.vlt -f rtl/aitra_logic.f rtl/aitra_logic_cosim.sv
+yosys -p "read_slang -f rtl/aitra_logic.f rtl/aitra_logic_cosim.sv --top aitra_logic_cosim; hierarchy -check -top aitra_logic_cosim; proc; check -assert"
+```
+
+Verilator gives no warning with one waiver, for the read data that the wrapper leaves unconnected.
+
+The reset test (`benches/reset.py` with `benches/reset_tb.sv`, Icarus) holds reset with the
+reference stopped, releases it, then repeats with the reference running and stops it again. It
+samples every output 70 times, with `hi` and `lo` unknown as they are while the analog side is
+powered down, and prints `unknown_outputs`, the number of output ports that were ever x or z.
+
+The logic bench (`benches/logic.py`, deck `benches/logic.sp`) runs the logic through d_cosim
+around the phase-domain model, `aitra_model`, with the model's parameters for the run's corner.
+The schedules and cases are in `tests/cases/logic_cases.toml`. The model has no output buffer, so
+the gate is judged on gate_en and the bypass path on the bypass bit with `ref_on` running. The
+model's reference cannot stop, so the stopped-reference case stops the logic's copy of it.
+
+| case | run | what is checked |
 |---|---|---|
-| CTRL | 0 | enable, bypass, power_down (1 after reset), restart (self-clearing) |
-| RATIO | 1 | n[4:0]; a write outside 12 to 16 is refused, keeps the old value and sets bad_ratio; an accepted write restarts the loop |
-| STATUS | 2 | lock, loss_of_lock (sticky, cleared by writing 1), no_band_fits, bad_ratio, state |
-| BAND | 3 | band in use; force bit and forced band for test |
+| register_write_in_pd | sequence | n loads 13 with power_down set, a write of 20 is refused with bad_ratio, bypass asserts, pd stays high, `ref_on` runs |
+| search_lock_n12 to n16 | sequence | six trials, each count within 2.5 of the model's ring at V_mid and its bit kept or cleared by it, lock, 64 ± 1 counts before lock, no loss_of_lock or no_band_fits |
+| ratio_write_locked | sequence | 16 to 12 while locked: gate closed within a cycle, divider held two cycles later, band still until then, n moves only under hold, no loss_of_lock, gate_en equal to lock until lock returns |
+| restart_locked | sequence | as for the RATIO write, with n kept at 12 |
+| reference_stop | sequence | loss_of_lock set and gate_en and lock low before the reference returns, loss_of_lock sticky, lock again afterwards |
+| power_down_from_lock | sequence | loss_of_lock cleared by writing 1, pd rises 2.00 ± 0.05 reference cycles after gate_en falls, no loss_of_lock |
+| no_band_fits | no_band | every ring period 1.3 times the model's: no_band_fits and loss_of_lock set, the gate never opens, bypass asserts with `ref_on` running |
+| window_offset_lowest_gain | offset | both trip points moved 1.5 mV the same way, Kpd at 14 mV/ns, 27 to 125 °C over 20 µs after lock: no reverse band step, lock held, no loss_of_lock |
+| closing_phase_slow | closing | ss parameters, N = 16, reference shifted by −18, −9, 0, 9 and 18 ns at each closing: the search ends at code 0, lock, no no_band_fits or loss_of_lock |
 
-## Sequences
+The bench prints a line for every case, then `failures`, `cases` and `cpu_s`. A run that fails
+fails all of its cases.
 
-- The register port and the sequencer run from `ref_on`, so a register write reaches the logic
-  with power_down still set. Bypass also takes `ref_on`, so it gives a clock from reset.
-- Start-up powers the bias, regulator and ring with the filter preset at V_mid and the divider held
-  for at least 8 ring cycles while n loads, then runs the band search, closes the loop and waits
-  for lock.
-- The band search is binary from the most significant bit. A trial lets the ring settle for 4
-  cycles and counts the divided clock in its own domain over a 64-cycle reference gate. The bit is
-  kept when the count is above 64.
-- Lock asserts after two consecutive gates with a count of 64 ± 1 and both comparators inside the
-  window. loss_of_lock asserts after two consecutive gates outside 64 ± 1, when the window is left
-  and no band fits, or when the watchdog fires.
-- The tracker steps the band by one after 4 cycles outside the window, then holds for 32 cycles
-  and refuses a reverse step during the hold. At code 0 or 63 it sets no_band_fits instead.
-
-## Output gate and power-down
-
-- The ring-path gate is open only while lock is high. It closes whenever lock falls, whatever the
-  cause (loss_of_lock, a RATIO write, restart, enable low or power-down). A commanded change holds
-  the divider and changes the band only after the gate has closed, so the band search never
-  reaches clk_out.
-- Power-down entry closes the gate first, waits two reference cycles, and only then asserts pd to
-  the analog blocks. The output buffer also forces its ring side closed in power-down without
-  cutting a pulse short (bench `outbuf` toggles pd at 16 ring phases), so the order protects the
-  regulator as well as the output.
-- The watchdog in the divided-clock domain sees no reference edge for 4 divided cycles and then
-  sets loss_of_lock, clears lock and the gate request asynchronously. Their release is synchronised
-  to the reference, because the reference-clocked flags cannot move while the reference is stopped.
-
-## Bench cases the logic must carry
-
-| case | what is checked |
-|---|---|
-| band search and lock at N = 12 to 16 | counts against the model's ring, lock flag, no loss_of_lock |
-| calibration that can't succeed | no_band_fits and loss_of_lock set, gate closed, bypass still clocks |
-| RATIO write while locked (16 to 12) | lock falls without loss_of_lock, gate closes before the divider is held, no clk_out edge until lock |
-| restart while locked | as for a RATIO write |
-| reference stopped while locked | loss_of_lock rises and the gate closes while the reference is still stopped |
-| register write and bypass with power_down set | the write takes effect and bypass clocks, from reset |
-| power-down from lock | gate closed two reference cycles before pd reaches the blocks |
-| comparators offset to the trip row's limit | no band toggling |
+The fault `tests/faults/logic_search_compare.patch` makes the search keep a bit when the count is
+below 64.
