@@ -120,3 +120,22 @@ Each entry is a design failure met while building Aitra, with its cause and the 
   run (over 53 CPU minutes, against 35 to 38 at tt and ss). Not fixed; the ff loop is listed as
   pending until the two-run form of the specification replaces it at that corner.
 
+
+## Model
+
+- The phase-domain oscillator ran 9% fast at N = 12 and 6.7% fast at N = 16, because it divided by N - 1. OpenVAF (as installed here) compiles `2 * (0.5 + 0.5 * tanh(x))` as `tanh(x)`: a bit taken as `0.5 + 0.5 * tanh(...)` came out as -1 when multiplied by 2. Other factors (8, 0.41) were right. A four-line module with one such variable shows it at the operating point. The oscillator now takes its band and ratio bits as a logistic, `1 / (1 + exp((0.5 - V) / width))`, which compiles correctly, and the run checks the settled error against the error that the fitted law predicts.
+
+## Jitter estimate
+
+- The first kick train gave every kick the same -26 ps shift and moved the ring's period by 1.3%.
+  An ngspice PULSE of zero width holds its top level for the rest of the run, so the kick current
+  never ended. Fixed with a 1 ps width and the kick charge taken as I·(edge + width).
+- Kicks of +2 fC and -2 fC gave the same rms sensitivity within 1%, but a mean (the part that
+  carries flicker) 25% apart. The shift has a term in the square of the charge. Fixed by averaging
+  two kick trains of opposite sign.
+- The regulator's share is 6.0 ps at tt against the 3.5 ps planned. The OTA input pair (xi1, xi2,
+  4 µm by 0.5 µm) puts 124 nV/√Hz of flicker on vreg at 100 kHz, and a type-I loop suppresses a
+  ring's flicker only by f/G. Open: a larger input pair in spice/regulator.sp.
+- The filter's share is 4.1 ps at tt against the 3.5 ps planned for filter and pump together. The
+  slave switch leaves k·kT/C_S on the control line every cycle, 84% of the filter's noise with
+  C_S at 0.25 pF. Open: a larger C_S with C_M scaled to keep k, or a higher Kpd.
