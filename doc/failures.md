@@ -139,3 +139,14 @@ Each entry is a design failure met while building Aitra, with its cause and the 
 - The filter's share is 4.1 ps at tt against the 3.5 ps planned for filter and pump together. The
   slave switch leaves k·kT/C_S on the control line every cycle, 84% of the filter's noise with
   C_S at 0.25 pF. Open: a larger C_S with C_M scaled to keep k, or a higher Kpd.
+
+## Logic
+
+- The watchdog fired during the band search with the reference running. It sampled a reference
+  toggle on the divided clock, and a divided clock slower than the reference saw two toggles between
+  its edges and no change. Fixed with a 3-bit Johnson count of reference edges, which tells a
+  running reference from a stopped one down to 8.4 MHz, and a watchdog that arms at the first edge.
+- A calibration that could not succeed ended with the band stepped up from code 0 and no_band_fits
+  clear. The loop slipped cycles, so hi and lo came in turn and the tracker read a fast ring. Fixed
+  by letting the tracker act only after a gate whose count is 64 ± 1, and by setting no_band_fits
+  from a short count at code 0 or a long count at code 63.
