@@ -32,7 +32,7 @@ Aband [band5 band4 band3 band2 band1 band0] [band5_level band4_level band3_level
 + band1_level band0_level] bridge_out
 
 * DETECTOR AND FILTER
-Npump phase shift pump_level vp 0 pump
+Npump phase shift temp pump_level vp 0 pump
 Nfilter vp master vctrl vmid 0 master_level slave_level preset_level filter
 
 * REGULATOR AND RING
@@ -64,7 +64,8 @@ Aflags [hi lo] [hi_level lo_level] bridge_out
 .model decide d_buffer(rise_delay={window_decide} fall_delay={window_decide} inertial_delay=false)
 .model flop d_dff(clk_delay={model_logic_delay} set_delay={model_logic_delay} reset_delay={model_logic_delay}
 + rise_delay={model_bridge_delay} fall_delay={model_bridge_delay} ic=0)
-.model pump phase_pump f_ref={model_f_ref} cp={filter_cp} kpd={pump_kpd} mismatch={pump_mismatch}
+.model pump phase_pump f_ref={model_f_ref} cp={filter_cp} kpd_cold={pump_kpd_cold} kpd_room={pump_kpd_room}
++ kpd_hot={pump_kpd_hot} mismatch={pump_mismatch}
 + offset={pump_offset} window={pump_window}
 .model filter sampling_filter cp={filter_cp} cm={filter_cm} cs={filter_cs} ron={filter_ron}
 .model regulator supply_pole pole={regulator_pole}

@@ -1,20 +1,26 @@
 `include "disciplines.vams"
 
-module phase_pump(phase, shift, gate, vp, vss);
-    inout phase, shift, gate, vp, vss;
-    electrical phase, shift, gate, vp, vss;
+module phase_pump(phase, shift, temp, gate, vp, vss);
+    inout phase, shift, temp, gate, vp, vss;
+    electrical phase, shift, temp, gate, vp, vss;
 
     parameter real f_ref = 50e6 from (0:inf);
     parameter real cp = 2.5e-12 from (0:inf);
-    parameter real kpd = 17e6 from (0:inf);        // V/s at the control line
+    parameter real temp_cold = -40, temp_room = 27, temp_hot = 125;
+    parameter real kpd_cold = 17e6, kpd_room = 17e6, kpd_hot = 17e6;    // V/s at the control line
     parameter real mismatch = 0.0;                 // (up - down) / mean
     parameter real offset = 0.0;                   // control line at zero error, V
     parameter real window = 2e-9 from (0:inf);     // length of the gate from the reference edge
     parameter real shift_unit = 1e-9 from (0:inf); // seconds of reference delay per volt
 
-    real error, charge;
+    real t, kpd, error, charge;
 
     analog begin
+        t = min(max(V(temp), temp_cold), temp_hot);
+        kpd = kpd_cold * (t - temp_room) * (t - temp_hot) / ((temp_cold - temp_room) * (temp_cold - temp_hot))
+            + kpd_room * (t - temp_cold) * (t - temp_hot) / ((temp_room - temp_cold) * (temp_room - temp_hot))
+            + kpd_hot * (t - temp_cold) * (t - temp_room) / ((temp_hot - temp_cold) * (temp_hot - temp_room));
+
         // Divided edge minus reference edge. The reference moves late by V(shift) units.
         error = -V(phase) / f_ref - V(shift) * shift_unit;
 

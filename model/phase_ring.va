@@ -1,7 +1,7 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-`define BIT(node) (0.5 + 0.5 * tanh((V(node) - 0.5) / width))
+`define BIT(node) (1.0 / (1.0 + exp(min(max((0.5 - V(node)) / width, -50.0), 50.0))))
 `define BLEND(cold_value, room_value, hot_value) (cold * (cold_value) + room * (room_value) + hot * (hot_value))
 
 module phase_ring(vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, n2, n1, n0, stop,
@@ -41,7 +41,7 @@ module phase_ring(vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, 
     parameter real restore = 1e8 from (0:inf);         // amplitude correction of the phasor, 1/s
     parameter real held_level = 0.2 from (0:inf);
 
-    real t, cold, room, hot, b5, b4, b3, b2, b1, b0, ratio, held;
+    real t, cold, room, hot, b5, b4, b3, b2, b1, b0, m4, m3, m2, m1, m0, ratio, held;
     real period, kv, bend, x, f_ring, rate, omega, magnitude, re, im, divided_sine;
 
     analog begin
@@ -54,8 +54,8 @@ module phase_ring(vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, 
         // band and ratio
         b5 = `BIT(band5); b4 = `BIT(band4); b3 = `BIT(band3);
         b2 = `BIT(band2); b1 = `BIT(band1); b0 = `BIT(band0);
-        ratio = 16 * `BIT(n4) + 8 * `BIT(n3) + 4 * `BIT(n2) + 2 * `BIT(n1) + `BIT(n0);
-        ratio = max(ratio, 1.0);
+        m4 = `BIT(n4); m3 = `BIT(n3); m2 = `BIT(n2); m1 = `BIT(n1); m0 = `BIT(n0);
+        ratio = max(16 * m4 + 8 * m3 + 4 * m2 + 2 * m1 + m0, 1.0);
         held = min(max(V(stop), 0.0), 1.0);
 
         // ring frequency

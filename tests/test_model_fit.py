@@ -1,0 +1,204 @@
+import math
+
+import numpy as np
+import pytest
+
+from aitra import fit
+from aitra.fit import FitError
+
+VMID = {-40.0: 1.45, 27.0: 1.42, 125.0: 1.39}
+PERIOD = {-40.0: 0.95, 27.0: 1.0, 125.0: 1.08}
+STEPS = [0.02, 0.04, 0.08, 0.16, 0.32, 0.64]
+KV = {-40.0: 0.8, 27.0: 0.9, 125.0: 1.0}
+KV_STEPS = [0.0, 0.0, 0.01, 0.0, 0.02, 0.05]
+BEND = -0.5
+DETECTOR = {"kpd_mv_per_ns": 17.0, "cp_mismatch_pct": 2.0, "filter_offset_mv": -0.2, "filter_memory": 0.45,
+            "phase_master_start_ns": 3.5, "phase_master_end_ns": 9.8, "phase_reset_start_ns": 10.4,
+            "phase_reset_end_ns": 14.2}
+REGULATOR = {"reg_bw_mhz": 45.0}
+WINDOW = {"window_hi_mv": 21.0, "window_lo_mv": -22.0, "hysteresis_mv": 1.0}
+
+
+def law(temp, code, volts):
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    period = PERIOD[temp] + sum(b * s for b, s in zip(bits, STEPS))
+    kv = KV[temp] + sum(b * s for b, s in zip(bits, KV_STEPS))
+    x = volts - VMID[temp]
+    return 1e9 / period * math.exp(kv * x + 0.5 * BEND * x * x)
+
+
+def table(codes=range(64)):
+    result = {"codes": list(codes), "vmid": dict(VMID), "voltages": {}, "freq_hz": {}}
+    for temp, mid in VMID.items():
+        volts = {"low": mid - 0.1, "mid": mid, "high": mid + 0.1}
+        result["voltages"][temp] = volts
+        result["freq_hz"][temp] = {level: [law(temp, code, v) for code in codes] for level, v in volts.items()}
+    return result
+
+
+# RING
+
+def test_ring_law_recovered():
+    codes, volts, freqs = fit.ring_rows(table(), 27.0)
+    ring = fit.fit_ring_temperature(codes, volts, freqs)
+    assert ring["period"] == pytest.approx(1.0, rel=1e-9)
+    assert ring["steps"] == pytest.approx(STEPS, rel=1e-9)
+    assert ring["kv"] == pytest.approx(0.9, rel=1e-9)
+    assert ring["kv_steps"] == pytest.approx(KV_STEPS, abs=1e-9)
+    assert ring["bend"] == pytest.approx(BEND, rel=1e-9)
+    assert ring["residual"] < 1e-9
+    assert fit.ring_frequency(ring, 37, 1.47) == pytest.approx(law(27.0, 37, 1.47), rel=1e-9)
+
+
+def test_json_keys_are_read_as_temperatures():
+    text = table()
+    text["voltages"] = {str(k): v for k, v in text["voltages"].items()}
+    text["freq_hz"] = {str(k): v for k, v in text["freq_hz"].items()}
+    codes, volts, freqs = fit.ring_rows(text, -40.0)
+    assert volts[1] == pytest.approx(1.45)
+    assert freqs[0, 1] == pytest.approx(law(-40.0, 0, 1.45))
+
+
+def test_nearest_band_picks_the_closest_frequency():
+    ring = fit.fit_ring_temperature(*fit.ring_rows(table(), 27.0))
+    target = law(27.0, 20, 1.42) * 1.001
+    assert fit.nearest_band(ring, target) == 20
+
+
+def test_temperature_blend_passes_through_its_points():
+    for temp in fit.TEMPERATURES:
+        weights = fit.temperature_weights(temp)
+        assert weights == pytest.approx([1.0 if point == temp else 0.0 for point in fit.TEMPERATURES], abs=1e-12)
+    assert sum(fit.temperature_weights(60.0)) == pytest.approx(1.0)
+    assert fit.temperature_weights(200.0) == pytest.approx(fit.temperature_weights(125.0))
+
+
+def test_parameter_set_blends_like_the_table():
+    params, rings, summary = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
+    for temp in fit.TEMPERATURES:
+        ring = fit.ring_at(params, temp)
+        assert fit.ring_frequency(ring, 45, VMID[temp] + 0.05) == pytest.approx(law(temp, 45, VMID[temp] + 0.05),
+                                                                                rel=1e-6)
+    assert summary["ring_residual_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("garble", ["missing_temperature", "nan", "short_row", "voltages_swapped", "zero"])
+def test_garbled_ring_table_fails(garble):
+    bad = table()
+    if garble == "missing_temperature":
+        del bad["freq_hz"][125.0]
+    elif garble == "nan":
+        bad["freq_hz"][27.0]["mid"][5] = float("nan")
+    elif garble == "short_row":
+        bad["freq_hz"][27.0]["high"] = bad["freq_hz"][27.0]["high"][:-1]
+    elif garble == "voltages_swapped":
+        low = bad["voltages"][27.0]["low"]
+        bad["voltages"][27.0]["low"] = bad["voltages"][27.0]["high"]
+        bad["voltages"][27.0]["high"] = low
+    else:
+        bad["freq_hz"][-40.0]["low"][0] = 0.0
+    with pytest.raises(FitError):
+        fit.parameters(bad, DETECTOR, REGULATOR, WINDOW)
+
+
+def test_table_far_from_the_additive_period_fails():
+    bad = table()
+    bad["freq_hz"][27.0]["mid"][63] *= 1.2
+    with pytest.raises(FitError):
+        fit.parameters(bad, DETECTOR, REGULATOR, WINDOW)
+
+
+# DETECTOR, FILTER, WINDOW
+
+def test_filter_capacitors_give_the_measured_memory():
+    cp, cm, cs = fit.filter_capacitors(0.45)
+    a, k = cm / (cp + cm), cm / (cm + cs)
+    assert cp == pytest.approx(fit.FILTER_CP)
+    assert k == pytest.approx(fit.FILTER_SHARE)
+    assert 1 - k * (1 - a) == pytest.approx(0.45)
+    for memory in (0.0, 0.2, 1.0, float("nan"), "x"):
+        with pytest.raises(FitError):
+            fit.filter_capacitors(memory)
+
+
+def test_kpd_per_temperature_where_measured():
+    gains = fit.pump_gains({"kpd_mv_per_ns": 17.0, "kpd_m40c_mv_per_ns": 15.0, "kpd_125c_mv_per_ns": 19.0})
+    assert gains == {-40.0: pytest.approx(15e6), 27.0: pytest.approx(17e6), 125.0: pytest.approx(19e6)}
+    gains = fit.pump_gains({"kpd_mv_per_ns": 17.0, "kpd_m40c_mv_per_ns": 19.0, "kpd_125c_mv_per_ns": 15.0})
+    assert gains[-40.0] == pytest.approx(19e6) and gains[125.0] == pytest.approx(15e6)
+    for bad in ({}, {"kpd_mv_per_ns": -3.0}, {"kpd_mv_per_ns": "abc"}):
+        with pytest.raises(FitError):
+            fit.pump_gains(bad)
+
+
+def test_window_trips_carry_half_the_hysteresis():
+    high, low, hysteresis = fit.window_trips(WINDOW)
+    assert high == pytest.approx(21.5e-3)
+    assert low == pytest.approx(22.5e-3)
+    assert hysteresis == pytest.approx(1e-3)
+    with pytest.raises(FitError):
+        fit.window_trips({"window_hi_mv": -21.0, "window_lo_mv": 22.0, "hysteresis_mv": 1.0})
+    with pytest.raises(FitError):
+        fit.window_trips({"window_hi_mv": 21.0, "window_lo_mv": -22.0})
+
+
+def test_phase_edges_out_of_order_fail():
+    bad = dict(DETECTOR, phase_master_end_ns=11.0)
+    with pytest.raises(FitError):
+        fit.parameters(table(), bad, REGULATOR, WINDOW)
+
+
+def test_pump_sign_conventions():
+    params, _, _ = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
+    assert params["pump_mismatch"] == pytest.approx(0.02)
+    assert params["pump_offset"] == pytest.approx(-0.2e-3)
+    assert params["pump_kpd_room"] == pytest.approx(17e6)
+    assert params["regulator_pole"] == pytest.approx(45e6)
+
+
+# FILES
+
+def test_render_and_read_round_trip(tmp_path):
+    params, rings, _ = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
+    params.update(fit.ring_rate_parameters(params, rings, 27.0))
+    path = fit.write(params, "tt", "test tables", tmp_path / "params_tt.sp")
+    assert path.read_text().splitlines()[0].startswith("* Generated by aitra/fit.py")
+    back = fit.read(path)
+    assert set(back) == set(params)
+    for name, value in params.items():
+        assert back[name] == pytest.approx(value, rel=1e-8)
+
+
+def test_ring_rate_set_matches_the_fitted_ring():
+    params, rings, _ = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
+    values = fit.ring_rate_parameters(params, rings, 27.0)
+    for code in (0, 8, 37, 63):
+        weights = sum(values[f"vco_w{bit}"] for bit in range(6) if (code >> bit) & 1)
+        assert values["vco_f_zero"] * math.exp(-weights) == pytest.approx(law(27.0, code, 1.42), rel=0.07)
+    assert values["chargepump_icp"] / params["filter_cp"] == pytest.approx(17e6)
+    assert values["window_delta"] + values["window_offset_high"] == pytest.approx(21e-3)
+    assert values["window_delta"] + values["window_offset_low"] == pytest.approx(22e-3)
+    with pytest.raises(FitError):
+        fit.ring_rate_parameters(params, rings, 60.0)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(FitError):
+        fit.read(tmp_path / "absent.sp")
+    path = tmp_path / "garbled.sp"
+    path.write_text("* nothing\n.param ring_kv_room = 1.1x\n")
+    with pytest.raises(FitError):
+        fit.read(path)
+    path.write_text("* no parameters\n")
+    with pytest.raises(FitError):
+        fit.read(path)
+
+
+def test_committed_typical_set_is_generated():
+    path = fit.MODEL_DIR / "params_tt.sp"
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("* Generated by aitra/fit.py from the tt block benches")
+    params = fit.read(path)
+    ring = fit.ring_at(params, 27.0)
+    frequencies = [fit.ring_frequency(ring, code, ring["vmid"]) for code in range(64)]
+    assert np.all(np.diff(frequencies) < 0)
