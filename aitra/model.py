@@ -184,3 +184,47 @@ def gain_span(memory=0.25, share=0.75, bandwidth_min=2e6, peaking_max=1.5, **opt
     lowest = solve(lambda g: bandwidth(loop(g)) >= bandwidth_min, 1e5, 5e7)
     highest = solve(lambda g: not loop(g).stable() or peaking_db(loop(g)) > peaking_max, 1e5, 5e7)
     return lowest, highest
+
+
+# RESPONSE FROM A SIMULATED STEP
+
+def divided_step(errors, step, settled):
+    """Divided-edge shift per reference cycle, in shares of the step.
+
+    errors are the detector errors at the reference edges from the first moved edge on, and settled
+    is the error before the step; the reference moves late by step.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 8 or not np.all(np.isfinite(errors)):
+        raise ModelError("need eight or more finite errors after the step")
+    if not (math.isfinite(step) and step != 0 and math.isfinite(settled)):
+        raise ModelError(f"step {step!r} and settled error {settled!r} must be finite, the step non-zero")
+    return (errors - settled) / step + 1.0
+
+
+def step_closed_loop(shifts, frequency, reference_hz=REFERENCE_HZ, tolerance=0.02):
+    """Closed-loop transfer at frequencies in Hz from the divided-edge step response.
+
+    The impulse response is the first difference of the step response, which must have settled to the
+    whole step at the end of the record.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if abs(shifts[-4:].mean() - 1.0) > tolerance or np.ptp(shifts[-4:]) > tolerance:
+        raise ModelError(f"the step response ends at {shifts[-1]:.3f} of the step, not settled")
+    impulse = np.diff(np.concatenate([[0.0], shifts]))
+    cycles = np.arange(impulse.size)
+    z = np.exp(-2j * math.pi * np.outer(np.atleast_1d(frequency), cycles) / reference_hz)
+    return z @ impulse
+
+
+def figures_from_step(shifts, reference_hz=REFERENCE_HZ):
+    """-3 dB bandwidth (Hz) and peaking (dB) of a closed loop from its divided-edge step response."""
+    grid = frequency_grid(reference_hz)
+    level = 20 * np.log10(np.abs(step_closed_loop(shifts, grid, reference_hz)))
+    below = np.nonzero(level < -3.0103)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("no -3 dB point below half the reference")
+    k = below[0]
+    fraction = (-3.0103 - level[k - 1]) / (level[k] - level[k - 1])
+    width = float(np.exp(np.log(grid[k - 1]) + fraction * (np.log(grid[k]) - np.log(grid[k - 1]))))
+    return width, float(max(level.max(), 0.0))
