@@ -85,9 +85,10 @@ def overrides(run, params):
         offset = run["window_offset_mv"] * 1e-3
         lines["window_trip_high"] = params["window_trip_high"] - offset
         lines["window_trip_low"] = params["window_trip_low"] + offset
-    if "kpd_v_per_s" in run:
+    if run.get("lowest_kpd"):
+        lowest = min(params[f"pump_kpd_{where}"] for where in ("cold", "room", "hot"))
         for where in ("cold", "room", "hot"):
-            lines[f"pump_kpd_{where}"] = run["kpd_v_per_s"]
+            lines[f"pump_kpd_{where}"] = lowest
     return lines
 
 
@@ -439,8 +440,9 @@ def case_closing_phase(trace, events, params, case):
         problems += [f"{name}: {text}" for text in search]
         if trace.at("lock", end - PERIOD) != 1:
             problems.append(f"{name}: not locked")
+        # loss_of_lock is sticky, so each restart is followed by a write that clears it.
         for flag in ("no_band_fits", "loss_of_lock"):
-            if ever(trace, flag, 1, start + PERIOD, end):
+            if ever(trace, flag, 1, start + 0.3e-6, end):
                 problems.append(f"{name}: {flag} set")
     return problems
 

@@ -114,6 +114,12 @@ def test_params_reader_and_ring_table(tmp_path):
     assert logic.ring_hz(params, 1, 125.0) == pytest.approx(1e9 / 1.26)
     scaled = logic.overrides({"ring_scale": 2.0}, params)
     assert scaled["ring_period_room"] == pytest.approx(2.5)
+    assert scaled["ring_step5_hot"] == pytest.approx(0.64)
+    params.update(pump_kpd_cold=15e6, pump_kpd_hot=12e6, window_trip_high=20e-3, window_trip_low=19e-3)
+    weakest = logic.overrides({"lowest_kpd": True, "window_offset_mv": 1.5}, params)
+    assert weakest["pump_kpd_room"] == weakest["pump_kpd_cold"] == pytest.approx(12e6)
+    assert weakest["window_trip_high"] == pytest.approx(18.5e-3)
+    assert weakest["window_trip_low"] == pytest.approx(20.5e-3)
     path.write_text(".param ring_period_room = fast\n")
     with pytest.raises(logic.LogicBenchError):
         logic.read_params(path)

@@ -35,7 +35,7 @@ name = "offset"
 corner = "tt"
 stop_us = 40.0
 window_offset_mv = 1.5
-kpd_v_per_s = 14e6
+lowest_kpd = true
 temperature = [[0.0, 27.0], [16.0, 27.0], [36.0, 125.0]]
 writes = [{event = "start", at_us = 0.4, register = "CTRL", data = 1}]
 
@@ -47,9 +47,13 @@ shift = [[0.0, -18.0], [16.7, -9.0], [32.7, 0.0], [48.7, 9.0], [64.7, 18.0]]
 writes = [
   {event = "start_early", at_us = 0.4, register = "CTRL", data = 1},
   {event = "restart_half_early", at_us = 16.4, register = "CTRL", data = 9},
+  {event = "clear_half_early", at_us = 16.6, register = "STATUS", data = 2},
   {event = "restart_on_time", at_us = 32.4, register = "CTRL", data = 9},
+  {event = "clear_on_time", at_us = 32.6, register = "STATUS", data = 2},
   {event = "restart_half_late", at_us = 48.4, register = "CTRL", data = 9},
+  {event = "clear_half_late", at_us = 48.6, register = "STATUS", data = 2},
   {event = "restart_late", at_us = 64.4, register = "CTRL", data = 9},
+  {event = "clear_late", at_us = 64.6, register = "STATUS", data = 2},
 ]
 
 [[case]]
