@@ -1,4 +1,4 @@
-"""Jitter estimate at tt: ring impulse sensitivity, device noise at bias points, and the fitted loop."""
+"""Jitter estimate from the ring's impulse sensitivity, device noise at bias points and the fitted loop."""
 
 import argparse
 import json
@@ -35,6 +35,7 @@ KICK_WIDTH = 1e-12               # ngspice holds a pulse of zero width high for 
 WARM_UP = 25e-9
 STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
+REGULATION_V = 0.02
 
 CP = 2.45e-12                    # sampfilt XCp, 35 um square
 CM = 0.92e-12                    # sampfilt XCm, 21.5 um square
@@ -155,14 +156,20 @@ def kick_run(session, code, vreg, rate):
 
 # DEVICE NOISE
 
-def noise_run(session, deck, tag, values):
+def noise_run(session, deck, tag, values, check=None):
+    """Device noise table of one deck; check names a printed operating-point figure to return."""
     data = session.workdir / f"{deck}.dat"
     if data.exists():
         data.unlink()
-    session.run(tag, deck_body(deck, values))
+    printed = session.run(tag, deck_body(deck, values))
     if not data.exists():
         raise SimulationError(f"{tag}: ngspice wrote no noise table")
-    return jitter.read_noise(data.rename(session.workdir / f"{tag}.dat"))
+    frequency, devices = jitter.read_noise(data.rename(session.workdir / f"{tag}.dat"))
+    if check is None:
+        return frequency, devices
+    if check not in printed:
+        raise SimulationError(f"{tag}: no {check} printed")
+    return frequency, devices, printed[check]
 
 
 def ring_bias_noise(session, code, vreg, bias):
@@ -219,14 +226,19 @@ def measure(session, loop_gain, kpd_mv_per_ns=17.0, vreg=VREG, code=None, cp=CP,
 
     # regulator at vreg
     values = dict(band_bits(code), vctrl_v=vreg, iring=kicks["current"])
-    grid, devices = noise_run(session, "jitter_regulator_noise", "jitter_regulator_noise", values)
+    grid, devices, settled = noise_run(session, "jitter_regulator_noise", "jitter_regulator_noise", values,
+                                       "vreg_dc")
+    if abs(settled - vreg) > REGULATION_V:
+        raise MeasurementError(f"regulator holds vreg at {settled:.3f} V for {vreg:.3f} V: not regulating")
     white, flicker = summed(jitter.select_devices(devices, ("xreg.", "xvco.xmp.")))
     regulator = jitter.supply_noise(offsets, grid, white + flicker, kv)
 
     # charge pump with both switches on
     icp = kpd * cp
     values = dict(vreg_v=vreg, vmid_v=vreg, icp=icp)
-    grid, devices = noise_run(session, "jitter_pump_noise", "jitter_pump_noise", values)
+    grid, devices, net = noise_run(session, "jitter_pump_noise", "jitter_pump_noise", values, "net_current")
+    if abs(net) > 0.5 * icp:
+        raise MeasurementError(f"pump nets {net * 1e6:.1f} uA with both switches on: a side is not biased")
     white, flicker = summed(jitter.select_devices(devices, ("xcp.",)))
     pump = jitter.pump_noise(offsets, grid, white[-1], white + flicker, on_time, icp)
 

@@ -30,7 +30,8 @@ HSENSE isense 0 VHP 1
 .control
 set num_threads=1
 op
-print i(VHP) v(xcp.drain) v(xcp.bias) v(xcp.source)
+let net_current = i(VHP)
+print net_current
 noise v(isense) VDN dec 10 1e4 1e9 1
 setplot noise1
 set wr_vecnames

@@ -37,7 +37,8 @@ RLOAD vreg 0 {vctrl_v/iring}
 .control
 set num_threads=1
 op
-print v(vreg) v(gate)
+let vreg_dc = v(vreg)
+print vreg_dc
 noise v(vreg) VCTRL dec 10 1e4 1e9 1
 setplot noise1
 set wr_vecnames
