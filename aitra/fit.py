@@ -181,13 +181,18 @@ def window_trips(window):
 
 # PARAMETER SET
 
-def parameters(table, detector, regulator, window):
-    """Model parameters by name, and a summary of the fit quality."""
+def fit_rings(table):
+    """The ring law at each fitted temperature, refused where the additive period misses a band."""
     rings = {temp: fit_ring_temperature(*ring_rows(table, temp)) for temp in TEMPERATURES}
     worst = max(ring["residual"] for ring in rings.values())
     if worst > RING_RESIDUAL_LIMIT:
         raise FitError(f"the additive period misses a band by {worst * 100:.1f}%")
+    return rings
 
+
+def parameters(table, detector, regulator, window, corner_temp=None):
+    """Model parameters by name; with corner_temp, also the cells at the ring's rate at that temperature."""
+    rings = fit_rings(table)
     params = {
         "model_f_ref": REFERENCE_HZ,
         "model_period": 1 / REFERENCE_HZ,
@@ -229,8 +234,9 @@ def parameters(table, detector, regulator, window):
     high, low, hysteresis = window_trips(window)
     params.update(window_trip_high=high, window_trip_low=low, window_hysteresis=hysteresis,
                   window_decide=WINDOW_DECIDE)
-    summary = {"ring_residual_pct": worst * 100}
-    return params, rings, summary
+    if corner_temp is not None:
+        params.update(ring_rate_parameters(params, rings, corner_temp))
+    return params
 
 
 def ring_rate_parameters(params, rings, temp):
@@ -294,8 +300,12 @@ def render(params, corner, sources):
 
 
 def write(params, corner, sources, path=None):
-    path = Path(path or MODEL_DIR / f"params_{corner}.sp")
-    path.write_text(render(params, corner, sources))
+    """Write the include file; corner is a name or a Corner, sources a phrase or a list of bench names."""
+    name = getattr(corner, "name", corner)
+    if not isinstance(sources, str):
+        sources = ", ".join(sources)
+    path = Path(path or MODEL_DIR / f"params_{name}.sp")
+    path.write_text(render(params, name, sources))
     return path
 
 
@@ -367,10 +377,11 @@ def main(argv):
     measured = json.loads(Path(argv[1]).read_text())
     ring = measured["ring"]
     table = merge_tables(ring.values()) if "codes" not in ring else ring
-    params, rings, summary = parameters(table, measured["detector"], measured["regulator"], measured["window"])
-    params.update(ring_rate_parameters(params, rings, CORNER_TEMPERATURES[argv[2]]))
+    params = parameters(table, measured["detector"], measured["regulator"], measured["window"],
+                        CORNER_TEMPERATURES[argv[2]])
+    worst = max(ring["residual"] for ring in fit_rings(table).values())
     path = write(params, argv[2], "ring, detector, regulator and window benches")
-    print(f"wrote {path}; additive period within {summary['ring_residual_pct']:.2f}% of every band")
+    print(f"wrote {path}; additive period within {worst * 100:.2f}% of every band")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 `include "disciplines.vams"
 
-module charge_pump(vdd, vss, pd, up, dn, vp, iwin);
-    inout vdd, vss, pd, up, dn, vp, iwin;
-    electrical vdd, vss, pd, up, dn, vp, iwin;
+module charge_pump(vdd, vss, pd, preset, up, dn, vp, iwin);
+    inout vdd, vss, pd, preset, up, dn, vp, iwin;
+    electrical vdd, vss, pd, preset, up, dn, vp, iwin;
 
     parameter real icp = 22.5e-6 from (0:inf);
     parameter real window_share = 0.25 from [0:1];
@@ -12,7 +12,9 @@ module charge_pump(vdd, vss, pd, up, dn, vp, iwin);
     real enable, source, sink, mirror;
 
     analog begin
-        enable = 0.5 - 0.5 * tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / width);
+        // no pump current reaches the preset nodes
+        enable = 1.0 / (1.0 + exp(min(max((V(pd, vss) - 0.5 * V(vdd, vss)) / width, -50.0), 50.0)))
+               / (1.0 + exp(min(max((V(preset, vss) - 0.5 * V(vdd, vss)) / width, -50.0), 50.0)));
         source = 0.5 + 0.5 * tanh((V(up, vss) - 0.5 * V(vdd, vss)) / width);
         sink = 0.5 + 0.5 * tanh((V(dn, vss) - 0.5 * V(vdd, vss)) / width);
 

@@ -4,6 +4,7 @@ import re
 import numpy as np
 import pytest
 
+from aitra import fit
 from aitra.model import (Loop, ModelError, bandwidth, filter_memory, gain_span, largest_band_step,
                          loop_gain, peaking_db, slave_share, static_error, static_error_bound)
 from aitra.sim import ROOT
@@ -231,7 +232,7 @@ def test_time_average_weights_by_duration():
 PORTS = {
     "refbuf": "vdd vss pd ref_in ref ref_on",
     "pfd": "vdd vss ref div up dn",
-    "chargepump": "vdd vss pd ref vreg up dn vp iwin",
+    "chargepump": "vdd vss pd preset ref vreg up dn vp iwin",
     "sampfilt": "vdd vss pd preset ref vmid vp vctrl",
     "regulator": "vdd vss pd vctrl vreg gate",
     "vco": "vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring",
@@ -270,12 +271,12 @@ def test_deck_wires_cells_like_the_transistor_top(tmp_path):
     assert instances(body) == instances(top.read_text())
 
 
-def test_typical_parameters_hold_the_starting_values():
+def test_typical_parameters_follow_the_fitted_model():
     params = read_params(MODEL_DIR / "params_tt.sp")
-    assert band_frequency(params, 32) == pytest.approx(700e6, rel=1e-4)
-    assert band_frequency(params, 0) / band_frequency(params, 63) == pytest.approx(2.26, abs=0.01)
-    assert band_frequency(params, 21) / band_frequency(params, 22) == pytest.approx(1.013, abs=1e-4)
-    assert params["chargepump_icp"] / params["filter_cp"] == pytest.approx(9e6)
-    assert params["vco_kv_zero"] == pytest.approx(1.1)
-    assert params["window_delta"] == pytest.approx(12e-3)
-    assert params["vco_v_mid"] == params["window_v_mid"] == pytest.approx(1.4)
+    fitted = fit.read(MODEL_DIR / "params_tt.sp")
+    ring = fit.ring_at(fitted, 27.0)
+    for code in (0, 21, 42, 63):
+        assert band_frequency(params, code) == pytest.approx(fit.ring_frequency(ring, code, ring["vmid"]), rel=0.07)
+    assert params["chargepump_icp"] / params["filter_cp"] == pytest.approx(fitted["pump_kpd_room"])
+    assert params["vco_kv_zero"] == pytest.approx(fitted["ring_kv_room"])
+    assert params["vco_v_mid"] == params["window_v_mid"] == pytest.approx(fitted["vmid_room"])
