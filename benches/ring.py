@@ -1,6 +1,7 @@
 """Oscillator bands: regulator and ring over every code, three control voltages and three temperatures."""
 
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra.sim import ROOT, CELLS, Session, SimulationError, read_wrdata  # noqa: E402
-from aitra.waveform import frequency  # noqa: E402
+from aitra.waveform import MeasurementError, crossings  # noqa: E402
 
 VMID = 1.4
 SPAN = 0.1
@@ -20,9 +22,20 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 CODES = 64
 TARGET_LOW = 600.0
 TARGET_HIGH = 800.0
-STOP = 24e-9
-SETTLE = 12e-9
-STEP = 25e-12  # 50 steps a cycle at 800 MHz
+RAMP = 1e-9
+RELEASE = 2e-9
+SETTLE = 5e-9
+CYCLES = 5
+STEPS_PER_CYCLE = 50
+SPEED_MARGIN = 1.05
+CALIBRATION_STEP = 10e-12
+CALIBRATION_SETTLE = 15e-9
+CALIBRATION_SPAN = 6e-9
+DRIFT_LIMIT = 0.002
+SWITCH_LATE = 20e-9
+DECKS = Path(__file__).resolve().parent
+BIAS_NODE = "xreg.nbias"
+PASS_CURRENT = "@m.xvco.xmp.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 # FREQUENCY TABLE TO FIGURES
@@ -73,12 +86,13 @@ def band_figures(rows, window_v, span=SPAN):
         raise ValueError("no pair of adjacent bands is in order")
     overlap = (rows[1:, 2] - rows[:-1, 0])[ordered] / (faster - slower)[ordered]
 
-    # Bands in use: V_mid frequency within one band step of the target range
+    # Bands in use: V_mid frequency within one of its own steps of the target range
     kv = np.log(high / low) / (2.0 * span)
-    margin = 1.0 + np.max(steps) / 100.0
-    near = (mid >= TARGET_LOW / margin) & (mid <= TARGET_HIGH * margin)
+    around = 1.0 + np.maximum(np.append(steps, 0.0), np.insert(steps, 0, 0.0)) / 100.0
+    near = (mid * around >= TARGET_LOW) & (mid / around <= TARGET_HIGH)
     if not np.any(near):
         raise ValueError("no band lies near 600 to 800 MHz at V_mid")
+    steps_in_use = steps[near[:-1] | near[1:]]
 
     up = np.log(high / mid) / span
     down = np.log(mid / low) / span
@@ -88,21 +102,29 @@ def band_figures(rows, window_v, span=SPAN):
         "fmin": float(np.min(low)),
         "fmax": float(np.max(high)),
         "step": float(np.max(steps)),
+        "step_in_use": float(np.max(steps_in_use)),
+        "code0": float(mid[0]),
+        "code63": float(mid[-1]),
         "tune": float(np.min((high - low) / mid * 100.0)),
         "overlap": float(np.min(overlap)),
         "reversals": reversals,
         "gap": float(gap / 700.0 * 100.0),
         "kv_max": float(np.max(kv[near])),
         "kv_min": float(np.min(kv[near])),
-        "range": float(np.max(mid) / np.min(mid)),
+        "range": float(mid[0] / mid[-1]),
     }
 
 
-def figures(table, window_mv=13.0, span=SPAN):
-    """Worst over temperatures of the band figures; table maps temperature to codes x 3 voltages in MHz."""
+def per_temperature(table, window_mv=13.0, span=SPAN):
+    """Band figures at each temperature; table maps temperature to codes x 3 voltages in MHz."""
     if not window_mv > 0 or not span > window_mv / 1000.0:
         raise ValueError("window must be positive and inside the control span")
-    each = [band_figures(rows, window_mv / 1000.0, span) for rows in _checked_table(table).values()]
+    return {temp: band_figures(rows, window_mv / 1000.0, span) for temp, rows in _checked_table(table).items()}
+
+
+def figures(table, window_mv=13.0, span=SPAN):
+    """Worst over temperatures of the band figures."""
+    each = list(per_temperature(table, window_mv, span).values())
 
     def worst(key, pick):
         return pick(item[key] for item in each)
@@ -118,6 +140,9 @@ def figures(table, window_mv=13.0, span=SPAN):
         "kv_max_per_v": worst("kv_max", max),
         "kv_min_per_v": worst("kv_min", min),
         "osc_range_ratio": worst("range", min),
+        "osc_step_in_use_max_pct": worst("step_in_use", max),
+        "osc_code0_vmid_min_mhz": worst("code0", min),
+        "osc_code63_vmid_max_mhz": worst("code63", max),
     }
 
 
@@ -145,10 +170,42 @@ def ring_load(session, real=True):
     return "XLA vdd vreg vss ring vco_shift_load\nXLB vdd vreg vss ring vco_buffer_load"
 
 
-def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES)):
-    vdd = session.corner.vdd
-    lines = [
+def bias_deck(session, vmid):
+    """Operating point of the regulator into a resistor near the ring's load, for the sweep's presets."""
+    return "\n".join([
         "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "VPD pd 0 0",
+        f"VC vctrl 0 {vmid:.4f}",
+        "XREG vdd vss pd vctrl vreg gate regulator",
+        "XVCO vdd vss gate vreg vss vss vss vss vss vss ring vco",
+        "RRING ring vss 1g",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let regulator_bias = v({BIAS_NODE})",
+        "let pass_gate = v(gate)",
+        "print regulator_bias pass_gate",
+        ".endc",
+    ])
+
+
+def regulator_bias(session, temp, vmid):
+    """Bias node and pass gate of the regulator at its operating point, in volts."""
+    tag = f"bias_{'m' if temp < 0 else ''}{abs(temp):g}"
+    figures = session.run(tag, bias_deck(session, vmid), temp=temp)
+    bias, gate = figures.get("regulator_bias"), figures.get("pass_gate")
+    if bias is None or gate is None or not 0.2 < bias < session.corner.vdd or not 0 < gate < session.corner.vdd:
+        raise SimulationError(f"{tag}: regulator bias {bias} and pass gate {gate} are not an operating point")
+    return bias, gate
+
+
+def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=(0.68, 1.0)):
+    """Every code and control voltage as its own run from a supply ramp, in one session."""
+    vdd = session.corner.vdd
+    nbias, gate = bias
+    lines = [
+        f"VDD vdd 0 PWL(0 0 {RAMP:g} {{vdd}})",
         "VSS vss 0 0",
         "VPD pd 0 0",
         f"VC vctrl 0 {voltages[0]:.4f}",
@@ -158,42 +215,109 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES)):
         "XREG vdd vss pd vctrl vreg gate regulator",
         "XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco",
         ring_load(session, real_load),
-        # Kick from the balanced operating point, which sits near the running supply current
-        "IKICK 0 ring PULSE(0 100u 0 20p 20p 200p 1)",
+        f"IKICK 0 ring PULSE(0 100u {RAMP:g} 20p 20p 200p 1)",
+        "",
+        "* PRESETS",
+        "* Near dropout the regulator takes over 15 ns to settle from zero, so vreg and the pass gate are",
+        "* held at the last run's values until just after the supply ramp and then released.",
+        f"VHOLD hold 0 PWL(0 1 {RELEASE:g} 1 {RELEASE + 20e-12:g} 0)",
+        f"VPR vreg_preset 0 {voltages[0]:.4f}",
+        f"VPG gate_preset 0 {gate:.4f}",
+        "SPR vreg vreg_preset hold 0 preset_switch",
+        "SPG gate gate_preset hold 0 preset_switch",
+        ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13",
+        f".ic v({BIAS_NODE})={nbias:.4f}",
+        "",
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
+        f"save v(ring) v(vreg) v(gate) {PASS_CURRENT}",
     ]
+
+    def run(index, volt, step, stop, data=None):
+        lines.extend([
+            f"alter VC dc={volt:.4f}",
+            f"alter VPR dc={volt:.4f}",
+            f"alter VPG dc=$gate_{index}",
+            f"tran {step} {stop} 0 {step} uic",
+        ])
+        if data:
+            lines.append(f"wrdata {data} v(ring) v(vreg) {PASS_CURRENT}")
+        lines.extend([
+            f"meas tran edge_first when v(ring)={volt / 2:.4f} rise=1 td={settle_of(stop)}",
+            f"meas tran edge_second when v(ring)={volt / 2:.4f} rise=2 td={settle_of(stop)}",
+            "let cycle = edge_second - edge_first",
+            f'set period_{index} = "$&cycle"',
+            "let gate_end = v(gate)[length(v(gate)) - 1]",
+            f'set gate_{index} = "$&gate_end"',
+            "destroy all",
+        ])
+
+    def settle_of(stop):
+        return f"{CALIBRATION_SETTLE:g}" if stop == f"{CALIBRATION_SETTLE + CALIBRATION_SPAN:g}" else f"{SETTLE:g}"
+
+    # Calibration runs of the first code, which set each voltage's first period and pass gate
+    lines += [f"set gate_{index} = {gate:.4f}" for index in range(len(voltages))]
+    lines += [f"alter VB{bit} dc={level:g}" for bit, level in enumerate(code_levels(codes[0], vdd))]
+    for index, volt in enumerate(voltages):
+        run(index, volt, f"{CALIBRATION_STEP:g}", f"{CALIBRATION_SETTLE + CALIBRATION_SPAN:g}")
+
+    # Codes run from fast to slow, so each voltage's last period bounds the next one's step
     for code in codes:
+        lines.append(f"* code {code}")
         for bit, level in enumerate(code_levels(code, vdd)):
             lines.append(f"alter VB{bit} dc={level:g}")
         for index, volt in enumerate(voltages):
             lines += [
-                f"alter VC dc={volt:.4f}",
-                f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-                f"wrdata {tag}_{code}_{index}.dat v(ring)",
-                "destroy all",
+                f"let step = $period_{index}/{STEPS_PER_CYCLE * SPEED_MARGIN:g}",
+                f"let stop = {SETTLE:g} + {CYCLES + 1.2:g}*$period_{index}",
             ]
+            run(index, volt, "$&step", "$&stop", f"{tag}_{code}_{index}.dat")
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def ring_frequency(path, level):
-    t, (v,) = read_wrdata(path)
-    return frequency(t, v, level, after=SETTLE) / 1e6
+def ring_run(path, level, settle=SETTLE, cycles=CYCLES):
+    """Frequency in MHz, mean pass-device current in uA and mean vreg over the last whole cycles of a run."""
+    t, columns = read_wrdata(path)
+    if len(columns) < 3:
+        raise SimulationError(f"{path}: expected ring, vreg and pass current")
+    ring, vreg, current = columns[:3]
+    edges = crossings(t, ring, level, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < cycles + 1:
+        raise SimulationError(f"{path}: ring did not start ({edges.size} rising edges after {settle:g} s)")
+    edges = edges[-(cycles + 1):]
+    window = (t >= edges[0]) & (t <= edges[-1])
+    if np.max(ring[window]) < 0.8 * level * 2 or np.min(ring[window]) > 0.2 * level * 2:
+        raise SimulationError(f"{path}: ring swing too small")
+    spans = np.diff(edges)
+    half = max(spans.size // 2, 1)
+    drift = abs(np.mean(spans[-half:]) / np.mean(spans[:half]) - 1.0)
+    if drift > DRIFT_LIMIT:
+        raise SimulationError(f"{path}: period still moving by {drift * 100:.2f}% at the end of the run")
+    if np.min(np.diff(t[window])) < 0 or spans.min() / np.max(np.diff(t[window])) < 0.9 * STEPS_PER_CYCLE:
+        raise SimulationError(f"{path}: fewer than {STEPS_PER_CYCLE} steps a cycle")
+    span = edges[-1] - edges[0]
+    supply = np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+    return cycles / span / 1e6, supply * 1e6, float(np.mean(vreg[window]))
 
 
 def sweep(session, temp, voltages, real_load=True):
-    """Frequencies in MHz, codes by voltages, from one ngspice session at one temperature."""
+    """Frequency (MHz), pass-device current (uA) and vreg (V), each codes by voltages, at one temperature."""
     tag = f"ring_{'m' if temp < 0 else ''}{abs(temp):g}"
     for stale in session.workdir.glob(f"{tag}_*.dat"):
         stale.unlink()
-    session.run(tag, sweep_deck(session, voltages, tag, real_load), temp=temp)
-    rows = np.zeros((CODES, len(voltages)))
+    bias = regulator_bias(session, temp, voltages[len(voltages) // 2])
+    session.run(tag, sweep_deck(session, voltages, tag, real_load, bias=bias), temp=temp)
+    shape = (CODES, len(voltages))
+    freq, supply, vreg = np.zeros(shape), np.zeros(shape), np.zeros(shape)
     for code in range(CODES):
         for index, volt in enumerate(voltages):
-            rows[code, index] = ring_frequency(session.workdir / f"{tag}_{code}_{index}.dat", volt / 2.0)
-    return rows
+            path = session.workdir / f"{tag}_{code}_{index}.dat"
+            freq[code, index], supply[code, index], vreg[code, index] = ring_run(path, volt / 2.0)
+    return freq, supply, vreg
 
 
 def centre_at(vmid, temp):
@@ -209,53 +333,150 @@ def centre_at(vmid, temp):
 
 def load_check(session, vmid, code=0):
     """Frequency with the real level shifter and output buffer against the equal load, in percent."""
+    temp = session.corner.temp
+    bias = regulator_bias(session, temp, vmid)
     rates = []
     for real in (True, False):
         tag = f"load_{'real' if real else 'equal'}"
-        session.run(tag, sweep_deck(session, [vmid], tag, real, codes=[code]), temp=session.corner.temp)
-        rates.append(ring_frequency(session.workdir / f"{tag}_{code}_0.dat", vmid / 2.0))
+        session.run(tag, sweep_deck(session, [vmid], tag, real, codes=[code], bias=bias), temp=temp)
+        rates.append(ring_run(session.workdir / f"{tag}_{code}_0.dat", vmid / 2.0)[0])
     return 100.0 * (rates[0] / rates[1] - 1.0)
 
 
-def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tuple(LEVELS), real_load=True):
+def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tuple(LEVELS), real_load=True,
+            workers=1):
     unknown = [label for label in voltages if label not in LEVELS]
     if unknown or not voltages or not temps:
         raise ValueError(f"voltages must be chosen from {tuple(LEVELS)}, got {voltages}")
+    if workers < 1:
+        raise ValueError("need at least one worker")
     centre = {temp: centre_at(vmid, temp) for temp in temps}
     settings = {temp: [centre[temp] + LEVELS[label] for label in voltages] for temp in temps}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rows = dict(zip(temps, pool.map(lambda temp: sweep(session, temp, settings[temp], real_load), temps)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = dict(zip(temps, pool.map(lambda temp: sweep(session, temp, settings[temp], real_load), temps)))
+
+    def per_label(temp, part, scale=1.0):
+        return {label: (runs[temp][part][:, index] * scale).tolist() for index, label in enumerate(voltages)}
 
     result = {}
+    table = {}
     if set(voltages) == set(LEVELS):
         order = [voltages.index(label) for label in LEVELS]
-        result.update(figures({temp: rows[temp][:, order] for temp in temps}, window_mv))
-    result["table"] = {
+        rows = {temp: runs[temp][0][:, order] for temp in temps}
+        result.update(figures(rows, window_mv))
+        each = per_temperature(rows, window_mv)
+        table["kv_min"] = {temp: each[temp]["kv_min"] for temp in temps}
+        table["kv_max"] = {temp: each[temp]["kv_max"] for temp in temps}
+    result["table"] = table
+    table.update({
         "codes": list(range(CODES)),
         "vmid": centre,
         "voltages": {temp: dict(zip(voltages, settings[temp])) for temp in temps},
-        "freq_hz": {temp: {label: (rows[temp][:, index] * 1e6).tolist()
-                           for index, label in enumerate(voltages)} for temp in temps},
-    }
+        "freq_hz": {temp: per_label(temp, 0, 1e6) for temp in temps},
+        "supply_ua": {temp: per_label(temp, 1) for temp in temps},
+        "vreg_v": {temp: per_label(temp, 2) for temp in temps},
+    })
     return result
 
 
+# BAND SWITCH
+
+def deck_text(session, name, **values):
+    """A bench deck from benches/ with .param defaults replaced and the session's models and cells."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"bench deck missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path} has no title line")
+    body, missing = [], set(values)
+    for line in lines[1:]:
+        if line.startswith(".include") or line.strip().lower() == ".end":
+            continue
+        match = re.match(r"\.param (\w+)=", line)
+        if match and match.group(1) in values:
+            line = f".param {match.group(1)}={values[match.group(1)]:.9g}"
+            missing.discard(match.group(1))
+        body.append(line)
+    if missing:
+        raise SimulationError(f"{path} has no parameter {', '.join(sorted(missing))}")
+    return "\n".join(body)
+
+
+def switch_hit(t_switch, before, after, late=SWITCH_LATE):
+    """Time shift in seconds of the edges after a band switch against an ideal switch at the same instant.
+
+    before holds the rising edges of the reference run, after those of the switched run. The ideal switch
+    keeps the phase at the instant and runs on at the period of the late edges, so a positive shift means
+    late edges, a late divided clock at the detector.
+    """
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    prior = before[before <= t_switch]
+    if prior.size < 3:
+        raise MeasurementError("fewer than three edges before the switch")
+    old_period = float(np.mean(np.diff(prior[-3:])))
+    if np.any(np.abs(after[after <= t_switch][-2:] - prior[-2:]) > 1e-3 * old_period):
+        raise MeasurementError("switched run departs from the reference before the switch")
+    phase = (t_switch - prior[-1]) / old_period
+    if not 0 <= phase < 1:
+        raise MeasurementError(f"switch instant lies {phase:.2f} cycles after the last edge")
+
+    tail = after[after >= t_switch + late]
+    if tail.size < 5:
+        raise MeasurementError("fewer than five edges long after the switch")
+    count = np.arange(tail.size)
+    new_period, start = np.polyfit(count, tail, 1)
+    if not 0.5 * old_period < new_period < 2.0 * old_period:
+        raise MeasurementError("period after the switch is out of reach of one band step")
+    cycles = np.round((start - t_switch) / new_period - (1.0 - phase))
+    ideal = t_switch + (1.0 - phase + cycles) * new_period
+    return float(start - ideal)
+
+
+def band_switch(session, vctrl, before=31, after=32, phases=8):
+    """Largest band-switch hit in ns over phases of the ring cycle, with each phase's shift."""
+    temp = session.corner.temp
+    for stale in session.workdir.glob("ring_switch_*.dat"):
+        stale.unlink()
+    body = deck_text(session, "ring_switch", vctrl=vctrl, before=before, after=after, phases=phases)
+    printed = session.run("ring_switch", body, temp=temp)
+    level = vctrl / 2.0
+    t, (ring,) = read_wrdata(session.workdir / "ring_switch_reference.dat")
+    reference = crossings(t, ring, level, "rise")
+    shifts = []
+    for phase in range(phases):
+        key = f"switch_{phase}"
+        if key not in printed:
+            raise SimulationError(f"ring_switch: no switch instant for phase {phase}")
+        t, (ring,) = read_wrdata(session.workdir / f"ring_switch_{phase}.dat")
+        shifts.append(switch_hit(printed[key], reference, crossings(t, ring, level, "rise")) * 1e9)
+    return float(np.max(np.abs(shifts))), shifts
+
+
 def bench_cells():
-    wanted = ["regulator", "vco", "levelshift", "outbuf"]
+    wanted = ["regulator", "vco", "levelshift", "outbuf", "wincomp"]
     return [cell for cell in wanted if cell in CELLS and (ROOT / "spice" / f"{cell}.sp").exists()]
 
 
 if __name__ == "__main__":
+    import json
+
     from aitra.sim import corner_from_env
+    from aitra_bench import vmid_at
 
     corner = corner_from_env()
     session = Session(workdir=ROOT / "build" / "ring" / corner.name, corner=corner, cells=bench_cells())
+    workers = int(os.environ.get("AITRA_WORKERS", "1"))
     start = time.time()
     try:
-        result = measure(session, window_mv=float(os.environ.get("AITRA_WINDOW_MV", "13")))
+        vmid = vmid_at(session)
+        result = measure(session, vmid=vmid, window_mv=float(os.environ.get("AITRA_WINDOW_MV", "18")),
+                         real_load=False, workers=workers)
     except (SimulationError, ValueError) as error:
         sys.exit(f"ring bench failed: {error}")
+    (session.workdir / "ring_table.json").write_text(json.dumps(result["table"], default=float))
     for name, value in result.items():
         if name != "table":
             print(f"{name} = {value:.6g}")

@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from benches.ring import centre_at, code_levels, figures, window_gap
+from aitra.sim import SimulationError
+from aitra.waveform import MeasurementError
+from benches.ring import (centre_at, code_levels, figures, per_temperature, ring_run, switch_hit,
+                          window_gap)
 
 VOLTAGES = np.array([-0.1, 0.0, 0.1])
 
@@ -40,6 +43,34 @@ def test_known_bands():
     assert result["kv_min_per_v"] == pytest.approx(1.0, rel=1e-6)
     assert result["osc_reversals"] == 0
     assert result["osc_window_gap_pct"] == 0
+    assert result["osc_code0_vmid_min_mhz"] == pytest.approx(1000.0, rel=1e-9)
+    assert result["osc_code63_vmid_max_mhz"] == pytest.approx(1000.0 / 2.2, rel=1e-9)
+
+
+def stepped_table(middle_step=0.015, outer_step=0.05):
+    """Bands at 5% steps down to 812 MHz, then fine steps through the target, then 5% again."""
+    mid = [1000.0, 950.0, 900.0, 855.0, 812.0]
+    while mid[-1] > 600.0:
+        mid.append(mid[-1] / (1.0 + middle_step))
+    while len(mid) < 64:
+        mid.append(mid[-1] / (1.0 + outer_step))
+    return np.array(mid)[:, None] * np.exp(1.0 * VOLTAGES[None, :])
+
+
+def test_step_in_use_leaves_out_bands_far_from_target():
+    rows = stepped_table()
+    result = figures({27.0: rows})
+    # 812 MHz lies within its own 5.3% step of 800 MHz, so the step up to 855 MHz is in use
+    assert result["osc_step_in_use_max_pct"] == pytest.approx((855.0 / 812.0 - 1.0) * 100, rel=1e-9)
+    assert result["osc_step_max_pct"] == pytest.approx((950.0 / 900.0 - 1.0) * 100, rel=1e-9)
+
+
+def test_kv_per_temperature_over_bands_in_use():
+    rows = stepped_table()
+    rows[0] = rows[0, 1] * np.exp(3.0 * VOLTAGES)
+    each = per_temperature({27.0: rows, 125.0: ideal_table(kv=0.7)})
+    assert each[27.0]["kv_max"] == pytest.approx(1.0, rel=1e-9)
+    assert each[125.0]["kv_min"] == pytest.approx(0.7, rel=1e-9)
 
 
 def test_overlap_in_steps():
@@ -83,6 +114,15 @@ def test_worst_over_temperatures_in_both_orders():
         assert result["osc_fmax_mhz"] == pytest.approx(900 * np.exp(0.08), rel=1e-6)
         assert result["osc_fmin_mhz"] == pytest.approx(1100 / 2.3 * np.exp(-0.12), rel=1e-6)
         assert result["osc_tune_min_pct"] == pytest.approx((np.exp(0.08) - np.exp(-0.08)) * 100, rel=1e-6)
+        assert result["osc_code0_vmid_min_mhz"] == pytest.approx(900.0, rel=1e-9)
+        assert result["osc_code63_vmid_max_mhz"] == pytest.approx(1100.0 / 2.3, rel=1e-9)
+
+
+def test_step_in_use_worst_in_both_orders():
+    fine = stepped_table(middle_step=0.012, outer_step=0.03)
+    coarse = stepped_table(middle_step=0.019, outer_step=0.03)
+    for table in ({-40.0: fine, 27.0: coarse}, {27.0: coarse, -40.0: fine}):
+        assert figures(table)["osc_step_in_use_max_pct"] == pytest.approx((855 / 812 - 1) * 100, rel=1e-9)
 
 
 def test_missing_or_garbled_tables_fail():
@@ -117,3 +157,68 @@ def test_vmid_per_temperature():
     assert centre_at({-40.0: 1.42, 125.0: 1.37}, 125.0) == 1.37
     with pytest.raises(ValueError):
         centre_at({-40.0: 1.42}, 27.0)
+
+
+# RING RUNS
+
+def write_run(path, freq=800e6, current=450e-6, vreg=1.45, cycles=20, steps=60, chirp=0.0):
+    """Sine ring waveform in wrdata layout: time and value pairs for ring, vreg and pass current."""
+    t = np.arange(int(cycles * steps)) / (freq * steps)
+    phase = 2 * np.pi * freq * t * (1.0 + chirp * t / t[-1])
+    ring = vreg / 2 * (1 + np.sin(phase))
+    columns = [t, ring, t, np.full_like(t, vreg), t, current * (1 + 0.5 * np.cos(phase))]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_ring_run_known_signal(tmp_path):
+    path = write_run(tmp_path / "run.dat")
+    freq, current, vreg = ring_run(path, 0.725, settle=5e-9, cycles=5)
+    assert freq == pytest.approx(800.0, rel=1e-4)
+    assert current == pytest.approx(450.0, rel=1e-3)
+    assert vreg == pytest.approx(1.45, rel=1e-9)
+
+
+def test_ring_run_refuses_dead_drifting_or_missing_runs(tmp_path):
+    flat = tmp_path / "flat.dat"
+    t = np.arange(1000) * 20e-12
+    np.savetxt(flat, np.column_stack([t, np.zeros_like(t), t, np.full_like(t, 1.45), t, np.zeros_like(t)]))
+    with pytest.raises(SimulationError, match="did not start"):
+        ring_run(flat, 0.725, settle=5e-9, cycles=5)
+    with pytest.raises(SimulationError, match="still moving"):
+        ring_run(write_run(tmp_path / "drift.dat", chirp=0.05), 0.725, settle=5e-9, cycles=5)
+    with pytest.raises(SimulationError, match="steps a cycle"):
+        ring_run(write_run(tmp_path / "coarse.dat", steps=30), 0.725, settle=5e-9, cycles=5)
+    with pytest.raises(SimulationError):
+        ring_run(tmp_path / "missing.dat", 0.725)
+
+
+# BAND SWITCH
+
+def switched_edges(shift, phase=0.3, old=1.0e-9, new=1.02e-9, count=80):
+    before = np.arange(count) * old
+    instant = before[10] + phase * old
+    after = np.concatenate([before[:11], instant + (1 - phase) * new + shift + np.arange(count - 11) * new])
+    return instant, before, after
+
+
+@pytest.mark.parametrize("shift", [50e-12, -50e-12, 0.0])
+def test_switch_hit_known_shift_and_sign(shift):
+    instant, before, after = switched_edges(shift)
+    assert switch_hit(instant, before, after, late=20e-9) == pytest.approx(shift, abs=1e-15)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5, 0.9])
+def test_switch_hit_at_other_phases(phase):
+    instant, before, after = switched_edges(-80e-12, phase=phase)
+    assert switch_hit(instant, before, after, late=20e-9) == pytest.approx(-80e-12, abs=1e-15)
+
+
+def test_switch_hit_refuses_bad_runs():
+    instant, before, after = switched_edges(0.0)
+    with pytest.raises(MeasurementError):
+        switch_hit(instant, before, after[:15], late=20e-9)
+    with pytest.raises(MeasurementError):
+        switch_hit(instant, before, after + 0.1e-9, late=20e-9)
+    with pytest.raises(MeasurementError):
+        switch_hit(0.5e-9, before, after, late=20e-9)
