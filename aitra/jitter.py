@@ -231,6 +231,24 @@ def pump_noise(offsets, frequency, white, slow, on_time, icp, reference_hz=50e6)
     return (sampled + still) / icp ** 2
 
 
+def reset_level_noise(offsets, frequency, psd, kpd, reference_hz=50e6):
+    """Detector time error (s^2/Hz) from noise psd (V^2/Hz) on the level that vp is reset to.
+
+    vp takes the level once a cycle, so noise above half the reference folds into the band.
+    """
+    offsets = _grid(offsets)
+    frequency = _grid(frequency)
+    kpd = float(_finite("Kpd", kpd, positive=True))
+    psd = _finite("reset level noise", psd)
+    if psd.shape != frequency.shape or np.any(psd < 0):
+        raise JitterError("reset level noise must match its frequencies and be non-negative")
+    above = frequency >= reference_hz / 2
+    folded = 0.0
+    if np.count_nonzero(above) > 1:
+        folded = np.sum((psd[above][1:] + psd[above][:-1]) / 2 * np.diff(frequency[above]))
+    return (interpolate(frequency, psd, offsets) + 2.0 * folded / reference_hz) / kpd ** 2
+
+
 def edge_noise(offsets, stages, temp_c=27.0, reference_hz=50e6):
     """Detector time error (s^2/Hz) from logic edges, each stage a (capacitance, slew) pair.
 

@@ -41,6 +41,7 @@ CP = 2.45e-12                    # sampfilt XCp, 35 um square
 CM = 0.92e-12                    # sampfilt XCm, 21.5 um square
 CS = 0.25e-12                    # sampfilt XCs with the control line's loads
 ON_TIME = 0.3e-9                 # up and down overlap in lock, the PFD's reset path
+VMID_RANGE = (1.2, 1.7)
 
 # Logic edges as (node capacitance, slew at the threshold). These are stated estimates, not
 # simulated: the reference buffer's first stage follows the 50 ohm source's 200 ps edge, and every
@@ -242,13 +243,22 @@ def measure(session, loop_gain, kpd_mv_per_ns=17.0, vreg=VREG, code=None, cp=CP,
     white, flicker = summed(jitter.select_devices(devices, ("xcp.",)))
     pump = jitter.pump_noise(offsets, grid, white[-1], white + flicker, on_time, icp)
 
+    # generated V_mid, the level vp is reset to
+    values = dict(vctrl_v=vreg, iwin=icp / 4)
+    grid, devices, level = noise_run(session, "jitter_vmid_noise", "jitter_vmid_noise", values, "vmid_dc")
+    if not VMID_RANGE[0] < level < VMID_RANGE[1]:
+        raise MeasurementError(f"generated V_mid sits at {level:.3f} V")
+    white, flicker = summed(jitter.select_devices(devices, ("xwin.",)))
+    reference_level = jitter.reset_level_noise(offsets, grid, white + flicker, kpd)
+
     # filter switches and logic edges, analytic
     sampled = jitter.filter_noise(offsets, cp, cm, cs, kpd, temp_c=temp)
     edges = jitter.edge_noise(offsets, REFERENCE_EDGES + DIVIDER_EDGES, temp_c=temp)
 
     loop = Loop(loop_gain, filter_memory(cp, cm), slave_share(cm, cs))
     figures, shaped = jitter.budget(offsets, {"ring": ring, "regulator": regulator},
-                                    {"filter": sampled, "pump": pump, "reference": edges}, loop)
+                                    {"filter": sampled, "pump": pump, "vmid": reference_level,
+                                     "reference": edges}, loop)
     figures.update({
         "jitter_band": float(code),
         "jitter_carrier_mhz": rate / 1e6,
@@ -280,7 +290,7 @@ if __name__ == "__main__":
     args = parser.parse_args()
     corner = corner_from_env()
     session = Session(workdir=ROOT / "build" / "jitter" / corner.name, corner=corner,
-                      cells=["vco", "regulator", "chargepump"])
+                      cells=["vco", "regulator", "chargepump", "wincomp"])
     wall = time.time()
     try:
         result = measure(session, args.gain, args.kpd, args.vreg, args.code)

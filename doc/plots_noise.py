@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from aitra.jitter import phase_noise_dbc  # noqa: E402
 
 COLOURS = {"ring": "tab:blue", "regulator": "tab:red", "filter": "tab:green",
-           "pump": "tab:purple", "reference": "tab:gray"}
+           "pump": "tab:purple", "vmid": "tab:orange", "reference": "tab:gray"}
 
 
 def phase_noise(spectra_path, out):

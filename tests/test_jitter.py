@@ -201,6 +201,19 @@ def test_pump_white_noise_per_cycle():
     assert psd == pytest.approx(np.full(2, 1e-22 * 0.3e-9 / 2 * 2 / 50e6 / 40e-6 ** 2), rel=1e-6)
 
 
+def test_reset_level_noise_folds_what_lies_above_half_the_reference():
+    frequency = np.geomspace(1e3, 1e9, 601)
+    offsets = np.array([1e6, 2e6])
+    narrow = np.where(frequency < 25e6, 1e-14, 0.0)
+    assert jitter.reset_level_noise(offsets, frequency, narrow + 1e-300, 1.7e7) == pytest.approx(
+        np.full(2, 1e-14 / 1.7e7 ** 2), rel=1e-6)
+    wide = jitter.reset_level_noise(offsets, frequency, np.full(601, 1e-14), 1.7e7)
+    folded = 1e-14 * (1e9 - 25e6) * 2 / 50e6
+    assert wide == pytest.approx(np.full(2, (1e-14 + folded) / 1.7e7 ** 2), rel=1e-3)
+    with pytest.raises(JitterError):
+        jitter.reset_level_noise(offsets, frequency, np.full(600, 1e-14), 1.7e7)
+
+
 def test_edge_noise_of_one_stage():
     offsets = np.array([1e6])
     psd = jitter.edge_noise(offsets, [(10e-15, 20e9)])

@@ -150,3 +150,12 @@ Each entry is a design failure met while building Aitra, with its cause and the 
   clear. The loop slipped cycles, so hi and lo came in turn and the tracker read a fast ring. Fixed
   by letting the tracker act only after a gate whose count is 64 ± 1, and by setting no_band_fits
   from a short count at code 0 or a long count at code 63.
+
+## Jitter estimate, V_mid
+
+- The generated V_mid adds 14.1 ps at tt, which takes the estimate to 16.0 ps against the 12 ps
+  row. vp is reset to vmid every cycle, so vmid noise reads as a detector error of v/Kpd and passes
+  the loop's low pass in full. The bias core and ring replica in spice/wincomp.sp put 261 nV/√Hz
+  on vmid at 100 kHz and 133 nV/√Hz at 1 MHz through a 1 pF filter. The V_mid buffer alone gives
+  1.5 ps. Open: a low-pass of a few kHz on vmid_ref ahead of the buffer, since V_mid only needs to
+  follow process and temperature.
