@@ -1,5 +1,7 @@
 """Runs of the phase-domain model: loop response, cold start and temperature ramp."""
 
+import importlib
+import json
 import math
 import os
 import re
@@ -311,8 +313,37 @@ def run_model(session, params_path=None):
     return figures
 
 
+# PARAMETER SET FROM THE BLOCK BENCHES
+
+def measure_blocks(session):
+    """What the fit needs, from the ring, detector, regulator and window benches at the session's corner."""
+    sys.path.insert(0, str(BENCH_DIR))
+    vmid = importlib.import_module("aitra_bench").vmid_at(session)
+    measured = {"vmid": vmid}
+    measured["detector"] = importlib.import_module("detector").measure(session, vmid=vmid)
+    measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
+    measured["regulator"] = importlib.import_module("regulator").measure(session, load_check=False)
+    measured["window"] = importlib.import_module("window").measure(session)
+    return measured
+
+
+def fit_corner(session, path=None):
+    """Measure the blocks and write the corner's parameter set (model/params_<corner>.sp by default)."""
+    measured = measure_blocks(session)
+    (session.workdir / "measured.json").write_text(json.dumps(measured, indent=1, default=float))
+    params = fit.parameters(measured["ring"], measured["detector"], measured["regulator"], measured["window"],
+                            corner_temp=session.corner.temp)
+    return fit.write(params, session.corner, ["ring", "detector", "regulator", "window"], path)
+
+
 if __name__ == "__main__":
     corner = corner_from_env()
-    session = Session(workdir=BUILD_DIR / corner.name / "runs", corner=corner, cells=[])
-    for key, value in run_model(session).items():
-        print(f"{key} = {value:.6g}")
+    if sys.argv[1:] == ["fit"]:
+        session = Session(workdir=BUILD_DIR / corner.name / "blocks", corner=corner)
+        print(f"wrote {fit_corner(session)}")
+    elif sys.argv[1:]:
+        raise SystemExit("usage: python3 benches/model.py [fit]")
+    else:
+        session = Session(workdir=BUILD_DIR / corner.name / "runs", corner=corner, cells=[])
+        for key, value in run_model(session).items():
+            print(f"{key} = {value:.6g}")

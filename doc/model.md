@@ -68,3 +68,25 @@ benches/model.py runs the plain decks benches/model_step.sp (band forced, no log
 - Bandwidth and peaking come from a 0.2 ns reference step at each N from 12 to 16, with the band nearest N·50 MHz forced at the corner's temperature. The loop starts at its static point, and the first difference of the divided-edge step response gives the closed-loop transfer.
 - Cold start runs from the enabling register write to the first rise of lock, band search included, for every N.
 - The ramp starts cold at −40 °C, locks, and then takes the temperature to 125 °C and back in 100 µs with the tracker acting, for N = 12 and 16. Every reference cycle of the ramp with lock low or loss_of_lock high counts as a fault, and the phase figure is the largest |e| at a reference edge.
+
+## Results
+
+The typical parameter set was fitted from the tt block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, about 22 minutes, one ngspice run at a time) and the figures below come from `AITRA_CORNER=tt python3 benches/model.py`, which took 188 CPU seconds on one core.
+
+| figure | tt | limit |
+|---|---|---|
+| Kpd from the detector bench | 12.06 mV/ns | |
+| G = Kv·Kpd over N = 12 to 16 | 9.76 to 10.14·10⁶/s | |
+| closed-loop bandwidth, lowest and highest over N | 2.57 and 2.69 MHz | 2 to 5 MHz |
+| peaking, worst over N | 0.01 dB | 1.5 dB |
+| cold start to lock, worst over N (fastest) | 14.39 µs (12.97 µs) | 20 µs |
+| ramp −40 to 125 to −40 °C in 100 µs, cycles with lock low or loss_of_lock high | 0 | 0 |
+| ramp, largest phase error | 1.43 ns | 2 ns |
+
+| run | CPU seconds at tt |
+|---|---|
+| bandwidth, five step runs | 4.9 |
+| cold start, five runs of 22 µs | 48.1 |
+| ramp, two runs of 125 µs | 125.8 |
+
+The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers (tests/test_model_runs.py holds it within 10%; at N = 16 the two differ by about 4%). The ss and ff parameter sets have not been committed.
