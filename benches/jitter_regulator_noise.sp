@@ -24,11 +24,12 @@ VB1 band1 0 {b1*vdd}
 VB0 band0 0 {b0*vdd}
 
 * REGULATOR, PASS DEVICE AND RING
-* The ring is held in a static state and a resistor draws its mean running current.
+* Every stage input is held high, so no ring PMOS conducts and the held nodes never shunt vreg.
+* A resistor draws the ring's mean running current.
 XREG vdd vss pd vctrl vreg gate regulator
 XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco
 VHR ring 0 {vctrl_v}
-VH1 xvco.n1 0 0
+VH1 xvco.n1 0 {vctrl_v}
 VH2 xvco.n2 0 {vctrl_v}
 RLOAD vreg 0 {vctrl_v/iring}
 
