@@ -477,6 +477,7 @@ def main(workdir, only=None):
         cases = [case for case in cases if case["run"] in only]
     build(workdir)
     failures = 0
+    broken = 0
     total_cpu = 0.0
     for name in dict.fromkeys(case["run"] for case in cases):
         try:
@@ -485,6 +486,7 @@ def main(workdir, only=None):
             print(f"run {name}: {cpu:.1f} CPU seconds")
         except (LogicBenchError, VcdError, OSError, subprocess.TimeoutExpired) as error:
             trace = None
+            broken += 1
             print(f"run {name}: {error}")
         for case in (case for case in cases if case["run"] == name):
             if trace is None:
@@ -500,13 +502,15 @@ def main(workdir, only=None):
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"cpu_s = {total_cpu:.1f}")
-    return failures
+    return broken
 
 
 if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     chosen = [name for name in os.environ.get("AITRA_LOGIC_RUNS", "").split(",") if name]
     try:
-        main(folder, chosen)
+        broken = main(folder, chosen)
     except (LogicBenchError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"logic bench failed: {error}")
+    if broken:
+        sys.exit(f"logic bench: {broken} runs did not simulate")

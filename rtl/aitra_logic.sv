@@ -48,14 +48,14 @@ module aitra_logic (
   localparam logic [3:0] STATE_DRAIN   = 4'd8;
 
   // TIMING IN REFERENCE CYCLES
-  localparam logic [5:0] POWER_CYCLES  = 6'd50; // bias and regulator, 1 us
-  localparam logic [5:0] SETTLE_CYCLES = 6'd4;
-  localparam logic [5:0] CLOSE_CYCLES  = 6'd4;
-  localparam logic [5:0] DRAIN_CYCLES  = 6'd2;
-  localparam logic [6:0] GATE_CYCLES   = 7'd64;
-  localparam logic [4:0] RETURN_CYCLES = 5'd16; // count timeout after the gate closes
-  localparam logic [4:0] BLANK_CYCLES  = 5'd16;
-  localparam logic [2:0] OUTSIDE_CYCLES = 3'd4;
+  localparam logic [5:0] POWER_CYCLES     = 6'd50; // bias and regulator, 1 us
+  localparam logic [5:0] SETTLE_CYCLES    = 6'd4;
+  localparam logic [5:0] CLOSE_CYCLES     = 6'd4;
+  localparam logic [5:0] DRAIN_CYCLES     = 6'd2;
+  localparam logic [6:0] GATE_CYCLES      = 7'd64;
+  localparam logic [4:0] RETURN_CYCLES    = 5'd16; // count timeout after the gate closes
+  localparam logic [4:0] BLANK_CYCLES     = 5'd16;
+  localparam logic [2:0] OUTSIDE_CYCLES   = 3'd4;
   localparam logic [5:0] STEP_HOLD_CYCLES = 6'd32;
 
   // GATE COUNTS
@@ -303,7 +303,7 @@ module aitra_logic (
   // BLANKING
   always_ff @(posedge ref_on or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
-      blank               <= '0;
+      blank     <= '0;
       lost_last <= 1'b0;
     end else begin
       lost_last <= lost_sync;
@@ -322,7 +322,7 @@ module aitra_logic (
                         && frequency_held && !lost_sync && !band_force;
   assign step_down    = hi_seen && !lo_seen;
   assign step_due     = tracking && outside == OUTSIDE_CYCLES;
-  assign step_reverse = step_hold != '0 && outside_down != last_step_down;
+  assign step_reverse = step_hold != '0 && step_down != last_step_down;
   assign band_limit   = outside_down ? band_in_use == 6'd0 : band_in_use == 6'd63;
   assign band_step    = step_due && step_hold == '0 && !band_limit;
   assign tracker_lost = step_due && step_hold == '0 && band_limit;
@@ -340,13 +340,11 @@ module aitra_logic (
       if (step_hold != '0)
         step_hold <= step_hold - 6'd1;
 
-      if (hi_seen == lo_seen) begin
+      if (hi_seen == lo_seen || step_reverse) begin
         outside <= '0;
       end else if (step_down != outside_down || outside == '0) begin
         outside_down <= step_down;
         outside      <= 3'd1;
-      end else if (step_reverse) begin
-        outside <= '0;
       end else if (outside != OUTSIDE_CYCLES) begin
         outside <= outside + 3'd1;
       end
