@@ -1,4 +1,4 @@
-"""Lock, static phase, reference spur and power from the loop's waveforms."""
+"""Lock, static phase, reference spur, power, step and trip figures from the loop's waveforms."""
 
 import numpy as np
 
@@ -48,7 +48,7 @@ def spur_dbc(t, v, carrier, offset, start=None, stop=None, points_per_cycle=16):
     v = np.asarray(v, dtype=float)
     start = t[0] if start is None else start
     stop = t[-1] if stop is None else stop
-    cycles = int(np.floor((stop - start) * offset))
+    cycles = int(np.floor((stop - start) * offset + 1e-6))
     if cycles < 8:
         raise MeasurementError("the window holds fewer than 8 offset cycles")
     stop = start + cycles / offset
@@ -86,3 +86,56 @@ def average_power_mw(t, current, vdd, start, stop):
         raise MeasurementError("too few samples in the power window")
     energy = np.trapezoid(current[inside], t[inside]) * vdd
     return 1e3 * energy / (t[inside][-1] - t[inside][0])
+
+
+def errors_between(ref_edges, div_edges, start, stop):
+    """Time errors of the reference edges from start to stop, with their edge times."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    chosen = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    if chosen.size < 2:
+        raise MeasurementError(f"fewer than two reference edges in {start:g} to {stop:g} s")
+    return pair_edges(chosen, div_edges)
+
+
+def step_record(ref_edges, div_edges, step_at, before, after):
+    """Error per reference cycle around a step, less the mean error of the cycles before it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ahead = ref_edges[ref_edges < step_at][-before:]
+    behind = ref_edges[ref_edges >= step_at][:after]
+    if ahead.size < before or behind.size < after:
+        raise MeasurementError("the step record is cut short by the run's ends")
+    _, base = pair_edges(ahead, div_edges)
+    times, errors = pair_edges(behind, div_edges)
+    return times, errors - np.mean(base)
+
+
+def held_flag_error(ref_edges, div_edges, flag_times, flag, start, level, hold=4):
+    """Error at the reference edge where the flag has read high for hold cycles in a row.
+
+    The flag is sampled at each reference edge from start on; None when it never holds.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    edges = ref_edges[ref_edges >= start]
+    if edges.size < hold:
+        raise MeasurementError("too few reference edges to watch the flag")
+    samples = np.interp(edges, np.asarray(flag_times, dtype=float), np.asarray(flag, dtype=float)) > level
+    run = 0
+    for index, high in enumerate(samples):
+        run = run + 1 if high else 0
+        if run == hold:
+            _, error = pair_edges(edges[max(index - 1, 0): index + 1], div_edges)
+            return float(edges[index]), float(error[-1])
+    return None
+
+
+def shrinking(errors, cycles=3):
+    """True when the error's magnitude falls for cycles in a row after its largest value, keeping its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles + 1:
+        raise MeasurementError("too few cycles to judge the correction")
+    first = int(np.argmax(np.abs(errors)))
+    tail = errors[first: first + cycles + 1]
+    if tail.size < cycles + 1:
+        return False
+    same_sign = np.all(np.sign(tail) == np.sign(tail[0]))
+    return bool(same_sign and np.all(np.diff(np.abs(tail)) < 0))

@@ -1,18 +1,35 @@
 """Corner set-up and ngspice runs for the Aitra benches."""
 
+import math
 import os
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["refbuf", "pfd", "chargepump", "sampfilt", "regulator",
          "vco", "levelshift", "divider", "wincomp", "outbuf"]
+TOP = ROOT / "spice" / "aitra_pll.sp"
+SIGNOFF_BENCHES = 15  # blocks, loop, modes, outbuf and window, side by side at tt, ss and ff
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def pool_size(wanted):
+    """Workers for a bench's own pool: the cores that the other benches leave, at least one."""
+    cores = len(os.sched_getaffinity(0))
+    if "AITRA_JOBS" in os.environ:
+        cores = int(os.environ["AITRA_JOBS"])
+    elif "SIGNOFF_DIR" in os.environ:
+        cores = cores // SIGNOFF_BENCHES
+    else:
+        cores = cores - math.floor(os.getloadavg()[0])
+    return max(1, min(int(wanted), cores))
 
 
 @dataclass(frozen=True)
@@ -111,6 +128,9 @@ class Session:
             self.header = write_header(self.corner, self.workdir / "header.spice")
             self.netlist = write_netlist(self.workdir / "cells.spice", cells)
         self.workdir.mkdir(parents=True, exist_ok=True)
+        self.cpu_seconds = {}
+        self.lock = threading.Lock()
+        self.top = TOP
 
     def deck(self, name, body, temp=None):
         """A runnable deck: title, models, cells, then the bench body."""
@@ -123,22 +143,71 @@ class Session:
 
     def run(self, name, body, temp=None, timeout=1800):
         """Run a deck in batch; returns the printed 'name = value' figures."""
-        path = self.deck(name, body, temp)
+        return self.execute(name, self.deck(name, body, temp), timeout)
+
+    def run_deck(self, name, template, params=None, temp=None, outputs=None, timeout=1800, includes=()):
+        """Run a plain deck from benches/ with some .param defaults replaced.
+
+        outputs renames the files that the deck writes, so that runs of one deck can share a folder.
+        """
+        text = Path(template).read_text()
+        for key, value in (params or {}).items():
+            pattern = re.compile(rf"(?m)^(\.param\s+{re.escape(key)}\s*=\s*)\S+\s*$")
+            text, count = pattern.subn(lambda match: f"{match.group(1)}{value:.12g}"
+                                       if isinstance(value, float) else f"{match.group(1)}{value}", text)
+            if count != 1:
+                raise SimulationError(f"{template}: .param {key} found {count} times, not once")
+        for old, new in (outputs or {}).items():
+            if old not in text:
+                raise SimulationError(f"{template}: no output {old}")
+            text = text.replace(old, new)
+        models = self.workdir / f"{name}_models.spice"
+        header = self.header.read_text()
+        if temp is not None:
+            header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+        extra = "".join(f".include {path}\n" for path in includes)
+        models.write_text(f"{header}\n.include {self.netlist}\n.include {self.top}\n{extra}")
+        text, count = re.subn(r"(?m)^\.include models\.spice\s*$", f".include {models}", text)
+        if count != 1:
+            raise SimulationError(f"{template}: expected one '.include models.spice'")
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        return self.execute(name, path, timeout)
+
+    def execute(self, name, path, timeout):
         log = self.workdir / f"{name}.log"
-        try:
-            proc = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as exc:
-            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
-        log.write_text(proc.stdout + proc.stderr)
+        started = time.time()
+        with open(log, "w") as output:
+            proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.workdir,
+                                    stdout=output, stderr=subprocess.STDOUT, text=True)
+            timer = threading.Timer(timeout, proc.kill)
+            timer.start()
+            try:
+                # wait4 gives this run's own CPU time, which a pool's shared rusage can't
+                _, status, usage = os.wait4(proc.pid, 0)
+            finally:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds[name] = seconds
+        text = log.read_text()
+        with open(log, "a") as output:
+            output.write(f"\n* {name}: {seconds:.1f} CPU s, {time.time() - started:.1f} s wall\n")
+        if time.time() - started >= timeout:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s")
         if proc.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-        for line in (proc.stdout + proc.stderr).splitlines():
+        for line in text.splitlines():
             if FIGURE.match(line) or "warning" in line.lower():
                 continue
             if NGSPICE_FAULT.search(line):
                 raise SimulationError(f"{name}: {line.strip()}; see {log}")
-        return parse_figures(proc.stdout)
+        return parse_figures(text)
+
+    def cpu_minutes(self, prefix=""):
+        with self.lock:
+            return sum(seconds for name, seconds in self.cpu_seconds.items() if name.startswith(prefix)) / 60
 
 
 # print gives "name = value"; meas adds "from= ... to= ..." or "at= ..." after the value

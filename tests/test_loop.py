@@ -1,8 +1,18 @@
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from aitra.loop import average_power_mw, lock_figures, pair_edges, spur_dbc
+from aitra.loop import (average_power_mw, held_flag_error, lock_figures, pair_edges, shrinking, spur_dbc,
+                        step_record)
 from aitra.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from loop import ring_counts, ring_fit  # noqa: E402
 
 REF = 20e-9
 
@@ -73,3 +83,120 @@ def test_power_of_known_current():
     assert average_power_mw(t, current, 1.8, 0.6e-6, 1e-6) == pytest.approx(5.4, rel=1e-3)
     with pytest.raises(MeasurementError):
         average_power_mw(t, current, 1.8, 2e-6, 3e-6)
+
+
+# SPUR WINDOW
+
+def corrected_clock(ripple_v=0.0, kv=1.0, carrier=800e6, offset=50e6, step=2.5e-11, stop=1.2e-6,
+                    move=0.3e-9, move_at=0.1e-6, tau=60e-9):
+    """A clock whose edges move by a decaying correction and, if asked, a control-line ripple."""
+    t = np.arange(0, stop, step)
+    correction = np.where(t > move_at, -move * np.exp(-(t - move_at) / tau), 0.0)
+    # a ripple of the control line is a frequency ripple of carrier * kv * ripple_v
+    beta = carrier * kv * ripple_v / offset
+    phase = 2 * np.pi * carrier * (t + correction) + beta * np.sin(2 * np.pi * offset * t)
+    return t, 0.9 + 0.9 * np.sin(phase), beta
+
+
+def test_settled_correction_reads_no_spur():
+    t, v, _ = corrected_clock()
+    settled = spur_dbc(t, v, 800e6, 50e6, 0.8e-6, 1.04e-6)
+    assert settled < -60
+    during = spur_dbc(t, v, 800e6, 50e6, 0.1e-6, 0.34e-6)
+    assert during > settled + 20
+
+
+def test_ripple_after_correction_reads_its_sideband():
+    for ripple in (0.5e-3, 2e-3):
+        t, v, beta = corrected_clock(ripple_v=ripple)
+        expected = 20 * np.log10(beta / 2)
+        assert spur_dbc(t, v, 800e6, 50e6, 0.8e-6, 1.04e-6) == pytest.approx(expected, abs=0.5)
+
+
+# STEP, TRIP AND CORRECTION
+
+def test_step_record_is_relative_to_the_settled_error():
+    ref = np.arange(40) * REF
+    div = ref + 0.4e-9
+    div[20:] -= 1e-9 * np.exp(-np.arange(20) / 3.0)
+    times, response = step_record(ref, div, 19.5 * REF, 4, 6)
+    assert times[0] == pytest.approx(20 * REF)
+    assert response[0] == pytest.approx(-1e-9, abs=1e-15)
+    assert response[3] == pytest.approx(-np.exp(-1.0) * 1e-9, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        step_record(ref, div, 37.5 * REF, 4, 6)
+
+
+def test_flag_error_waits_for_the_held_cycles():
+    ref = np.arange(30) * REF
+    div = ref + np.linspace(0.5e-9, 2.0e-9, 30)
+    flag_times = np.arange(0, 30 * REF, REF / 10)
+    flag = np.zeros_like(flag_times)
+    flag[(flag_times > 9.5 * REF) & (flag_times < 11.5 * REF)] = 1.8   # two cycles only
+    flag[flag_times > 14.5 * REF] = 1.8
+    when, error = held_flag_error(ref, div, flag_times, flag, 0.0, 0.9, hold=4)
+    assert when == pytest.approx(18 * REF)
+    assert error == pytest.approx(div[18] - ref[18])
+    assert held_flag_error(ref, div, flag_times, np.zeros_like(flag), 0.0, 0.9) is None
+
+
+def test_correction_must_shrink_with_its_sign():
+    assert shrinking([-0.3, -0.2, -0.12, -0.07, -0.04])
+    assert not shrinking([-0.3, -0.2, 0.05, 0.02, 0.01])
+    assert not shrinking([-0.35, -0.3, -0.2, -0.25, -0.1])
+    assert not shrinking([0.1, 0.2, 0.3, 0.4])
+    with pytest.raises(MeasurementError):
+        shrinking([-0.3, -0.2])
+
+
+# TWO-RUN FORM
+
+def instance_lines(path, names):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = " ".join(words)
+    return found
+
+
+def test_settling_deck_wires_the_blocks_like_the_top():
+    names = {"xrefbuf", "xpfd", "xchargepump", "xsampfilt", "xregulator", "xwincomp"}
+    assert instance_lines(ROOT / "benches" / "loop_settling.sp", names) == instance_lines(
+        ROOT / "spice" / "aitra_pll.sp", names)
+
+
+def test_settling_ring_keeps_the_pass_device_and_decoupling():
+    names = {"xmp", "xcd", "cwr", "cwg"}
+    assert instance_lines(ROOT / "model" / "vco_settling.sp", names) == instance_lines(
+        ROOT / "spice" / "vco.sp", names)
+
+
+def ring_table(band, low=700e6, mid=760e6, high=820e6):
+    freqs = {label: [0.0] * 64 for label in ("low", "mid", "high")}
+    volts = {label: [value] * 64 for label, value in (("low", 1.32), ("mid", 1.42), ("high", 1.52))}
+    for label, value in (("low", low), ("mid", mid), ("high", high)):
+        freqs[label][band] = value
+    current = {label: [900.0] * 64 for label in ("low", "mid", "high")}
+    return {"freq_hz": {27.0: freqs}, "vreg_v": {27.0: volts}, "supply_ua": {27.0: current}}
+
+
+def test_ring_fit_takes_the_band_row():
+    fit = ring_fit(ring_table(12), 27.0, 12)
+    assert (fit["f_low"], fit["f_mid"], fit["f_high"]) == (700e6, 760e6, 820e6)
+    assert fit["v_mid"] == pytest.approx(1.42)
+    assert fit["i_mid"] == pytest.approx(900e-6)
+    assert fit["c_ring"] == pytest.approx(900e-6 / (760e6 * 1.42))
+    with pytest.raises(MeasurementError):
+        ring_fit(ring_table(12, low=820e6, high=700e6), 27.0, 12)
+    with pytest.raises(MeasurementError):
+        ring_fit(ring_table(12), 27.0, 13)
+
+
+def test_ring_counts_per_divided_period():
+    t = np.arange(0, 200e-9, 10e-12)
+    ring = 0.7 + 0.7 * np.sin(2 * np.pi * 800e6 * t)
+    div = np.arange(1, 10) * 20e-9 + 0.1e-9
+    assert list(ring_counts(t, ring, div, 0, 200e-9, 0.7)) == [16] * 8
+    assert list(ring_counts(t, ring, div[::2], 0, 200e-9, 0.7)) == [32] * 4
