@@ -77,6 +77,10 @@ def overrides(run, params):
     """Parameter lines that a run sets after the corner's file."""
     lines = {}
     scale = run.get("ring_scale")
+    if "code_zero_slow_pct" in run:
+        # Code 0 is placed just slow of the target, where the search must end at code 0.
+        target = run["ratio"] / PERIOD * (1 - run["code_zero_slow_pct"] / 100)
+        scale = ring_hz(params, 0, run_temperature(run)) / target
     if scale:
         for name, value in params.items():
             if re.fullmatch(r"ring_(period|step\d)_(cold|room|hot)", name):
@@ -90,6 +94,11 @@ def overrides(run, params):
         for where in ("cold", "room", "hot"):
             lines[f"pump_kpd_{where}"] = lowest
     return lines
+
+
+def run_temperature(run):
+    """Temperature of a run at its start."""
+    return run.get("temperature", [[0.0, CORNER_TEMPERATURE[run["corner"]]]])[0][1]
 
 
 def temperature_weights(temp):
@@ -153,7 +162,7 @@ def stimulus(run):
         events[stop["event"] + "_return"] = back * PERIOD
         run_level += [((k - 0.5) * PERIOD, 0.0), ((back - 0.5) * PERIOD, 1.0)]
 
-    temperature = run.get("temperature", [[0.0, CORNER_TEMPERATURE[run["corner"]]]])
+    temperature = run.get("temperature", [[0.0, run_temperature(run)]])
     shift = run.get("shift", [[0.0, 0.0]])
     lines = [
         f"Vtemp temp 0 {pwl([(t * 1e-6, v) for t, v in temperature])}",
@@ -205,6 +214,7 @@ def simulate(run, workdir):
     path = params_path(run["corner"])
     params = read_params(path)
     text, events = case_file(run, path, params)
+    params = {**params, **overrides(run, params)}
     (folder / "logic_case.sp").write_text(text)
     shutil.copy(DECK, folder / "logic.sp")
     vcd = folder / "logic.vcd"

@@ -120,6 +120,8 @@ def test_params_reader_and_ring_table(tmp_path):
     assert weakest["pump_kpd_room"] == weakest["pump_kpd_cold"] == pytest.approx(12e6)
     assert weakest["window_trip_high"] == pytest.approx(18.5e-3)
     assert weakest["window_trip_low"] == pytest.approx(20.5e-3)
+    slow = logic.overrides({"corner": "tt", "ratio": 16, "code_zero_slow_pct": 0.5}, params)
+    assert 1e9 / slow["ring_period_room"] == pytest.approx(800e6 * 0.995)
     path.write_text(".param ring_period_room = fast\n")
     with pytest.raises(logic.LogicBenchError):
         logic.read_params(path)
