@@ -1,8 +1,7 @@
 Aitra logic bench: the logic co-simulated around the phase-domain model
 
-* logic_case.sp brings the model, its parameters, the case's overrides and the stimulus levels,
-* and .csparam stop_time and step_time. benches/logic.py writes it into the run folder with the
-* compiled models and aitra_logic_cosim.vvp.
+* Run from a folder that benches/logic.py has filled: logic_case.sp (model, parameters, overrides,
+* stimulus, stop_time and step_time), the compiled models and aitra_logic_cosim.vvp.
 .include logic_case.sp
 
 * MODEL

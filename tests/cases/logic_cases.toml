@@ -1,6 +1,4 @@
-# Runs of the logic bench and the cases judged on them. Times are in microseconds from the start of
-# the run. CTRL data: enable 1, bypass 2, power_down 4, restart 8. STATUS data 2 clears loss_of_lock.
-
+# RUNS
 [[run]]
 name = "sequence"
 corner = "tt"
@@ -8,7 +6,7 @@ stop_us = 103.5
 writes = [
   {event = "ratio_in_pd", at_us = 0.4, register = "RATIO", data = 13},
   {event = "bad_ratio_in_pd", at_us = 0.5, register = "RATIO", data = 20},
-  {event = "bypass_in_pd", at_us = 0.6, register = "CTRL", data = 6},
+  {event = "bypass_in_pd", at_us = 0.6, register = "CTRL", data = 6},  # enable 1, bypass 2, power_down 4, restart 8
   {event = "start_n13", at_us = 1.0, register = "CTRL", data = 1},
   {event = "ratio_n14", at_us = 17.0, register = "RATIO", data = 14},
   {event = "ratio_n15", at_us = 33.0, register = "RATIO", data = 15},
@@ -58,6 +56,7 @@ writes = [
   {event = "clear_late", at_us = 64.6, register = "STATUS", data = 2},
 ]
 
+# CASES
 [[case]]
 name = "register_write_in_pd"
 run = "sequence"
