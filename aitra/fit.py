@@ -19,7 +19,7 @@ REFERENCE_HZ = 50e6
 # Design values that no block bench measures
 FILTER_CP = 2.45e-12          # C_P of the sampling filter
 FILTER_SHARE = 0.79           # k = C_M / (C_M + C_S)
-FILTER_RON = 300.0
+FILTER_RON = 100.0            # low enough that vp resets fully in the slave phase
 PUMP_START = 0.3e-9           # pump charge lands after the reference edge and before the master phase
 PUMP_WINDOW = 2e-9
 WINDOW_DECIDE = 17e-9

@@ -8,37 +8,41 @@ Vref_wave ref_wave 0 PULSE(0 1 {model_period - model_edge / 2} {model_edge} {mod
 + {model_period / 2 - model_edge} {model_period})
 Vcosine cosine 0 SIN(0 1 {model_f_ref} 0 0 90)
 Vsine sine 0 SIN(0 1 {model_f_ref} 0 0 0)
+
+* PUMP GATE
+* An analog pulse rather than a gate, so that the solver lands on its edges and the charge it passes
+* is exact on any time step.
+Vpump pump_gate 0 PULSE(0 1 {model_period + pump_start - model_edge / 2} {model_edge} {model_edge}
++ {pump_window - model_edge} {model_period})
 Aref [ref_wave] [ref] bridge_in
 
 * PHASE GENERATOR
-Apump_start ref pump_start pump_start
-Apump_end ref pump_end pump_end
 Amaster_start ref master_start master_start
 Amaster_end ref master_end master_end
 Aslave_start ref slave_start slave_start
 Aslave_end ref slave_end slave_end
 Apreset [pd preset] filter_held gate_or
 Arun filter_held run inverter
-Apump [pump_start ~pump_end run] pump_on gate_and
 Amaster [master_start ~master_end run] master_on gate_and
 Aslave [slave_start ~slave_end run] slave_on gate_and
 Astop [pd hold] stopped gate_or
 
 * DIGITAL TO LEVELS
-Alevels [pump_on master_on slave_on filter_held stopped] [pump_level master_level slave_level
+Alevels [run master_on slave_on filter_held stopped] [run_level master_level slave_level
 + preset_level stop_level] bridge_out
 Aratio [n4 n3 n2 n1 n0] [n4_level n3_level n2_level n1_level n0_level] bridge_out
 Aband [band5 band4 band3 band2 band1 band0] [band5_level band4_level band3_level band2_level
 + band1_level band0_level] bridge_out
 
 * DETECTOR AND FILTER
-Npump phase shift temp pump_level vp 0 pump
+Npump phase slip cosine sine shift temp pump_gate run_level vp 0 pump
 Nfilter vp master vctrl vmid 0 master_level slave_level preset_level filter
 
 * REGULATOR AND RING
 Nregulator vctrl vreg 0 regulator
 Nring vreg temp band5_level band4_level band3_level band2_level band1_level band0_level
-+ n4_level n3_level n2_level n1_level n0_level stop_level cosine sine divided phase real_part imaginary_part ring
++ n4_level n3_level n2_level n1_level n0_level stop_level cosine sine divided phase slip real_part imaginary_part
++ ring
 Adivided [divided] [div] bridge_zero
 
 * WINDOW COMPARATORS
@@ -55,8 +59,6 @@ Aflags [hi lo] [hi_level lo_level] bridge_out
 .model gate_and d_and(rise_delay={model_logic_delay} fall_delay={model_logic_delay})
 .model gate_or d_or(rise_delay={model_logic_delay} fall_delay={model_logic_delay})
 .model inverter d_inverter(rise_delay={model_logic_delay} fall_delay={model_logic_delay})
-.model pump_start d_buffer(rise_delay={pump_start} fall_delay={pump_start} inertial_delay=false)
-.model pump_end d_buffer(rise_delay={pump_start + pump_window} fall_delay={pump_start + pump_window} inertial_delay=false)
 .model master_start d_buffer(rise_delay={filter_master_start} fall_delay={filter_master_start} inertial_delay=false)
 .model master_end d_buffer(rise_delay={filter_master_end} fall_delay={filter_master_end} inertial_delay=false)
 .model slave_start d_buffer(rise_delay={filter_slave_start} fall_delay={filter_slave_start} inertial_delay=false)

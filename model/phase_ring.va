@@ -5,11 +5,11 @@
 `define BLEND(cold_value, room_value, hot_value) (cold * (cold_value) + room * (room_value) + hot * (hot_value))
 
 module phase_ring(vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, n2, n1, n0, stop,
-                  cosine, sine, divided, phase, real_part, imaginary_part);
+                  cosine, sine, divided, phase, slip, real_part, imaginary_part);
     inout vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, n2, n1, n0, stop;
-    inout cosine, sine, divided, phase, real_part, imaginary_part;
+    inout cosine, sine, divided, phase, slip, real_part, imaginary_part;
     electrical vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, n2, n1, n0, stop;
-    electrical cosine, sine, divided, phase;
+    electrical cosine, sine, divided, phase, slip;
     electrical real_part, imaginary_part;       // unit phasor of the excess phase
 
     parameter real f_ref = 50e6 from (0:inf);
@@ -95,5 +95,6 @@ module phase_ring(vreg, temp, band5, band4, band3, band2, band1, band0, n4, n3, 
         divided_sine = im * V(cosine) + re * V(sine);
         V(divided) <+ divided_sine + held_level * held;
         V(phase) <+ atan2(im, re) / (2 * `M_PI);
+        V(slip) <+ rate / f_ref;
     end
 endmodule

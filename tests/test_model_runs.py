@@ -131,7 +131,7 @@ def test_ngspice_bandwidth_matches_the_discrete_loop(tmp_path):
                       model.slave_share(params["filter_cm"], params["filter_cs"]),
                       regulator_hz=params["regulator_pole"], update=params["filter_slave_start"])
     assert width == pytest.approx(model.bandwidth(loop), rel=0.10)
-    assert result["settled"] == pytest.approx(result["predicted"], abs=0.05e-9)
+    assert result["settled"] == pytest.approx(result["predicted"], abs=0.01e-9)
 
 
 def test_session_corner_sets_the_default_parameter_file(tmp_path):

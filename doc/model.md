@@ -17,7 +17,7 @@ The ring's period at V_mid is the code 0 period plus one step for every band bit
 
 The excess phase φ is kept as a unit phasor (cos 2πφ, sin 2πφ) rather than a number. It stays bounded while the band search slips hundreds of cycles, and in lock it stays close to (1, 0), where the solver's tolerances cost no accuracy. Two ideal sines at the reference frequency carry the reference grid into the module, and the divided clock is sin 2π(φ + f_ref·t), whose rising zero crossing is the divided edge. While the divider is held (hold or pd), the ring term is switched off and the phasor is pulled onto a whole divided cycle, so the first edge after the release comes N ring cycles later, as in the divider.
 
-The detector is not made of pulses. The pump drives a charge of C_P·Kpd·e into C_P over a 2 ns gate that begins 0.3 ns after each reference edge, with e = −φ·T_ref − shift. This keeps the loop free of the time-step jitter that an XSPICE edge would add to a pulse width, which would be comparable to the errors the model has to resolve. The filter and the comparators run on the fitted phase edges.
+The detector is not made of pulses. The pump drives a charge of C_P·Kpd·e into C_P through a 2 ns gate that begins 0.3 ns after each reference edge, with e = −φ·T_ref − shift. The excess phase keeps moving through the gate, so the pump takes it back to the reference edge along its own slip (the ring's rate against the reference), with the time since the edge read from the two sines. This keeps the loop free of the time-step jitter that an XSPICE edge would add to a pulse width, which would be comparable to the errors the model has to resolve. The gate is an analog pulse rather than an XSPICE gate, because the solver lands on a pulse's edges and so passes exactly the charge the gate allows, whereas a bridge's 10 ps edge inside a 50 ps step passed about 2% more. The filter's switches and the comparators' decisions run on XSPICE gates timed from the reference by the fitted phase edges. The switches are 100 Ω, so C_P resets fully in the slave phase.
 
 ## Top subcircuit
 
@@ -65,28 +65,28 @@ benches/model.py runs the plain decks benches/model_step.sp (band forced, no log
 | `run_model(session, params_path)` | all of the above |
 | `step_response(session, band, ratio, step, cycles, temp, params_path)` | errors (s) at every reference edge from the first moved one, the settled error (s), cpu_s |
 
-- Bandwidth and peaking come from a 0.2 ns reference step at each N from 12 to 16, with the band nearest N·50 MHz forced at the corner's temperature. The loop starts at its static point, and the first difference of the divided-edge step response gives the closed-loop transfer.
+- Bandwidth and peaking come from a 0.5 ns reference step at each N from 12 to 16, with the band nearest N·50 MHz forced at the corner's temperature. The loop starts at its static point, and the first difference of the divided-edge step response gives the closed-loop transfer.
 - Cold start runs from the enabling register write to the first rise of lock, band search included, for every N.
 - The ramp starts cold at −40 °C, locks, and then takes the temperature to 125 °C and back in 100 µs with the tracker acting, for N = 12 and 16. Every reference cycle of the ramp with lock low or loss_of_lock high counts as a fault, and the phase figure is the largest |e| at a reference edge.
 
 ## Results
 
-The typical parameter set was fitted from the tt block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, about 22 minutes, one ngspice run at a time) and the figures below come from `AITRA_CORNER=tt python3 benches/model.py`, which took 188 CPU seconds on one core.
+The typical parameter set was fitted from the tt block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, about 22 minutes, one ngspice run at a time) and the figures below come from `AITRA_CORNER=tt python3 benches/model.py`, which took about 175 CPU seconds on one core.
 
 | figure | tt | limit |
 |---|---|---|
 | Kpd from the detector bench | 12.06 mV/ns | |
 | G = Kv·Kpd over N = 12 to 16 | 9.76 to 10.14·10⁶/s | |
-| closed-loop bandwidth, lowest and highest over N | 2.57 and 2.69 MHz | 2 to 5 MHz |
+| closed-loop bandwidth, lowest and highest over N | 2.44 and 2.56 MHz | 2 to 5 MHz |
 | peaking, worst over N | 0.01 dB | 1.5 dB |
 | cold start to lock, worst over N (fastest) | 14.39 µs (12.97 µs) | 20 µs |
 | ramp −40 to 125 to −40 °C in 100 µs, cycles with lock low or loss_of_lock high | 0 | 0 |
-| ramp, largest phase error | 1.43 ns | 2 ns |
+| ramp, largest phase error | 1.57 ns | 2 ns |
 
 | run | CPU seconds at tt |
 |---|---|
-| bandwidth, five step runs | 4.9 |
-| cold start, five runs of 22 µs | 48.1 |
-| ramp, two runs of 125 µs | 125.8 |
+| bandwidth, five step runs | 3.6 |
+| cold start, five runs of 22 µs | 49.9 |
+| ramp, two runs of 125 µs | 120.6 |
 
-The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers (tests/test_model_runs.py holds it within 10%; at N = 16 the two differ by about 4%). The ss and ff parameter sets have not been committed.
+The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers (tests/test_model_runs.py holds it within 10%; at tt the two differ by 0.0% at N = 12 and 0.5% at N = 16). The ss and ff parameter sets have not been committed.
