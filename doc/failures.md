@@ -124,6 +124,8 @@ Each entry is a design failure met while building Aitra, with its cause and the 
 ## Model
 
 - The phase-domain oscillator ran 9% fast at N = 12 and 6.7% fast at N = 16, because it divided by N - 1. OpenVAF (as installed here) compiles `2 * (0.5 + 0.5 * tanh(x))` as `tanh(x)`: a bit taken as `0.5 + 0.5 * tanh(...)` came out as -1 when multiplied by 2. Other factors (8, 0.41) were right. A four-line module with one such variable shows it at the operating point. The oscillator now takes its band and ratio bits as a logistic, `1 / (1 + exp((0.5 - V) / width))`, which compiles correctly, and the run checks the settled error against the error that the fitted law predicts.
+- The model's loop gain came out 5% above Kv·Kpd, so its bandwidth read 5 to 6% wide of the discrete-time relation. Two causes: the pump gate came from an XSPICE gate through a bridge, whose 10 ps edges fell inside 50 ps solver steps, so trap integration passed about 2% more charge than the gate allowed; and with 300 Ω switches C_P kept 2.7% of its charge through the reset phase. The pump gate is now an analog pulse whose edges are breakpoints, the switches are 100 Ω, and the pump takes the excess phase back to the reference edge along its slip. The ngspice bandwidth now lies within 0.7% of the discrete-time relation at N = 12 and 16 at tt.
+
 
 ## Jitter estimate
 
@@ -159,3 +161,8 @@ Each entry is a design failure met while building Aitra, with its cause and the 
   on vmid at 100 kHz and 133 nV/√Hz at 1 MHz through a 1 pF filter. The V_mid buffer alone gives
   1.5 ps. Open: a low-pass of a few kHz on vmid_ref ahead of the buffer, since V_mid only needs to
   follow process and temperature.
+
+## Divider in power-down
+
+- The modes bench read 53.8 µA in power-down at ff and -40 °C, against 6.4 µA at tt. A copy of the top with one supply for each block, started from a supply ramp, put 39.7 µA in the divider and 6.2 µA in the reference buffer, whose ref_on runs on by design. The ring stops when vreg collapses (0.29 V at ff and -40 °C), the level shifter then holds div_in high, and the divider's clock parks high. With the clock stopped, the y nodes of the TSPC flops float. At -40 °C nothing pulls them back, so they sit between the rails (0.34 to 1.5 V at ff) and every p stage conducts. The divider alone with hold high drew 52.2 µA from a DC start and 27.4 µA from a ramp.
+- Fixed with hold clamps: while hold is high, each y node is pinned to the state that the count fills with anyway (an NMOS onto the clocked foot in odd stages, a PMOS to vdd in even ones). The divider then draws 0.9 nA from a DC start and 1.6 nA in the whole top. The clamps are off while the divider counts. They rely on hold being high whenever pd is, which the modes bench does and the logic must keep.
