@@ -34,6 +34,7 @@ RATIO = ["n4", "n3", "n2", "n1", "n0"]
 STATE_POWER, STATE_SETTLE, STATE_TRIAL, STATE_CLOSE, STATE_ACQUIRE, STATE_LOCKED = 2, 3, 4, 5, 6, 7
 GATE_CYCLES = 64
 TRIALS = 6
+HOLD_AFTER_LOAD = 8 / 400e6      # 8 cycles of a ring slower than any band
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -335,6 +336,11 @@ def case_search_lock(trace, events, params, case):
     problems += search
     locked, _ = check_locked(trace, start, end)
     problems += locked
+    preset_falls = trace.edges("preset", rising=False)
+    preset_falls = preset_falls[(preset_falls > start) & (preset_falls < end)]
+    hold_falls = trace.edges("hold", rising=False)
+    if preset_falls.size != 1 or not np.isclose(hold_falls, preset_falls[0], atol=1e-12).any():
+        problems.append("preset and the divider hold were not released on the same edge")
     if ever(trace, "loss_of_lock", 1, start, end) or ever(trace, "no_band_fits", 1, start, end):
         problems.append("loss_of_lock or no_band_fits set")
     return problems + gate_follows_lock(trace, start, end)
@@ -359,8 +365,8 @@ def case_commanded_change(trace, events, params, case):
         problems.append("loss_of_lock set by a commanded change")
     ratio_times, _ = trace.word_changes(RATIO)
     for t in ratio_times[(ratio_times > command) & (ratio_times < end)]:
-        if trace.at("hold", t - 1e-12) != 1:
-            problems.append("n changed while the divider ran")
+        if trace.at("hold", t - 1e-12) != 1 or first_change(trace, "hold", t, t + HOLD_AFTER_LOAD, 0):
+            problems.append("n changed less than 8 ring cycles inside the divider hold")
     if value_at(trace, RATIO, end - PERIOD) != case["ratio"]:
         problems.append(f"n is not {case['ratio']} after the change")
     locked, _ = check_locked(trace, command + 2 * PERIOD, end)

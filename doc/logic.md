@@ -161,8 +161,8 @@ model's reference cannot stop, so the stopped-reference case stops the logic's c
 | case | run | what is checked |
 |---|---|---|
 | register_write_in_pd | sequence | n loads 13 with power_down set, a write of 20 is refused with bad_ratio, bypass asserts, pd stays high, `ref_on` runs |
-| search_lock_n12 to n16 | sequence | six trials, each count within 2.5 of the model's ring at V_mid and its bit kept or cleared by it, lock, 64 ± 1 counts before lock, no loss_of_lock or no_band_fits |
-| ratio_write_locked | sequence | 16 to 12 while locked: gate closed within a cycle, divider held two cycles later, band still until then, n moves only under hold, no loss_of_lock, gate_en equal to lock until lock returns |
+| search_lock_n12 to n16 | sequence | six trials, each count within 2.5 of the model's ring at V_mid and its bit kept or cleared by it, preset and hold released on one edge, lock, 64 ± 1 counts before lock, no loss_of_lock or no_band_fits |
+| ratio_write_locked | sequence | 16 to 12 while locked: gate closed within a cycle, divider held two cycles later, band still until then, n moves only under hold and at least 20 ns before its release, no loss_of_lock, gate_en equal to lock until lock returns |
 | restart_locked | sequence | as for the RATIO write, with n kept at 12 |
 | reference_stop | sequence | loss_of_lock set and gate_en and lock low before the reference returns, loss_of_lock sticky, lock again afterwards |
 | power_down_from_lock | sequence | loss_of_lock cleared by writing 1, pd rises 2.00 ± 0.05 reference cycles after gate_en falls, no loss_of_lock |
