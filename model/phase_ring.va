@@ -1,6 +1,7 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// A logistic rather than 0.5 + 0.5 tanh: OpenVAF compiles 2 * (0.5 + 0.5 * tanh(x)) as tanh(x).
 `define BIT(node) (1.0 / (1.0 + exp(min(max((0.5 - V(node)) / width, -50.0), 50.0))))
 `define BLEND(cold_value, room_value, hot_value) (cold * (cold_value) + room * (room_value) + hot * (hot_value))
 
