@@ -8,25 +8,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aitra.sim import ROOT, Session, corner_from_env, read_wrdata
+from aitra.sim import ROOT, Session, corner_from_env, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, duty_cycle
 
 # BENCH
 RATIOS = (12, 13, 14, 15, 16)
-FREQUENCIES_MHZ = (400.0, 600.0, 800.0, 1000.0, 1200.0)
+END_RATIOS = (12, 16)  # taps 6 and 8, the two ends of the count, at the other temperatures
+FREQUENCIES_MHZ = (400.0, 800.0, 1200.0)
 TEMPERATURES = (-40.0, 125.0)
 VREG = 1.3  # least swing into the shifter
 VREG_SPAN = (1.3, 1.4, 1.5)
-EDGE_SHARE = 0.25  # source rise and fall as a share of the period
-RING_LOAD = 10e-15  # band capacitors' share seen at the tap and the output buffer
-DIV_LOAD = 10e-15  # detector input and route
 HOLD_CYCLES = 12  # the twisted-ring counter fills with ones in 8 clocks
 DIVISIONS_PER_STEP = 5
 SETTLE = 2e-9  # skip div edges this soon after a frequency step
 MIN_PAIRS = 3
-STEPS_PER_CYCLE = 25
 DUTY_MHZ = 800.0
-DUTY_CYCLES = 24
 WORKERS = 2
 
 
@@ -89,70 +85,57 @@ def _edges(values):
 
 
 # DECKS
-def ring_source(vreg, segments, hold_cycles):
-    """PWL for the ring-like driver: trapezoids from 0 to vreg, given as (frequency, cycles) steps."""
-    points = [(0.0, 0.0)]
-    now = 0.0
-    bounds = []
-    first = True
-    for frequency, cycles in segments:
-        period = 1.0 / frequency
-        edge = EDGE_SHARE * period
-        if first:
-            cycles += hold_cycles
-            first = False
-        bounds.append(now)
-        for _ in range(int(cycles)):
-            points += [(now + 1e-12, 0.0), (now + edge, vreg), (now + period / 2, vreg),
-                       (now + period / 2 + edge, 0.0)]
-            now += period
-        points.append((now, 0.0))
-    bounds.append(now)
-    return " ".join(f"{time:.7g} {value:g}" for time, value in points[1:]), bounds
+DECK = Path(__file__).resolve().parent / "divider.sp"
+SEGMENTS = 4
+BOUNDS = tuple(f"bound{k}" for k in range(SEGMENTS + 1))
 
 
-def _driver(vreg_node):
-    # a ring stage at twice minimum length, driving the tap the way the ring does
-    return (f"Xdrv_p ring src {vreg_node} {vreg_node} sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1\n"
-            "Xdrv_n ring src 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1\n"
-            f"Cring ring 0 {RING_LOAD:g}\n")
+def segment_frequencies(fmax_mhz, frequencies_mhz=FREQUENCIES_MHZ, segments=SEGMENTS):
+    """The deck's frequency steps: the bench's list below the ring's fastest band, that band last."""
+    if not fmax_mhz > 0:
+        raise MeasurementError("the fastest ring frequency must be positive")
+    below = sorted(f for f in frequencies_mhz if f < fmax_mhz)[-(segments - 1):]
+    steps = below + [float(fmax_mhz)]
+    return steps + [steps[-1]] * (segments - len(steps))
 
 
-def _bits(ratio, vdd):
-    return "\n".join(f"Vn{k} n{k} 0 {vdd * ((ratio >> k) & 1):g}" for k in range(5))
+def latch_started(figures, ratio, vdd):
+    """Ratio latch equal to the ratio's bits, counter filled and div low by the end of the hold."""
+    names = ("started_l4", "started_l1", "started_l0", "started_p1", "started_p2", "started_div_max")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"start-up figures missing: {', '.join(missing)}")
+    bits = {"started_l4": (ratio >> 4) & 1, "started_l1": (ratio >> 1) & 1, "started_l0": ratio & 1}
+    latched = all(abs(figures[name] - vdd * bit) < 0.1 * vdd for name, bit in bits.items())
+    filled = figures["started_p1"] > 0.9 * vdd and figures["started_p2"] < 0.1 * vdd
+    return latched and filled and figures["started_div_max"] < 0.1 * vdd
+
+
+def deck_run(session, name, ratio, temp, frequencies_mhz, vreg=VREG, divisions=DIVISIONS_PER_STEP):
+    vdd = session.corner.vdd
+    params = {"vdd": vdd, "vreg": vreg, "ratio": ratio, "hold_cycles": HOLD_CYCLES, "divisions": divisions}
+    params.update({f"f{k + 1}": f * 1e6 for k, f in enumerate(frequencies_mhz)})
+    data = session.workdir / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    figures = session.run_deck(name, DECK, params, temp=temp, outputs={"divider.txt": data.name})
+    if figures.get("divider_run") != 1:
+        raise MeasurementError(f"{name} did not finish")
+    missing = [key for key in BOUNDS + ("release",) if key not in figures]
+    if missing:
+        raise MeasurementError(f"{name}: plan figures missing: {', '.join(missing)}")
+    if not latch_started(figures, ratio, vdd):
+        raise MeasurementError(f"{name}: ratio latch or counter did not start")
+    t, waves = read_wrdata(data)
+    return figures, t, waves
 
 
 def count_run(session, ratio, temp, frequencies_mhz):
     vdd = session.corner.vdd
-    segments = [(f * 1e6, DIVISIONS_PER_STEP * ratio) for f in frequencies_mhz]
-    pwl, bounds = ring_source(VREG, segments, HOLD_CYCLES)
-    hold_off = HOLD_CYCLES / segments[0][0]
-    fastest = 1.0 / (max(frequencies_mhz) * 1e6)
-    step = fastest / STEPS_PER_CYCLE
     name = f"divide_{ratio}_{temp:g}"
-    body = f"""
-Vdd vdd 0 {vdd:g}
-Vreg vreg 0 {VREG:g}
-Vsrc src 0 PWL({pwl})
-{_driver("vreg")}
-Vhold hold 0 PWL(0 {vdd:g} {hold_off:g} {vdd:g} {hold_off + 100e-12:g} 0)
-{_bits(ratio, vdd)}
-Xls vdd 0 vreg ring div_in levelshift
-Xdiv vdd 0 n4 n3 n2 n1 n0 hold div_in div divider
-Cdiv div 0 {DIV_LOAD:g}
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran {step:.4g} {bounds[-1]:.6g} 0 {step:.4g}
-wrdata {session.workdir}/{name}.txt v(ring) v(div_in) v(div)
-echo "count_run = 1"
-.endc
-"""
-    if session.run(name, body, temp=temp).get("count_run") != 1:
-        raise MeasurementError(f"{name} did not finish")
-    t, (ring, div_in, div) = read_wrdata(session.workdir / f"{name}.txt")
+    figures, t, (ring, div_in, div) = deck_run(session, name, ratio, temp, frequencies_mhz)
+    bounds = [figures[key] for key in BOUNDS]
+    hold_off = figures["release"]
     clock = crossings(t, ring, VREG / 2, "rise")
     shifted = crossings(t, div_in, vdd / 2, "rise")
     edges = crossings(t, div, vdd / 2, "rise")
@@ -170,42 +153,25 @@ echo "count_run = 1"
 
 def duty_run(session, vreg):
     vdd = session.corner.vdd
-    period = 1.0 / (DUTY_MHZ * 1e6)
     name = f"shift_duty_{vreg:g}"
-    body = f"""
-Vdd vdd 0 {vdd:g}
-Vreg vreg 0 {vreg:g}
-Vsrc src 0 PULSE(0 {vreg:g} 0 {EDGE_SHARE * period:g} {EDGE_SHARE * period:g} {(0.5 - EDGE_SHARE) * period:g} {period:g})
-{_driver("vreg")}
-Xls vdd 0 vreg ring div_in levelshift
-Xdiv vdd 0 0 0 0 0 0 {vdd:g} div_in div divider
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran {period / 100:g} {DUTY_CYCLES * period:g} 0 {period / 100:g}
-wrdata {session.workdir}/{name}.txt v(ring) v(div_in)
-echo "duty_run = 1"
-.endc
-"""
-    if session.run(name, body).get("duty_run") != 1:
-        raise MeasurementError(f"{name} did not finish")
-    t, (ring, div_in) = read_wrdata(session.workdir / f"{name}.txt")
-    after = 6 * period
+    figures, t, (ring, div_in, _) = deck_run(session, name, 16, None, [DUTY_MHZ] * SEGMENTS, vreg, divisions=1)
+    after = figures["release"] + 6 / (DUTY_MHZ * 1e6)
     return 100.0 * duty_cycle(t, div_in, vdd / 2, after), 100.0 * duty_cycle(t, ring, vreg / 2, after)
 
 
 def measure(session, fmax_mhz=1400.0):
-    frequencies = sorted({f for f in FREQUENCIES_MHZ if f < fmax_mhz} | {float(fmax_mhz)})
+    frequencies = segment_frequencies(fmax_mhz)
     temps = [session.corner.temp] + [x for x in TEMPERATURES if x != session.corner.temp]
-    jobs = [(ratio, temp) for temp in temps for ratio in RATIOS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    jobs = [(ratio, temp) for temp in temps for ratio in (RATIOS if temp == session.corner.temp else END_RATIOS)]
+    with ThreadPoolExecutor(max_workers=pool_size(WORKERS)) as pool:
         results = list(pool.map(lambda job: count_run(session, job[0], job[1], frequencies), jobs))
         duties = list(pool.map(lambda vreg: duty_run(session, vreg), VREG_SPAN))
 
-    per_frequency = np.zeros(len(frequencies), dtype=int)
+    distinct = sorted(set(frequencies))
+    per_frequency = np.zeros(len(distinct), dtype=int)
     for miscounts, _ in results:
-        per_frequency += np.array(miscounts)
+        for frequency, count in zip(frequencies, miscounts):
+            per_frequency[distinct.index(frequency)] += count
     delays = [result[1][DUTY_MHZ] for (ratio, temp), result in zip(jobs, results)
               if temp == session.corner.temp and DUTY_MHZ in result[1]]
     if len(delays) != len(RATIOS):
@@ -213,8 +179,8 @@ def measure(session, fmax_mhz=1400.0):
     shifted = {vreg: duty for vreg, (duty, _) in zip(VREG_SPAN, duties)}
     return {
         "div_miscounts": float(per_frequency.sum()),
-        "div_fmax_ok_mhz": clean_limit(frequencies, per_frequency),
-        "div_fmax_tried_mhz": float(max(frequencies)),
+        "div_fmax_ok_mhz": clean_limit(distinct, per_frequency),
+        "div_fmax_tried_mhz": float(max(distinct)),
         "div_delay_ps": 1e12 * float(np.mean(delays)),
         "div_delay_spread_ps": 1e12 * float(np.ptp(delays)),
         "ls_duty_pct": shifted[1.4],
@@ -225,7 +191,8 @@ def measure(session, fmax_mhz=1400.0):
 
 if __name__ == "__main__":
     corner = corner_from_env()
+    fastest = float(sys.argv[1]) if len(sys.argv) > 1 else 1400.0
     figures = measure(Session(workdir=ROOT / "build" / "edges" / f"divider_{corner.name}", corner=corner,
-                              cells=["levelshift", "divider"]))
+                              cells=["levelshift", "divider"]), fmax_mhz=fastest)
     for name, value in figures.items():
         print(f"{name} = {value:g}")

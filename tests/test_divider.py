@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from aitra.waveform import MeasurementError
-from divider import clean_limit, division_counts, edge_delays, ring_source, segment_miscounts
+from divider import (clean_limit, division_counts, edge_delays, latch_started, segment_frequencies,
+                     segment_miscounts)
 
 PERIOD = 1e-9
 
@@ -60,14 +61,25 @@ def test_clean_limit_stops_at_the_first_failure_in_either_order():
     assert clean_limit([400, 800], [2, 0]) == 0
 
 
-def test_ring_source_has_the_asked_cycles():
-    text, bounds = ring_source(1.3, [(500e6, 4), (1e9, 3)], 2)
-    values = np.array(text.split(), dtype=float)
-    times, levels = values[0::2], values[1::2]
-    assert np.all(np.diff(times) > 0)
-    assert np.sum(np.diff((levels > 0.65).astype(int)) == 1) == 9
-    assert bounds == pytest.approx([0.0, 12e-9, 15e-9])
-    assert levels.max() == pytest.approx(1.3)
+def test_segments_end_at_the_fastest_band():
+    assert segment_frequencies(1300) == [400, 800, 1200, 1300]
+    assert segment_frequencies(950) == [400, 800, 950, 950]
+    assert segment_frequencies(1200) == [400, 800, 1200, 1200]
+    assert segment_frequencies(600, (800, 400)) == [400, 600, 600, 600]
+
+
+def test_latch_check_reads_the_ratio_bits():
+    vdd = 1.8
+    started = {"started_l4": vdd, "started_l1": 0.0, "started_l0": 0.0, "started_p1": vdd,
+               "started_p2": 0.0, "started_div_max": 0.0}
+    assert latch_started(started, 16, vdd)
+    assert not latch_started(started, 13, vdd)
+    fifteen = dict(started, started_l4=0.0, started_l1=vdd, started_l0=vdd)
+    assert latch_started(fifteen, 15, vdd)
+    assert not latch_started(fifteen, 12, vdd)
+    swapped = dict(started, started_p1=0.0, started_p2=vdd)
+    assert not latch_started(swapped, 16, vdd)
+    assert not latch_started(dict(started, started_div_max=1.0), 16, vdd)
 
 
 def test_garbled_inputs_fail():
@@ -82,3 +94,7 @@ def test_garbled_inputs_fail():
         edge_delays(edges + 1e-9, np.array([0.5e-9, 20e-9]))
     with pytest.raises(MeasurementError):
         clean_limit([400, 800], [0])
+    with pytest.raises(MeasurementError):
+        segment_frequencies(0)
+    with pytest.raises(MeasurementError):
+        latch_started({"started_l4": 1.8}, 16, 1.8)
