@@ -2,13 +2,15 @@
 
 import numpy as np
 
-from aitra.waveform import MeasurementError
+from aitra.waveform import MeasurementError, checked
 
 
 def bypass_errors(ref_edges, out_edges, start, stop, max_delay):
     """Reference edges with no output edge within max_delay, plus output edges that follow none."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     out_edges = np.asarray(out_edges, dtype=float)
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(out_edges))):
+        raise MeasurementError("edge times must be finite")
     if max_delay <= 0 or stop <= start:
         raise MeasurementError("empty window or delay")
     ref_inside = ref_edges[(ref_edges >= start) & (ref_edges < stop - max_delay)]
@@ -28,8 +30,7 @@ def bypass_errors(ref_edges, out_edges, start, stop, max_delay):
 
 
 def mean_current_ua(t, current, start, stop):
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
+    t, current = checked(t, current)
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasurementError("too few samples in the current window")

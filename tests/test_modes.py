@@ -37,3 +37,30 @@ def test_mean_current_of_known_waveform():
     assert mean_current_ua(t, current, 0, 1e-6) == pytest.approx(4.0, rel=0.02)
     with pytest.raises(MeasurementError):
         mean_current_ua(t, current, 2e-6, 3e-6)
+
+
+def test_mean_current_refuses_garbled_waveforms():
+    t = np.linspace(0, 1e-6, 101)
+    current = np.full_like(t, 3e-6)
+    assert mean_current_ua(t, current, 0, 1e-6) == pytest.approx(3.0)
+    broken = current.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasurementError):
+        mean_current_ua(t, broken, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        mean_current_ua(t[::-1], current, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        mean_current_ua(t, current[:-1], 0, 1e-6)
+
+
+def test_bypass_errors_refuse_non_finite_edges():
+    out = REF + 1.5e-9
+    out[3] = np.nan
+    with pytest.raises(MeasurementError):
+        bypass_errors(REF, out, 0, 400e-9, 3e-9)
+
+
+def test_a_missing_edge_counts_once_whichever_stream_loses_it():
+    out = REF + 1.5e-9
+    assert bypass_errors(np.delete(REF, 8), out, 0, 400e-9, 3e-9) == 1
+    assert bypass_errors(REF, np.delete(out, 8), 0, 400e-9, 3e-9) == 1
