@@ -1,17 +1,20 @@
 """Charge pump and sampling filter bench: Icp, Kpd, offset, memory and phase edges."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, read_wrdata
 from aitra.waveform import MeasurementError, checked, crossings
 
+DECKS = Path(__file__).resolve().parent
+TEMPERATURES = (-40.0, 27.0, 125.0)
 PERIOD = 20e-9
 SOURCE_DELAY = 1e-9
-REF_EDGE = 200e-12
-PULSE_EDGE = 50e-12
-OVERLAP = 0.2e-9
 SAMPLE_AFTER_EDGE = 18e-9  # vctrl is still here, after the slave and before the next reset
-BUFFER_DELAY = 0.1e-9  # estimate only, the measured edges are used for the phases
+SETTLE_CYCLES = 24
+TRANSFER_ERRORS = (0.0, -2e-9, -1e-9, 0.0, 1e-9, 2e-9)  # settling segment first
 
 
 # MEASUREMENTS
@@ -111,136 +114,135 @@ def phase_window(t, ref, phase, level, after):
     return float(np.mean(start_delays)), float(np.mean(end_delays))
 
 
-# STIMULUS
+# DECKS
 
-def schedule(segments):
-    """Time error of every cycle from (error, cycles) segments."""
-    errors = []
-    for error, cycles in segments:
-        errors += [error] * cycles
-    return errors
-
-
-def pulse_source(name, node, windows):
-    """PWL source of full-swing pulses with PULSE_EDGE edges centred on the given times."""
-    points = ["0 0"]
-    half = PULSE_EDGE / 2
-    for rise, fall in windows:
-        points += [f"{rise - half:.5e} 0", f"{rise + half:.5e} {{vdd}}",
-                   f"{fall - half:.5e} {{vdd}}", f"{fall + half:.5e} 0"]
-    lines = [f"V{name} {node} 0 PWL("]
-    for k in range(0, len(points), 6):
-        lines.append("+ " + " ".join(points[k:k + 6]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
-def detector_pulses(errors):
-    """Up and down windows of a tri-state detector for each cycle's time error."""
-    up, down = [], []
-    for cycle, error in enumerate(errors):
-        edge = SOURCE_DELAY + REF_EDGE / 2 + BUFFER_DELAY + cycle * PERIOD
-        release = edge + max(error, 0.0) + OVERLAP
-        up.append((edge, release))
-        down.append((edge + error, release))
-    return up, down
+def deck_body(name, **values):
+    """A bench deck's text with the given .param defaults replaced, without its title, includes
+    and .end, which the session supplies."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"bench deck missing: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path} has no title line")
+    body, missing = [], set(values)
+    for line in lines[1:]:
+        if line.startswith(".include") or line.strip().lower() == ".end":
+            continue
+        match = re.match(r"\.param (\w+)=", line)
+        if match and match.group(1) in values:
+            line = f".param {match.group(1)}={values[match.group(1)]:.9g}"
+            missing.discard(match.group(1))
+        body.append(line)
+    if missing:
+        raise SimulationError(f"{path} has no parameter {', '.join(sorted(missing))}")
+    return "\n".join(body)
 
 
-def bench_common(vreg, vmid):
-    return f"""
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-VREG vreg 0 {vreg:g}
-VMID vmidsource 0 {vmid:g}
-RMID vmidsource vmid 100 ; the reset draws about Cp times the vp step from vmid each cycle
-
-* reference, 50 ohm source and buffer pair
-VREF refsource 0 PULSE(0 {{vdd}} {SOURCE_DELAY:g} {REF_EDGE:g} {REF_EDGE:g} {PERIOD / 2 - REF_EDGE:g} {PERIOD:g})
-RREF refsource refin 50
-XB1p refmid refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1n refmid refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2p ref refmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XB2n ref refmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwref ref vss 10f
-
-* window comparator diode on iwin
-VIWIN iwin iwinload 0
-XMwin iwinload iwinload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
-
-
-CONTROL_LOADS = """
-* regulator and comparator inputs on vctrl
-XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhi vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlo vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
-
-
-def waveforms(session, name, body, stop, outputs):
-    """Run a transient and return its time and output columns, checked to reach the stop time."""
-    data = session.workdir / f"{name}.txt"
+def waveforms(session, name, deck, body, outputs, stop, temp=None):
+    """Run a deck's body under a name and return the time and output columns it wrote."""
+    data = session.workdir / f"{deck}.txt"
     data.unlink(missing_ok=True)
-    session.run(name, body + f"""
-.options method=trap
-.control
-set num_threads=1
-tran 10p {stop:.5e} 0 50p
-wrdata {data.name} {' '.join(outputs)}
-.endc
-""")
+    session.run(name, body, temp=temp)
     t, columns = read_wrdata(data)
-    if len(columns) != len(outputs) or t[-1] < stop * (1 - 1e-6):
+    if len(columns) != outputs or t[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: waveform stops at {t[-1]:g} s of {stop:g} s")
     return t, columns
 
 
+def check_started(t, follower, diode, charge, vdd, vreg, start, stop):
+    """Fail unless the overdrive follower, the mirror diode and the charge phase are running."""
+    source = cycle_average(t, follower, start, stop)
+    if not 0.2 < source < vreg - 0.2:
+        raise MeasurementError(f"follower source at {source:.3f} V, not started")
+    drop = vdd - cycle_average(t, diode, start, stop)
+    if not 0.3 < drop < 1.2:
+        raise MeasurementError(f"mirror diode {drop:.3f} V below vdd, not started")
+    edges = crossings(t, charge, vdd / 2, "rise")
+    count = np.count_nonzero((edges >= start) & (edges < stop))
+    expected = round((stop - start) / PERIOD)
+    if count != expected:
+        raise MeasurementError(f"charge phase rose {count} times in {expected} cycles")
+
+
+def temp_key(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+def lowest_over_temperature(values):
+    """Lowest of one figure given at every bench temperature."""
+    if sorted(values) != sorted(TEMPERATURES):
+        raise MeasurementError(f"figure needs one value at each of {TEMPERATURES} °C")
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("non-finite figure")
+    return float(min(values.values()))
+
+
 # RUNS
 
-def run_currents(session, vreg, vmid):
+def run_currents(session, temp, vreg, vmid):
     """Icp of each direction into vp held at vmid, and iwin, averaged over whole cycles."""
-    settle, cycles = 30, 6
+    settle, cycles = SETTLE_CYCLES, 6
     up_start, down_start = settle, settle + cycles + 2
     stop = (down_start + cycles + 1) * PERIOD
-    up = [(SOURCE_DELAY + up_start * PERIOD, SOURCE_DELAY + (up_start + cycles) * PERIOD)]
-    down = [(SOURCE_DELAY + down_start * PERIOD, SOURCE_DELAY + (down_start + cycles) * PERIOD)]
-    body = bench_common(vreg, vmid) + f"""
-VPD pd 0 0
-VVP vp 0 {vmid:g}
-{pulse_source("UP", "up", up)}
-{pulse_source("DN", "dn", down)}
-XCP vdd vss pd ref vreg up dn vp iwin chargepump
-"""
-    t, (vp_current, iwin_current) = waveforms(session, "detector_currents", body, stop, ["i(VVP)", "i(VIWIN)"])
+    body = deck_body("detector_currents", vreg=vreg, vmid=vmid, period=PERIOD, settle=settle, cycles=cycles)
+    t, (vp_current, iwin_current, _, follower, diode, charge) = waveforms(
+        session, f"detector_currents_{temp_key(temp)}", "detector_currents", body, 6, stop, temp)
 
     def window(first):
         start = SOURCE_DELAY + (first + 1) * PERIOD
         return start, start + (cycles - 2) * PERIOD
 
-    idle = cycle_average(t, vp_current, SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    idle_window = (SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    check_started(t, follower, diode, charge, session.corner.vdd, vreg, *idle_window)
+    idle = cycle_average(t, vp_current, *idle_window)
     icp_up = cycle_average(t, vp_current, *window(up_start)) - idle
     icp_down = idle - cycle_average(t, vp_current, *window(down_start))
     iwin = cycle_average(t, iwin_current, *window(up_start))
     return icp_up, icp_down, iwin
 
 
-def run_transfer(session, name, segments, vreg, vmid):
-    """Detector and filter under a schedule of time errors, with the master and reset controls."""
-    errors = schedule(segments)
-    up, down = detector_pulses(errors)
-    stop = (len(errors) + 0.5) * PERIOD
-    preset_end = SOURCE_DELAY + 2 * PERIOD + 15e-9
-    body = bench_common(vreg, vmid) + f"""
-VPD pd 0 0
-VPRESET preset 0 PWL(0 {{vdd}} {preset_end - PULSE_EDGE:.5e} {{vdd}} {preset_end:.5e} 0)
-{pulse_source("UP", "up", up)}
-{pulse_source("DN", "dn", down)}
-XCP vdd vss pd ref vreg up dn vp iwin chargepump
-XSF vdd vss pd preset ref vmid vp vctrl sampfilt
-""" + CONTROL_LOADS
-    outputs = ["v(ref)", "v(vctrl)", "v(xsf.masteron)", "v(xsf.reseton)"]
-    t, (ref, vctrl, master, reset) = waveforms(session, name, body, stop, outputs)
-    return errors, t, ref, vctrl, master, reset
+def run_transfer(session, name, temp, vreg, vmid, errors, cycles, step):
+    """vctrl once a cycle under a settling segment and five segments of constant time error,
+    with the filter's phases."""
+    settle = SETTLE_CYCLES
+    values = {f"e{k}": error for k, error in enumerate(errors)}
+    body = deck_body("detector_transfer", vreg=vreg, vmid=vmid, period=PERIOD,
+                     settle=settle, cycles=cycles, maxstep=step, **values)
+    count = settle + 5 * cycles
+    stop = (count + 0.5) * PERIOD
+    t, (ref, vctrl, master, reset, _, _, follower, diode, charge) = waveforms(
+        session, name, "detector_transfer", body, 9, stop, temp)
+    level = session.corner.vdd / 2
+    check_started(t, follower, diode, charge, session.corner.vdd, vreg,
+                  SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    samples = settled_samples(t, ref, vctrl, count, level)
+    ends = settle - 1 + cycles * np.arange(6)
+    return samples, ends, (t, ref, master, reset, level)
+
+
+def transfer_figures(session, temp, vreg, vmid):
+    """Kpd from a line through five settled errors, with offset, memory and phase edges."""
+    samples, ends, (t, ref, master, reset, level) = run_transfer(
+        session, f"detector_transfer_{temp_key(temp)}", temp, vreg, vmid, TRANSFER_ERRORS, 8, 50e-12)
+    points = np.asarray(TRANSFER_ERRORS)
+    settled = samples[ends]
+    slope, _, linearity = line_fit(points, settled)
+    figures = {"kpd": slope * 1e-6, "linearity": linearity}
+    figures["offset"] = float(np.mean(settled[points == 0.0]) - vmid) * 1e3
+    steps = [samples[ends[k]:ends[k + 1] + 1] for k in range(5) if abs(points[k + 1] - points[k]) >= 1e-9]
+    figures["memory"] = settling_memory(steps)
+    after = SOURCE_DELAY + 3 * PERIOD
+    figures["master"] = phase_window(t, ref, master, level, after)
+    figures["reset"] = phase_window(t, ref, reset, level, after)
+    return figures
+
+
+def kpd_step(session, name, temp, vreg, vmid):
+    """Kpd from one step of the time error from -1 ns to +1 ns, in mV/ns."""
+    errors = (-1e-9,) + (1e-9,) * 5
+    samples, ends, _ = run_transfer(session, name, temp, vreg, vmid, errors, 2, 200e-12)
+    return float(samples[ends[-1]] - samples[ends[0]]) / 2e-9 * 1e-6
 
 
 def settled_samples(t, ref, vctrl, count, level):
@@ -251,81 +253,104 @@ def settled_samples(t, ref, vctrl, count, level):
     return sample_at(t, vctrl, rises[:count] + SAMPLE_AFTER_EDGE)
 
 
-def run_power_down(session, vreg, vmid):
+def run_power_down(session, temp, vreg, vmid):
     """Supply current of both blocks with pd high and ref still running, so the
     input gates' switching current is included."""
     stop = 10 * PERIOD
-    body = bench_common(vreg, vmid) + f"""
-VPD pd 0 {{vdd}}
-VPRESET preset 0 0
-VUP up 0 0
-VDN dn 0 0
-VDDBLOCKS vddblocks 0 {{vdd}}
-XCP vddblocks vss pd ref vreg up dn vp iwin chargepump
-XSF vddblocks vss pd preset ref vmid vp vctrl sampfilt
-""" + CONTROL_LOADS
-    t, (supply,) = waveforms(session, "detector_powerdown", body, stop, ["i(VDDBLOCKS)"])
+    body = deck_body("detector_powerdown", vreg=vreg, vmid=vmid, period=PERIOD)
+    t, (supply,) = waveforms(
+        session, f"detector_powerdown_{temp_key(temp)}", "detector_powerdown", body, 1, stop, temp)
     return -cycle_average(t, supply, SOURCE_DELAY + 4 * PERIOD, SOURCE_DELAY + 9 * PERIOD)
 
 
-def kpd_at(session, vreg, vmid, level):
-    segments = [(-1e-9, 30), (1e-9, 8)]
-    tag = f"{vreg:.2f}".replace(".", "v")
-    errors, t, ref, vctrl, _, _ = run_transfer(session, f"detector_kpd_{tag}", segments, vreg, vmid)
-    samples = settled_samples(t, ref, vctrl, len(errors), level)
-    low, high = samples[segments[0][1] - 1], samples[-1]
-    return (high - low) / 2e-9
+def cycle_means(t, v, first_edge, count):
+    """Mean of v over each of count cycles from the first reference edge."""
+    return np.array([cycle_average(t, v, first_edge + k * PERIOD, first_edge + (k + 1) * PERIOD)
+                     for k in range(count)])
 
 
-def measure(session, vreg=1.4, vmid=1.4):
-    vdd = session.corner.vdd
-    level = vdd / 2
+def preset_move(t, vmid, up, vdd, locked, held):
+    """Largest move of the cycle-mean vmid while the divider is held, from its mean over the
+    last three locked cycles, in volts."""
+    means = cycle_means(t, vmid, SOURCE_DELAY, locked + held - 1)
+    before = np.mean(means[locked - 4:locked - 1])
+    if abs(np.mean(means[locked - 7:locked - 4]) - before) > 1e-3:
+        raise MeasurementError("vmid still moving before the hold")
+    held_up = cycle_average(t, up, SOURCE_DELAY + (locked + 1) * PERIOD, SOURCE_DELAY + (locked + held - 1) * PERIOD)
+    if held_up < 0.9 * vdd:
+        raise MeasurementError(f"up averages {held_up:.2f} V while the divider is held, not high")
+    return float(np.max(np.abs(means[locked:] - before)))
+
+
+def run_preset(session, temp, vreg):
+    """vmid from the window block's buffer with the filter preset, the divider running, then held."""
+    locked, held = 20, 102
+    stop = (locked + held) * PERIOD
+    body = deck_body("detector_preset", vreg=vreg, period=PERIOD, locked=locked, held=held)
+    t, (_, vmid, up, _, follower, diode, charge) = waveforms(
+        session, f"detector_preset_{temp_key(temp)}", "detector_preset", body, 7, stop, temp)
+    check_started(t, follower, diode, charge, session.corner.vdd, vreg,
+                  SOURCE_DELAY + (locked - 3) * PERIOD, SOURCE_DELAY + (locked - 1) * PERIOD)
+    return preset_move(t, vmid, up, session.corner.vdd, locked, held)
+
+
+def measure(session, vmid, vreg=None):
+    """Detector and filter figures; vmid (and vreg, which defaults to it) map each
+    temperature to V_mid there."""
+    if not isinstance(vmid, dict) or sorted(vmid) != sorted(TEMPERATURES):
+        raise SimulationError(f"vmid needs one value at each of {TEMPERATURES} °C")
+    vreg = dict(vmid) if vreg is None else vreg
+    if not isinstance(vreg, dict) or sorted(vreg) != sorted(TEMPERATURES):
+        raise SimulationError(f"vreg needs one value at each of {TEMPERATURES} °C")
+    corner_temp = session.corner.temp
+    if corner_temp not in vmid:
+        raise SimulationError(f"corner temperature {corner_temp} °C has no V_mid")
     figures = {}
 
-    icp_up, icp_down, iwin = run_currents(session, vreg, vmid)
-    figures["icp_up_ua"] = icp_up * 1e6
-    figures["icp_down_ua"] = icp_down * 1e6
-    figures["icp_ua"] = (icp_up + icp_down) / 2 * 1e6
-    figures["cp_mismatch_pct"] = mismatch_pct(icp_up, icp_down)
-    figures["iwin_ua"] = iwin * 1e6
+    for temp in TEMPERATURES:
+        icp_up, icp_down, iwin = run_currents(session, temp, vreg[temp], vmid[temp])
+        key = temp_key(temp)
+        figures[f"icp_{key}_ua"] = (icp_up + icp_down) / 2 * 1e6
+        if temp != corner_temp:
+            figures[f"kpd_{key}_mv_per_ns"] = kpd_step(session, f"detector_kpd_{key}", temp, vreg[temp], vmid[temp])
+            continue
+        transfer = transfer_figures(session, temp, vreg[temp], vmid[temp])
+        figures[f"kpd_{key}_mv_per_ns"] = transfer["kpd"]
+        figures["icp_up_ua"] = icp_up * 1e6
+        figures["icp_down_ua"] = icp_down * 1e6
+        figures["icp_ua"] = (icp_up + icp_down) / 2 * 1e6
+        figures["cp_mismatch_pct"] = mismatch_pct(icp_up, icp_down)
+        figures["iwin_ua"] = iwin * 1e6
+        figures["iwin_ratio"] = iwin / ((icp_up + icp_down) / 2)
+        figures["kpd_mv_per_ns"] = transfer["kpd"]
+        figures["kpd_linearity_pct"] = transfer["linearity"]
+        figures["filter_offset_mv"] = transfer["offset"]
+        figures["filter_memory"] = transfer["memory"]
+        figures["phase_master_start_ns"], figures["phase_master_end_ns"] = np.array(transfer["master"]) * 1e9
+        figures["phase_reset_start_ns"], figures["phase_reset_end_ns"] = np.array(transfer["reset"]) * 1e9
+    figures["kpd_min_mv_per_ns"] = lowest_over_temperature(
+        {temp: figures[f"kpd_{temp_key(temp)}_mv_per_ns"] for temp in TEMPERATURES})
 
-    segments = [(0.0, 30), (-2e-9, 8), (-1e-9, 8), (0.0, 8), (1e-9, 8), (2e-9, 8)]
-    errors, t, ref, vctrl, master, reset = run_transfer(session, "detector_transfer", segments, vreg, vmid)
-    samples = settled_samples(t, ref, vctrl, len(errors), level)
-    ends = np.cumsum([cycles for _, cycles in segments]) - 1
-    settled = samples[ends]
-    points = np.array([error for error, _ in segments])
-    slope, _, linearity = line_fit(points, settled)
-    figures["kpd_mv_per_ns"] = slope * 1e3 * 1e-9
-    figures["kpd_linearity_pct"] = linearity
-    zero = settled[points == 0.0]
-    figures["filter_offset_mv"] = float(np.mean(zero) - vmid) * 1e3
-    steps = [samples[ends[k]:ends[k + 1] + 1] for k in range(len(segments) - 1)
-             if abs(points[k + 1] - points[k]) >= 1e-9]
-    figures["filter_memory"] = settling_memory(steps)
+    for level in (1.3, 1.5):
+        tag = f"{level:.1f}".replace(".", "v")
+        figures[f"kpd_mv_per_ns_vreg_{tag}"] = kpd_step(
+            session, f"detector_kpd_{tag}", corner_temp, level, vmid[corner_temp])
 
-    after = SOURCE_DELAY + 3 * PERIOD
-    master_start, master_end = phase_window(t, ref, master, level, after)
-    reset_start, reset_end = phase_window(t, ref, reset, level, after)
-    figures["phase_master_start_ns"] = master_start * 1e9
-    figures["phase_master_end_ns"] = master_end * 1e9
-    figures["phase_reset_start_ns"] = reset_start * 1e9
-    figures["phase_reset_end_ns"] = reset_end * 1e9
+    figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp]) * 1e3
 
-    figures["kpd_mv_per_ns_vreg_1v3"] = kpd_at(session, 1.3, vmid, level) * 1e3 * 1e-9
-    figures["kpd_mv_per_ns_vreg_1v5"] = kpd_at(session, 1.5, vmid, level) * 1e3 * 1e-9
-
-    figures["pd_current_ua"] = run_power_down(session, vreg, vmid) * 1e6
+    figures["pd_current_ua"] = run_power_down(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e6
 
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SimulationError(f"{name} is not finite")
-    return figures
+    return {name: float(value) for name, value in figures.items()}
 
 
 if __name__ == "__main__":
+    import aitra_bench
+
     corner = corner_from_env()
-    session = Session(workdir=ROOT / "build" / "filter" / corner.name, corner=corner,
-                      cells=["chargepump", "sampfilt"])
-    for name, value in measure(session).items():
+    session = Session(workdir=ROOT / "build" / "pump" / corner.name, corner=corner,
+                      cells=["pfd", "chargepump", "sampfilt", "wincomp"])
+    for name, value in measure(session, aitra_bench.vmid_at(session)).items():
         print(f"{name} = {value:.6g}")

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from aitra.waveform import MeasurementError
-from benches.detector import (OVERLAP, cycle_average, detector_pulses, line_fit, mismatch_pct,
-                              phase_window, sample_at, schedule, settling_memory)
+from aitra.sim import SimulationError
+from benches.detector import (PERIOD, SOURCE_DELAY, check_started, cycle_average, deck_body,
+                              line_fit, lowest_over_temperature, measure, mismatch_pct, phase_window,
+                              preset_move, sample_at, settling_memory, temp_key)
 
 
 def square(stop, period, high_from, high_to, points=200001):
@@ -127,11 +129,103 @@ def test_phase_window_rejects_a_missing_phase():
         phase_window(t, ref, np.zeros_like(t), 0.9, 0.0)
 
 
-def test_detector_pulses_follow_the_sign_of_the_error():
-    up, down = detector_pulses(schedule([(1e-9, 1), (-1e-9, 1), (0.0, 1)]))
-    late, early, locked = zip(up, down)
-    assert late[0][1] - late[0][0] == pytest.approx(1e-9 + OVERLAP)
-    assert late[1][1] - late[1][0] == pytest.approx(OVERLAP)
-    assert early[0][1] - early[0][0] == pytest.approx(OVERLAP)
-    assert early[1][1] - early[1][0] == pytest.approx(1e-9 + OVERLAP)
-    assert locked[0] == pytest.approx(locked[1])
+def test_deck_body_replaces_defaults_and_drops_includes():
+    body = deck_body("detector_transfer", vreg=1.3, e1=-1.5e-9)
+    assert ".param vreg=1.3" in body.splitlines()
+    assert ".param e1=-1.5e-09" in body.splitlines()
+    assert ".param vmid=1.42" in body.splitlines()
+    assert ".include" not in body and not body.rstrip().endswith(".end")
+
+
+def test_deck_body_refuses_unknown_parameters_and_decks():
+    with pytest.raises(SimulationError):
+        deck_body("detector_transfer", vdd=1.7)
+    with pytest.raises(SimulationError):
+        deck_body("detector_missing", vreg=1.4)
+
+
+def started_waveforms(source=0.7, drain=1.2, charge_period=PERIOD):
+    t = np.linspace(0.0, 200e-9, 20001)
+    charge = np.where((t % charge_period) < charge_period / 2, 0.0, 1.8)
+    return t, np.full_like(t, source), np.full_like(t, drain), charge
+
+
+def test_check_started_passes_running_biases():
+    t, source, drain, charge = started_waveforms()
+    check_started(t, source, drain, charge, 1.8, 1.42, 40e-9, 180e-9)
+
+
+@pytest.mark.parametrize("source, drain, charge_period", [
+    (0.0, 1.2, PERIOD),      # follower off
+    (1.42, 1.2, PERIOD),     # follower source at its gate
+    (0.7, 1.8, PERIOD),      # mirror diode at vdd
+    (0.7, 1.2, 2 * PERIOD),  # charge phase at half rate
+])
+def test_check_started_fails_a_dead_bias(source, drain, charge_period):
+    t, follower, diode, charge = started_waveforms(source, drain, charge_period)
+    with pytest.raises(MeasurementError):
+        check_started(t, follower, diode, charge, 1.8, 1.42, 40e-9, 180e-9)
+
+
+def test_temperature_keys():
+    assert [temp_key(temp) for temp in (-40.0, 27.0, 125.0)] == ["m40c", "27c", "125c"]
+
+
+def test_lowest_over_temperature_in_both_orders():
+    assert lowest_over_temperature({-40.0: 14.2, 27.0: 17.0, 125.0: 15.1}) == pytest.approx(14.2)
+    assert lowest_over_temperature({-40.0: 15.1, 27.0: 17.0, 125.0: 14.2}) == pytest.approx(14.2)
+    assert lowest_over_temperature({125.0: 16.0, 27.0: 13.9, -40.0: 16.5}) == pytest.approx(13.9)
+
+
+def test_lowest_over_temperature_needs_every_temperature():
+    with pytest.raises(MeasurementError):
+        lowest_over_temperature({-40.0: 14.2, 27.0: 17.0})
+    with pytest.raises(MeasurementError):
+        lowest_over_temperature({-40.0: 14.2, 27.0: float("nan"), 125.0: 15.0})
+
+
+def held_run(rise, locked=25, held=110, up_level=1.8):
+    """vmid at 1.42 V with a small ripple, rising linearly by rise over the held cycles."""
+    t = np.linspace(0.0, (locked + held) * PERIOD, (locked + held) * 400 + 1)
+    hold = SOURCE_DELAY + locked * PERIOD
+    ripple = 0.5e-3 * np.sin(2 * np.pi * t / PERIOD)
+    ramp = rise * np.clip((t - hold) / (held * PERIOD - 2 * PERIOD), 0.0, 1.0)
+    up = np.where(t > hold, up_level, 0.0)
+    return t, 1.42 + ripple + ramp, up
+
+
+def test_preset_move_of_a_known_drift_in_both_signs():
+    for rise in (28e-3, -28e-3):
+        t, vmid, up = held_run(rise)
+        assert preset_move(t, vmid, up, 1.8, 25, 110) == pytest.approx(abs(rise), rel=0.03)
+    t, vmid, up = held_run(0.0)
+    assert preset_move(t, vmid, up, 1.8, 25, 110) < 0.05e-3
+
+
+def test_preset_move_fails_without_a_held_up_or_a_settled_start():
+    t, vmid, up = held_run(5e-3, up_level=0.0)
+    with pytest.raises(MeasurementError):
+        preset_move(t, vmid, up, 1.8, 25, 110)
+    t, vmid, up = held_run(5e-3)
+    start = 1.42 + 0.01 * np.clip(t / (25 * PERIOD), 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        preset_move(t, np.where(t < 25 * PERIOD, start, vmid + 0.01), up, 1.8, 25, 110)
+
+
+class NoSimulation:
+    class corner:
+        temp = 27.0
+        vdd = 1.8
+
+    def run(self, *args, **kwargs):
+        raise AssertionError("measure must refuse its input before simulating")
+
+
+@pytest.mark.parametrize("vmid", [
+    1.42,
+    {27.0: 1.42},
+    {-40.0: 1.45, 27.0: 1.42, 85.0: 1.40},
+])
+def test_measure_needs_vmid_at_every_temperature(vmid):
+    with pytest.raises(SimulationError):
+        measure(NoSimulation(), vmid)

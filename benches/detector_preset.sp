@@ -1,0 +1,65 @@
+* aitra detector preset with the divider held
+
+.param vreg=1.42
+.param period=20n
+.param ramp=3n
+.param locked=20
+.param held=102
+.param maxstep=200p
+.param stop={(locked+held)*period}
+
+.include header.spice
+.include cells.spice
+
+* SUPPLIES
+VDD vdd 0 PWL(0 0 {ramp} {vdd})
+VSS vss 0 0
+VREG vreg 0 {vreg}
+VPD pd 0 0
+VPRESET preset 0 PWL(0 0 {ramp} {vdd})
+
+* REFERENCE
+VREF refsource 0 PULSE(0 {vdd} 1n 200p 200p {period/2-200p} {period})
+RREF refsource refin 50
+XB1p refmid refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1n refmid refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2p ref refmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2n ref refmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwref ref vss 25f
+
+* DIVIDED CLOCK
+* In step with the reference for the locked cycles, then held low as in the band search.
+VDIV divsource 0 PULSE(0 {vdd} 1n 200p 200p {period/2-200p} {period} {locked})
+RDIV divsource divin 50
+XV1p divmid divin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XV1n divmid divin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XV2p div divmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XV2n div divmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwdiv div vss 10f
+
+* DETECTOR, FILTER AND V_MID
+XPFD vdd vss ref div up dn pfd
+XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
+XSF vdd vss pd preset ref vmid vp vctrl sampfilt
+XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
+Cwup up vss 5f
+Cwdn dn vss 5f
+Cwvp vp vss 5f
+Cwvctrl vctrl vss 10f
+Cwvmid vmid vss 10f
+Cwiwin iwin vss 5f
+Chi hi vss 5f
+Clo lo vss 5f
+
+* regulator input on vctrl
+XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.options method=trap
+.tran 10p {stop} 0 {maxstep} uic
+.control
+set num_threads=1
+set numdgt=12
+run
+wrdata detector_preset.txt v(ref) v(vmid) v(up) v(vctrl) v(xcp.source) v(xcp.drain) v(xcp.charge)
+.endc
+.end
