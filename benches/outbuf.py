@@ -12,16 +12,10 @@ from aitra.waveform import MeasurementError, checked, crossings
 
 # BENCH SETTINGS
 RING_FREQUENCIES = (800e6, 1.3e9)
-REFERENCE_PERIOD = 20e-9
 VREG = 1.3  # low end of the ring supply, hardest for the restorer
-LOAD = 20e-15
-PHASES = 16
-TOGGLES = 2 * PHASES
-SETTLE = 100e-9
-GATE_SPACING = 12e-9
-PD_SPACING = 40e-9
-BYPASS_SPACING = 45e-9
-BYPASS_CYCLES = 12
+REFERENCE_PERIOD = 20e-9
+GATE_PHASES = 16
+MODE_PHASES = 8
 LATENCY_CYCLES = 3  # ring cycles from a closing command to a closed output
 
 # LIMITS
@@ -141,119 +135,83 @@ def reference_edge_errors(out_rises, ref_rises, start, stop, max_delay=MAX_BYPAS
     return errors
 
 
-# STIMULUS
-def toggle_times(start, spacing, period, phases=PHASES):
-    """Toggle k lands at phase (k // 2) / phases of the ring, offset by half a step on falls."""
-    whole = round(spacing / period) * period
-    times = []
-    for k in range(2 * phases):
-        phase = (k // 2 + 0.5 * (k % 2)) / phases
-        times.append(start + k * whole + phase * period)
-    return np.array(times)
+# PLAN
+def toggles(start, whole, step, phases):
+    """Rise and fall times of the deck's pulse train: rise j at j (2 whole + step), fall half a step later in phase."""
+    if not (whole > 0 and step > 0 and phases > 0):
+        raise MeasurementError("toggle plan needs positive spacing, step and count")
+    rises = start + np.arange(phases) * (2 * whole + step)
+    return rises, rises + whole + step / 2
 
 
-def pwl(levels, times, vdd, edge=100e-12):
-    """A logic control that starts at levels[0] and takes levels[k + 1] at times[k]."""
-    points = [f"0 {levels[0] * vdd:g}"]
-    for k, when in enumerate(times):
-        points.append(f"{when:.6e} {levels[k] * vdd:g}")
-        points.append(f"{when + edge:.6e} {levels[k + 1] * vdd:g}")
-    return "PWL(" + " ".join(points) + ")"
-
-
-def schedule(period):
-    """Control waveforms and the checking windows for one ring frequency."""
-    gate_times = toggle_times(SETTLE, GATE_SPACING, period)
-    gate_end = gate_times[-1] + GATE_SPACING
-    pd_times = toggle_times(gate_end + GATE_SPACING, PD_SPACING, period)
-    pd_end = pd_times[-1] + PD_SPACING
-    bypass_times = toggle_times(pd_end, BYPASS_SPACING, period)
-    bypass_end = bypass_times[-1] + BYPASS_SPACING
-    final_times = [bypass_end, bypass_end + 2 * REFERENCE_PERIOD]
-    stop = final_times[-1] + (BYPASS_CYCLES + 1) * REFERENCE_PERIOD
-
-    # gate: 0, then the toggles (ending low), high again before the pd segment
-    gate_levels = [0] + [(k + 1) % 2 for k in range(TOGGLES)] + [1]
-    gate_all = list(gate_times) + [gate_end]
-    # pd: high to clear, low for the gate segment, toggled, high at the end for bypass
-    pd_levels = [1, 0] + [(k + 1) % 2 for k in range(TOGGLES)] + [1]
-    pd_all = [SETTLE / 2] + list(pd_times) + [final_times[1]]
-    bypass_levels = [0] + [(k + 1) % 2 for k in range(TOGGLES)] + [1]
-    bypass_all = list(bypass_times) + [final_times[0]]
-
+def closed_windows(plan, period):
+    """Intervals in which the output must be still: gate low, or pd high, after the closing latency."""
     allowance = LATENCY_CYCLES * period + 1e-9
-    closed = []
-    for k in range(1, TOGGLES, 2):
-        end = gate_times[k + 1] if k + 1 < TOGGLES else gate_end
-        closed.append((gate_times[k] + allowance, end))
-    for k in range(0, TOGGLES, 2):
-        closed.append((pd_times[k] + allowance, pd_times[k + 1]))
+    gate_rises, gate_falls = toggles(plan["plan_gate_start"], plan["plan_gate_whole"], plan["plan_gate_step"],
+                                     GATE_PHASES)
+    reopen = np.append(gate_rises[1:], plan["plan_gate_end"])
+    pd_rises, pd_falls = toggles(plan["plan_pd_start"], plan["plan_pd_whole"], plan["plan_mode_step"],
+                                 MODE_PHASES)
+    return [(fall + allowance, rise) for fall, rise in zip(gate_falls, reopen)] + \
+        [(rise + allowance, fall) for rise, fall in zip(pd_rises, pd_falls)]
+
+
+def started(figures, vdd):
+    """Flops cleared and output low at the end of the power-up clear, restored ring clock full swing."""
+    names = ("started_ring_on", "started_ring_sync", "started_ref_on", "started_out",
+             "started_rclk_min", "started_rclk_max")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"start-up figures missing: {', '.join(missing)}")
+    low = all(figures[name] < 0.1 * vdd for name in names[:4])
+    swing = figures["started_rclk_min"] < 0.1 * vdd and figures["started_rclk_max"] > 0.9 * vdd
+    return low and swing
+
+
+# BENCH
+DECK = Path(__file__).resolve().parent / "outbuf.sp"
+PLAN = ("plan_gate_step", "plan_mode_step", "plan_gate_start", "plan_gate_whole", "plan_gate_end", "plan_pd_start",
+        "plan_pd_whole", "plan_bypass_start", "plan_bypass_whole", "plan_final", "stop", "settle")
+
+
+def run(session, frequency):
+    vdd = session.corner.vdd
+    period = 1 / frequency
+    label = f"{frequency / 1e6:.0f}mhz"
+    name = f"outbuf_{label}"
+    data = session.workdir / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    params = {"vdd": vdd, "vreg": VREG, "period": period, "gate_phases": GATE_PHASES, "mode_phases": MODE_PHASES}
+    figures = session.run_deck(name, DECK, params,
+                               outputs={"outbuf.txt": data.name})
+    if figures.get("outbuf_run") != 1:
+        raise MeasurementError(f"{name} did not finish")
+    missing = [key for key in PLAN if key not in figures]
+    if missing:
+        raise MeasurementError(f"{name}: plan figures missing: {', '.join(missing)}")
+    t, (out, ref) = read_wrdata(data)
+    checked_part = t >= figures["settle"]
+    bypass_start = figures["plan_final"] + 2 * REFERENCE_PERIOD
     return {
-        "gate": (gate_levels, gate_all),
-        "pd": (pd_levels, pd_all),
-        "bypass": (bypass_levels, bypass_all),
-        "closed": closed,
-        "check_from": SETTLE,
-        "bypass_window": (final_times[1] + 2 * REFERENCE_PERIOD, stop),
-        "stop": stop,
+        f"started_{label}": float(started(figures, vdd)),
+        f"runt_count_{label}": float(runt_count(t[checked_part], out[checked_part], vdd,
+                                                (period, REFERENCE_PERIOD))),
+        f"gated_edges_{label}": float(edges_inside(t, out, vdd, closed_windows(figures, period))),
+        f"bypass_errors_{label}": float(reference_edge_errors(
+            crossings(t, out, 0.5 * vdd, "rise"), crossings(t, ref, 0.5 * vdd, "rise"),
+            bypass_start, figures["stop"])),
     }
 
 
-def deck(vdd, period, plan, data):
-    rise = 0.2 * period
-    return f"""
-Vdd vdd 0 {vdd:g}
-Vreg vreg 0 {VREG:g}
-Vring ringsrc 0 PULSE(0 {VREG:g} 0 {rise:.4e} {rise:.4e} {period / 2 - rise:.4e} {period:.4e})
-Rring ringsrc ring 500
-Vrefsrc refsrc 0 PULSE(0 {vdd:g} 3n 200p 200p 9.8n 20n)
-Rref refsrc refin 50
-XBN1 refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBP1 refmid refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN2 ref refmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBP2 ref refmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vgate gate 0 {pwl(*plan["gate"], vdd)}
-Vpd pd 0 {pwl(*plan["pd"], vdd)}
-Vbypass bypass 0 {pwl(*plan["bypass"], vdd)}
-Xbuf vdd 0 vreg ring ref gate bypass pd out outbuf
-Cload out 0 {LOAD:g}
-.options method=trap
-.control
-set num_threads=1
-tran {period / 25:.4e} {plan["stop"]:.6e}
-wrdata {data} v(out) v(ref)
-.endc
-"""
-
-
 def measure(session):
-    vdd = session.corner.vdd
-    figures = {"runt_count": 0.0, "gated_edges": 0.0, "bypass_errors": 0.0}
+    figures = {}
     for frequency in RING_FREQUENCIES:
-        period = 1 / frequency
-        plan = schedule(period)
-        name = f"outbuf_{frequency / 1e6:.0f}mhz"
-        data = session.workdir / f"{name}.data"
-        if data.exists():
-            data.unlink()
-        session.run(name, deck(vdd, period, plan, data))
-        t, (out, ref) = read_wrdata(data)
-        keep = np.append(np.diff(t) > 0, True)  # ngspice repeats a time point at some breakpoints
-        t, out, ref = t[keep], out[keep], ref[keep]
-
-        checked = t >= plan["check_from"]
-        runts = runt_count(t[checked], out[checked], vdd, (period, REFERENCE_PERIOD))
-        gated = edges_inside(t, out, vdd, plan["closed"])
-        start, stop = plan["bypass_window"]
-        bypass = reference_edge_errors(crossings(t, out, 0.5 * vdd, "rise"),
-                                       crossings(t, ref, 0.5 * vdd, "rise"), start, stop)
-        label = f"{frequency / 1e6:.0f}mhz"
-        figures[f"runt_count_{label}"] = float(runts)
-        figures[f"gated_edges_{label}"] = float(gated)
-        figures[f"bypass_errors_{label}"] = float(bypass)
-        figures["runt_count"] += runts
-        figures["gated_edges"] += gated
-        figures["bypass_errors"] += bypass
+        figures.update(run(session, frequency))
+    for key in ("runt_count", "gated_edges", "bypass_errors"):
+        figures[key] = sum(value for name, value in figures.items() if name.startswith(key + "_"))
+    if not all(figures[f"started_{f / 1e6:.0f}mhz"] for f in RING_FREQUENCIES):
+        raise MeasurementError("the buffer's flops or restorer did not start cleanly")
     return figures
 
 

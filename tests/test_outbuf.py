@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from outbuf import edges_inside, reference_edge_errors, runt_count, toggle_times
+from outbuf import closed_windows, edges_inside, reference_edge_errors, runt_count, started, toggles
 from aitra.waveform import MeasurementError
 
 VDD = 1.8
@@ -114,8 +114,36 @@ def test_reference_edge_errors_reject_bad_input():
 
 
 def test_toggles_cover_sixteen_phases_each_way():
-    times = toggle_times(60e-9, 12e-9, RING)
-    phase = np.round(((times - 60e-9) / RING) % 1.0, 6)
-    assert np.unique(phase[0::2]).size == 16
-    assert np.unique(phase[1::2]).size == 16
-    assert not set(phase[0::2]) & set(phase[1::2])
+    whole = 12e-9
+    rises, falls = toggles(60e-9, whole, RING / 16, 16)
+    rise_phase = np.round(((rises - 60e-9) / RING) % 1.0, 6)
+    fall_phase = np.round(((falls - 60e-9) / RING) % 1.0, 6)
+    assert np.unique(rise_phase).size == 16
+    assert np.unique(fall_phase).size == 16
+    assert not set(rise_phase) & set(fall_phase)
+    assert np.all(falls - rises == pytest.approx(whole + RING / 32))
+    with pytest.raises(MeasurementError):
+        toggles(60e-9, 12e-9, 0, 16)
+
+
+def test_closed_windows_follow_gate_falls_and_pd_rises():
+    plan = {"plan_gate_step": RING / 16, "plan_mode_step": RING / 8, "plan_gate_start": 100e-9, "plan_gate_whole": 12.5e-9,
+            "plan_gate_end": 500e-9, "plan_pd_start": 512e-9, "plan_pd_whole": 40e-9}
+    windows = closed_windows(plan, RING)
+    assert len(windows) == 24
+    allowance = 3 * RING + 1e-9
+    first_fall = 100e-9 + 12.5e-9 + RING / 32
+    assert windows[0] == pytest.approx((first_fall + allowance, 100e-9 + 25e-9 + RING / 16))
+    assert windows[15][1] == pytest.approx(500e-9)
+    assert windows[16] == pytest.approx((512e-9 + allowance, 512e-9 + 40e-9 + RING / 16))
+    assert all(stop > start for start, stop in windows)
+
+
+def test_start_check_needs_cleared_flops_and_a_swinging_clock():
+    good = {"started_ring_on": 0.0, "started_ring_sync": 0.0, "started_ref_on": 0.0, "started_out": 0.0,
+            "started_rclk_min": 0.0, "started_rclk_max": VDD}
+    assert started(good, VDD)
+    assert not started(dict(good, started_ring_on=VDD), VDD)
+    assert not started(dict(good, started_rclk_max=0.5 * VDD), VDD)
+    with pytest.raises(MeasurementError):
+        started({"started_out": 0.0}, VDD)
