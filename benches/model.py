@@ -274,15 +274,24 @@ def logic_run(workdir, params_path, name, ratio, temperature, stop, ramp_start=1
 
 
 def cold_start(session, params_path=None, ratios=RATIOS, temp=None):
-    """Time from the enabling register write to lock, band search included, worst over N."""
+    """Time from the enabling register write to lock, band search included, worst over N.
+
+    Every N is run; any N that never locks fails the whole figure, with the list of such N.
+    """
     temp = session.corner.temp if temp is None else temp
     params_path = Path(params_path or MODEL_DIR / f"params_{session.corner.name}.sp")
-    times, cpu = [], 0.0
+    times, unlocked, cpu = [], [], 0.0
     for ratio in ratios:
         t, columns, seconds = logic_run(session.workdir, params_path, f"model_cold_n{ratio}", ratio, temp,
                                         COLD_START_STOP)
-        times.append(lock_time(t, columns[3], ENABLE_WRITE))
         cpu += seconds
+        try:
+            times.append(lock_time(t, columns[3], ENABLE_WRITE))
+        except SimulationError:
+            unlocked.append(ratio)
+    if unlocked:
+        raise SimulationError(f"no lock within {COLD_START_STOP * 1e6:g} us at N = {unlocked} "
+                              f"({cpu:.0f} CPU s)")
     return {"model_lock_us": max(times) * 1e6, "model_lock_min_us": min(times) * 1e6,
             "model_cold_start_cpu_s": cpu}
 
@@ -305,11 +314,19 @@ def temperature_ramp(session, params_path=None, ratios=RAMP_RATIOS):
 
 
 def run_model(session, params_path=None):
-    """Every figure of the model at the session's corner."""
-    figures = {}
-    figures.update(loop_bandwidth(session, params_path))
-    figures.update(cold_start(session, params_path))
-    figures.update(temperature_ramp(session, params_path))
+    """Every figure of the model at the session's corner.
+
+    A run that fails leaves its figures out, so that their rows fail, and its reason is kept under
+    the key model_failures (a count) and printed.
+    """
+    figures, failures = {}, []
+    for run in (loop_bandwidth, cold_start, temperature_ramp):
+        try:
+            figures.update(run(session, params_path))
+        except (SimulationError, model.ModelError) as error:
+            failures.append(f"{run.__name__}: {error}")
+            print(f"model run failed: {run.__name__}: {error}", file=sys.stderr)
+    figures["model_failures"] = float(len(failures))
     return figures
 
 

@@ -46,7 +46,7 @@ Xmodel temp shift pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 
 .ic v(xmodel.real_part)={real_start} v(xmodel.imaginary_part)={imaginary_start}
 + v(vctrl)={vstart} v(xmodel.master)={vstart} v(vreg)={vstart} v(xmodel.vp)={vmid_start}
 
-.options method=trap
+.options method=trap reltol=1e-5
 .tran 0.1n {stop} 0 0.5n uic
 .control
 pre_osdi ../build/model/phase_ring.osdi

@@ -138,3 +138,14 @@ def test_session_corner_sets_the_default_parameter_file(tmp_path):
     session = Session(workdir=tmp_path, corner=CORNERS["tt"], cells=[])
     with pytest.raises(fit.FitError):
         runs.loop_bandwidth(session, params_path=tmp_path / "absent.sp")
+
+
+def test_failed_run_leaves_its_figures_out(monkeypatch, tmp_path):
+    def fails(session, params_path=None):
+        raise SimulationError("no lock within 22 us at N = [16]")
+
+    monkeypatch.setattr(runs, "loop_bandwidth", lambda session, params_path=None: {"model_bw_min_mhz": 2.4})
+    monkeypatch.setattr(runs, "cold_start", fails)
+    monkeypatch.setattr(runs, "temperature_ramp", lambda session, params_path=None: {"model_ramp_phase_ns": 1.5})
+    figures = runs.run_model(Session(workdir=tmp_path, corner=CORNERS["tt"], cells=[]))
+    assert figures == {"model_bw_min_mhz": 2.4, "model_ramp_phase_ns": 1.5, "model_failures": 1.0}
