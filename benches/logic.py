@@ -90,6 +90,8 @@ def overrides(run, params):
         offset = run["window_offset_mv"] * 1e-3
         lines["window_trip_high"] = params["window_trip_high"] - offset
         lines["window_trip_low"] = params["window_trip_low"] + offset
+    if run.get("detector_unwrap"):
+        lines["detector_unwrap"] = 1
     if run.get("lowest_kpd"):
         lowest = min(params[f"pump_kpd_{where}"] for where in ("cold", "room", "hot"))
         for where in ("cold", "room", "hot"):
@@ -167,7 +169,7 @@ def stimulus(run):
     shift = run.get("shift", [[0.0, 0.0]])
     lines = [
         f"Vtemp temp 0 {pwl([(t * 1e-6, v) for t, v in temperature])}",
-        f"Vshift shift 0 {pwl(steps(shift[0][1], [(t * 1e-6, v) for t, v in shift[1:]], 1e-9))}",
+        f"Vshift shift_base 0 {pwl(steps(shift[0][1], [(t * 1e-6, v) for t, v in shift[1:]], 1e-9))}",
         f"Vrst rst_level 0 {pwl(steps(0.0, [(RESET_RELEASE, 1.0)]))}",
         f"Vrun run_level 0 {pwl(steps(1.0, run_level))}",
     ]
@@ -456,6 +458,9 @@ def case_closing_phase(trace, events, params, case):
         problems += [f"{name}: {text}" for text in search]
         if trace.at("lock", end - PERIOD) != 1:
             problems.append(f"{name}: not locked")
+        wraps = sum(int(((edges > start) & (edges < end)).sum())
+                    for edges in (trace.edges("wrapped_up"), trace.edges("wrapped_down")))
+        print(f"  {case['name']}: {name} closed with {wraps} period moves of the reference")
         # loss_of_lock is sticky, so each restart is followed by a write that clears it.
         for flag in ("no_band_fits", "loss_of_lock"):
             if ever(trace, flag, 1, start + 0.3e-6, end):

@@ -43,6 +43,7 @@ corner = "ss"
 stop_us = 80.4
 ratio = 16
 code_zero_slow_pct = 0.5
+detector_unwrap = true
 shift = [[0.0, -18.0], [16.7, -9.0], [32.7, 0.0], [48.7, 9.0], [64.7, 18.0]]
 writes = [
   {event = "start_early", at_us = 0.4, register = "CTRL", data = 1},
