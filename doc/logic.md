@@ -156,7 +156,11 @@ The logic bench (`benches/logic.py`, deck `benches/logic.sp`) runs the logic thr
 around the phase-domain model, `aitra_model`, with the model's parameters for the run's corner.
 The schedules and cases are in `tests/cases/logic_cases.toml`. The model has no output buffer, so
 the gate is judged on gate_en and the bypass path on the bypass bit with `ref_on` running. The
-model's reference cannot stop, so the stopped-reference case stops the logic's copy of it.
+model's reference cannot stop, so the stopped-reference case stops the logic's copy of it. The
+model's pump reads the phase error within half a period, while a tri-state detector pairs edges
+over a whole one. For the closing-phase run the deck moves the reference by one period when the
+model's phase wraps after the loop closes, so errors of up to a period at closing are pulled in as
+the detector would pull them in.
 
 | case | run | what is checked |
 |---|---|---|
