@@ -3,8 +3,11 @@
 import argparse
 import importlib
 import json
+import math
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,25 +16,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from aitra.modes import bypass_errors, mean_current_ua
-from aitra.sim import ROOT, Session, read_wrdata
-from aitra.waveform import crossings
+from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
+from aitra.waveform import MeasurementError, crossings
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
-WINDOW_NS = 1.35  # comparator half-window in detector time, a capacitor ratio times T_ref
+WINDOW_NS = 1.30  # comparator half-window in detector time, a capacitor ratio times T_ref
 
 
 def bench(name):
     return importlib.import_module(name)
 
 
-def vmid_at(session, temps=TEMPERATURES):
-    """V_mid as the window comparator generates it, at each temperature."""
-    values = {}
-    for temp in temps:
-        body = f"""
-Vdd vdd 0 {session.corner.vdd:g}
-Vsource source 0 PULSE(0 {session.corner.vdd:g} 1n 200p 200p 9.8n 20n)
+def temp_key(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
+
+
+# V_MID
+
+VMID_DECK = """
+Vdd vdd 0 PWL(0 0 5n {vdd:g})
+Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
 Rsource source ref 50
 Vvctrl vctrl 0 1.4
 Iwin vdd iwin 8u
@@ -40,66 +45,176 @@ Xwin vdd 0 0 ref vctrl vmid iwin hi lo wincomp
 .control
 set num_threads=1
 set numdgt=12
-tran 50p 400n
+tran 50p 400n 0 50p uic
 meas tran vmid_v avg v(vmid) from=300n to=400n
+meas tran vmid_early_v avg v(vmid) from=200n to=250n
+let start_ok = (vmid_v gt 1.2) and (vmid_v lt 1.6) and (abs(vmid_v - vmid_early_v) lt 0.02)
+print start_ok
+if start_ok
+  echo "start: vmid bias running and still by 250 ns"
+else
+  echo "start failed: vmid $&vmid_early_v at 250 ns, $&vmid_v at 400 ns"
+end
 .endc
 """
-        values[temp] = session.run(f"vmid_{temp:g}", body, temp=temp)["vmid_v"]
-    return values
 
 
-def nearest_band(table, vmid, temp, target_hz):
+def vmid_at(session, temps=TEMPERATURES):
+    """V_mid as the window comparator generates it, at each temperature, from a supply ramp."""
+    def one(temp):
+        printed = session.run(f"vmid_{temp_key(temp)}", VMID_DECK.format(vdd=session.corner.vdd), temp=temp)
+        if printed.get("start_ok") != 1.0 or "vmid_v" not in printed:
+            raise SimulationError(f"vmid at {temp:g} C: the bias did not start")
+        return printed["vmid_v"]
+
+    with ThreadPoolExecutor(max_workers=pool_size(len(temps))) as pool:
+        return dict(zip(temps, pool.map(one, temps)))
+
+
+def nearest_band(table, temp, target_hz):
     """Band whose frequency at V_mid lies nearest the target, from the ring's own table."""
-    codes = np.array(table["codes"])
     freqs = np.array(table["freq_hz"][temp]["mid"])
-    best = int(np.argmin(np.abs(freqs - target_hz)))
-    return int(codes[best]), float(freqs[best])
+    if freqs.size != 64 or not np.all(np.isfinite(freqs)):
+        raise MeasurementError("the ring table needs 64 finite frequencies at V_mid")
+    best = int(np.argmin(np.abs(np.log(freqs / target_hz))))
+    return int(table["codes"][best]), float(freqs[best])
+
+
+def band_gain(table, temp, band):
+    """Kv of one band at V_mid, the chord of ln f over V_mid ± 0.1 V."""
+    volts = table["voltages"][temp]
+    freqs = table["freq_hz"][temp]
+    return math.log(freqs["high"][band] / freqs["low"][band]) / (volts["high"] - volts["low"])
+
+
+# BLOCKS
+
+def loop_gains(ring_table, detector):
+    """G = Kv·Kpd in 10^6/s at each temperature, Kv over the bands in use there."""
+    figures = {}
+    for temp in TEMPERATURES:
+        kpd = detector[f"kpd_{temp_key(temp)}_mv_per_ns"]
+        figures[f"loop_gain_{temp_key(temp)}_min_per_us"] = ring_table["kv_min"][temp] * kpd
+        figures[f"loop_gain_{temp_key(temp)}_max_per_us"] = ring_table["kv_max"][temp] * kpd
+    figures["loop_gain_min_per_us"] = min(figures[f"loop_gain_{temp_key(t)}_min_per_us"] for t in TEMPERATURES)
+    figures["loop_gain_max_per_us"] = max(figures[f"loop_gain_{temp_key(t)}_max_per_us"] for t in TEMPERATURES)
+    return figures
 
 
 def blocks(session, figures):
     vmid = vmid_at(session)
     for temp, value in vmid.items():
-        figures[f"vmid_{'m' if temp < 0 else ''}{abs(temp):g}c_v"] = value
+        figures[f"vmid_{temp_key(temp)}_v"] = value
+    workers = pool_size(4)
 
-    vmid_corner = vmid[session.corner.temp] if session.corner.temp in vmid else vmid[27.0]
-    detector = bench("detector").measure(session, vreg=vmid_corner, vmid=vmid_corner)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        detector_job = pool.submit(bench("detector").measure, session, vmid=vmid)
+        ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=WINDOW_NS * 17.0,
+                               real_load=False, workers=pool_size(3))
+        regulator_job = pool.submit(bench("regulator").measure, session)
+        edges_job = pool.submit(bench("edges").measure, session)
+        detector = detector_job.result()
+        ring = ring_job.result()
+        regulator = regulator_job.result()
+        edges = edges_job.result()
+
     figures.update(detector)
-    window_mv = WINDOW_NS * detector["kpd_mv_per_ns"]
-    figures["window_half_nominal_mv"] = window_mv
-
-    # The sweep loads the ring with the vco's own copies of the next stages' inputs, three times
-    # faster than the real cells, and one band checks the two against each other.
-    ring = bench("ring").measure(session, vmid=vmid, window_mv=window_mv, real_load=False)
+    figures["window_half_nominal_mv"] = WINDOW_NS * detector["kpd_mv_per_ns"]
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
-    figures["ring_load_error_pct"] = bench("ring").load_check(session, vmid_corner)
-    figures.update({k: v for k, v in ring.items() if k != "table"})
-    figures["loop_gain_min_per_us"] = ring["kv_min_per_v"] * detector["kpd_mv_per_ns"]
-    figures["loop_gain_max_per_us"] = ring["kv_max_per_v"] * detector["kpd_mv_per_ns"]
-    figures.update(bench("regulator").measure(session))
+    figures.update({key: value for key, value in ring.items() if key != "table"})
+    figures.update(loop_gains(ring["table"], detector))
+    figures.update(regulator)
+    figures.update(edges)
 
-    fmax_mhz = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values()) / 1e6
-    figures.update(bench("divider").measure(session, fmax_mhz=fmax_mhz))
+    fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
+    figures.update(bench("divider").measure(session, fmax_mhz=fastest / 1e6))
+    figures.update(model_figures(session, ring["table"], detector, regulator, vmid))
 
-    figures.update(bench("edges").measure(session))
 
+def model_figures(session, table, detector, regulator, vmid):
+    """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
+    fit = importlib.import_module("aitra.fit")
+    window = bench("window").measure(session)
+    params = fit.parameters(table, detector, regulator, window)
+    path = session.workdir / f"params_{session.corner.name}.sp"
+    fit.write(params, session.corner, ["blocks bench"], path)
+    figures = bench("model").run_model(session, params_path=path)
+    if session.corner.name == "tt":
+        temp = 27.0
+        band, _ = nearest_band(table, temp, TARGET_HZ)
+        gain = band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
+        figures.update(bench("jitter").measure(
+            session, gain, kpd_mv_per_ns=detector["kpd_mv_per_ns"], vreg=vmid[temp], code=band,
+            cp=params["filter_cp"], cm=params["filter_cm"], cs=params["filter_cs"]))
+    return figures
+
+
+# LOOP
 
 def loop(session, figures):
     temp = session.corner.temp
-    vmid = vmid_at(session, (temp,))
-    ring = bench("ring").measure(session, vmid=vmid, temps=(temp,), voltages=("mid",), real_load=False)
-    band, ring_hz = nearest_band(ring["table"], vmid[temp], temp, TARGET_HZ)
+    form = os.environ.get("AITRA_LOOP", "two-run")
+    vmid = vmid_at(session, (temp,))[temp]
+    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
+    band, ring_hz = nearest_band(ring["table"], temp, TARGET_HZ)
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
-    figures.update(bench("loop").run(session, band, ring_hz, vmid[temp]))
+    kv = band_gain(ring["table"], temp, band)
+    hit_ns, _ = bench("ring").band_switch(session, vmid)
+    figures["band_switch_hit_ns"] = hit_ns
+    gain = kv * bench("loop").KPD_ESTIMATE
+    if form == "whole":
+        figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))
+    elif form == "two-run":
+        result = bench("loop").run_two(session, ring["table"], band, vmid, gain, hit_ns)
+        response = result.pop("step_response")
+        figures.update(result)
+        params_path, fitted = corner_fit(session, ring["table"], vmid)
+        figures.update(fitted)
+        figures.update(model_comparison(session, band, response, params_path))
+    else:
+        raise SystemExit(f"AITRA_LOOP must be whole or two-run, not {form}")
 
 
-def modes(session, figures):
-    vdd = session.corner.vdd
-    body = f"""
-.include {ROOT}/spice/aitra_pll.sp
-Vdd vdd 0 {vdd:g}
+def corner_fit(session, table, vmid):
+    """Model parameters from the loop bench's own block runs at the corner's temperature.
+
+    The step runs at the corner's temperature only, so the table and V_mid of that temperature stand
+    in for the other two, where the model's temperature weights give them no say.
+    """
+    temp = session.corner.temp
+    fit = importlib.import_module("aitra.fit")
+    same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
+            else value for key, value in table.items()}
+    detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES})
+    regulator = bench("regulator").measure(session, load_check=False)
+    window = bench("window").measure(session)
+    params = fit.parameters(same, detector, regulator, window)
+    path = session.workdir / f"params_{session.corner.name}.sp"
+    fit.write(params, session.corner, ["loop bench"], path)
+    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"]}
+
+
+def model_comparison(session, band, response, params_path):
+    """Largest gap between the model's and the settling run's 1 ns step responses, in % of the step."""
+    model = bench("model").step_response(session, band, ratio=bench("loop").RATIO, step=bench("loop").STEP_SIZE,
+                                         cycles=len(response), params_path=params_path)
+    modelled = np.asarray(model["errors"], dtype=float) - model["settled"]
+    count = min(modelled.size, len(response))
+    if count < 10:
+        raise MeasurementError("the model's step record is shorter than ten cycles")
+    gap = np.max(np.abs(modelled[:count] - np.asarray(response[:count])))
+    return {"step_error_pct": 100.0 * gap / bench("loop").STEP_SIZE}
+
+
+# MODES
+
+MODES_DECK = """
+.include {top}
+Vdd vdd 0 PWL(0 0 5n {vdd:g})
 Vss vss 0 0
-Vsource source 0 PULSE(0 {vdd:g} 1n 200p 200p 9.8n 20n)
+Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
 Rsource source ref_in 50
 Vpd pd 0 PWL(0 {vdd:g} 600n {vdd:g} 600.1n 0)
 Vbypass bypass 0 PWL(0 0 200n 0 200.1n {vdd:g})
@@ -118,17 +233,35 @@ Vband2 band2 0 0
 Vband1 band1 0 0
 Vband0 band0 0 0
 Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
-+ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo aitra_pll
++ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div aitra_pll
 Cload clk_out 0 20f
 .options method=trap
 .control
 set num_threads=1
 set numdgt=12
-tran 20p 1u 0 50p
+tran 20p 1u 0 50p uic
+meas tran start_ref_on_low min v(ref_on) from=100n to=200n
+meas tran start_ref_on_high max v(ref_on) from=100n to=200n
+meas tran start_vreg avg v(xpll.vreg) from=660n to=700n
+meas tran start_vmid avg v(xpll.vmid) from=660n to=700n
+let start_ok = (start_ref_on_low lt 0.2) and (start_ref_on_high gt 1.5)
+let start_ok = start_ok and (start_vmid gt 1.2) and (start_vmid lt 1.6) and (start_vreg gt 1.0)
+print start_ok
+if start_ok
+  echo "start: ref_on running in power-down, vmid and vreg up after pd falls"
+else
+  echo "start failed: ref_on $&start_ref_on_low to $&start_ref_on_high, vmid $&start_vmid, vreg $&start_vreg"
+end
 wrdata modes.txt v(ref_on) v(clk_out) i(vdd)
 .endc
 """
-    session.run("modes", body)
+
+
+def modes(session, figures):
+    vdd = session.corner.vdd
+    printed = session.run("modes", MODES_DECK.format(top=ROOT / "spice" / "aitra_pll.sp", vdd=vdd))
+    if printed.get("start_ok") != 1.0:
+        raise SimulationError("modes: the start check failed or did not run")
     t, (ref_on, out, supply) = read_wrdata(session.workdir / "modes.txt")
     figures["pd_current_ua"] = mean_current_ua(t, -supply, 100e-9, 200e-9)
     ref_edges = crossings(t, ref_on, vdd / 2)
@@ -141,12 +274,14 @@ wrdata modes.txt v(ref_on) v(clk_out) i(vdd)
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "loop", "modes"])
+    parser.add_argument("--workdir", type=Path, help="run folder, by default build/BENCH/CORNER")
     args = parser.parse_args()
-    session = Session(workdir=ROOT / "build" / args.bench / __import__("aitra.sim").sim.corner_from_env().name)
+    session = Session(workdir=args.workdir or ROOT / "build" / args.bench / corner_from_env().name)
     figures = {}
     start = time.time()
     {"blocks": blocks, "loop": loop, "modes": modes}[args.bench](session, figures)
     figures[f"{args.bench}_minutes"] = (time.time() - start) / 60
+    figures[f"{args.bench}_cpu_minutes"] = session.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

@@ -1,74 +1,49 @@
-"""Transistor loop at one corner: presets, a 1 ns start error, lock, spur, phase and power."""
+"""Transistor loop at one corner, whole or in the two-run form."""
+
+import json
+import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 
-from aitra.loop import average_power_mw, lock_figures, spur_dbc
+from aitra.loop import (average_power_mw, errors_between, held_flag_error, lock_figures, shrinking,
+                        spur_dbc, step_record)
 from aitra.sim import ROOT, SimulationError, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
 
+BENCHES = ROOT / "benches"
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
-SOURCE_DELAY = 1e-9
-START_CYCLES = 15
-SETTLE = 0.5e-6
-WINDOW = 0.6e-6
+RATIO = 16
+REF_START = 20e-9
+START_CYCLES = 15           # biases and vmid start in about 250 ns
 START_ERROR = 1e-9
-REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf's delay at tt; only aims the start
+PRESET_AFTER_EDGE = 17.5e-9  # after the slave phase, so the first compared edge sees a clean vp
+SETTLE_CYCLES = 15
+LOCK_CYCLES = 20
+WINDOW_CYCLES = 12
+MID_CYCLE = 5e-9            # stimulus changes land here, away from the reference edges
+STEP_SIZE = 1e-9
+STEP_CYCLES = 15
+MOVE_SIZE = 0.3e-9
+HOLD_CYCLES = 4
+WINDOW_NS = 1.30
+KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the trip ramps only; the figure is read where the flag holds
+TRIP_START = 0.7            # of the window, where each ramp starts
+TRIP_END = 1.6
+TRIP_WAIT_CYCLES = 10
+TRIP_RAMP_CYCLES = 30
+REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
+PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring"]
+SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
 
 
 def ratio_bits(ratio):
     if not 12 <= ratio <= 16:
         raise ValueError(f"ratio {ratio} outside 12 to 16")
     return [(ratio >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
-
-
-def band_bits(code):
-    if not 0 <= code <= 63:
-        raise ValueError(f"band code {code} outside 0 to 63")
-    return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
-
-
-def deck_body(vdd, band, ratio, hold_release, preset_release, stop, step, probes):
-    levels = []
-    for name, bit in zip(["n4", "n3", "n2", "n1", "n0"], ratio_bits(ratio)):
-        levels.append(f"V{name} {name} 0 {vdd * bit:g}")
-    for name, bit in zip(["band5", "band4", "band3", "band2", "band1", "band0"], band_bits(band)):
-        levels.append(f"V{name} {name} 0 {vdd * bit:g}")
-    wrdata = " ".join(probes)
-    return f"""
-.include {ROOT}/spice/aitra_pll.sp
-
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd:g}
-Vss vss 0 0
-Vsource source 0 PULSE(0 {vdd:g} {SOURCE_DELAY:g} 200p 200p 9.8n 20n)
-Rsource source ref_in 50
-
-* PRESET CODES
-Vpd pd 0 0
-Vbypass bypass 0 0
-Vgate gate_en 0 {vdd:g}
-Vhold hold 0 PWL(0 {vdd:g} {hold_release:g} {vdd:g} {hold_release + 100e-12:g} 0)
-Vpreset preset 0 PWL(0 {vdd:g} {preset_release:g} {vdd:g} {preset_release + 100e-12:g} 0)
-{chr(10).join(levels)}
-
-Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
-+ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo aitra_pll
-Cload clk_out 0 20f
-
-.save {wrdata}
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran {step:g} {stop:g} 0 {step:g}
-wrdata loop.txt {wrdata}
-.endc
-"""
-
-
-PROBES = ["v(xpll.ref)", "v(xpll.div)", "v(clk_out)", "i(vdd)", "v(xpll.vctrl)", "v(xpll.vreg)",
-          "v(xpll.vmid)", "v(xpll.vp)"]
 
 
 def first_edge_after(edges, time):
@@ -78,78 +53,308 @@ def first_edge_after(edges, time):
     return float(later[0])
 
 
-def divider_latency(session, ring_hz, vreg, ratio=16):
+def reference_edge(cycle):
+    return REF_START + cycle * PERIOD
+
+
+def start_checked(figures, run):
+    """The deck's start check, refused unless it ran and passed."""
+    if figures.get("start_ok") != 1.0:
+        raise SimulationError(f"{run}: start check failed or missing ({figures.get('start_ok')})")
+    return {f"{run}_start_{key}_v": figures[f"start_{key}"] for key in ("vmid", "vreg", "follower")}
+
+
+# DIVIDER LATENCY
+
+def divider_latency(session, ring_hz, vreg, ratio=RATIO):
     """Delay from the first ring edge after hold falls to the first divided edge, and the next period."""
-    vdd = session.corner.vdd
     period = 1.0 / ring_hz
-    edge = 0.15 * period
-    release = 20 * period + 0.3 * period
-    levels = "\n".join(f"V{name} {name} 0 {vdd * bit:g}"
-                        for name, bit in zip(["n4", "n3", "n2", "n1", "n0"], ratio_bits(ratio)))
-    body = f"""
-Vdd vdd 0 {vdd:g}
-Vreg vreg 0 {vreg:g}
-Vring ring 0 PULSE(0 {vreg:g} 0 {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
-Vhold hold 0 PWL(0 {vdd:g} {release:g} {vdd:g} {release + 100e-12:g} 0)
-{levels}
-Xlevelshift vdd 0 vreg ring div_in levelshift
-Xdivider vdd 0 n4 n3 n2 n1 n0 hold div_in div divider
-Cpfd div 0 10f
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran {period / 50:g} {release + 2.5 * ratio * period:g} 0 {period / 50:g}
-wrdata latency.txt v(ring) v(div)
-.endc
-"""
-    session.run("latency", body)
-    t, (ring, div) = read_wrdata(session.workdir / "latency.txt")
+    release = 20e-9 + 20 * period + 0.3 * period
+    params = {"ring_hz": ring_hz, "vring": vreg, "ratio": ratio, "hold_release": release,
+              "stop": release + 2.5 * ratio * period, "tstep": period / 50}
+    figures = session.run_deck("loop_latency", BENCHES / "loop_latency.sp", params)
+    if figures.get("start_ok") != 1.0:
+        raise SimulationError("loop_latency: level shifter or divider did not start")
+    t, (ring, div) = read_wrdata(session.workdir / "loop_latency.txt")
     ring_edge = first_edge_after(crossings(t, ring, vreg / 2), release)
-    div_edges = crossings(t, div, vdd / 2)
+    div_edges = crossings(t, div, session.corner.vdd / 2)
     div_edges = div_edges[div_edges > release]
     if div_edges.size < 2:
         raise MeasurementError("the divider gave fewer than two edges after hold")
-    return float(div_edges[0] - ring_edge), float(div_edges[1] - div_edges[0])
-
-
-def run(session, band, ring_hz, vmid, ratio=16):
-    """Start the loop in band at about a 1 ns error and measure it; ring_hz is that band's rate at V_mid."""
-    vdd = session.corner.vdd
-    step = 1.0 / (50.0 * ratio * REFERENCE_HZ)
-    ring_period = 1.0 / ring_hz
-
-    # HOLD RELEASE FOR A 1 NS START ERROR
-    # The ring's phase at release is unknown here, so the first divided edge lands within half a
-    # ring period of the aim; the run reports the error it actually started from.
-    latency, first_period = divider_latency(session, ring_hz, vmid, ratio)
+    latency, first_period = float(div_edges[0] - ring_edge), float(div_edges[1] - div_edges[0])
     if abs(first_period * ring_hz - ratio) > 0.01 * ratio:
         raise MeasurementError(f"divider gave {first_period * ring_hz:.2f} ring periods, not {ratio}")
-    ref_edge = SOURCE_DELAY + START_CYCLES * PERIOD + REFERENCE_BUFFER_DELAY
-    hold_release = ref_edge + START_ERROR - latency - 0.5 * ring_period
-    preset_release = ref_edge + 17.5e-9
-    stop = preset_release + SETTLE + WINDOW
+    return latency
 
-    # WHOLE RUN
-    body = deck_body(vdd, band, ratio, hold_release, preset_release, stop, step, PROBES)
-    session.run("loop", body, timeout=3300)
-    t, (ref, div, out, supply, vctrl, vreg, vmid_wave, vp) = read_wrdata(session.workdir / "loop.txt")
 
-    ref_edges = crossings(t, ref, vdd / 2)
-    div_edges = crossings(t, div, vdd / 2)
+def start_times(latency, ring_hz, error):
+    """Hold and preset release for a first divided edge about error after a reference edge."""
+    ref_edge = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY
+    hold_release = ref_edge + error - latency - 0.5 / ring_hz
+    preset_release = reference_edge(START_CYCLES) + PRESET_AFTER_EDGE
+    return hold_release, preset_release
+
+
+# TRIP RAMPS
+
+def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES):
+    """Frequency offset jump, wait and slope that carry the error from 0.7 to 1.6 windows."""
+    begin = reference_edge(start_cycle) + MID_CYCLE
+    low = sign * TRIP_START * WINDOW_NS * 1e-9 * gain
+    high = sign * TRIP_END * WINDOW_NS * 1e-9 * gain
+    length = cycles * PERIOD
+    return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
+
+
+def trip_figures(ref_edges, div_edges, t, hi, lo, hi_from, lo_from, level, hit_ns):
+    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side."""
+    figures = {}
+    for side, flag, start in (("hi", hi, hi_from), ("lo", lo, lo_from)):
+        held = held_flag_error(ref_edges, div_edges, t, flag, start, level, HOLD_CYCLES)
+        if held is None:
+            raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
+        error_ns = held[1] * 1e9
+        figures[f"trip_error_{side}_ns"] = error_ns
+        figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
+    return figures
+
+
+# WHOLE TRANSISTOR LOOP
+
+def run_whole(session, band, ring_hz, vmid, gain, hit_ns, ratio=RATIO):
+    """Settle, window, 1 ns step and both trip ramps on one transistor deck."""
+    vdd = session.corner.vdd
+    latency = divider_latency(session, ring_hz, vmid, ratio)
+    hold_release, preset_release = start_times(latency, ring_hz, START_ERROR)
+    window_from = reference_edge(START_CYCLES + 1 + SETTLE_CYCLES)
+    window_cycles = max(LOCK_CYCLES, WINDOW_CYCLES)
+    step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + window_cycles
+    step_at = reference_edge(step_cycle) + MID_CYCLE
+    hi_cycle = step_cycle + STEP_CYCLES + 1
+    hi = trip_schedule(hi_cycle, gain, +1)
+    lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
+    lo = trip_schedule(lo_cycle, gain, -1)
+    stop = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1)
+
+    params = {
+        "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
+        "hold_release": hold_release, "preset_release": preset_release,
+        "check_at": reference_edge(START_CYCLES), "step_at": step_at, "step_size": STEP_SIZE,
+        "hi_at": hi[0], "hi_offset": hi[1], "hi_wait": hi[2], "hi_slope": hi[3], "hi_length": hi[4],
+        "lo_at": lo[0], "lo_offset": lo[1], "lo_wait": lo[2], "lo_slope": lo[3], "lo_length": lo[4],
+        "stop": stop, "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
+    }
+    deck = session.run_deck("loop_whole", BENCHES / "loop.sp", params, outputs={"loop.txt": "loop_whole.txt"},
+                            timeout=5400)
+    figures = start_checked(deck, "whole")
+    t, waves = read_wrdata(session.workdir / "loop_whole.txt")
+    wave = dict(zip(PROBES, waves))
+
+    ref_edges = crossings(t, wave["ref"], vdd / 2)
+    div_edges = crossings(t, wave["div"], vdd / 2)
     first_div = first_edge_after(div_edges, hold_release)
     start_ref = ref_edges[np.argmin(np.abs(ref_edges - first_div))]
-    measure_from = stop - WINDOW
-    figures = lock_figures(ref_edges[ref_edges >= measure_from], div_edges[div_edges >= measure_from - PERIOD])
     figures["start_error_ns"] = float(first_div - start_ref) * 1e9
-    figures["spur_dbc"] = spur_dbc(t, out, ratio * REFERENCE_HZ, REFERENCE_HZ, measure_from, stop)
-    figures["power_mw"] = average_power_mw(t, -supply, vdd, measure_from, stop)
-    inside = t >= measure_from
-    figures["vctrl_v"] = float(np.mean(vctrl[inside]))
-    figures["vmid_v"] = float(np.mean(vmid_wave[inside]))
-    figures["vreg_v"] = float(np.mean(vreg[inside]))
-    figures["vctrl_ripple_mv"] = float(np.ptp(vctrl[inside])) * 1e3
-    figures["clk_out_mhz"] = frequency(t, out, vdd / 2, after=measure_from) / 1e6
-    np.savez_compressed(session.workdir / "loop_waves.npz", t=t, ref=ref, div=div, out=out,
-                        vctrl=vctrl, vreg=vreg, vmid=vmid_wave, vp=vp)
+
+    window_to = window_from + window_cycles * PERIOD
+    inside_ref = ref_edges[ref_edges <= window_to + 0.5 * PERIOD]
+    figures.update(lock_figures(inside_ref, div_edges, cycles=LOCK_CYCLES))
+    figures.update(window_figures(t, wave, vdd, ratio, window_to - WINDOW_CYCLES * PERIOD, window_to))
+
+    times, response = step_record(ref_edges, div_edges, step_at, 4, STEP_CYCLES)
+    figures.update(step_figures(session, "whole", times - step_at, response, STEP_SIZE))
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi[0], lo[0], vdd / 2, hit_ns))
+    np.savez_compressed(session.workdir / "loop_whole_waves.npz", t=t, **wave)
+    return figures
+
+
+def window_figures(t, wave, vdd, ratio, start, stop):
+    """Spur, power, control ripple and output rate over Hann-windowed reference cycles."""
+    inside = (t >= start) & (t <= stop)
+    return {
+        "spur_dbc": spur_dbc(t, wave["clk_out"], ratio * REFERENCE_HZ, REFERENCE_HZ, start, stop),
+        "power_mw": average_power_mw(t, -wave["supply"], vdd, start, stop),
+        "vctrl_v": float(np.mean(wave["vctrl"][inside])),
+        "vmid_v": float(np.mean(wave["vmid"][inside])),
+        "vreg_v": float(np.mean(wave["vreg"][inside])),
+        "vctrl_ripple_mv": float(np.ptp(wave["vctrl"][inside])) * 1e3,
+        "clk_out_mhz": frequency(t, wave["clk_out"], vdd / 2, after=start) / 1e6,
+    }
+
+
+def step_figures(session, run, offsets, response, size):
+    """The step record, kept as a file, and its first error and the error five cycles on."""
+    path = session.workdir / f"loop_{run}_step.json"
+    path.write_text(json.dumps({"offset_s": offsets.tolist(), "error_s": response.tolist(), "step_s": size}))
+    print(f"# step record of the {run} run: " + " ".join(f"{value * 1e9:+.3f}" for value in response) + " ns",
+          file=sys.stderr)
+    return {"step_first_ns": float(response[0]) * 1e9, "step_fifth_ns": float(response[min(4, response.size - 1)]) * 1e9}
+
+
+# TWO-RUN FORM
+
+SETTLING_STEP_CYCLES = 16
+SETTLING_RAMP_CYCLES = 32
+SETTLING_TSTEP = 400e-12  # 50 steps a reference cycle
+TRANSISTOR_SETTLE_CYCLES = 10  # the control line starts a few mV off and corrects within about four cycles
+MOVE_CYCLES = 6
+FAR = 1.0  # a stimulus time past every run's end
+
+
+def ring_fit(table, temp, band):
+    """Parameters of model/ring_core.va for one band at the corner's temperature, from the ring table."""
+    freqs = table["freq_hz"][temp]
+    volts = table["vreg_v"][temp]
+    current = table["supply_ua"][temp]
+    values = {}
+    for label in ("low", "mid", "high"):
+        values[f"f_{label}"] = float(freqs[label][band])
+        values[f"v_{label}"] = float(volts[label][band])
+    if not values["v_low"] < values["v_mid"] < values["v_high"]:
+        raise MeasurementError(f"band {band}: ring supplies {values['v_low']:.3f}, {values['v_mid']:.3f}, "
+                               f"{values['v_high']:.3f} V are out of order")
+    if not values["f_low"] < values["f_mid"] < values["f_high"]:
+        raise MeasurementError(f"band {band}: ring frequency does not rise with its supply")
+    values["i_mid"] = float(current["mid"][band]) * 1e-6
+    if values["i_mid"] <= 0:
+        raise MeasurementError(f"band {band}: no ring supply current in the table")
+    # charge that the ring moves each cycle, per volt of its supply
+    values["c_ring"] = values["i_mid"] / (values["f_mid"] * values["v_mid"])
+    return values
+
+
+def ring_core_library(session):
+    """model/ring_core.va compiled into the run folder."""
+    target = session.workdir / "ring_core.osdi"
+    partial = session.workdir / f"ring_core.{os.getpid()}.osdi"
+    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or not partial.exists():
+        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
+    os.replace(partial, target)
+    return target
+
+
+def run_settling(session, fit, gain, hit_ns, ratio=RATIO):
+    """Settling run: transistors but for the ring, level shifter and divider; window, step and trips."""
+    vdd = session.corner.vdd
+    div_first = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY + START_ERROR
+    preset_release = reference_edge(START_CYCLES) + PRESET_AFTER_EDGE
+    window_from = reference_edge(START_CYCLES + 1 + SETTLE_CYCLES)
+    step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + LOCK_CYCLES
+    step_at = reference_edge(step_cycle) + MID_CYCLE
+    hi_cycle = step_cycle + SETTLING_STEP_CYCLES + 1
+    ramp = TRIP_WAIT_CYCLES + SETTLING_RAMP_CYCLES + 1
+    hi = trip_schedule(hi_cycle, gain, +1, SETTLING_RAMP_CYCLES)
+    lo = trip_schedule(hi_cycle + ramp, gain, -1, SETTLING_RAMP_CYCLES)
+    stop = reference_edge(hi_cycle + 2 * ramp)
+
+    # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
+    # reference offset that moves the error the same way.
+    params = dict(fit)
+    params.update({
+        "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START, "run_at": div_first - 0.25 * PERIOD,
+        "div_first": div_first, "preset_release": preset_release, "check_at": reference_edge(START_CYCLES),
+        "step_at": step_at, "step_size": STEP_SIZE,
+        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
+        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
+        "stop": stop, "tstep": SETTLING_TSTEP,
+    })
+    ring_core_library(session)
+    printed = session.run_deck("loop_settling", BENCHES / "loop_settling.sp", params,
+                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
+    figures = start_checked(printed, "settling")
+    t, waves = read_wrdata(session.workdir / "loop_settling.txt")
+    wave = dict(zip(SETTLING_PROBES, waves))
+    np.savez_compressed(session.workdir / "loop_settling_waves.npz", t=t, **wave)
+
+    ref_edges = crossings(t, wave["ref"], vdd / 2)
+    div_edges = crossings(t, wave["div"], vdd / 2)
+    window_to = window_from + LOCK_CYCLES * PERIOD
+    figures.update(lock_figures(ref_edges[ref_edges <= window_to + 0.5 * PERIOD], div_edges, cycles=LOCK_CYCLES))
+    inside = (t >= window_from) & (t <= window_to)
+    figures["vctrl_v"] = float(np.mean(wave["vctrl"][inside]))
+    figures["vmid_v"] = float(np.mean(wave["vmid"][inside]))
+    figures["vreg_v"] = float(np.mean(wave["vreg"][inside]))
+    figures["settling_vctrl_ripple_mv"] = float(np.ptp(wave["vctrl"][inside])) * 1e3
+    first = first_edge_after(div_edges, div_first - 0.5 * PERIOD)
+    figures["start_error_ns"] = float(first - ref_edges[np.argmin(np.abs(ref_edges - first))]) * 1e9
+
+    times, response = step_record(ref_edges, div_edges, step_at, 4, SETTLING_STEP_CYCLES)
+    figures.update(step_figures(session, "settling", times - step_at, response, STEP_SIZE))
+    figures["step_response"] = response
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi[0], lo[0], vdd / 2, hit_ns))
+    return figures
+
+
+def run_transistor(session, band, ring_hz, vmid, error, ratio=RATIO):
+    """Ten windowed cycles on transistors alone from the settled phase, then a 0.3 ns reference move."""
+    vdd = session.corner.vdd
+    latency = divider_latency(session, ring_hz, vmid, ratio)
+    hold_release, preset_release = start_times(latency, ring_hz, error)
+    window_from = reference_edge(START_CYCLES + 1 + TRANSISTOR_SETTLE_CYCLES)
+    window_to = window_from + WINDOW_CYCLES * PERIOD
+    move_at = window_to + MID_CYCLE
+    stop = window_to + (MOVE_CYCLES + 1) * PERIOD
+    params = {
+        "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
+        "hold_release": hold_release, "preset_release": preset_release,
+        "check_at": reference_edge(START_CYCLES), "step_at": move_at, "step_size": MOVE_SIZE,
+        "hi_at": FAR, "hi_offset": 0.0, "hi_slope": 0.0, "lo_at": FAR, "lo_offset": 0.0, "lo_slope": 0.0,
+        "stop": stop, "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
+    }
+    printed = session.run_deck("loop_transistor", BENCHES / "loop.sp", params,
+                               outputs={"loop.txt": "loop_transistor.txt"}, timeout=3600)
+    figures = start_checked(printed, "transistor")
+    t, waves = read_wrdata(session.workdir / "loop_transistor.txt")
+    wave = dict(zip(PROBES, waves))
+    np.savez_compressed(session.workdir / "loop_transistor_waves.npz", t=t, **wave)
+
+    ref_edges = crossings(t, wave["ref"], vdd / 2)
+    div_edges = crossings(t, wave["div"], vdd / 2)
+    figures.update(window_figures(t, wave, vdd, ratio, window_from, window_to))
+    _, errors = errors_between(ref_edges, div_edges, window_from, window_to)
+    figures["transistor_phase_error_ns"] = float(np.mean(errors)) * 1e9
+    figures["transistor_phase_drift_ps"] = float(np.ptp(errors)) * 1e12
+
+    _, response = step_record(ref_edges, div_edges, move_at, 4, MOVE_CYCLES)
+    figures["transistor_move_record_ns"] = response * 1e9
+    figures["transistor_correction_ok"] = 1.0 if shrinking(response, cycles=3) and response[0] < 0 else 0.0
+    counts = ring_counts(t, wave["ring"], div_edges, window_from, stop, vmid / 2)
+    figures["transistor_count_errors"] = float(np.count_nonzero(counts != ratio))
+    figures["transistor_ring_cycles_per_reference"] = float(np.mean(counts))
+    return figures
+
+
+def ring_counts(t, ring, div_edges, start, stop, level):
+    """Ring rising edges in each divided period between start and stop."""
+    rises = crossings(t, ring, level)
+    chosen = div_edges[(div_edges >= start) & (div_edges <= stop)]
+    if chosen.size < 3:
+        raise MeasurementError("fewer than three divided edges to count ring cycles in")
+    return np.diff(np.searchsorted(rises, chosen))
+
+
+def run_two(session, table, band, vmid, gain, hit_ns, ratio=RATIO):
+    """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors."""
+    temp = session.corner.temp
+    fit = ring_fit(table, temp, band)
+    settling = run_settling(session, fit, gain, hit_ns, ratio)
+    response = settling.pop("step_response")
+    transistor = run_transistor(session, band, fit["f_mid"], vmid, settling["phase_error_ns"] * 1e-9, ratio)
+    record = transistor.pop("transistor_move_record_ns")
+    print("# transistor run move record: " + " ".join(f"{value:+.3f}" for value in record) + " ns", file=sys.stderr)
+
+    figures = {}
+    figures.update(settling)
+    figures["settling_locked"] = settling["locked"]
+    figures.update(transistor)
+    both = settling["locked"] == 1.0 and transistor["transistor_correction_ok"] == 1.0
+    figures["locked"] = 1.0 if both and transistor["transistor_count_errors"] == 0 else 0.0
+    figures["transistor_start_offset_mv"] = (settling["vctrl_v"] - settling["vmid_v"]) * 1e3
+    print("# settling run (transistors, ring, level shifter and divider behavioural): locked phase_error_ns "
+          "start_error_ns step_* trip_error_* phase_at_trip_* vctrl_v vmid_v vreg_v settling_*", file=sys.stderr)
+    print("# transistor run (every block as transistors): spur_dbc power_mw vctrl_ripple_mv clk_out_mhz "
+          "transistor_*; locked needs the settling lock, the count and the correction", file=sys.stderr)
+    figures["step_response"] = response
     return figures

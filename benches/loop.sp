@@ -1,0 +1,107 @@
+* aitra whole transistor loop
+* Run from a folder that holds models.spice (the corner's models, the cells and spice/aitra_pll.sp).
+.include models.spice
+
+.param ramp=5n
+.param band=40
+.param ratio=16
+.param fref=50e6
+.param ref_start=20n
+.param hold_release=320.5n
+.param preset_release=337.5n
+.param check_at=300n
+.param step_at=1.2u
+.param step_size=1n
+.param hi_at=1.6u
+.param hi_offset=0.012
+.param hi_wait=0.3u
+.param hi_slope=10e3
+.param hi_length=0.5u
+.param lo_at=2.5u
+.param lo_offset=-0.012
+.param lo_wait=0.3u
+.param lo_slope=-10e3
+.param lo_length=0.5u
+.param stop=3.4u
+.param tstep=25p
+
+.func bit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
+.func ramp_from(x) {x * u(x)}
+.func bend_from(x) {0.5 * x * x * u(x)}
+
+.csparam stop={stop}
+.csparam tstep={tstep}
+.csparam check_at={check_at}
+.csparam preset_release={preset_release}
+
+* SUPPLY
+Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vss vss 0 0
+
+* REFERENCE
+* The source's phase is written in closed form, the integral of fref times one plus the frequency
+* offset. Each trip ramp jumps the offset, waits, then moves it at its slope (per second) for its
+* length. The tanh gives 10 to 90% edges of about 200 ps.
+.func offset_phase(t) {hi_offset * ramp_from(t - hi_at)
++ + hi_slope * (bend_from(t - hi_at - hi_wait) - bend_from(t - hi_at - hi_wait - hi_length))
++ + (lo_offset - hi_offset - hi_slope * hi_length) * ramp_from(t - lo_at)
++ + lo_slope * (bend_from(t - lo_at - lo_wait) - bend_from(t - lo_at - lo_wait - lo_length))}
+.func ref_phase(t) {fref * (t - ref_start - step_size * u(t - step_at) + offset_phase(t))}
+Bsource source 0 V = time < ref_start ? 0 : 0.5 * vdd * (1 + tanh(35 * sin(2 * pi * ref_phase(time))))
+Rsource source ref_in 50
+
+* PRESET CODES
+Vpd pd 0 0
+Vbypass bypass 0 0
+Vgate gate_en 0 {vdd}
+Vhold hold 0 PWL(0 {vdd} {hold_release} {vdd} {hold_release + 100p} 0)
+Vpreset preset 0 PWL(0 {vdd} {preset_release} {vdd} {preset_release + 100p} 0)
+Vn4 n4 0 {vdd * bit(ratio, 4)}
+Vn3 n3 0 {vdd * bit(ratio, 3)}
+Vn2 n2 0 {vdd * bit(ratio, 2)}
+Vn1 n1 0 {vdd * bit(ratio, 1)}
+Vn0 n0 0 {vdd * bit(ratio, 0)}
+Vband5 band5 0 {vdd * bit(band, 5)}
+Vband4 band4 0 {vdd * bit(band, 4)}
+Vband3 band3 0 {vdd * bit(band, 3)}
+Vband2 band2 0 {vdd * bit(band, 2)}
+Vband1 band1 0 {vdd * bit(band, 1)}
+Vband0 band0 0 {vdd * bit(band, 0)}
+
+* LOOP
+Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
++ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div aitra_pll
+Cload clk_out 0 20f
+Chi hi 0 5f
+Clo lo 0 5f
+
+.options method=trap
+.save v(xpll.ref) v(div) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.vreg) v(xpll.vmid) v(xpll.vp)
++ v(hi) v(lo) v(xpll.xchargepump.source) v(xpll.ring)
+.control
+set num_threads=1
+set numdgt=12
+tran $&tstep $&stop 0 $&tstep uic
+
+* START CHECK
+let check_from = check_at - 40n
+meas tran start_vmid avg v(xpll.vmid) from=$&check_from to=$&check_at
+meas tran start_vreg avg v(xpll.vreg) from=$&check_from to=$&check_at
+meas tran start_vctrl avg v(xpll.vctrl) from=$&check_from to=$&check_at
+meas tran start_follower avg v(xpll.xchargepump.source) from=$&check_from to=$&check_at
+meas tran start_ring_low min v(xpll.ring) from=$&check_from to=$&check_at
+meas tran start_ring_high max v(xpll.ring) from=$&check_from to=$&check_at
+let start_ring_swing = start_ring_high - start_ring_low
+let start_ok = (start_vmid gt 1.2) and (start_vmid lt 1.6) and (abs(start_vreg - start_vctrl) lt 0.05)
+let start_ok = start_ok and (start_follower gt 0.1) and (start_follower lt start_vreg)
+let start_ok = start_ok and (start_ring_swing gt 0.5 * start_vreg)
+print start_ring_swing start_ok
+if start_ok
+  echo "start: biases, regulator and ring running before the preset is released"
+else
+  echo "start failed: vmid $&start_vmid, vreg $&start_vreg, follower $&start_follower, ring swing $&start_ring_swing"
+end
+
+wrdata loop.txt v(xpll.ref) v(div) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.vreg) v(xpll.vmid) v(xpll.vp) v(hi) v(lo) v(xpll.ring)
+.endc
+.end
