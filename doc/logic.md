@@ -177,5 +177,22 @@ the detector would pull them in.
 The bench prints a line for every case, then `failures`, `cases` and `cpu_s`. A run that fails
 fails all of its cases.
 
+## Results
+
+Measured with the model's committed tt parameters (ss for the closing run), on a shared machine.
+
+| figure | value |
+|---|---|
+| reset test, unknown outputs | 0 of 16 ports over 70 samples |
+| logic bench, failed cases | 0 of 13 |
+| lock after enable, N = 13, tt | 13.0 µs |
+| lock after a RATIO write or restart while locked, N = 12 to 16, tt | 13.0 to 14.4 µs |
+| tracker steps in the window-offset ramp, reversals | 9, 0 |
+| logic bench CPU time (ngspice) | 150 to 206 s |
+
+With the 16-cycle blanking removed on a copy, the closing-phase case still passes, because the
+tracker waits for a gate in range and the loss rules act only on gate results. That case therefore
+does not test the blanking on its own.
+
 The fault `tests/faults/logic_search_compare.patch` makes the search keep a bit when the count is
 below 64.
