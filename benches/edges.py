@@ -12,14 +12,7 @@ from aitra.waveform import MeasurementError, crossings
 
 # BENCH
 PERIOD = 20e-9
-EDGE = 200e-12
-SOURCE_OHMS = 50
 FIRST_EDGE = 10e-9
-REF_LOAD = 100e-15  # pump, filter and comparators beside the detector
-REF_ON_LOAD = 30e-15  # logic clock and output buffer reference path
-SWITCH_LOAD = 5e-15  # pump input inverters, used when the pump netlist is absent
-PUMP_VREG = 1.4
-PUMP_IWIN = 0.6
 TEMPERATURES = (-40.0, 125.0)
 
 # SWEEPS
@@ -120,58 +113,29 @@ def _checked_transfer(errors, nets):
 
 
 # DECKS
-def _reference_source(name, node, vdd, delay):
-    return (f"V{name} {name}_src 0 PULSE(0 {vdd:g} {delay:g} {EDGE:g} {EDGE:g} "
-            f"{PERIOD / 2 - EDGE:g} {PERIOD:g})\n"
-            f"R{name} {name}_src {node} {SOURCE_OHMS}\n")
+REFBUF_DECK = Path(__file__).resolve().parent / "edges_refbuf.sp"
+PFD_DECK = Path(__file__).resolve().parent / "edges_pfd.sp"
 
 
-def _divided_source(vdd, errors):
-    """PWL through 50 ohm, one rising edge a cycle at the reference edge plus e."""
-    points = [(0.0, 0.0)]
-    for k, error in enumerate(errors):
-        rise = FIRST_EDGE + k * PERIOD + error
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    text = " ".join(f"{time:.9g} {value:g}" for time, value in points)
-    return f"Vdiv div_src 0 PWL({text})\nRdiv div_src div_in {SOURCE_OHMS}\n"
-
-
-def _detector_load(session, vdd):
-    if (ROOT / "spice" / "chargepump.sp").exists() and "chargepump" in session.netlist.read_text():
-        return (f"Vpump_vreg pump_vreg 0 {PUMP_VREG}\nVpump_vp pump_vp 0 {PUMP_VREG}\n"
-                f"Vpump_iwin pump_iwin 0 {PUMP_IWIN}\n"
-                "Xpump vdd 0 0 ref pump_vreg up dn pump_vp pump_iwin chargepump\n")
-    return f"Cup up 0 {SWITCH_LOAD:g}\nCdn dn 0 {SWITCH_LOAD:g}\n"
+def _require(figures, names, run):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasurementError(f"{run}: figures missing: {', '.join(missing)}")
 
 
 def reference_run(session, temp):
     vdd = session.corner.vdd
-    pd_at = FIRST_EDGE + (DUTY_CYCLES + 1) * PERIOD + 0.6 * PERIOD
-    stop = pd_at + (PD_CYCLES + 1.5) * PERIOD
-    body = f"""
-Vdd vdd 0 {vdd:g}
-{_reference_source("ref", "ref_in", vdd, FIRST_EDGE - EDGE / 2)}
-Vpd pd 0 PWL(0 0 {pd_at:g} 0 {pd_at + 100e-12:g} {vdd:g})
-Xbuf vdd 0 pd ref_in ref ref_on refbuf
-Xpfd vdd 0 ref ref up dn pfd
-Cref ref 0 {REF_LOAD:g}
-Cref_on ref_on 0 {REF_ON_LOAD:g}
-Cup up 0 {SWITCH_LOAD:g}
-Cdn dn 0 {SWITCH_LOAD:g}
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran 20p {stop:g} 0 100p
-wrdata {session.workdir}/refbuf_{temp:g}.txt v(ref_in) v(ref) v(ref_on)
-echo "reference_run = 1"
-.endc
-"""
     name = f"refbuf_{temp:g}"
-    if session.run(name, body, temp=temp).get("reference_run") != 1:
-        raise MeasurementError(f"{name} did not finish")
-    t, (ref_in, ref, ref_on) = read_wrdata(session.workdir / f"{name}.txt")
+    data = session.workdir / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    figures = session.run_deck(name, REFBUF_DECK, {"vdd": vdd}, temp=temp, outputs={"refbuf.txt": data.name})
+    _require(figures, ("reference_run", "started_st", "started_ref", "started_ref_on", "leak_low", "leak_high"),
+             name)
+    if not (figures["started_st"] > 0.9 * vdd and figures["started_ref"] < 0.1 * vdd
+            and figures["started_ref_on"] < 0.1 * vdd):
+        raise MeasurementError(f"{name}: the Schmitt input or the outputs did not start low")
+    t, (ref_in, ref, ref_on) = read_wrdata(data)
     level = vdd / 2
     start = FIRST_EDGE + PERIOD / 4
     stop_duty = start + DUTY_CYCLES * PERIOD
@@ -182,69 +146,31 @@ echo "reference_run = 1"
     outputs = outputs[(outputs > start) & (outputs < stop_duty + PERIOD / 4)]
     if inputs.size != DUTY_CYCLES or outputs.size != DUTY_CYCLES:
         raise MeasurementError(f"{name}: {inputs.size} input and {outputs.size} output edges")
+    pd_at = FIRST_EDGE + (DUTY_CYCLES + 1) * PERIOD + 0.6 * PERIOD
     quiet = pd_at + PERIOD
     return {
         "duty_pct": 100.0 * duty,
         "delay_ps": float(np.mean(outputs - inputs)) * 1e12,
         "ref_on_edges": rising_edges(t, ref_on, level, quiet, quiet + PD_CYCLES * PERIOD),
         "ref_edges": int(np.sum(crossings(t, ref, level, "both") > quiet)),
+        "leakage": max(-figures["leak_low"], -figures["leak_high"]),
     }
-
-
-def leakage_run(session):
-    """Reference buffer supply current in power-down with the reference stopped, worst input level."""
-    vdd = session.corner.vdd
-    body = f"""
-Vdd vdd 0 {vdd:g}
-Vin ref_in 0 0
-Vpd pd 0 {vdd:g}
-Xbuf vdd 0 pd ref_in ref ref_on refbuf
-.control
-set num_threads=1
-set numdgt=12
-op
-let leak_low = -i(Vdd)
-print leak_low
-alter Vin dc = {vdd:g}
-op
-let leak_high = -i(Vdd)
-print leak_high
-.endc
-"""
-    figures = session.run("refbuf_leakage", body)
-    if "leak_low" not in figures or "leak_high" not in figures:
-        raise MeasurementError("refbuf_leakage printed no current")
-    return max(figures["leak_low"], figures["leak_high"])
 
 
 def detector_run(session):
     vdd = session.corner.vdd
     errors = [0.0] * WARMUP_CYCLES + [e * 1e-9 for e in ERRORS_NS]
-    stop = FIRST_EDGE + len(errors) * PERIOD
-    body = f"""
-Vdd vdd 0 {vdd:g}
-{_reference_source("ref", "ref_in", vdd, FIRST_EDGE - EDGE / 2)}
-{_divided_source(vdd, [e - EDGE / 2 for e in errors])}
-Xbuf vdd 0 0 ref_in ref ref_on refbuf
-Xbuf_div vdd 0 0 div_in div div_on refbuf
-Xpfd vdd 0 ref div up dn pfd
-Cref ref 0 {REF_LOAD:g}
-Cref_on ref_on 0 {REF_ON_LOAD:g}
-Cdiv div 0 {REF_LOAD:g}
-Cdiv_on div_on 0 {REF_ON_LOAD:g}
-{_detector_load(session, vdd)}
-.options method=trap trtol=1
-.control
-set num_threads=1
-set numdgt=12
-tran 10p {stop:g} 0 50p
-wrdata {session.workdir}/pfd.txt v(ref) v(div) v(up) v(dn)
-echo "detector_run = 1"
-.endc
-"""
-    if session.run("pfd", body).get("detector_run") != 1:
-        raise MeasurementError("pfd did not finish")
-    t, (ref, div, up, dn) = read_wrdata(session.workdir / "pfd.txt")
+    data = session.workdir / "pfd.txt"
+    if data.exists():
+        data.unlink()
+    figures = session.run_deck("pfd", PFD_DECK, {"vdd": vdd, "cycles": len(errors)})
+    _require(figures, ("detector_run", "started_up_max", "started_dn_max", "started_ref_min", "started_ref_max"),
+             "pfd")
+    if max(figures["started_up_max"], figures["started_dn_max"]) > 0.1 * vdd:
+        raise MeasurementError("pfd: up or dn high before the first reference edge")
+    if figures["started_ref_min"] > 0.1 * vdd or figures["started_ref_max"] < 0.9 * vdd:
+        raise MeasurementError("pfd: the reference buffer did not start")
+    t, (ref, div, up, dn) = read_wrdata(data)
     level = vdd / 2
     nets, resets, actual = [], [], []
     for k in range(len(errors)):
@@ -276,21 +202,20 @@ def measure(session):
     worst_duty = max((run["duty_pct"] for run in runs.values()), key=lambda duty: abs(duty - 50.0))
     detector = detector_run(session)
     detector.pop("pfd_transfer")
-    leakage = leakage_run(session)
     return {
         "ref_duty_pct": corner["duty_pct"],
         "ref_duty_worst_pct": worst_duty,
         "ref_delay_ps": corner["delay_ps"],
         "ref_on_edges_in_pd": float(corner["ref_on_edges"]),
         "ref_edges_in_pd": float(max(run["ref_edges"] for run in runs.values())),
-        "ref_pd_leak_na": leakage * 1e9,
+        "ref_pd_leak_na": corner["leakage"] * 1e9,
         **detector,
     }
 
 
 if __name__ == "__main__":
     corner = corner_from_env()
-    cells = ["refbuf", "pfd"] + (["chargepump"] if (ROOT / "spice" / "chargepump.sp").exists() else [])
+    cells = ["refbuf", "pfd", "chargepump"]
     figures = measure(Session(workdir=ROOT / "build" / "edges" / corner.name, corner=corner, cells=cells))
     for name, value in figures.items():
         print(f"{name} = {value:g}")
