@@ -33,7 +33,7 @@ WINDOW_NS = 1.30
 KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the trip ramps only; the figure is read where the flag holds
 TRIP_START = 0.7            # of the window, where each ramp starts
 TRIP_END = 1.6
-TRIP_WAIT_CYCLES = 10
+TRIP_WAIT_CYCLES = 12
 TRIP_RAMP_CYCLES = 30
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring"]
@@ -106,11 +106,15 @@ def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES):
     return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
 
 
-def trip_figures(ref_edges, div_edges, t, hi, lo, hi_from, lo_from, level, hit_ns):
-    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side."""
+def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
+    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side.
+
+    The flags are watched from the start of each slow ramp only, because the loop overshoots after
+    the jump, and a flag held then would be read at an error the ramp never reached.
+    """
     figures = {}
-    for side, flag, start in (("hi", hi, hi_from), ("lo", lo, lo_from)):
-        held = held_flag_error(ref_edges, div_edges, t, flag, start, level, HOLD_CYCLES)
+    for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule)):
+        held = held_flag_error(ref_edges, div_edges, t, flag, schedule[0] + schedule[2], level, HOLD_CYCLES)
         if held is None:
             raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
         error_ns = held[1] * 1e9
@@ -163,7 +167,7 @@ def run_whole(session, band, ring_hz, vmid, gain, hit_ns, ratio=RATIO):
 
     times, response = step_record(ref_edges, div_edges, step_at, 4, STEP_CYCLES)
     figures.update(step_figures(session, "whole", times - step_at, response, STEP_SIZE))
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi[0], lo[0], vdd / 2, hit_ns))
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, vdd / 2, hit_ns))
     np.savez_compressed(session.workdir / "loop_whole_waves.npz", t=t, **wave)
     return figures
 
@@ -283,7 +287,7 @@ def run_settling(session, fit, gain, hit_ns, ratio=RATIO):
     times, response = step_record(ref_edges, div_edges, step_at, 4, SETTLING_STEP_CYCLES)
     figures.update(step_figures(session, "settling", times - step_at, response, STEP_SIZE))
     figures["step_response"] = response
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi[0], lo[0], vdd / 2, hit_ns))
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, vdd / 2, hit_ns))
     return figures
 
 

@@ -2,7 +2,7 @@
 
 * PASS DEVICE AND DECOUPLING
 * The transistors of spice/vco.sp, so that the regulator loop and its pole are the design's own
-XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 XCD vreg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 CWR vreg vss 20f
 CWG gate vss 5f
