@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model test signoff ci plots clean
+.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -25,6 +25,19 @@ ring regulator divider detector edges window outbuf:
 
 behavioural: model
 	$(PYTHON) benches/behavioural_loop.py
+
+# LOGIC
+LOGIC_SOURCES = -f rtl/aitra_logic.f rtl/aitra_logic_cosim.sv
+
+lint:
+	verilator --lint-only -Wall --top-module aitra_logic_cosim rtl/waivers.vlt $(LOGIC_SOURCES)
+	yosys -q -p "read_slang $(LOGIC_SOURCES) --top aitra_logic_cosim; hierarchy -check -top aitra_logic_cosim; proc; check -assert"
+
+reset:
+	$(PYTHON) benches/reset.py
+
+logic: model
+	$(PYTHON) benches/logic.py
 
 VERILOG_A := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
