@@ -282,11 +282,11 @@ def preset_move(t, vmid, up, vdd, locked, held):
     return float(np.max(np.abs(means[locked:] - before)))
 
 
-def run_preset(session, temp, vreg):
-    """vmid from the window block's buffer with the filter preset, the divider running, then held."""
+def run_preset(session, temp, vreg, vmid):
+    """vmid behind the buffer's output resistance with the filter preset, the divider running, then held."""
     locked, held = 20, 102
     stop = (locked + held) * PERIOD
-    body = deck_body("detector_preset", vreg=vreg, period=PERIOD, locked=locked, held=held)
+    body = deck_body("detector_preset", vreg=vreg, vmid=vmid, period=PERIOD, locked=locked, held=held)
     t, (_, vmid, up, _, follower, diode, charge) = waveforms(
         session, f"detector_preset_{temp_key(temp)}", "detector_preset", body, 7, stop, temp)
     check_started(t, follower, diode, charge, session.corner.vdd, vreg,
@@ -336,7 +336,7 @@ def measure(session, vmid, vreg=None):
         figures[f"kpd_mv_per_ns_vreg_{tag}"] = kpd_step(
             session, f"detector_kpd_{tag}", corner_temp, level, vmid[corner_temp])
 
-    figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp]) * 1e3
+    figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e3
 
     figures["pd_current_ua"] = run_power_down(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e6
 

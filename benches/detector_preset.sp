@@ -1,6 +1,7 @@
 * aitra detector preset with the divider held
 
 .param vreg=1.42
+.param vmid=1.42
 .param period=20n
 .param ramp=3n
 .param locked=20
@@ -17,6 +18,13 @@ VSS vss 0 0
 VREG vreg 0 {vreg}
 VPD pd 0 0
 VPRESET preset 0 PWL(0 0 {ramp} {vdd})
+
+* V_MID BUFFER
+* A source behind 1 kohm and 3.6 pF stands in for the window block's V_mid buffer, whose output
+* resistance is held under 1 kohm. With the whole window block the run took up to four times as long.
+VMID vmidsource 0 {vmid}
+RMID vmidsource vmid 1k
+CMID vmid vss 3.6p
 
 * REFERENCE
 VREF refsource 0 PULSE(0 {vdd} 1n 200p 200p {period/2-200p} {period})
@@ -37,22 +45,24 @@ XV2p div divmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XV2n div divmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwdiv div vss 10f
 
-* DETECTOR, FILTER AND V_MID
+* DETECTOR AND FILTER
 XPFD vdd vss ref div up dn pfd
 XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
 XSF vdd vss pd preset ref vmid vp vctrl sampfilt
-XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 Cwup up vss 5f
 Cwdn dn vss 5f
 Cwvp vp vss 5f
 Cwvctrl vctrl vss 10f
 Cwvmid vmid vss 10f
 Cwiwin iwin vss 5f
-Chi hi vss 5f
-Clo lo vss 5f
 
-* regulator input on vctrl
+* window comparator diode on iwin
+XMwin iwin iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+
+* regulator and comparator inputs on vctrl
 XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhi vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlo vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .options method=trap
 .tran 10p {stop} 0 {maxstep} uic
