@@ -96,7 +96,7 @@ def start_check(settle, ring=True):
         f"let start_ok = (abs(start_vreg - start_vctrl) lt 0.05) and {swing}",
         "print start_ok",
         "if start_ok",
-        "  echo \"start: regulator following vctrl and ring running\"",
+        f"  echo \"start: regulator following vctrl{' and ring running' if ring else ''}\"",
         "else",
         "  echo \"start failed: vreg $&start_vreg against vctrl $&start_vctrl, ring $&start_ring_low to $&start_ring_high\"",
         "end",
@@ -238,7 +238,8 @@ def load_step(session, fit, ring, code=LOAD_CODE):
     """vreg after a vctrl step, into the transistor ring or into its fitted load."""
     vdd = session.corner.vdd
     name = f"regulator_step_{ring}"
-    stop = LOAD_SETTLE + LOAD_AFTER
+    # A stop time on the 20 ps grid made the fitted run end in a timestep too small, so it is moved off it
+    stop = LOAD_SETTLE + LOAD_AFTER + 0.37e-9
     vctrl = f"VC vctrl 0 PWL(0 {VMID:g} {LOAD_SETTLE:g} {VMID:g} {LOAD_SETTLE + 50e-12:g} {VMID + LOAD_STEP:g})"
     probes = "v(ring)" if ring == "vco" else "v(excess)"
     body = loop_deck(supply_ramp(vdd), vctrl, code, vdd, stop, name, ring=ring, settle=LOAD_SETTLE, probes=probes)
@@ -248,7 +249,7 @@ def load_step(session, fit, ring, code=LOAD_CODE):
                 f".model ring_core_fit ring_core {model} ratio=16 f_ref=50e6\n{body}")
     checked_start(session.run(name, body), name)
     t, (_, _, vreg, _) = read_wrdata(session.workdir / f"{name}.dat")
-    grid = np.linspace(LOAD_SETTLE - 5e-9, stop, 2000)
+    grid = np.linspace(LOAD_SETTLE - 15e-9, stop, 3000)
     return grid, np.interp(grid, t, vreg)
 
 
@@ -256,13 +257,30 @@ def load_gap_pct(session):
     """Largest gap between vreg's steps into the transistor ring and into the fitted load, in % of the step."""
     fit = fitted_load(session)
     ring_core_library(session)
-    _, transistor = load_step(session, fit, "vco")
+    grid, transistor = load_step(session, fit, "vco")
     _, fitted = load_step(session, fit, "fitted")
-    # the ring's vreg ripple is not in the fitted load, so both are compared over 2 ns averages
-    width = 100
+    return step_gap_pct(grid, transistor, fitted, LOAD_SETTLE, LOAD_STEP)
+
+
+def step_gap_pct(grid, first, second, step_at, size, average=2e-9):
+    """Largest gap between two step responses on one even grid, each from its level before the step.
+
+    Both are compared after two passes of a running average, because the ring's vreg ripple is not
+    in the fitted load and one pass leaves a tenth of it.
+    """
+    grid, first = checked(grid, first)
+    _, second = checked(grid, second)
+    width = int(round(average / (grid[1] - grid[0])))
+    inside = (grid > grid[0] + 2 * average) & (grid < grid[-1] - 2 * average)
+    before = inside & (grid < step_at - average)
+    if width < 2 or np.count_nonzero(before) < 2 or np.count_nonzero(inside & (grid > step_at)) < 2:
+        raise MeasurementError("the step record is too short for its averages")
     kernel = np.ones(width) / width
-    smooth = [np.convolve(wave - wave[0], kernel, mode="valid") for wave in (transistor, fitted)]
-    return float(100.0 * np.max(np.abs(smooth[0] - smooth[1])) / LOAD_STEP)
+    moved = []
+    for wave in (first, second):
+        smooth = np.convolve(np.convolve(wave, kernel, mode="same"), kernel, mode="same")
+        moved.append(smooth - np.mean(smooth[before]))
+    return float(100.0 * np.max(np.abs(moved[0][inside] - moved[1][inside])) / size)
 
 
 def measure(session, load_check=True):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from aitra.waveform import MeasurementError
-from benches.regulator import bandwidth, peaking_db, rejection_db, tone
+from benches.regulator import bandwidth, peaking_db, rejection_db, step_gap_pct, tone
 
 FREQS = 5e6 * np.array([1, 2, 4, 8, 16, 32])
 
@@ -59,3 +59,16 @@ def test_garbled_inputs_fail():
     flat = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasurementError):
         rejection_db(flat, np.ones_like(flat), np.ones_like(flat), 1e6, 0, 1e-6)
+
+
+def test_step_gap_ignores_ripple_and_levels():
+    grid = np.linspace(0, 100e-9, 5001)
+    settle = 1 - np.exp(-np.clip(grid - 40e-9, 0, None) / 2e-9)
+    fast = 1.40 + 0.02 * settle + 0.01 * np.sin(2 * np.pi * 800e6 * grid)
+    slow = 1.43 + 0.02 * (1 - np.exp(-np.clip(grid - 40e-9, 0, None) / 4e-9))
+    assert step_gap_pct(grid, fast, fast + 0.03, 40e-9, 0.02) == pytest.approx(0, abs=0.5)
+    gap = step_gap_pct(grid, fast, slow, 40e-9, 0.02)
+    assert gap == step_gap_pct(grid, slow, fast, 40e-9, 0.02)
+    assert 15 < gap < 30
+    with pytest.raises(MeasurementError):
+        step_gap_pct(grid[:20], fast[:20], slow[:20], 40e-9, 0.02)
