@@ -161,8 +161,13 @@ def loop(session, figures):
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
     kv = band_gain(ring["table"], temp, band)
-    hit_ns, _ = bench("ring").band_switch(session, vmid)
-    figures["band_switch_hit_ns"] = hit_ns
+    try:
+        hit_ns, _ = bench("ring").band_switch(session, vmid)
+        figures["band_switch_hit_ns"] = hit_ns
+    except (SimulationError, MeasurementError) as error:
+        # phase_at_trip then goes unprinted and fails as missing, while the other figures still count
+        print(f"# band-switch hit not measured, so no phase_at_trip figure: {error}", file=sys.stderr)
+        hit_ns = None
     gain = kv * bench("loop").KPD_ESTIMATE
     if form == "whole":
         figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))

@@ -119,7 +119,8 @@ def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, leve
             raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
         error_ns = held[1] * 1e9
         figures[f"trip_error_{side}_ns"] = error_ns
-        figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
+        if hit_ns is not None:
+            figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
     return figures
 
 
