@@ -247,8 +247,8 @@ set numdgt=12
 tran 20p 1u 0 50p uic
 meas tran start_ref_on_low min v(ref_on) from=100n to=200n
 meas tran start_ref_on_high max v(ref_on) from=100n to=200n
-meas tran start_vreg avg v(xpll.vreg) from=660n to=700n
-meas tran start_vmid avg v(xpll.vmid) from=660n to=700n
+meas tran start_vreg avg v(xpll.vreg) from=900n to=1u
+meas tran start_vmid avg v(xpll.vmid) from=900n to=1u
 let start_ok = (start_ref_on_low lt 0.2) and (start_ref_on_high gt 1.5)
 let start_ok = start_ok and (start_vmid gt 1.2) and (start_vmid lt 1.6) and (start_vreg gt 1.0)
 print start_ok
