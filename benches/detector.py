@@ -216,14 +216,17 @@ def run_transfer(session, name, temp, vreg, vmid, errors, cycles, step):
     level = session.corner.vdd / 2
     check_started(t, follower, diode, charge, session.corner.vdd, vreg,
                   SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    after = SOURCE_DELAY + 3 * PERIOD
+    phases = {"master": phase_window(t, ref, master, level, after),
+              "reset": phase_window(t, ref, reset, level, after)}
     samples = settled_samples(t, ref, vctrl, count, level)
     ends = settle - 1 + cycles * np.arange(6)
-    return samples, ends, (t, ref, master, reset, level)
+    return samples, ends, phases
 
 
 def transfer_figures(session, temp, vreg, vmid):
     """Kpd from a line through five settled errors, with offset, memory and phase edges."""
-    samples, ends, (t, ref, master, reset, level) = run_transfer(
+    samples, ends, phases = run_transfer(
         session, f"detector_transfer_{temp_key(temp)}", temp, vreg, vmid, TRANSFER_ERRORS, 8, 50e-12)
     points = np.asarray(TRANSFER_ERRORS)
     settled = samples[ends]
@@ -232,9 +235,7 @@ def transfer_figures(session, temp, vreg, vmid):
     figures["offset"] = float(np.mean(settled[points == 0.0]) - vmid) * 1e3
     steps = [samples[ends[k]:ends[k + 1] + 1] for k in range(5) if abs(points[k + 1] - points[k]) >= 1e-9]
     figures["memory"] = settling_memory(steps)
-    after = SOURCE_DELAY + 3 * PERIOD
-    figures["master"] = phase_window(t, ref, master, level, after)
-    figures["reset"] = phase_window(t, ref, reset, level, after)
+    figures.update(phases)
     return figures
 
 
