@@ -1,31 +1,43 @@
-"""Window comparator bench: trip points, trip error, hysteresis and V_mid."""
+"""Window comparator bench."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra.sim import Session, corner_from_env, read_wrdata
+from aitra.sim import Session, SimulationError, corner_from_env, read_wrdata
 from aitra.waveform import MeasurementError
+from detector import deck_body
+
 
 # DESIGN VALUES
 REFERENCE_PERIOD = 20e-9
-WINDOW_CAP_SIDE_UM = 16.59  # C_w, square cap_mim_m3_1
+WINDOW_CAP_SIDE_UM = 17.8  # C_w, square cap_mim_m3_1
 UNIT_CAP_SIDE_UM = 2.0  # C_off, one of the four units of C_in
-MIRROR_RATIO = 0.25  # iwin to each window source
+MIRROR_RATIO = 0.25  # iwin to the window source
 STEP_RATIO = 0.25  # C_off / C_in
-ICP_TT_UA = 32.0  # the charge pump at tt, 27 C (detector bench)
-OVERDRIVE_TT_V = 0.887  # vmid minus the replica's threshold at tt, 27 C
-
-# SWEEP
-STEP_MV = 0.1
-SPAN_MV = 3.0
-SETTLE_CYCLES = 60
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
+# The charge pump at each corner's own temperature, from the detector bench: iwin (uA) and Kpd
+# (mV/ns). The window in detector time is the nominal window over Kpd.
+PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
+
+# TRIP SEARCH
+SETTLE_CYCLES = 70
+TRACK_CYCLES = 20
+STEP_DECAY = 0.8  # tracker step shrink a cycle, from 2 mV to 0.02 mV
+STAIR_CYCLES = 16
+STAIR_STEP_MV = 0.1
+DECIDE_AT = 9.5e-9  # vctrl read just before the falling reference edge
+READ_AT = 16e-9  # outputs read after the decision has settled
+
+
+# MEASUREMENTS
 
 def nominal_window_mv(iwin_ua, window_cap_f, unit_cap_f, period=REFERENCE_PERIOD):
     """Design half-width: iwin/4 drawn through C_w and two C_off once a period, scaled by C_off/C_in."""
@@ -65,14 +77,16 @@ def window_figures(hi_up, hi_down, lo_down, lo_up, nominal_mv):
                                       (hi_up, hi_down, lo_down, lo_up))
     window_hi = float(np.mean(np.concatenate([hi_up, hi_down])))
     window_lo = float(np.mean(np.concatenate([lo_down, lo_up])))
-    errors = np.concatenate([np.abs(hi_up - nominal_mv), np.abs(hi_down - nominal_mv),
-                             np.abs(-lo_down - nominal_mv), np.abs(-lo_up - nominal_mv)])
+    hi_errors = np.concatenate([np.abs(hi_up - nominal_mv), np.abs(hi_down - nominal_mv)])
+    lo_errors = np.concatenate([np.abs(-lo_down - nominal_mv), np.abs(-lo_up - nominal_mv)])
     bands = [hi_up, hi_down, lo_down, lo_up]
     return {
         "window_hi_mv": window_hi,
         "window_lo_mv": window_lo,
         "window_half_mv": 0.5 * (window_hi - window_lo),
-        "trip_error_mv": float(errors.max()),
+        "trip_error_hi_mv": float(hi_errors.max()),
+        "trip_error_lo_mv": float(lo_errors.max()),
+        "trip_error_mv": float(max(hi_errors.max(), lo_errors.max())),
         "hysteresis_mv": float(max(abs(hi_up.mean() - hi_down.mean()), abs(lo_up.mean() - lo_down.mean()))),
         "dither_mv": float(max(abs(band[1] - band[0]) for band in bands)),
     }
@@ -91,148 +105,137 @@ def flags_at(t, wave, times, vdd):
     return (values > 0.5 * vdd).astype(int)
 
 
+def search_segments(settle, track, stair):
+    """Cycle ranges of the decisions on each staircase, in the deck's order: hi up, hi down,
+    lo down, lo up. A level set in one cycle is decided in the next."""
+    if min(settle, track, stair) < 3:
+        raise MeasurementError("settle, track and stair must each be 3 cycles or more")
+    hi_start = settle
+    lo_start = settle + track + 2 * stair
+    segments = []
+    for start in (hi_start, lo_start):
+        first = start + track + 1
+        segments += [slice(first, first + stair), slice(first + stair, first + 2 * stair)]
+    return segments
+
+
+def window_half_ns(window_mv, kpd_mv_per_ns):
+    if not kpd_mv_per_ns > 0 or not window_mv > 0:
+        raise MeasurementError("window and Kpd must be positive")
+    return window_mv / kpd_mv_per_ns
+
+
 # DECKS
-def ref_source(vdd, start):
-    return f"""
-Vrefsrc refsrc 0 PULSE(0 {vdd:g} {start:g} 200p 200p 9.8n 20n)
-Rref refsrc refin 50
-XBN1 refmid refin 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBP1 refmid refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN2 ref refmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBP2 ref refmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
+
+def mismatch_sample(session, seed, factors=""):
+    """Turn a hand-run session into one mismatch sample. factors such as "all=0,wincomp_comparator=1"
+    switch the kit's mismatch off or on for the devices inside the named subcircuits."""
+    header = session.header.read_text()
+    header, count = re.subn(r"(?m)^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", header)
+    header, seeds = re.subn(r"(?m)^\.option seed=\d+", f".option seed={int(seed)}", header)
+    if count != 1 or seeds != 1:
+        raise SimulationError("the header has no mismatch switch or seed to set")
+    netlist = session.netlist.read_text()
+    for item in filter(None, factors.split(",")):
+        name, value = item.split("=")
+        line = f".param mismatch_factor={float(value):g}"
+        if name == "all":
+            header = re.sub(r"(?m)^\.param mismatch_factor=.*$", line, header)
+            continue
+        netlist, found = re.subn(rf"(?m)^(\.subckt {name} .*)$", rf"\1\n{line}", netlist)
+        if found != 1:
+            raise SimulationError(f"no subcircuit {name} in the netlist")
+    session.header.write_text(header)
+    session.netlist.write_text(netlist)
 
 
-def bias_deck(vdd, iwin_ua):
-    return f"""
-Vdd vdd 0 {vdd:g}
-Vpd pd 0 PWL(0 {vdd:g} 20n {vdd:g} 20.2n 0)
-{ref_source(vdd, 1e-9)}
-Vvctrl vctrl 0 1.4
-Iwin vdd iwin {iwin_ua:g}u
-Xwin vdd 0 pd ref vctrl vmid iwin hi lo wincomp
-Ithr 0 gth 0.5u
-XTH gth gth 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6
-Vcw cw 0 DC 0 AC 1
-XCW cw 0 sky130_fd_pr__cap_mim_m3_1 w={WINDOW_CAP_SIDE_UM} l={WINDOW_CAP_SIDE_UM}
-Vcu cu 0 DC 0 AC 1
-XCU cu 0 sky130_fd_pr__cap_mim_m3_1 w={UNIT_CAP_SIDE_UM} l={UNIT_CAP_SIDE_UM}
-.options method=trap
-.control
-set num_threads=1
-tran 0.2n 1u
-meas tran vmid avg v(vmid) from=800n to=1u
-meas tran vth avg v(gth) from=800n to=1u
-echo vmid_v = $&vmid
-echo vth_v = $&vth
-ac lin 1 1meg 1meg
-let cw = abs(imag(i(vcw)))/(2*pi*1e6)
-let cu = abs(imag(i(vcu)))/(2*pi*1e6)
-echo cw = $&cw
-echo cu = $&cu
-.endc
-"""
+def capacitors(session):
+    figures = session.run("window_caps", deck_body("window_caps", window_side=WINDOW_CAP_SIDE_UM,
+                                                   unit_side=UNIT_CAP_SIDE_UM))
+    for name in ("cw", "cu"):
+        if not figures.get(name, 0) > 0:
+            raise MeasurementError(f"window capacitor run gave no {name}")
+    return figures["cw"], figures["cu"]
 
 
-def sweep_deck(vdd, iwin_ua, levels_mv, data):
-    points = [f"0 {levels_mv[0] * 1e-3:.6e}"]
-    for k in range(1, len(levels_mv)):
-        start = k * REFERENCE_PERIOD + 13e-9
-        points.append(f"{start:.4e} {levels_mv[k - 1] * 1e-3:.6e}")
-        points.append(f"{start + 0.5e-9:.4e} {levels_mv[k] * 1e-3:.6e}")
-    stop = len(levels_mv) * REFERENCE_PERIOD + 18e-9
-    return f"""
-Vdd vdd 0 {vdd:g}
-Vpd pd 0 PWL(0 {vdd:g} 20n {vdd:g} 20.2n 0)
-{ref_source(vdd, 0.0)}
-Iwin vdd iwin {iwin_ua:g}u
-Evmid vmidcopy 0 vmid 0 1
-Vstep vctrlsrc vmidcopy PWL({' '.join(points)})
-Rvctrl vctrlsrc vctrl 200
-Cvctrl vctrl 0 1p
-Xwin vdd 0 pd ref vctrl vmid iwin hi lo wincomp
-.options method=trap
-.control
-set num_threads=1
-tran 0.2n {stop:.4e}
-wrdata {data} v(vctrl) v(vmid) v(hi) v(lo)
-.endc
-"""
-
-
-def bias(session, iwin_ua):
+def trip_search(session, iwin_ua, nominal_mv):
     vdd = session.corner.vdd
-    figures = session.run("window_bias", bias_deck(vdd, iwin_ua))
-    for name in ("vmid_v", "vth_v", "cw", "cu"):
+    data = session.workdir / "window_trip.txt"
+    data.unlink(missing_ok=True)
+    body = deck_body("window_trip", iwin=iwin_ua * 1e-6, nominal=nominal_mv * 1e-3, settle=SETTLE_CYCLES,
+                     track=TRACK_CYCLES, step_decay=STEP_DECAY, stair=STAIR_CYCLES, stair_step=STAIR_STEP_MV * 1e-3)
+    figures = session.run("window_trip", body)
+    if not 1.0 < figures.get("vmid_v", 0.0) < 1.7:
+        raise MeasurementError(f"vmid {figures.get('vmid_v')} V before the search: the bias did not start")
+    t, columns = read_wrdata(data)
+    if len(columns) != 4:
+        raise SimulationError(f"{data} holds {len(columns)} waveforms, not 4")
+    vctrl, vmid, hi, lo = columns
+
+    cycles = np.arange(1, SETTLE_CYCLES + 2 * (TRACK_CYCLES + 2 * STAIR_CYCLES) + 1)
+    decide = cycles * REFERENCE_PERIOD + DECIDE_AT
+    read = cycles * REFERENCE_PERIOD + READ_AT
+    levels = (sample_cycles(t, vctrl, decide) - sample_cycles(t, vmid, decide)) * 1e3
+    hi_flags = flags_at(t, hi, read, vdd)
+    lo_flags = flags_at(t, lo, read, vdd)
+
+    # cycle k of the deck is entry k - 1 here
+    segments = search_segments(SETTLE_CYCLES, TRACK_CYCLES, STAIR_CYCLES)
+    bands = []
+    for segment, flags in zip(segments, (hi_flags, hi_flags, lo_flags, lo_flags)):
+        span = slice(segment.start - 1, segment.stop - 1)
+        bands.append(trip_band(levels[span], flags[span]))
+    return bands, float(figures["vmid_v"])
+
+
+def bias(session, iwin_ua, temp=None):
+    figures = session.run(f"window_bias_{session.corner.temp if temp is None else temp:g}c",
+                          deck_body("window_bias", iwin=iwin_ua * 1e-6), temp=temp)
+    for name in ("pd_current", "vmid_v", "vmid_pp"):
         if name not in figures:
             raise MeasurementError(f"window bias run gave no {name}")
     if not 1.0 < figures["vmid_v"] < 1.7:
         raise MeasurementError(f"vmid {figures['vmid_v']:.3f} V: the bias did not start")
+    if figures["vmid_pp"] > 2e-3:
+        raise MeasurementError(f"vmid still moves {figures['vmid_pp'] * 1e3:.2f} mV at the end of the run")
     return figures
 
 
-def sweep_levels(nominal_mv):
-    ramp = np.arange(-SPAN_MV, SPAN_MV + STEP_MV / 2, STEP_MV)
-    settle = np.zeros(SETTLE_CYCLES)
-    hi_up = nominal_mv + ramp
-    hi_down = hi_up[::-1]
-    lo_down = -nominal_mv - ramp
-    lo_up = lo_down[::-1]
-    return settle, [hi_up, hi_down, lo_down, lo_up]
+def measure(session, sample=False):
+    corner = session.corner
+    if corner.name not in PUMP:
+        raise MeasurementError(f"no charge-pump figures for corner {corner.name}")
+    iwin_ua, kpd = PUMP[corner.name]
+    cw, cu = capacitors(session)
+    nominal = nominal_window_mv(iwin_ua, cw, cu)
 
-
-def measure(session, iwin_ua=None):
-    vdd = session.corner.vdd
-    first = bias(session, iwin_ua or ICP_TT_UA / 4)
-    if iwin_ua is None:
-        overdrive = first["vmid_v"] - first["vth_v"]
-        iwin_ua = ICP_TT_UA / 4 * overdrive / OVERDRIVE_TT_V
-    nominal = nominal_window_mv(iwin_ua, first["cw"], first["cu"])
-
-    settle, sweeps = sweep_levels(nominal)
-    levels = np.concatenate([settle] + sweeps)
-    data = session.workdir / "window_sweep.data"
-    if data.exists():
-        data.unlink()
-    session.run("window_sweep", sweep_deck(vdd, iwin_ua, levels, data))
-    t, (vctrl, vmid, hi, lo) = read_wrdata(data)
-    keep = np.append(np.diff(t) > 0, True)  # ngspice repeats a time point at some breakpoints
-    t, vctrl, vmid, hi, lo = t[keep], vctrl[keep], vmid[keep], hi[keep], lo[keep]
-
-    # per-cycle decision: level just before the falling reference edge that follows the update
-    cycles = np.arange(1, levels.size + 1)
-    decide = cycles * REFERENCE_PERIOD + 9.5e-9
-    read = cycles * REFERENCE_PERIOD + 16e-9
-    measured = (sample_cycles(t, vctrl, decide) - sample_cycles(t, vmid, decide)) * 1e3
-    hi_flags = flags_at(t, hi, read, vdd)
-    lo_flags = flags_at(t, lo, read, vdd)
-
-    trips = []
-    start = settle.size
-    for sweep, flags in zip(sweeps, (hi_flags, hi_flags, lo_flags, lo_flags)):
-        span = slice(start, start + sweep.size)
-        trips.append(trip_band(measured[span], flags[span]))
-        start += sweep.size
-
-    figures = window_figures(*trips, nominal)
+    bands, vmid = trip_search(session, iwin_ua, nominal)
+    figures = window_figures(*bands, nominal)
     figures["window_nominal_mv"] = nominal
-    figures["iwin_ua"] = float(iwin_ua)
-    figures["vmid_v"] = float(np.mean(vmid[t > SETTLE_CYCLES * REFERENCE_PERIOD]))
+    figures["window_half_ns"] = window_half_ns(nominal, kpd)
+    figures["iwin_ua"] = iwin_ua
+    figures["vmid_v"] = vmid
+    if sample:
+        return figures
 
-    # V_mid across the temperature range at this corner's process and supply
+    # V_mid over temperature and the power-down current at this corner's process and supply
     for temp in TEMPERATURES:
-        body = bias_deck(vdd, iwin_ua)
-        value = session.run(f"window_bias_{temp:g}c", body, temp=temp).get("vmid_v")
-        if value is None:
-            raise MeasurementError(f"no vmid at {temp:g} C")
-        figures[f"vmid_{'m' if temp < 0 else ''}{abs(temp):g}c_v"] = value
+        run = bias(session, iwin_ua, temp)
+        figures[f"vmid_{'m' if temp < 0 else ''}{abs(temp):g}c_v"] = run["vmid_v"]
+        if temp == corner.temp:
+            figures["pd_current_ua"] = abs(run["pd_current"]) * 1e6
+    if "pd_current_ua" not in figures:
+        figures["pd_current_ua"] = abs(bias(session, iwin_ua)["pd_current"]) * 1e6
     return figures
 
 
 if __name__ == "__main__":
     corner = corner_from_env()
-    session = Session(workdir=Path(__file__).resolve().parent.parent / "build" / "window" / corner.name,
+    seed = os.environ.get("SIGNOFF_SEED") or os.environ.get("AITRA_SEED") or ""
+    folder = f"{corner.name}_{seed}" if seed else corner.name
+    session = Session(workdir=Path(__file__).resolve().parent.parent / "build" / "window" / folder,
                       corner=corner, cells=["wincomp"])
-    iwin = os.environ.get("AITRA_IWIN_UA")
-    for name, value in measure(session, float(iwin) if iwin else None).items():
+    if "SIGNOFF_DIR" not in os.environ and seed:
+        mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
+    for name, value in measure(session, sample=bool(seed)).items():
         print(f"{name} = {value:.6g}")

@@ -67,9 +67,11 @@ CW4 out vss 2f
 * COMPARATOR
 * The dummy chain takes the same switch charge and release drift as the signal chain, so the
 * latch sees only the signal. Alone, that drift is several millivolts at the input.
-.subckt wincomp_comparator vdd vss pd vin vmid offa offc doffa doffc ck smp smpb cmp cmpb az1 az1b above below
-XSIG vdd vss pd vmid vin offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain
-XDUM vdd vss pd vmid vmid doffa doffc smp smpb cmp cmpb az1 az1b dum wincomp_chain
+* The signal chain's step cancels its input change at the trip point, so both chains sit at their
+* auto-zero level when it matters and a gain difference between them does not move the trip.
+.subckt wincomp_comparator vdd vss pd ina inc vmid off ck smp smpb cmp cmpb az1 az1b trip clear
+XSIG vdd vss pd ina inc vss off smp smpb cmp cmpb az1 az1b sig wincomp_chain
+XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
 
 * strobed latch, open for about a nanosecond after the falling reference edge
 * PMOS inputs, since the chains sit near 0.7 V. The strobe closes before the auto-zero starts,
@@ -93,8 +95,8 @@ XLR4 x2 strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * hold for the whole cycle
 XSR1 outn qb q vdd vss wincomp_nor
 XSR2 outp q qb vdd vss wincomp_nor
-XOA qb pd above vdd vss wincomp_nor
-XOB q pd below vdd vss wincomp_nor
+XOA qb pd clear vdd vss wincomp_nor
+XOB q pd trip vdd vss wincomp_nor
 
 * wire estimates
 CW1 outp vss 1f
@@ -104,9 +106,10 @@ CW4 qb vss 1f
 .ends wincomp_comparator
 
 * REFERENCE PHASES
-* The chains auto-zero while ref is low, when vctrl may move, and compare while ref is high,
-* when it is still. The decision falls on the falling ref edge and opens the vctrl switch at
-* once, ahead of the next slave update.
+* The chains auto-zero while ref is low and compare while ref is high, and decide on the falling
+* ref edge. The hi chain keeps vctrl on its C_in through the slave update and lets go about 2 ns
+* after the rising edge, when vctrl is still. Its kick on vctrl is the lo chain's, C_in times
+* (vctrl - vmid), moved into the slave phase.
 XCKN ref pd ckn vdd vss wincomp_nor
 XCKP ckn ckp vdd vss wincomp_inv
 XT1 ckn t1 vdd vss wincomp_slow
@@ -159,25 +162,37 @@ XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.6 pF, dominant pole and reset reservoir
 
 * WINDOW CURRENT
-* Units of W=2 L=8 (N) and W=4 L=8 (P) keep the mirror ratio within about 1% under mismatch.
-XWD iwin iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; iwin/4 a unit
-XWM pb iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWL w2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirror ratio scales the window, so the quarter is taken at the PMOS side from four units
+* of 8/8. pb sits near 0.47 V, which keeps the NMOS copy saturated. The first cut's 4/8 pair put
+* pb at 0.36 V and lost 1.5% of the current.
+XWD iwin iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XWM pb iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XWPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 ; ratio spread near 0.65%
+XWL w2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; iwin/4
 XWOFFN iwin pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* window step: Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 50 mV
-* Every C_off rests on vss during the auto-zero, since a step node that ramps while the chain
-* is released reads as signal. Vw is exact at the end of its charging phase, the decision edge.
-XS2A s2 w2 cmp cmpb vdd vss wincomp_tg
-XS2B s2 vss d5 t6 vdd vss wincomp_tg
-XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=16.59 l=16.59 ; Cw + 2 Coff = 0.579 pF for 1.35 ns at C_P = 2.5 pF
-XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; hold, slows the ramp seen in the compare phase
+* WINDOW STEP
+* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 89 mV, taken on C_off as a quarter of it. Every
+* C_off rests on vss during the auto-zero, since a step node that ramps while the chain is
+* released reads as signal. C_w is emptied only while the strobe is high, right after the
+* decision, and rejoins w2 when the auto-zero starts, so no switch moves w2 in the compare phase.
+* The chains integrate over the compare phase rather than settle, so the trip follows the mean
+* of w2 there. w2 still ramps by about (Cw + 2 Coff) / C_h of Vw over a period, which is why the
+* hold is 8 pF. With 1 pF the window read 7% small, and with C_w emptied for the whole auto-zero
+* it read 5% wide.
+XSHN d5 cmp sharen vdd vss wincomp_nor
+XSH sharen share vdd vss wincomp_inv
+XS2A s2 w2 share sharen vdd vss wincomp_tg
+XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
+XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 ; Cw + 2 Coff = 0.663 pF, a 22.2 mV window or 1.30 ns at 17.1 mV/ns
+XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS
-XHI vdd vss pd vctrl vmid vss vss vss w2 strobe d5 t6 cmp cmpb d4 t5 hi hi_below wincomp_comparator
-XLO vdd vss pd vctrl vmid vss w2 vss vss strobe d5 t6 cmp cmpb d4 t5 lo_above lo wincomp_comparator
+* The hi chain takes vctrl while it auto-zeroes and vmid while it compares, the lo chain the
+* reverse, so a single upward step on each C_off sets both trip points.
+XHI vdd vss pd vctrl vmid vmid w2 strobe d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
+XLO vdd vss pd vmid vctrl vmid w2 strobe d5 t6 cmp cmpb d4 t5 lo lo_clear wincomp_comparator
 
 * wire estimates
 CW1 vctrl vss 5f

@@ -6,7 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from window import flags_at, nominal_window_mv, trip_band, window_figures
+from window import (deck_body, flags_at, mismatch_sample, nominal_window_mv, search_segments, trip_band,
+                    window_figures, window_half_ns)
+from aitra.sim import SimulationError
 from aitra.waveform import MeasurementError
 
 
@@ -78,6 +80,10 @@ def test_window_figures_pick_the_worst_in_both_orders():
     lo_worse = window_figures((12.1, 12.1), (12.2, 12.2), (-12.9, -12.9), (-13.0, -13.0), 12.0)
     assert hi_worse["trip_error_mv"] == pytest.approx(1.0)
     assert lo_worse["trip_error_mv"] == pytest.approx(1.0)
+    assert hi_worse["trip_error_hi_mv"] == pytest.approx(1.0)
+    assert hi_worse["trip_error_lo_mv"] == pytest.approx(0.2)
+    assert lo_worse["trip_error_hi_mv"] == pytest.approx(0.2)
+    assert lo_worse["trip_error_lo_mv"] == pytest.approx(1.0)
     hi_wide = window_figures((12.5, 12.5), (12.0, 12.0), (-12.1, -12.1), (-12.2, -12.2), 12.0)
     lo_wide = window_figures((12.1, 12.1), (12.2, 12.2), (-12.0, -12.0), (-12.5, -12.5), 12.0)
     assert hi_wide["hysteresis_mv"] == pytest.approx(0.5)
@@ -104,3 +110,59 @@ def test_flags_need_full_swing():
         flags_at(t, np.full_like(t, 0.9), np.array([20e-9]), 1.8)
     with pytest.raises(MeasurementError):
         flags_at(t, wave, np.array([200e-9]), 1.8)
+
+
+def test_window_in_detector_time():
+    # 22.1 mV at 17 mV/ns is the 1.30 ns target
+    assert window_half_ns(22.1, 17.0) == pytest.approx(1.30)
+    assert window_half_ns(22.1, 8.5) == pytest.approx(2.60)
+    with pytest.raises(MeasurementError):
+        window_half_ns(22.1, 0.0)
+    with pytest.raises(MeasurementError):
+        window_half_ns(-22.1, 17.0)
+
+
+def test_search_segments_follow_the_deck():
+    # hi tracks from cycle 30 for 20 cycles, then 16 up and 16 down; lo starts at cycle 82
+    up, down, lo_down, lo_up = search_segments(30, 20, 16)
+    assert (up.start, up.stop) == (51, 67)
+    assert (down.start, down.stop) == (67, 83)
+    assert (lo_down.start, lo_down.stop) == (103, 119)
+    assert (lo_up.start, lo_up.stop) == (119, 135)
+    with pytest.raises(MeasurementError):
+        search_segments(30, 20, 2)
+
+
+def test_deck_parameters_are_replaced_and_checked():
+    body = deck_body("window_trip", iwin=11.5e-6, nominal=24.8e-3)
+    assert ".param iwin=1.15e-05" in body
+    assert ".param nominal=0.0248" in body
+    assert ".include" not in body and "\n.end\n" not in body
+    with pytest.raises(SimulationError):
+        deck_body("window_trip", no_such_parameter=1.0)
+    with pytest.raises(SimulationError):
+        deck_body("window_no_such_deck")
+
+
+class FakeSession:
+    def __init__(self, folder, header):
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text(header)
+        self.netlist.write_text(".subckt wincomp a b\n.ends wincomp\n.subckt wincomp_chain a b\n.ends wincomp_chain\n")
+
+
+def test_mismatch_sample_sets_switch_seed_and_groups(tmp_path):
+    session = FakeSession(tmp_path, ".param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1\n")
+    mismatch_sample(session, 7, "all=0,wincomp_chain=1")
+    header = session.header.read_text()
+    assert ".param MC_MM_SWITCH=1" in header and ".option seed=7" in header
+    assert ".param mismatch_factor=0" in header
+    assert ".subckt wincomp_chain a b\n.param mismatch_factor=1\n" in session.netlist.read_text()
+
+
+def test_mismatch_sample_refuses_a_header_without_the_switch(tmp_path):
+    with pytest.raises(SimulationError):
+        mismatch_sample(FakeSession(tmp_path, ".option seed=1\n"), 7)
+    with pytest.raises(SimulationError):
+        mismatch_sample(FakeSession(tmp_path, ".param MC_MM_SWITCH=0\n.option seed=1\n"), 7, "wincomp_latch=1")

@@ -1,0 +1,82 @@
+* aitra window comparator trip search
+
+.param iwin=11.77u
+.param nominal=22.2m
+.param period=20n
+.param ramp=3n
+.param pdoff=40n
+.param settle=70
+.param track=20
+.param first_step=2m
+.param step_decay=0.8
+.param stair_step=0.1m
+.param stair=16
+.param hi_start={settle}
+.param lo_start={settle+track+2*stair}
+.param stop={(lo_start+track+2*stair+1)*period+18n}
+
+.include header.spice
+.include cells.spice
+
+* SUPPLIES
+VDD vdd 0 PWL(0 0 {ramp} {vdd})
+VDDA vdda 0 PWL(0 0 {ramp} {vdd})
+VSS vss 0 0
+VPD pd 0 PWL(0 {vdd} {pdoff} {vdd} {pdoff+200p} 0)
+
+* REFERENCE
+VREF refsource 0 PULSE(0 {vdd} 0 200p 200p {period/2-200p} {period})
+RREF refsource refin 50
+XB1p refmid refin vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1n refmid refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2p ref refmid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2n ref refmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WINDOW CURRENT
+* The pump's copy of Icp/4, off while pd is high as the pump's is.
+IWIN vdda iwin PWL(0 0 {pdoff} 0 {pdoff+1n} {iwin})
+
+* TRIP TRACKER
+* Each cycle, 13 ns after the rising reference edge, the tracker moves vctrl by a step against the
+* decision just latched, so vctrl closes on the trip point. The steps shrink by step_decay a cycle.
+VGATE gate 0 PULSE(0 1 13n 100p 100p 800p {period})
+VTRACKHI trackhi 0 PULSE(0 1 {hi_start*period+12n} 100p 100p {track*period-1n} 1)
+VTRACKLO tracklo 0 PULSE(0 1 {lo_start*period+12n} 100p 100p {track*period-1n} 1)
+BHI 0 acchi I={1n/900p*first_step}*v(gate)*v(trackhi)*exp({ln(step_decay)/period}*(time-{hi_start*period}))*(1-2*u(v(hi)-{vdd/2}))
+BLO 0 acclo I={1n/900p*first_step}*v(gate)*v(tracklo)*exp({ln(step_decay)/period}*(time-{lo_start*period}))*(2*u(v(lo)-{vdd/2})-1)
+CACCHI acchi 0 1n
+CACCLO acclo 0 1n
+RACCHI acchi 0 1G
+RACCLO acclo 0 1G
+
+* STAIRCASES
+* Up then down through the tracked point for hi, down then up for lo, one stair_step a cycle.
+VSTAIRUP stairup 0 PULSE(0 1 {(hi_start+track)*period+12n} 100p 100p {stair*period-1n} {(lo_start-hi_start)*period})
+VSTAIRDN stairdn 0 PULSE(0 1 {(hi_start+track+stair)*period+12n} 100p 100p {stair*period-1n} {(lo_start-hi_start)*period})
+BSTAIR 0 stairacc I={1n/900p*stair_step}*v(gate)*(v(stairup)-v(stairdn))
+CSTAIR stairacc 0 1n
+RSTAIR stairacc 0 1G
+VSTAIRHI stairhi 0 PULSE(0 1 {(hi_start+track)*period+13n} 500p 500p {2*stair*period-500p} 1)
+VSTAIRLO stairlo 0 PULSE(0 1 {(lo_start+track)*period+13n} 500p 500p {2*stair*period-500p} 1)
+VLOPHASE lophase 0 PWL(0 0 {lo_start*period+13n} 0 {lo_start*period+13.5n} 1)
+
+* CONTROL LINE
+* vctrl is driven from vmid through the filter's slave-side resistance and capacitance.
+BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(acclo)-{nominal})+(v(stairhi)-v(stairlo))*(v(stairacc)-{stair*stair_step/2})
+RCTRL ctrlsource vctrl 200
+CCTRL vctrl vss 1p
+
+XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
+CHI hi vss 5f
+CLO lo vss 5f
+
+.options method=trap
+.tran 100p {stop} 0 200p uic
+.meas tran vmid_v avg v(vmid) from={(settle-5)*period} to={settle*period}
+.control
+set num_threads=1
+set numdgt=12
+run
+wrdata window_trip.txt v(vctrl) v(vmid) v(hi) v(lo)
+.endc
+.end
