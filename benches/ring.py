@@ -24,7 +24,7 @@ TARGET_LOW = 600.0
 TARGET_HIGH = 800.0
 RAMP = 1e-9
 RELEASE = 2e-9
-SETTLE = 5e-9
+START_CYCLES = 4  # cycles after the release before the measured ones
 CYCLES = 5
 STEPS_PER_CYCLE = 50
 SPEED_MARGIN = 1.05
@@ -32,7 +32,7 @@ CALIBRATION_STEP = 10e-12
 CALIBRATION_SETTLE = 15e-9
 CALIBRATION_SPAN = 6e-9
 DRIFT_LIMIT = 0.002
-SWITCH_LATE = 20e-9
+SWITCH_LATE = 10e-9
 DECKS = Path(__file__).resolve().parent
 BIAS_NODE = "xreg.nbias"
 PASS_CURRENT = "@m.xvco.xmp.msky130_fd_pr__pfet_01v8_lvt[id]"
@@ -235,7 +235,7 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
         f"save v(ring) v(vreg) v(gate) {PASS_CURRENT}",
     ]
 
-    def run(index, volt, step, stop, data=None):
+    def run(index, volt, step, stop, start, data=None):
         lines.extend([
             f"alter VC dc={volt:.4f}",
             f"alter VPR dc={volt:.4f}",
@@ -245,8 +245,8 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
         if data:
             lines.append(f"wrdata {data} v(ring) v(vreg) {PASS_CURRENT}")
         lines.extend([
-            f"meas tran edge_first when v(ring)={volt / 2:.4f} rise=1 td={settle_of(stop)}",
-            f"meas tran edge_second when v(ring)={volt / 2:.4f} rise=2 td={settle_of(stop)}",
+            f"meas tran edge_first when v(ring)={volt / 2:.4f} rise=1 td={start}",
+            f"meas tran edge_second when v(ring)={volt / 2:.4f} rise=2 td={start}",
             "let cycle = edge_second - edge_first",
             f'set period_{index} = "$&cycle"',
             "let gate_end = v(gate)[length(v(gate)) - 1]",
@@ -254,14 +254,11 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
             "destroy all",
         ])
 
-    def settle_of(stop):
-        return f"{CALIBRATION_SETTLE:g}" if stop == f"{CALIBRATION_SETTLE + CALIBRATION_SPAN:g}" else f"{SETTLE:g}"
-
     # Calibration runs of the first code, which set each voltage's first period and pass gate
     lines += [f"set gate_{index} = {gate:.4f}" for index in range(len(voltages))]
     lines += [f"alter VB{bit} dc={level:g}" for bit, level in enumerate(code_levels(codes[0], vdd))]
     for index, volt in enumerate(voltages):
-        run(index, volt, f"{CALIBRATION_STEP:g}", f"{CALIBRATION_SETTLE + CALIBRATION_SPAN:g}")
+        run(index, volt, f"{CALIBRATION_STEP:g}", f"{CALIBRATION_SETTLE + CALIBRATION_SPAN:g}", CALIBRATION_SETTLE)
 
     # Codes run from fast to slow, so each voltage's last period bounds the next one's step
     for code in codes:
@@ -271,24 +268,27 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
         for index, volt in enumerate(voltages):
             lines += [
                 f"let step = $period_{index}/{STEPS_PER_CYCLE * SPEED_MARGIN:g}",
-                f"let stop = {SETTLE:g} + {CYCLES + 1.2:g}*$period_{index}",
+                f"let stop = {RELEASE:g} + {START_CYCLES + CYCLES + 1.2:g}*$period_{index}",
+                f"let start = {RELEASE:g} + {START_CYCLES:g}*$period_{index}",
             ]
-            run(index, volt, "$&step", "$&stop", f"{tag}_{code}_{index}.dat")
+            run(index, volt, "$&step", "$&stop", "$&start", f"{tag}_{code}_{index}.dat")
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def ring_run(path, level, settle=SETTLE, cycles=CYCLES):
+def ring_run(path, level, release=RELEASE, cycles=CYCLES, start_cycles=START_CYCLES):
     """Frequency in MHz, mean pass-device current in uA and mean vreg over the last whole cycles of a run."""
     t, columns = read_wrdata(path)
     if len(columns) < 3:
         raise SimulationError(f"{path}: expected ring, vreg and pass current")
     ring, vreg, current = columns[:3]
     edges = crossings(t, ring, level, "rise")
-    edges = edges[edges >= settle]
+    edges = edges[edges >= release]
     if edges.size < cycles + 1:
-        raise SimulationError(f"{path}: ring did not start ({edges.size} rising edges after {settle:g} s)")
+        raise SimulationError(f"{path}: ring did not start ({edges.size} rising edges after {release:g} s)")
     edges = edges[-(cycles + 1):]
+    if edges[0] < release + (start_cycles - 1) * np.mean(np.diff(edges)):
+        raise SimulationError(f"{path}: run too short for the ring to settle before its measured cycles")
     window = (t >= edges[0]) & (t <= edges[-1])
     if np.max(ring[window]) < 0.8 * level * 2 or np.min(ring[window]) > 0.2 * level * 2:
         raise SimulationError(f"{path}: ring swing too small")
@@ -382,8 +382,8 @@ def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tup
 
 # BAND SWITCH
 
-def deck_text(session, name, **values):
-    """A bench deck from benches/ with .param defaults replaced and the session's models and cells."""
+def deck_text(name, **values):
+    """A bench deck from benches/ with .param defaults replaced, without the includes that the session supplies."""
     path = DECKS / f"{name}.sp"
     if not path.exists():
         raise SimulationError(f"bench deck missing: {path}")
@@ -407,32 +407,33 @@ def deck_text(session, name, **values):
 def switch_hit(t_switch, before, after, late=SWITCH_LATE):
     """Time shift in seconds of the edges after a band switch against an ideal switch at the same instant.
 
-    before holds the rising edges of the reference run, after those of the switched run. The ideal switch
-    keeps the phase at the instant and runs on at the period of the late edges, so a positive shift means
-    late edges, a late divided clock at the detector.
+    before holds the rising edges of the reference run, which never switches, and after those of the
+    switched run. Their difference grows linearly from zero at the instant for an ideal switch, so the
+    intercept of a line through the late differences is the hit; positive means late edges, a late
+    divided clock at the detector. The common regulator drift of both runs cancels.
     """
     before = np.asarray(before, dtype=float)
     after = np.asarray(after, dtype=float)
-    prior = before[before <= t_switch]
-    if prior.size < 3:
+    count = min(before.size, after.size)
+    before, after = before[:count], after[:count]
+    prior = before <= t_switch
+    if np.sum(prior) < 3:
         raise MeasurementError("fewer than three edges before the switch")
-    old_period = float(np.mean(np.diff(prior[-3:])))
-    if np.any(np.abs(after[after <= t_switch][-2:] - prior[-2:]) > 1e-3 * old_period):
+    period = float(np.mean(np.diff(before[prior][-3:])))
+    if np.any(np.abs(after[prior] - before[prior]) > 1e-3 * period):
         raise MeasurementError("switched run departs from the reference before the switch")
-    phase = (t_switch - prior[-1]) / old_period
-    if not 0 <= phase < 1:
-        raise MeasurementError(f"switch instant lies {phase:.2f} cycles after the last edge")
+    if t_switch - before[prior][-1] > period:
+        raise MeasurementError("reference run has no edge within a cycle before the switch")
 
-    tail = after[after >= t_switch + late]
-    if tail.size < 5:
+    tail = before >= t_switch + late
+    if np.sum(tail) < 5:
         raise MeasurementError("fewer than five edges long after the switch")
-    count = np.arange(tail.size)
-    new_period, start = np.polyfit(count, tail, 1)
-    if not 0.5 * old_period < new_period < 2.0 * old_period:
-        raise MeasurementError("period after the switch is out of reach of one band step")
-    cycles = np.round((start - t_switch) / new_period - (1.0 - phase))
-    ideal = t_switch + (1.0 - phase + cycles) * new_period
-    return float(start - ideal)
+    slope, hit = np.polyfit(before[tail] - t_switch, after[tail] - before[tail], 1)
+    if abs(slope) > 0.1:
+        raise MeasurementError("periods of the two runs differ by more than a band step allows")
+    if abs(hit) > period / 2:
+        raise MeasurementError("edges of the two runs do not pair up after the switch")
+    return float(hit)
 
 
 def band_switch(session, vctrl, before=31, after=32, phases=8):
@@ -440,7 +441,7 @@ def band_switch(session, vctrl, before=31, after=32, phases=8):
     temp = session.corner.temp
     for stale in session.workdir.glob("ring_switch_*.dat"):
         stale.unlink()
-    body = deck_text(session, "ring_switch", vctrl=vctrl, before=before, after=after, phases=phases)
+    body = deck_text("ring_switch", vctrl=vctrl, before=before, after=after, phases=phases)
     printed = session.run("ring_switch", body, temp=temp)
     level = vctrl / 2.0
     t, (ring,) = read_wrdata(session.workdir / "ring_switch_reference.dat")
@@ -460,7 +461,7 @@ def bench_cells():
     return [cell for cell in wanted if cell in CELLS and (ROOT / "spice" / f"{cell}.sp").exists()]
 
 
-if __name__ == "__main__":
+def main(mode):
     import json
 
     from aitra.sim import corner_from_env
@@ -471,13 +472,23 @@ if __name__ == "__main__":
     workers = int(os.environ.get("AITRA_WORKERS", "1"))
     start = time.time()
     try:
-        vmid = vmid_at(session)
-        result = measure(session, vmid=vmid, window_mv=float(os.environ.get("AITRA_WINDOW_MV", "18")),
-                         real_load=False, workers=workers)
-    except (SimulationError, ValueError) as error:
+        if mode == "switch":
+            vmid = vmid_at(session, (corner.temp,))[corner.temp]
+            hit, shifts = band_switch(session, vmid)
+            print("# shifts over the phases (ns): " + " ".join(f"{shift:.4f}" for shift in shifts))
+            print(f"band_switch_hit_ns = {hit:.6g}")
+        else:
+            vmid = vmid_at(session)
+            result = measure(session, vmid=vmid, window_mv=float(os.environ.get("AITRA_WINDOW_MV", "18")),
+                             real_load=False, workers=workers)
+            (session.workdir / "ring_table.json").write_text(json.dumps(result["table"], default=float))
+            for name, value in result.items():
+                if name != "table":
+                    print(f"{name} = {value:.6g}")
+    except (SimulationError, MeasurementError, ValueError) as error:
         sys.exit(f"ring bench failed: {error}")
-    (session.workdir / "ring_table.json").write_text(json.dumps(result["table"], default=float))
-    for name, value in result.items():
-        if name != "table":
-            print(f"{name} = {value:.6g}")
     print(f"# ring bench took {time.time() - start:.0f} s at {corner.name}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "sweep")

@@ -3,8 +3,8 @@ import pytest
 
 from aitra.sim import SimulationError
 from aitra.waveform import MeasurementError
-from benches.ring import (centre_at, code_levels, figures, per_temperature, ring_run, switch_hit,
-                          window_gap)
+from benches.ring import (centre_at, code_levels, deck_text, figures, per_temperature, ring_run,
+                          switch_hit, window_gap)
 
 VOLTAGES = np.array([-0.1, 0.0, 0.1])
 
@@ -173,7 +173,7 @@ def write_run(path, freq=800e6, current=450e-6, vreg=1.45, cycles=20, steps=60, 
 
 def test_ring_run_known_signal(tmp_path):
     path = write_run(tmp_path / "run.dat")
-    freq, current, vreg = ring_run(path, 0.725, settle=5e-9, cycles=5)
+    freq, current, vreg = ring_run(path, 0.725, release=2e-9, cycles=5)
     assert freq == pytest.approx(800.0, rel=1e-4)
     assert current == pytest.approx(450.0, rel=1e-3)
     assert vreg == pytest.approx(1.45, rel=1e-9)
@@ -184,11 +184,13 @@ def test_ring_run_refuses_dead_drifting_or_missing_runs(tmp_path):
     t = np.arange(1000) * 20e-12
     np.savetxt(flat, np.column_stack([t, np.zeros_like(t), t, np.full_like(t, 1.45), t, np.zeros_like(t)]))
     with pytest.raises(SimulationError, match="did not start"):
-        ring_run(flat, 0.725, settle=5e-9, cycles=5)
+        ring_run(flat, 0.725, release=2e-9, cycles=5)
     with pytest.raises(SimulationError, match="still moving"):
-        ring_run(write_run(tmp_path / "drift.dat", chirp=0.05), 0.725, settle=5e-9, cycles=5)
+        ring_run(write_run(tmp_path / "drift.dat", chirp=0.05), 0.725, release=2e-9, cycles=5)
     with pytest.raises(SimulationError, match="steps a cycle"):
-        ring_run(write_run(tmp_path / "coarse.dat", steps=30), 0.725, settle=5e-9, cycles=5)
+        ring_run(write_run(tmp_path / "coarse.dat", steps=30), 0.725, release=2e-9, cycles=5)
+    with pytest.raises(SimulationError, match="too short"):
+        ring_run(write_run(tmp_path / "short.dat", cycles=9), 0.725, release=2e-9, cycles=5)
     with pytest.raises(SimulationError):
         ring_run(tmp_path / "missing.dat", 0.725)
 
@@ -198,7 +200,9 @@ def test_ring_run_refuses_dead_drifting_or_missing_runs(tmp_path):
 def switched_edges(shift, phase=0.3, old=1.0e-9, new=1.02e-9, count=80):
     before = np.arange(count) * old
     instant = before[10] + phase * old
-    after = np.concatenate([before[:11], instant + (1 - phase) * new + shift + np.arange(count - 11) * new])
+    later = before > instant
+    after = before.copy()
+    after[later] = instant + (before[later] - instant) * new / old + shift
     return instant, before, after
 
 
@@ -221,4 +225,16 @@ def test_switch_hit_refuses_bad_runs():
     with pytest.raises(MeasurementError):
         switch_hit(instant, before, after + 0.1e-9, late=20e-9)
     with pytest.raises(MeasurementError):
-        switch_hit(0.5e-9, before, after, late=20e-9)
+        switch_hit(1.5e-9, before, after, late=20e-9)
+    with pytest.raises(MeasurementError):
+        switch_hit(instant, before[[0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10] + list(range(14, 80))], after, late=20e-9)
+
+
+def test_switch_deck_parameters():
+    text = deck_text("ring_switch", vctrl=1.41, before=15, after=16)
+    assert ".param vctrl=1.41" in text and ".param before=15" in text and ".param after=16" in text
+    assert ".include" not in text and not text.lstrip().lower().endswith(".end")
+    with pytest.raises(SimulationError):
+        deck_text("ring_switch", supply=1.8)
+    with pytest.raises(SimulationError):
+        deck_text("ring_missing")
