@@ -169,8 +169,8 @@ Each entry is a design failure met while building Aitra, with its cause and the 
 
 ## Charge pump and filter, second loop
 
-- Kpd read 10.5 to 12.9 mV/ns over the three corners at -40, 27 and 125 °C, under the 14 mV/ns floor, with Icp 28 to 33 µA. Cref (22 µm) had been sized for the first loop's 32 µA. Fixed with a 27.4 µm Cref, the hold and diode capacitors scaled with it, and mirror units of 24 (diode and up source) and 6 (down reference and window copy), so the current density and the up source's headroom stay where they were. Kpd is now 15.0 to 18.9 mV/ns.
-- The detector bench read the down current up to 4.7% above the up current and Kpd about 4% low. It measured 240 ns after the supply ramp, while the mirror gate was still settling behind its filter (about 50 ns a step), and it measured up before down. A one-unit trim of the up source overshot to +4.8% once the bench waited longer. The bench now settles 24 cycles, the filter resistor is shortened to keep its time constant with the larger mirror gates, and the down and window cascodes are narrowed to 4 µm so their drains sit within 0.1 V of the up source's. No trim is left, and the mismatch is -0.8 to +1.7%.
+- Kpd read 11.3 to 13.3 mV/ns over the three corners at -40, 27 and 125 °C, under the 14 mV/ns floor, with Icp 28 to 33 µA. Cref (22 µm) had been sized for the first loop's 32 µA. Fixed with a 27.4 µm Cref, the hold and diode capacitors scaled with it, and mirror units of 24 (diode and up source) and 6 (down reference and window copy), so the current density and the up source's headroom stay where they were. Kpd is now 15.0 to 18.9 mV/ns.
+- The detector bench read the down current 4.2% above the up current at tt and Kpd about 4% low. It measured 240 ns after the supply ramp, while the mirror gate was still settling behind its filter (about 50 ns a step), and it measured up before down. A one-unit trim of the up source, set on that reading, overshot to +4.8% once the bench waited 480 ns. The trim is gone, the bench settles 24 cycles, the filter resistor is shortened to keep its time constant with the larger mirror gates, and the down and window cascodes are narrowed to 4 µm so their drains sit within 0.1 V of the up source's. The mismatch is now -0.8 to +1.7%.
 - vmid moved 27.6 mV at tt during preset with the divider held (32.5 mV with the bench's 1 kΩ stand-in for the buffer). Up stays high while the divider is held, and the pump current flowed through the preset reset switch into the V_mid buffer. Fixed by gating up and dn with preset inside the charge pump (a new preset port), so the current steers into vreg. The move is now under 0.001 mV at every corner.
 - The filter offset read -0.59 mV at tt after the current rise and the gating. Fixed by trimming the reset dummy from 21.5 to 20.25 µm, which leaves +0.33 mV at ss and -0.34 mV at ff.
 
