@@ -78,9 +78,15 @@ foreach temperature $&cold $&room $&hot
     alter VG dc=$&gate_try
     tran $&time_step $&stop_time 0 $&time_step uic
     meas tran supply avg v(vreg) from=$&settle_time to=$&stop_time
-    meas tran edge_first when v(ring)=$&level rise=1 td=$&settle_time
-    meas tran edge_last when v(ring)=$&level rise=$&cycle_count td=$&settle_time
-    let rate = (cycle_count - 1)/(edge_last - edge_first)/1e6
+
+    * A ring far below vhold runs too slowly for the window, so only near trials are timed
+    let rate = 0
+    let near = abs(supply - vhold_value) lt 0.05
+    if near
+      meas tran edge_first when v(ring)=$&level rise=1 td=$&settle_time
+      meas tran edge_last when v(ring)=$&level rise=$&cycle_count td=$&settle_time
+      let rate = (cycle_count - 1)/(edge_last - edge_first)/1e6
+    end
     if supply gt vhold_value
       set gate_below = "$&gate_try"
       set held_high = "$&supply"
@@ -100,6 +106,10 @@ foreach temperature $&cold $&room $&hot
     if $seen_low
       let fmax = $rate_low + ($rate_high - $rate_low)*(vhold_value - $held_low)/($held_high - $held_low)
       let spread = $held_high - $held_low
+      let untimed = ($rate_low lt 1) or ($rate_high lt 1)
+      if untimed
+        set missed = 1
+      end
       echo "at $temperature C the fastest band runs at $&fmax MHz, bracketed within $&spread V of vreg"
       if spread gt 0.02
         set missed = 1
