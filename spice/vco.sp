@@ -1,8 +1,9 @@
 .subckt vco vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring
 
 * PASS DEVICE
-* Still regulates with 0.2 V across it at 1.71 V, 125 C and V_mid + 0.1 V
-XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+* Regulates to within 3 mV with 0.2 V across it at 1.71 V, 125 C and V_mid + 0.1 V. At -40 C that
+* point leaves only 0.11 V, and vreg stops about 30 mV short of it.
+XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 
 * RING DECOUPLING
 * Kept small so that the supply pole stays well above the regulator's crossover
@@ -45,8 +46,8 @@ XN drive in vss vss sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.3 ad=1.914 as=1.914 pd
 XP drive in vreg vreg sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98 m=1
 
 * DELAY RESISTOR
-* Puts about a quarter of the stage delay in a fixed RC, which holds Kv under 1.25 /V at ss and -40 C
-XR drive out vss sky130_fd_pr__res_high_po w=1.25 l=2.95
+* A fixed RC holds Kv near 1.1 /V in the slow bands in use at ss. Longer, it costs code 0 its margin at ss and 125 C.
+XR drive out vss sky130_fd_pr__res_high_po w=1.25 l=1.7
 
 * BANDS
 XB0 vreg vss out band0 vco_cell m=1
@@ -64,8 +65,10 @@ CWO out vss 8f
 .subckt vco_cell vreg vss node bit
 * Every weight is built of this cell, so the switch parasitics scale with the capacitor
 XS node bit cap vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
-* PMOS capacitor to vreg, inverted over the low part of the swing that the NMOS switch passes fully
-XC vreg cap vreg vreg sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
+* PMOS capacitor to vreg, inverted over the low part of the swing that the NMOS switch passes fully.
+* LVT keeps the range nearly flat over temperature at ss. Wide and short, so that the inversion
+* charge follows the ring's edges; a 0.42/1.0 capacitor added less range than a 0.42/0.7 one.
+XC vreg cap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=1
 
 * WIRE ESTIMATES
 CW cap vss 0.2f
