@@ -183,4 +183,4 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - A longer unit capacitor (0.42/1.0 in place of 0.42/0.7) cut the range at ss and 125 °C from 1.98 to 1.84 and made code 63 faster. The inversion charge of a long MOS capacitor can't follow the ring's edges through its channel. Fixed with wide, short capacitors (0.5 µm long).
 - With regular-Vt capacitors the range at ss fell from 2.29 at 125 °C to 2.16 at -40 °C, at the 2.15 floor, and a larger capacitor would have broken the 2.0% step in use at 125 °C. LVT capacitors (0.66/0.5) keep the range at ss between 2.18 and 2.25 over temperature. At ff they give 2.6, more than the plan needs, and the step in use at tt and ff near 125 °C then sits close to 2.0%.
 - At ss and -40 °C the pass device (m = 8) dropped out, with vreg 52 mV short of V_mid + 0.1 V. Raised to m = 12, which regulates at 125 °C with 0.2 V across it. At -40 °C, where V_mid + 0.1 V leaves only 0.11 V, vreg still stops about 30 mV short.
-- A band switch from code 31 to 32 moves the following edges 0.16 to 0.21 ns early at tt, against the 0.15 ns allowed. The 32 capacitors that connect sit at 0 V and pull down whichever stage output is high at that instant, so no phase of the ring avoids it. Open: slower band-line edges inside the vco, or off capacitors held near their running level.
+- A band switch from code 31 to 32 moves the following edges 0.16 to 0.20 ns early at tt, against the 0.15 ns allowed. The 32 capacitors that connect sit at 0 V and pull down whichever stage output is high at that instant, so no phase of the ring avoids it. Open: slower band-line edges inside the vco, or off capacitors held near their running level.
