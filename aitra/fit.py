@@ -137,6 +137,12 @@ def ring_gain(ring, code):
     return ring["kv"] + float(np.dot(code_bits([code])[0], ring["kv_steps"]))
 
 
+def codes_in_use(ring, low_hz=600e6, high_hz=800e6, margin=1.06):
+    """Codes whose frequency at V_mid lies within a largest band step of the output range."""
+    return [code for code in range(2 ** BITS)
+            if low_hz / margin <= ring_frequency(ring, code, ring["vmid"]) <= high_hz * margin]
+
+
 def nearest_band(ring, target_hz):
     return min(range(2 ** BITS), key=lambda code: abs(math.log(ring_frequency(ring, code, ring["vmid"]) / target_hz)))
 
@@ -249,9 +255,12 @@ def ring_rate_parameters(params, rings, temp):
     values["regulator_gm"] = REGULATOR_GM_PER_HZ * params["regulator_pole"]
     values["vco_v_mid"] = values["window_v_mid"] = ring["vmid"]
 
-    # The ring-rate cell multiplies its frequency by one factor a bit, so ln f is refitted over all codes.
-    codes = range(2 ** BITS)
+    # The ring-rate cell multiplies its frequency by one factor a bit, so ln f is refitted over the bands
+    # in use, where that cell runs.
+    codes = codes_in_use(ring)
     design = np.column_stack([np.ones(len(codes)), -code_bits(codes)])
+    if np.linalg.matrix_rank(design) < BITS + 1:
+        raise FitError(f"the bands in use at {temp:g} C do not exercise every band bit")
     logs = np.log([ring_frequency(ring, code, ring["vmid"]) for code in codes])
     coefficients, *_ = np.linalg.lstsq(design, logs, rcond=None)
     values["vco_f_zero"] = float(math.exp(coefficients[0]))

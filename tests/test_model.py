@@ -275,8 +275,8 @@ def test_typical_parameters_follow_the_fitted_model():
     params = read_params(MODEL_DIR / "params_tt.sp")
     fitted = fit.read(MODEL_DIR / "params_tt.sp")
     ring = fit.ring_at(fitted, 27.0)
-    for code in (0, 21, 42, 63):
-        assert band_frequency(params, code) == pytest.approx(fit.ring_frequency(ring, code, ring["vmid"]), rel=0.07)
+    for code in fit.codes_in_use(ring):
+        assert band_frequency(params, code) == pytest.approx(fit.ring_frequency(ring, code, ring["vmid"]), rel=0.02)
     assert params["chargepump_icp"] / params["filter_cp"] == pytest.approx(fitted["pump_kpd_room"])
     assert params["vco_kv_zero"] == pytest.approx(fitted["ring_kv_room"])
     assert params["vco_v_mid"] == params["window_v_mid"] == pytest.approx(fitted["vmid_room"])

@@ -174,9 +174,11 @@ def test_ring_rate_set_matches_the_fitted_ring():
     params = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
     rings = fit.fit_rings(table())
     values = fit.ring_rate_parameters(params, rings, 27.0)
-    for code in (0, 8, 37, 63):
+    used = fit.codes_in_use(rings[27.0])
+    assert 12 <= len(used) < 64
+    for code in used:
         weights = sum(values[f"vco_w{bit}"] for bit in range(6) if (code >> bit) & 1)
-        assert values["vco_f_zero"] * math.exp(-weights) == pytest.approx(law(27.0, code, 1.42), rel=0.07)
+        assert values["vco_f_zero"] * math.exp(-weights) == pytest.approx(law(27.0, code, 1.42), rel=0.02)
     assert values["chargepump_icp"] / params["filter_cp"] == pytest.approx(17e6)
     assert values["window_delta"] + values["window_offset_high"] == pytest.approx(21e-3)
     assert values["window_delta"] + values["window_offset_low"] == pytest.approx(22e-3)
