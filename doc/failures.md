@@ -184,3 +184,45 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - With regular-Vt capacitors the range at ss fell from 2.29 at 125 °C to 2.16 at -40 °C, at the 2.15 floor, and a larger capacitor would have broken the 2.0% step in use at 125 °C. LVT capacitors (0.66/0.5) keep the range at ss between 2.18 and 2.25 over temperature. At ff they give 2.6, more than the plan needs, and the step in use at tt and ff near 125 °C then sits close to 2.0%.
 - At ss and -40 °C the pass device (m = 8) dropped out, with vreg 52 mV short of V_mid + 0.1 V. Raised to m = 12, which regulates at 125 °C with 0.2 V across it. At -40 °C, where V_mid + 0.1 V leaves only 0.11 V, vreg still stops about 30 mV short.
 - A band switch from code 31 to 32 moves the following edges 0.16 to 0.20 ns early at tt, against the 0.15 ns allowed. The 32 capacitors that connect sit at 0 V and pull down whichever stage output is high at that instant, so no phase of the ring avoids it. Open: slower band-line edges inside the vco, or off capacitors held near their running level.
+
+## Window comparators, second cut
+
+- The first trip bench swept ±3 mV around the nominal window, and in three of twenty mismatch
+  samples a trip point fell outside the sweep, so those samples gave no figure. The bench now
+  tracks each trip point with steps that start at 2 mV and shrink by 0.8 a cycle, then steps
+  ±0.8 mV through the tracked point in 0.1 mV steps. A comparator that never switches there
+  fails the run.
+- The hi comparator missed its trip point by up to 5.1 mV under mismatch (seeds 3 and 4 at tt,
+  5.14 and 5.08 mV), the lo comparator by up to 2.8 mV. Rerunning seed 3 with the kit's mismatch
+  on one group at a time gave 4.35 mV (hi) and 0.29 mV (lo) for the auto-zeroed chains alone,
+  1.19 and 1.43 mV for the latches and output gates, and 1.32 and 1.19 mV for the bias, window
+  mirror and switches, against 0.63 and 0.60 mV with no mismatch at all. The hi comparator put
+  the window step on its dummy chain and the signal on the other, so at the trip both chains
+  left their auto-zero level by about 20 mV at the input and their outputs by about 0.4 V, and
+  the two chains' gains differ under mismatch. The lo comparator cancels the signal with the
+  step on the same chain and did not see this. Fixed by letting the hi chain take vctrl in the
+  auto-zero and vmid in the compare phase, with the step on its own C_off, so both chains null
+  at the trip. Seed 3's hi error fell from 5.14 to 1.30 mV with the first mirror.
+- The window mirror's NMOS copy sat in triode with pb at 0.36 V and delivered 1.5% less than a
+  quarter of iwin, and its ratio spread was near 1%. A first fix with L = 16 units put pb at
+  0.24 V and read the window 14% small. The quarter is now taken from four 8/8 PMOS units into
+  one, with the NMOS copy at full current, which puts pb at 0.47 V (0.48 V at ss) and the ratio
+  within 0.4% of a quarter at tt, ss and ff.
+- With C_w raised to 17.8 µm for 1.30 ns, the window read 5.1% wide with no mismatch. The chains
+  integrate over the compare phase rather than settle, so the trip follows the mean of the C_off
+  plate over that phase, not w2 at the decision. C_w was emptied for the whole auto-zero and
+  rejoined w2 at the start of the compare phase, which put a step and a slow recovery on w2
+  while the chains were comparing. Tries with no mismatch at tt: C_w emptied only during the
+  strobe and rejoined at the auto-zero, 7.3% small with the 1 pF hold, 4.6% small with 4 pF and
+  3.0% small with 8 pF; the first scheme with a 4 pF hold and a wide sharing switch, 7.1% wide.
+  We kept the second scheme with an 8 pF hold (-3.0%, 0.67 mV). The remainder does not fall
+  with the hold as the ramp alone would, and is not understood.
+- After these fixes, 20 mismatch samples at tt gave trip errors of 0.57 to 3.88 mV (11 within
+  1.5 mV), with the windows 0.6 to 0.7 mV narrow on average and a spread of 1.2 mV (hi) and
+  0.9 mV (lo) a comparator. Seed 16 is the worst (hi 3.88 mV). With mismatch on the chains
+  alone its hi trip moved 2.05 mV from the mismatch-free run, with the latches and output gates
+  alone 0.57 mV. The chains still set the error although both null at the trip: the signal
+  steps on C_in at the start of the compare phase while the window step on C_off follows w2,
+  so the signal chain leaves its auto-zero level during the phase and only balances on average,
+  and the chains integrate what they see. Not fixed. A window step held flat through the compare
+  phase (two C_w taking turns) or chains that settle within it would remove this.
