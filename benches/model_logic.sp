@@ -50,7 +50,7 @@ Aflags [lock loss_of_lock no_band_fits band5 band4 band3 band2 band1 band0]
 + [lock_v loss_v none_v band5_v band4_v band3_v band2_v band1_v band0_v] record
 .model record dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
-.options method=trap reltol=1e-4
+.options method=trap
 .tran 0.1n {stop} 0 1n uic
 .control
 pre_osdi ../build/model/phase_ring.osdi
