@@ -71,22 +71,26 @@ benches/model.py runs the plain decks benches/model_step.sp (band forced, no log
 
 ## Results
 
-The typical parameter set was fitted from the tt block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, about 22 minutes, one ngspice run at a time) and the figures below come from `AITRA_CORNER=tt python3 benches/model.py`, which took about 175 CPU seconds on one core.
+Each corner's parameter set was fitted from that corner's block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, 16 to 20 minutes with the benches' own pools), and the figures come from `AITRA_CORNER=tt python3 benches/model.py`. Only the typical set is committed. The tt column was fitted from the detector with Kpd near 17 mV/ns.
 
-| figure | tt | limit |
-|---|---|---|
-| Kpd from the detector bench | 12.06 mV/ns | |
-| G = Kv·Kpd over N = 12 to 16 | 9.76 to 10.14·10⁶/s | |
-| closed-loop bandwidth, lowest and highest over N | 2.44 and 2.56 MHz | 2 to 5 MHz |
-| peaking, worst over N | 0.01 dB | 1.5 dB |
-| cold start to lock, worst over N (fastest) | 14.39 µs (12.97 µs) | 20 µs |
-| ramp −40 to 125 to −40 °C in 100 µs, cycles with lock low or loss_of_lock high | 0 | 0 |
-| ramp, largest phase error | 1.57 ns | 2 ns |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| Kpd at the corner's temperature (detector bench) | 17.11 mV/ns | 15.63 mV/ns | 17.40 mV/ns | |
+| G = Kv·Kpd over N = 12 to 16 | 16.2 to 17.0·10⁶/s | 10.7 to 13.0·10⁶/s | 14.9 to 15.5·10⁶/s | |
+| closed-loop bandwidth, lowest and highest over N | 4.35 and 4.59 MHz | 2.91 and 3.63 MHz | 3.99 and 4.08 MHz | 2 to 5 MHz |
+| peaking, worst over N | 0.67 dB | 0.09 dB | 0.39 dB | 1.5 dB |
+| cold start to lock, worst over N | 14.37 µs | no lock at N = 16 | 13.01 µs | 20 µs |
+| ramp, cycles with lock low or loss_of_lock high | 0 | 2912 (N = 16) | 0 | 0 |
+| ramp, largest phase error | 1.34 ns | 4.80 ns (N = 16), 1.72 ns (N = 12) | 1.75 ns | 2 ns |
 
-| run | CPU seconds at tt |
+At ss no band reaches 800 MHz at 125 °C. Code 0 runs at 757 MHz at V_mid there, so at N = 16 the loop settles 4.8 ns late, hi stays set and the tracker reports no_band_fits. This is the ring's range at the slow corner, the same shortfall that the window coverage row shows, and not a fault of the model.
+
+| run at tt | CPU seconds |
 |---|---|
-| bandwidth, five step runs | 3.6 |
-| cold start, five runs of 22 µs | 49.9 |
-| ramp, two runs of 125 µs | 120.6 |
+| bandwidth, five step runs of 1.8 µs | 5.0 |
+| cold start, five runs of 22 µs with the logic | 75.7 |
+| ramp, two runs of 125 µs with the logic | 166.6 |
 
-The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers (tests/test_model_runs.py holds it within 10%; at tt the two differ by 0.0% at N = 12 and 0.5% at N = 16). The ss and ff parameter sets have not been committed.
+About a quarter of the logic runs' CPU time is system time spent passing events to Icarus.
+
+The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers. At tt the two differ by 0.4% at N = 12 and 0.2% at N = 16, and the peaking by 0.02 dB; tests/test_model_runs.py holds the bandwidth within 10%.
