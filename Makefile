@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model lint reset logic test signoff ci plots clean
+.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -25,6 +25,21 @@ ring regulator divider detector edges window outbuf:
 
 behavioural: model
 	$(PYTHON) benches/behavioural_loop.py
+
+# MODEL AND NOISE
+model-fit: model
+	$(PYTHON) benches/model.py fit
+
+model-runs: model
+	$(PYTHON) benches/model.py
+
+jitter:
+	$(PYTHON) benches/jitter.py
+	$(PYTHON) doc/plots_noise.py
+
+# CROSSINGS OUTSIDE THE SIGN-OFF CORNERS
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # LOGIC
 LOGIC_SOURCES = -f rtl/aitra_logic.f rtl/aitra_logic_cosim.sv
