@@ -226,3 +226,11 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   so the signal chain leaves its auto-zero level during the phase and only balances on average,
   and the chains integrate what they see. Not fixed. A window step held flat through the compare
   phase (two C_w taking turns) or chains that settle within it would remove this.
+
+## Transistor loop, second run
+
+- The whole transistor loop from a supply ramp costs about 0.9 CPU s per simulated ns at tt, with every block as transistors at 25 ps steps. Settling, the 20-cycle window, the 1 ns step and both trip ramps (3.3 µs) took 38.9 CPU minutes for the deck and 42.5 for the bench at tt, against the 30-minute limit. The loop bench therefore uses the two-run form at every corner, and the whole loop is kept as a run by hand (AITRA_LOOP=whole).
+- The first settling run, at 400 ps steps with ngspice's default trtol, moved single reference edges by up to 0.4 ns, so lock failed on a 490 ps drift. A deck of refbuf and pfd alone showed 747 ps of period spread at trtol 7 and 5.8 ps at trtol 1, and the settling deck now runs at trtol 1.
+- The trip ramps read the lo trip at -0.95 ns at tt while the hi trip read +1.41 ns. The flag was watched from the jump of the frequency offset, and the loop's overshoot after the 3 ns swing between the two ramps crossed the trip before the ramp began. The flags are now watched from the start of each slow ramp.
+- At ss and ff the settling run missed lock on its drift (31 ps and 67 ps against 20 ps) with 15 cycles between the preset release and the lock window, because the 1 ns start error was still decaying. The settling time is now 25 cycles, which has not been run at ss or ff yet.
+- The loop bench took 38.4 CPU minutes at ss and 46.9 at ff, over the 30-minute target. The settling run (12 and 17 minutes) and the transistor run (12 and 14 minutes) are most of it, and the fit that the model comparison needs adds about 10 minutes of detector, regulator and window runs. Open.
