@@ -234,3 +234,21 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The trip ramps read the lo trip at -0.95 ns at tt while the hi trip read +1.41 ns. The flag was watched from the jump of the frequency offset, and the loop's overshoot after the 3 ns swing between the two ramps crossed the trip before the ramp began. The flags are now watched from the start of each slow ramp.
 - At ss and ff the settling run missed lock on its drift (31 ps and 67 ps against 20 ps) with 15 cycles between the preset release and the lock window, because the 1 ns start error was still decaying. The settling time is now 25 cycles, which has not been run at ss or ff yet.
 - The loop bench took 38.4 CPU minutes at ss and 46.9 at ff, over the 30-minute target. The settling run (12 and 17 minutes) and the transistor run (12 and 14 minutes) are most of it, and the fit that the model comparison needs adds about 10 minutes of detector, regulator and window runs. Open.
+
+## Regulator, larger pass device
+
+- Twice the tail current, a 20 µm by 1 µm input pair and a 9 µm square compensation capacitor gave 113 MHz at ss and V_mid + 0.1 V
+  into a resistor load, but the same load left -9° of phase margin at ff and -40 °C and 12° at tt. The pass
+  device's gain there is about twelve times its gain at ss near dropout. The tail was kept, and a
+  res_high_po in series with the capacitor now adds a zero below the vreg pole.
+- Loads of 2 µm by 0.8 µm, taken against their flicker, cost another 4° of phase margin at ff into a
+  resistor load through the mirror pole. The loads were kept at 1.25 µm by 0.5 µm.
+- An input pair of 4 µm by 2 µm (two in parallel) lowered the loop gain at ss and V_mid + 0.1 V, and one
+  of 8 µm by 1.5 µm (three in parallel) gave a 41% overshoot at ff and -40 °C with an 8 µm square capacitor. The pair is now 8 µm by
+  1 µm, two in parallel, and the regulator's jitter share fell from 7.3 ps to 3.8 ps at tt.
+- Open: at ss and V_mid + 0.1 V the bandwidth is 28 MHz. The pass device sits in triode with 0.2 V across
+  it, so its gain is about 0.4 and vreg follows only 89% of a step. An 8 µm square compensation capacitor
+  reached 40 MHz there, but gave a 19% overshoot at ff and -40 °C and a bandwidth above the bench's highest
+  tone (640 MHz) at ff. A wider pass device would restore the gain near dropout.
+- In power-down at ss and 125 °C, vreg floated at 0.37 to 0.40 V on the pass device's leakage and the ring
+  kept running near 8 MHz. An NMOS gated by pd now holds vreg at 4 mV there and the ring stops.
