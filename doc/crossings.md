@@ -1,0 +1,109 @@
+# Crossings
+
+The three sign-off corners pair slow devices with a low supply, heat and high resistors and
+capacitors, and fast devices with a high supply, cold and low ones. The specification's ranges
+allow the other pairings too, so we run each block's shortest bench once at four crossings that
+the sign-off corners leave out.
+
+| crossing | devices | supply (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | typical |
+| ff_hot | ff | 1.71 | 125 | typical |
+| ss_low_rc | ss | 1.71 | 125 | low |
+| ff_high_rc | ff | 1.89 | -40 | high |
+
+The benches are the short ones that each block already has:
+
+- reference buffer and detector: duty cycle, reference edges in power-down and ref_on edges, detector dead zone and gain (edges bench)
+- V_mid from the window block's own bias
+- Kpd from one step of the time error from -1 to +1 ns at V_mid (detector bench)
+- ring frequency at V_mid at codes 0 and 63, with the vco's own copies of the next stages as load (ring bench)
+- the regulator's start from a supply ramp at code 0 with vctrl at V_mid (regulator bench)
+- the window's trip error at nominal, without mismatch (window bench)
+- divider counts at N = 12 and 16 up to 1.3 GHz, or the ring's code 0 rate if higher (divider bench)
+- output buffer runts, gated edges and bypass errors with a 1.3 GHz ring (output buffer bench)
+
+Each figure is judged against its row of the specification where one exists, and otherwise against
+the block's target in the plan (Kpd at least 14 mV/ns, reference duty cycle 50 ± 3%, code 0 at or
+above 800 MHz and code 63 at or below 600 MHz at V_mid). A check that fails to run is listed as a
+failure with its error. The run takes about 40 CPU minutes, one ngspice process at a time:
+
+    python3 benches/crossings.py --table build/crossings/table.md
+
+## Results
+
+We ran the script once, from 15:44 UTC on 2026-12-20, on an export of commit 17190b0 (schematics with
+junction areas and wire estimates, no extraction). Three figures fail.
+
+- The output buffer gives 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
+  corners. The ring's code 0 runs at 1182 MHz at V_mid there, so its fastest band can come near this
+  rate. The cause is not yet found. The restorer is the first suspect, because its LVT NMOS and
+  standard PMOS are at their slowest when cold on slow devices at 1.71 V.
+- The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip.
+- The detector's dead-zone figure reads 6.5 ps at ss_cold. The transfer is a line of gain 1.00 with a
+  -3.7 ps offset, and at the +10 ps step (6.5 ps measured at the inputs) the net width is 0.4 ps,
+  under half the error. The figure takes an offset this small for a dead zone, so it is listed here
+  as measured.
+
+| block | crossing | figure | value | row | result |
+|---|---|---|---|---|---|
+| refbuf | ss_cold | duty cycle (%) | 50.32 | 47 to 53 | pass |
+| refbuf | ss_cold | ref edges in power-down | 0 | ≤ 0 | pass |
+| refbuf | ss_cold | ref_on rising edges in power-down | 6 | ≥ 5 | pass |
+| pfd | ss_cold | dead zone (ps) | 6.473 | ≤ 0 | fail |
+| pfd | ss_cold | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
+| wincomp | ss_cold | V_mid (V) | 1.512 | 1 to 1.7 | pass |
+| chargepump | ss_cold | Kpd at V_mid (mV/ns) | 15.65 | ≥ 14 | pass |
+| vco | ss_cold | code 0 at V_mid (MHz) | 1182 | ≥ 800 | pass |
+| vco | ss_cold | code 63 at V_mid (MHz) | 543.5 | ≤ 600 | pass |
+| regulator | ss_cold | vreg minus vctrl after the start (mV) | 1.682 | ≤ 50 | pass |
+| wincomp | ss_cold | trip error at nominal (mV) | 0.6265 | ≤ 1.5 | pass |
+| divider | ss_cold | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ss_cold | runts at 1300 MHz | 1746 | ≤ 0 | fail |
+| outbuf | ss_cold | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ss_cold | bypass errors | 0 | ≤ 0 | pass |
+| refbuf | ff_hot | duty cycle (%) | 50.14 | 47 to 53 | pass |
+| refbuf | ff_hot | ref edges in power-down | 0 | ≤ 0 | pass |
+| refbuf | ff_hot | ref_on rising edges in power-down | 6 | ≥ 5 | pass |
+| pfd | ff_hot | dead zone (ps) | 0 | ≤ 0 | pass |
+| pfd | ff_hot | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
+| wincomp | ff_hot | V_mid (V) | 1.231 | 1 to 1.7 | pass |
+| chargepump | ff_hot | Kpd at V_mid (mV/ns) | 15.27 | ≥ 14 | pass |
+| vco | ff_hot | code 0 at V_mid (MHz) | 908.5 | ≥ 800 | pass |
+| vco | ff_hot | code 63 at V_mid (MHz) | 349.9 | ≤ 600 | pass |
+| regulator | ff_hot | vreg minus vctrl after the start (mV) | 10.75 | ≤ 50 | pass |
+| wincomp | ff_hot | trip error at nominal (mV) | 1.543 | ≤ 1.5 | fail |
+| divider | ff_hot | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_hot | runts at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_hot | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_hot | bypass errors | 0 | ≤ 0 | pass |
+| refbuf | ss_low_rc | duty cycle (%) | 50.2 | 47 to 53 | pass |
+| refbuf | ss_low_rc | ref edges in power-down | 0 | ≤ 0 | pass |
+| refbuf | ss_low_rc | ref_on rising edges in power-down | 6 | ≥ 5 | pass |
+| pfd | ss_low_rc | dead zone (ps) | 0 | ≤ 0 | pass |
+| pfd | ss_low_rc | gain (net width over error) | 0.9999 | 0.9 to 1.1 | pass |
+| wincomp | ss_low_rc | V_mid (V) | 1.446 | 1 to 1.7 | pass |
+| chargepump | ss_low_rc | Kpd at V_mid (mV/ns) | 16.47 | ≥ 14 | pass |
+| vco | ss_low_rc | code 0 at V_mid (MHz) | 962.8 | ≥ 800 | pass |
+| vco | ss_low_rc | code 63 at V_mid (MHz) | 436.9 | ≤ 600 | pass |
+| regulator | ss_low_rc | vreg minus vctrl after the start (mV) | 0.236 | ≤ 50 | pass |
+| wincomp | ss_low_rc | trip error at nominal (mV) | 1.207 | ≤ 1.5 | pass |
+| divider | ss_low_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ss_low_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ss_low_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ss_low_rc | bypass errors | 0 | ≤ 0 | pass |
+| refbuf | ff_high_rc | duty cycle (%) | 50.26 | 47 to 53 | pass |
+| refbuf | ff_high_rc | ref edges in power-down | 0 | ≤ 0 | pass |
+| refbuf | ff_high_rc | ref_on rising edges in power-down | 6 | ≥ 5 | pass |
+| pfd | ff_high_rc | dead zone (ps) | 0 | ≤ 0 | pass |
+| pfd | ff_high_rc | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
+| wincomp | ff_high_rc | V_mid (V) | 1.268 | 1 to 1.7 | pass |
+| chargepump | ff_high_rc | Kpd at V_mid (mV/ns) | 15.16 | ≥ 14 | pass |
+| vco | ff_high_rc | code 0 at V_mid (MHz) | 1083 | ≥ 800 | pass |
+| vco | ff_high_rc | code 63 at V_mid (MHz) | 414.8 | ≤ 600 | pass |
+| regulator | ff_high_rc | vreg minus vctrl after the start (mV) | 5.686 | ≤ 50 | pass |
+| wincomp | ff_high_rc | trip error at nominal (mV) | 0.7565 | ≤ 1.5 | pass |
+| divider | ff_high_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_high_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_high_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
+| outbuf | ff_high_rc | bypass errors | 0 | ≤ 0 | pass |
