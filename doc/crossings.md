@@ -37,8 +37,9 @@ junction areas and wire estimates, no extraction). Three figures fail.
 
 - The output buffer gives 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
   corners. The ring's code 0 runs at 1182 MHz at V_mid there, so its fastest band can come near this
-  rate. The cause is not yet found. The restorer is the first suspect, because its LVT NMOS and
-  standard PMOS are at their slowest when cold on slow devices at 1.71 V.
+  rate. Every runt is a low pulse: the output is high for 472 ps of the 769 ps period (61%), so each
+  low pulse falls under 40% of the period. The duty cycle comes from the restorer, whose trip point
+  moves off half of vreg when cold on slow devices at 1.71 V. It is not yet mended.
 - The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip.
 - The detector's dead-zone figure reads 6.5 ps at ss_cold. The transfer is a line of gain 1.00 with a
   -3.7 ps offset, and at the +10 ps step (6.5 ps measured at the inputs) the net width is 0.4 ps,
