@@ -252,3 +252,7 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   tone (640 MHz) at ff. A wider pass device would restore the gain near dropout.
 - In power-down at ss and 125 °C, vreg floated at 0.37 to 0.40 V on the pass device's leakage and the ring
   kept running near 8 MHz. An NMOS gated by pd now holds vreg at 4 mV there and the ring stops.
+
+## Output buffer at the cold slow crossing
+
+- At ss devices, 1.71 V and -40 °C (a crossing outside the sign-off corners), the output buffer bench read 1746 runts with a 1.3 GHz ring. The output is high for 61% of each period, so every low pulse is under the 40% share. The restorer's trip point moves away from half of vreg there. Open: resize the restorer (XRN and XRP in spice/outbuf.sp) for a centred trip over temperature, then rerun the crossing.
