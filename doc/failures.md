@@ -256,3 +256,16 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 ## Output buffer at the cold slow crossing
 
 - At ss devices, 1.71 V and -40 °C (a crossing outside the sign-off corners), the output buffer bench read 1746 runts with a 1.3 GHz ring. The output is high for 61% of each period, so every low pulse is under the 40% share. The restorer's trip point moves away from half of vreg there. Open: resize the restorer (XRN and XRP in spice/outbuf.sp) for a centred trip over temperature, then rerun the crossing.
+
+## Window trip bench, run time
+
+- Starting the 8 pF hold on w2 from an .ic at its settled level did not hold: C_w still shares
+  with w2 every cycle while pd is high and the mirror is off, so w2 fell by about 15% before the
+  search and the hi comparator never switched on its staircase (seed 1 at tt). The bench now
+  holds w2 through a switch until 9.5 ns into cycle 8 instead.
+- Releasing that hold at a rising reference edge left w2 about 0.6 mV short through the
+  staircases, because the C_off units join w2 at that edge. The release moved to late in the
+  compare phase, with 25 settle cycles, and the bench fails a run whose w2 moves 0.4 mV or more
+  between the first and the last staircase.
+- A maximum step of period/50 instead of 200 ps moved both trip points by 0.2 to 0.3 mV at seed 1
+  and saved almost no time, so the 200 ps step stays.
