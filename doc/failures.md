@@ -269,3 +269,11 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   between the first and the last staircase.
 - A maximum step of period/50 instead of 200 ps moved both trip points by 0.2 to 0.3 mV at seed 1
   and saved almost no time, so the 200 ps step stays.
+
+## V_mid filter
+
+- A first filter of 1.8 MΩ and 6 pF with its bypass opening 0.6 µs after pd fell left vmid
+  75 mV low at tt, 27 °C. The replica's 12 µA charges the filter capacitor at about 2 V/µs, so
+  the bypass opened before the capacitor had caught up, and the rest settled through the resistor
+  with a 10 µs time constant. Fixed with 3 pF behind 3.5 MΩ and a bypass that opens 0.85 µs
+  after pd falls (1.3 µs at ss, 125 °C). vmid then starts within 0.72 µs at both.
