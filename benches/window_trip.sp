@@ -83,7 +83,7 @@ CLO lo vss 5f
 
 .options method=trap
 .tran 100p {stop} 0 200p uic
-.meas tran vmid_v avg v(vmid) from={(hi_start+track)*period} to={(hi_start+track+5)*period}
+.meas tran vmid_v avg v(vmid) from={(settle-5)*period} to={settle*period}
 .meas tran hold_first find v(xwin.w2) at={(hi_start+track)*period+9.5n}
 .meas tran hold_last find v(xwin.w2) at={(lo_start+track+2*stair)*period+9.5n}
 .control

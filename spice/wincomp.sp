@@ -150,37 +150,12 @@ XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; ring length, high current density
 XCR vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the replica
 
-* V_MID FILTER
-* The bias core and the replica put about 260 nV/rtHz on vmid_ref at 100 kHz, and vp resets to
-* vmid, so that noise is a detector error in band. The pole near 15 kHz removes most of it. A
-* PMOS bypass shorts the resistor from pd until 0.85 us after pd falls (1.3 us at ss, 125 C),
-* because the replica's 12 uA alone takes about 0.4 us to charge the filter capacitor. Opening it
-* moves vmid by about 0.4 mV.
-XRF1 vmid_ref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=628 ; six in series, about 3.5 Mohm
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=628
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=628
-XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=628
-XRF5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=628
-XRF6 rf5 vmid_filt vss sky130_fd_pr__res_high_po w=0.35 l=628
-XCF vmid_filt vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 ; 3 pF
-XBY vmid_filt bypass_off vmid_ref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bypass delay from pd falling
-XRD1 pdb dl1 vss sky130_fd_pr__res_high_po w=0.35 l=318 ; four in series, about 1.2 Mohm
-XRD2 dl1 dl2 vss sky130_fd_pr__res_high_po w=0.35 l=318
-XRD3 dl2 dl3 vss sky130_fd_pr__res_high_po w=0.35 l=318
-XRD4 dl3 delay vss sky130_fd_pr__res_high_po w=0.35 l=318
-XCD delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
-XDR delay pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clears the delay while pd is high
-XBD1 delay bypass_on vdd vss wincomp_inv
-XBD2 bypass_on bypass_off vdd vss wincomp_inv
-
 * V_MID BUFFER
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
 * phase error. The buffer's output resistance times C_P times f_ref scales the loop gain down, so
 * it is kept under 1 kohm (11%). It also sinks the charge-pump current while the filter is preset.
 XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 ; about 190 uA, a mirror of the bias core that pd turns off with it
-XVI1 vd1 vmid_filt vtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm near 3 mS
+XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm near 3 mS
 XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 0.25 V across at 1.71 V
 XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
