@@ -5,12 +5,15 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all loop loop-two-run blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
 # WHOLE BENCHES
 loop:
+	AITRA_LOOP=whole $(BENCH) loop
+
+loop-two-run:
 	$(BENCH) loop
 
 blocks:
