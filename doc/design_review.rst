@@ -22,7 +22,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - Counter and watchdog in the divided-clock domain, gate through a two-flop synchroniser, count
        returned by a toggle handshake.
-     - Logic bench, reset test and flow. Not built yet (pending ``logic``).
+     - Logic bench cases ``search_lock_n12`` to ``search_lock_n16`` (counts checked against the
+       model's ring) and the reset test. The flow is not built yet (pending ``flow``).
    * - R2
      - Sampling an R·C decay makes Kpd follow τ^1.5, so G spreads from 7·10⁶/s to 15·10⁶/s.
      - serious
@@ -36,8 +37,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - Auto-zeroed comparators, both type-I inequalities with ε, h, t and p, band step at most 2.0%,
        and no reverse step during the tracker's hold.
-     - Row ``window_trip`` (bench ``window``, 20 mismatch samples). The hunting case needs the logic
-       bench (pending).
+     - Row ``window_trip`` (bench ``window``, 20 mismatch samples, still unmet and pending). Logic
+       bench case ``window_offset_lowest_gain``: both trips moved 1.5 mV at the lowest Kpd, no
+       reverse band step.
    * - R4
      - V_mid = 1.15 V is too low: the ring misses 800 MHz at ss and Kv reaches 3 to 4 /V.
      - serious
@@ -63,7 +65,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Filter kT/C and OTA noise exceed their jitter share.
      - moderate
      - C_P near 2.5 pF, C_S at least 0.25 pF, Icp near 25 µA, kT/C added analytically.
-     - Row ``jitter`` with the model (pending ``model``).
+     - Row ``jitter`` (estimate in bench ``blocks`` at tt, with the filter's kT/C added
+       analytically and tested in ``tests/test_jitter.py``). Unmet and pending, because of V_mid's noise.
    * - R8
      - Bypass went through the lock gate, so bypass gave no clock from reset.
      - serious
@@ -75,18 +78,18 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - A stopped reference froze the flags at locked with the output open.
      - moderate
      - Watchdog in the divided-clock domain closes the gate and sets loss_of_lock.
-     - Logic bench with the reference stopped. Not built yet (pending ``logic``).
+     - Logic bench case ``reference_stop``.
    * - R10
      - Writing N while locked set loss_of_lock and could load a mixed modulus.
      - moderate
      - An accepted RATIO write restarts the loop without loss_of_lock, and n loads only while the
        divider is held.
-     - Divider bench loads n only under hold. The RATIO write case needs the logic bench (pending).
+     - Divider bench loads n only under hold. Logic bench case ``ratio_write_locked``.
    * - R11
      - The tracker could fire during the phase-step comparison.
      - moderate
      - The band is forced in the model and the transistor run during the comparison.
-     - Row ``model_agreement`` with the model (pending ``model``).
+     - Row ``model_agreement`` (bench ``loop``, band forced in both runs).
    * - R12
      - The static error had the wrong sign for a slow band.
      - minor
@@ -101,14 +104,14 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Bench ``modes``: bypass with pd set from the start (``bypass_errors``) and
        ``pd_current_ua`` with ``ref_on`` running. Bench ``blocks`` (edges) prints
        ``ref_on_edges_in_pd`` and ``ref_edges_in_pd``. The first register write with power_down set
-       needs the logic bench (pending ``review_register_write_in_pd``).
+       is logic bench case ``register_write_in_pd``.
    * - C2
      - After a RATIO write or restart the gate stays open, so the band search puts trial bands
        (up to about 960 MHz in a fast part) on clk_out.
      - serious
      - The gate closes whenever lock is low, and the divider hold and band changes start only after
        it has closed. The rule is in the logic's description.
-     - Logic bench cases for a RATIO write and restart (pending ``review_gate_until_lock``).
+     - Logic bench cases ``ratio_write_locked`` and ``restart_locked``.
    * - C3
      - The reset phase ends at a fixed delay after the falling reference edge. Late at a slow
        corner, it swallows early down pulses, so a fast band can settle about 10 ns off with vctrl
@@ -117,7 +120,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The reset and slave phase ends 4.3 ns after the falling edge at tt and at most 15.7 ns
        after the rising edge at ss, more than 1.3 ns before the -3 ns edge of the pulse zone.
      - Row ``filter_reset_end`` (bench ``blocks`` prints every phase edge at each corner). Fitting
-       the edges in the model comes with the model (pending ``model``).
+       the edges in the model is done by ``aitra/fit.py`` from the detector bench.
    * - C4
      - The static phase bound leaves out the offset between the charge on C_P and vctrl, which the
        comparators can't see, and the transistor run doesn't test the worst point.
@@ -126,24 +129,23 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        comparators' sampling kick on vctrl scales the loop gain rather than shifting it, and the
        vmid buffer's output resistance does the same; both are in the measured Kpd of the loop.
      - Row ``filter_offset``. A transistor run with the control line just inside each trip point
-       is not built yet (pending ``review_static_phase_at_trip``).
+       is the loop bench's trip ramps, rows ``phase_at_trip_high`` and ``phase_at_trip_low``.
    * - C5
      - Entering power-down from lock can cut an output pulse short, because pd and the gate
        close the ring path in no fixed order.
      - moderate
      - The output buffer forces its ring side closed in power-down only at a low ring phase, and the
        sequencer closes the gate two reference cycles before pd reaches any block.
-     - Bench ``outbuf``: pd toggled at 16 rising and 16 falling ring phases, counted by
-       ``runt_count``. The sequencer order needs the logic bench (pending
-       ``review_pd_entry_order``).
+     - Bench ``outbuf``: pd toggled at eight ring phases, counted by ``runt_count``. Logic bench
+       case ``power_down_from_lock``: pd rises two reference cycles after gate_en falls.
    * - C6
      - When the reference stops, the lock flags and the gate, clocked by the reference, freeze at
        locked with the output open.
      - moderate
      - The watchdog sets loss_of_lock and clears lock and the gate request asynchronously, with the
        release synchronised to the reference. The rule is in the logic's description.
-     - Logic bench case that checks the outputs while the reference is still stopped (pending
-       ``review_reference_loss``).
+     - Logic bench case ``reference_stop``, which checks the outputs while the reference is still
+       stopped.
    * - L1
      - The bands were centred too low for the slow corner. At ss and 125 °C the fastest band ran
        at 756 MHz at V_mid, the window left a 5.2% gap, and the loop settled 6.0 ns off with a
@@ -161,7 +163,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Kpd raised through Icp to about 17 mV/ns at tt and at least 14 mV/ns wherever a band is in
        use. G is the product of Kv and Kpd taken at the same temperature.
      - Bench ``blocks`` prints Kpd and G at each temperature. Rows ``bandwidth_low``,
-       ``bandwidth_high`` and ``peaking`` from the model, and the project's Kpd row.
+       ``bandwidth_high`` and ``peaking`` from the model, and the project's row ``kpd_min``.
    * - L3
      - CI took 83 minutes, and the ff loop ran past its limit in a DC operating point that
        ngspice could not settle.
@@ -181,13 +183,15 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Power-down current read 53.8 µA at ff and -40 °C against 6.4 µA at tt.
      - moderate
      - The conducting path is found block by block and fixed.
-     - Bench ``modes`` at every corner and a project row at ss and ff.
+     - Bench ``modes`` at every corner, the project's row ``power_down_corners`` at ss and ff. The
+       cause was the divider's dynamic nodes floating with the clock parked in power-down; they are
+       now pinned while hold is high, and the logic holds the divider whenever pd is high.
    * - L6
      - While the filter was preset and the divider held, up stayed high and about 32 µA reached
        vmid, which rose 28 mV. The band search would calibrate above V_mid.
      - serious
      - No pump current reaches the preset nodes while preset.
-     - The largest move of vmid during preset, a project row of at most 1 mV.
+     - The detector bench's preset run, the project's row ``vmid_preset_move`` (at most 1 mV).
    * - V1
      - A settling run that made the whole vco behavioural left the regulator driving no pass
        device, so its pole and Icp's tracking of vreg were not the design's own.
@@ -195,21 +199,23 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Only the ring is behavioural, with its supply current and capacitance fitted. The pass
        device and the vreg decoupling stay transistors.
      - The regulator bench compares vreg's step into the fitted load with the transistor ring at
-       each corner.
+       each corner, the project's row ``regulator_fitted_load``.
    * - V2
      - The tracker read the closing transient as drift. Closing 8 ns late with the search ended
        at code 0 set no_band_fits and loss_of_lock at the slowest corner.
      - serious
      - The preset and the divider hold are released on the same reference edge, and the tracker,
        no_band_fits and the loss rules are blanked for 16 cycles after every start.
-     - Logic bench case sweeping the closing phase over ±18 ns with the slow corner's parameters
-       and the search ending at code 0.
+     - Logic bench case ``closing_phase_slow``: closing phase at -18, -9, 0, 9 and 18 ns with the
+       slow corner's parameters and the search ending at code 0. With the blanking removed the case
+       still passes, because the tracker also waits for a gate of 64 ± 1, so no case tests the
+       blanking alone.
    * - V3
      - The static bound closed only at the typical Kpd. The millivolt terms cost 0.24 ns at
        11.3 mV/ns, which gives 1.81 ns.
      - serious
      - Kpd at least 14 mV/ns wherever a band is in use and Δt_w = 1.30 ns, for a bound of 1.71 ns.
-     - The project's Kpd row (lowest over temperature and bands in use) in bench ``blocks``.
+     - The project's row ``kpd_min`` (lowest over temperature, bench ``detector``).
    * - V4
      - The static-phase runs never put the control line at the trip points.
      - serious

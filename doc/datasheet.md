@@ -1,12 +1,17 @@
 # Aitra datasheet
 
-Aitra multiplies a 50 MHz reference by N = 12 to 16 and delivers 600 to 800 MHz into a 20 fF
-load. It is a type-I loop with a master-slave sampling filter, a regulated three-stage LVT ring
-with 64 capacitor bands, and logic that searches the band at start-up and tracks drift.
+Aitra multiplies a 50 MHz reference by N = 12 to 16 and delivers 600 to 800 MHz into a 20 fF load.
+It is a type-I loop. The charge pump dumps a charge proportional to the phase error on a capacitor
+that is reset once a cycle, and a master-slave sampling filter hands the result to the control line
+once per reference cycle, away from the pump pulse. The control voltage is the reference of a
+regulator that supplies a three-stage LVT ring with 64 capacitor bands. The logic searches the band
+at start-up and steps it whenever the window comparators see the control voltage leave its window,
+so the static phase error stays bounded as temperature pulls the ring.
 
-Every figure below names the run that made it and whether it comes from the schematic (first-cut
-transistors with junction areas and estimated wire loads), the model, or an extracted layout. No
-figure comes from an extracted layout yet, because the ring is not drawn.
+Every figure names its run and whether it comes from the schematic (transistors with junction areas
+and estimated wire loads), the model (the phase-domain loop fitted to the block benches of the same
+corner) or an extracted layout. No figure comes from an extracted layout yet, because the ring is
+not drawn.
 
 ## Operating conditions
 
@@ -19,41 +24,85 @@ figure comes from an extracted layout yet, because the ring is not drawn.
 | load on clk_out | 20 fF |
 | process | SKY130 (sky130A), corners tt, ss and ff |
 
-## Pins of aitra_pll
+## Pins
+
+The analog top is `aitra_pll` (spice/aitra_pll.sp). The logic (rtl/) drives its control pins from the
+registers and reads `div`, `hi` and `lo`.
 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_in | input | reference clock |
-| pd | input | power-down of the analog blocks (1 = down) |
-| preset | input | holds every filter node at V_mid |
+| pd | input | power-down of the analog blocks (1 = down); the logic keeps hold high whenever pd is high |
+| preset | input | holds every filter node at V_mid and steers the pump away |
 | hold | input | holds the divider and loads n |
 | bypass | input | selects the reference path at clk_out |
 | gate_en | input | opens the ring path of the output buffer |
 | n4 to n0 | input | ratio N, binary |
-| band5 to band0 | input | ring band, binary (1 adds capacitance) |
+| band5 to band0 | input | ring band, binary (1 adds capacitance, so a higher code is slower) |
 | clk_out | output | clock output |
-| ref_on | output | buffered reference that pd never stops (clocks the logic) |
+| ref_on | output | buffered reference that pd never stops; it clocks the logic |
 | hi, lo | output | window comparators: vctrl above or below the window |
+| div | output | divided clock, for the logic's counter and watchdog |
 
-In the finished IP the logic drives pd, preset, hold, bypass, gate_en, n and band from its
-registers, as the Logic note describes.
+## Registers
+
+Writes are synchronous to `ref_on`. The Logic note gives every field and rule.
+
+| register | address | bits | reset |
+|---|---|---|---|
+| CTRL | 0 | 0 enable, 1 bypass, 2 power_down, 3 restart (self-clearing) | 0x04 |
+| RATIO | 1 | 4:0 n, 12 to 16; other values are refused and set bad_ratio | 16 |
+| STATUS | 2 | 0 lock, 1 loss_of_lock (sticky, write 1 to clear), 2 no_band_fits, 3 bad_ratio, 7:4 state | 0x00 |
+| BAND | 3 | 5:0 band in use, 6 force (test only) | 0x20 |
+
+## Programming
+
+- Power-up: after reset the block is powered down with the reference buffer running. Write RATIO,
+  then CTRL = 0x01 (enable, power_down clear). The sequencer waits 1 µs for the biases, searches the
+  band in six trials of 64 reference cycles, closes the loop and asserts lock after two good gates.
+  clk_out stays low until lock.
+- Ratio change: write RATIO while running. The gate closes at once, the divider is held two cycles
+  later, and the sequence runs again without setting loss_of_lock.
+- Power-down: write CTRL with power_down set. The gate closes at the write and pd reaches the blocks
+  two reference cycles later.
+- Bypass: CTRL bit 1 puts the reference on clk_out through its own retimed path. It works from reset,
+  during start-up and after a failed calibration.
+- Status: loss_of_lock is set after two bad gates, when the window is left and no band fits, or when
+  the reference stops for four divided cycles. no_band_fits is set when the search or the tracker runs
+  out of bands.
 
 ## Performance
 
-The measured figures, each with its limit and the run that made it, are in the Results section of
-the README. All of them come from the schematic. The loop figures come from the transistor loop
-run at each corner with preset codes, and the band figures from the block bench's ring sweep at
--40, 27 and 125 °C. Figures that the specification takes from the model (cold start, bandwidth,
-peaking, jitter and the temperature ramp) are not given yet, because the model is not fitted.
+The Results note (doc/results.md) holds every row and figure of the sign-off run at tt, ss and ff
+with its limit and source, and the README names that run. Figures from other runs are named where
+they are given.
 
-| figure at tt (1.8 V, 27 °C, N = 16) | value | source |
-|---|---|---|
-| output frequency in lock | 800.0 MHz | schematic, loop bench |
-| static phase error | -0.24 ns | schematic, loop bench |
-| reference spur | -48.9 dBc | schematic, loop bench |
-| supply power into 20 fF | 2.27 mW | schematic, loop bench |
-| power-down current | 6.4 µA | schematic, modes bench |
-| Kv at V_mid | 0.72 to 0.93 /V | schematic, blocks bench |
-| Kpd | 12.1 mV/ns | schematic, blocks bench |
-| V_mid | 1.419 V | schematic, blocks bench |
+| figure | source |
+|---|---|
+| band range, steps, tuning, overlap, window coverage | schematic, ring sweep of bench blocks at -40, 27 and 125 °C |
+| Kpd, pump match, filter offset and phase edges, V_mid move while preset | schematic, detector bench |
+| bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
+| jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
+| lock, static phase, spur, power, step agreement | schematic, loop bench in the two-run form (settling run with a fitted behavioural ring, then a transistor run) |
+| phase error at the trip points | schematic, settling run of the loop bench, plus the band-switch hit from the ring's own switch run |
+| runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
+| trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
+| logic | Icarus reset test and the logic bench around the model at tt |
+
+## Limits of use
+
+- The trip error of the window comparators under mismatch exceeds its 1.5 mV row in some samples,
+  and the jitter estimate at tt exceeds its 12 ps row because of the generated V_mid's noise. Both
+  stand in the pending list with their figures.
+- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan, which takes the
+  static error at the upper trip point at ss past 1.8 ns.
+- The logic has not been through the OpenROAD flow, and the ring has not been drawn, so no figure
+  includes layout parasitics. An extracted ring runs at 0.45 to 0.8 of its schematic, and the band plan
+  will be centred again from it.
+
+## Plots
+
+- `doc/img/tuning_curves.png`: tuning curves of the bands (bench blocks).
+- `doc/img/lock_transient.png`: lock transient at tt (loop bench).
+- `doc/img/phase_noise.png`: phase noise by source at tt, from the jitter estimate.
