@@ -35,7 +35,6 @@ DRIFT_LIMIT = 0.002
 SWITCH_LATE = 10e-9
 DECKS = Path(__file__).resolve().parent
 BIAS_NODE = "xreg.nbias"
-LEAD_NODE = "xreg.lead"  # compensation capacitor's inner plate, behind the zero resistor
 PASS_CURRENT = "@m.xvco.xmp.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
@@ -228,9 +227,6 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
         "SPG gate gate_preset hold 0 preset_switch",
         ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13",
         f".ic v({BIAS_NODE})={nbias:.4f}",
-        "* The compensation capacitor starts charged to vdd less the pass gate, so the zero resistor",
-        "* carries no current at the release and the gate does not jump.",
-        f".ic v({LEAD_NODE})={gate - vdd:.4f}",
         "",
         ".options method=trap",
         ".control",

@@ -8,34 +8,25 @@ XBK nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 
 * OTA
 XT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-* The input pair's flicker reaches vreg unfiltered, so its area is eight times what the gain needs.
-* A longer pair raised the tail at ss and V_mid + 0.1 V and cost bandwidth there.
-XI1 mirror vreg tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-XI2 gate vctrl tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-* LVT loads at the pass device's current density, so the output rests near the mirror voltage.
-* Kept small: larger loads put the mirror pole near the crossover at ff.
+XI1 mirror vreg tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XI2 gate vctrl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* LVT loads at the pass device's current density, so the output rests near the mirror voltage
 XL1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.363 as=0.363 pd=3.08 ps=3.08 m=1
 XL2 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.363 as=0.363 pd=3.08 ps=3.08 m=1
 
 * COMPENSATION
-* The pass gate is the dominant pole, tied to vdd so that the gate follows supply ripple.
-* The series resistor adds a zero below the vreg pole, which the loop needs at ff and -40 C,
-* where the pass device's gain is highest.
-XCC vdd lead sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
-XRZ gate lead vss sky130_fd_pr__res_high_po w=0.69 l=4
+* The pass gate is the dominant pole, tied to vdd so that the gate follows supply ripple
+XCC vdd gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
 
 * POWER DOWN
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1
 XNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
 XPU gate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* Sinks the pass device's leakage, which held vreg near 0.4 V at ss and 125 C and kept the ring running
-XPD vreg pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
 
 * WIRE ESTIMATES
 CWB nbias vss 3f
 CWT tail vss 2f
 CWM mirror vss 3f
 CWG gate vss 5f
-CWZ lead vss 2f
 CWP pdb vss 2f
 .ends regulator

@@ -277,3 +277,13 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   the bypass opened before the capacitor had caught up, and the rest settled through the resistor
   with a 10 µs time constant. Fixed with 3 pF behind 3.5 MΩ and a bypass that opens 0.85 µs
   after pd falls (1.3 µs at ss, 125 °C). vmid then starts within 0.72 µs at both.
+
+## Regulator, withdrawn change
+
+- The larger input pair with a zero resistor in series with the compensation capacitor cut the
+  regulator's noise share from 7.3 to 3.9 ps at tt, but the ring sweep then failed its own settling
+  check at tt and ss (the period still moved 0.2 to 0.4% after the preset release). The
+  capacitor's inner plate starts from the supply ramp far from its operating level and kicks the
+  pass gate at the release. Presetting that node from the unloaded operating point made ss worse.
+  The change was withdrawn for this revision, so the first-cut regulator stands, and its noise
+  stays in the jitter estimate.
