@@ -28,9 +28,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
 
 # TRIP SEARCH
-HOLD_START_RATIO = 0.937  # w2 over Vw, settled at tt, 9.5 ns after a rising reference edge
-HOLD_DRIFT_LIMIT = 0.4e-3  # 0.1 mV at the trip points
-SETTLE_CYCLES = 25
+SETTLE_CYCLES = 70
 TRACK_CYCLES = 20
 STEP_DECAY = 0.8  # tracker step shrink a cycle, from 2 mV to 0.02 mV
 STAIR_CYCLES = 16
@@ -164,16 +162,11 @@ def trip_search(session, iwin_ua, nominal_mv):
     vdd = session.corner.vdd
     data = session.workdir / "window_trip.txt"
     data.unlink(missing_ok=True)
-    hold_start = HOLD_START_RATIO * nominal_mv * 1e-3 / STEP_RATIO
-    body = deck_body("window_trip", iwin=iwin_ua * 1e-6, nominal=nominal_mv * 1e-3, hold_start=hold_start,
-                     settle=SETTLE_CYCLES, track=TRACK_CYCLES, step_decay=STEP_DECAY, stair=STAIR_CYCLES,
-                     stair_step=STAIR_STEP_MV * 1e-3)
+    body = deck_body("window_trip", iwin=iwin_ua * 1e-6, nominal=nominal_mv * 1e-3, settle=SETTLE_CYCLES,
+                     track=TRACK_CYCLES, step_decay=STEP_DECAY, stair=STAIR_CYCLES, stair_step=STAIR_STEP_MV * 1e-3)
     figures = session.run("window_trip", body)
     if not 1.0 < figures.get("vmid_v", 0.0) < 1.7:
         raise MeasurementError(f"vmid {figures.get('vmid_v')} V before the search: the bias did not start")
-    drift = figures.get("hold_last", np.nan) - figures.get("hold_first", np.nan)
-    if not abs(drift) < HOLD_DRIFT_LIMIT:
-        raise MeasurementError(f"w2 moved {drift * 1e3:.2f} mV over the staircases: the hold had not settled")
     t, columns = read_wrdata(data)
     if len(columns) != 4:
         raise SimulationError(f"{data} holds {len(columns)} waveforms, not 4")

@@ -5,9 +5,7 @@
 .param period=20n
 .param ramp=3n
 .param pdoff=40n
-.param hold_start=83.2m
-.param settle=25
-.param release=8
+.param settle=70
 .param track=20
 .param first_step=2m
 .param step_decay=0.8
@@ -68,15 +66,6 @@ BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(a
 RCTRL ctrlsource vctrl 200
 CCTRL vctrl vss 1p
 
-* HOLD PRECHARGE
-* The 8 pF hold on w2 settles with a time constant near 13 cycles. The bench holds it at its
-* settled tt level until late in a compare phase well after pd falls, when no switch moves w2,
-* so the search does not wait 70 cycles for it.
-VHOLDLEVEL holdlevel 0 {hold_start}
-VHOLDGATE holdgate 0 PWL(0 1 {release*period+9.5n} 1 {release*period+9.6n} 0)
-SHOLD xwin.w2 holdlevel holdgate 0 holdswitch
-.model holdswitch sw vt=0.5 vh=0 ron=10 roff=1e12
-
 XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
 CLO lo vss 5f
@@ -84,8 +73,6 @@ CLO lo vss 5f
 .options method=trap
 .tran 100p {stop} 0 200p uic
 .meas tran vmid_v avg v(vmid) from={(settle-5)*period} to={settle*period}
-.meas tran hold_first find v(xwin.w2) at={(hi_start+track)*period+9.5n}
-.meas tran hold_last find v(xwin.w2) at={(lo_start+track+2*stair)*period+9.5n}
 .control
 set num_threads=1
 set numdgt=12
