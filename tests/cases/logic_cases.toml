@@ -22,7 +22,7 @@ reference_stops = [{event = "reference_stop", at_us = 97.0, length_us = 0.4}]
 name = "no_band"
 corner = "tt"
 stop_us = 18.5
-ring_scale = 1.3
+ring_scale = 1.6  # code 0 near 690 MHz at V_mid with the centred ring, so no band reaches 800 MHz
 writes = [
   {event = "start", at_us = 0.4, register = "CTRL", data = 1},
   {event = "bypass", at_us = 17.0, register = "CTRL", data = 3},

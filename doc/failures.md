@@ -287,3 +287,9 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   pass gate at the release. Presetting that node from the unloaded operating point made ss worse.
   The change was withdrawn for this revision, so the first-cut regulator stands, and its noise
   stays in the jitter estimate.
+
+## Logic bench
+
+- The calibration that can't succeed locked after the ring was centred for ss. The case slowed
+  every ring period by 1.3, which left code 0 near 850 MHz at tt, still above 800 MHz. It now
+  slows the ring by 1.6 (code 0 near 690 MHz).

@@ -170,7 +170,7 @@ the detector would pull them in.
 | restart_locked | sequence | as for the RATIO write, with n kept at 12 |
 | reference_stop | sequence | loss_of_lock set and gate_en and lock low before the reference returns, loss_of_lock sticky, lock again afterwards |
 | power_down_from_lock | sequence | loss_of_lock cleared by writing 1, pd rises 2.00 ± 0.05 reference cycles after gate_en falls, no loss_of_lock |
-| no_band_fits | no_band | every ring period 1.3 times the model's: no_band_fits and loss_of_lock set, the gate never opens, bypass asserts with `ref_on` running |
+| no_band_fits | no_band | every ring period 1.6 times the model's: no_band_fits and loss_of_lock set, the gate never opens, bypass asserts with `ref_on` running |
 | window_offset_lowest_gain | offset | both trip points moved 1.5 mV the same way, Kpd at the lowest of the model's three temperatures, 27 to 125 °C over 20 µs after lock: no reverse band step, lock held, no loss_of_lock |
 | closing_phase_slow | closing | ss parameters with the ring scaled so that code 0 runs 0.5% slow of 800 MHz at V_mid, N = 16, reference shifted by −18, −9, 0, 9 and 18 ns at each closing: the search ends at code 0, lock, no no_band_fits or loss_of_lock |
 
