@@ -20,106 +20,95 @@ its window, which keeps the static phase error bounded as temperature pulls the 
 
 ## Status
 
-The ten analog blocks are first-cut transistor schematics, and the loop is closed on them at the
-typical corner with preset codes. The logic, the fitted phase-domain model, the drawn ring and the
-other corners' loop are not built yet. Every row of the specification that is not met, and every
-part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
+The ten analog blocks are transistor schematics, the logic is SystemVerilog with its reset test and
+its bench around the model, and the phase-domain model is fitted per corner from the block benches.
+The ring's bands are centred for the slow corner, the pump gives Kpd of at least 14 mV/ns, and the
+loop is closed on transistors at tt, ss and ff in the specification's two-run form. The OpenROAD
+flow of the logic and the drawn ring are not built yet. Every row that is not met, and every part
+not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/aitra.toml` of this revision, made by
-`bash .ci/run` on a clean clone on 2026-12-20 (8 cores). Every figure is from the schematic:
-first-cut transistors with junction areas and estimated wire loads, no extraction. Rows marked
-pending stand in `signoff/pending` with their reasons.
+The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
+a clean clone on 2026-12-20 (8 cores), unless a row says otherwise. Every figure is from the
+schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
+model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
+limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-Transistor loop at tt (1.8 V, 27 °C), N = 16, preset band from the bench's own ring sweep, 1 ns
-start error, 20 fF load (bench `loop`):
+Highlights of that run:
 
-| figure | limit | tt |
-|---|---|---|
-| settled lock (1 = locked) | 1 | 1 |
-| static phase error at the detector (ns) | ±1.8 | -0.24 |
-| reference spur at 50 MHz offset (dBc) | ≤ -32 | -48.9 |
-| supply power at 800 MHz (mW) | ≤ 14 | 2.27 |
-| preset band and its rate at V_mid (MHz) | | 12, 801.8 |
-| start error after the hold release (ns) | about 1 | 1.01 |
-| vctrl ripple (mV peak to peak) | | 2.9 |
-| run time of the bench at tt (minutes) | | 42 |
+| figure | limit or plan | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | see results | 860.4 | see results | schematic, bench blocks |
+| band range at V_mid, lowest over temperature | plan ≥ 2.15 | see results | 2.18 | see results | schematic, bench blocks |
+| largest band step in use (%) | plan ≤ 2.0 | see results | 1.85 | see results | schematic, bench blocks |
+| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 17.11 | 14.98 | see results | schematic, bench blocks |
+| G = Kv·Kpd (10⁶/s) | plan 10.5 to 16.5 | 14.9 to 17.5 | 12.8 to 17.2 | see results | schematic, bench blocks |
+| bandwidth over N (MHz) | 2 to 5 | 4.36 to 4.58 | 3.81 to 4.31 | see results | model |
+| peaking (dB) | ≤ 1.5 | 0.67 | 0.47 | see results | model |
+| cold start, worst N (µs) | ≤ 20 | 14.39 | 14.37 | see results | model with the logic |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.34 | 1.37 | see results | model with the logic |
+| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 17.5 (pending) | | | model estimate |
+| vmid move while preset (mV) | ≤ 1 | 0.00001 | | | schematic, detector bench |
 
-At ss (1.71 V, 125 °C) the same run locks (1), but its fastest band runs at 756 MHz at V_mid, so
-the loop settles 6.0 ns off with a -30.9 dBc spur. These rows stand in the pending list until the
-ring gets more range. At ff (1.89 V, -40 °C) the loop simulation ran past its 3300 s limit
-(over 53 CPU minutes), so no ff loop figure exists. The ff loop stands in the pending list until
-the specification's two-run form replaces it there.
+G runs above the plan's 16.5·10⁶/s at tt and ss in the bands with the highest Kv, which the
+bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 15.5 ps, regulator
+6.7 ps, filter kT/C 4.1 ps, ring 1.7 ps and pump 0.7 ps. A 15 kHz filter on the generated V_mid with a
+start-up bypass brought the V_mid share to 2.0 ps in a separate run of the jitter bench, but it slows
+V_mid's start to about 0.7 µs, which the loop bench's short transistor run can't absorb yet, so it is
+not in this revision.
 
-The whole check took over 80 minutes of wall time on 8 cores, beyond the 60 minutes aimed at:
-signoff starts the three loop runs (38 minutes and more each) only after the block benches
-(22 to 29 minutes each).
+The loop bench runs the specification's two-run form at every corner, because the whole transistor
+loop with its step and trip ramps takes over 30 CPU minutes a corner. At ss it locked (18.2 ps of
+drift over the last 20 cycles) with a static error of +0.18 ns, a spur of -45.1 dBc, 2.20 mW, and
+7.6% between the model's and the transistors' response to a 1 ns step. Its error at the upper trip
+point, with the band-switch hit of 0.25 ns added, reads 1.93 ns against 1.8, which stands in the
+pending list. The tt and ff loop figures are in `doc/results.md`.
 
-Blocks (bench `blocks`, oscillator figures worst over -40, 27 and 125 °C at each corner's process
-and supply):
+The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) ran once on 2026-12-20 on
+the circuits of that afternoon, before the ring's last centring: locked, phase error -0.225 ns, spur
+-51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU minutes.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| slowest band at V_mid − 0.1 V (MHz) | ≤ 600 | 486.8 | 458.0 | 520.7 |
-| fastest band at V_mid + 0.1 V (MHz) | ≥ 800 | 899.9 | 808.3 | 1012.8 |
-| largest band step (%) | ≤ 6 | 1.72 | 1.55 | 1.80 |
-| least tuning of a band (%) | ≥ 9 | 14.2 | 12.6 | 12.1 |
-| least overlap (steps) | ≥ 0.5 | 7.3 | 7.9 | 6.6 |
-| band reversals | 0 | 0 | 0 | 0 |
-| gap in 600 to 800 MHz within the window (%) | 0 | 0 | 5.2 (pending) | 0 |
-| band range at V_mid (ratio) | plan: 2.2 | 1.97 | 1.87 | 2.03 |
-| Kv at V_mid (1/V) | plan: ≤ 1.25 | 0.72 to 0.93 | 0.71 to 0.87 | 0.64 to 0.88 |
-| Kpd (mV/ns) | plan: ≥ 8 | 12.1 | 11.2 | 12.0 |
-| loop gain G = Kv·Kpd (10⁶/s) | plan: 10 to 13 | 8.7 to 11.2 | 8.0 to 9.8 | 7.6 to 10.6 |
-| divider miscounts, N = 12 to 16 | 0 | 0 | 0 | 0 |
-| end of the filter's reset phase (ns) | ≤ 17 | 14.3 | 15.7 | 13.3 |
-| filter offset (mV) | ±0.5 | -0.24 | 0.16 | -0.48 |
-| regulator rejection at 1 MHz (dB) | stretch ≥ 20 | 34.8 | 29.9 | 36.3 |
+That CI run started at 17:08 and its loop benches, the longest, took about 58 minutes each beside
+the other benches. CI now runs well past the 45 minutes that the plan aims at, and near 300 CPU
+minutes against about 150 (.ci/run prints both figures at its end), so a 2-core machine would not
+finish it within 120 minutes. The loop bench refits the model at its corner for the step
+comparison, and the window bench takes about 3 CPU minutes a mismatch sample; both are the first
+places to cut.
 
-Output and modes (benches `outbuf` and `modes`):
-
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| runt pulses over gate, bypass and pd toggles | 0 | 0 | 0 | 0 |
-| output edges with the gate closed | 0 | 0 | 0 | 0 |
-| bypass errors, from power-down and with the ring running | 0 | 0 | 0 | 0 |
-| power-down current (µA) | ≤ 10 at tt | 6.4 | 7.4 | 53.8 |
-| window comparator trip error over 20 mismatch samples (mV) | ≤ 1.5 | 0.75 to 2.95, three samples unmeasured (pending) | | |
-
-The power-down current includes `ref_on`, which keeps running for the logic. At ff (-40 °C) the
-53.8 µA is not judged, because the specification gives this row at tt, but it is far above the
-tt figure and not yet explained.
-
-The model rows (cold start, bandwidth, peaking, jitter, temperature ramp and the model's
-agreement with the transistors) wait for the fitted model, and the logic rows wait for the logic.
-The charts in `doc/img/` (tuning curves and the lock transient at tt) are drawn by `doc/plots.py`
-from that run's bench folders.
 
 ## Set-up
 
-The project needs the tools of this machine's kind: ngspice 45, OpenVAF, Icarus Verilog, the
+The project needs the tools of this machine's kind: ngspice 45, OpenVAF, Icarus Verilog, Verilator,
+Yosys with read_slang, the
 SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the
 sign-off command. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` has every failing item on the pending list.
 
 ```
-make loop    # the transistor loop at the typical corner, with its figures
-make ci      # the whole check: tests, then signoff on each configuration, then the pending list
+make loop    # the whole transistor loop at the typical corner, with its figures
+make ci      # the whole check: lint, tests, then signoff on each configuration, then the pending list
 ```
 
 `make test` runs the pytest suite of the measurements and the model. `make blocks`, `make modes`
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
-`make behavioural` closes the loop on the behavioural blocks of `model/`.
+`make loop-two-run` runs the loop bench as CI does. `make behavioural` closes the loop on the
+behavioural blocks of `model/`. `make lint`, `make reset` and `make logic` check the logic,
+`make model-fit` and `make model-runs` fit and run the model at a corner, `make jitter` runs the
+jitter estimate and draws its plot, and `make crossings` runs each block's shortest bench at the
+crossings of process, supply, temperature and parasitics that the corners leave out (recorded in
+`doc/crossings.md`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `aitra_pll` |
-| `model/` | behavioural blocks (Verilog-A and XSPICE) with the same ports |
-| `benches/` | the bench scripts that signoff runs, one module a block |
-| `aitra/` | simulation runner, measurements and the discrete-time loop model |
+| `rtl/` | the logic (SystemVerilog) and its co-simulation wrapper |
+| `model/` | the phase-domain model, its fitted typical parameters, and behavioural blocks with the same ports as the cells |
+| `benches/` | plain ngspice decks and the Python that runs and reads them, one module a block |
+| `aitra/` | simulation runner, measurements, the model fit, the jitter estimate and the discrete-time loop |
+| `tests/` | pytest of the measurement code, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet notes, design review table, failure log and plots |
+| `doc/` | datasheet, results, logic and model notes, design review table, failure log, crossings and plots |
