@@ -63,7 +63,9 @@ loop with its step and trip ramps takes over 30 CPU minutes a corner. At ss it l
 drift over the last 20 cycles) with a static error of +0.18 ns, a spur of -45.1 dBc, 2.20 mW, and
 7.6% between the model's and the transistors' response to a 1 ns step. Its error at the upper trip
 point, with the band-switch hit of 0.25 ns added, reads 1.93 ns against 1.8, which stands in the
-pending list. The tt and ff loop figures are in `doc/results.md`.
+pending list. At tt it locked (6.1 ps of drift) with a static error of -0.31 ns, a spur of -48.7 dBc,
+2.47 mW, trip-point errors of +1.65 and -1.71 ns with the hit added, and 9.4% between model and
+transistors on the step. The ff loop figures are in `doc/results.md`.
 
 The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) ran once on 2026-12-20 on
 the circuits of that afternoon, before the ring's last centring: locked, phase error -0.225 ns, spur
