@@ -67,8 +67,9 @@ pending list. At tt it locked (6.1 ps of drift) with a static error of -0.31 ns,
 2.47 mW, trip-point errors of +1.65 and -1.71 ns with the hit added, and 9.4% between model and
 transistors on the step. The ff loop figures are in `doc/results.md`.
 
-The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) ran once on 2026-12-20 on
-the circuits of that afternoon, before the ring's last centring: locked, phase error -0.225 ns, spur
+The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) ran once on 2026-12-20 at
+about 15:25 UTC, on the circuits then in the work tree while the ring was being centred, so it
+predates this revision's ring: locked, phase error -0.225 ns, spur
 -51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU minutes.
 
 That CI run started at 17:08 and its loop benches, the longest, took about 58 minutes each beside
