@@ -49,8 +49,9 @@ def read_rows(folder):
 
 
 def read_bench(folder, bench, corner):
-    log = folder / "spec" / bench / corner / "run.log"
-    if not log.exists():
+    logs = [folder / "spec" / bench / corner / name for name in ("command.log", "run.log")]
+    log = next((path for path in logs if path.exists()), None)
+    if log is None:
         return {}
     figures = {}
     for line in log.read_text(errors="replace").splitlines():

@@ -35,6 +35,15 @@ schematic (transistors with junction areas and estimated wire loads, no extracti
 model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
 limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
+In that run the ff blocks bench and the ff loop bench stopped in the window measurement (the hold
+of the trip bench, precharged at its tt level, had not settled at ff), and the failed-calibration case
+of the logic bench still slowed the ring too little to fail the centred ring. Both were mended
+afterwards: the trip bench no longer precharges the hold, and the case slows the ring by 1.6. The
+blocks bench at ff was then run alone with `signoff sim signoff/aitra.toml blocks --corner ff`, and
+met every row (range 463 to 1155 MHz, largest step 2.53%, bandwidth 4.38 to 4.47 MHz, peaking
+0.70 dB, cold start 14.4 µs, ramp 1.34 ns). The logic bench, run alone with `signoff sim`, failed 0 of
+13 cases. No ff loop figure of this revision exists yet.
+
 Highlights of that run:
 
 | figure | limit or plan | tt | ss | ff | source |
