@@ -81,10 +81,9 @@ about 15:25 UTC, on the circuits then in the work tree while the ring was being 
 predates this revision's ring: locked, phase error -0.225 ns, spur
 -51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU minutes.
 
-That CI run started at 17:08 and its loop benches, the longest, took about 58 minutes each beside
-the other benches. CI now runs well past the 45 minutes that the plan aims at, and near 300 CPU
-minutes against about 150 (.ci/run prints both figures at its end), so a 2-core machine would not
-finish it within 120 minutes. The loop bench refits the model at its corner for the step
+That CI run took 93 wall minutes and 467.7 CPU minutes (.ci/run prints both at its end), against
+the plan's aim of 45 minutes and about 150 CPU minutes, so a 2-core machine would not finish it within
+120 minutes. Its loop benches, the longest, took 58 to 63 minutes each beside the other benches. The loop bench refits the model at its corner for the step
 comparison, and the window bench takes about 3 CPU minutes a mismatch sample; both are the first
 places to cut.
 
