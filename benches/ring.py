@@ -1,7 +1,6 @@
 """Oscillator bands: regulator and ring over every code, three control voltages and three temperatures."""
 
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra.sim import ROOT, CELLS, Session, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings  # noqa: E402
+from detector import deck_body  # noqa: E402
 
 VMID = 1.4
 SPAN = 0.1
@@ -382,26 +382,7 @@ def measure(session, vmid=None, window_mv=13.0, temps=TEMPERATURES, voltages=tup
 
 # BAND SWITCH
 
-def deck_text(name, **values):
-    """A bench deck from benches/ with .param defaults replaced, without the includes that the session supplies."""
-    path = DECKS / f"{name}.sp"
-    if not path.exists():
-        raise SimulationError(f"bench deck missing: {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise SimulationError(f"{path} has no title line")
-    body, missing = [], set(values)
-    for line in lines[1:]:
-        if line.startswith(".include") or line.strip().lower() == ".end":
-            continue
-        match = re.match(r"\.param (\w+)=", line)
-        if match and match.group(1) in values:
-            line = f".param {match.group(1)}={values[match.group(1)]:.9g}"
-            missing.discard(match.group(1))
-        body.append(line)
-    if missing:
-        raise SimulationError(f"{path} has no parameter {', '.join(sorted(missing))}")
-    return "\n".join(body)
+deck_text = deck_body
 
 
 def switch_hit(t_switch, before, after, late=SWITCH_LATE):
