@@ -1,7 +1,6 @@
 """Regulator into the running ring: closed-loop bandwidth and supply rejection."""
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra.sim import ROOT, Session, SimulationError, pool_size, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, checked, frequency  # noqa: E402
+from loop import ring_core_library  # noqa: E402
 
 VMID = 1.4
 BASE = 5e6
@@ -222,16 +222,6 @@ def bias_current(session):
     if "bias_current" not in printed:
         raise SimulationError(f"{name}: no current measured")
     return -printed["bias_current"]
-
-
-def ring_core_library(session):
-    target = session.workdir / "ring_core.osdi"
-    partial = session.workdir / f"ring_core.{os.getpid()}.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or not partial.exists():
-        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
-    os.replace(partial, target)
 
 
 def load_step(session, fit, ring, code=LOAD_CODE):
