@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra.sim import ROOT, Session, SimulationError, pool_size, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, checked, frequency  # noqa: E402
