@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop loop-two-run blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all loop loop-two-run blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -35,6 +35,9 @@ model-fit: model
 
 model-runs: model
 	$(PYTHON) benches/model.py
+
+model-pump: model
+	$(PYTHON) benches/model_pump.py
 
 jitter:
 	$(PYTHON) benches/jitter.py
