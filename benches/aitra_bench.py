@@ -172,10 +172,13 @@ def loop(session, figures):
     if form == "whole":
         figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))
     elif form == "two-run":
-        result = bench("loop").run_two(session, ring["table"], band, vmid, gain, hit_ns)
+        # the model's block runs go beside the loop runs, which need nothing from them
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
+            result = bench("loop").run_two(session, ring["table"], band, vmid, gain, hit_ns)
+            params_path, fitted = fit_job.result()
         response = result.pop("step_response")
         figures.update(result)
-        params_path, fitted = corner_fit(session, ring["table"], vmid)
         figures.update(fitted)
         figures.update(model_comparison(session, band, response, params_path))
     else:

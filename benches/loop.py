@@ -5,12 +5,13 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from aitra.loop import (average_power_mw, errors_between, held_flag_error, lock_figures, shrinking,
                         spur_dbc, step_record)
-from aitra.sim import ROOT, SimulationError, read_wrdata
+from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
 
 BENCHES = ROOT / "benches"
@@ -23,7 +24,7 @@ START_ERROR = 1e-9
 PRESET_AFTER_EDGE = 17.5e-9  # after the slave phase, so the first compared edge sees a clean vp
 SETTLE_CYCLES = 25  # a 1 ns start decays to a few ps at the slow corner
 LOCK_CYCLES = 20
-WINDOW_CYCLES = 12
+WINDOW_CYCLES = 10
 MID_CYCLE = 5e-9            # stimulus changes land here, away from the reference edges
 STEP_SIZE = 1e-9
 STEP_CYCLES = 15
@@ -201,8 +202,9 @@ def step_figures(session, run, offsets, response, size):
 SETTLING_STEP_CYCLES = 16
 SETTLING_RAMP_CYCLES = 32
 SETTLING_TSTEP = 400e-12  # 50 steps a reference cycle
-TRANSISTOR_SETTLE_CYCLES = 10  # the control line starts a few mV off and corrects within about four cycles
-MOVE_CYCLES = 6
+TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
+TRIP_SETTLE_CYCLES = 10
+MOVE_CYCLES = 5
 FAR = 1.0  # a stimulus time past every run's end
 
 
@@ -240,41 +242,42 @@ def ring_core_library(session):
     return target
 
 
-def run_settling(session, fit, gain, hit_ns, ratio=RATIO):
-    """Settling run: transistors but for the ring, level shifter and divider; window, step and trips."""
-    vdd = session.corner.vdd
+def settling_params(fit, ratio):
+    """Parameters shared by the settling and trip decks, with every stimulus past the run's end."""
+    params = dict(fit)
     div_first = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY + START_ERROR
-    preset_release = reference_edge(START_CYCLES) + PRESET_AFTER_EDGE
+    params.update({
+        "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START, "run_at": div_first - 0.25 * PERIOD,
+        "div_first": div_first, "preset_release": reference_edge(START_CYCLES) + PRESET_AFTER_EDGE,
+        "check_at": reference_edge(START_CYCLES), "step_at": FAR, "step_size": STEP_SIZE,
+        "hi_at": FAR, "hi_offset": 0.0, "hi_wait": 1e-9, "hi_slope": 0.0, "hi_length": 1e-9,
+        "lo_at": 2 * FAR, "lo_offset": 0.0, "lo_wait": 1e-9, "lo_slope": 0.0, "lo_length": 1e-9,
+        "tstep": SETTLING_TSTEP,
+    })
+    return params
+
+
+def settling_deck(session, name, params):
+    printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
+                               outputs={"loop_settling.txt": f"{name}.txt"},
+                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
+    figures = start_checked(printed, name.replace("loop_", ""))
+    t, waves = read_wrdata(session.workdir / f"{name}.txt")
+    wave = dict(zip(SETTLING_PROBES, waves))
+    np.savez_compressed(session.workdir / f"{name}_waves.npz", t=t, **wave)
+    vdd = session.corner.vdd
+    return figures, t, wave, crossings(t, wave["ref"], vdd / 2), crossings(t, wave["div"], vdd / 2)
+
+
+def run_settling(session, fit, ratio=RATIO):
+    """Settling run: transistors but for the ring, level shifter and divider; lock window and 1 ns step."""
     window_from = reference_edge(START_CYCLES + 1 + SETTLE_CYCLES)
     step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + LOCK_CYCLES
     step_at = reference_edge(step_cycle) + MID_CYCLE
-    hi_cycle = step_cycle + SETTLING_STEP_CYCLES + 1
-    ramp = TRIP_WAIT_CYCLES + SETTLING_RAMP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, SETTLING_RAMP_CYCLES)
-    lo = trip_schedule(hi_cycle + ramp, gain, -1, SETTLING_RAMP_CYCLES)
-    stop = reference_edge(hi_cycle + 2 * ramp)
+    params = settling_params(fit, ratio)
+    params.update({"step_at": step_at, "stop": reference_edge(step_cycle + SETTLING_STEP_CYCLES + 1)})
+    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_settling", params)
 
-    # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
-    # reference offset that moves the error the same way.
-    params = dict(fit)
-    params.update({
-        "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START, "run_at": div_first - 0.25 * PERIOD,
-        "div_first": div_first, "preset_release": preset_release, "check_at": reference_edge(START_CYCLES),
-        "step_at": step_at, "step_size": STEP_SIZE,
-        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
-        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
-        "stop": stop, "tstep": SETTLING_TSTEP,
-    })
-    ring_core_library(session)
-    printed = session.run_deck("loop_settling", BENCHES / "loop_settling.sp", params,
-                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
-    figures = start_checked(printed, "settling")
-    t, waves = read_wrdata(session.workdir / "loop_settling.txt")
-    wave = dict(zip(SETTLING_PROBES, waves))
-    np.savez_compressed(session.workdir / "loop_settling_waves.npz", t=t, **wave)
-
-    ref_edges = crossings(t, wave["ref"], vdd / 2)
-    div_edges = crossings(t, wave["div"], vdd / 2)
     window_to = window_from + LOCK_CYCLES * PERIOD
     figures.update(lock_figures(ref_edges[ref_edges <= window_to + 0.5 * PERIOD], div_edges, cycles=LOCK_CYCLES))
     inside = (t >= window_from) & (t <= window_to)
@@ -282,13 +285,37 @@ def run_settling(session, fit, gain, hit_ns, ratio=RATIO):
     figures["vmid_v"] = float(np.mean(wave["vmid"][inside]))
     figures["vreg_v"] = float(np.mean(wave["vreg"][inside]))
     figures["settling_vctrl_ripple_mv"] = float(np.ptp(wave["vctrl"][inside])) * 1e3
-    first = first_edge_after(div_edges, div_first - 0.5 * PERIOD)
+    first = first_edge_after(div_edges, params["div_first"] - 0.5 * PERIOD)
     figures["start_error_ns"] = float(first - ref_edges[np.argmin(np.abs(ref_edges - first))]) * 1e9
 
     times, response = step_record(ref_edges, div_edges, step_at, 4, SETTLING_STEP_CYCLES)
     figures.update(step_figures(session, "settling", times - step_at, response, STEP_SIZE))
     figures["step_response"] = response
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, vdd / 2, hit_ns))
+    return figures
+
+
+def run_trips(session, fit, gain, hit_ns, ratio=RATIO):
+    """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
+
+    It runs beside the settling and transistor runs. The ramps begin after ten cycles, because each
+    jump is followed by its own wait and the figure needs the error only to tens of picoseconds.
+    """
+    hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
+    ramp = TRIP_WAIT_CYCLES + SETTLING_RAMP_CYCLES + 1
+    hi = trip_schedule(hi_cycle, gain, +1, SETTLING_RAMP_CYCLES)
+    lo = trip_schedule(hi_cycle + ramp, gain, -1, SETTLING_RAMP_CYCLES)
+
+    # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
+    # reference offset that moves the error the same way.
+    params = settling_params(fit, ratio)
+    params.update({
+        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
+        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
+        "stop": reference_edge(hi_cycle + 2 * ramp),
+    })
+    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_trips", params)
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, session.corner.vdd / 2,
+                                hit_ns))
     return figures
 
 
@@ -341,24 +368,33 @@ def ring_counts(t, ring, div_edges, start, stop, level):
 
 
 def run_two(session, table, band, vmid, gain, hit_ns, ratio=RATIO):
-    """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors."""
+    """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors.
+
+    The trip ramps run beside them from their own start.
+    """
     temp = session.corner.temp
     fit = ring_fit(table, temp, band)
-    settling = run_settling(session, fit, gain, hit_ns, ratio)
-    response = settling.pop("step_response")
-    transistor = run_transistor(session, band, fit["f_mid"], vmid, settling["phase_error_ns"] * 1e-9, ratio)
+    ring_core_library(session)
+    with ThreadPoolExecutor(max_workers=pool_size(2)) as pool:
+        trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, ratio)
+        settling = run_settling(session, fit, ratio)
+        response = settling.pop("step_response")
+        transistor = run_transistor(session, band, fit["f_mid"], vmid, settling["phase_error_ns"] * 1e-9, ratio)
+        trips = trips_job.result()
     record = transistor.pop("transistor_move_record_ns")
     print("# transistor run move record: " + " ".join(f"{value:+.3f}" for value in record) + " ns", file=sys.stderr)
 
     figures = {}
     figures.update(settling)
+    figures.update(trips)
     figures["settling_locked"] = settling["locked"]
     figures.update(transistor)
     both = settling["locked"] == 1.0 and transistor["transistor_correction_ok"] == 1.0
     figures["locked"] = 1.0 if both and transistor["transistor_count_errors"] == 0 else 0.0
     figures["transistor_start_offset_mv"] = (settling["vctrl_v"] - settling["vmid_v"]) * 1e3
     print("# settling run (transistors, ring, level shifter and divider behavioural): locked phase_error_ns "
-          "start_error_ns step_* trip_error_* phase_at_trip_* vctrl_v vmid_v vreg_v settling_*", file=sys.stderr)
+          "start_error_ns step_* vctrl_v vmid_v vreg_v settling_*; trip run (the same blocks from the same start): "
+          "trip_error_* phase_at_trip_* trips_*", file=sys.stderr)
     print("# transistor run (every block as transistors): spur_dbc power_mw vctrl_ripple_mv clk_out_mhz "
           "transistor_*; locked needs the settling lock, the count and the correction", file=sys.stderr)
     figures["step_response"] = response

@@ -293,3 +293,8 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The calibration that can't succeed locked after the ring was centred for ss. The case slowed
   every ring period by 1.3, which left code 0 near 850 MHz at tt, still above 800 MHz. It now
   slows the ring by 1.6 (code 0 near 690 MHz).
+
+## Loop bench, run time
+
+- The loop bench took 58 to 63 wall minutes a corner in the sign-off run of 085f7d9, led by the settling run (23 to 29 CPU minutes for 168 reference cycles) with the transistor run after it and the model's block runs after both. The trip ramps now run in their own deck from the same start, beside the settling and transistor runs, and the model's block runs go beside the loop runs. The transistor run settles 8 cycles and windows 10 in place of 10 and 12.
+- `signoff sim signoff/aitra.toml loop --corner ff` then took 43 wall minutes and 71.9 CPU minutes with four other designs simulating on the same 8 cores (settling run 12.7, trip run 20.0 and transistor run 21.0 CPU minutes). The trip run's extra start costs about 3 CPU minutes a corner. Every loop row held at ff in that run.
