@@ -131,16 +131,19 @@ XPDB pd pdb vdd vss wincomp_inv
 * V_MID BIAS
 * Constant-gm core: the replica current holds the ring's drive rather than a supply fraction.
 * LVT mirror: with standard PMOS the core ran out of headroom at ss, 1.71 V, -40 C.
-XBP1 na np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBP2 np np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBN1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN2 np na nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 ; 4:1 sets gm = 1/Rb
-XRB1 nr vss vss sky130_fd_pr__res_high_po w=0.35 l=10.77 ; 10 kohm
+* The core is eight equal copies in parallel, which keeps every bias voltage and the replica
+* current and cuts the core's noise on np, and so on vmid, by the square root of eight. With a
+* single copy the core put about 15 ps of the jitter estimate on vmid.
+XBP1 na np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XBP2 np np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XBN1 na na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XBN2 np na nr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 ; 4:1 sets gm = 1/Rb
+XRB1 nr vss vss sky130_fd_pr__res_high_po w=0.35 l=10.77 m=8 ; 10 kohm a copy
 XSU1 su1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSU2 st na su1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, so the kick stops once na passes about 0.3 V
 XSU3 st na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU4 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU5 np st na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; start-up kick
+XSU5 np st na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; start-up kick, four for the eight copies
 XBOFFN na pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBOFFP np pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -149,6 +152,11 @@ XBP3 vmid_ref np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; ring length, high current density
 XCR vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the replica
+* XBP3 alone slews vmid_ref for about 120 ns at ss, -40 C. XPC lifts it to a threshold below
+* vdd first and is cut off by more than 0.3 V once vmid_ref has settled (its 18 nA at ff, 125 C
+* lifts vmid by 0.5 mV). The LVT device leaked 5 mV onto vmid there. Its gate is pdb, so it
+* can't hold the replica on in power-down.
+XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * V_MID BUFFER
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
