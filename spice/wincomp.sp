@@ -162,11 +162,11 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
 * phase error. The buffer's output resistance times C_P times f_ref scales the loop gain down, so
 * it is kept under 1 kohm (11%). It also sinks the charge-pump current while the filter is preset.
-XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 ; about 190 uA, a mirror of the bias core that pd turns off with it
-XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; gm near 3 mS
-XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 0.25 V across at 1.71 V
-XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 ; about 220 uA, a mirror of the bias core that pd turns off with it
+XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
+XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 0.25 V across at 1.71 V
+XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.6 pF, dominant pole and reset reservoir
 
 * WINDOW CURRENT

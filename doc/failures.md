@@ -302,3 +302,7 @@ Measured at tt by the jitter bench with G = 16.3e6/s, Kpd 17.1 mV/ns, band 16 an
 - The core is now eight equal copies in parallel (resistor m = 8, XBN2 m = 32), which leaves every DC level and the replica current as they were. V_mid's share fell to 6.88 ps and the estimate to 10.79 ps (regulator 6.60, filter 4.72, ring 1.66, pump 0.69, reference 0.08 ps). Four copies with a doubled replica gave 8.7 ps from .noise, six copies 7.6 ps. The eight copies draw 155 µA more at tt and 27 °C (505 µA in the whole wincomp).
 - Eight copies with the first kick device settled at ss and -40 °C in 240 ns after the ramp (vmid within 1 mV, averaged over a reference cycle), against 220 ns before. Four kick devices gave 220 ns. The rest is XBP3's 20 µA slewing vmid_ref and its 1 pF for about 120 ns. An LVT follower from vdd onto vmid_ref (gate pdb) brought it to 140 ns but leaked into vmid_ref at ff, +1.1 mV at 27 °C and +5.1 mV at 125 °C. A standard-Vt follower settles in 160 ns at ss and -40 °C and lifts vmid by 0.5 mV at ff and 125 °C (18 nA), and it was kept.
 - After the change, vmid settles within 1 mV in 100 to 160 ns at tt, ss and ff at -40, 27 and 125 °C, and stays within 0.1 mV of its earlier values except at ff and 125 °C (1.3817 V against 1.3812 V). The buffer is unchanged, and its output resistance is 0.84 kΩ at tt and 27 °C but 1.08 kΩ at ss and -40 °C and 1.01 kΩ at ss and 27 °C, before and after. Open: a larger buffer tail would bring it under 1 kΩ at ss but moves the buffer's offset, and with it vmid.
+
+## V_mid buffer output resistance
+
+- The buffer's output resistance, from an AC current into vmid with the reference held low, was 1.08 kΩ at ss and -40 °C and 1.01 kΩ at ss and 27 °C, over the 1 kΩ that keeps the loop-gain loss near 11%. The buffer is now 1.25 times wider throughout (tail m = 20, pair and loads 25 µm), so every current density and the buffer's offset stay put. It reads 0.86 kΩ at ss and -40 °C, 0.68 kΩ at tt and 27 °C and 0.56 kΩ at ff, with under 1% of peaking up to 3 GHz. vmid moved by 0.1 mV or less at tt, ss and ff at -40, 27 and 125 °C, still settles within 1 mV in 100 to 160 ns, and the V_mid share of the jitter estimate stays at 6.88 ps. The wincomp cell draws 549 µA at tt and 27 °C (349 µA before the eight-copy core), and 12.6 nA in power-down.
