@@ -301,7 +301,7 @@ Measured at tt by the jitter bench with G = 16.3e6/s, Kpd 17.1 mV/ns, band 16 an
 - An RC of about 800 kΩ (res_high_po, 862 µm) and 1 pF on XBP3's gate, bypassed by a transmission gate until a timer (an na-driven sink on 0.25 pF) ran out, gave a V_mid share of 6.5 ps from .noise. With the capacitor to vdd the core could not pull np down through the bypass, and vmid was still at 0.2 V 400 ns after the ramp at tt. With it to vss the timer ran out at 128 ns with npf 12.6 mV from np, and the rest settled through the 0.8 µs RC, so vmid sat 17.5 mV high at 250 ns. Not kept.
 - The core is now eight equal copies in parallel (resistor m = 8, XBN2 m = 32), which leaves every DC level and the replica current as they were. V_mid's share fell to 6.88 ps and the estimate to 10.79 ps (regulator 6.60, filter 4.72, ring 1.66, pump 0.69, reference 0.08 ps). Four copies with a doubled replica gave 8.7 ps from .noise, six copies 7.6 ps. The eight copies draw 155 µA more at tt and 27 °C (505 µA in the whole wincomp).
 - Eight copies with the first kick device settled at ss and -40 °C in 240 ns after the ramp (vmid within 1 mV, averaged over a reference cycle), against 220 ns before. Four kick devices gave 220 ns. The rest is XBP3's 20 µA slewing vmid_ref and its 1 pF for about 120 ns. An LVT follower from vdd onto vmid_ref (gate pdb) brought it to 140 ns but leaked into vmid_ref at ff, +1.1 mV at 27 °C and +5.1 mV at 125 °C. A standard-Vt follower settles in 160 ns at ss and -40 °C and lifts vmid by 0.5 mV at ff and 125 °C (18 nA), and it was kept.
-- After the change, vmid settles within 1 mV in 100 to 160 ns at tt, ss and ff at -40, 27 and 125 °C, and stays within 0.1 mV of its earlier values except at ff and 125 °C (1.3817 V against 1.3812 V). The buffer is unchanged, and its output resistance is 0.84 kΩ at tt and 27 °C but 1.08 kΩ at ss and -40 °C and 1.01 kΩ at ss and 27 °C, before and after. Open: a larger buffer tail would bring it under 1 kΩ at ss but moves the buffer's offset, and with it vmid.
+- After the change, vmid settles within 1 mV in 100 to 160 ns at tt, ss and ff at -40, 27 and 125 °C, and stays within 0.1 mV of its earlier values except at ff and 125 °C (1.3817 V against 1.3812 V).
 
 ## V_mid buffer output resistance
 
