@@ -298,3 +298,16 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 
 - The loop bench took 58 to 63 wall minutes a corner in the sign-off run of 085f7d9, led by the settling run (23 to 29 CPU minutes for 168 reference cycles) with the transistor run after it and the model's block runs after both. The trip ramps now run in their own deck from the same start, beside the settling and transistor runs, and the model's block runs go beside the loop runs. The transistor run settles 8 cycles and windows 10 in place of 10 and 12.
 - `signoff sim signoff/aitra.toml loop --corner ff` then took 43 wall minutes and 71.9 CPU minutes with four other designs simulating on the same 8 cores (settling run 12.7, trip run 20.0 and transistor run 21.0 CPU minutes). The trip run's extra start costs about 3 CPU minutes a corner. Every loop row held at ff in that run.
+
+## V_mid bias noise
+
+Measured at tt by the jitter bench with G = 16.3e6/s, Kpd 17.1 mV/ns, band 16 and vreg at V_mid (1.419 V). The estimate was 17.47 ps with V_mid at 15.37 ps. Device shares from .noise of the generated V_mid put 14.6 ps on the constant-gm core (xbn1 10.6, xbn2 6.1, xbp2 5.7, the 10 kΩ resistor 5.1, xbp1 3.7 ps), 3.5 ps on the replica and its mirror, and 1.8 ps on the buffer. The core's positive feedback raises each device's current noise by two to three, and XBP3 copies it into the replica.
+
+- An RC of about 800 kΩ (res_high_po, 862 µm) and 1 pF on XBP3's gate, bypassed by a transmission gate until a timer (an na-driven sink on 0.25 pF) ran out, gave a V_mid share of 6.5 ps from .noise. With the capacitor to vdd the core could not pull np down through the bypass, and vmid was still at 0.2 V 400 ns after the ramp at tt. With it to vss the timer ran out at 128 ns with npf 12.6 mV from np, and the rest settled through the 0.8 µs RC, so vmid sat 17.5 mV high at 250 ns. Not kept.
+- The core is now eight equal copies in parallel (resistor m = 8, XBN2 m = 32), which leaves every DC level and the replica current as they were. V_mid's share fell to 6.88 ps and the estimate to 10.79 ps (regulator 6.60, filter 4.72, ring 1.66, pump 0.69, reference 0.08 ps). Four copies with a doubled replica gave 8.7 ps from .noise, six copies 7.6 ps. The eight copies draw 155 µA more at tt and 27 °C (505 µA in the whole wincomp).
+- Eight copies with the first kick device settled at ss and -40 °C in 240 ns after the ramp (vmid within 1 mV, averaged over a reference cycle), against 220 ns before. Four kick devices gave 220 ns. The rest is XBP3's 20 µA slewing vmid_ref and its 1 pF for about 120 ns. An LVT follower from vdd onto vmid_ref (gate pdb) brought it to 140 ns but leaked into vmid_ref at ff, +1.1 mV at 27 °C and +5.1 mV at 125 °C. A standard-Vt follower settles in 160 ns at ss and -40 °C and lifts vmid by 0.5 mV at ff and 125 °C (18 nA), and it was kept.
+- After the change, vmid settles within 1 mV in 100 to 160 ns at tt, ss and ff at -40, 27 and 125 °C, and stays within 0.1 mV of its earlier values except at ff and 125 °C (1.3817 V against 1.3812 V).
+
+## V_mid buffer output resistance
+
+- The buffer's output resistance, from an AC current into vmid with the reference held low, was 1.08 kΩ at ss and -40 °C and 1.01 kΩ at ss and 27 °C, over the 1 kΩ that keeps the loop-gain loss near 11%. The buffer is now 1.25 times wider throughout (tail m = 20, pair and loads 25 µm), so every current density and the buffer's offset stay put. It reads 0.86 kΩ at ss and -40 °C, 0.68 kΩ at tt and 27 °C and 0.56 kΩ at ff, with under 1% of peaking up to 3 GHz. vmid moved by 0.1 mV or less at tt, ss and ff at -40, 27 and 125 °C, still settles within 1 mV in 100 to 160 ns, and the V_mid share of the jitter estimate stays at 6.88 ps. The wincomp cell draws 549 µA at tt and 27 °C (349 µA before the eight-copy core), and 12.6 nA in power-down.
