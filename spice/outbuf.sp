@@ -40,10 +40,15 @@ CW2 s vss 1f ; wire estimate
 .ends outbuf_flop
 
 * LEVEL RESTORER
-* The ring swings only to vreg; the standard PMOS stays below threshold at vdd - vreg < 0.6 V
-* and the wide LVT NMOS pulls the trip point down to about half of vreg.
-XRN rb ring vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRP rb ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The first two stages run from vreg on the ring's own LVT devices, so that their trip point follows
+* the ring's over process, supply and temperature. The vdd stage after them then sees edges fast
+* enough that its fixed trip point moves the duty cycle by only a few percent.
+XRN ra ring vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ring's lengths
+XRP ra ring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.86 l=0.35 ad=0.829 as=0.829 pd=6.3 ps=6.3 ; 2.4:1 puts the trip at vreg/2
+XSN rs ra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP rs ra vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN rb rs vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; gate swings only to vreg
+XCP rb rs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off with its gate at vreg
 XRI rb rclk vdd vss outbuf_inv wn=1 wp=2
 
 * RING PATH GATE
@@ -87,6 +92,8 @@ XD2 mixb clk_out vdd vss outbuf_inv wn=3 wp=6 ; 20 fF at 1.3 GHz with edges near
 * wire estimates
 CW1 ring vss 2f
 CW2 rb vss 2f
+CW12 ra vss 1f
+CW13 rs vss 1f
 CW3 rclk vss 4f
 CW4 ring_on vss 2f
 CW5 ref_on vss 2f
