@@ -92,14 +92,37 @@ def transfer_fit(errors, nets, from_error=GAIN_FROM_NS * 1e-9):
     return float(slope), float(offset)
 
 
-def dead_zone(errors, nets, share=0.5):
-    """Largest |e| whose net width has the wrong sign or less than share of e; 0 when none."""
+def dead_zone(errors, nets, share=0.5, from_error=GAIN_FROM_NS * 1e-9):
+    """Width of the flat part of the transfer where the fitted line crosses zero net width; 0 when none.
+
+    A step between neighbouring errors is flat when the net width grows by less than share of the
+    fitted gain over it. An offset alone leaves every step at full gain, so it reads no dead zone.
+    """
     errors, nets = _checked_transfer(errors, nets)
-    worst = 0.0
-    for error, net in zip(errors, nets):
-        if error != 0 and net * np.sign(error) < share * abs(error):
-            worst = max(worst, abs(error))
-    return worst
+    order = np.argsort(errors)
+    errors, nets = errors[order], nets[order]
+    steps = np.diff(errors)
+    if np.any(steps <= 0):
+        raise MeasurementError("the transfer repeats an error")
+    slope, offset = transfer_fit(errors, nets, from_error)
+
+    # a transfer that falls with the error follows it nowhere
+    if slope <= 0:
+        return float(errors[-1] - errors[0])
+
+    zero = -offset / slope
+    if not errors[0] < zero < errors[-1]:
+        raise MeasurementError(f"the fitted line crosses zero at {zero:g}, outside the swept errors")
+    flat = np.diff(nets) / steps < share * slope
+    around = np.nonzero((errors[:-1] <= zero) & (errors[1:] >= zero) & flat)[0]
+    if around.size == 0:
+        return 0.0
+    first, last = around[0], around[-1]
+    while first > 0 and flat[first - 1]:
+        first -= 1
+    while last < flat.size - 1 and flat[last + 1]:
+        last += 1
+    return float(errors[last + 1] - errors[first])
 
 
 def _checked_transfer(errors, nets):

@@ -68,19 +68,85 @@ def test_transfer_fit_finds_gain_and_offset():
     assert offset == pytest.approx(0.02 * NS, rel=1e-6)
 
 
-def test_dead_zone_is_the_widest_flat_error():
+SWEEP_NS = np.array([-3, -2, -1, -0.5, -0.2, -0.1, -0.05, -0.02, -0.01,
+                     0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 3])
+
+
+def flat_transfer(errors, low, high, offset=0.0):
+    """Unit gain outside low..high, net width held at its value at low inside."""
+    nets = errors + offset
+    inside = (errors >= low) & (errors <= high)
+    nets[inside] = low + offset
+    return nets
+
+
+def test_dead_zone_is_the_width_of_the_flat_part():
     errors = np.array([-1, -0.2, -0.05, 0.05, 0.1, 1]) * NS
     nets = np.array([-1, -0.2, 0.0, 0.0, 0.1, 1]) * NS
-    assert dead_zone(errors, nets) == pytest.approx(0.05 * NS)
-    nets[4] = 0.0
     assert dead_zone(errors, nets) == pytest.approx(0.1 * NS)
-    assert dead_zone(errors[::-1], nets[::-1]) == pytest.approx(0.1 * NS)
+    nets[4] = 0.0
+    assert dead_zone(errors, nets) == pytest.approx(0.15 * NS)
+    assert dead_zone(errors[::-1], nets[::-1]) == pytest.approx(0.15 * NS)
+
+
+def test_offset_line_has_no_dead_zone():
+    errors = SWEEP_NS * NS
+    for offset in (-3.7e-12, 3.7e-12, -40e-12, 40e-12):
+        assert dead_zone(errors, errors + offset) == 0.0
+        assert dead_zone(errors[::-1], errors[::-1] + offset) == 0.0
+
+
+def test_offset_line_measured_at_ss_cold_has_no_dead_zone():
+    # edges bench at ss devices, 1.71 V and -40 C: gain 1.00, offset -3.7 ps, a few ps of step noise
+    errors = np.array([-2995.778, -1995.448, -1005.836, -501.122, -204.952, -100.298, -52.823, -16.956,
+                       -8.435, 6.473, 15.069, 51.286, 100.486, 205.704, 505.101, 1004.081, 2001.391,
+                       2997.996]) * 1e-12
+    nets = np.array([-3005.284, -2004.795, -1004.059, -506.330, -209.991, -103.354, -54.693, -21.532,
+                     -7.582, 0.410, 13.360, 46.173, 95.618, 202.213, 500.662, 996.990, 1993.332,
+                     2990.090]) * 1e-12
+    assert dead_zone(errors, nets) == 0.0
+
+
+def test_dead_zone_reads_the_width_on_either_side_of_zero():
+    errors = SWEEP_NS * NS
+    assert dead_zone(errors, flat_transfer(errors, -0.05 * NS, 0.05 * NS)) == pytest.approx(0.1 * NS)
+    assert dead_zone(errors, flat_transfer(errors, -0.1 * NS, 0.1 * NS)) == pytest.approx(0.2 * NS)
+    assert dead_zone(errors, flat_transfer(errors, -0.1 * NS, 0.01 * NS)) == pytest.approx(0.11 * NS)
+    assert dead_zone(errors, flat_transfer(errors, -0.01 * NS, 0.1 * NS)) == pytest.approx(0.11 * NS)
+    assert dead_zone(errors[::-1], flat_transfer(errors, -0.01 * NS, 0.1 * NS)[::-1]) == pytest.approx(0.11 * NS)
+
+
+def test_dead_zone_with_an_offset_and_shifted_arms():
+    errors = SWEEP_NS * NS
+    width = 0.1 * NS
+    nets = np.where(np.abs(errors) <= width / 2, 0.0, errors - np.sign(errors) * width / 2) - 5e-12
+    assert dead_zone(errors, nets) == pytest.approx(width)
+
+
+def test_dead_zone_ignores_a_flat_part_away_from_zero():
+    errors = SWEEP_NS * NS
+    assert dead_zone(errors, flat_transfer(errors, 0.1 * NS, 0.2 * NS)) == 0.0
+    assert dead_zone(errors, flat_transfer(errors, -0.2 * NS, -0.1 * NS)) == 0.0
 
 
 def test_dead_zone_catches_a_swapped_sign():
     errors = np.array([-1, -0.5, 0.5, 1]) * NS
     assert dead_zone(errors, errors) == 0.0
-    assert dead_zone(errors, -errors) == pytest.approx(1 * NS)
+    assert dead_zone(errors, -errors) == pytest.approx(2 * NS)
+
+
+def test_dead_zone_refuses_a_garbled_transfer():
+    errors = SWEEP_NS * NS
+    with pytest.raises(MeasurementError):
+        dead_zone(errors, errors[:-1])
+    with pytest.raises(MeasurementError):
+        dead_zone(np.append(errors, errors[0]), np.append(errors, errors[0]))
+    with pytest.raises(MeasurementError):
+        dead_zone(errors, np.where(errors == errors[4], np.nan, errors))
+    with pytest.raises(MeasurementError):
+        dead_zone(errors, errors + 5 * NS)
+    with pytest.raises(MeasurementError):
+        dead_zone(errors + 3.5 * NS, errors + 3.5 * NS)
 
 
 def test_garbled_inputs_fail(grid):
