@@ -33,25 +33,41 @@ failure with its error. The run takes about 40 CPU minutes, one ngspice process 
 ## Results
 
 We ran the script once, from 15:44 UTC on 2026-12-20, on an export of commit 17190b0 (schematics with
-junction areas and wire estimates, no extraction). Three figures fail.
+junction areas and wire estimates, no extraction). Three figures failed there. After the output
+buffer and the detector's measure were changed, we reran two checks at ss_cold alone:
 
-- The output buffer gives 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
+- `python3 benches/crossings.py --crossing ss_cold --only "output buffer"`, from 20:43 UTC on
+  2026-12-20 on commit da26208 (V_mid and the output buffer)
+- `python3 benches/crossings.py --crossing ss_cold --only "refbuf and pfd"`, from 20:57 UTC on
+  2026-12-20 on commit 384f912 (V_mid, the reference buffer and the detector)
+
+The ss_cold rows of those checks below come from these reruns and every other row from the first
+run. The output buffer and detector rows of the other three crossings were not rerun, so they
+describe the earlier restorer and the earlier dead-zone measure.
+
+- The output buffer gave 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
   corners. The ring's code 0 runs at 1182 MHz at V_mid there, so its fastest band can come near this
-  rate. Every runt is a low pulse: the output is high for 472 ps of the 769 ps period (61%), so each
-  low pulse falls under 40% of the period. The duty cycle comes from the restorer, whose trip point
-  moves off half of vreg when cold on slow devices at 1.71 V. It is not yet mended.
-- The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip.
-- The detector's dead-zone figure reads 6.5 ps at ss_cold. The transfer is a line of gain 1.00 with a
-  -3.7 ps offset, and at the +10 ps step (6.5 ps measured at the inputs) the net width is 0.4 ps,
-  under half the error. The figure takes an offset this small for a dead zone, so it is listed here
-  as measured.
+  rate. Every runt was a low pulse, because the output was high for 472 ps of the 769 ps period
+  (61%). The restorer's first inverter ran from vdd with its input swinging only to vreg, so its trip
+  point sat well below half of vreg and moved with vdd, vreg and temperature. The restorer now starts
+  with two inverters on vreg built from the ring's own LVT devices and lengths, so their trip point
+  follows the ring's, and the supply crossing to vdd comes after them where the edges are fast. The
+  rerun gives no runts, and the output is high for 51.2% of the period (median of 856 pulses).
+- The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip. It
+  was not rerun.
+- The detector's dead-zone figure read 6.5 ps at ss_cold, where the transfer is a line of gain 1.00
+  with a -3.7 ps offset. The old measure took the largest error whose net width fell under half of
+  it, so an offset counted as a dead zone, and the deck's 50 ps step ceiling scattered edge times
+  by up to 8 ps. The figure is now the width of the flat part of the transfer that holds the fitted
+  line's zero, and the step is held to 10 ps. The rerun reads no dead zone, a gain of 1.00 and an
+  offset of -3.7 ps.
 
 | block | crossing | figure | value | row | result |
 |---|---|---|---|---|---|
 | refbuf | ss_cold | duty cycle (%) | 50.32 | 47 to 53 | pass |
 | refbuf | ss_cold | ref edges in power-down | 0 | ≤ 0 | pass |
 | refbuf | ss_cold | ref_on rising edges in power-down | 6 | ≥ 5 | pass |
-| pfd | ss_cold | dead zone (ps) | 6.473 | ≤ 0 | fail |
+| pfd | ss_cold | dead zone (ps) | 0 | ≤ 0 | pass |
 | pfd | ss_cold | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
 | wincomp | ss_cold | V_mid (V) | 1.512 | 1 to 1.7 | pass |
 | chargepump | ss_cold | Kpd at V_mid (mV/ns) | 15.65 | ≥ 14 | pass |
@@ -60,7 +76,7 @@ junction areas and wire estimates, no extraction). Three figures fail.
 | regulator | ss_cold | vreg minus vctrl after the start (mV) | 1.682 | ≤ 50 | pass |
 | wincomp | ss_cold | trip error at nominal (mV) | 0.6265 | ≤ 1.5 | pass |
 | divider | ss_cold | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
-| outbuf | ss_cold | runts at 1300 MHz | 1746 | ≤ 0 | fail |
+| outbuf | ss_cold | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | bypass errors | 0 | ≤ 0 | pass |
 | refbuf | ff_hot | duty cycle (%) | 50.14 | 47 to 53 | pass |

@@ -293,3 +293,28 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The calibration that can't succeed locked after the ring was centred for ss. The case slowed
   every ring period by 1.3, which left code 0 near 850 MHz at tt, still above 800 MHz. It now
   slows the ring by 1.6 (code 0 near 690 MHz).
+
+## Output buffer restorer and detector dead zone at ss_cold
+
+- The output buffer gave 1746 runts with a 1.3 GHz ring at ss devices, 1.71 V and -40 °C, with the
+  output high 61% of each period. A short transient of the buffer alone (the bench's 1.3 GHz ring
+  through 500 Ω, gate open, a scratch deck not kept) showed the same skew at every corner: 54 to 63%
+  high over tt, ss, ff, the four crossings, sf, fs and tt at 1.71 V, -40 °C and 1.89 V, 125 °C, with
+  vreg at 1.3 and 1.5 V. The first inverter ran from vdd with its input swinging only to vreg, so its
+  trip point sat far below half of vreg.
+- One vreg inverter on the ring's LVT devices (0.84/0.3 and 1.68/0.35) ahead of a vdd inverter gave
+  46.6 to 54.3% at tt, ss, ff, ss_cold and ff_hot. The vdd stage saw slow edges, so its fixed trip
+  point still moved the duty cycle by 3% between vreg of 1.3 and 1.5 V.
+- A second vreg inverter (2/0.15 and 4/0.35) ahead of the supply crossing sharpened its input. With
+  a 1.68/0.3 and 4/0.35 first stage it gave 45.4 to 53.3% over the eleven points and both vreg
+  values. A 0.84/0.3 and 2/0.35 first stage widened the spread to 43.2 to 51.9% at six of them, and
+  1.2/0.3 with 2.86/0.35 gave 45.6 to 53.7% over all eleven with a smaller load on the ring, so that
+  size stands. The output buffer bench then reads no runts, no gated edges and no bypass errors at
+  tt, ss, ff and ss_cold, and the output is high 46 to 51% of the 1.3 GHz period in those runs. The
+  ring's dummy copies of this input in the vco still model the old pair.
+- The edges bench's dead zone read 6.5 ps at ss_cold on a line of gain 1.00 with a -3.7 ps offset.
+  The measure took the largest error whose net width fell under half of it, so an offset counted,
+  and a 50 ps step ceiling scattered edge times by up to 8 ps. The measure is now the width of the
+  flat part around the fitted line's zero, and the deck's step is held to 10 ps, which took the
+  scatter under 0.4 ps and raised the detector run at ss_cold from 34 to 58 CPU s. The bench reads
+  no dead zone at tt, ss, ff and ss_cold.
