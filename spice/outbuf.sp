@@ -43,11 +43,11 @@ CW2 s vss 1f ; wire estimate
 * The first two stages run from vreg on the ring's own LVT devices, so that their trip point follows
 * the ring's over process, supply and temperature. The vdd stage after them then sees edges fast
 * enough that its fixed trip point moves the duty cycle by only a few percent.
-XRN ra ring vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ring's lengths
-XRP ra ring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.86 l=0.35 ad=0.829 as=0.829 pd=6.3 ps=6.3 ; 2.4:1 puts the trip at vreg/2
-XSN rs ra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP rs ra vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCN rb rs vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; gate swings only to vreg
+XRN ra ring vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ring's lengths, small load on the ring
+XRP ra ring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.43 l=0.35 ad=0.415 as=0.415 pd=3.44 ps=3.44 ; 2.4:1 puts the trip at vreg/2
+XSN rs ra vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP rs ra vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCN rb rs vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; gate swings only to vreg
 XCP rb rs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; off with its gate at vreg
 XRI rb rclk vdd vss outbuf_inv wn=1 wp=2
 
