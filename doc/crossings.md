@@ -36,8 +36,8 @@ We ran the script once, from 15:44 UTC on 2026-12-20, on an export of commit 171
 junction areas and wire estimates, no extraction). Three figures failed there. After the output
 buffer and the detector's measure were changed, we reran two checks at ss_cold alone:
 
-- `python3 benches/crossings.py --crossing ss_cold --only "output buffer"`, from 20:43 UTC on
-  2026-12-20 on commit da26208 (V_mid and the output buffer)
+- `python3 benches/crossings.py --crossing ss_cold --only "output buffer"`, from 21:19 UTC on
+  2026-12-20 on commit 306d669 (V_mid and the output buffer)
 - `python3 benches/crossings.py --crossing ss_cold --only "refbuf and pfd"`, from 20:57 UTC on
   2026-12-20 on commit 384f912 (V_mid, the reference buffer and the detector)
 
@@ -52,7 +52,7 @@ describe the earlier restorer and the earlier dead-zone measure.
   point sat well below half of vreg and moved with vdd, vreg and temperature. The restorer now starts
   with two inverters on vreg built from the ring's own LVT devices and lengths, so their trip point
   follows the ring's, and the supply crossing to vdd comes after them where the edges are fast. The
-  rerun gives no runts, and the output is high for 51.2% of the period (median of 856 pulses).
+  rerun gives no runts, and the output is high for 50.1% of the period (median of 857 pulses).
 - The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip. It
   was not rerun.
 - The detector's dead-zone figure read 6.5 ps at ss_cold, where the transfer is a line of gain 1.00

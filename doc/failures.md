@@ -308,10 +308,16 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - A second vreg inverter (2/0.15 and 4/0.35) ahead of the supply crossing sharpened its input. With
   a 1.68/0.3 and 4/0.35 first stage it gave 45.4 to 53.3% over the eleven points and both vreg
   values. A 0.84/0.3 and 2/0.35 first stage widened the spread to 43.2 to 51.9% at six of them, and
-  1.2/0.3 with 2.86/0.35 gave 45.6 to 53.7% over all eleven with a smaller load on the ring, so that
-  size stands. The output buffer bench then reads no runts, no gated edges and no bypass errors at
-  tt, ss, ff and ss_cold, and the output is high 46 to 51% of the 1.3 GHz period in those runs. The
-  ring's dummy copies of this input in the vco still model the old pair.
+  1.2/0.3 with 2.86/0.35 gave 45.6 to 53.7% over all eleven. That stage passed the output buffer
+  bench at tt, ss, ff and ss_cold, but with its pair copied into the vco's dummy loads (a scratch
+  copy, crossing script's ring check) code 0 at V_mid fell from 860 to 825 MHz at ss, against the
+  plan's 824 MHz, and from 909 to 868 MHz at ff_hot.
+- Both vreg stages were then halved (0.6/0.3 and 1.43/0.35, then 1/0.15 and 2/0.35) and the supply
+  crossing's NMOS widened from 2.4 to 3.6 µm to recentre. That gives 44.6 to 53.8% over the eleven
+  points and both vreg values, and with the same dummy copy code 0 stays at 860 MHz at ss, 1101 MHz
+  at tt and 907 MHz at ff_hot. The output buffer bench reads no runts, no gated edges and no bypass
+  errors at tt, ss, ff and ss_cold, and the output is high 46 to 50% of the 1.3 GHz period in those
+  runs. The ring's dummy copies of this input in the vco still model the old pair.
 - The edges bench's dead zone read 6.5 ps at ss_cold on a line of gain 1.00 with a -3.7 ps offset.
   The measure took the largest error whose net width fell under half of it, so an offset counted,
   and a 50 ps step ceiling scattered edge times by up to 8 ps. The measure is now the width of the
