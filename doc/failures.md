@@ -311,3 +311,34 @@ Measured at tt by the jitter bench with G = 16.3e6/s, Kpd 17.1 mV/ns, band 16 an
 ## V_mid buffer output resistance
 
 - The buffer's output resistance, from an AC current into vmid with the reference held low, was 1.08 kΩ at ss and -40 °C and 1.01 kΩ at ss and 27 °C, over the 1 kΩ that keeps the loop-gain loss near 11%. The buffer is now 1.25 times wider throughout (tail m = 20, pair and loads 25 µm), so every current density and the buffer's offset stay put. It reads 0.86 kΩ at ss and -40 °C, 0.68 kΩ at tt and 27 °C and 0.56 kΩ at ff, with under 1% of peaking up to 3 GHz. vmid moved by 0.1 mV or less at tt, ss and ff at -40, 27 and 125 °C, still settles within 1 mV in 100 to 160 ns, and the V_mid share of the jitter estimate stays at 6.88 ps. The wincomp cell draws 549 µA at tt and 27 °C (349 µA before the eight-copy core), and 12.6 nA in power-down.
+
+## Output buffer restorer and detector dead zone at ss_cold
+
+- The output buffer gave 1746 runts with a 1.3 GHz ring at ss devices, 1.71 V and -40 °C, with the
+  output high 61% of each period. A short transient of the buffer alone (the bench's 1.3 GHz ring
+  through 500 Ω, gate open, a scratch deck not kept) showed the same skew at every corner: 54 to 63%
+  high over tt, ss, ff, the four crossings, sf, fs and tt at 1.71 V, -40 °C and 1.89 V, 125 °C, with
+  vreg at 1.3 and 1.5 V. The first inverter ran from vdd with its input swinging only to vreg, so its
+  trip point sat far below half of vreg.
+- One vreg inverter on the ring's LVT devices (0.84/0.3 and 1.68/0.35) ahead of a vdd inverter gave
+  46.6 to 54.3% at tt, ss, ff, ss_cold and ff_hot. The vdd stage saw slow edges, so its fixed trip
+  point still moved the duty cycle by 3% between vreg of 1.3 and 1.5 V.
+- A second vreg inverter (2/0.15 and 4/0.35) ahead of the supply crossing sharpened its input. With
+  a 1.68/0.3 and 4/0.35 first stage it gave 45.4 to 53.3% over the eleven points and both vreg
+  values. A 0.84/0.3 and 2/0.35 first stage widened the spread to 43.2 to 51.9% at six of them, and
+  1.2/0.3 with 2.86/0.35 gave 45.6 to 53.7% over all eleven. That stage passed the output buffer
+  bench at tt, ss, ff and ss_cold, but with its pair copied into the vco's dummy loads (a scratch
+  copy, crossing script's ring check) code 0 at V_mid fell from 860 to 825 MHz at ss, against the
+  plan's 824 MHz, and from 909 to 868 MHz at ff_hot.
+- Both vreg stages were then halved (0.6/0.3 and 1.43/0.35, then 1/0.15 and 2/0.35) and the supply
+  crossing's NMOS widened from 2.4 to 3.6 µm to recentre. That gives 44.6 to 53.8% over the eleven
+  points and both vreg values, and with the same dummy copy code 0 stays at 860 MHz at ss, 1101 MHz
+  at tt and 907 MHz at ff_hot. The output buffer bench reads no runts, no gated edges and no bypass
+  errors at tt, ss, ff and ss_cold, and the output is high 46 to 50% of the 1.3 GHz period in those
+  runs. The ring's dummy copies of this input in the vco still model the old pair.
+- The edges bench's dead zone read 6.5 ps at ss_cold on a line of gain 1.00 with a -3.7 ps offset.
+  The measure took the largest error whose net width fell under half of it, so an offset counted,
+  and a 50 ps step ceiling scattered edge times by up to 8 ps. The measure is now the width of the
+  flat part around the fitted line's zero, and the deck's step is held to 10 ps, which took the
+  scatter under 0.4 ps and raised the detector run at ss_cold from 34 to 58 CPU s. The bench reads
+  no dead zone at tt, ss, ff and ss_cold.
