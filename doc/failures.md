@@ -293,3 +293,16 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The calibration that can't succeed locked after the ring was centred for ss. The case slowed
   every ring period by 1.3, which left code 0 near 850 MHz at tt, still above 800 MHz. It now
   slows the ring by 1.6 (code 0 near 690 MHz).
+
+## Ring oscillator, band-switch hit
+
+Measured by the ring bench's band switch (code 31 to 32, eight phases, schematic with wire estimates). None of the changes below went into the vco, so the hit stays at 0.203 ns at tt, 0.252 at ss and 0.166 at ff.
+
+- The off capacitors do not sit at 0 V in this bench. Their floating gates follow vreg up during the supply ramp, and the 32 cells of bit 5 start near 0.9 V. At the switch they dump charge into whichever stage output is low and pull the high ones down a little. In silicon their level is set by leakage and by the band they left, so the figure depends on how the bench starts.
+- Holding every off capacitor at a fixed level through one more device in the cell, with the band switches as before, made the hit worse at tt: 0.27 ns at vreg, 0.32 ns at the switch's own top level (about 1.2 V), and about 0.5 ns at 0 V. A capacitor that joins a node at another voltage moves that node's edge at any level.
+- Slower band lines inside the vco (res_high_po in every bit line, each padded with MIM to the same RC) gave 0.29 ns with an RC of about 0.5 ns and 0.54 ns with about 1.2 ns, at tt. Rising and falling bits pass through other codes on the way, and the new load arrives later than the switch.
+- Loading a new code into each stage only while that stage's output is low, through a latch per bit and stage, with the off capacitors held at 0 V, moved the edges by 0.02 ns at seven of eight phases at tt, 0.06 to 0.08 ns at ss and under 0.01 ns at ff. A band edge that arrived as a stage's window closed made that stage take some bits of the new code and some of the old for one cycle: 0.21 ns at tt, 0.086 ns at ff.
+- A detector that keeps every window shut from an edge on any band line until a delayed copy has settled, with the latches sampling that copy, gave 0.058 to 0.079 ns at all eight phases at tt and 0.021 to 0.029 ns at ff. At ss one phase gave 0.386 ns, because a window that reached only 1.2 V wrote one bit and not the other, and two phases ran out of edges before the 60 ns stop. Buffering the window then left it too short to write at the fast codes, so the latches stayed at code 0 from the start.
+- The latches also break the DC operating point in the ring bench's regulator-bias deck (gmin and source stepping fail). Node sets on the latch nodes make it converge in seconds. The jitter bench's regulator noise deck runs op on the vco too.
+- The latch logic added about 3 fF to every ring node and a gate overlap to every cell, so code 31 at tt ran at 1.607 ns instead of 1.552 ns. The band plan was not swept again with it.
+- At ss one of the eight switched runs of the committed vco ends on "timestep too small" exactly at the stop time (60, 60.005 and 61 ns tried), so the bench fails there although the waveform is complete. Open.
