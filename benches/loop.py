@@ -32,10 +32,13 @@ MOVE_SIZE = 0.3e-9
 HOLD_CYCLES = 4
 WINDOW_NS = 1.30
 KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the trip ramps only; the figure is read where the flag holds
-TRIP_START = 0.7            # of the window, where each ramp starts
-TRIP_END = 1.6
+# The ramp moves the error 0.0125 ns a cycle, about four times the drift of -40 to 125 C in 100 us
+# at G = 15e6/s. A faster ramp adds its own motion over the held cycles and the loop's lag to the figure.
+TRIP_START = 0.9            # of the window, where each ramp starts
+TRIP_END = 1.45
+TRIP_SLOPE_NS = 0.0125      # a reference cycle
 TRIP_WAIT_CYCLES = 12
-TRIP_RAMP_CYCLES = 30
+TRIP_RAMP_CYCLES = round((TRIP_END - TRIP_START) * WINDOW_NS / TRIP_SLOPE_NS)
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring"]
 SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
@@ -99,7 +102,7 @@ def start_times(latency, ring_hz, error):
 # TRIP RAMPS
 
 def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES):
-    """Frequency offset jump, wait and slope that carry the error from 0.7 to 1.6 windows."""
+    """Frequency offset jump, wait and slope that carry the error from TRIP_START to TRIP_END windows."""
     begin = reference_edge(start_cycle) + MID_CYCLE
     low = sign * TRIP_START * WINDOW_NS * 1e-9 * gain
     high = sign * TRIP_END * WINDOW_NS * 1e-9 * gain
@@ -200,7 +203,6 @@ def step_figures(session, run, offsets, response, size):
 # TWO-RUN FORM
 
 SETTLING_STEP_CYCLES = 16
-SETTLING_RAMP_CYCLES = 32
 SETTLING_TSTEP = 400e-12  # 50 steps a reference cycle
 TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
 TRIP_SETTLE_CYCLES = 10
@@ -301,9 +303,9 @@ def run_trips(session, fit, gain, hit_ns, ratio=RATIO):
     jump is followed by its own wait and the figure needs the error only to tens of picoseconds.
     """
     hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
-    ramp = TRIP_WAIT_CYCLES + SETTLING_RAMP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, SETTLING_RAMP_CYCLES)
-    lo = trip_schedule(hi_cycle + ramp, gain, -1, SETTLING_RAMP_CYCLES)
+    ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
+    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES)
+    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES)
 
     # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
     # reference offset that moves the error the same way.

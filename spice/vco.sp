@@ -84,8 +84,8 @@ CWD dummy vss 1f
 .ends vco_shift_load
 
 .subckt vco_buffer_load vdd vreg vss node
-XN dummy node vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XP dummy node vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XN dummy node vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=1 ; the output buffer's first vreg inverter
+XP dummy node vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.43 l=0.35 ad=0.415 as=0.415 pd=3.44 ps=3.44 m=1
 
 * WIRE ESTIMATES
 CWN node vss 2f
