@@ -53,7 +53,7 @@ XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * gain stage
 * One stage only, so the common release drift leaves both chains linear at the decision.
 XH1 h1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 out g1 h1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; L=0.5 for a gain near 20
+XP1 out g1 h1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; L=0.5 for a gain near 10
 XN1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the first cut's width, since the coupling capacitor slowed the auto-zero
 XZ1 g1 out az1 az1b vdd vss wincomp_tg wp=1.26 ; the wide PMOS halves the release kick on g1 and the drift that follows
 

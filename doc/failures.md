@@ -293,3 +293,68 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The calibration that can't succeed locked after the ring was centred for ss. The case slowed
   every ring period by 1.3, which left code 0 near 850 MHz at tt, still above 800 MHz. It now
   slows the ring by 1.6 (code 0 near 690 MHz).
+
+## Window comparators, third cut
+
+- The cause of the trip error under mismatch was the chains' auto-zero levels, not their gain.
+  At seed 16 (tt, before this cut) the signal chain sat 36 mV above its dummy at the end of the
+  auto-zero, and the latch compared the two chain outputs directly. The chains give about
+  18 mV at their outputs per mV of vctrl at the decision, so that difference alone moved the
+  hi trip by about 2 mV. Each chain output now drives the latch through a coupling capacitor
+  whose far side is reset during the auto-zero, so the latch sees only each chain's move from
+  its own auto-zero level.
+- C_w now leaves the hold just before the compare phase and shares its charge with the two
+  C_off, so the window step is flat through the compare phase. In steady state C_w carries
+  iwin/4 times T_ref whatever w2 does, so the hold was cut from 8 pF to 1 pF and settles in
+  about 23 cycles after pd.
+- The first reset went to the dummy's own output. Both reset switches then released their
+  charge onto the dummy just before it was released, about 4 mV at its input, and the window
+  read 27 mV at tt without mismatch against 22.2 mV. Resetting to a shorted copy of the gain
+  stage (vaz, with 0.2 pF) gave 22.1 mV.
+- With the flat step, the static balance without mismatch fell at 21.0 mV, since the switch
+  charge of the emptying switch and of the C_off switches leaves 84.4 mV on C_off against
+  88.8 mV. The C_in step arrives about 0.4 ns after the C_off step and brings the trip back
+  to 22.1 mV. A 40 kΩ C_off resistor in place of 14 kΩ, to match the two steps, gave 21.3 mV,
+  so 14 kΩ stays.
+- Seeds 1, 16 and 2 then gave 0.99, 1.19 and 1.13 mV, with trip bands (dither) of 0.7 to
+  0.8 mV. With the coupling capacitor on its output the auto-zero slowed to a time constant
+  near 3 ns, and the two chains' inputs still differed by 0.25 mV at the release, a memory of
+  the last decision. Twice the gain-stage width gave 0.86 and 1.24 mV (seeds 16 and 2) with 0.2 to
+  0.4 mV bands, and 22.00 and -22.05 mV without mismatch (a 0.6 mV band).
+- Seed 2 with the kit's mismatch on one group at a time: 22.40 mV (hi) for the chains alone,
+  21.49 mV for the latch, coupling capacitors and reset switches, and 21.30 mV for all but the
+  chains, against 22.00 mV without mismatch. The latch offset over the chain gain set the
+  rest. A latch with an 8/0.5 input pair, 2/0.3 cross-coupled devices and an 8 µm tail, with
+  8 µm coupling capacitors to hold the division, gave 22.11 and -22.22 mV without mismatch
+  (0.09 mV error, no dither), 0.61 mV at seed 2 and 0.69 mV at seed 16.
+- Note that every added device reshuffles the kit's mismatch draws, so seed N before and after
+  this cut are different samples.
+- Seeds 1 to 15 then gave 0.17 to 1.73 mV at tt, 13 of 15 within 1.5 mV (seed 7 1.56 mV, seed 9
+  1.73 mV). Seed 7 was wide on both comparators (23.66 and -23.60 mV). With the kit's mismatch
+  on one group at a time it read +0.56 and +0.70 mV (hi, lo) for the chains, +0.50 and +0.12 mV
+  for the latch and coupling, and +0.84 and +0.85 mV for the shared parts (phase gates, window
+  mirror, C_w switches and vaz), which split into +0.21 and +0.25 mV for the plain devices,
+  +0.43 and +0.25 mV for the gates and +0.19 and +0.32 mV for all transmission gates. No single
+  group set it.
+- A 1 µm emptying switch for C_w, to cut its charge, left C_w partly full at the end of the
+  strobe and read the window 19% wide without mismatch (26.5 mV). The 4 µm switch stays.
+  With the 1 µm switch, a C_off resistor of 22 kΩ or 28 kΩ moved the trip by -0.3 and -0.5 mV.
+- The auto-zero switch's release kick was 4.4 mV at the dummy's input without mismatch, and the
+  chain outputs drifted 111 mV through the compare phase, so any gain difference between the
+  two chains of a comparator read as signal. A PMOS of 1.26 µm in that switch in place of
+  0.42 µm cut the kick to 2.4 mV and the drift to 46 mV, and took seeds 7, 9 and 14 from 1.56,
+  1.73 and 1.21 mV to 0.88, 1.42 and 0.77 mV. A PMOS of 1.68 µm gave 0.76 and 1.42 mV at seeds
+  7 and 9 but read the window 0.3 mV narrow without mismatch, so 1.26 µm was kept.
+- Twenty mismatch samples at tt (window bench, seeds 1 to 20) then gave 0.05 to 1.64 mV, 17 of 20
+  within 1.5 mV. Seeds 13, 16 and 20 miss (1.64, 1.64 and 1.61 mV). Without mismatch the trips
+  read 22.27 and -22.29 mV against 22.19 mV. Over the 20 samples the hi trip averages 22.20 mV
+  with a spread of 0.77 mV and the lo trip -22.18 mV with 0.85 mV, so the window is centred and
+  the spread alone sets the misses. The chains, the latch and the shared phase gates each add
+  a similar share, as seed 7 showed. Open: the row needs about two thirds of this spread.
+- The wider auto-zero PMOS did not help every sample. Seeds 10 and 13 moved from 0.18 and
+  0.58 mV to 1.18 and 1.64 mV, both comparators together, and we suspect the heavier load on
+  the shared az1b phase and its timing against the input switches. Not run further.
+- With the 1 pF hold the trip bench settles for 40 cycles instead of 70. Seed 2 read the same
+  trips within 0.003 mV, and a sample's trip run took 118 to 167 CPU s over the 20 seeds (mean
+  140 s), against 168 CPU s for seed 16 before this cut and 182 to 190 s for this cut at 70
+  cycles.
