@@ -352,8 +352,8 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   the spread alone sets the misses. The chains, the latch and the shared phase gates each add
   a similar share, as seed 7 showed. Open: the row needs about two thirds of this spread.
 - The wider auto-zero PMOS did not help every sample. Seeds 10 and 13 moved from 0.18 and
-  0.58 mV to 1.18 and 1.64 mV, both comparators together, and we suspect the heavier load on
-  the shared az1b phase and its timing against the input switches. Not run further.
+  0.58 mV to 1.18 and 1.64 mV, both comparators together. We suspect the heavier load on the
+  shared az1b phase, which moves its timing against the input switches. Not run further.
 - With the 1 pF hold the trip bench settles for 40 cycles instead of 70. Seed 2 read the same
   trips within 0.003 mV, and a sample's trip run took 118 to 167 CPU s over the 20 seeds (mean
   140 s), against 168 CPU s for seed 16 before this cut and 182 to 190 s for this cut at 70
