@@ -114,8 +114,7 @@ def regulator_start(session, context):
 def window_trip(session, context):
     import window
 
-    icp_ua, _ = window.PUMP[session.corner.process]
-    iwin_ua = icp_ua / 4
+    iwin_ua, _ = window.PUMP[session.corner.process]
     cw, cu = window.capacitors(session)
     nominal = window.nominal_window_mv(iwin_ua, cw, cu)
     bands, _ = window.trip_search(session, iwin_ua, nominal)
