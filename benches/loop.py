@@ -203,7 +203,10 @@ def step_figures(session, run, offsets, response, size):
 # TWO-RUN FORM
 
 SETTLING_STEP_CYCLES = 16
-SETTLING_TSTEP = 400e-12  # 50 steps a reference cycle
+# The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
+# 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
+SETTLING_TSTEP = 200e-12
+TRIP_TSTEP = 400e-12
 TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
 TRIP_SETTLE_CYCLES = 10
 MOVE_CYCLES = 5
@@ -313,7 +316,7 @@ def run_trips(session, fit, gain, hit_ns, ratio=RATIO):
     params.update({
         "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
         "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
-        "stop": reference_edge(hi_cycle + 2 * ramp),
+        "stop": reference_edge(hi_cycle + 2 * ramp), "tstep": TRIP_TSTEP,
     })
     figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_trips", params)
     figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, session.corner.vdd / 2,

@@ -420,3 +420,8 @@ Measured by the ring bench's band switch (code 31 to 32, eight phases, schematic
   trips within 0.003 mV, and a sample's trip run took 118 to 167 CPU s over the 20 seeds (mean
   140 s), against 168 CPU s for seed 16 before this cut and 182 to 190 s for this cut at 70
   cycles.
+
+## Settling run at ss, lock drift
+
+- With the V_mid and output buffer changes, `signoff sim signoff/aitra.toml loop --corner ss` missed lock on the settling run's drift, 21.6 ps over the last 20 cycles against 20 ps, while the phase had settled. The error did not decay through the window. It sat at 160 ps with single cycles 10 to 20 ps above it about every five cycles, the pattern of divided edges placed by 400 ps time steps. The same deck at 200 ps steps read 15.4 ps. The settling run now steps at 200 ps, and the trip run, whose figure needs tens of picoseconds, stays at 400 ps.
+- In the same run the slower trip ramps read the upper trip at 1.34 ns and the lower at -1.30 ns, and with the band-switch hit of 0.26 ns the project's rows phase_at_trip_high and phase_at_trip_low at 1.60 and -1.56 ns, within 1.8 ns. The ramp of 0.037 ns a cycle had read 1.70 ns before the hit at ss in the sign-off run of 085f7d9.
