@@ -28,7 +28,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
 
 # TRIP SEARCH
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 70
 TRACK_CYCLES = 20
 STEP_DECAY = 0.8  # tracker step shrink a cycle, from 2 mV to 0.02 mV
 STAIR_CYCLES = 16

@@ -5,7 +5,7 @@
 .param period=20n
 .param ramp=3n
 .param pdoff=40n
-.param settle=40
+.param settle=70
 .param track=20
 .param first_step=2m
 .param step_decay=0.8

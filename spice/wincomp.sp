@@ -52,10 +52,10 @@ XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * gain stage
 * One stage only, so the common release drift leaves both chains linear at the decision.
-XH1 h1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 out g1 h1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; L=0.5 for a gain near 10
-XN1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; twice the first cut's width, since the coupling capacitor slowed the auto-zero
-XZ1 g1 out az1 az1b vdd vss wincomp_tg wp=1.26 ; the wide PMOS halves the release kick on g1 and the drift that follows
+XH1 h1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 out g1 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; L=0.5 for a gain near 10
+XN1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZ1 g1 out az1 az1b vdd vss wincomp_tg
 
 * wire estimates
 CW1 bp vss 2f
@@ -69,34 +69,24 @@ CW4 out vss 2f
 * latch sees only the signal. Alone, that drift is several millivolts at the input.
 * The signal chain's step cancels its input change at the trip point, so both chains sit at their
 * auto-zero level when it matters and a gain difference between them does not move the trip.
-.subckt wincomp_comparator vdd vss pd ina inc vmid off ck smp smpb cmp cmpb az1 az1b rst rstb vaz trip clear
+.subckt wincomp_comparator vdd vss pd ina inc vmid off ck smp smpb cmp cmpb az1 az1b trip clear
 XSIG vdd vss pd ina inc vss off smp smpb cmp cmpb az1 az1b sig wincomp_chain
 XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
-
-* output offset storage
-* The two chains settle tens of millivolts apart under mismatch, which the gain of the single stage
-* divides by only about 20. Both latch inputs are reset to vaz until just before the chains are
-* released, so the latch sees each chain's move from its own auto-zero level. Resetting to the
-* dummy's output instead put both switches' charge on the dummy alone, 4 mV at its input.
-XCC1 sigc sig sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 133 fF against about 35 fF of latch input
-XCC2 dumc dum sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRS1 sigc vaz rst rstb vdd vss wincomp_tg
-XRS2 dumc vaz rst rstb vdd vss wincomp_tg
 
 * strobed latch, open for about a nanosecond after the falling reference edge
 * PMOS inputs, since the chains sit near 0.7 V. The strobe closes before the auto-zero starts,
 * so the input pair never kicks a released chain.
 XSB ck strobeb vdd vss wincomp_inv
-XLT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The resistors make both inputs look alike to the kick of the strobe, whatever the chain states.
-XRI1 sigc sigl vss sky130_fd_pr__res_high_po w=0.35 l=54 ; 50 kohm
-XRI2 dumc duml vss sky130_fd_pr__res_high_po w=0.35 l=54
-XLI1 x1 sigl tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT for headroom above the chain level
-XLI2 x2 duml tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLP1 outp outn x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP2 outn outp x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLN1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLN2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRI1 sig sigl vss sky130_fd_pr__res_high_po w=0.35 l=54 ; 50 kohm
+XRI2 dum duml vss sky130_fd_pr__res_high_po w=0.35 l=54
+XLI1 x1 sigl tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LVT for headroom above the chain level, offset over the chain gain near 0.2 mV
+XLI2 x2 duml tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLP1 outp outn x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLP2 outn outp x2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLR1 outp strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLR2 outn strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLR3 x1 strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -113,8 +103,6 @@ CW1 outp vss 1f
 CW2 outn vss 1f
 CW3 q vss 1f
 CW4 qb vss 1f
-CW5 sigc vss 1f
-CW6 dumc vss 1f
 .ends wincomp_comparator
 
 * REFERENCE PHASES
@@ -193,29 +181,26 @@ XWOFFN iwin pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WINDOW STEP
-* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 89 mV, taken on C_off as a quarter of it.
-* C_w is emptied by the strobe, shares the hold w2 through the auto-zero and leaves it just
-* before the compare phase. In steady state it then carries exactly iwin/4 * Tref, which it
-* shares with the two C_off, so the step is flat through the compare phase whatever w2 does.
-* Every C_off rests on vss during the auto-zero, since a step node that ramps while the chain
-* is released reads as signal.
-XS2A s2 w2 d4 t5 vdd vss wincomp_tg
+* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 89 mV, taken on C_off as a quarter of it. Every
+* C_off rests on vss during the auto-zero, since a step node that ramps while the chain is
+* released reads as signal. C_w is emptied only while the strobe is high, right after the
+* decision, and rejoins w2 when the auto-zero starts, so no switch moves w2 in the compare phase.
+* The chains integrate over the compare phase rather than settle, so the trip follows the mean
+* of w2 there. w2 still ramps by about (Cw + 2 Coff) / C_h of Vw over a period, which is why the
+* hold is 8 pF. With 1 pF the window read 7% small, and with C_w emptied for the whole auto-zero
+* it read 5% wide.
+XSHN d5 cmp sharen vdd vss wincomp_nor
+XSH sharen share vdd vss wincomp_inv
+XS2A s2 w2 share sharen vdd vss wincomp_tg
 XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
 XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 ; Cw + 2 Coff = 0.663 pF, a 22.2 mV window or 1.30 ns at 17.1 mV/ns
-XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF hold, settled to 0.05% about 23 cycles after pd at tt
-
-* LATCH INPUT LEVEL
-* A copy of the chains' gain stage, shorted, gives their auto-zero level at every corner.
-XAH ah pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAP vaz vaz ah vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XAN vaz vaz vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCAZ vaz vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF takes the reset switches' charge
+XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS
 * The hi chain takes vctrl while it auto-zeroes and vmid while it compares, the lo chain the
 * reverse, so a single upward step on each C_off sets both trip points.
-XHI vdd vss pd vctrl vmid vmid s2 strobe d5 t6 cmp cmpb d4 t5 d3 t4 vaz hi hi_clear wincomp_comparator
-XLO vdd vss pd vmid vctrl vmid s2 strobe d5 t6 cmp cmpb d4 t5 d3 t4 vaz lo lo_clear wincomp_comparator
+XHI vdd vss pd vctrl vmid vmid w2 strobe d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
+XLO vdd vss pd vmid vctrl vmid w2 strobe d5 t6 cmp cmpb d4 t5 lo lo_clear wincomp_comparator
 
 * wire estimates
 CW1 vctrl vss 5f
@@ -226,5 +211,4 @@ CW5 ckn vss 3f
 CW6 cmp vss 3f
 CW7 d5 vss 3f
 CW8 iwin vss 3f
-CW9 s2 vss 3f
 .ends wincomp
