@@ -420,3 +420,36 @@ Measured by the ring bench's band switch (code 31 to 32, eight phases, schematic
   trips within 0.003 mV, and a sample's trip run took 118 to 167 CPU s over the 20 seeds (mean
   140 s), against 168 CPU s for seed 16 before this cut and 182 to 190 s for this cut at 70
   cycles.
+
+## Window comparators at ss, 1.71 V, -40 C
+
+The third cut fails the ss_cold crossing (crossing bench, window trip): the comparators never
+switch in the sweep. The flags hold their last decision over several millivolts of vctrl. Not
+fixed. The product netlist is unchanged and every attempt below was run on a copy.
+
+- The cause of the memory is the strobed latch. A deck at ss_cold with vctrl stepped between
+  17.4 and 25.4 mV (nominal 21.4 mV) shows a 1.5 ns strobe, 10.6 to 12.1 ns into the cycle. Both
+  latch outputs rise together to about 0.5 V, and the 2/0.3 NMOS pair starts to regenerate only
+  as the strobe closes. The outputs peak at 0.80 to 0.97 V, below the threshold of the SR gates,
+  so the flag keeps the previous decision. The coupling capacitors, vaz (0.663 V) and the reset
+  switches were not the cause: the latch inputs returned to within 0.2 mV of each other by the
+  end of every reset.
+- Minimum length (2/0.15) in both cross-coupled pairs takes the winning output to 1.70 V within
+  the strobe, and the flag follows every step. An LVT NMOS pair at L=0.3 instead peaked at 1.1 to
+  1.5 V, with one cycle at 0.84 V when the strobe closed, so it was not kept.
+- With the 2/0.15 pairs alone, the ss_cold crossing read 3.63 mV (hi 24.7 mV, lo -18.8 mV, so the
+  window is centred 3 mV high). At tt without mismatch the trip run read 22.23 and -22.30 mV,
+  0.46 mV error, with a 0.70 mV dither band against no dither before.
+- The centre shift comes from the chains' gain stage. At ss_cold it sits at 0.663 V, where its
+  NMOS is near threshold, and during the compare phase the dummy's output still ramps at about
+  0.8 mV/ns when the latch decides. The signal chain's output barely moves, so the decision
+  depends on how far each chain has slewed rather than on its settled level.
+- Two copies of every gain-stage device (m=2 in the chains and in the vaz replica), with the
+  2/0.15 pairs, centred the window at ss_cold but made it narrow: 19.8 and -20.0 mV, 1.69 mV
+  error. At tt it read 21.75 and -21.74 mV (0.69 mV error). Three copies read 22.55 and -22.45 mV
+  at ss_cold (1.70 mV error) and 21.47 and -21.47 mV at tt (0.92 mV error). The tt window narrows
+  as the stage current rises, and the ss_cold width does not move monotonically, so more current
+  alone does not fix it.
+- Open: the gain stage needs a bias that holds it well above threshold at ss_cold without moving
+  the window at tt, and the latch needs the 2/0.15 pairs or a longer strobe. None of the runs
+  above used mismatch, and the other three crossings were not run on these variants.
