@@ -425,3 +425,37 @@ Measured by the ring bench's band switch (code 31 to 32, eight phases, schematic
 
 - With the V_mid and output buffer changes, `signoff sim signoff/aitra.toml loop --corner ss` missed lock on the settling run's drift, 21.6 ps over the last 20 cycles against 20 ps, while the phase had settled. The error did not decay through the window. It sat at 160 ps with single cycles 10 to 20 ps above it about every five cycles, the pattern of divided edges placed by 400 ps time steps. The same deck at 200 ps steps read 15.4 ps. The settling run now steps at 200 ps, and the trip run, whose figure needs tens of picoseconds, stays at 400 ps.
 - In the same run the slower trip ramps read the upper trip at 1.34 ns and the lower at -1.30 ns, and with the band-switch hit of 0.26 ns the project's rows phase_at_trip_high and phase_at_trip_low at 1.60 and -1.56 ns, within 1.8 ns. The ramp of 0.037 ns a cycle had read 1.70 ns before the hit at ss in the sign-off run of 085f7d9.
+
+## Window comparators at ss, 1.71 V, -40 C
+
+The third cut fails the ss_cold crossing (crossing bench, window trip): the comparators never
+switch in the sweep. The flags hold their last decision over several millivolts of vctrl. Not
+fixed, so the third cut was withdrawn and the product keeps the second cut, which reads 0.93 mV
+at ss_cold with the same bench. Every attempt below was run on a copy of the third cut.
+
+- The cause of the memory is the strobed latch. A deck at ss_cold with vctrl stepped between
+  17.4 and 25.4 mV (nominal 21.4 mV) shows a 1.5 ns strobe, 10.6 to 12.1 ns into the cycle. Both
+  latch outputs rise together to about 0.5 V, and the 2/0.3 NMOS pair starts to regenerate only
+  as the strobe closes. The outputs peak at 0.80 to 0.97 V, below the threshold of the SR gates,
+  so the flag keeps the previous decision. The coupling capacitors, vaz (0.663 V) and the reset
+  switches were not the cause: the latch inputs returned to within 0.2 mV of each other by the
+  end of every reset.
+- Minimum length (2/0.15) in both cross-coupled pairs takes the winning output to 1.70 V within
+  the strobe, and the flag follows every step. An LVT NMOS pair at L=0.3 instead peaked at 1.1 to
+  1.5 V, with one cycle at 0.84 V when the strobe closed, so it was not kept.
+- With the 2/0.15 pairs alone, the ss_cold crossing read 3.63 mV (hi 24.7 mV, lo -18.8 mV, so the
+  window is centred 3 mV high). At tt without mismatch the trip run read 22.23 and -22.30 mV,
+  0.46 mV error, with a 0.70 mV dither band against no dither before.
+- The centre shift comes from the chains' gain stage. At ss_cold it sits at 0.663 V, where its
+  NMOS is near threshold, and during the compare phase the dummy's output still ramps at about
+  0.8 mV/ns when the latch decides. The signal chain's output barely moves, so the decision
+  depends on how far each chain has slewed rather than on its settled level.
+- Two copies of every gain-stage device (m=2 in the chains and in the vaz replica), with the
+  2/0.15 pairs, centred the window at ss_cold but made it narrow: 19.8 and -20.0 mV, 1.69 mV
+  error. At tt it read 21.75 and -21.74 mV (0.69 mV error). Three copies read 22.55 and -22.45 mV
+  at ss_cold (1.70 mV error) and 21.47 and -21.47 mV at tt (0.92 mV error). The tt window narrows
+  as the stage current rises, and the ss_cold width does not move monotonically, so more current
+  alone does not fix it.
+- Open: the gain stage needs a bias that holds it well above threshold at ss_cold without moving
+  the window at tt, and the latch needs the 2/0.15 pairs or a longer strobe. None of the runs
+  above used mismatch, and the other three crossings were not run on these variants.
