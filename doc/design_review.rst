@@ -215,14 +215,19 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        11.3 mV/ns, which gives 1.81 ns.
      - serious
      - Kpd at least 14 mV/ns wherever a band is in use and Δt_w = 1.30 ns, for a bound of 1.71 ns.
-     - The project's row ``kpd_min`` (lowest over temperature, bench ``detector``).
+     - The project's row ``kpd_min`` (lowest over temperature, from the detector runs of bench
+       ``blocks``). Bench ``model_pump`` refits the model's pump from a tt detector run, and the
+       project's row ``model_bandwidth_pump`` holds its lowest bandwidth, so a pump slip shows in
+       a model row.
    * - V4
      - The static-phase runs never put the control line at the trip points.
      - serious
      - The loop starts from the band that the model's cold start ends with, and the error is
        ramped slowly through each trip until hi or lo holds. The band-switch hit p is added.
-     - The loop bench's trip ramps at every corner, printed as the project's static phase at trip
-       row.
+     - The loop bench's trip ramps at every corner, printed as the project's rows
+       ``phase_at_trip_high`` and ``phase_at_trip_low``. Each ramp moves the error 0.0125 ns a
+       reference cycle, about four times the drift of -40 to 125 °C in 100 µs, so that the ramp's own
+       motion over the four held cycles adds little to the figure.
    * - V5
      - Spur and power were taken over a record that held the injected correction, which alone
        reads -32.2 to -32.6 dBc.

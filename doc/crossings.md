@@ -34,15 +34,19 @@ failure with its error. The run takes about 40 CPU minutes, one ngspice process 
 
 We ran the script once, from 15:44 UTC on 2026-12-20, on an export of commit 17190b0 (schematics with
 junction areas and wire estimates, no extraction). Three figures failed there. After the output
-buffer and the detector's measure were changed, we reran two checks at ss_cold alone:
+buffer and the detector's measure were changed, we reran two checks at ss_cold alone, and the
+window check at all four crossings after its window current was corrected:
 
 - `python3 benches/crossings.py --crossing ss_cold --only "output buffer"`, from 21:19 UTC on
   2026-12-20 on commit 306d669 (V_mid and the output buffer)
 - `python3 benches/crossings.py --crossing ss_cold --only "refbuf and pfd"`, from 20:57 UTC on
   2026-12-20 on commit 384f912 (V_mid, the reference buffer and the detector)
+- `python3 benches/crossings.py --only "window trip"`, from 21:55 UTC (ss_cold) and 22:31 UTC (the
+  other three) on 2026-12-20 on an export of commit d451223 with the corrected window check, whose
+  window comparators and V_mid are the ones of this revision
 
-The ss_cold rows of those checks below come from these reruns and every other row from the first
-run. The output buffer and detector rows of the other three crossings were not rerun, so they
+The ss_cold rows of the first two checks and every window row below come from these reruns, and
+every other row from the first run. The output buffer and detector rows of the other three crossings were not rerun, so they
 describe the earlier restorer and the earlier dead-zone measure.
 
 - The output buffer gave 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
@@ -53,8 +57,11 @@ describe the earlier restorer and the earlier dead-zone measure.
   with two inverters on vreg built from the ring's own LVT devices and lengths, so their trip point
   follows the ring's, and the supply crossing to vdd comes after them where the edges are fast. The
   rerun gives no runts, and the output is high for 50.1% of the period (median of 857 pulses).
-- The window's trip error at nominal is 1.54 mV at ff_hot, against 1.5 mV in row window_trip. It
-  was not rerun.
+- The window's trip error at nominal read 1.54 mV at ff_hot in the first run, against 1.5 mV in row
+  window_trip. That check gave the comparators a quarter of the window current, so it tested a
+  5 mV window in place of 22 mV. With the window current itself the four crossings read 0.21 to
+  1.10 mV (ff_hot 1.10 mV). A later cut of the comparators, with better matching at tt, held its
+  last decision at ss_cold and never switched in this check, so it was withdrawn.
 - The detector's dead-zone figure read 6.5 ps at ss_cold, where the transfer is a line of gain 1.00
   with a -3.7 ps offset. The old measure took the largest error whose net width fell under half of
   it, so an offset counted as a dead zone, and the deck's 50 ps step ceiling scattered edge times
@@ -74,7 +81,7 @@ describe the earlier restorer and the earlier dead-zone measure.
 | vco | ss_cold | code 0 at V_mid (MHz) | 1182 | ≥ 800 | pass |
 | vco | ss_cold | code 63 at V_mid (MHz) | 543.5 | ≤ 600 | pass |
 | regulator | ss_cold | vreg minus vctrl after the start (mV) | 1.682 | ≤ 50 | pass |
-| wincomp | ss_cold | trip error at nominal (mV) | 0.6265 | ≤ 1.5 | pass |
+| wincomp | ss_cold | trip error at nominal (mV) | 0.9295 | ≤ 1.5 | pass |
 | divider | ss_cold | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -89,7 +96,7 @@ describe the earlier restorer and the earlier dead-zone measure.
 | vco | ff_hot | code 0 at V_mid (MHz) | 908.5 | ≥ 800 | pass |
 | vco | ff_hot | code 63 at V_mid (MHz) | 349.9 | ≤ 600 | pass |
 | regulator | ff_hot | vreg minus vctrl after the start (mV) | 10.75 | ≤ 50 | pass |
-| wincomp | ff_hot | trip error at nominal (mV) | 1.543 | ≤ 1.5 | fail |
+| wincomp | ff_hot | trip error at nominal (mV) | 1.096 | ≤ 1.5 | pass |
 | divider | ff_hot | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_hot | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_hot | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -104,7 +111,7 @@ describe the earlier restorer and the earlier dead-zone measure.
 | vco | ss_low_rc | code 0 at V_mid (MHz) | 962.8 | ≥ 800 | pass |
 | vco | ss_low_rc | code 63 at V_mid (MHz) | 436.9 | ≤ 600 | pass |
 | regulator | ss_low_rc | vreg minus vctrl after the start (mV) | 0.236 | ≤ 50 | pass |
-| wincomp | ss_low_rc | trip error at nominal (mV) | 1.207 | ≤ 1.5 | pass |
+| wincomp | ss_low_rc | trip error at nominal (mV) | 0.7331 | ≤ 1.5 | pass |
 | divider | ss_low_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_low_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_low_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -119,7 +126,7 @@ describe the earlier restorer and the earlier dead-zone measure.
 | vco | ff_high_rc | code 0 at V_mid (MHz) | 1083 | ≥ 800 | pass |
 | vco | ff_high_rc | code 63 at V_mid (MHz) | 414.8 | ≤ 600 | pass |
 | regulator | ff_high_rc | vreg minus vctrl after the start (mV) | 5.686 | ≤ 50 | pass |
-| wincomp | ff_high_rc | trip error at nominal (mV) | 0.7565 | ≤ 1.5 | pass |
+| wincomp | ff_high_rc | trip error at nominal (mV) | 0.2087 | ≤ 1.5 | pass |
 | divider | ff_high_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_high_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_high_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
