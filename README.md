@@ -106,7 +106,8 @@ and one target per block bench (`make ring`, `make detector`, `make divider`, `m
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
 `make loop-two-run` runs the loop bench as CI does. `make behavioural` closes the loop on the
 behavioural blocks of `model/`. `make lint`, `make reset` and `make logic` check the logic,
-`make model-fit` and `make model-runs` fit and run the model at a corner, `make jitter` runs the
+`make model-fit` and `make model-runs` fit and run the model at a corner, `make model-pump` runs the
+model's loop response with its pump refitted from a tt detector run, `make jitter` runs the
 jitter estimate and draws its plot, and `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and parasitics that the corners leave out (recorded in
 `doc/crossings.md`).
