@@ -134,7 +134,7 @@ def blocks(session, figures):
 def model_figures(session, table, detector, regulator, vmid):
     """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
     fit = importlib.import_module("aitra.fit")
-    window = bench("window").measure(session)
+    window = bench("window").measure(session, sample=True)  # the trips and hysteresis that the fit reads
     params = fit.parameters(table, detector, regulator, window)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["blocks bench"], path)
@@ -195,9 +195,9 @@ def corner_fit(session, table, vmid):
     fit = importlib.import_module("aitra.fit")
     same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
             else value for key, value in table.items()}
-    detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES})
+    detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
     regulator = bench("regulator").measure(session, load_check=False)
-    window = bench("window").measure(session)
+    window = bench("window").measure(session, sample=True)
     params = fit.parameters(same, detector, regulator, window)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)

@@ -152,7 +152,7 @@ Vgate gate_en 0 {vdd:g}
 
 * REFERENCE AND DETECTOR
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf
-Xpfd vdd vss ref div up dn pfd
+Xpfd vdd vss ref div hold up dn pfd
 Xchargepump vdd vss pd preset ref vreg up dn vp iwin chargepump
 Xsampfilt vdd vss pd preset ref vmid vp vctrl sampfilt
 

@@ -295,9 +295,14 @@ def run_preset(session, temp, vreg, vmid):
     return preset_move(t, vmid, up, session.corner.vdd, locked, held)
 
 
-def measure(session, vmid, vreg=None):
+def measure(session, vmid, vreg=None, fit_only=False):
     """Detector and filter figures; vmid (and vreg, which defaults to it) map each
-    temperature to V_mid there."""
+    temperature to V_mid there.
+
+    fit_only keeps the runs at the corner's temperature that the model's fit reads (pump currents,
+    transfer, memory and phase edges) and leaves out the other temperatures, the Kpd at other
+    supplies, the preset and the power-down runs, which only the blocks bench reports.
+    """
     if not isinstance(vmid, dict) or sorted(vmid) != sorted(TEMPERATURES):
         raise SimulationError(f"vmid needs one value at each of {TEMPERATURES} °C")
     vreg = dict(vmid) if vreg is None else vreg
@@ -309,6 +314,8 @@ def measure(session, vmid, vreg=None):
     figures = {}
 
     for temp in TEMPERATURES:
+        if fit_only and temp != corner_temp:
+            continue
         icp_up, icp_down, iwin = run_currents(session, temp, vreg[temp], vmid[temp])
         key = temp_key(temp)
         figures[f"icp_{key}_ua"] = (icp_up + icp_down) / 2 * 1e6
@@ -329,6 +336,8 @@ def measure(session, vmid, vreg=None):
         figures["filter_memory"] = transfer["memory"]
         figures["phase_master_start_ns"], figures["phase_master_end_ns"] = np.array(transfer["master"]) * 1e9
         figures["phase_reset_start_ns"], figures["phase_reset_end_ns"] = np.array(transfer["reset"]) * 1e9
+    if fit_only:
+        return {name: float(value) for name, value in figures.items()}
     figures["kpd_min_mv_per_ns"] = lowest_over_temperature(
         {temp: figures[f"kpd_{temp_key(temp)}_mv_per_ns"] for temp in TEMPERATURES})
 

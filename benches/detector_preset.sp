@@ -18,6 +18,8 @@ VSS vss 0 0
 VREG vreg 0 {vreg}
 VPD pd 0 0
 VPRESET preset 0 PWL(0 0 {ramp} {vdd})
+* The divider's hold rises as the divided clock stops, as in the band search.
+VHOLD hold 0 PWL(0 0 {locked*period} 0 {locked*period+100p} {vdd})
 
 * V_MID BUFFER
 * A source behind 1 kohm and 3.6 pF stands in for the window block's V_mid buffer, whose output
@@ -46,7 +48,7 @@ XV2n div divmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Cwdiv div vss 10f
 
 * DETECTOR AND FILTER
-XPFD vdd vss ref div up dn pfd
+XPFD vdd vss ref div hold up dn pfd
 XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
 XSF vdd vss pd preset ref vmid vp vctrl sampfilt
 Cwup up vss 5f

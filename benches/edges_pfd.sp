@@ -58,7 +58,7 @@ Cdiv div 0 {ref_load}
 Cdiv_on div_on 0 {ref_on_load}
 
 * DETECTOR AND ITS LOAD
-Xpfd vdd 0 ref div up dn pfd
+Xpfd vdd 0 ref div 0 up dn pfd
 Xpump vdd 0 0 0 ref pump_vreg up dn pump_vp pump_iwin chargepump
 
 .csparam stop={stop}

@@ -101,11 +101,15 @@ def start_times(latency, ring_hz, error):
 
 # TRIP RAMPS
 
-def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES):
-    """Frequency offset jump, wait and slope that carry the error from TRIP_START to TRIP_END windows."""
+def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0):
+    """Frequency offset jump, wait and slope that carry the error from TRIP_START to TRIP_END windows.
+
+    static is the loop's settled error in seconds, which the offset adds to, so the ramp covers the
+    same errors wherever the loop settles.
+    """
     begin = reference_edge(start_cycle) + MID_CYCLE
-    low = sign * TRIP_START * WINDOW_NS * 1e-9 * gain
-    high = sign * TRIP_END * WINDOW_NS * 1e-9 * gain
+    low = (sign * TRIP_START * WINDOW_NS * 1e-9 - static) * gain
+    high = (sign * TRIP_END * WINDOW_NS * 1e-9 - static) * gain
     length = cycles * PERIOD
     return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
 
@@ -299,16 +303,17 @@ def run_settling(session, fit, ratio=RATIO):
     return figures
 
 
-def run_trips(session, fit, gain, hit_ns, ratio=RATIO):
+def run_trips(session, fit, gain, hit_ns, static, ratio=RATIO):
     """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
 
-    It runs beside the settling and transistor runs. The ramps begin after ten cycles, because each
-    jump is followed by its own wait and the figure needs the error only to tens of picoseconds.
+    It runs beside the transistor run, aimed from the settling run's static error. The ramps begin
+    after ten cycles, because each jump is followed by its own wait and the figure needs the error
+    only to tens of picoseconds.
     """
     hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
     ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES)
-    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES)
+    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES, static)
+    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES, static)
 
     # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
     # reference offset that moves the error the same way.
@@ -375,16 +380,18 @@ def ring_counts(t, ring, div_edges, start, stop, level):
 def run_two(session, table, band, vmid, gain, hit_ns, ratio=RATIO):
     """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors.
 
-    The trip ramps run beside them from their own start.
+    The trip ramps run beside the transistor run from their own start, aimed from the settling run's
+    static error: at tt that error is -0.41 ns, and a ramp aimed from zero ended short of the hi trip.
     """
     temp = session.corner.temp
     fit = ring_fit(table, temp, band)
     ring_core_library(session)
+    settling = run_settling(session, fit, ratio)
+    response = settling.pop("step_response")
+    static = settling["phase_error_ns"] * 1e-9
     with ThreadPoolExecutor(max_workers=pool_size(2)) as pool:
-        trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, ratio)
-        settling = run_settling(session, fit, ratio)
-        response = settling.pop("step_response")
-        transistor = run_transistor(session, band, fit["f_mid"], vmid, settling["phase_error_ns"] * 1e-9, ratio)
+        trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, static, ratio)
+        transistor = run_transistor(session, band, fit["f_mid"], vmid, static, ratio)
         trips = trips_job.result()
     record = transistor.pop("transistor_move_record_ns")
     print("# transistor run move record: " + " ".join(f"{value:+.3f}" for value in record) + " ns", file=sys.stderr)

@@ -57,6 +57,8 @@ Vbypass bypass 0 0
 Vgate gate_en 0 0
 Vpreset preset 0 PWL(0 {vdd} {preset_release} {vdd} {preset_release + 100p} 0)
 Vrun run 0 PWL(0 0 {run_at} 0 {run_at + 100p} 1)
+* The divider's hold, released as the behavioural divider starts
+Vhold hold 0 PWL(0 {vdd} {run_at} {vdd} {run_at + 100p} 0)
 
 * RING OFFSET
 * A fractional frequency offset of the behavioural ring carries the error through each trip.
@@ -67,7 +69,7 @@ Voffset offset 0 PWL(0 0 {hi_at} 0 {hi_at + 1n} {hi_offset} {hi_at + hi_wait} {h
 
 * TRANSISTOR BLOCKS
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf
-Xpfd vdd vss ref div up dn pfd
+Xpfd vdd vss ref div hold up dn pfd
 Xchargepump vdd vss pd preset ref vreg up dn vp iwin chargepump
 Xsampfilt vdd vss pd preset ref vmid vp vctrl sampfilt
 Xregulator vdd vss pd vctrl vreg pass_gate regulator

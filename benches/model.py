@@ -340,7 +340,7 @@ def measure_blocks(session):
     measured["detector"] = importlib.import_module("detector").measure(session, vmid=vmid)
     measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
     measured["regulator"] = importlib.import_module("regulator").measure(session, load_check=False)
-    measured["window"] = importlib.import_module("window").measure(session)
+    measured["window"] = importlib.import_module("window").measure(session, sample=True)  # trips and hysteresis
     return measured
 
 

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref div up dn
+.subckt pfd vdd vss ref div hold up dn
 
 * REFERENCE FLOP
 XMU1 au rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ armed while reset is low
@@ -35,10 +35,15 @@ XMD13p dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMD13n dn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 
 * RESET
-XMR1 rn up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMR2 rn dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* rn is low when up and dn are both high, or while hold is high: the divider's hold clears both
+* flops, so that an up set by the reference edges of the hold can't pump from the release until the
+* first divided edge, and the first edges after the release are compared as a pair.
+XMR0 rp hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ twice the width of the pair it feeds, so the release keeps its speed
+XMR1 rn up rp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMR2 rn dn rp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMR3 rn up r0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMR4 r0 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMR9 rn hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 $ static clear, no speed needed
 * Long-channel inverters add about 130 ps, so that both pulses reach full height near zero error.
 XMR5p r1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMR5n r1 rn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1

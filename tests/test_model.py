@@ -231,7 +231,7 @@ def test_time_average_weights_by_duration():
 
 PORTS = {
     "refbuf": "vdd vss pd ref_in ref ref_on",
-    "pfd": "vdd vss ref div up dn",
+    "pfd": "vdd vss ref div hold up dn",
     "chargepump": "vdd vss pd preset ref vreg up dn vp iwin",
     "sampfilt": "vdd vss pd preset ref vmid vp vctrl",
     "regulator": "vdd vss pd vctrl vreg gate",

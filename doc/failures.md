@@ -459,3 +459,62 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
 - Open: the gain stage needs a bias that holds it well above threshold at ss_cold without moving
   the window at tt, and the latch needs the 2/0.15 pairs or a longer strobe. None of the runs
   above used mismatch, and the other three crossings were not run on these variants.
+
+## Sign-off run of d0f9e96: two blocks benches timed out, and the pump's model bench at ff
+
+- In the sign-off run of d0f9e96 (started 23:35 UTC on 20 December on a clean clone) the blocks
+  bench at tt and ff passed its 60-minute limit and was stopped before it printed. At ss it
+  finished in 59.0 wall minutes for 35.9 CPU minutes. The three loop benches started 16 minutes
+  in, each with three ngspice runs at once (settling, trips and the model's block runs), so up to
+  14 runs shared the 8 cores. Fix: the limit is a guard against a hung run, not a budget, and is
+  now 120 minutes; the loop bench's block runs for the fit were cut (below), which shortens the
+  time that the three runs share.
+- The same run started bench model_pump at tt, ss and ff, because a bench that names cells runs
+  at every corner whatever its no_corners says. At ff it found no committed parameter set and
+  failed. Fix: the parameter sets of all three corners are generated again from the current
+  blocks (`make model-fit CORNER=...`) and committed, so that the bench refits the pump into the
+  set of its own corner.
+- CPU cuts in the fits: the loop bench's fit ran the detector at all three temperatures with the
+  corner's V_mid, the Kpd at two other supplies, the preset and the power-down runs, and both the
+  loop bench's and the blocks bench's fits ran the window bench's three bias runs. None of these
+  reach the parameter set. They are left out (about 4.6 CPU minutes of window bias runs and 3 of
+  detector runs a corner a bench).
+
+## Window trip: the figure moves with the path of the search
+
+- The window bench's mismatch sample 1 read 1.75 mV in the sign-off run of d0f9e96. The same
+  header, netlist and deck run again by hand, with the nominal window differing in its ninth
+  digit (a capacitor read back from its own run), read 0.84 mV: hi 21.99 mV against 20.49. Sample
+  13 read 2.57 mV in the sign-off run and 3.20 mV by hand. With the longest time step at 100,
+  200, 400 and 1000 ps, sample 1 read 0.81, 0.84, 1.04 and 1.13 mV and sample 13 2.64, 3.20,
+  2.84 and 2.91 mV. The figure therefore carries about ±0.6 mV that depends on the path of the
+  tracker and not on the comparator's offset alone.
+- This agrees with the latch memory found on the third cut (above): where the strobed latch does
+  not regenerate past the SR gates' threshold within the strobe, the flag keeps its previous
+  decision, so the decision near the trip depends on the decisions before it. Not fixed; the row
+  stays pending with this reason, and a latch that regenerates fully within its strobe at every
+  corner is the next attempt.
+- A shorter settling before the search (15 reference cycles in place of 70) was tried to cut the
+  bench's 4.3 CPU minutes a sample: the hi trip read about 15.4 mV at cycle 22 against 20.5 mV
+  settled, and the search never crossed it. The window's reference charges for about 1 µs after
+  power-down ends (a time constant near 14 reference cycles), which the 70 cycles cover; the
+  settling was kept.
+
+## Loop at ff: the detector kept a reference edge through the divider's hold
+
+- In the sign-off run of d0f9e96 the loop bench at ff read locked = 0: the transistor run's
+  windowed cycles drifted 5.76 ns and the spur read +4.4 dBc, although the settling run locked
+  with -0.40 ns. The waveforms show vp rising at about 10 mV/ns from the preset release
+  (337.5 ns), before any edge, and vctrl 270 mV above vmid three cycles later; the error ran to
+  -7.1 ns, slipped a cycle and settled again by 620 ns, after the window.
+- Cause: the detector's flops are cleared only by their own up-and-down reset. While the divider
+  is held, every reference edge leaves up set. The run released the hold so that the first
+  divided edge came 0.40 ns before the reference edge (the settling run's error); that edge
+  cleared the old up and the reference edge 0.3 ns later set a new one, which then pumped until
+  the next divided edge, one cycle on, and again every cycle: the detector stayed a cycle ahead.
+  At ss the first divided edge came after the reference edge and the old up was cleared under
+  preset, so the same start locked. The logic releases preset and hold on one reference edge,
+  where the old up would pump for a whole cycle whatever the sign of the error.
+- Fix: the hold clears both flops (an NMOS on the reset node's input and a series PMOS in its
+  pull-up, spice/pfd.sp), so the first edges after the release are compared as a pair. The
+  behavioural detector of model/pfd.sp takes the same port.
