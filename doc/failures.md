@@ -471,9 +471,12 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   time that the three runs share.
 - The same run started bench model_pump at tt, ss and ff, because a bench that names cells runs
   at every corner whatever its no_corners says. At ff it found no committed parameter set and
-  failed. Fix: the parameter sets of all three corners are generated again from the current
-  blocks (`make model-fit CORNER=...`) and committed, so that the bench refits the pump into the
-  set of its own corner.
+  failed. Without its cells the bench gets an empty netlist, so it keeps them. Fix: the tt and ff
+  parameter sets are generated again from the current blocks (`make model-fit CORNER=tt` and
+  `CORNER=ff`) and committed, so that the bench refits the pump into the set of its own corner. The
+  ss fit stops on its ring-rate cell (the bands in use at 125 °C do not exercise every band bit),
+  so the committed ss set stays the one fitted before the ring was centred again; that set is open
+  to the same refit once the ring-rate fit is mended.
 - CPU cuts in the fits: the loop bench's fit ran the detector at all three temperatures with the
   corner's V_mid, the Kpd at two other supplies, the preset and the power-down runs, and both the
   loop bench's and the blocks bench's fits ran the window bench's three bias runs. None of these
