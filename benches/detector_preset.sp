@@ -18,8 +18,6 @@ VSS vss 0 0
 VREG vreg 0 {vreg}
 VPD pd 0 0
 VPRESET preset 0 PWL(0 0 {ramp} {vdd})
-* The divider's hold rises as the divided clock stops, as in the band search.
-VHOLD hold 0 PWL(0 0 {locked*period} 0 {locked*period+100p} {vdd})
 
 * V_MID BUFFER
 * A source behind 1 kohm and 3.6 pF stands in for the window block's V_mid buffer, whose output
@@ -48,7 +46,9 @@ XV2n div divmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 Cwdiv div vss 10f
 
 * DETECTOR AND FILTER
-XPFD vdd vss ref div hold up dn pfd
+* The detector's hold input stays low, so up stays high once the divided clock stops: the run holds
+* the pump's preset gating to the worst case, which the divider's hold clears in the product.
+XPFD vdd vss ref div vss up dn pfd
 XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
 XSF vdd vss pd preset ref vmid vp vctrl sampfilt
 Cwup up vss 5f

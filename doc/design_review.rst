@@ -178,7 +178,10 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - Every sample's trip points are searched, and a sample without a figure fails. The
        dominant mismatch is found by sample and fixed at its cause.
-     - Row ``window_trip`` over 20 mismatch samples.
+     - Row ``window_trip`` over 20 mismatch samples. Three cuts of the comparators are recorded
+       among the design failures; the product keeps the second, and the row stays pending with
+       its best figure. The figure also moves by about 0.6 mV with the path of the search, because
+       the strobed latch does not always regenerate within its strobe and keeps its last decision.
    * - L5
      - Power-down current read 53.8 µA at ff and -40 °C against 6.4 µA at tt.
      - moderate
@@ -190,7 +193,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - While the filter was preset and the divider held, up stayed high and about 32 µA reached
        vmid, which rose 28 mV. The band search would calibrate above V_mid.
      - serious
-     - No pump current reaches the preset nodes while preset.
+     - No pump current reaches the preset nodes while preset. The divider's hold also clears the
+       detector's flops, so up no longer stays high while the divider is held (see V2).
      - The detector bench's preset run, the project's row ``vmid_preset_move`` (at most 1 mV).
    * - V1
      - A settling run that made the whole vco behavioural left the regulator driving no pass
@@ -209,7 +213,10 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Logic bench case ``closing_phase_slow``: closing phase at -18, -9, 0, 9 and 18 ns with the
        slow corner's parameters and the search ending at code 0. With the blanking removed the case
        still passes, because the tracker also waits for a gate of 64 ± 1, so no case tests the
-       blanking alone.
+       blanking alone. The transistor loop then showed that the detector kept the up set by the
+       reference edges of the hold: at ff the first divided edge came 0.4 ns before the reference
+       edge, the detector stayed a cycle ahead and the error ran to -7.1 ns. The hold now clears
+       both flops, and the loop bench's transistor run at ff from the same start locked.
    * - V3
      - The static bound closed only at the typical Kpd. The millivolt terms cost 0.24 ns at
        11.3 mV/ns, which gives 1.81 ns.
@@ -227,7 +234,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The loop bench's trip ramps at every corner, printed as the project's rows
        ``phase_at_trip_high`` and ``phase_at_trip_low``. Each ramp moves the error 0.0125 ns a
        reference cycle, about four times the drift of -40 to 125 °C in 100 µs, so that the ramp's own
-       motion over the four held cycles adds little to the figure.
+       motion over the four held cycles adds little to the figure. The ramps are aimed from the
+       settling run's static error, because at tt a ramp aimed from zero ended short of the hi trip.
    * - V5
      - Spur and power were taken over a record that held the injected correction, which alone
        reads -32.2 to -32.6 dBc.

@@ -477,6 +477,12 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   ss fit stops on its ring-rate cell (the bands in use at 125 °C do not exercise every band bit),
   so the committed ss set stays the one fitted before the ring was centred again; that set is open
   to the same refit once the ring-rate fit is mended.
+- The modes bench at tt passed its 30-minute limit in the same run (a 1 µs deck of the whole
+  block beside the loop benches); its guard is now 60 minutes.
+- The loop bench at tt stopped with "hi never held for 4 cycles on its ramp". The settled error at
+  tt was -0.41 ns, and the trip ramp, aimed as if the loop settled at zero, carried the error only
+  to +1.29 ns by its end, where hi had just begun to hold. Fix: the trip run now starts after the
+  settling run and is aimed from its static error, beside the transistor run.
 - CPU cuts in the fits: the loop bench's fit ran the detector at all three temperatures with the
   corner's V_mid, the Kpd at two other supplies, the preset and the power-down runs, and both the
   loop bench's and the blocks bench's fits ran the window bench's three bias runs. None of these
