@@ -66,7 +66,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - moderate
      - C_P near 2.5 pF, C_S at least 0.25 pF, Icp near 25 µA, kT/C added analytically.
      - Row ``jitter`` (estimate in bench ``blocks`` at tt, with the filter's kT/C added
-       analytically and tested in ``tests/test_jitter.py``). Unmet and pending, because of V_mid's noise.
+       analytically and tested in ``tests/test_jitter.py``). Met in the sign-off run of 832f5c7 at
+       10.6 ps (V_mid 6.9, regulator 6.7, filter 4.1, ring 1.7, pump 0.7 ps), after V_mid's bias
+       core was made eight times larger.
    * - R8
      - Bypass went through the lock gate, so bypass gave no clock from reset.
      - serious
@@ -171,7 +173,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Every transistor deck starts from a supply ramp with uic and checks that its biases started.
        Pools are sized to the cores. The whole loop runs where it takes at most 30 minutes a
        corner, otherwise the two-run form.
-     - Bench ``loop`` at every corner within its limit. CI prints its wall and CPU minutes.
+     - Bench ``loop`` at every corner within its limit. CI prints its wall and CPU minutes. The
+       sign-off run of 832f5c7 took 84 wall minutes and 534.9 CPU minutes, against the plan's 45
+       and about 150; the item stands in the pending list (``ci_time``) with each bench's share.
    * - L4
      - The window comparators' trip error read 0.75 to 2.95 mV under mismatch against 1.5 mV,
        and 3 of 20 samples tripped outside the sweep and gave no figure.
@@ -216,7 +220,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        blanking alone. The transistor loop then showed that the detector kept the up set by the
        reference edges of the hold: at ff the first divided edge came 0.4 ns before the reference
        edge, the detector stayed a cycle ahead and the error ran to -7.1 ns. The hold now clears
-       both flops, and the loop bench's transistor run at ff from the same start locked.
+       both flops. The loop bench's transistor deck, run alone at ff from the same start, then
+       locked (spur -46.0 dBc), and so did the loop bench at every corner in the sign-off run of
+       832f5c7 (ff: static error -0.40 ns, spur -46.7 dBc).
    * - V3
      - The static bound closed only at the typical Kpd. The millivolt terms cost 0.24 ns at
        11.3 mV/ns, which gives 1.81 ns.

@@ -107,8 +107,10 @@ def write(folder, config, run, out):
         netlist = next(iter(where.values()))[2]
         per_corner = [cell(values.get(corner)) for corner in CORNERS]
         if not any(corner in values for corner in CORNERS):
-            per_corner = [cell(next(iter(values.values()))), "", ""]
-        status = "pending" if f"spec:{name}" in pending else ""
+            # mismatch samples: the spread over the samples, in the first column
+            spread = list(values.values())
+            per_corner = [f"{cell(min(spread))} to {cell(max(spread))} over {len(spread)} samples", "", ""]
+        status = "pending" if re.search(rf"(?m)^aitra:spec:{re.escape(name)}\s", pending) else ""
         label = f"{name} ({unit})" if unit else name
         lines.append(f"| {label} | {bounds.get(name, '')} | " + " | ".join(per_corner) + f" | {netlist} | {status} |")
     for title, figures in EXTRA.items():

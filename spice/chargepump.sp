@@ -10,7 +10,8 @@ XMprn presetn preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * PRESET GATING
 * Preset holds both directions off, so the pump current steers into vreg and never reaches the
-* filter nodes that preset ties to vmid. The held divider of the band search keeps up high.
+* filter nodes that preset ties to vmid, whatever the detector holds (the divider's hold clears it, but a
+* reference edge while preset is high without hold would still set up).
 XMunp upn up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; strong, so the wide up switches pass 0.2 ns pulses
 XMunq upn presetn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMunn upn up upstack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the inverter's, for the stack

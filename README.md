@@ -24,69 +24,72 @@ The ten analog blocks are transistor schematics, the logic is SystemVerilog with
 its bench around the model, and the phase-domain model is fitted per corner from the block benches.
 The ring's bands are centred for the slow corner, the pump gives Kpd of at least 14 mV/ns, and the
 loop is closed on transistors at tt, ss and ff in the specification's two-run form. The OpenROAD
-flow of the logic and the drawn ring are not built yet. Every row that is not met, and every part
-not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
+flow of the logic and the drawn ring are not built yet, the window comparators' trip error under
+mismatch is over its row after three recorded attempts, and CI takes 84 wall minutes and 535 CPU
+minutes against the plan's 45 and 150.
+Every row that is not met, and every part not yet built, stands in `signoff/pending` with its
+reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone on 2026-12-20 (8 cores), unless a row says otherwise. Every figure is from the
+a clean clone of 832f5c7 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from the
 schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
 model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
 limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-In that run the ff blocks bench and the ff loop bench stopped in the window measurement (the hold
-of the trip bench, precharged at its tt level, had not settled at ff), and the failed-calibration case
-of the logic bench still slowed the ring too little to fail the centred ring. Both were mended
-afterwards: the trip bench no longer precharges the hold, and the case slows the ring by 1.6. The
-blocks bench at ff was then run alone with `signoff sim signoff/aitra.toml blocks --corner ff`, and
-met every row (range 463 to 1155 MHz, largest step 2.53%, bandwidth 4.38 to 4.47 MHz, peaking
-0.70 dB, cold start 14.4 µs, ramp 1.34 ns). The logic bench, run alone with `signoff sim`, failed 0 of
-13 cases. No ff loop figure of this revision exists yet.
-
-Highlights of that run:
+That run ended `SIGNOFF OPEN`: 38 of its 42 rows held at every corner where they apply, and the four
+that failed are on the pending list (the three rows of the logic's flow, and the window trip
+error). Its three planted faults were each caught, and `signoff run signoff/vco.toml` ended `SIGNOFF
+OPEN` with range_high pending until the ring is drawn.
 
 | figure | limit or plan | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | see results | 860.4 | see results | schematic, bench blocks |
-| band range at V_mid, lowest over temperature | plan ≥ 2.15 | see results | 2.18 | see results | schematic, bench blocks |
-| largest band step in use (%) | plan ≤ 2.0 | see results | 1.85 | see results | schematic, bench blocks |
-| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 17.11 | 14.98 | see results | schematic, bench blocks |
-| G = Kv·Kpd (10⁶/s) | plan 10.5 to 16.5 | 14.9 to 17.5 | 12.8 to 17.2 | see results | schematic, bench blocks |
-| bandwidth over N (MHz) | 2 to 5 | 4.36 to 4.58 | 3.81 to 4.31 | see results | model |
-| peaking (dB) | ≤ 1.5 | 0.67 | 0.47 | see results | model |
-| cold start, worst N (µs) | ≤ 20 | 14.39 | 14.37 | see results | model with the logic |
-| temperature ramp, phase error (ns) | ≤ 2 | 1.34 | 1.37 | see results | model with the logic |
-| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 17.5 (pending) | | | model estimate |
-| vmid move while preset (mV) | ≤ 1 | 0.00001 | | | schematic, detector bench |
+| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | 957.5 | 860.2 | 1077.5 | schematic, bench blocks |
+| code 63 at V_mid, fastest temperature (MHz) | plan ≤ 582 | 511.1 | 511.9 | 513.8 | schematic, bench blocks |
+| band range at V_mid, lowest over temperature | plan ≥ 2.15 | 2.41 | 2.18 | 2.60 | schematic, bench blocks |
+| largest band step in use (%) | plan ≤ 2.0 | 1.97 | 1.84 | 1.95 | schematic, bench blocks |
+| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 17.11 | 14.98 | 17.39 | schematic, bench blocks |
+| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 14.7 to 17.4 | 12.6 to 17.0 | 15.0 to 16.9 | schematic, bench blocks |
+| bandwidth over N (MHz) | 2 to 5 | 4.31 to 4.55 | 3.76 to 4.27 | 4.34 to 4.45 | model |
+| peaking (dB) | ≤ 1.5 | 0.65 | 0.45 | 0.68 | model |
+| cold start, worst N (µs) | ≤ 20 | 14.37 | 14.39 | 14.37 | model with the logic |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.34 | 1.36 | 1.33 | model with the logic |
+| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.6 | | | model estimate |
+| lock of the transistor loop | locked | yes | yes | yes | schematic, bench loop |
+| static phase error (ns) | within ±1.8 | -0.41 | +0.17 | -0.40 | schematic, settling run |
+| reference spur (dBc) | ≤ -32 | -49.8 | -45.2 | -46.7 | schematic, transistor run |
+| power (mW) | ≤ 14 | 2.85 | 2.60 | 3.12 | schematic, transistor run |
+| model against transistors, 1 ns step (%) | ≤ 20 | 7.3 | 7.6 | 6.2 | model and settling run |
+| phase at the hi / lo trip, hit included (ns) | within ±1.8 | +1.50 / -1.48 | +1.71 / -1.43 | +1.31 / -1.44 | schematic, trip run |
+| band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.17 | schematic, ring switch run |
+| power-down current (µA) | ≤ 10 | 6.86 | 8.39 | 6.81 | schematic, bench modes |
+| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.63 to 2.57 (pending) | | | schematic, bench window |
 
 G runs above the plan's 16.5·10⁶/s at tt and ss in the bands with the highest Kv, which the
-bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 15.5 ps, regulator
-6.7 ps, filter kT/C 4.1 ps, ring 1.7 ps and pump 0.7 ps. A 15 kHz filter on the generated V_mid with a
-start-up bypass brought the V_mid share to 2.0 ps in a separate run of the jitter bench, but it slows
-V_mid's start to about 0.7 µs, which the loop bench's short transistor run can't absorb yet, so it is
-not in this revision.
+bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 6.9 ps, regulator
+6.7 ps, filter kT/C 4.1 ps, ring 1.7 ps, pump 0.7 ps and reference 0.1 ps.
 
-The loop bench runs the specification's two-run form at every corner, because the whole transistor
-loop with its step and trip ramps takes over 30 CPU minutes a corner. At ss it locked (18.2 ps of
-drift over the last 20 cycles) with a static error of +0.18 ns, a spur of -45.1 dBc, 2.20 mW, and
-7.6% between the model's and the transistors' response to a 1 ns step. Its error at the upper trip
-point, with the band-switch hit of 0.25 ns added, reads 1.93 ns against 1.8, which stands in the
-pending list. At tt it locked (6.1 ps of drift) with a static error of -0.31 ns, a spur of -48.7 dBc,
-2.47 mW, trip-point errors of +1.65 and -1.71 ns with the hit added, and 9.4% between model and
-transistors on the step. The ff loop figures are in `doc/results.md`.
+The loop bench runs the specification's two-run form at every corner: a settling run with only the
+ring, level shifter and divider behavioural, then ten windowed cycles and a 0.3 ns move on
+transistors alone, and beside them a trip run that ramps the error slowly through each trip point,
+aimed from the settling run's static error. Every corner locked. At ff the first sign-off run of
+this work (d0f9e96) did not: the detector kept the up set by the reference edges of the divider's
+hold, and with the first divided edge 0.4 ns early it stayed a cycle ahead. The hold now clears
+the detector (see the design failures).
 
-The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) ran once on 2026-12-20 at
+The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) last ran on 2026-12-20 at
 about 15:25 UTC, on the circuits then in the work tree while the ring was being centred, so it
-predates this revision's ring: locked, phase error -0.225 ns, spur
--51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU minutes.
+predates this revision's ring, detector clear and trip aiming: locked, phase error -0.225 ns, spur
+-51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU
+minutes. Its trip ramps are still aimed from zero error, which at tt's -0.41 ns may end short of
+the hi trip, as the trip run did before it was aimed.
 
-That CI run took 93 wall minutes and 467.7 CPU minutes (.ci/run prints both at its end), against
+That CI run took 84 wall minutes and 534.9 CPU minutes (.ci/run prints both at its end), against
 the plan's aim of 45 minutes and about 150 CPU minutes, so a 2-core machine would not finish it within
-120 minutes. Its loop benches, the longest, took 58 to 63 minutes each beside the other benches. The loop bench refits the model at its corner for the step
-comparison, and the window bench takes about 3 CPU minutes a mismatch sample; both are the first
-places to cut.
-
+120 minutes; `ci_time` stands in the pending list with the share of each bench. The loop bench takes
+230 of them (the trip runs 25 to 31 CPU minutes a corner, the transistor runs 22 to 24, the settling
+runs 11 to 14), the blocks bench 88 and the window bench's 20 mismatch samples 67.
 
 ## Set-up
 
@@ -107,7 +110,7 @@ and one target per block bench (`make ring`, `make detector`, `make divider`, `m
 `make loop-two-run` runs the loop bench as CI does. `make behavioural` closes the loop on the
 behavioural blocks of `model/`. `make lint`, `make reset` and `make logic` check the logic,
 `make model-fit` and `make model-runs` fit and run the model at a corner, `make model-pump` runs the
-model's loop response with its pump refitted from a tt detector run, `make jitter` runs the
+model's loop response with its pump refitted from a detector run at the corner, `make jitter` runs the
 jitter estimate and draws its plot, and `make crossings` runs each block's shortest bench at the
 crossings of process, supply, temperature and parasitics that the corners leave out (recorded in
 `doc/crossings.md`).
@@ -118,7 +121,7 @@ crossings of process, supply, temperature and parasitics that the corners leave 
 |---|---|
 | `spice/` | one subcircuit a block, and the top `aitra_pll` |
 | `rtl/` | the logic (SystemVerilog) and its co-simulation wrapper |
-| `model/` | the phase-domain model, its fitted typical parameters, and behavioural blocks with the same ports as the cells |
+| `model/` | the phase-domain model, its fitted parameter sets (generated by `make model-fit`), and behavioural blocks with the same ports as the cells |
 | `benches/` | plain ngspice decks and the Python that runs and reads them, one module a block |
 | `aitra/` | simulation runner, measurements, the model fit, the jitter estimate and the discrete-time loop |
 | `tests/` | pytest of the measurement code, cases in `tests/cases/`, planted faults in `tests/faults/` |

@@ -2,7 +2,7 @@
 
 The three sign-off corners pair slow devices with a low supply, heat and high resistors and
 capacitors, and fast devices with a high supply, cold and low ones. The specification's ranges
-allow the other pairings too, so we run each block's shortest bench once at four crossings that
+allow the other pairings too, so each block's shortest bench runs once at four crossings that
 the sign-off corners leave out.
 
 | crossing | devices | supply (V) | temperature (°C) | resistors and capacitors |
@@ -32,9 +32,9 @@ failure with its error. The run takes about 40 CPU minutes, one ngspice process 
 
 ## Results
 
-We ran the script once, from 15:44 UTC on 2026-12-20, on an export of commit 17190b0 (schematics with
+The script ran once, from 15:44 UTC on 2026-12-20, on an export of commit 17190b0 (schematics with
 junction areas and wire estimates, no extraction). Three figures failed there. After the output
-buffer and the detector's measure were changed, we reran two checks at ss_cold alone, and the
+buffer and the detector's measure were changed, two checks ran again at ss_cold alone, and the
 window check at all four crossings after its window current was corrected:
 
 - `python3 benches/crossings.py --crossing ss_cold --only "output buffer"`, from 21:19 UTC on
@@ -47,7 +47,8 @@ window check at all four crossings after its window current was corrected:
 
 The ss_cold rows of the first two checks and every window row below come from these reruns, and
 every other row from the first run. The output buffer and detector rows of the other three crossings were not rerun, so they
-describe the earlier restorer and the earlier dead-zone measure.
+describe the earlier restorer and the earlier dead-zone measure. The detector's clear by the divider's hold (commit
+473d349) came after all of these runs, and no crossing has been run on it yet.
 
 - The output buffer gave 1746 runts with a 1.3 GHz ring at ss_cold, against none at the sign-off
   corners. The ring's code 0 runs at 1182 MHz at V_mid there, so its fastest band can come near this

@@ -35,7 +35,7 @@ registers and reads `div`, `hi` and `lo`.
 | ref_in | input | reference clock |
 | pd | input | power-down of the analog blocks (1 = down); the logic keeps hold high whenever pd is high |
 | preset | input | holds every filter node at V_mid and steers the pump away |
-| hold | input | holds the divider and loads n |
+| hold | input | holds the divider, loads n and clears the detector's flops, so the first edges after the release are compared as a pair |
 | bypass | input | selects the reference path at clk_out |
 | gate_en | input | opens the ring path of the output buffer |
 | n4 to n0 | input | ratio N, binary |
@@ -85,18 +85,23 @@ they are given.
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
 | lock, static phase, spur, power, step agreement | schematic, loop bench in the two-run form (settling run with a fitted behavioural ring, then a transistor run) |
-| phase error at the trip points | schematic, settling run of the loop bench, plus the band-switch hit from the ring's own switch run |
+| phase error at the trip points | schematic, trip run of the loop bench (the settling run's blocks, a slow ramp through each trip aimed from the settling run's static error), plus the band-switch hit from the ring's own switch run |
 | runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch exceeds its 1.5 mV row in some samples,
-  and the jitter estimate at tt exceeds its 12 ps row because of the generated V_mid's noise. Both
-  stand in the pending list with their figures.
-- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan, which takes the
-  static error at the upper trip point at ss past 1.8 ns.
+- The trip error of the window comparators under mismatch reads 0.63 to 2.57 mV over 20 samples at
+  tt against its 1.5 mV row (sign-off run of 832f5c7), and the figure itself moves by about 0.6 mV
+  with the path of the search, because the strobed latch does not always regenerate within its
+  strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.6 mV
+  shifts the tracker's decision by about 0.15 ns of phase at Kpd 17 mV/ns.
+- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it, the
+  static error where hi or lo has held for four cycles reads 1.31 to 1.71 ns against 1.8 ns (same
+  run), so the margin at ss is 0.09 ns.
+- The window's reference charges for about 1 µs after power-down ends, well inside the 8.8 µs of
+  the band search.
 - The logic has not been through the OpenROAD flow, and the ring has not been drawn, so no figure
   includes layout parasitics. An extracted ring runs at 0.45 to 0.8 of its schematic, and the band plan
   will be centred again from it.
@@ -104,5 +109,5 @@ they are given.
 ## Plots
 
 - `doc/img/tuning_curves.png`: tuning curves of the bands (bench blocks).
-- `doc/img/lock_transient.png`: lock transient at tt (loop bench).
+- `doc/img/lock_transient.png`: lock transient and the 1 ns reference step at tt (settling run of the loop bench).
 - `doc/img/phase_noise.png`: phase noise by source at tt, from the jitter estimate.

@@ -215,7 +215,7 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   while the chains were comparing. Tries with no mismatch at tt: C_w emptied only during the
   strobe and rejoined at the auto-zero, 7.3% small with the 1 pF hold, 4.6% small with 4 pF and
   3.0% small with 8 pF; the first scheme with a 4 pF hold and a wide sharing switch, 7.1% wide.
-  We kept the second scheme with an 8 pF hold (-3.0%, 0.67 mV). The remainder does not fall
+  The second scheme was kept with an 8 pF hold (-3.0%, 0.67 mV). The remainder does not fall
   with the hold as the ramp alone would, and is not understood.
 - After these fixes, 20 mismatch samples at tt gave trip errors of 0.57 to 3.88 mV (11 within
   1.5 mV), with the windows 0.6 to 0.7 mV narrow on average and a spread of 1.2 mV (hi) and
@@ -414,7 +414,7 @@ Measured by the ring bench's band switch (code 31 to 32, eight phases, schematic
   the spread alone sets the misses. The chains, the latch and the shared phase gates each add
   a similar share, as seed 7 showed. Open: the row needs about two thirds of this spread.
 - The wider auto-zero PMOS did not help every sample. Seeds 10 and 13 moved from 0.18 and
-  0.58 mV to 1.18 and 1.64 mV, both comparators together. We suspect the heavier load on the
+  0.58 mV to 1.18 and 1.64 mV, both comparators together. The suspected cause, not shown, is the heavier load on the
   shared az1b phase, which moves its timing against the input switches. Not run further.
 - With the 1 pF hold the trip bench settles for 40 cycles instead of 70. Seed 2 read the same
   trips within 0.003 mV, and a sample's trip run took 118 to 167 CPU s over the 20 seeds (mean
@@ -526,4 +526,14 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   where the old up would pump for a whole cycle whatever the sign of the error.
 - Fix: the hold clears both flops (an NMOS on the reset node's input and a series PMOS in its
   pull-up, spice/pfd.sp), so the first edges after the release are compared as a pair. The
-  behavioural detector of model/pfd.sp takes the same port.
+  behavioural detector of model/pfd.sp takes the same port. The transistor deck alone at ff from
+  the same -0.40 ns start then locked (spur -46.0 dBc, -0.24 ns, 12.5 CPU minutes), and the
+  sign-off run of 832f5c7 locked at tt, ss and ff. The detector's preset run keeps the new input
+  low, so it still holds the pump's preset gating to an up held high. The edges bench at tt still
+  reads no dead zone.
+
+## Sign-off run of 832f5c7
+
+- `bash .ci/run` on a clean clone passed: 84 wall minutes and 534.9 CPU minutes, signoff OPEN on
+  aitra (38 of 42 rows, the rest pending) and on vco, and the three planted faults caught. The CPU
+  is still 3.6 times the plan's 150 minutes; the loop bench's trip runs are the largest share.
