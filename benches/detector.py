@@ -336,19 +336,15 @@ def measure(session, vmid, vreg=None, fit_only=False):
         figures["filter_memory"] = transfer["memory"]
         figures["phase_master_start_ns"], figures["phase_master_end_ns"] = np.array(transfer["master"]) * 1e9
         figures["phase_reset_start_ns"], figures["phase_reset_end_ns"] = np.array(transfer["reset"]) * 1e9
-    if fit_only:
-        return {name: float(value) for name, value in figures.items()}
-    figures["kpd_min_mv_per_ns"] = lowest_over_temperature(
-        {temp: figures[f"kpd_{temp_key(temp)}_mv_per_ns"] for temp in TEMPERATURES})
-
-    for level in (1.3, 1.5):
-        tag = f"{level:.1f}".replace(".", "v")
-        figures[f"kpd_mv_per_ns_vreg_{tag}"] = kpd_step(
-            session, f"detector_kpd_{tag}", corner_temp, level, vmid[corner_temp])
-
-    figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e3
-
-    figures["pd_current_ua"] = run_power_down(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e6
+    if not fit_only:
+        figures["kpd_min_mv_per_ns"] = lowest_over_temperature(
+            {temp: figures[f"kpd_{temp_key(temp)}_mv_per_ns"] for temp in TEMPERATURES})
+        for level in (1.3, 1.5):
+            tag = f"{level:.1f}".replace(".", "v")
+            figures[f"kpd_mv_per_ns_vreg_{tag}"] = kpd_step(
+                session, f"detector_kpd_{tag}", corner_temp, level, vmid[corner_temp])
+        figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e3
+        figures["pd_current_ua"] = run_power_down(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e6
 
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -38,7 +38,7 @@ XMD13n dn dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * rn is low when up and dn are both high, or while hold is high: the divider's hold clears both
 * flops, so that an up set by the reference edges of the hold can't pump from the release until the
 * first divided edge, and the first edges after the release are compared as a pair.
-XMR0 rp hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ twice the width of the pair it feeds, so the release keeps its speed
+XMR0 rp hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ twice the width of each device it feeds, so it adds little to the pull-up's resistance
 XMR1 rn up rp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMR2 rn dn rp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMR3 rn up r0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
