@@ -100,8 +100,9 @@ they are given.
 - The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it, the
   static error where hi or lo has held for four cycles reads 1.31 to 1.71 ns against 1.8 ns (same
   run), so the margin at ss is 0.09 ns.
-- The window's reference charges for about 1 µs after power-down ends, well inside the 8.8 µs of
-  the band search.
+- The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the
+  window bench's trip deck at tt with mismatch sample 1 and 15 settling cycles, whose hi trip read
+  about 15.4 mV at cycle 22 against 20.5 mV settled), well inside the 8.8 µs of the band search.
 - The logic has not been through the OpenROAD flow, and the ring has not been drawn, so no figure
   includes layout parasitics. An extracted ring runs at 0.45 to 0.8 of its schematic, and the band plan
   will be centred again from it.
