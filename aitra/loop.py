@@ -112,7 +112,9 @@ def step_record(ref_edges, div_edges, step_at, before, after):
 def held_flag_error(ref_edges, div_edges, flag_times, flag, start, level, hold=4):
     """Error at the reference edge where the flag has read high for hold cycles in a row.
 
-    The flag is sampled at each reference edge from start on; None when it never holds.
+    The flag is sampled at each reference edge from start on, and a run counts only once the flag
+    has read low, so a flag still high from an earlier swing is not read as the trip. None when it
+    never holds.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     edges = ref_edges[ref_edges >= start]
@@ -120,8 +122,10 @@ def held_flag_error(ref_edges, div_edges, flag_times, flag, start, level, hold=4
         raise MeasurementError("too few reference edges to watch the flag")
     samples = np.interp(edges, np.asarray(flag_times, dtype=float), np.asarray(flag, dtype=float)) > level
     run = 0
+    seen_low = False
     for index, high in enumerate(samples):
-        run = run + 1 if high else 0
+        seen_low = seen_low or not high
+        run = run + 1 if high and seen_low else 0
         if run == hold:
             _, error = pair_edges(edges[max(index - 1, 0): index + 1], div_edges)
             return float(edges[index]), float(error[-1])

@@ -168,14 +168,15 @@ def loop(session, figures):
         # phase_at_trip then goes unprinted and fails as missing, while the other figures still count
         print(f"# band-switch hit not measured, so no phase_at_trip figure: {error}", file=sys.stderr)
         hit_ns = None
-    gain = kv * bench("loop").KPD_ESTIMATE
     if form == "whole":
+        gain = kv * bench("loop").KPD_ESTIMATE
         figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))
     elif form == "two-run":
-        # the model's block runs go beside the loop runs, which need nothing from them
+        # The model's block runs go beside the settling run, and the trip ramps take their Kpd.
         with ThreadPoolExecutor(max_workers=1) as pool:
             fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
-            result = bench("loop").run_two(session, ring["table"], band, vmid, gain, hit_ns)
+            result = bench("loop").run_two(session, ring["table"], band, vmid, kv, hit_ns,
+                                           lambda: fit_job.result()[1]["kpd_mv_per_ns"] * 1e6)
             params_path, fitted = fit_job.result()
         response = result.pop("step_response")
         figures.update(result)
@@ -189,7 +190,8 @@ def corner_fit(session, table, vmid):
     """Model parameters from the loop bench's own block runs at the corner's temperature.
 
     The step runs at the corner's temperature only, so the table and V_mid of that temperature stand
-    in for the other two, where the model's temperature weights give them no say.
+    in for the other two, where the model's temperature weights give them no say. The step run forces
+    its band and never reads hi or lo, so the comparators keep their design trips here.
     """
     temp = session.corner.temp
     fit = importlib.import_module("aitra.fit")
@@ -197,11 +199,18 @@ def corner_fit(session, table, vmid):
             else value for key, value in table.items()}
     detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
     regulator = bench("regulator").measure(session, load_check=False)
-    window = bench("window").measure(session, sample=True)
-    params = fit.parameters(same, detector, regulator, window)
+    params = fit.parameters(same, detector, regulator, design_window(session))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
     return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"]}
+
+
+def design_window(session):
+    """The comparators' design trips in the form of the window bench's figures, from its capacitors."""
+    window = bench("window")
+    iwin_ua, _ = window.PUMP[session.corner.name]
+    nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
+    return {"window_hi_mv": nominal, "window_lo_mv": -nominal, "hysteresis_mv": 0.0}
 
 
 def model_comparison(session, band, response, params_path):

@@ -19,7 +19,7 @@ REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
 REF_START = 20e-9
-START_CYCLES = 15           # biases and vmid start in about 250 ns
+START_CYCLES = 9            # vmid is within 1 mV by the seventh cycle at every corner
 START_ERROR = 1e-9
 PRESET_AFTER_EDGE = 17.5e-9  # after the slave phase, so the first compared edge sees a clean vp
 SETTLE_CYCLES = 25  # a 1 ns start decays to a few ps at the slow corner
@@ -31,14 +31,18 @@ STEP_CYCLES = 15
 MOVE_SIZE = 0.3e-9
 HOLD_CYCLES = 4
 WINDOW_NS = 1.30
-KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the trip ramps only; the figure is read where the flag holds
-# The ramp moves the error 0.0125 ns a cycle, about four times the drift of -40 to 125 C in 100 us
-# at G = 15e6/s. A faster ramp adds its own motion over the held cycles and the loop's lag to the figure.
-TRIP_START = 0.9            # of the window, where each ramp starts
-TRIP_END = 1.45
-TRIP_SLOPE_NS = 0.0125      # a reference cycle
+KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the whole loop's trip ramps only
+# The ramp moves the error 0.02 ns a cycle, about six times the drift of -40 to 125 C in 100 us at
+# G = 15e6/s; at tt a ramp of 0.0125 ns a cycle read the same trips within 0.05 ns. The loop makes
+# about 0.88 of each aimed move, and the trips lie at 0.88 to 1.12 windows at the three corners.
+TRIP_START = 0.75           # of the window, where each ramp starts
+TRIP_END = 1.5
+TRIP_SLOPE_NS = 0.02        # a reference cycle
 TRIP_WAIT_CYCLES = 12
 TRIP_RAMP_CYCLES = round((TRIP_END - TRIP_START) * WINDOW_NS / TRIP_SLOPE_NS)
+# The whole loop is one deck and can't aim from its own static error, so its ramps span wider.
+WHOLE_TRIP_SPAN = (0.45, 1.7)
+WHOLE_TRIP_RAMP_CYCLES = round((WHOLE_TRIP_SPAN[1] - WHOLE_TRIP_SPAN[0]) * WINDOW_NS / TRIP_SLOPE_NS)
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring"]
 SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
@@ -101,15 +105,15 @@ def start_times(latency, ring_hz, error):
 
 # TRIP RAMPS
 
-def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0):
-    """Frequency offset jump, wait and slope that carry the error from TRIP_START to TRIP_END windows.
+def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0, span=(TRIP_START, TRIP_END)):
+    """Frequency offset step, wait and slope that carry the error across span, in windows.
 
     static is the loop's settled error in seconds, which the offset adds to, so the ramp covers the
     same errors wherever the loop settles.
     """
     begin = reference_edge(start_cycle) + MID_CYCLE
-    low = (sign * TRIP_START * WINDOW_NS * 1e-9 - static) * gain
-    high = (sign * TRIP_END * WINDOW_NS * 1e-9 - static) * gain
+    low = (sign * span[0] * WINDOW_NS * 1e-9 - static) * gain
+    high = (sign * span[1] * WINDOW_NS * 1e-9 - static) * gain
     length = cycles * PERIOD
     return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
 
@@ -117,8 +121,9 @@ def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0):
 def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
     """Error where hi or lo has held for four cycles, plus the band-switch hit, per side.
 
-    The flags are watched from the start of each slow ramp only, because the loop overshoots after
-    the jump, and a flag held then would be read at an error the ramp never reached.
+    The flags are watched from the start of each slow ramp only, and a flag still high from the
+    move to the ramp's start must fall first, because the loop overshoots that move and a flag held
+    then would be read at an error the ramp never reached.
     """
     figures = {}
     for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule)):
@@ -144,10 +149,10 @@ def run_whole(session, band, ring_hz, vmid, gain, hit_ns, ratio=RATIO):
     step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + window_cycles
     step_at = reference_edge(step_cycle) + MID_CYCLE
     hi_cycle = step_cycle + STEP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1)
-    lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
-    lo = trip_schedule(lo_cycle, gain, -1)
-    stop = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1)
+    hi = trip_schedule(hi_cycle, gain, +1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
+    lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1
+    lo = trip_schedule(lo_cycle, gain, -1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
+    stop = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1)
 
     params = {
         "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
@@ -206,13 +211,13 @@ def step_figures(session, run, offsets, response, size):
 
 # TWO-RUN FORM
 
-SETTLING_STEP_CYCLES = 16
+SETTLING_STEP_CYCLES = 12
 # The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
 # 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
 SETTLING_TSTEP = 200e-12
 TRIP_TSTEP = 400e-12
 TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
-TRIP_SETTLE_CYCLES = 10
+TRIP_SETTLE_CYCLES = 6
 MOVE_CYCLES = 5
 FAR = 1.0  # a stimulus time past every run's end
 
@@ -306,9 +311,9 @@ def run_settling(session, fit, ratio=RATIO):
 def run_trips(session, fit, gain, hit_ns, static, ratio=RATIO):
     """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
 
-    It runs beside the transistor run, aimed from the settling run's static error. The ramps begin
-    after ten cycles, because each jump is followed by its own wait and the figure needs the error
-    only to tens of picoseconds.
+    It runs beside the transistor run, aimed from the settling run's static error with G from this
+    corner's measured Kv and Kpd. The ramps begin after six cycles, because each move to a ramp's
+    start takes its own wait and the figure needs the error only to tens of picoseconds.
     """
     hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
     ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
@@ -377,11 +382,12 @@ def ring_counts(t, ring, div_edges, start, stop, level):
     return np.diff(np.searchsorted(rises, chosen))
 
 
-def run_two(session, table, band, vmid, gain, hit_ns, ratio=RATIO):
+def run_two(session, table, band, vmid, kv, hit_ns, kpd, ratio=RATIO):
     """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors.
 
     The trip ramps run beside the transistor run from their own start, aimed from the settling run's
     static error: at tt that error is -0.41 ns, and a ramp aimed from zero ended short of the hi trip.
+    kpd is called once the settling run is done and gives the corner's measured Kpd in V/s.
     """
     temp = session.corner.temp
     fit = ring_fit(table, temp, band)
@@ -389,6 +395,7 @@ def run_two(session, table, band, vmid, gain, hit_ns, ratio=RATIO):
     settling = run_settling(session, fit, ratio)
     response = settling.pop("step_response")
     static = settling["phase_error_ns"] * 1e-9
+    gain = kv * kpd()
     with ThreadPoolExecutor(max_workers=pool_size(2)) as pool:
         trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, static, ratio)
         transistor = run_transistor(session, band, fit["f_mid"], vmid, static, ratio)

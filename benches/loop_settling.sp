@@ -62,10 +62,11 @@ Vhold hold 0 PWL(0 {vdd} {run_at} {vdd} {run_at + 100p} 0)
 
 * RING OFFSET
 * A fractional frequency offset of the behavioural ring carries the error through each trip.
-* Each ramp jumps, waits, then moves at its slope (per second) for its length.
-Voffset offset 0 PWL(0 0 {hi_at} 0 {hi_at + 1n} {hi_offset} {hi_at + hi_wait} {hi_offset}
+* Each ramp moves to its start over its wait, then at its slope (per second) for its length.
+* A jump to the start rang about 35% past it and set the flag before the ramp began.
+Voffset offset 0 PWL(0 0 {hi_at} 0 {hi_at + hi_wait} {hi_offset}
 + {hi_at + hi_wait + hi_length} {hi_offset + hi_slope * hi_length} {lo_at} {hi_offset + hi_slope * hi_length}
-+ {lo_at + 1n} {lo_offset} {lo_at + lo_wait} {lo_offset} {lo_at + lo_wait + lo_length} {lo_offset + lo_slope * lo_length})
++ {lo_at + lo_wait} {lo_offset} {lo_at + lo_wait + lo_length} {lo_offset + lo_slope * lo_length})
 
 * TRANSISTOR BLOCKS
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf

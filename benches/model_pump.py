@@ -18,11 +18,13 @@ def pump_refit(base, detector):
     """The committed parameter set with its pump and filter taken from a new detector run.
 
     The ring, regulator and window keep the values that the blocks bench fitted, so a change in the
-    pump or filter reaches the model's rows alone.
+    pump or filter reaches the model's rows alone. A temperature whose Kpd the detector run did not
+    measure keeps its committed Kpd.
     """
     table = {name: value for name, value in base.items()}
     for temp, gain in fit.pump_gains(detector).items():
-        table[f"pump_kpd_{fit.SUFFIXES[temp]}"] = gain
+        if f"kpd_{'m' if temp < 0 else ''}{abs(temp):g}c_mv_per_ns" in detector:
+            table[f"pump_kpd_{fit.SUFFIXES[temp]}"] = gain
     table["pump_mismatch"] = detector["cp_mismatch_pct"] / 100
     table["pump_offset"] = detector["filter_offset_mv"] * 1e-3
     cp, cm, cs = fit.filter_capacitors(detector["filter_memory"])
@@ -38,7 +40,10 @@ def pump_refit(base, detector):
 
 def measure(session):
     aitra_bench = importlib.import_module("aitra_bench")
-    detector = importlib.import_module("detector").measure(session, aitra_bench.vmid_at(session))
+    temp = session.corner.temp
+    vmid = aitra_bench.vmid_at(session, (temp,))[temp]
+    detector = importlib.import_module("detector").measure(
+        session, {other: vmid for other in aitra_bench.TEMPERATURES}, fit_only=True)
     base = fit.read(ROOT / "model" / f"params_{session.corner.name}.sp")
     path = session.workdir / f"params_{session.corner.name}_pump.sp"
     fit.write(pump_refit(base, detector), session.corner,

@@ -140,6 +140,19 @@ def test_flag_error_waits_for_the_held_cycles():
     assert held_flag_error(ref, div, flag_times, np.zeros_like(flag), 0.0, 0.9) is None
 
 
+def test_flag_high_from_the_start_is_not_the_trip():
+    ref = np.arange(30) * REF
+    div = ref + np.linspace(0.5e-9, 2.0e-9, 30)
+    flag_times = np.arange(0, 30 * REF, REF / 10)
+    flag = np.zeros_like(flag_times)
+    flag[flag_times < 6.5 * REF] = 1.8   # left over from the jump
+    flag[flag_times > 14.5 * REF] = 1.8
+    when, error = held_flag_error(ref, div, flag_times, flag, 0.0, 0.9, hold=4)
+    assert when == pytest.approx(18 * REF)
+    assert error == pytest.approx(div[18] - ref[18])
+    assert held_flag_error(ref, div, flag_times, np.full_like(flag, 1.8), 0.0, 0.9) is None
+
+
 def test_correction_must_shrink_with_its_sign():
     assert shrinking([-0.3, -0.2, -0.12, -0.07, -0.04])
     assert not shrinking([-0.3, -0.2, 0.05, 0.02, 0.01])

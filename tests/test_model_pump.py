@@ -44,6 +44,15 @@ def test_a_halved_pump_halves_the_gain():
     assert half["pump_kpd_room"] == pytest.approx(full["pump_kpd_room"] / 2)
 
 
+def test_a_run_at_one_temperature_refits_that_temperature_alone():
+    base = committed()
+    room = {key: value for key, value in DETECTOR.items() if key not in ("kpd_m40c_mv_per_ns", "kpd_125c_mv_per_ns")}
+    table = model_pump.pump_refit(base, room)
+    assert table["pump_kpd_room"] == pytest.approx(17e6)
+    assert table["pump_kpd_cold"] == base["pump_kpd_cold"]
+    assert table["pump_kpd_hot"] == base["pump_kpd_hot"]
+
+
 def test_a_missing_detector_figure_fails():
     broken = dict(DETECTOR)
     del broken["filter_memory"]
