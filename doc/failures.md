@@ -232,7 +232,7 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
 - The whole transistor loop from a supply ramp costs about 0.9 CPU s per simulated ns at tt, with every block as transistors at 25 ps steps. Settling, the 20-cycle window, the 1 ns step and both trip ramps (3.3 µs) took 38.9 CPU minutes for the deck and 42.5 for the bench at tt, against the 30-minute limit. The loop bench therefore uses the two-run form at every corner, and the whole loop is kept as a run by hand (AITRA_LOOP=whole).
 - The first settling run, at 400 ps steps with ngspice's default trtol, moved single reference edges by up to 0.4 ns, so lock failed on a 490 ps drift. A deck of refbuf and pfd alone showed 747 ps of period spread at trtol 7 and 5.8 ps at trtol 1, and the settling deck now runs at trtol 1.
 - The trip ramps read the lo trip at -0.95 ns at tt while the hi trip read +1.41 ns. The flag was watched from the jump of the frequency offset, and the loop's overshoot after the 3 ns swing between the two ramps crossed the trip before the ramp began. The flags are now watched from the start of each slow ramp.
-- At ss and ff the settling run missed lock on its drift (31 ps and 67 ps against 20 ps) with 15 cycles between the preset release and the lock window, because the 1 ns start error was still decaying. The settling time is now 25 cycles, which has not been run at ss or ff yet.
+- At ss and ff the settling run missed lock on its drift (31 ps and 67 ps against 20 ps) with 15 cycles between the preset release and the lock window, because the 1 ns start error was still decaying. The settling time is now 25 cycles, and the sign-off run of 832f5c7 locked with it at every corner.
 - The loop bench took 38.4 CPU minutes at ss and 46.9 at ff, over the 30-minute target. The settling run (12 and 17 minutes) and the transistor run (12 and 14 minutes) are most of it, and the fit that the model comparison needs adds about 10 minutes of detector, regulator and window runs. Open.
 
 ## Regulator, larger pass device
@@ -537,3 +537,17 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
 - `bash .ci/run` on a clean clone passed: 84 wall minutes and 534.9 CPU minutes, signoff OPEN on
   aitra (38 of 42 rows, the rest pending) and on vco, and the three planted faults caught. The CPU
   is still 3.6 times the plan's 150 minutes; the loop bench's trip runs are the largest share.
+
+## Loop bench, shorter trip run
+
+- With the trip ramps narrowed to start at 0.75 windows and only 8 cycles of wait after the jump to
+  the start, the trip run at tt read +0.89 and -0.92 ns in place of about +1.3 and -1.3 ns. The jump
+  rang about 35% past its target, hi rose on the overshoot and was still high when the ramp began,
+  so the fourth held cycle came at the ramp's start. The ring's offset now moves to each ramp's
+  start over the wait, which leaves no overshoot worth the name, and a flag that is high when the
+  watch begins must fall before its rise counts.
+- Aimed with this corner's measured Kv and Kpd, the loop made about 0.88 of each aimed move at tt.
+  A ramp aimed to end at 1.35 windows (1.76 ns) stopped at 1.54 ns there, which at ss, whose hi trip
+  lay near 1.45 ns in the sign-off run of 832f5c7, would leave about 0.1 ns. The ramps now span 0.75
+  to 1.5 windows.
+
