@@ -218,65 +218,30 @@ def model_comparison(session, band, response, params_path):
 
 # MODES
 
-MODES_DECK = """
-.include {top}
-Vdd vdd 0 PWL(0 0 5n {vdd:g})
-Vss vss 0 0
-Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
-Rsource source ref_in 50
-Vpd pd 0 PWL(0 {vdd:g} 600n {vdd:g} 600.1n 0)
-Vbypass bypass 0 PWL(0 0 200n 0 200.1n {vdd:g})
-Vgate gate_en 0 0
-Vpreset preset 0 {vdd:g}
-Vhold hold 0 {vdd:g}
-Vn4 n4 0 {vdd:g}
-Vn3 n3 0 0
-Vn2 n2 0 0
-Vn1 n1 0 0
-Vn0 n0 0 0
-Vband5 band5 0 0
-Vband4 band4 0 0
-Vband3 band3 0 0
-Vband2 band2 0 0
-Vband1 band1 0 0
-Vband0 band0 0 0
-Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
-+ band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div aitra_pll
-Cload clk_out 0 20f
-.options method=trap
-.control
-set num_threads=1
-set numdgt=12
-tran 20p 1u 0 50p uic
-meas tran start_ref_on_low min v(ref_on) from=100n to=200n
-meas tran start_ref_on_high max v(ref_on) from=100n to=200n
-meas tran start_vreg avg v(xpll.vreg) from=900n to=1u
-meas tran start_vmid avg v(xpll.vmid) from=900n to=1u
-let start_ok = (start_ref_on_low lt 0.2) and (start_ref_on_high gt 1.5)
-let start_ok = start_ok and (start_vmid gt 1.2) and (start_vmid lt 1.6) and (start_vreg gt 1.0)
-print start_ok
-if start_ok
-  echo "start: ref_on running in power-down, vmid and vreg up after pd falls"
-else
-  echo "start failed: ref_on $&start_ref_on_low to $&start_ref_on_high, vmid $&start_vmid, vreg $&start_vreg"
-end
-wrdata modes.txt v(ref_on) v(clk_out) i(vdd)
-.endc
-"""
+MODES_DECK = Path(__file__).resolve().parent / "modes.sp"
+MODES_START = ("start_ref_on_low", "start_ref_on_high", "start_vmid", "start_vreg")
+MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop")
+BYPASS_DELAY = 3e-9
 
 
 def modes(session, figures):
     vdd = session.corner.vdd
-    printed = session.run("modes", MODES_DECK.format(top=ROOT / "spice" / "aitra_pll.sp", vdd=vdd))
+    data = session.workdir / "modes.txt"
+    if data.exists():
+        data.unlink()
+    printed = session.run_deck("modes", MODES_DECK)
+    missing = [name for name in MODES_START + MODES_PLAN if name not in printed]
+    if missing:
+        raise MeasurementError(f"modes: figures missing: {', '.join(missing)}")
     if printed.get("start_ok") != 1.0:
         raise SimulationError("modes: the start check failed or did not run")
-    t, (ref_on, out, supply) = read_wrdata(session.workdir / "modes.txt")
-    figures["pd_current_ua"] = mean_current_ua(t, -supply, 100e-9, 200e-9)
+    t, (ref_on, out, supply) = read_wrdata(data)
+    figures["pd_current_ua"] = mean_current_ua(t, -supply, printed["current_from"], printed["current_to"])
     ref_edges = crossings(t, ref_on, vdd / 2)
     out_edges = crossings(t, out, vdd / 2)
     figures["bypass_errors"] = float(
-        bypass_errors(ref_edges, out_edges, 250e-9, 600e-9, 3e-9)
-        + bypass_errors(ref_edges, out_edges, 700e-9, 1e-6, 3e-9))
+        bypass_errors(ref_edges, out_edges, printed["bypass_from"], printed["pd_fall"], BYPASS_DELAY)
+        + bypass_errors(ref_edges, out_edges, printed["pd_fall"], printed["stop"], BYPASS_DELAY))
 
 
 def main():

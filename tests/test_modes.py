@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -64,3 +67,24 @@ def test_a_missing_edge_counts_once_whichever_stream_loses_it():
     out = REF + 1.5e-9
     assert bypass_errors(np.delete(REF, 8), out, 0, 400e-9, 3e-9) == 1
     assert bypass_errors(REF, np.delete(out, 8), 0, 400e-9, 3e-9) == 1
+
+
+def deck_defaults(path):
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*([-+\d.eE]+)([nup]?)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2)) * scale.get(match.group(3), 1.0)
+    return values
+
+
+def test_modes_deck_leaves_the_current_window_quiet_and_enough_bypass_edges():
+    deck = deck_defaults(Path(__file__).resolve().parent.parent / "benches" / "modes.sp")
+    assert deck["current_from"] > deck["ref_start"]
+    assert deck["current_to"] <= deck["bypass_rise"] < deck["pd_fall"] < deck["stop"]
+    ref_rises = deck["ref_start"] + 20e-9 * np.arange(100)
+    in_pd = (ref_rises >= deck["bypass_rise"] + 15e-9) & (ref_rises < deck["pd_fall"] - 3e-9)
+    after_pd = (ref_rises >= deck["pd_fall"]) & (ref_rises < deck["stop"] - 3e-9)
+    assert np.count_nonzero(in_pd) >= 4
+    assert np.count_nonzero(after_pd) >= 8
