@@ -15,7 +15,7 @@ RING_FREQUENCIES = (800e6, 1.3e9)
 VREG = 1.3  # low end of the ring supply, hardest for the restorer
 REFERENCE_PERIOD = 20e-9
 GATE_PHASES = 16
-MODE_PHASES = 8
+MODE_PHASES = 8  # eighths of a ring period, alternate ones to pd and to bypass
 LATENCY_CYCLES = 3  # ring cycles from a closing command to a closed output
 
 # LIMITS
@@ -136,11 +136,11 @@ def reference_edge_errors(out_rises, ref_rises, start, stop, max_delay=MAX_BYPAS
 
 
 # PLAN
-def toggles(start, whole, step, phases):
-    """Rise and fall times of the deck's pulse train: rise j at j (2 whole + step), fall half a step later in phase."""
-    if not (whole > 0 and step > 0 and phases > 0):
-        raise MeasurementError("toggle plan needs positive spacing, step and count")
-    rises = start + np.arange(phases) * (2 * whole + step)
+def toggles(start, whole, step, phases, stride=1):
+    """Rise and fall times of the deck's pulse train: rise j at j (2 whole + stride step), fall half a step later in phase."""
+    if not (whole > 0 and step > 0 and phases > 0 and stride > 0):
+        raise MeasurementError("toggle plan needs positive spacing, step, count and stride")
+    rises = start + np.arange(phases) * (2 * whole + stride * step)
     return rises, rises + whole + step / 2
 
 
@@ -151,7 +151,7 @@ def closed_windows(plan, period):
                                      GATE_PHASES)
     reopen = np.append(gate_rises[1:], plan["plan_gate_end"])
     pd_rises, pd_falls = toggles(plan["plan_pd_start"], plan["plan_pd_whole"], plan["plan_mode_step"],
-                                 MODE_PHASES)
+                                 MODE_PHASES // 2, stride=2)
     return [(fall + allowance, rise) for fall, rise in zip(gate_falls, reopen)] + \
         [(rise + allowance, fall) for rise, fall in zip(pd_rises, pd_falls)]
 

@@ -5,31 +5,32 @@
 .param period=1.25n
 .param ramp=3n
 .param clear=40n
-.param settle=100n
-.param gate_spacing=12n
+.param settle=80n
+.param gate_spacing=8n
 .param pd_spacing=40n
 .param bypass_spacing=45n
 .param reference=20n
-.param bypass_cycles=12
+.param bypass_cycles=6
 .param gate_phases=16
 .param mode_phases=8
 .param load=20f
 
 * TOGGLE PLAN
 * Every control toggles in its own segment, one phase step of the ring per pair of toggles. The gate's
-* sixteen rises and sixteen falls land at every sixteenth of a ring period, and pd and bypass, which
-* share its synchroniser, toggle at every eighth.
+* sixteen rises and sixteen falls land at every sixteenth of a ring period. pd and bypass share its
+* synchroniser, so they take alternate eighths, four toggles each, and between them reach every eighth.
 .param gate_whole={floor(gate_spacing/period+0.5)*period}
 .param pd_whole={floor(pd_spacing/period+0.5)*period}
 .param bypass_whole={floor(bypass_spacing/period+0.5)*period}
 .param gate_step={period/gate_phases}
 .param mode_step={period/mode_phases}
+.param mode_toggles={mode_phases/2}
 .param gate_start={settle}
 .param gate_end={gate_start+gate_phases*(2*gate_whole+gate_step)}
-.param pd_start={gate_end+gate_spacing}
-.param pd_end={pd_start+mode_phases*(2*pd_whole+mode_step)}
-.param bypass_start={pd_end}
-.param bypass_end={bypass_start+mode_phases*(2*bypass_whole+mode_step)}
+.param pd_start={gate_end+gate_whole}
+.param pd_end={pd_start+mode_toggles*(2*pd_whole+2*mode_step)}
+.param bypass_start={pd_end+mode_step}
+.param bypass_end={bypass_start+mode_toggles*(2*bypass_whole+2*mode_step)}
 .param final={bypass_end+2*reference}
 .param stop={final+(bypass_cycles+1)*reference}
 .param edge=100p
@@ -58,10 +59,10 @@ Vgate_step gate_mid 0 PWL(0 0 {gate_end} 0 {gate_end+edge} {vdd})
 Vgate_train gate_src gate_mid PULSE(0 {vdd} {gate_start} {edge} {edge} {gate_whole+gate_step/2-edge} {2*gate_whole+gate_step} {gate_phases})
 Rgate gate_src gate 100
 Vpd_step pd_mid 0 PWL(0 {vdd} {ramp} {vdd} {clear} {vdd} {clear+edge} 0 {final} 0 {final+edge} {vdd})
-Vpd_train pd_src pd_mid PULSE(0 {vdd} {pd_start} {edge} {edge} {pd_whole+mode_step/2-edge} {2*pd_whole+mode_step} {mode_phases})
+Vpd_train pd_src pd_mid PULSE(0 {vdd} {pd_start} {edge} {edge} {pd_whole+mode_step/2-edge} {2*pd_whole+2*mode_step} {mode_toggles})
 Rpd pd_src pd 100
 Vbypass_step bypass_mid 0 PWL(0 0 {bypass_end} 0 {bypass_end+edge} {vdd})
-Vbypass_train bypass_src bypass_mid PULSE(0 {vdd} {bypass_start} {edge} {edge} {bypass_whole+mode_step/2-edge} {2*bypass_whole+mode_step} {mode_phases})
+Vbypass_train bypass_src bypass_mid PULSE(0 {vdd} {bypass_start} {edge} {edge} {bypass_whole+mode_step/2-edge} {2*bypass_whole+2*mode_step} {mode_toggles})
 Rbypass bypass_src bypass 100
 
 * BUFFER

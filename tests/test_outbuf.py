@@ -126,11 +126,23 @@ def test_toggles_cover_sixteen_phases_each_way():
         toggles(60e-9, 12e-9, 0, 16)
 
 
+def test_pd_and_bypass_share_out_the_eighths():
+    step = RING / 8
+    pd_rises, pd_falls = toggles(500e-9, 40e-9, step, 4, stride=2)
+    pd_end = 500e-9 + 4 * (80e-9 + 2 * step)
+    bypass_rises, bypass_falls = toggles(pd_end + step, 45e-9, step, 4, stride=2)
+    rise_phase = np.round(((np.append(pd_rises, bypass_rises) - 500e-9) / RING) % 1.0, 6)
+    fall_phase = np.round(((np.append(pd_falls, bypass_falls) - 500e-9) / RING) % 1.0, 6)
+    assert sorted(rise_phase) == pytest.approx(np.arange(8) / 8)
+    assert sorted(fall_phase) == pytest.approx((np.arange(8) + 0.5) / 8)
+    assert np.all(pd_falls - pd_rises == pytest.approx(40e-9 + step / 2))
+
+
 def test_closed_windows_follow_gate_falls_and_pd_rises():
     plan = {"plan_gate_step": RING / 16, "plan_mode_step": RING / 8, "plan_gate_start": 100e-9, "plan_gate_whole": 12.5e-9,
             "plan_gate_end": 500e-9, "plan_pd_start": 512e-9, "plan_pd_whole": 40e-9}
     windows = closed_windows(plan, RING)
-    assert len(windows) == 24
+    assert len(windows) == 20
     allowance = 3 * RING + 1e-9
     first_fall = 100e-9 + 12.5e-9 + RING / 32
     assert windows[0] == pytest.approx((first_fall + allowance, 100e-9 + 25e-9 + RING / 16))
