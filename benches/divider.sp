@@ -5,7 +5,7 @@
 .param ratio=16
 .param ramp=3n
 .param hold_cycles=12
-.param divisions=5
+.param divisions=4
 .param f1=400e6
 .param f2=800e6
 .param f3=1200e6
@@ -16,9 +16,12 @@
 
 * FREQUENCY STEPS
 * The ring's phase is a piecewise-linear function of time: each step holds its frequency for
-* enough cycles to give the divider a few whole divisions. The first step also covers the hold.
+* enough cycles to give the divider a few whole divisions. The first step also covers the hold, and
+* it ends half a division short, so that each later step starts half a division before a div edge
+* and not just after one, where the bench would skip it as settling.
 .param start={ramp+5n}
-.param c1={(hold_cycles+divisions*ratio)}
+.param lead={floor(ratio/2)}
+.param c1={(hold_cycles+divisions*ratio-lead)}
 .param c0={divisions*ratio}
 .param t1={start+c1/f1}
 .param t2={t1+c0/f2}
