@@ -19,6 +19,8 @@
 * Every control toggles in its own segment, one phase step of the ring per pair of toggles. The gate's
 * sixteen rises and sixteen falls land at every sixteenth of a ring period. pd and bypass share its
 * synchroniser, so they take alternate eighths, four toggles each, and between them reach every eighth.
+* pd's segment starts whole ring periods after the gate's, which keeps its toggles on the grid of
+* phase steps and so off the ring's edges.
 .param gate_whole={floor(gate_spacing/period+0.5)*period}
 .param pd_whole={floor(pd_spacing/period+0.5)*period}
 .param bypass_whole={floor(bypass_spacing/period+0.5)*period}
