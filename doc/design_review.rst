@@ -138,7 +138,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - moderate
      - The output buffer forces its ring side closed in power-down only at a low ring phase, and the
        sequencer closes the gate two reference cycles before pd reaches any block.
-     - Bench ``outbuf``: pd toggled at eight ring phases, counted by ``runt_count``. Logic bench
+     - Bench ``outbuf``: pd and bypass toggled at four ring phases each, on alternate eighths of the
+       ring period, so that the ring path's synchroniser sees all eight, counted by ``runt_count``. Logic bench
        case ``power_down_from_lock``: pd rises two reference cycles after gate_en falls.
    * - C6
      - When the reference stops, the lock flags and the gate, clocked by the reference, freeze at

@@ -478,7 +478,8 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   so the committed ss set stays the one fitted before the ring was centred again; that set is open
   to the same refit once the ring-rate fit is mended.
 - The modes bench at tt passed its 30-minute limit in the same run (a 1 µs deck of the whole
-  block beside the loop benches); its guard is now 60 minutes.
+  block beside the loop benches); its guard became 60 minutes. The deck now runs 500 ns, with pd
+  falling at 300 ns, and the guard is back at 30 minutes.
 - The loop bench at tt stopped with "hi never held for 4 cycles on its ramp". The settled error at
   tt was -0.41 ns, and the trip ramp, aimed as if the loop settled at zero, carried the error only
   to +1.29 ns by its end, where hi had just begun to hold. Fix: the trip run now starts after the
