@@ -239,10 +239,14 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The loop starts from the band that the model's cold start ends with, and the error is
        ramped slowly through each trip until hi or lo holds. The band-switch hit p is added.
      - The loop bench's trip ramps at every corner, printed as the project's rows
-       ``phase_at_trip_high`` and ``phase_at_trip_low``. Each ramp moves the error 0.0125 ns a
-       reference cycle, about four times the drift of -40 to 125 °C in 100 µs, so that the ramp's own
-       motion over the four held cycles adds little to the figure. The ramps are aimed from the
-       settling run's static error, because at tt a ramp aimed from zero ended short of the hi trip.
+       ``phase_at_trip_high`` and ``phase_at_trip_low``. Each ramp moves the error 0.02 ns a
+       reference cycle, about six times the drift of -40 to 125 °C in 100 µs. Two trip runs at tt
+       with the same start, on 2026-12-21, read +1.33 and -1.32 ns at 0.0125 ns a cycle and +1.32
+       and -1.37 ns at 0.02 ns a cycle. The ramps are aimed from the settling
+       run's static error with this corner's measured Kv and Kpd, because at tt a ramp aimed from
+       zero ended short of the hi trip. The ring's offset moves to each ramp's start over 12 cycles,
+       since a jump rang past the trip, and a flag already high when the watch begins must fall
+       before its rise counts.
    * - V5
      - Spur and power were taken over a record that held the injected correction, which alone
        reads -32.2 to -32.6 dBc.
