@@ -78,12 +78,13 @@ this work (d0f9e96) did not: the detector kept the up set by the reference edges
 hold, and with the first divided edge 0.4 ns early it stayed a cycle ahead. The hold now clears
 the detector (see the design failures).
 
-The whole transistor loop at tt (`make loop`, 3.3 µs with the trip ramps) last ran on 2026-12-20 at
-about 15:25 UTC, on the circuits then in the work tree while the ring was being centred, so it
-predates this revision's ring, detector clear and trip aiming: locked, phase error -0.225 ns, spur
--51.2 dBc, power 2.27 mW, trip errors +1.61 and -1.50 ns before the band-switch hit, 42.5 CPU
-minutes. Its trip ramps are still aimed from zero error, which at tt's -0.41 ns may end short of
-the hi trip, as the trip run did before it was aimed.
+The whole transistor loop at tt (`make loop`, 5.2 µs with the trip ramps, every block as
+transistors) last ran on 2026-12-21 from 06:58 to 08:10 UTC on the circuits of this revision:
+locked, phase error -0.27 ns with 5.8 ps of drift over the lock window, spur -41.5 dBc, power
+2.86 mW, trip errors +1.35 and -1.40 ns before the band-switch hit (+1.56 and -1.61 ns with it),
+71.7 CPU minutes. The deck can't aim its ramps from its own static error, so they span 0.45 to 1.7
+windows aimed from zero. Its spur is 9 dB above the two-run form's transistor run at tt (-50.6 dBc by
+hand on the same day); the cause has not been looked into yet.
 
 That CI run took 84 wall minutes and 534.9 CPU minutes (.ci/run prints both at its end), against
 the plan's aim of 45 minutes and about 150 CPU minutes, so a 2-core machine would not finish it within
