@@ -28,11 +28,15 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
 
 # TRIP SEARCH
-SETTLE_CYCLES = 70
-TRACK_CYCLES = 20
-STEP_DECAY = 0.8  # tracker step shrink a cycle, from 2 mV to 0.02 mV
-STAIR_CYCLES = 16
+SETTLE_CYCLES = 12  # the tracker's last five decisions see w2 at its servo level
+SERVO_CYCLE = 13  # window current within 1% at ss, 0.2% at tt
+RELEASE_CYCLE = 20
+HOLD_RATIO = 0.938  # settled w2 at 11 ns over the step, 0.931 to 0.944 at ff, tt and ss
+TRACK_CYCLES = 8
+STEP_DECAY = 0.65  # tracker step shrink a cycle, from 2 mV to 0.1 mV
+STAIR_CYCLES = 10
 STAIR_STEP_MV = 0.1
+SETTLE_LIMIT_MV = 0.1  # w2 range over the staircases in trip terms, at most 0.068 mV in 20 tt samples
 DECIDE_AT = 9.5e-9  # vctrl read just before the falling reference edge
 READ_AT = 16e-9  # outputs read after the decision has settled
 
@@ -119,6 +123,24 @@ def search_segments(settle, track, stair):
     return segments
 
 
+def hold_start(iwin_ua, nominal_mv, period=REFERENCE_PERIOD):
+    """Starting level of the hold on w2 (V) and the capacitance that w2 shares out each cycle, C_w
+    and two C_off (F), both from the design window."""
+    if min(iwin_ua, nominal_mv, period) <= 0:
+        raise MeasurementError("window current, nominal window and period must be positive")
+    step = nominal_mv * 1e-3 / STEP_RATIO
+    return HOLD_RATIO * step, MIRROR_RATIO * iwin_ua * 1e-6 * period / step
+
+
+def settle_drift(w2_mv, segments):
+    """Range of w2 over the staircases' decisions, as a trip shift (mV)."""
+    w2_mv = np.asarray(w2_mv, dtype=float)
+    values = np.concatenate([w2_mv[segment.start - 1:segment.stop - 1] for segment in segments])
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("w2 has no finite samples on the staircases")
+    return STEP_RATIO * float(values.max() - values.min())
+
+
 def window_half_ns(window_mv, kpd_mv_per_ns):
     if not kpd_mv_per_ns > 0 or not window_mv > 0:
         raise MeasurementError("window and Kpd must be positive")
@@ -162,15 +184,20 @@ def trip_search(session, iwin_ua, nominal_mv):
     vdd = session.corner.vdd
     data = session.workdir / "window_trip.txt"
     data.unlink(missing_ok=True)
+    if not SERVO_CYCLE < RELEASE_CYCLE <= SETTLE_CYCLES + TRACK_CYCLES:
+        raise MeasurementError("w2 must be let go after its level has settled and before the staircases")
+    hold_level, share_cap = hold_start(iwin_ua, nominal_mv)
     body = deck_body("window_trip", iwin=iwin_ua * 1e-6, nominal=nominal_mv * 1e-3, settle=SETTLE_CYCLES,
-                     track=TRACK_CYCLES, step_decay=STEP_DECAY, stair=STAIR_CYCLES, stair_step=STAIR_STEP_MV * 1e-3)
+                     servo_start=SERVO_CYCLE, release=RELEASE_CYCLE, hold_level=hold_level,
+                     share_cap=share_cap, track=TRACK_CYCLES, step_decay=STEP_DECAY, stair=STAIR_CYCLES,
+                     stair_step=STAIR_STEP_MV * 1e-3)
     figures = session.run("window_trip", body)
     if not 1.0 < figures.get("vmid_v", 0.0) < 1.7:
         raise MeasurementError(f"vmid {figures.get('vmid_v')} V before the search: the bias did not start")
     t, columns = read_wrdata(data)
-    if len(columns) != 4:
-        raise SimulationError(f"{data} holds {len(columns)} waveforms, not 4")
-    vctrl, vmid, hi, lo = columns
+    if len(columns) != 5:
+        raise SimulationError(f"{data} holds {len(columns)} waveforms, not 5")
+    vctrl, vmid, hi, lo, w2 = columns
 
     cycles = np.arange(1, SETTLE_CYCLES + 2 * (TRACK_CYCLES + 2 * STAIR_CYCLES) + 1)
     decide = cycles * REFERENCE_PERIOD + DECIDE_AT
@@ -181,6 +208,9 @@ def trip_search(session, iwin_ua, nominal_mv):
 
     # cycle k of the deck is entry k - 1 here
     segments = search_segments(SETTLE_CYCLES, TRACK_CYCLES, STAIR_CYCLES)
+    drift = settle_drift(sample_cycles(t, w2, decide) * 1e3, segments)
+    if drift > SETTLE_LIMIT_MV:
+        raise MeasurementError(f"w2 moved {drift:.3f} mV in trip terms over the staircases: it was not settled")
     bands = []
     for segment, flags in zip(segments, (hi_flags, hi_flags, lo_flags, lo_flags)):
         span = slice(segment.start - 1, segment.stop - 1)

@@ -5,15 +5,19 @@
 .param period=20n
 .param ramp=3n
 .param pdoff=40n
-.param settle=70
-.param track=20
+.param settle=12
+.param servo_start=13
+.param release=20
+.param hold_level=83m
+.param share_cap=0.663p
+.param track=8
 .param first_step=2m
-.param step_decay=0.8
+.param step_decay=0.65
 .param stair_step=0.1m
-.param stair=16
+.param stair=10
 .param hi_start={settle}
 .param lo_start={settle+track+2*stair}
-.param stop={(lo_start+track+2*stair+1)*period+18n}
+.param stop={(lo_start+track+2*stair)*period+18n}
 
 .include header.spice
 .include cells.spice
@@ -36,14 +40,36 @@ XB2n ref refmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * The pump's copy of Icp/4, off while pd is high as the pump's is.
 IWIN vdda iwin PWL(0 0 {pdoff} 0 {pdoff+1n} {iwin})
 
+* WINDOW HOLD START
+* From empty, w2 settles with a time constant of about 12 cycles. Instead it is reset once a cycle
+* at 11 ns, after the decision and while C_w is off it, and runs free in between. From servo_start,
+* every other reset's charge moves the level to where that charge would be zero, since w2 shares
+* out share_cap times its level a cycle. The reset after a move carries the step itself, so it is
+* not counted. The level follows the window current as it settles.
+* The reset pulses run to the end. An extra pulse source alone moves the settled w2 by about
+* 0.4 mV at tt through the time steps, so the steps must not change at the release. The gate of
+* every other reset is a B-source, since a pulse source would add breakpoints and time steps.
+VHOLD hold 0 PULSE(0 1 11n 100p 100p 300p {period})
+VHOLDON holdon 0 PWL(0 1 {release*period+12n} 1 {release*period+12.1n} 0)
+BSERVOON servoon 0 V=u(time-{servo_start*period+10n})*u(sin({pi/period}*(time-{servo_start*period+5n})))
+BHOLD xwin.w2 0 I=v(hold)*v(holdon)*(v(xwin.w2)-{hold_level}-v(held))*100m
+BSERVO 0 servosum I=v(hold)*v(holdon)*v(servoon)*(v(xwin.w2)-{hold_level}-v(held))*100m
+CSERVO servosum 0 {share_cap}
+RSERVO servosum 0 1T
+BHELD 0 held I=(v(servosum)-v(held))*(1-v(hold))*1m
+CHELD held 0 1p
+RHELD held 0 1T
+
 * TRIP TRACKER
 * Each cycle, 13 ns after the rising reference edge, the tracker moves vctrl by a step against the
 * decision just latched, so vctrl closes on the trip point. The steps shrink by step_decay a cycle.
+* The lo tracker starts a cycle late, since its comparator decided at lo_start with vctrl still
+* near the hi trip.
 VGATE gate 0 PULSE(0 1 13n 100p 100p 800p {period})
 VTRACKHI trackhi 0 PULSE(0 1 {hi_start*period+12n} 100p 100p {track*period-1n} 1)
-VTRACKLO tracklo 0 PULSE(0 1 {lo_start*period+12n} 100p 100p {track*period-1n} 1)
+VTRACKLO tracklo 0 PULSE(0 1 {(lo_start+1)*period+12n} 100p 100p {(track-1)*period-1n} 1)
 BHI 0 acchi I={1n/900p*first_step}*v(gate)*v(trackhi)*exp({ln(step_decay)/period}*(time-{hi_start*period}))*(1-2*u(v(hi)-{vdd/2}))
-BLO 0 acclo I={1n/900p*first_step}*v(gate)*v(tracklo)*exp({ln(step_decay)/period}*(time-{lo_start*period}))*(2*u(v(lo)-{vdd/2})-1)
+BLO 0 acclo I={1n/900p*first_step}*v(gate)*v(tracklo)*exp({ln(step_decay)/period}*(time-{(lo_start+1)*period}))*(2*u(v(lo)-{vdd/2})-1)
 CACCHI acchi 0 1n
 CACCLO acclo 0 1n
 RACCHI acchi 0 1G
@@ -70,13 +96,16 @@ XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
 CLO lo vss 5f
 
+.ic v(xwin.w2)={hold_level}
 .options method=trap
 .tran 100p {stop} 0 200p uic
-.meas tran vmid_v avg v(vmid) from={(settle-5)*period} to={settle*period}
+.meas tran vmid_v avg v(vmid) from={(release-5)*period} to={release*period}
+* Without the quit, batch mode runs the transient a second time after the control block.
 .control
 set num_threads=1
 set numdgt=12
 run
-wrdata window_trip.txt v(vctrl) v(vmid) v(hi) v(lo)
+wrdata window_trip.txt v(vctrl) v(vmid) v(hi) v(lo) v(xwin.w2)
+quit
 .endc
 .end

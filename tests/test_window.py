@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from window import (deck_body, flags_at, mismatch_sample, nominal_window_mv, search_segments, trip_band,
-                    window_figures, window_half_ns)
+import window
+from window import (deck_body, flags_at, hold_start, mismatch_sample, nominal_window_mv, search_segments,
+                    settle_drift, trip_band, window_figures, window_half_ns)
 from aitra.sim import SimulationError
 from aitra.waveform import MeasurementError
 
@@ -123,14 +124,52 @@ def test_window_in_detector_time():
 
 
 def test_search_segments_follow_the_deck():
-    # hi tracks from cycle 30 for 20 cycles, then 16 up and 16 down; lo starts at cycle 82
-    up, down, lo_down, lo_up = search_segments(30, 20, 16)
-    assert (up.start, up.stop) == (51, 67)
-    assert (down.start, down.stop) == (67, 83)
-    assert (lo_down.start, lo_down.stop) == (103, 119)
-    assert (lo_up.start, lo_up.stop) == (119, 135)
+    # hi tracks from cycle 12 for 8 cycles, then 10 up and 10 down; lo starts at cycle 40
+    up, down, lo_down, lo_up = search_segments(12, 8, 10)
+    assert (up.start, up.stop) == (21, 31)
+    assert (down.start, down.stop) == (31, 41)
+    assert (lo_down.start, lo_down.stop) == (49, 59)
+    assert (lo_up.start, lo_up.stop) == (59, 69)
     with pytest.raises(MeasurementError):
-        search_segments(30, 20, 2)
+        search_segments(12, 8, 2)
+
+
+def test_schedule_lets_w2_go_before_the_staircases():
+    segments = search_segments(window.SETTLE_CYCLES, window.TRACK_CYCLES, window.STAIR_CYCLES)
+    assert window.SERVO_CYCLE < window.RELEASE_CYCLE < segments[0].start
+    assert segments[-1].stop - 1 == window.SETTLE_CYCLES + 2 * (window.TRACK_CYCLES + 2 * window.STAIR_CYCLES)
+
+
+def test_deck_defaults_follow_the_bench():
+    body = deck_body("window_trip")
+    for name, value in (("settle", window.SETTLE_CYCLES), ("servo_start", window.SERVO_CYCLE),
+                        ("release", window.RELEASE_CYCLE),
+                        ("track", window.TRACK_CYCLES), ("step_decay", window.STEP_DECAY),
+                        ("stair", window.STAIR_CYCLES)):
+        assert f".param {name}={value:g}\n" in body
+
+
+def test_hold_start_is_the_design_step():
+    # 22.19 mV is a quarter of an 88.78 mV step, and iwin/4 for 20 ns over that step is C_w + 2 C_off
+    level, share_cap = hold_start(11.77, 22.1943)
+    assert level == pytest.approx(window.HOLD_RATIO * 88.777e-3, rel=1e-4)
+    assert share_cap == pytest.approx(0.6629e-12, rel=1e-3)
+    nominal = nominal_window_mv(5.5, 0.5692e-12, 9.245e-15)
+    assert hold_start(5.5, nominal)[1] == pytest.approx(0.5692e-12 + 2 * 9.245e-15, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        hold_start(11.77, 0.0)
+
+
+def test_settle_drift_reads_the_staircases_only():
+    segments = search_segments(12, 8, 10)
+    w2 = np.full(68, 83.0)
+    w2[:20] = np.linspace(0.0, 83.0, 20)  # the hold and the tracker are not read
+    assert settle_drift(w2, segments) == pytest.approx(0.0)
+    w2[20:] += np.linspace(0.0, 0.4, 68 - 20)
+    assert settle_drift(w2, segments) == pytest.approx(0.1, rel=1e-9)
+    w2[50] = np.nan
+    with pytest.raises(MeasurementError):
+        settle_drift(w2, segments)
 
 
 def test_deck_parameters_are_replaced_and_checked():
