@@ -38,5 +38,7 @@ CLO lo vss 5f
 .control
 set num_threads=1
 run
+* batch mode runs the transient a second time for the .meas lines unless the control section quits
+quit
 .endc
 .end

@@ -269,6 +269,17 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   between the first and the last staircase.
 - A maximum step of period/50 instead of 200 ps moved both trip points by 0.2 to 0.3 mV at seed 1
   and saved almost no time, so the 200 ps step stays.
+- The trip deck ran its whole transient twice. With .meas lines in the netlist, ngspice in batch
+  mode runs the analysis again after a control section that does not quit, and only the first
+  run's data was read. The deck now quits, which halved its cost and left seed 1, ss and ff
+  bit-identical. The window bias deck had the same fault and quits too.
+- The settle itself is now 12 cycles. w2 is reset once a cycle while C_w is off it, to a level that
+  a servo moves from cycle 13 to where the reset's charge would be zero, and is let go at cycle 20.
+  A plain .ic still lost about 40% before the window current came up. Against the same deck with a
+  150-cycle settle the trip error agreed within 0.003 mV at tt and 0.002 mV at ss and ff (hand
+  runs, 2026-12-21), and the bench fails a run whose w2 moves 0.1 mV or more in trip terms over the
+  staircases. With shorter trackers and 10-step staircases the search is 68 cycles, 31.5 CPU s for
+  seed 1 at tt against 144 s before.
 
 ## V_mid filter
 
