@@ -66,7 +66,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - moderate
      - C_P near 2.5 pF, C_S at least 0.25 pF, Icp near 25 µA, kT/C added analytically.
      - Row ``jitter`` (estimate in bench ``blocks`` at tt, with the filter's kT/C added
-       analytically and tested in ``tests/test_jitter.py``). Met in the sign-off run of 832f5c7 at
+       analytically and tested in ``tests/test_jitter.py``). Met in the sign-off run of 166c469 at
        10.6 ps (V_mid 6.9, regulator 6.7, filter 4.1, ring 1.7, pump 0.7 ps), after V_mid's bias
        core was made eight times larger.
    * - R8
@@ -175,8 +175,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        Pools are sized to the cores. The whole loop runs where it takes at most 30 minutes a
        corner, otherwise the two-run form.
      - Bench ``loop`` at every corner within its limit. CI prints its wall and CPU minutes. The
-       sign-off run of 832f5c7 took 84 wall minutes and 534.9 CPU minutes, against the plan's 45
-       and about 150; the item stands in the pending list (``ci_time``) with each bench's share.
+       sign-off run of 166c469 took 46 wall minutes and 289.5 CPU minutes, against the plan's 45
+       and about 150 (832f5c7 took 84 and 534.9); the item stands in the pending list
+       (``ci_time``) with the next cuts.
    * - L4
      - The window comparators' trip error read 0.75 to 2.95 mV under mismatch against 1.5 mV,
        and 3 of 20 samples tripped outside the sweep and gave no figure.
@@ -222,8 +223,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        reference edges of the hold: at ff the first divided edge came 0.4 ns before the reference
        edge, the detector stayed a cycle ahead and the error ran to -7.1 ns. The hold now clears
        both flops. The loop bench's transistor deck, run alone at ff from the same start, then
-       locked (spur -46.0 dBc), and so did the loop bench at every corner in the sign-off run of
-       832f5c7 (ff: static error -0.40 ns, spur -46.7 dBc).
+       locked (spur -46.0 dBc), and so did the loop bench at every corner in the sign-off runs of
+       832f5c7 and 166c469 (ff: static error -0.40 ns, spur -46.7 and -48.7 dBc).
    * - V3
      - The static bound closed only at the typical Kpd. The millivolt terms cost 0.24 ns at
        11.3 mV/ns, which gives 1.81 ns.

@@ -25,7 +25,7 @@ its bench around the model, and the phase-domain model is fitted per corner from
 The ring's bands are centred for the slow corner, the pump gives Kpd of at least 14 mV/ns, and the
 loop is closed on transistors at tt, ss and ff in the specification's two-run form. The OpenROAD
 flow of the logic and the drawn ring are not built yet, the window comparators' trip error under
-mismatch is over its row after three recorded attempts, and CI takes 84 wall minutes and 535 CPU
+mismatch is over its row after three recorded attempts, and CI takes 46 wall minutes and 290 CPU
 minutes against the plan's 45 and 150.
 Every row that is not met, and every part not yet built, stands in `signoff/pending` with its
 reason, and CI prints that list.
@@ -33,7 +33,7 @@ reason, and CI prints that list.
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of 832f5c7 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from the
+a clean clone of 166c469 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from the
 schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
 model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
 limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
@@ -54,17 +54,17 @@ OPEN` with range_high pending until the ring is drawn.
 | bandwidth over N (MHz) | 2 to 5 | 4.31 to 4.55 | 3.76 to 4.27 | 4.34 to 4.45 | model |
 | peaking (dB) | ≤ 1.5 | 0.65 | 0.45 | 0.68 | model |
 | cold start, worst N (µs) | ≤ 20 | 14.37 | 14.39 | 14.37 | model with the logic |
-| temperature ramp, phase error (ns) | ≤ 2 | 1.34 | 1.36 | 1.33 | model with the logic |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.32 | 1.38 | 1.32 | model with the logic |
 | jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.6 | | | model estimate |
 | lock of the transistor loop | locked | yes | yes | yes | schematic, bench loop |
 | static phase error (ns) | within ±1.8 | -0.41 | +0.17 | -0.40 | schematic, settling run |
-| reference spur (dBc) | ≤ -32 | -49.8 | -45.2 | -46.7 | schematic, transistor run |
+| reference spur (dBc) | ≤ -32 | -50.6 | -45.5 | -48.7 | schematic, transistor run |
 | power (mW) | ≤ 14 | 2.85 | 2.60 | 3.12 | schematic, transistor run |
-| model against transistors, 1 ns step (%) | ≤ 20 | 7.3 | 7.6 | 6.2 | model and settling run |
-| phase at the hi / lo trip, hit included (ns) | within ±1.8 | +1.50 / -1.48 | +1.71 / -1.43 | +1.31 / -1.44 | schematic, trip run |
+| model against transistors, 1 ns step (%) | ≤ 20 | 7.6 | 7.5 | 6.4 | model and settling run |
+| phase at the hi / lo trip, hit included (ns) | within ±1.8 | +1.53 / -1.55 | +1.76 / -1.60 | +1.15 / -1.51 | schematic, trip run |
 | band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.17 | schematic, ring switch run |
 | power-down current (µA) | ≤ 10 | 6.86 | 8.39 | 6.81 | schematic, bench modes |
-| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.63 to 2.57 (pending) | | | schematic, bench window |
+| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.40 to 2.14 (pending) | | | schematic, bench window |
 
 G runs above the plan's 16.5·10⁶/s at tt and ss in the bands with the highest Kv, which the
 bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 6.9 ps, regulator
@@ -73,7 +73,8 @@ bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mi
 The loop bench runs the specification's two-run form at every corner: a settling run with only the
 ring, level shifter and divider behavioural, then ten windowed cycles and a 0.3 ns move on
 transistors alone, and beside them a trip run that ramps the error slowly through each trip point,
-aimed from the settling run's static error. Every corner locked. At ff the first sign-off run of
+0.02 ns a reference cycle, aimed from the settling run's static error with the corner's measured Kv
+and Kpd. Every corner locked. At ff the first sign-off run of
 this work (d0f9e96) did not: the detector kept the up set by the reference edges of the divider's
 hold, and with the first divided edge 0.4 ns early it stayed a cycle ahead. The hold now clears
 the detector (see the design failures).
@@ -83,14 +84,18 @@ transistors) last ran on 2026-12-21 from 06:58 to 08:10 UTC on the circuits of t
 locked, phase error -0.27 ns with 5.8 ps of drift over the lock window, spur -41.5 dBc, power
 2.86 mW, trip errors +1.35 and -1.40 ns before the band-switch hit (+1.56 and -1.61 ns with it),
 71.7 CPU minutes. The deck can't aim its ramps from its own static error, so they span 0.45 to 1.7
-windows aimed from zero. Its spur is 9 dB above the two-run form's transistor run at tt (-50.6 dBc by
-hand on the same day); the cause has not been looked into yet.
+windows aimed from zero. Its spur is 9 dB above the two-run form's transistor run at tt (-50.6 dBc in
+the sign-off run); the cause has not been looked into yet.
 
-That CI run took 84 wall minutes and 534.9 CPU minutes (.ci/run prints both at its end), against
-the plan's aim of 45 minutes and about 150 CPU minutes, so a 2-core machine would not finish it within
-120 minutes; `ci_time` stands in the pending list with the share of each bench. The loop bench takes
-230 of them (the trip runs 25 to 31 CPU minutes a corner, the transistor runs 22 to 24, the settling
-runs 11 to 14), the blocks bench 88 and the window bench's 20 mismatch samples 67.
+That CI run took 46 wall minutes and 289.5 CPU minutes (.ci/run prints both at its end), against
+the plan's 45 minutes and about 150 CPU minutes, so `ci_time` stays in the pending list. Build and
+tests took 3 minutes, the sign-off rows 39.4, led by the ff loop bench (36.3 minutes, whose trip run
+ended 3.5 minutes after its transistor run), and the planted faults 6.1, led by the output buffer's.
+Of the CPU minutes, ngspice took 268: the loop bench 144 (trip runs 56, transistor runs 46, settling
+runs 26), the blocks bench 64, modes 18, the window bench's 20 samples 15, the faults 13, the
+output buffer 9 and the pump model 5. It has not been run on a 2-core machine; at this CPU time it
+would finish there within 120 minutes only if its runs went about a fifth faster than with 8 jobs
+side by side here.
 
 ## Set-up
 

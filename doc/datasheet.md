@@ -92,14 +92,14 @@ they are given.
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch reads 0.63 to 2.57 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of 832f5c7), and the figure itself moves by about 0.6 mV
+- The trip error of the window comparators under mismatch reads 0.40 to 2.14 mV over 20 samples at
+  tt against its 1.5 mV row (sign-off run of 166c469), and the figure itself moves by about 0.6 mV
   with the path of the search, because the strobed latch does not always regenerate within its
-  strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.6 mV
-  shifts the tracker's decision by about 0.15 ns of phase at Kpd 17 mV/ns.
+  strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
+  shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
 - The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it, the
-  static error where hi or lo has held for four cycles reads 1.31 to 1.71 ns against 1.8 ns (same
-  run), so the margin at ss is 0.09 ns.
+  static error where hi or lo has held for four cycles reads 1.15 to 1.76 ns against 1.8 ns (same
+  run), so the margin at ss is 0.04 ns.
 - The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the
   window bench's trip deck at tt with mismatch sample 1 and 15 settling cycles, whose hi trip read
   about 15.4 mV at cycle 22 against 20.5 mV settled), well inside the 8.8 µs of the band search.

@@ -563,3 +563,18 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   lay near 1.45 ns in the sign-off run of 832f5c7, would leave about 0.1 ns. The ramps now span 0.75
   to 1.5 windows.
 
+
+## Sign-off run of 166c469
+
+- `bash .ci/run` on a clean clone passed in 46 wall minutes and 289.5 CPU minutes, against 84 and
+  534.9 for 832f5c7, still one minute over the plan's 45 and nearly twice its 150 CPU minutes. The
+  ff loop bench set the rows' 39.4 minutes: its trip run ended 3.5 minutes after its transistor run.
+- At ff the move to the hi ramp's start carried the error to 1.00 ns (the aim made about 1.0 of the
+  move there, against 0.88 at tt), which is where hi trips at ff. hi held there for four cycles with
+  the error steady, so the figure (0.99 ns, 1.15 ns with the hit) comes from the end of the move and
+  not from the ramp. hi then fell at 1.02 ns and rose for good at 1.11 ns. The row holds either
+  way, but the ramps should start lower, near 0.65 windows, so that every corner crosses its trips
+  on the ramp.
+- The hi trip at ss read 1.51 ns (1.76 ns with the hit) against 1.45 ns (1.71 ns) in the run of
+  832f5c7, leaving 0.04 ns to the 1.8 ns row. The ramp there was a clean crossing at 0.02 ns a
+  cycle from 0.99 ns.
