@@ -161,38 +161,29 @@ def loop(session, figures):
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
     kv = band_gain(ring["table"], temp, band)
+    try:
+        hit_ns, _ = bench("ring").band_switch(session, vmid)
+        figures["band_switch_hit_ns"] = hit_ns
+    except (SimulationError, MeasurementError) as error:
+        # phase_at_trip then goes unprinted and fails as missing, while the other figures still count
+        print(f"# band-switch hit not measured, so no phase_at_trip figure: {error}", file=sys.stderr)
+        hit_ns = None
     if form == "whole":
-        hit_ns = switch_hit(session, vmid, figures)
         gain = kv * bench("loop").KPD_ESTIMATE
         figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))
     elif form == "two-run":
-        # The model's block runs and the band switch go beside the settling run, and the trip ramps
-        # take the fit's Kpd.
+        # The model's block runs go beside the settling run, and the trip ramps take their Kpd.
         with ThreadPoolExecutor(max_workers=1) as pool:
             fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
-            hit_job = pool.submit(switch_hit, session, vmid, figures)
-            result = bench("loop").run_two(session, ring["table"], band, vmid, kv,
+            result = bench("loop").run_two(session, ring["table"], band, vmid, kv, hit_ns,
                                            lambda: fit_job.result()[1]["kpd_mv_per_ns"] * 1e6)
             params_path, fitted = fit_job.result()
-            hit_ns = hit_job.result()
         response = result.pop("step_response")
-        figures.update(bench("loop").with_hit(result, hit_ns))
+        figures.update(result)
         figures.update(fitted)
         figures.update(model_comparison(session, band, response, params_path))
     else:
         raise SystemExit(f"AITRA_LOOP must be whole or two-run, not {form}")
-
-
-def switch_hit(session, vmid, figures):
-    """The ring's band-switch hit in ns, or None with a note when the run fails."""
-    try:
-        hit_ns, _ = bench("ring").band_switch(session, vmid)
-    except (SimulationError, MeasurementError) as error:
-        # phase_at_trip then goes unprinted and fails as missing, while the other figures still count
-        print(f"# band-switch hit not measured, so no phase_at_trip figure: {error}", file=sys.stderr)
-        return None
-    figures["band_switch_hit_ns"] = hit_ns
-    return hit_ns
 
 
 def corner_fit(session, table, vmid):

@@ -11,7 +11,7 @@ import numpy as np
 
 from aitra.loop import (average_power_mw, errors_between, held_flag_error, lock_figures, shrinking,
                         spur_dbc, step_record)
-from aitra.sim import ROOT, SimulationError, read_wrdata
+from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
 
 BENCHES = ROOT / "benches"
@@ -35,7 +35,7 @@ KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the whole loop's trip ramps only
 # The ramp moves the error 0.02 ns a cycle, about six times the drift of -40 to 125 C in 100 us at
 # G = 15e6/s; at tt a ramp of 0.0125 ns a cycle read the same trips within 0.05 ns. The loop makes
 # about 0.88 of each aimed move, and the trips lie at 0.88 to 1.12 windows at the three corners.
-TRIP_START = 0.65           # of the window, where each ramp starts; at ff a start at 0.75 landed on the hi trip
+TRIP_START = 0.75           # of the window, where each ramp starts
 TRIP_END = 1.5
 TRIP_SLOPE_NS = 0.02        # a reference cycle
 TRIP_WAIT_CYCLES = 12
@@ -118,33 +118,23 @@ def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0, 
     return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
 
 
-def trip_side(side, ref_edges, div_edges, t, flag, schedule, level):
-    """Error in ns where one flag has held for four cycles on its ramp.
+def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
+    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side.
 
-    The flag is watched from the start of the slow ramp only, and a flag still high from the move to
-    the ramp's start must fall first, because the loop overshoots that move and a flag held then
-    would be read at an error the ramp never reached.
+    The flags are watched from the start of each slow ramp only, and a flag still high from the
+    move to the ramp's start must fall first, because the loop overshoots that move and a flag held
+    then would be read at an error the ramp never reached.
     """
-    held = held_flag_error(ref_edges, div_edges, t, flag, schedule[0] + schedule[2], level, HOLD_CYCLES)
-    if held is None:
-        raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
-    return held[1] * 1e9
-
-
-def with_hit(figures, hit_ns):
-    """phase_at_trip for each trip error, the band-switch hit added away from zero."""
-    for side in ("hi", "lo"):
-        error_ns = figures.get(f"trip_error_{side}_ns")
-        if error_ns is not None and hit_ns is not None:
+    figures = {}
+    for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule)):
+        held = held_flag_error(ref_edges, div_edges, t, flag, schedule[0] + schedule[2], level, HOLD_CYCLES)
+        if held is None:
+            raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
+        error_ns = held[1] * 1e9
+        figures[f"trip_error_{side}_ns"] = error_ns
+        if hit_ns is not None:
             figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
     return figures
-
-
-def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
-    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side."""
-    figures = {f"trip_error_{side}_ns": trip_side(side, ref_edges, div_edges, t, flag, schedule, level)
-               for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule))}
-    return with_hit(figures, hit_ns)
 
 
 # WHOLE TRANSISTOR LOOP
@@ -318,29 +308,29 @@ def run_settling(session, fit, ratio=RATIO):
     return figures
 
 
-def run_trips(session, fit, gain, static, side, ratio=RATIO):
-    """Trip run of one side: the settling run's blocks from the same start, then a slow ramp through
-    that side's trip.
+def run_trips(session, fit, gain, hit_ns, static, ratio=RATIO):
+    """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
 
-    It runs beside the transistor run and the other side's trip run, aimed from the settling run's
-    static error with G from this corner's measured Kv and Kpd. The ramp begins after six cycles,
-    because the move to its start takes its own wait and the figure needs the error only to tens of
-    picoseconds. The deck's first ramp carries either side.
+    It runs beside the transistor run, aimed from the settling run's static error with G from this
+    corner's measured Kv and Kpd. The ramps begin after six cycles, because each move to a ramp's
+    start takes its own wait and the figure needs the error only to tens of picoseconds.
     """
-    cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
-    schedule = trip_schedule(cycle, gain, +1 if side == "hi" else -1, TRIP_RAMP_CYCLES, static)
+    hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
+    ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
+    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES, static)
+    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES, static)
 
     # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
     # reference offset that moves the error the same way.
     params = settling_params(fit, ratio)
     params.update({
-        "hi_at": schedule[0], "hi_offset": -schedule[1], "hi_wait": schedule[2], "hi_slope": -schedule[3],
-        "hi_length": schedule[4], "stop": reference_edge(cycle + TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1),
-        "tstep": TRIP_TSTEP,
+        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
+        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
+        "stop": reference_edge(hi_cycle + 2 * ramp), "tstep": TRIP_TSTEP,
     })
-    figures, t, wave, ref_edges, div_edges = settling_deck(session, f"loop_trips_{side}", params)
-    figures[f"trip_error_{side}_ns"] = trip_side(side, ref_edges, div_edges, t, wave[side], schedule,
-                                                 session.corner.vdd / 2)
+    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_trips", params)
+    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, session.corner.vdd / 2,
+                                hit_ns))
     return figures
 
 
@@ -392,13 +382,12 @@ def ring_counts(t, ring, div_edges, start, stop, level):
     return np.diff(np.searchsorted(rises, chosen))
 
 
-def run_two(session, table, band, vmid, kv, kpd, ratio=RATIO):
+def run_two(session, table, band, vmid, kv, hit_ns, kpd, ratio=RATIO):
     """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors.
 
     The trip ramps run beside the transistor run from their own start, aimed from the settling run's
     static error: at tt that error is -0.41 ns, and a ramp aimed from zero ended short of the hi trip.
-    kpd is called once the settling run is done and gives the corner's measured Kpd in V/s. The trip
-    errors come without the band-switch hit, which with_hit adds.
+    kpd is called once the settling run is done and gives the corner's measured Kpd in V/s.
     """
     temp = session.corner.temp
     fit = ring_fit(table, temp, band)
@@ -407,14 +396,10 @@ def run_two(session, table, band, vmid, kv, kpd, ratio=RATIO):
     response = settling.pop("step_response")
     static = settling["phase_error_ns"] * 1e-9
     gain = kv * kpd()
-    # The two trip decks run side by side with the transistor run, the longest of the three. In one
-    # deck the trips outlasted the transistor run at ff by about a fifth.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        trip_jobs = [pool.submit(run_trips, session, fit, gain, static, side, ratio) for side in ("hi", "lo")]
+    with ThreadPoolExecutor(max_workers=pool_size(2)) as pool:
+        trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, static, ratio)
         transistor = run_transistor(session, band, fit["f_mid"], vmid, static, ratio)
-        trips = {}
-        for job in trip_jobs:
-            trips.update(job.result())
+        trips = trips_job.result()
     record = transistor.pop("transistor_move_record_ns")
     print("# transistor run move record: " + " ".join(f"{value:+.3f}" for value in record) + " ns", file=sys.stderr)
 
@@ -427,8 +412,8 @@ def run_two(session, table, band, vmid, kv, kpd, ratio=RATIO):
     figures["locked"] = 1.0 if both and transistor["transistor_count_errors"] == 0 else 0.0
     figures["transistor_start_offset_mv"] = (settling["vctrl_v"] - settling["vmid_v"]) * 1e3
     print("# settling run (transistors, ring, level shifter and divider behavioural): locked phase_error_ns "
-          "start_error_ns step_* vctrl_v vmid_v vreg_v settling_*; trip runs (the same blocks from the same start, "
-          "one deck a side): trip_error_* phase_at_trip_* trips_*", file=sys.stderr)
+          "start_error_ns step_* vctrl_v vmid_v vreg_v settling_*; trip run (the same blocks from the same start): "
+          "trip_error_* phase_at_trip_* trips_*", file=sys.stderr)
     print("# transistor run (every block as transistors): spur_dbc power_mw vctrl_ripple_mv clk_out_mhz "
           "transistor_*; locked needs the settling lock, the count and the correction", file=sys.stderr)
     figures["step_response"] = response

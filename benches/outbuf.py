@@ -1,7 +1,6 @@
 """Output buffer bench: runt pulses, gated edges and bypass edges over control toggles."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -206,11 +205,9 @@ def run(session, frequency):
 
 
 def measure(session):
-    # The two rates run side by side: the fault runs wait on this bench at every corner.
     figures = {}
-    with ThreadPoolExecutor(max_workers=len(RING_FREQUENCIES)) as pool:
-        for result in pool.map(lambda frequency: run(session, frequency), RING_FREQUENCIES):
-            figures.update(result)
+    for frequency in RING_FREQUENCIES:
+        figures.update(run(session, frequency))
     for key in ("runt_count", "gated_edges", "bypass_errors"):
         figures[key] = sum(value for name, value in figures.items() if name.startswith(key + "_"))
     if not all(figures[f"started_{f / 1e6:.0f}mhz"] for f in RING_FREQUENCIES):
