@@ -93,9 +93,11 @@ tests took 3 minutes, the sign-off rows 39.4, led by the ff loop bench (36.3 min
 ended 3.5 minutes after its transistor run), and the planted faults 6.1, led by the output buffer's.
 Of the CPU minutes, ngspice took 268: the loop bench 144 (trip runs 56, transistor runs 46, settling
 runs 26), the blocks bench 64, modes 18, the window bench's 20 samples 15, the faults 13, the
-output buffer 9 and the pump model 5. It has not been run on a 2-core machine; at this CPU time it
-would finish there within 120 minutes only if its runs went about a fifth faster than with 8 jobs
-side by side here.
+output buffer 9 and the pump model 5. A later attempt with the trip ramps as two decks a corner
+(0f7776a) took 48 wall and 334.2 CPU minutes, because it ran twelve ngspice runs on eight cores,
+and was taken back, so the work tree's benches are those of 166c469. CI has not been run on a
+2-core machine; at 289.5 CPU minutes it would finish there within 120 minutes only if its runs went
+about a fifth faster than with 8 jobs side by side here.
 
 ## Set-up
 

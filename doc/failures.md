@@ -578,3 +578,17 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
 - The hi trip at ss read 1.51 ns (1.76 ns with the hit) against 1.45 ns (1.71 ns) in the run of
   832f5c7, leaving 0.04 ns to the 1.8 ns row. The ramp there was a clean crossing at 0.02 ns a
   cycle from 0.99 ns.
+
+## Sign-off run of 0f7776a: trip ramps as two decks
+
+- With the hi and lo ramps as two decks beside the transistor run, the ramps starting at 0.65
+  windows, the band switch beside the settling run and the output buffer's two rates side by side,
+  `bash .ci/run` on a clean clone passed in 48 wall minutes and 334.2 CPU minutes. CI ran twelve
+  ngspice runs on eight cores for about 20 minutes, so each got about 60% of a core: the two trip
+  decks together took 40% more CPU than the one deck, and the transistor runs took 23 wall minutes
+  against 17 to 19. The change was taken back, and the product is at the state of 166c469.
+- Two parts of it worked and are the next changes to make alone. Started at 0.65 windows, the ff
+  hi ramp crossed its trip on the ramp (1.21 ns, 1.37 ns with the hit) in place of the end of the
+  move. The output buffer's rates side by side cut the planted faults' phase from 6.1 to 4.2
+  minutes. The ss hi trip read 1.77 ns with the hit in that run.
+
