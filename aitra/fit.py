@@ -149,11 +149,16 @@ def nearest_band(ring, target_hz):
 
 # DETECTOR, FILTER, REGULATOR, WINDOW
 
+def kpd_key(temp):
+    """The detector bench's name for Kpd at one temperature."""
+    return f"kpd_{'m' if temp < 0 else ''}{abs(temp):g}c_mv_per_ns"
+
+
 def pump_gains(detector):
     """Kpd in V/s at the three temperatures; the corner's own value where only that was measured."""
     gains = {}
     for temp in TEMPERATURES:
-        key = f"kpd_{'m' if temp < 0 else ''}{abs(temp):g}c_mv_per_ns"
+        key = kpd_key(temp)
         value = detector.get(key, detector.get("kpd_mv_per_ns"))
         if value is None:
             raise FitError("the detector figures hold no Kpd")

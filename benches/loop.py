@@ -34,7 +34,8 @@ WINDOW_NS = 1.30
 KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the whole loop's trip ramps only
 # The ramp moves the error 0.02 ns a cycle, about six times the drift of -40 to 125 C in 100 us at
 # G = 15e6/s; at tt a ramp of 0.0125 ns a cycle read the same trips within 0.05 ns. The loop makes
-# about 0.88 of each aimed move, and the trips lie at 0.88 to 1.12 windows at the three corners.
+# about 0.88 of each aimed move at tt and all of it at ff, and the trips lie at 0.76 to 1.16 windows
+# at the three corners, so at ff the move to 0.75 ends close to the hi trip.
 TRIP_START = 0.75           # of the window, where each ramp starts
 TRIP_END = 1.5
 TRIP_SLOPE_NS = 0.02        # a reference cycle

@@ -23,7 +23,7 @@ def pump_refit(base, detector):
     """
     table = {name: value for name, value in base.items()}
     for temp, gain in fit.pump_gains(detector).items():
-        if f"kpd_{'m' if temp < 0 else ''}{abs(temp):g}c_mv_per_ns" in detector:
+        if fit.kpd_key(temp) in detector:
             table[f"pump_kpd_{fit.SUFFIXES[temp]}"] = gain
     table["pump_mismatch"] = detector["cp_mismatch_pct"] / 100
     table["pump_offset"] = detector["filter_offset_mv"] * 1e-3
