@@ -144,7 +144,11 @@ def codes_in_use(ring, low_hz=600e6, high_hz=800e6, margin=1.06):
 
 
 def nearest_band(ring, target_hz):
-    return min(range(2 ** BITS), key=lambda code: abs(math.log(ring_frequency(ring, code, ring["vmid"]) / target_hz)))
+    target_hz = _finite(target_hz, "target frequency")
+    freqs = [ring_frequency(ring, code, ring["vmid"]) for code in range(2 ** BITS)]
+    if target_hz <= 0 or not all(math.isfinite(freq) and freq > 0 for freq in freqs):
+        raise FitError(f"no nearest band to {target_hz:g} Hz: the target or a band's frequency is not positive")
+    return min(range(2 ** BITS), key=lambda code: abs(math.log(freqs[code] / target_hz)))
 
 
 # DETECTOR, FILTER, REGULATOR, WINDOW

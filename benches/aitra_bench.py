@@ -73,18 +73,32 @@ def vmid_at(session, temps=TEMPERATURES):
 
 def nearest_band(table, temp, target_hz):
     """Band whose frequency at V_mid lies nearest the target, from the ring's own table."""
-    freqs = np.array(table["freq_hz"][temp]["mid"])
-    if freqs.size != 64 or not np.all(np.isfinite(freqs)):
-        raise MeasurementError("the ring table needs 64 finite frequencies at V_mid")
+    freqs = np.array(table["freq_hz"][temp]["mid"], dtype=float)
+    codes = list(table["codes"])
+    if freqs.size != 64 or len(codes) != 64 or not np.all(np.isfinite(freqs) & (freqs > 0)):
+        raise MeasurementError("the ring table needs 64 codes and 64 positive frequencies at V_mid")
+    if not (math.isfinite(target_hz) and target_hz > 0):
+        raise MeasurementError(f"target frequency {target_hz!r} is not a positive number")
     best = int(np.argmin(np.abs(np.log(freqs / target_hz))))
-    return int(table["codes"][best]), float(freqs[best])
+    return int(codes[best]), float(freqs[best])
 
 
 def band_gain(table, temp, band):
     """Kv of one band at V_mid, the chord of ln f over V_mid ± 0.1 V."""
+    codes = list(table["codes"])
+    if band not in codes:
+        raise MeasurementError(f"band {band!r} is not in the ring table")
+    row = codes.index(band)
     volts = table["voltages"][temp]
     freqs = table["freq_hz"][temp]
-    return math.log(freqs["high"][band] / freqs["low"][band]) / (volts["high"] - volts["low"])
+    low, high = float(freqs["low"][row]), float(freqs["high"][row])
+    span = float(volts["high"]) - float(volts["low"])
+    if not (low > 0 and high > 0 and span > 0):
+        raise MeasurementError(f"band {band}: frequencies {low:g} and {high:g} Hz over {span:g} V give no Kv")
+    gain = math.log(high / low) / span
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"band {band}: Kv of {gain:g} /V is not positive")
+    return gain
 
 
 # BLOCKS
@@ -93,9 +107,16 @@ def loop_gains(ring_table, detector):
     """G = Kv·Kpd in 10^6/s at each temperature, Kv over the bands in use there."""
     figures = {}
     for temp in TEMPERATURES:
-        kpd = detector[f"kpd_{temp_key(temp)}_mv_per_ns"]
-        figures[f"loop_gain_{temp_key(temp)}_min_per_us"] = ring_table["kv_min"][temp] * kpd
-        figures[f"loop_gain_{temp_key(temp)}_max_per_us"] = ring_table["kv_max"][temp] * kpd
+        try:
+            kpd = float(detector[f"kpd_{temp_key(temp)}_mv_per_ns"])
+            low, high = float(ring_table["kv_min"][temp]), float(ring_table["kv_max"][temp])
+        except KeyError as error:
+            raise MeasurementError(f"loop gain at {temp:g} C: the figure {error} is missing") from None
+        if not all(math.isfinite(value) and value > 0 for value in (kpd, low, high)):
+            raise MeasurementError(f"loop gain at {temp:g} C needs a positive Kpd and Kv, not {kpd:g} mV/ns "
+                                   f"and {low:g} to {high:g} /V")
+        figures[f"loop_gain_{temp_key(temp)}_min_per_us"] = low * kpd
+        figures[f"loop_gain_{temp_key(temp)}_max_per_us"] = high * kpd
     figures["loop_gain_min_per_us"] = min(figures[f"loop_gain_{temp_key(t)}_min_per_us"] for t in TEMPERATURES)
     figures["loop_gain_max_per_us"] = max(figures[f"loop_gain_{temp_key(t)}_max_per_us"] for t in TEMPERATURES)
     return figures
@@ -218,10 +239,14 @@ def model_comparison(session, band, response, params_path):
     model = bench("model").step_response(session, band, ratio=bench("loop").RATIO, step=bench("loop").STEP_SIZE,
                                          cycles=len(response), params_path=params_path)
     modelled = np.asarray(model["errors"], dtype=float) - model["settled"]
-    count = min(modelled.size, len(response))
-    if count < 10:
-        raise MeasurementError("the model's step record is shorter than ten cycles")
-    gap = np.max(np.abs(modelled[:count] - np.asarray(response[:count])))
+    measured = np.asarray(response, dtype=float)
+    count = measured.size
+    if count < 10 or modelled.size < count:
+        raise MeasurementError(f"step records of {count} and {modelled.size} cycles, ten or more each and "
+                               "the model's as long as the run's")
+    gap = np.max(np.abs(modelled[:count] - measured))
+    if not np.isfinite(gap):
+        raise MeasurementError("a step record holds a non-finite error")
     return {"step_error_pct": 100.0 * gap / bench("loop").STEP_SIZE}
 
 

@@ -85,18 +85,29 @@ def compile_models(build=BUILD_DIR):
     return libraries
 
 
+def checked_code(code):
+    if code not in range(64):
+        raise SimulationError(f"band code {code!r} outside 0 to 63")
+    return code
+
+
 def band_frequency(params, code):
     """Ring frequency of a band code at V_mid, from the parameter table."""
+    code = checked_code(code)
     weights = sum(params[f"vco_w{bit}"] * ((code >> bit) & 1) for bit in range(6))
     return params["vco_f_zero"] * math.exp(-weights)
 
 
 def band_gain(params, code):
+    code = checked_code(code)
     return params["vco_kv_zero"] + sum(params[f"vco_kv{bit}"] * ((code >> bit) & 1) for bit in range(6))
 
 
 def nearest_band(params, target_hz):
-    return min(range(64), key=lambda code: abs(math.log(band_frequency(params, code) / target_hz)))
+    freqs = [band_frequency(params, code) for code in range(64)]
+    if not (math.isfinite(target_hz) and target_hz > 0 and all(math.isfinite(f) and f > 0 for f in freqs)):
+        raise MeasurementError(f"no nearest band to {target_hz!r} Hz among the parameter table's bands")
+    return min(range(64), key=lambda code: abs(math.log(freqs[code] / target_hz)))
 
 
 def bits(value, width):

@@ -97,10 +97,16 @@ def run_deck(workdir, name, text, timeout=900):
 def reference_samples(path, stop, count):
     """Time error at the first count reference edges, and the waveform file's columns."""
     t, columns = read_wrdata(path)
+    if len(columns) < 2:
+        raise SimulationError(f"{path.name}: phase and shift are not both in the file")
     if t[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path.name}: the transient stopped at {t[-1]:.4g} s of {stop:g} s")
     edges = PERIOD * np.arange(1, count + 1)
+    if edges[-1] > t[-1]:
+        raise SimulationError(f"{path.name}: reference edge {count} lies past the record's end")
     phase, shift = columns[0], columns[1]
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(shift))):
+        raise SimulationError(f"{path.name}: phase or shift holds a non-finite sample")
     errors = -np.interp(edges, t, phase) * PERIOD - np.interp(edges, t, shift) * 1e-9
     return errors, t, columns
 
@@ -134,6 +140,8 @@ def cycle_samples(t, wave, start, stop):
 def ramp_figures(t, phase, shift, lock, loss, start, stop):
     """Cycles with lock low or loss_of_lock high, and the largest detector error, within [start, stop)."""
     t = np.asarray(t, dtype=float)
+    if not all(np.all(np.isfinite(np.asarray(wave, dtype=float))) for wave in (t, phase, shift, lock, loss)):
+        raise SimulationError("the ramp record holds a non-finite sample")
     bad = (cycle_samples(t, lock, start, stop) < 0.5) | (cycle_samples(t, loss, start, stop) > 0.5)
     edges = PERIOD * np.arange(math.ceil(start / PERIOD - 1e-9), math.floor(stop / PERIOD - 1e-9) + 1)
     errors = -np.interp(edges, t, phase) * PERIOD - np.interp(edges, t, shift) * 1e-9

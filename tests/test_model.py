@@ -7,10 +7,11 @@ import pytest
 from aitra import fit
 from aitra.model import (Loop, ModelError, bandwidth, filter_memory, gain_span, largest_band_step,
                          loop_gain, peaking_db, slave_share, static_error, static_error_bound)
-from aitra.sim import ROOT
+from aitra.sim import ROOT, SimulationError
 from aitra.waveform import MeasurementError
-from benches.behavioural_loop import (MODEL_DIR, band_frequency, deck_body, distinct_times, lock_figures,
-                                      nearest_band, phase_errors, read_params, spice_number, time_average)
+from benches.behavioural_loop import (MODEL_DIR, band_frequency, band_gain, deck_body, distinct_times,
+                                      lock_figures, nearest_band, phase_errors, read_params, spice_number,
+                                      time_average)
 
 REF = 20e-9
 
@@ -169,6 +170,47 @@ def test_params_and_band_choice(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError):
         read_params(empty)
+
+
+def band_params(f_zero, ratio, kv_steps=(0.01, 0.02, 0.04, -0.03, 0.05, 0.07)):
+    """Ring-rate parameters whose band frequency changes by ratio a code."""
+    params = {"vco_f_zero": f_zero, "vco_kv_zero": 1.1}
+    for bit in range(6):
+        params[f"vco_w{bit}"] = math.log(ratio) * 2 ** bit
+        params[f"vco_kv{bit}"] = kv_steps[bit]
+    return params
+
+
+def test_band_frequency_and_nearest_band_either_way():
+    slowing = band_params(1.05828e9, 1.013)
+    assert band_frequency(slowing, 22) == pytest.approx(1.05828e9 / 1.013 ** 22, rel=1e-12)
+    middle = math.sqrt(band_frequency(slowing, 22) * band_frequency(slowing, 23))
+    assert nearest_band(slowing, middle * 1.0005) == 22
+    assert nearest_band(slowing, middle * 0.9995) == 23
+    # 500 MHz at code 0 and 1.3% faster a code: ln(1.6) / ln(1.013) = 36.39
+    rising = band_params(500e6, 1 / 1.013)
+    assert nearest_band(rising, 800e6) == 36
+
+
+def test_band_gain_adds_the_steps_of_its_bits():
+    params = band_params(1.05828e9, 1.013)
+    assert band_gain(params, 0) == pytest.approx(1.1)
+    assert band_gain(params, 19) == pytest.approx(1.18)   # bits 0, 1 and 4
+    assert band_gain(params, 38) == pytest.approx(1.23)   # bits 1, 2 and 5
+    assert band_gain(params, 63) == pytest.approx(1.26)
+
+
+@pytest.mark.parametrize("garble", ["code_64", "code_negative", "target_nan", "target_zero"])
+def test_band_functions_refuse_a_code_or_target_out_of_range(garble):
+    params = band_params(1.05828e9, 1.013)
+    if garble.startswith("code"):
+        code = 64 if garble == "code_64" else -1
+        for function in (band_frequency, band_gain):
+            with pytest.raises(SimulationError):
+                function(params, code)
+    else:
+        with pytest.raises(MeasurementError):
+            nearest_band(params, float("nan") if garble == "target_nan" else 0.0)
 
 
 def test_phase_error_sign():

@@ -65,6 +65,46 @@ def test_nearest_band_picks_the_closest_frequency():
     assert fit.nearest_band(ring, target) == 20
 
 
+def hand_ring(period, step):
+    """Period of 'period' ns at code 0 and 'step' ns more a code, so each band bit doubles the step."""
+    return {"period": period, "steps": [step * 2 ** bit for bit in range(6)], "kv": 0.9, "kv_steps": [0.0] * 6,
+            "bend": 0.0, "vmid": 1.42}
+
+
+def test_nearest_band_of_known_periods():
+    # 700 MHz is a 1.4286 ns period: code 21 at 1.42 ns lies nearer than code 22 at 1.44 ns
+    slowing = hand_ring(1.0, 0.02)
+    assert fit.nearest_band(slowing, 700e6) == 21
+    middle = 1e9 / math.sqrt(1.42 * 1.44)
+    assert fit.nearest_band(slowing, middle * 1.0005) == 21
+    assert fit.nearest_band(slowing, middle * 0.9995) == 22
+    assert fit.nearest_band(slowing, 1.5e9) == 0
+    assert fit.nearest_band(slowing, 100e6) == 63
+
+
+def test_nearest_band_with_frequency_rising_with_code():
+    # the same periods in the other order: code 63 at 1.0 ns, code 42 at 1.42 ns
+    assert fit.nearest_band(hand_ring(2.26, -0.02), 700e6) == 42
+    assert fit.nearest_band(hand_ring(2.26, -0.02), 1.5e9) == 63
+
+
+@pytest.mark.parametrize("garble", ["target_nan", "target_zero", "target_negative", "period_nan", "period_negative"])
+def test_nearest_band_refuses_a_garbled_ring_or_target(garble):
+    ring, target = hand_ring(1.0, 0.02), 700e6
+    if garble == "target_nan":
+        target = float("nan")
+    elif garble == "target_zero":
+        target = 0.0
+    elif garble == "target_negative":
+        target = -700e6
+    elif garble == "period_nan":
+        ring["period"] = float("nan")
+    else:
+        ring["period"] = -2.0
+    with pytest.raises(FitError):
+        fit.nearest_band(ring, target)
+
+
 def test_temperature_blend_passes_through_its_points():
     for temp in fit.TEMPERATURES:
         weights = fit.temperature_weights(temp)

@@ -1,0 +1,253 @@
+import math
+
+import numpy as np
+import pytest
+
+from aitra import model
+from aitra.waveform import MeasurementError
+from benches import aitra_bench
+
+ROOM = 27.0
+VOLTS = {"low": 1.32, "mid": 1.42, "high": 1.52}
+STEP_RATIO = 1.013
+
+
+def band_table(mid_hz, kv=1.1, codes=None, temp=ROOM):
+    """Ring table at one temperature whose bands all tune with the same Kv about V_mid."""
+    mid_hz = [float(value) for value in mid_hz]
+    freqs = {level: [f * math.exp(kv * (volts - VOLTS["mid"])) for f in mid_hz] for level, volts in VOLTS.items()}
+    return {"codes": list(range(len(mid_hz))) if codes is None else list(codes),
+            "voltages": {temp: dict(VOLTS)}, "freq_hz": {temp: freqs}}
+
+
+def falling_bands():
+    """1.05 GHz at code 0, 1.3% slower a code."""
+    return [1.05e9 / STEP_RATIO ** code for code in range(64)]
+
+
+# NEAREST BAND
+
+def test_nearest_band_of_a_known_table():
+    # ln(1.05 GHz / 800 MHz) / ln(1.013) = 21.05
+    code, hz = aitra_bench.nearest_band(band_table(falling_bands()), ROOM, 800e6)
+    assert code == 21
+    assert hz == pytest.approx(1.05e9 / STEP_RATIO ** 21, rel=1e-12)
+
+
+def test_nearest_band_splits_at_the_geometric_midpoint():
+    bands = falling_bands()
+    middle = math.sqrt(bands[21] * bands[22])
+    assert aitra_bench.nearest_band(band_table(bands), ROOM, middle * 1.0005)[0] == 21
+    assert aitra_bench.nearest_band(band_table(bands), ROOM, middle * 0.9995)[0] == 22
+
+
+def test_nearest_band_returns_the_code_not_the_row():
+    # Rows listed from code 63 down to 0, so the row of 800 MHz is 42 and its code 21.
+    bands = falling_bands()
+    table = band_table(bands[::-1], codes=range(63, -1, -1))
+    code, hz = aitra_bench.nearest_band(table, ROOM, 800e6)
+    assert code == 21
+    assert hz == pytest.approx(bands[21], rel=1e-12)
+
+
+def test_nearest_band_with_frequency_rising_with_code():
+    # 500 MHz at code 0, 1.3% faster a code: ln(1.6) / ln(1.013) = 36.39
+    rising = [500e6 * STEP_RATIO ** code for code in range(64)]
+    assert aitra_bench.nearest_band(band_table(rising), ROOM, 800e6)[0] == 36
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "negative", "zero", "codes_short", "target_nan", "target_zero"])
+def test_nearest_band_refuses_a_garbled_table(garble):
+    bands = falling_bands()
+    codes = list(range(64))
+    target = 800e6
+    if garble == "short":
+        bands = bands[:63]
+        codes = codes[:63]
+    elif garble == "nan":
+        bands[30] = float("nan")
+    elif garble == "negative":
+        bands[30] = -bands[30]
+    elif garble == "zero":
+        bands[30] = 0.0
+    elif garble == "codes_short":
+        codes = codes[:63]
+    elif garble == "target_nan":
+        target = float("nan")
+    else:
+        target = 0.0
+    with pytest.raises(MeasurementError):
+        aitra_bench.nearest_band(band_table(bands, codes=codes), ROOM, target)
+
+
+# BAND GAIN
+
+def test_band_gain_of_a_known_tuning():
+    bands = falling_bands()
+    assert aitra_bench.band_gain(band_table(bands, kv=1.1), ROOM, 21) == pytest.approx(1.1, rel=1e-9)
+    assert aitra_bench.band_gain(band_table(bands, kv=0.55), ROOM, 21) == pytest.approx(0.55, rel=1e-9)
+
+
+def test_band_gain_reads_its_own_band():
+    table = band_table(falling_bands(), kv=1.1)
+    for level in ("low", "high"):
+        table["freq_hz"][ROOM][level][40] = table["freq_hz"][ROOM]["mid"][40] * math.exp(
+            0.7 * (VOLTS[level] - VOLTS["mid"]))
+    assert aitra_bench.band_gain(table, ROOM, 40) == pytest.approx(0.7, rel=1e-9)
+    assert aitra_bench.band_gain(table, ROOM, 39) == pytest.approx(1.1, rel=1e-9)
+    assert aitra_bench.band_gain(table, ROOM, 41) == pytest.approx(1.1, rel=1e-9)
+    rows = band_table(falling_bands()[::-1], kv=1.1, codes=range(63, -1, -1))
+    for level in ("low", "high"):
+        rows["freq_hz"][ROOM][level][63 - 40] = rows["freq_hz"][ROOM]["mid"][63 - 40] * math.exp(
+            0.7 * (VOLTS[level] - VOLTS["mid"]))
+    assert aitra_bench.band_gain(rows, ROOM, 40) == pytest.approx(0.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["voltages_swapped", "frequencies_swapped", "nan", "zero", "absent_code",
+                                    "equal_voltages"])
+def test_band_gain_refuses_a_garbled_table(garble):
+    table = band_table(falling_bands(), kv=1.1)
+    volts, freqs = table["voltages"][ROOM], table["freq_hz"][ROOM]
+    band = 21
+    if garble == "voltages_swapped":
+        volts["low"], volts["high"] = volts["high"], volts["low"]
+    elif garble == "frequencies_swapped":
+        freqs["low"], freqs["high"] = freqs["high"], freqs["low"]
+    elif garble == "nan":
+        freqs["high"][band] = float("nan")
+    elif garble == "zero":
+        freqs["low"][band] = 0.0
+    elif garble == "absent_code":
+        band = 64
+    else:
+        volts["high"] = volts["low"]
+    with pytest.raises(MeasurementError):
+        aitra_bench.band_gain(table, ROOM, band)
+
+
+# LOOP GAINS
+
+def gain_inputs(kv_min, kv_max, kpd):
+    temps = aitra_bench.TEMPERATURES
+    detector = {f"kpd_{aitra_bench.temp_key(temp)}_mv_per_ns": value for temp, value in zip(temps, kpd)}
+    return {"kv_min": dict(zip(temps, kv_min)), "kv_max": dict(zip(temps, kv_max))}, detector
+
+
+def test_loop_gains_of_known_kv_and_kpd():
+    # G in 10^6/s is Kv in /V times Kpd in mV/ns; lowest at -40 C, highest at 125 C
+    table, detector = gain_inputs((0.9, 1.0, 1.2), (1.1, 1.25, 1.5), (15.0, 17.0, 16.0))
+    figures = aitra_bench.loop_gains(table, detector)
+    for key, (low, high) in {"m40c": (13.5, 16.5), "27c": (17.0, 21.25), "125c": (19.2, 24.0)}.items():
+        assert figures[f"loop_gain_{key}_min_per_us"] == pytest.approx(low)
+        assert figures[f"loop_gain_{key}_max_per_us"] == pytest.approx(high)
+    assert figures["loop_gain_min_per_us"] == pytest.approx(13.5)
+    assert figures["loop_gain_max_per_us"] == pytest.approx(24.0)
+
+
+def test_loop_gains_pick_the_worst_in_either_order():
+    # lowest at 125 C, highest at -40 C
+    table, detector = gain_inputs((1.2, 1.0, 0.9), (1.5, 1.25, 1.1), (16.0, 17.0, 15.0))
+    figures = aitra_bench.loop_gains(table, detector)
+    assert figures["loop_gain_min_per_us"] == pytest.approx(13.5)
+    assert figures["loop_gain_max_per_us"] == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("garble", ["nan_kpd", "nan_kv", "negative_kpd", "missing_kpd", "missing_temperature"])
+def test_loop_gains_refuse_garbled_figures(garble):
+    table, detector = gain_inputs((0.9, 1.0, 1.2), (1.1, 1.25, 1.5), (15.0, 17.0, 16.0))
+    if garble == "nan_kpd":
+        detector["kpd_125c_mv_per_ns"] = float("nan")
+    elif garble == "nan_kv":
+        table["kv_max"][-40.0] = float("nan")
+    elif garble == "negative_kpd":
+        detector["kpd_27c_mv_per_ns"] = -17.0
+    elif garble == "missing_kpd":
+        del detector["kpd_m40c_mv_per_ns"]
+    else:
+        del table["kv_min"][125.0]
+    with pytest.raises(MeasurementError):
+        aitra_bench.loop_gains(table, detector)
+
+
+# MODEL AGAINST THE SETTLING RUN
+
+SETTLED = 0.4e-9
+CYCLES = 12
+AGREEMENT_LIMIT_PCT = 20.0
+
+
+class ModelStep:
+    """Stand-in for the model's step run that returns a set record and keeps each call."""
+
+    def __init__(self, relative, settled=SETTLED):
+        self.errors = settled + np.asarray(relative, dtype=float)
+        self.settled = settled
+        self.calls = []
+
+    def __call__(self, session, band, **options):
+        self.calls.append(dict(options, band=band))
+        return {"errors": self.errors, "settled": self.settled, "cpu_s": 0.0}
+
+
+def compare(monkeypatch, modelled, response, settled=SETTLED):
+    stub = ModelStep(modelled, settled)
+    monkeypatch.setattr(aitra_bench.bench("model"), "step_response", stub)
+    figures = aitra_bench.model_comparison(None, 21, list(response), "params_tt.sp")
+    return figures["step_error_pct"], stub
+
+
+def geometric(ratio, cycles=CYCLES):
+    return -1e-9 * ratio ** np.arange(cycles)
+
+
+def test_model_comparison_of_known_records(monkeypatch):
+    # 0.75^2 - 0.5^2 = 0.3125 of the 1 ns step is the largest gap
+    pct, stub = compare(monkeypatch, geometric(0.5), geometric(0.5))
+    assert pct == pytest.approx(0.0, abs=1e-9)
+    assert stub.calls == [{"band": 21, "ratio": 16, "step": 1e-9, "cycles": CYCLES, "params_path": "params_tt.sp"}]
+    assert compare(monkeypatch, geometric(0.5), geometric(0.75))[0] == pytest.approx(31.25, rel=1e-9)
+    assert compare(monkeypatch, geometric(0.75), geometric(0.5))[0] == pytest.approx(31.25, rel=1e-9)
+    assert compare(monkeypatch, geometric(0.5), -geometric(0.5))[0] == pytest.approx(200.0, rel=1e-9)
+
+
+def test_model_comparison_removes_the_settled_error(monkeypatch):
+    for settled in (-0.7e-9, 0.0, 0.9e-9):
+        assert compare(monkeypatch, geometric(0.5), geometric(0.5), settled)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def discrete_step(gain, cycles=CYCLES):
+    return model.Loop(gain).step_response(1e-9, cycles)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_model_comparison_fails_a_loop_off_by_2_or_of_reversed_sign(monkeypatch, scale):
+    gain = 17.4e6
+    response = discrete_step(gain * scale) if scale > 0 else -discrete_step(gain)
+    assert compare(monkeypatch, discrete_step(gain), discrete_step(gain))[0] < 1e-6
+    assert compare(monkeypatch, discrete_step(gain), response)[0] > AGREEMENT_LIMIT_PCT
+
+
+@pytest.mark.xfail(strict=True, reason="the step agreement reads about 11% at 0.85 G and 10% at 1.15 G, "
+                                       "inside its 20% limit; the fitted-G row that would catch them is not built")
+@pytest.mark.parametrize("scale", [0.85, 1.15])
+def test_model_comparison_fails_a_loop_15_percent_off(monkeypatch, scale):
+    gain = 17.4e6
+    pct, _ = compare(monkeypatch, discrete_step(gain), discrete_step(gain * scale))
+    assert pct > AGREEMENT_LIMIT_PCT
+
+
+@pytest.mark.parametrize("garble", ["short_response", "short_model", "nan_response", "nan_model", "nan_settled"])
+def test_model_comparison_refuses_a_garbled_record(monkeypatch, garble):
+    modelled, response, settled = geometric(0.5), geometric(0.6), SETTLED
+    if garble == "short_response":
+        modelled, response = geometric(0.5, 9), geometric(0.6, 9)
+    elif garble == "short_model":
+        modelled = geometric(0.5, CYCLES - 1)
+    elif garble == "nan_response":
+        response[7] = np.nan
+    elif garble == "nan_model":
+        modelled[3] = np.nan
+    else:
+        settled = float("nan")
+    with pytest.raises(MeasurementError):
+        compare(monkeypatch, modelled, response, settled)
