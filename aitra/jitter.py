@@ -38,6 +38,17 @@ def ktc_variance(capacitance, temp_c=27.0):
     return BOLTZMANN * (temp_c + 273.15) / capacitance
 
 
+def sharing_variance(moving, staying, temp_c=27.0):
+    """Voltage variance in V^2 left on staying when the switch that shares it with moving opens.
+
+    The pair keeps its total charge, so only the split between them is thermal. The difference
+    carries kT over the series capacitance, and staying takes moving / (moving + staying) of it.
+    """
+    moving = float(_finite("moving capacitance", moving, positive=True))
+    staying = float(_finite("staying capacitance", staying, positive=True))
+    return BOLTZMANN * (temp_c + 273.15) * moving / (staying * (staying + moving))
+
+
 def filter_noise(frequency, cp, cm, cs, kpd, reference_hz=50e6, temp_c=27.0):
     """One-sided PSD (s^2/Hz) of the detector time error equal to the filter's switch noise.
 
@@ -56,12 +67,45 @@ def filter_noise(frequency, cp, cm, cs, kpd, reference_hz=50e6, temp_c=27.0):
 
     reset = beta ** 2 * energy / cp
     master = share ** 2 * energy * cp / (cm * (cp + cm))
-    slave = share * energy / cs
+    slave = sharing_variance(cm, cs, temp_c)
     echo = np.abs(1 - memory * np.exp(-2j * math.pi * frequency / reference_hz)) ** 2
 
     # control-line volts each cycle, referred back to the sample
     variance = (reset + master + slave * echo) / (beta * kpd) ** 2
     return 2.0 * variance / reference_hz
+
+
+def comparator_noise(offsets, loop, c_in, cm, cs, kpd, release, chains=2, temp_c=27.0):
+    """Detector time error (s^2/Hz) equal to the kT/C that the comparators' input switches leave.
+
+    Each chain holds vctrl on its C_in through the slave phase and lets go at release, after the
+    next reference edge. C_in comes back from vmid with a charge of variance kT C_in, which spreads
+    over C_M and C_S and so moves master and slave alike, as a detector error of v/(beta Kpd) does.
+    The release leaves the sharing's kT/C on the control line alone. The ring sees that until the
+    slave update, and only C_own/(C_M + C_S) of it stays in the filter, because the chains return
+    from vmid. It is referred to the detector through the ratio of its transfer to the reference's.
+    cs is the slave's C_S with the chains on it, as in the loop's share, and C_own is C_S without them.
+    """
+    offsets = _grid(offsets)
+    c_in, cm, cs, kpd = (float(_finite(name, value, positive=True))
+                         for name, value in (("C_in", c_in), ("C_M", cm), ("C_S", cs), ("Kpd", kpd)))
+    if int(chains) != chains or chains < 1:
+        raise JitterError(f"chains must be a whole number of one or more, not {chains!r}")
+    if abs(loop.share - cm / (cm + cs)) > 1e-6:
+        raise JitterError("the loop's slave share does not match C_M and C_S")
+    moving = chains * c_in
+    own = cs - moving
+    if own <= 0:
+        raise JitterError("the chains' C_in must be smaller than the C_S that holds them")
+    beta = loop.share * (1 - loop.memory)
+
+    arriving = BOLTZMANN * (temp_c + 273.15) * moving / (cm + cs) ** 2
+    left = sharing_variance(moving, own, temp_c)
+    reference, _ = loop_transfers(loop, offsets)
+    referred = np.abs(control_transfer(loop, offsets, release, own / (cm + cs)) / reference) ** 2
+
+    variance = (arriving / beta ** 2 + left * referred) / kpd ** 2
+    return 2.0 * variance / loop.reference_hz
 
 
 # DEVICE NOISE TABLES
@@ -213,6 +257,16 @@ def supply_noise(offsets, frequency, psd, kv):
     return kv ** 2 * interpolate(frequency, psd, offsets) / (2 * math.pi * offsets) ** 2
 
 
+def pump_on_time(overlap, static_error):
+    """Width of the pump pulse in lock, the PFD's reset overlap plus the size of the static error.
+
+    The both-on noise is taken over the whole pulse, which overstates the stretch where one side
+    alone is on.
+    """
+    overlap = float(_finite("reset overlap", overlap, positive=True))
+    return overlap + abs(float(_finite("static error", static_error)))
+
+
 def pump_noise(offsets, frequency, white, slow, on_time, icp, reference_hz=50e6):
     """Detector time error (s^2/Hz) from the pump's current noise while both switches are on.
 
@@ -284,6 +338,39 @@ def loop_transfers(loop, offsets):
     return loop.response(offsets), (z - 1) * own
 
 
+def control_transfer(loop, offsets, release, carry):
+    """Transfer to the divided edge from a sample on vctrl alone, in seconds of detector error.
+
+    The sample lands release after the reference edge, no later than the slave update. vreg follows
+    it until the update, which keeps carry of it in the filter. At the update with carry beta it is
+    the reference's transfer with its sign turned.
+    """
+    offsets = _grid(offsets)
+    if offsets[-1] > loop.reference_hz / 2 * (1 + 1e-9):
+        raise JitterError("offsets must stay below half the reference")
+    if not (math.isfinite(release) and 0 <= release <= loop.update):
+        raise JitterError(f"release {release!r} must fall between the reference edge and the slave update")
+    if not (math.isfinite(carry) and 0 <= carry <= 1):
+        raise JitterError(f"carry {carry!r} must lie between 0 and 1")
+    a, _, c = loop.matrices()
+    period = 1 / loop.reference_hz
+    tau = 1 / (2 * math.pi * loop.regulator_hz)
+    before = loop.update - release
+    tail = period - loop.update
+    followed = 1 - math.exp(-before / tau)
+    second = math.exp(-tail / tau)
+
+    # ring area until the update, then from the share kept
+    area = before - tau * followed
+    area += carry * (tail - tau * (1 - second)) + followed * tau * (1 - second)
+    vreg = carry * (1 - second) + followed * second
+
+    kick = np.array([-loop.gain * area, carry, vreg])
+    z = np.exp(2j * math.pi * offsets / loop.reference_hz)
+    systems = z[:, None, None] * np.eye(3) - a
+    return np.linalg.solve(systems, np.broadcast_to(kick, (z.size, 3))[..., None])[..., 0] @ c
+
+
 def integrated(offsets, psd, start=START_HZ, stop=STOP_HZ):
     """rms of a one-sided PSD from start to stop, by the trapezoid rule on a log grid."""
     offsets = _grid(offsets)
@@ -306,7 +393,8 @@ def budget(offsets, free_running, detector, loop):
     """Output PSDs and rms jitter in ps of each source and of their sum.
 
     Free-running sources (ring, regulator) see the loop's high pass, and detector time errors
-    (filter, pump, reference) see its low pass. Both map a source name to its PSD on offsets.
+    (filter, comparators, pump, reference) see its low pass. Both map a source name to its PSD on
+    offsets.
     """
     if not free_running or not detector or set(free_running) & set(detector):
         raise JitterError("need free-running and detector sources with distinct names")

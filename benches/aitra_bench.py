@@ -143,9 +143,12 @@ def model_figures(session, table, detector, regulator, vmid):
         temp = 27.0
         band, _ = nearest_band(table, temp, TARGET_HZ)
         gain = band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
-        figures.update(bench("jitter").measure(
-            session, gain, kpd_mv_per_ns=detector["kpd_mv_per_ns"], vreg=vmid[temp], code=band,
-            cp=params["filter_cp"], cm=params["filter_cm"], cs=params["filter_cs"]))
+
+        # The loop bench's static error is not at hand in this bench, so the model's at this band stands in.
+        jitter = bench("jitter")
+        static_error = bench("model").operating_point(params, temp, jitter.RATIO, band)["error"]
+        figures.update(jitter.measure(session, params, gain, detector["kpd_mv_per_ns"], static_error,
+                                      vreg=vmid[temp], code=band))
     return figures
 
 

@@ -13,12 +13,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra import jitter  # noqa: E402
+from aitra.fit import REFERENCE_HZ  # noqa: E402
 from aitra.model import Loop, filter_memory, slave_share  # noqa: E402
 from aitra.sim import ROOT, Session, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 TARGET_HZ = 800e6
+RATIO = round(TARGET_HZ / REFERENCE_HZ)
 CARRIER_TOLERANCE = 0.05
 VREG = 1.45
 CODES = 64
@@ -37,10 +39,10 @@ STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
 REGULATION_V = 0.02
 
-CP = 2.45e-12                    # sampfilt XCp, 35 um square
-CM = 0.92e-12                    # sampfilt XCm, 21.5 um square
-CS = 0.25e-12                    # sampfilt XCs with the control line's loads
-ON_TIME = 0.3e-9                 # up and down overlap in lock, the PFD's reset path
+RESET_OVERLAP = 0.3e-9           # up and down overlap in lock, the PFD's reset path
+C_IN = 39e-15                    # wincomp XCIN1 to XCIN4, four 2.15 um squares drawn, and bp's 2 fF wire
+CHAINS = 2                       # the hi and lo comparators' signal chains
+CHAIN_RELEASE = 2e-9             # chains let go of vctrl after the rising reference edge
 VMID_RANGE = (1.2, 1.7)
 
 # Logic edges as (node capacitance, slew at the threshold). These are stated estimates, not
@@ -201,12 +203,29 @@ def cpu_seconds():
 
 
 
-def measure(session, loop_gain, kpd_mv_per_ns=17.0, vreg=VREG, code=None, cp=CP, cm=CM, cs=CS,
-            on_time=ON_TIME):
-    """Jitter estimate at the session's corner; loop_gain is G = Kv Kpd in 1/s."""
+def fitted_loop(params, gain):
+    """The discrete-time loop with the filter, regulator pole and update time of a parameter set."""
+    names = ("filter_cp", "filter_cm", "filter_cs", "regulator_pole", "filter_slave_start")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise jitter.JitterError(f"parameter set lacks {missing}")
+    cp, cm, cs = params["filter_cp"], params["filter_cm"], params["filter_cs"]
+    return Loop(gain, filter_memory(cp, cm), slave_share(cm, cs), regulator_hz=params["regulator_pole"],
+                update=params["filter_slave_start"])
+
+
+def measure(session, params, loop_gain, kpd_mv_per_ns, static_error, vreg=VREG, code=None):
+    """Jitter estimate at the session's corner.
+
+    params is the corner's model parameter set, loop_gain G = Kv Kpd in 1/s, and static_error the
+    settled detector error in seconds.
+    """
     if not loop_gain > 0 or not kpd_mv_per_ns > 0:
         raise ValueError("loop gain and Kpd must be positive")
     kpd = kpd_mv_per_ns * 1e6
+    loop = fitted_loop(params, loop_gain)
+    cp, cm, cs = params["filter_cp"], params["filter_cm"], params["filter_cs"]
+    on_time = jitter.pump_on_time(RESET_OVERLAP, static_error)
     temp = session.corner.temp
     start = cpu_seconds()
 
@@ -251,26 +270,30 @@ def measure(session, loop_gain, kpd_mv_per_ns=17.0, vreg=VREG, code=None, cp=CP,
     white, flicker = summed(jitter.select_devices(devices, ("xwin.",)))
     reference_level = jitter.reset_level_noise(offsets, grid, white + flicker, kpd)
 
-    # filter switches and logic edges, analytic
+    # filter and comparator switches and logic edges, analytic
     sampled = jitter.filter_noise(offsets, cp, cm, cs, kpd, temp_c=temp)
+    comparators = jitter.comparator_noise(offsets, loop, C_IN, cm, cs, kpd, CHAIN_RELEASE, CHAINS,
+                                          temp_c=temp)
     edges = jitter.edge_noise(offsets, REFERENCE_EDGES + DIVIDER_EDGES, temp_c=temp)
 
-    loop = Loop(loop_gain, filter_memory(cp, cm), slave_share(cm, cs))
-    figures, shaped = jitter.budget(offsets, {"ring": ring, "regulator": regulator},
-                                    {"filter": sampled, "pump": pump, "vmid": reference_level,
-                                     "reference": edges}, loop)
+    detector = {"filter": sampled, "comparators": comparators, "pump": pump, "vmid": reference_level,
+                "reference": edges}
+    figures, shaped = jitter.budget(offsets, {"ring": ring, "regulator": regulator}, detector, loop)
     figures.update({
         "jitter_band": float(code),
         "jitter_carrier_mhz": rate / 1e6,
         "jitter_kvreg_per_v": kv,
         "jitter_ring_ua": kicks["current"] * 1e6,
+        "jitter_pump_on_ns": on_time * 1e9,
         "jitter_cpu_s": cpu_seconds() - start,
     })
 
     spectra = {
         "corner": session.corner.name, "carrier_hz": rate, "loop_gain": loop_gain, "kpd": kpd,
+        "static_error": static_error, "regulator_hz": loop.regulator_hz, "update": loop.update,
         "offsets": offsets.tolist(),
         "free": {"ring": ring.tolist(), "regulator": regulator.tolist()},
+        "detector": {name: psd.tolist() for name, psd in detector.items()},
         "shaped": {name: psd.tolist() for name, psd in shaped.items()},
         "isf": {"phase": kicks["phase"].tolist(), "sensitivity": kicks["sensitivity"].tolist()},
         "figures": figures,
@@ -280,20 +303,32 @@ def measure(session, loop_gain, kpd_mv_per_ns=17.0, vreg=VREG, code=None, cp=CP,
 
 
 if __name__ == "__main__":
+    from aitra import fit
     from aitra.sim import corner_from_env
 
+    import model as model_runs
+
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gain", type=float, default=13e6, help="loop gain G = Kv Kpd in 1/s")
-    parser.add_argument("--kpd", type=float, default=17.0, help="Kpd in mV/ns")
-    parser.add_argument("--vreg", type=float, default=VREG)
-    parser.add_argument("--code", type=int, default=None)
+    parser.add_argument("--params", type=Path, help="parameter set, by default model/params_<corner>.sp")
+    parser.add_argument("--gain", type=float, help="G = Kv Kpd in 1/s, by default the model's at the band")
+    parser.add_argument("--kpd", type=float, help="Kpd in mV/ns, by default the model's")
+    parser.add_argument("--vreg", type=float, help="ring supply in V, by default the model's V_mid")
+    parser.add_argument("--code", type=int, help="band, by default the model's nearest to 800 MHz")
     args = parser.parse_args()
     corner = corner_from_env()
     session = Session(workdir=ROOT / "build" / "jitter" / corner.name, corner=corner,
                       cells=["vco", "regulator", "chargepump", "wincomp"])
     wall = time.time()
     try:
-        result = measure(session, args.gain, args.kpd, args.vreg, args.code)
+        params = fit.read(args.params or ROOT / "model" / f"params_{corner.name}.sp")
+        code = args.code if args.code is not None else model_runs.forced_band(params, corner.temp, RATIO)
+        point = model_runs.operating_point(params, corner.temp, RATIO, code)
+        gain = args.gain or point["gain"]
+        kpd = args.kpd or point["kpd"] / 1e6
+        vreg = args.vreg or point["vmid"]
+        print(f"# band {code}, G {gain:.4g}/s, Kpd {kpd:.4g} mV/ns, vreg {vreg:.4f} V, "
+              f"the model's static error {point['error'] * 1e9:.3f} ns", file=sys.stderr)
+        result = measure(session, params, gain, kpd, point["error"], vreg, code)
     except (SimulationError, MeasurementError, jitter.JitterError, ValueError) as error:
         sys.exit(f"jitter bench failed: {error}")
     for name, value in result.items():

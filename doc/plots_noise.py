@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from aitra.jitter import phase_noise_dbc  # noqa: E402
 
-COLOURS = {"ring": "tab:blue", "regulator": "tab:red", "filter": "tab:green",
+COLOURS = {"ring": "tab:blue", "regulator": "tab:red", "filter": "tab:green", "comparators": "tab:olive",
            "pump": "tab:purple", "vmid": "tab:orange", "reference": "tab:gray"}
 
 

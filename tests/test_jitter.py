@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from aitra import jitter  # noqa: E402
+from aitra import fit, jitter  # noqa: E402
 from aitra.jitter import JitterError  # noqa: E402
 from aitra.model import Loop  # noqa: E402
 from aitra.sim import SimulationError  # noqa: E402
@@ -40,6 +40,52 @@ def test_filter_noise_of_equal_capacitors():
     expected = 0.8125 * jitter.ktc_variance(1e-12) / (0.25 * 1e7) ** 2
     assert variance == pytest.approx(expected, rel=1e-3)
     assert math.sqrt(expected) == pytest.approx(23.2e-12, rel=2e-3)
+
+
+def test_sharing_leaves_a_known_share_of_kt_over_c():
+    # Two equal 1 pF capacitors keep kT/(2 pF). 0.1 pF leaving 0.9 pF leaves kT 0.1/(0.9 * 1.0) per pF,
+    # and the reverse kT 0.9/(0.1 * 1.0) per pF.
+    assert jitter.sharing_variance(1e-12, 1e-12) == pytest.approx(2.0720e-9, rel=1e-4)
+    assert jitter.sharing_variance(0.1e-12, 0.9e-12) == pytest.approx(4.6045e-10, rel=1e-4)
+    assert jitter.sharing_variance(0.9e-12, 0.1e-12) == pytest.approx(3.7296e-8, rel=1e-4)
+    assert jitter.sharing_variance(1.0, 1e-12) == pytest.approx(jitter.ktc_variance(1e-12), rel=1e-9)
+    for moving, staying in ((float("nan"), 1e-12), (1e-12, 0.0), (-1e-13, 1e-12)):
+        with pytest.raises(JitterError):
+            jitter.sharing_variance(moving, staying)
+
+
+def comparator_case(**changes):
+    """Two chains of 50 fF on C_S = 0.5 pF with C_M = 1.5 pF and C_P = 4.5 pF, so a = 0.25, k = 0.75."""
+    loop = Loop(1.3e7, memory=0.25, share=0.75, regulator_hz=1e15, update=10e-9)
+    values = dict(offsets=np.array([100.0, 200.0]), loop=loop, c_in=50e-15, cm=1.5e-12, cs=0.5e-12,
+                  kpd=1e7, release=2e-9)
+    values.update(changes)
+    return jitter.comparator_noise(**values)
+
+
+def test_comparator_noise_of_known_capacitors():
+    # C_B = 0.1 pF arrives with kT C_B, spread over C_M + C_S = 2 pF, which is 1.0360e-10 V^2, or
+    # 3.2743e-10 V^2 over beta^2 with beta = 0.5625. The release leaves kT C_B/(C_own C_S) = 2.0720e-9 V^2
+    # with C_own = 0.4 pF. The ring sees it for 8 of 20 ns and the filter keeps 0.4/2.0 of it, a weight
+    # of (0.5625 * 0.4 + 0.2)/0.5625 = 0.75556 at low offsets, so 1.18284e-9 V^2. Both go over Kpd^2
+    # and twice over the reference.
+    expected = 2 * (3.2743e-10 + 1.18284e-9) / 1e14 / 50e6
+    assert comparator_case() == pytest.approx(np.full(2, expected), rel=1e-3)
+    assert math.sqrt(expected * 25e6) == pytest.approx(3.886e-12, rel=1e-3)
+    assert comparator_case(chains=1)[0] < 0.6 * expected
+
+
+def test_comparator_noise_refuses_bad_capacitors():
+    with pytest.raises(JitterError):
+        comparator_case(c_in=0.25e-12)
+    with pytest.raises(JitterError):
+        comparator_case(c_in=float("nan"))
+    with pytest.raises(JitterError):
+        comparator_case(cs=0.6e-12)
+    with pytest.raises(JitterError):
+        comparator_case(release=12e-9)
+    with pytest.raises(JitterError):
+        comparator_case(chains=0)
 
 
 def test_filter_noise_falls_with_kpd_squared():
@@ -201,6 +247,14 @@ def test_pump_white_noise_per_cycle():
     assert psd == pytest.approx(np.full(2, 1e-22 * 0.3e-9 / 2 * 2 / 50e6 / 40e-6 ** 2), rel=1e-6)
 
 
+def test_pump_pulse_takes_the_static_error_either_way():
+    assert jitter.pump_on_time(0.3e-9, -0.476e-9) == pytest.approx(0.776e-9, rel=1e-12)
+    assert jitter.pump_on_time(0.3e-9, 0.476e-9) == pytest.approx(0.776e-9, rel=1e-12)
+    for overlap, error in ((0.3e-9, float("nan")), (0.0, 0.1e-9), (float("nan"), 0.1e-9)):
+        with pytest.raises(JitterError):
+            jitter.pump_on_time(overlap, error)
+
+
 def test_reset_level_noise_folds_what_lies_above_half_the_reference():
     frequency = np.geomspace(1e3, 1e9, 601)
     offsets = np.array([1e6, 2e6])
@@ -229,6 +283,95 @@ def test_loop_transfers_add_to_one():
     assert np.allclose(reference + ring, 1.0, atol=1e-9)
     assert abs(ring[0]) < 0.01 and abs(reference[0]) == pytest.approx(1.0, abs=1e-3)
     assert abs(ring[-1]) > 0.9
+
+
+def fitted_like_loop():
+    return Loop(1.6e7, memory=0.3475, share=0.79, regulator_hz=162.8e6, update=10.65e-9)
+
+
+def test_control_sample_at_the_update_is_the_reference_turned():
+    loop = fitted_like_loop()
+    offsets = np.geomspace(1e4, 25e6, 60)
+    beta = 0.79 * (1 - 0.3475)
+    reference, _ = jitter.loop_transfers(loop, offsets)
+    assert np.allclose(jitter.control_transfer(loop, offsets, loop.update, beta), -reference, atol=1e-12)
+
+
+def test_control_sample_at_low_offsets_by_hand():
+    # vreg keeps the sample's area whatever its pole. The ring sees 8.65 of 20 ns, then 0.163/beta cycles.
+    loop = fitted_like_loop()
+    beta = 0.79 * (1 - 0.3475)
+    low = jitter.control_transfer(loop, np.array([10.0, 20.0]), 2e-9, 0.163)
+    assert low[0].real == pytest.approx(-(beta * 8.65 / 20 + 0.163) / beta, rel=1e-6)
+    assert abs(low[0].imag) < 1e-4
+    for release, carry in ((11e-9, 0.2), (-1e-9, 0.2), (2e-9, 1.2), (2e-9, float("nan"))):
+        with pytest.raises(JitterError):
+            jitter.control_transfer(loop, np.array([10.0, 20.0]), release, carry)
+
+
+# ASSEMBLY
+
+def first_order_loop():
+    """G T = 0.5 with an instant regulator and update, so H = 0.5/(z - 0.5)."""
+    return Loop(25e6, memory=0.0, share=1.0, regulator_hz=1e15, update=0.0)
+
+
+def first_order_integrals(start=100e3, stop=25e6, reference_hz=50e6, pole=0.5):
+    """Integrals of |H|^2 and |1 - H|^2 over start to stop, in closed form.
+
+    With D = 1 + p^2 - 2p cos(theta), the integral of 1/D over theta is
+    2/(1 - p^2) atan((1 + p)/(1 - p) tan(theta/2)), and |1 - H|^2 = 1/p - (1 - p)^2/(p D).
+    """
+    def antiderivative(theta):
+        return 2 / (1 - pole ** 2) * math.atan((1 + pole) / (1 - pole) * math.tan(theta / 2))
+
+    low, high = (2 * math.pi * f / reference_hz for f in (start, stop))
+    inverse = antiderivative(high) - antiderivative(low)
+    scale = reference_hz / (2 * math.pi)
+    return (scale * (1 - pole) ** 2 * inverse,
+            scale * ((high - low) / pole - (1 - pole) ** 2 / pole * inverse))
+
+
+def test_budget_of_known_terms_by_hand():
+    offsets = np.geomspace(100e3, 25e6, 400)
+    low_pass, high_pass = first_order_integrals()
+    ring, filtered, pump = 4e-31, 2e-30, 5e-31
+    detector = {"filter": np.full(400, filtered), "pump": np.full(400, pump)}
+    figures, _ = jitter.budget(offsets, {"ring": np.full(400, ring)}, detector, first_order_loop())
+    expected = {"ring": math.sqrt(ring * high_pass), "filter": math.sqrt(filtered * low_pass),
+                "pump": math.sqrt(pump * low_pass)}
+    for name, rms in expected.items():
+        assert figures[f"jitter_{name}_ps"] == pytest.approx(rms * 1e12, rel=1e-3)
+    total = math.sqrt(sum(rms ** 2 for rms in expected.values()))
+    assert figures["model_jitter_ps"] == pytest.approx(total * 1e12, rel=1e-3)
+
+    # By Parseval |H|^2 carries g^2/(1 - p^2) of 25 MHz, 8.333e6 Hz, less about 0.1e6 Hz below 100 kHz.
+    assert low_pass == pytest.approx(8.233e6, rel=1e-3)
+    assert figures["jitter_filter_ps"] == pytest.approx(4.058, abs=0.005)
+    assert figures["model_jitter_ps"] == pytest.approx(5.824, abs=0.005)
+
+
+def test_budget_keeps_each_figure_with_its_source_in_either_order():
+    offsets = np.geomspace(100e3, 25e6, 100)
+    large, small = np.full(100, 2e-30), np.full(100, 5e-31)
+    free = {"ring": np.full(100, 4e-31)}
+    one, _ = jitter.budget(offsets, free, {"filter": large, "pump": small}, first_order_loop())
+    other, _ = jitter.budget(offsets, free, {"pump": small, "filter": large}, first_order_loop())
+    assert one == pytest.approx(other, rel=1e-12)
+    assert one["jitter_filter_ps"] == pytest.approx(2 * one["jitter_pump_ps"], rel=1e-9)
+    swapped, _ = jitter.budget(offsets, free, {"filter": small, "pump": large}, first_order_loop())
+    assert swapped["jitter_pump_ps"] == pytest.approx(one["jitter_filter_ps"], rel=1e-12)
+    assert swapped["jitter_filter_ps"] == pytest.approx(one["jitter_pump_ps"], rel=1e-12)
+
+
+def test_budget_refuses_a_missing_or_nan_term():
+    offsets = np.geomspace(100e3, 25e6, 50)
+    flat = np.full(50, 1e-30)
+    for term in (None, np.array([]), np.full(50, np.nan), np.where(offsets > 1e6, np.nan, 1e-30)):
+        with pytest.raises(JitterError):
+            jitter.budget(offsets, {"ring": flat}, {"filter": flat, "pump": term}, first_order_loop())
+        with pytest.raises(JitterError):
+            jitter.budget(offsets, {"ring": term}, {"filter": flat}, first_order_loop())
 
 
 def test_budget_puts_each_source_through_its_own_transfer():
@@ -310,6 +453,17 @@ def test_deck_parameters_are_set_and_unknown_ones_fail():
         bench.deck_body("jitter_ring_noise", {"no_such_param": 1.0})
     with pytest.raises(SimulationError):
         bench.deck_body("jitter_absent", {})
+
+
+def test_shaping_loop_takes_the_fitted_pole_and_update():
+    params = fit.read(ROOT / "model" / "params_tt.sp")
+    loop = bench.fitted_loop(params, 1.6e7)
+    assert loop.regulator_hz == params["regulator_pole"] and loop.update == params["filter_slave_start"]
+    assert loop.memory == pytest.approx(params["filter_cm"] / (params["filter_cp"] + params["filter_cm"]))
+    assert loop.share == pytest.approx(params["filter_cm"] / (params["filter_cm"] + params["filter_cs"]))
+    assert loop.regulator_hz != Loop(1.6e7).regulator_hz and loop.update != Loop(1.6e7).update
+    with pytest.raises(JitterError):
+        bench.fitted_loop({key: value for key, value in params.items() if key != "regulator_pole"}, 1.6e7)
 
 
 def test_band_search_keeps_the_slowest_code_above_the_target(monkeypatch):
