@@ -70,6 +70,16 @@ G runs above the plan's 16.5·10⁶/s at tt and ss in the bands with the highest
 bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 6.9 ps, regulator
 6.7 ps, filter kT/C 4.1 ps, ring 1.7 ps, pump 0.7 ps and reference 0.1 ps.
 
+Since c5e5a07 the estimate also holds the kT/C that the comparators' input switches leave on the
+control line, shapes every term with the fitted regulator pole (163 MHz) and update time (10.65 ns)
+in place of the defaults (40 MHz, 10.3 ns), and widens the pump pulse from 0.3 ns by the model's
+static error at band 16 (-0.48 ns). The jitter bench alone at tt on c5e5a07 (`make jitter`, the
+committed tt parameter set, G = 16.1·10⁶/s, 88 CPU seconds) gives 10.50 ps, made of V_mid 6.71,
+regulator 6.59, filter 3.97, ring 1.71, comparators 1.33, pump 1.15 and reference 0.07 ps. The same
+run's spectra, shaped by the default loop with a 0.3 ns pulse and no comparator term, give the
+breakdown above again at 10.60 ps. The fitted loop peaks less (0.46 dB against 0.75 dB), which takes
+0.22 ps off, while the comparators add 0.09 ps and the longer pulse 0.05 ps.
+
 The loop bench runs the specification's two-run form at every corner: a settling run with only the
 ring, level shifter and divider behavioural, then ten windowed cycles and a 0.3 ns move on
 transistors alone, and beside them a trip run that ramps the error slowly through each trip point,
@@ -119,9 +129,9 @@ and one target per block bench (`make ring`, `make detector`, `make divider`, `m
 behavioural blocks of `model/`. `make lint`, `make reset` and `make logic` check the logic,
 `make model-fit` and `make model-runs` fit and run the model at a corner, `make model-pump` runs the
 model's loop response with its pump refitted from a detector run at the corner, `make jitter` runs the
-jitter estimate and draws its plot, and `make crossings` runs each block's shortest bench at the
-crossings of process, supply, temperature and parasitics that the corners leave out (recorded in
-`doc/crossings.md`).
+jitter estimate on the corner's committed parameter set and draws its plot, and `make crossings` runs
+each block's shortest bench at the crossings of process, supply, temperature and parasitics that the
+corners leave out (recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
