@@ -40,6 +40,12 @@ SETTLE_LIMIT_MV = 0.1  # w2 range over the staircases in trip terms, at most 0.0
 DECIDE_AT = 9.5e-9  # vctrl read just before the falling reference edge
 READ_AT = 16e-9  # outputs read after the decision has settled
 
+# KICK RUN
+KICK_RELEASE_CYCLE = 10  # vmid settles by cycle 8
+KICK_CYCLES = 100
+KICK_SETTLED_CYCLES = 10
+KICK_W2_LIMIT = 0.005  # w2's range of cycle means over the settled cycles, as a share of its level
+
 
 # MEASUREMENTS
 
@@ -147,6 +153,79 @@ def window_half_ns(window_mv, kpd_mv_per_ns):
     return window_mv / kpd_mv_per_ns
 
 
+def cycle_means(t, wave, period, count):
+    """Mean of a waveform over each of the first count periods."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or t.size < 3 or not np.all(np.isfinite(wave)):
+        raise MeasurementError("time and waveform must be equal finite 1-D arrays")
+    if count < 1 or t[0] > 1e-3 * period or t[-1] < count * period:
+        raise MeasurementError(f"the waveform does not cover {count} periods")
+    edges = np.arange(count + 1) * period
+    area = np.interp(edges, t, np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t))]))
+    return np.diff(area) / period
+
+
+def kick_figures(offset_mv, w2_mv, first, settled):
+    """vctrl's offset from the comparators and its part that follows w2, both in mV.
+
+    Each array holds one mean a cycle. The part that follows w2 is the slope of offset against w2
+    from cycle first on, while w2 charges from empty, times the settled w2. Settled figures are
+    means over the last settled cycles.
+    """
+    offset_mv, w2_mv = (np.asarray(values, dtype=float) for values in (offset_mv, w2_mv))
+    if offset_mv.ndim != 1 or offset_mv.shape != w2_mv.shape:
+        raise MeasurementError("offset and w2 must be equal 1-D arrays")
+    if settled < 2 or first + settled + 3 > offset_mv.size:
+        raise MeasurementError("too few cycles after the release for a slope and a settled mean")
+    if not (np.all(np.isfinite(offset_mv[first:])) and np.all(np.isfinite(w2_mv[first:]))):
+        raise MeasurementError("offset and w2 must be finite after the release")
+    tail = slice(-settled, None)
+    w2_settled = float(np.mean(w2_mv[tail]))
+    if not w2_settled > 0:
+        raise MeasurementError("w2 did not charge")
+    if np.ptp(w2_mv[tail]) > KICK_W2_LIMIT * w2_settled:
+        raise MeasurementError(f"w2 moved {np.ptp(w2_mv[tail]):.3f} mV over the settled cycles: it was not settled")
+    if np.ptp(w2_mv[first:]) < 0.2 * w2_settled:
+        raise MeasurementError("w2 barely moved after the release, so the slope can't be read")
+    slope = np.polyfit(w2_mv[first:], offset_mv[first:], 1)[0]
+    return {
+        "kick_offset_mv": float(np.mean(offset_mv[tail])),
+        "kick_w2_mv": float(slope * w2_settled),
+        "w2_mv": w2_settled,
+    }
+
+
+def tone_amplitude(t, wave, period, start, cycles, points=200):
+    """Amplitude of the fundamental of a waveform over whole periods from start."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if cycles < 1 or start < t[0] or start + cycles * period > t[-1] * (1 + 1e-9):
+        raise MeasurementError("the tone's periods lie outside the waveform")
+    grid = start + np.arange(cycles * points) * period / points
+    values = np.interp(grid, t, wave)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the waveform holds a non-finite sample")
+    phase = np.exp(-2j * np.pi * (grid - start) / period)
+    return float(2 * abs(np.mean(values * phase)))
+
+
+def compare_charge(t, current, period, cycles, opens=0.0, closes=0.5):
+    """Mean charge into a node between two fractions of the period, over the last cycles."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise MeasurementError("time and current must be equal finite 1-D arrays")
+    if not 0 <= opens < closes <= 1:
+        raise MeasurementError("the interval must lie within one period")
+    last = int(np.floor(t[-1] / period * (1 + 1e-9)))
+    if cycles < 1 or last - cycles < 0:
+        raise MeasurementError("the waveform does not hold that many periods")
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
+    starts = (last - cycles + np.arange(cycles)) * period
+    return float(np.mean(np.interp(starts + closes * period, t, charge) - np.interp(starts + opens * period, t, charge)))
+
+
 # DECKS
 
 def mismatch_sample(session, seed, factors=""):
@@ -231,6 +310,29 @@ def bias(session, iwin_ua, temp=None):
     return figures
 
 
+def kick(session, iwin_ua):
+    """The comparators' kick on a control line held by the filter, from the preset release on."""
+    data = session.workdir / "window_kick.txt"
+    data.unlink(missing_ok=True)
+    stop = KICK_CYCLES * REFERENCE_PERIOD + 1e-9
+    session.run("window_kick", deck_body("window_kick", iwin=iwin_ua * 1e-6, release=KICK_RELEASE_CYCLE,
+                                         stop=stop))
+    t, columns = read_wrdata(data)
+    if len(columns) != 5:
+        raise SimulationError(f"{data} holds {len(columns)} waveforms, not 5")
+    vctrl, vctrl_filter, vmid, w2, sense = columns
+    means = {name: cycle_means(t, wave, REFERENCE_PERIOD, KICK_CYCLES)
+             for name, wave in (("offset", vctrl - vctrl_filter), ("filter", vctrl_filter - vmid), ("w2", w2))}
+    figures = kick_figures(means["offset"] * 1e3, means["w2"] * 1e3, KICK_RELEASE_CYCLE + 10, KICK_SETTLED_CYCLES)
+    settled = (KICK_CYCLES - KICK_SETTLED_CYCLES) * REFERENCE_PERIOD
+    figures["kick_tone_mv"] = tone_amplitude(t, vctrl - vctrl_filter, REFERENCE_PERIOD, settled,
+                                             KICK_SETTLED_CYCLES) * 1e3
+    # the sense source's current flows from vctrl into the comparators
+    figures["kick_compare_fc"] = -compare_charge(t, sense, REFERENCE_PERIOD, KICK_SETTLED_CYCLES) * 1e15
+    figures["filter_offset_mv"] = float(np.mean(means["filter"][-KICK_SETTLED_CYCLES:])) * 1e3
+    return figures
+
+
 def measure(session, sample=False):
     corner = session.corner
     if corner.name not in PUMP:
@@ -263,9 +365,14 @@ if __name__ == "__main__":
     corner = corner_from_env()
     seed = os.environ.get("SIGNOFF_SEED") or os.environ.get("AITRA_SEED") or ""
     folder = f"{corner.name}_{seed}" if seed else corner.name
-    session = Session(workdir=Path(__file__).resolve().parent.parent / "build" / "window" / folder,
-                      corner=corner, cells=["wincomp"])
-    if "SIGNOFF_DIR" not in os.environ and seed:
-        mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
-    for name, value in measure(session, sample=bool(seed)).items():
+    build = Path(__file__).resolve().parent.parent / "build" / "window"
+    if sys.argv[1:] == ["kick"]:
+        session = Session(workdir=build / f"kick_{corner.name}", corner=corner, cells=["wincomp", "sampfilt"])
+        figures = kick(session, PUMP[corner.name][0])
+    else:
+        session = Session(workdir=build / folder, corner=corner, cells=["wincomp"])
+        if "SIGNOFF_DIR" not in os.environ and seed:
+            mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
+        figures = measure(session, sample=bool(seed))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")

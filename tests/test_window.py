@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import window
-from window import (deck_body, flags_at, hold_start, mismatch_sample, nominal_window_mv, search_segments,
-                    settle_drift, trip_band, window_figures, window_half_ns)
+from window import (compare_charge, cycle_means, deck_body, flags_at, hold_start, kick_figures, mismatch_sample,
+                    nominal_window_mv, search_segments, settle_drift, tone_amplitude, trip_band, window_figures,
+                    window_half_ns)
 from aitra.sim import SimulationError
 from aitra.waveform import MeasurementError
 
@@ -205,3 +206,89 @@ def test_mismatch_sample_refuses_a_header_without_the_switch(tmp_path):
         mismatch_sample(FakeSession(tmp_path, ".option seed=1\n"), 7)
     with pytest.raises(SimulationError):
         mismatch_sample(FakeSession(tmp_path, ".param MC_MM_SWITCH=0\n.option seed=1\n"), 7, "wincomp_latch=1")
+
+
+# KICK RUN
+
+PERIOD = 20e-9
+
+
+def test_cycle_means_of_a_ramp_and_a_square():
+    t = np.linspace(0, 4 * PERIOD, 4001)
+    assert cycle_means(t, t / PERIOD, PERIOD, 4) == pytest.approx([0.5, 1.5, 2.5, 3.5], abs=1e-6)
+    square = np.where((t % PERIOD) < 0.25 * PERIOD, 1.0, 0.0)
+    assert cycle_means(t, square, PERIOD, 4) == pytest.approx([0.25] * 4, abs=2e-3)
+
+
+def test_cycle_means_refuse_a_short_or_garbled_record():
+    t = np.linspace(0, 3 * PERIOD, 301)
+    with pytest.raises(MeasurementError):
+        cycle_means(t, np.ones_like(t), PERIOD, 4)
+    bad = np.ones_like(t)
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        cycle_means(t, bad, PERIOD, 2)
+
+
+def settling_w2(cycles=100, level=80.0):
+    return level * (1 - np.exp(-np.arange(cycles) / 13.0))
+
+
+def test_kick_figures_split_the_offset():
+    w2 = settling_w2()
+    # 0.02 mV of offset per mV of w2 and a fixed 0.3 mV: 1.6 mV follow w2 at 80 mV
+    figures = kick_figures(0.3 + 0.02 * w2, w2, 20, 10)
+    assert figures["w2_mv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["kick_w2_mv"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["kick_offset_mv"] == pytest.approx(1.9, rel=1e-3)
+    # the sign of the part that follows w2 is kept
+    figures = kick_figures(0.3 - 0.02 * w2, w2, 20, 10)
+    assert figures["kick_w2_mv"] == pytest.approx(-1.6, rel=1e-3)
+    figures = kick_figures(np.full(w2.size, 0.05), w2, 20, 10)
+    assert figures["kick_w2_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["kick_offset_mv"] == pytest.approx(0.05)
+
+
+def test_kick_figures_refuse_an_unsettled_or_short_run():
+    w2 = settling_w2()
+    with pytest.raises(MeasurementError):
+        kick_figures(np.zeros(30), settling_w2(30), 20, 10)
+    with pytest.raises(MeasurementError):
+        kick_figures(np.zeros(40), settling_w2(40), 20, 10)
+    with pytest.raises(MeasurementError):
+        kick_figures(np.zeros(100), np.full(100, 80.0), 20, 10)
+    bad = np.zeros(100)
+    bad[50] = np.nan
+    with pytest.raises(MeasurementError):
+        kick_figures(bad, w2, 20, 10)
+    with pytest.raises(MeasurementError):
+        kick_figures(np.zeros(99), w2, 20, 10)
+
+
+def test_tone_amplitude_of_a_sine_and_a_square():
+    t = np.linspace(0, 10 * PERIOD, 20001)
+    sine = 1e-3 * np.sin(2 * np.pi * t / PERIOD + 0.7) + 5e-3
+    assert tone_amplitude(t, sine, PERIOD, 5 * PERIOD, 5) == pytest.approx(1e-3, rel=1e-3)
+    square = np.where((t % PERIOD) < 0.5 * PERIOD, 1e-3, -1e-3)
+    assert tone_amplitude(t, square, PERIOD, 5 * PERIOD, 5) == pytest.approx(4 / np.pi * 1e-3, rel=1e-2)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(t, sine, PERIOD, 6 * PERIOD, 5)
+
+
+def test_compare_charge_takes_the_first_half_only():
+    t = np.linspace(0, 5 * PERIOD, 50001)
+    phase = t % PERIOD
+    # 1 uA for 2 ns early in the compare phase, -1 uA for 4 ns in the other half
+    current = np.where((phase > 2e-9) & (phase < 4e-9), 1e-6, 0.0)
+    current -= np.where((phase > 12e-9) & (phase < 16e-9), 1e-6, 0.0)
+    assert compare_charge(t, current, PERIOD, 3) == pytest.approx(2e-15, rel=1e-2)
+    assert compare_charge(t, current, PERIOD, 3, 0.5, 1.0) == pytest.approx(-4e-15, rel=1e-2)
+    with pytest.raises(MeasurementError):
+        compare_charge(t, current, PERIOD, 6)
+    with pytest.raises(MeasurementError):
+        compare_charge(t, current, PERIOD, 3, 0.6, 0.5)
+
+
+def test_kick_deck_defaults_follow_the_bench():
+    body = deck_body("window_kick")
+    assert f".param release={window.KICK_RELEASE_CYCLE:g}\n" in body
