@@ -37,7 +37,7 @@ STEP_DECAY = 0.65  # tracker step shrink a cycle, from 2 mV to 0.1 mV
 STAIR_CYCLES = 10
 STAIR_STEP_MV = 0.1
 SETTLE_LIMIT_MV = 0.1  # w2 range over the staircases in trip terms, at most 0.068 mV in 20 tt samples
-DECIDE_AT = 9.5e-9  # vctrl read just before the falling reference edge
+DECIDE_AT = 0.5e-9  # vctrl read as the chains hold it, before they let go about 2 ns after the rising edge
 READ_AT = 16e-9  # outputs read after the decision has settled
 
 # KICK RUN
@@ -329,7 +329,7 @@ def kick(session, iwin_ua):
                                              KICK_SETTLED_CYCLES) * 1e3
     # the sense source's current flows from vctrl into the comparators
     figures["kick_compare_fc"] = -compare_charge(t, sense, REFERENCE_PERIOD, KICK_SETTLED_CYCLES) * 1e15
-    figures["filter_offset_mv"] = float(np.mean(means["filter"][-KICK_SETTLED_CYCLES:])) * 1e3
+    figures["filter_alone_offset_mv"] = float(np.mean(means["filter"][-KICK_SETTLED_CYCLES:])) * 1e3
     return figures
 
 

@@ -87,10 +87,16 @@ VSTAIRLO stairlo 0 PULSE(0 1 {(lo_start+track)*period+13n} 500p 500p {2*stair*pe
 VLOPHASE lophase 0 PWL(0 0 {lo_start*period+13n} 0 {lo_start*period+13.5n} 1)
 
 * CONTROL LINE
-* vctrl is driven from vmid through the filter's slave-side resistance and capacitance.
+* vctrl sits on a capacitor of C_S's size and takes the level through 1 kohm from 11 ns, when the
+* filter's slave phase would tie it to C_M, to 19.5 ns. From then until the next window it floats,
+* so the charge that the comparators move while they compare stays on it, as it does on the
+* filter's line. The window runs past the slave phase because at ss the chains' auto-zero still
+* draws on vctrl after 16.5 ns, and a line left floating then lagged the lo tracker out of reach.
 BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(acclo)-{nominal})+(v(stairhi)-v(stairlo))*(v(stairacc)-{stair*stair_step/2})
-RCTRL ctrlsource vctrl 200
-CCTRL vctrl vss 1p
+VSLAVE slave 0 PULSE(0 1 11n 100p 100p 8.4n {period})
+BSLAVE ctrlsource vctrl I=v(slave)*(v(ctrlsource)-v(vctrl))/1k
+XCS vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+CCTRL vctrl vss 10f ; the filter's wire
 
 XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
