@@ -95,12 +95,13 @@ VLOPHASE lophase 0 PWL(0 0 {lo_start*period+13n} 0 {lo_start*period+13.5n} 1)
 BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(acclo)-{nominal})+(v(stairhi)-v(stairlo))*(v(stairacc)-{stair*stair_step/2})
 VSLAVE slave 0 PULSE(0 1 11n 100p 100p 8.4n {period})
 BSLAVE ctrlsource vctrl I=v(slave)*(v(ctrlsource)-v(vctrl))/1k
-XCS vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-CCTRL vctrl vss 10f ; the filter's wire
 
 XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
 CLO lo vss 5f
+* C_S comes after the comparators, so that a seed draws their mismatch as it did without it.
+XCS vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+CCTRL vctrl vss 10f ; the filter's wire
 
 .ic v(xwin.w2)={hold_level}
 .options method=trap

@@ -36,8 +36,8 @@ XMP a off b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .subckt wincomp_chain vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b out side=2
 
 * input sampling
-XSIA bp ina smp smpb vdd vss wincomp_tg
-XSIC bp inc cmp cmpb vdd vss wincomp_tg ; minimum, for the least charge on vctrl
+XSIA bp ina smp smpb vdd vss wincomp_tg ; minimum, for the least charge on vctrl
+XSIC bp inc cmp cmpb vdd vss wincomp_tg
 XCIN1 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; four units, kept small for the kick on vctrl
 XCIN2 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCIN3 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -116,7 +116,9 @@ make ci      # the whole check: lint, tests, then signoff on each configuration,
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
 `make loop-two-run` runs the loop bench as CI does. `make behavioural` closes the loop on the
-behavioural blocks of `model/`. `make lint`, `make reset` and `make logic` check the logic,
+behavioural blocks of `model/`. `python3 benches/window.py kick` puts the window comparators on a
+filter's control line and gives their share of its offset, the part that follows w2 and the 50 MHz
+tone. `make lint`, `make reset` and `make logic` check the logic,
 `make model-fit` and `make model-runs` fit and run the model at a corner, `make model-pump` runs the
 model's loop response with its pump refitted from a detector run at the corner, `make jitter` runs the
 jitter estimate and draws its plot, and `make crossings` runs each block's shortest bench at the

@@ -592,3 +592,28 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   move. The output buffer's rates side by side cut the planted faults' phase from 6.1 to 4.2
   minutes. The ss hi trip read 1.77 ns with the hit in that run.
 
+
+## Window comparators, kick on the control line
+
+The lo chain took vmid in its auto-zero and vctrl while it compared. Its C_off step to w2 at the
+start of the compare phase pulled 0.39 fC into vctrl while the line sat on C_S alone, and the hi
+chain took about as much back at the start of its auto-zero. The charge a cycle was near zero,
+but the line sat high through each compare phase. The kick run of the window bench (the
+comparators on a filter's line beside a filter with a plain load, from 9173f00) read a mean offset
+of 1.69 mV at tt, 1.52 mV at ss and 1.77 mV at ff, with 1.23, 0.99 and 2.01 mV of it following w2
+and a 50 MHz tone of 1.1 to 1.6 mV. Both chains now take vctrl in the auto-zero, the lo C_off steps
+down from w2 to vss, and the two C_off charges return in the same instant of the slave phase.
+
+- Reading the trip deck's level at 9.5 ns, with vctrl floating on C_S, put the window centre 0.42 mV
+  low with the new chains (hi 20.64 mV, lo -21.49 mV, tt without mismatch, hand run of the trip
+  search). The chains let go of vctrl about 2 ns after the rising edge, and their switch charge
+  moves the line after they have stored it. The level is now read at 0.5 ns.
+- With equal C_off in both chains, the lo half-window read 1.8% narrower than the hi one at tt
+  (21.26 and -20.88 mV, hand run) and 2.1% with the old 200 Ω drive. The lo chain holds w2 as its
+  auto-zero ends, while the hi chain follows the mean of w2 over the compare phase, higher on the
+  ramp. A lo C_off of 2.02 µm in place of 2 µm (1.9% more) gave 21.25 and -21.24 mV.
+- A drive window that closed at 16.5 ns, near the end of the slave phase, failed the ss trip search:
+  the lo comparator never switched on its staircases (hand run). At ss the chains' auto-zero still
+  draws on vctrl after 16.5 ns, and after the 37 mV move from the hi side to the lo side the line sat
+  2.1 mV nearer vmid than its source, so the tracker stopped 0.05 mV short of the trip. With the
+  window to 19.5 ns the same run read 19.42 and -19.70 mV.
