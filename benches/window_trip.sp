@@ -89,7 +89,7 @@ VLOPHASE lophase 0 PWL(0 0 {lo_start*period+13n} 0 {lo_start*period+13.5n} 1)
 * CONTROL LINE
 * vctrl sits on a capacitor of C_S's size and takes the level through 1 kohm from 11 ns, when the
 * filter's slave phase would tie it to C_M, to 19.5 ns. From then until the next window it floats,
-* so the charge that the comparators move while they compare stays on it, as it does on the
+* so the charge that the comparators move outside the slave phase stays on it, as it does on the
 * filter's line. The window runs past the slave phase because at ss the chains' auto-zero still
 * draws on vctrl after 16.5 ns, and a line left floating then lagged the lo tracker out of reach.
 BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(acclo)-{nominal})+(v(stairhi)-v(stairlo))*(v(stairacc)-{stair*stair_step/2})

@@ -33,7 +33,7 @@ XMP a off b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .ends wincomp_tg
 
 * AUTO-ZEROED AMPLIFIER CHAIN
-.subckt wincomp_chain vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b out side=2
+.subckt wincomp_chain vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b out coff_side=2
 
 * input sampling
 XSIA bp ina smp smpb vdd vss wincomp_tg ; minimum, for the least charge on vctrl
@@ -48,7 +48,7 @@ XCIN4 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XSOA bs offa smp smpb vdd vss wincomp_tg
 XSOC bs offc cmp cmpb vdd vss wincomp_tg
 XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=15 ; 14 kohm
-XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w={coff_side} l={coff_side}
 
 * gain stage
 * One stage only, so the common release drift leaves both chains linear at the decision.
@@ -69,8 +69,8 @@ CW4 out vss 2f
 * latch sees only the signal. Alone, that drift is several millivolts at the input.
 * The signal chain's step cancels its input change at the trip point, so both chains sit at their
 * auto-zero level when it matters and a gain difference between them does not move the trip.
-.subckt wincomp_comparator vdd vss pd ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear side=2
-XSIG vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain side={side}
+.subckt wincomp_comparator vdd vss pd ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear coff_side=2
+XSIG vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain coff_side={coff_side}
 XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
 
 * strobed latch, open for about a nanosecond after the falling reference edge
@@ -108,8 +108,9 @@ CW4 qb vss 1f
 * REFERENCE PHASES
 * The chains auto-zero while ref is low and compare while ref is high, and decide on the falling
 * ref edge. Both chains keep vctrl on their C_in through the slave update and let go about 2 ns
-* after the rising edge, when vctrl is still, so their charge on vctrl lands on C_S and C_M
-* together and follows C_in times (vctrl - vmid).
+* after the rising edge, when vctrl is still. What they take from vctrl as the auto-zero starts
+* lands on C_S and C_M together and follows C_in times (vctrl - vmid). The auto-zero switches'
+* charge as the chains let go lands on C_S alone, about 0.3 fC a cycle.
 XCKN ref pd ckn vdd vss wincomp_nor
 XCKP ckn ckp vdd vss wincomp_inv
 XT1 ckn t1 vdd vss wincomp_slow
@@ -205,7 +206,7 @@ XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1
 * The lo chain holds w2 as its auto-zero ends, while the hi chain follows the mean of w2 over the
 * compare phase, about 1.8% higher on the ramp. The lo C_off is 1.9% larger to match.
 XHI vdd vss pd vctrl vmid vmid vss w2 strobe d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
-XLO vdd vss pd vctrl vmid vmid w2 vss strobe d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator side=2.02
+XLO vdd vss pd vctrl vmid vmid w2 vss strobe d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator coff_side=2.02
 
 * wire estimates
 CW1 vctrl vss 5f

@@ -617,3 +617,24 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   draws on vctrl after 16.5 ns, and after the 37 mV move from the hi side to the lo side the line sat
   2.1 mV nearer vmid than its source, so the tracker stopped 0.05 mV short of the trip. With the
   window to 19.5 ns the same run read 19.42 and -19.70 mV.
+- The kit capacitor for C_S, placed ahead of the comparators in the trip deck, shifted the kit's
+  mismatch draws, so seed 3 read a hi trip of 19.95 mV against 20.98 mV on the main line with the
+  hi chain unchanged. With C_S placed after the comparators the hi trips of seeds 1 to 4 came back
+  within 0.2 mV of the main line's.
+- The changed chains leave 0.19 mV at tt, 0.51 mV at ss and -0.44 mV at ff of mean offset on the
+  filter's line, with tones of 0.55, 0.21 and 1.04 mV (kick run). The w2 kick is gone, but the
+  lo chain now lets go of vctrl at the end of its auto-zero, as the hi chain does. Both auto-zero
+  switches release their charge onto g1 there, and C_in passes it to vctrl, 0.26 fC at tt and
+  0.36 fC at ff, while the line sits on C_S alone. The charge comes back when the auto-zero
+  restarts in the slave phase, at ss partly after it ends. A small part still follows w2: the
+  slope of offset against w2 as w2 charges gives -0.17, -0.28 and +0.07 mV at the settled w2, and
+  a tt run at half the window current moved the offset by 0.10 mV (0.19 to 0.29 mV), where the main
+  line's moved by 0.64 mV (1.69 to 1.05 mV). Open: an auto-zero switch that releases less charge
+  onto g1, or an auto-zero that ends inside the slave phase.
+- Twenty hand-run mismatch samples at tt (`AITRA_SEED=1..20 python3 benches/window.py`) read
+  0.44 to 3.13 mV on the main line (13 within 1.5 mV) and 0.19 to 2.99 mV with the changed
+  chains (11 within). The hi trips moved by at most 0.19 mV. The lo chain now steps the other way
+  against its dummy, so each sample's lo offset changed sign. The twenty lo offsets averaged
+  0.32 mV outward before and 0.26 mV inward after, which adds to the window's 0.8 mV narrowness
+  at tt. Taking the lo chains into the latch the other way round, in place of swapping its
+  outputs, gave seed 10 the same lo trip (-19.55 against -19.37 mV), so the output swap stays.
