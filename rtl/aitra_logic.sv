@@ -69,11 +69,12 @@ module aitra_logic (
   logic       count_toggle_seen;
   logic       count_toggle_last;
   logic       watchdog;
-  logic       lost_meta;
+  logic       watchdog_clear_n;
+  logic       lock_clear_n;
+  logic [2:0] started;
+  logic       reference_lost;
   logic       lost_sync;
   logic       lost_last;
-  logic       reference_lost;
-  logic       lock_clear_n;
   logic       hi_seen;
   logic       lo_seen;
 
@@ -152,20 +153,28 @@ module aitra_logic (
   aitra_sync hi_sync (.clock(ref_on), .reset_n(ref_reset_n), .level(hi), .synced(hi_seen));
   aitra_sync lo_sync (.clock(ref_on), .reset_n(ref_reset_n), .level(lo), .synced(lo_seen));
 
-  // The watchdog clears lock and sets loss_of_lock with no reference edge, through reference_lost.
-  // Its release comes through two reference flops, and only lost_sync is read synchronously.
+  // The watchdog clears lock and sets loss_of_lock with no reference edge to clock them. The clear
+  // is released on the second reference edge after the watchdog lets go, like a domain reset.
+  assign watchdog_clear_n = ref_reset_n && !watchdog;
+
+  aitra_reset_sync lock_release (.clock(ref_on), .reset_n(watchdog_clear_n),
+                                 .domain_reset_n(lock_clear_n));
+
+  // The clear also holds for two edges after reset, which is no loss of the reference, so
+  // reference_lost waits three.
   always_ff @(posedge ref_on or negedge ref_reset_n) begin
-    if (!ref_reset_n) begin
-      lost_meta <= 1'b0;
-      lost_sync <= 1'b0;
-    end else begin
-      lost_meta <= watchdog;
-      lost_sync <= lost_meta;
-    end
+    if (!ref_reset_n)
+      started <= '0;
+    else
+      started <= {started[1:0], 1'b1};
   end
 
-  assign reference_lost = watchdog || lost_meta || lost_sync;
-  assign lock_clear_n   = ref_reset_n && !reference_lost;
+  assign reference_lost = started[2] && !lock_clear_n;
+
+  // The synchronous logic reads the held clear rather than the watchdog, so a watchdog pulse that
+  // ends near a reference edge is still seen.
+  aitra_sync lost_sync_flops (.clock(ref_on), .reset_n(ref_reset_n), .level(reference_lost),
+                              .synced(lost_sync));
 
   // REGISTER WRITES
   assign write_ctrl     = reg_write && reg_addr == ADDRESS_CTRL;
@@ -227,7 +236,8 @@ module aitra_logic (
   localparam logic [1:0] ENGINE_OPEN = 2'd1;
   localparam logic [1:0] ENGINE_WAIT = 2'd2;
 
-  assign result_valid = engine == ENGINE_WAIT
+  // A count that comes back while the reference is lost may span the gap, so it is dropped.
+  assign result_valid = engine == ENGINE_WAIT && !lost_sync
                         && (count_toggle_seen != count_toggle_last || return_timer == '0);
   assign result       = count_toggle_seen != count_toggle_last ? divided_count : 8'd0;
 
@@ -376,12 +386,16 @@ module aitra_logic (
         if (timer == '0)
           next_state = STATE_SETTLE;
       STATE_SETTLE:
-        if (timer == '0) begin
+        if (timer == '0 && !lost_sync) begin
           next_state = STATE_TRIAL;
           gate_start = 1'b1;
         end
+      // The watchdog idles the gate engine, so a trial that it stops goes back to settle with its
+      // band and bit kept and runs again once the reference is back.
       STATE_TRIAL:
-        if (result_valid)
+        if (lost_sync)
+          next_state = STATE_SETTLE;
+        else if (result_valid)
           next_state = search_bit == 3'd0 ? STATE_CLOSE : STATE_SETTLE;
       STATE_CLOSE:
         if (timer == '0)
@@ -426,6 +440,10 @@ module aitra_logic (
           STATE_DRAIN:  timer <= DRAIN_CYCLES - 6'd1;
           default:      timer <= '0;
         endcase
+      end else if (state == STATE_SETTLE && lost_sync) begin
+        // The settling count starts again with the reference, so the divided domain sees the
+        // stopped gate close before the next one opens.
+        timer <= SETTLE_CYCLES - 6'd1;
       end else if (timer != '0) begin
         timer <= timer - 6'd1;
       end
@@ -488,13 +506,13 @@ module aitra_logic (
 
   assign loss_of_lock = loss_flag || reference_lost;
 
-  // The D input also looks at lost_meta, so that lock stays low through the edge at which the
-  // asynchronous clear may let go.
+  // The clear lets go no earlier than the edge at which lost_sync rises, and the state can't
+  // reach LOCKED while lost_sync is high, so lock waits for two good gates after a stop.
   always_ff @(posedge ref_on or negedge lock_clear_n) begin
     if (!lock_clear_n)
       lock <= 1'b0;
     else
-      lock <= next_state == STATE_LOCKED && !lost_meta;
+      lock <= next_state == STATE_LOCKED;
   end
 
   assign gate_en = lock;
