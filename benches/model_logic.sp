@@ -13,6 +13,7 @@
 Vtemp temp 0 PWL(0 {temperature} {ramp_start} {temperature} {ramp_start + ramp_time / 2} {temp_high}
 + {ramp_start + ramp_time} {temperature})
 Vshift shift 0 0
+Vreference reference_run 0 1
 
 * REGISTER WRITES
 * Reset is released at 50 ns. RATIO is written in the fifth cycle and CTRL (enable, power_down cleared)
@@ -41,7 +42,7 @@ Alogic [data7 data6 data5 data4 data3 data2 data1 data0 addr1 addr0 write lo hi 
 .model logic d_cosim simulation="ivlng" sim_args=["../build/model/logic.vvp"]
 
 * LOOP
-Xmodel temp shift pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
+Xmodel temp shift reference_run pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
 + ref div hi lo vctrl vreg phase aitra_model
 .ic v(xmodel.real_part)=1 v(xmodel.imaginary_part)=0
 

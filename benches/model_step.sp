@@ -16,6 +16,7 @@
 * CONDITIONS
 Vtemp temp 0 {temperature}
 Vshift shift 0 PWL(0 0 {step_at} 0 {step_at + 10p} {step_ns})
+Vreference reference_run 0 1
 
 * LOGIC LEVELS
 Vpd pd_level 0 0
@@ -39,7 +40,7 @@ Alogic [pd_level preset_level hold_level gate_level n4_level n3_level n2_level n
 .model levels adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 
 * LOOP
-Xmodel temp shift pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
+Xmodel temp shift reference_run pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
 + ref div hi lo vctrl vreg phase aitra_model
 
 * The loop starts at its static point: phasor at the static phase, filter and supply at the static control voltage.

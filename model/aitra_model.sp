@@ -1,4 +1,4 @@
-.subckt aitra_model temp shift pd preset hold gate_en n4 n3 n2 n1 n0
+.subckt aitra_model temp shift reference_run pd preset hold gate_en n4 n3 n2 n1 n0
 + band5 band4 band3 band2 band1 band0 ref div hi lo vctrl vreg phase
 
 * REFERENCE AND QUADRATURE
@@ -14,7 +14,13 @@ Vsine sine 0 SIN(0 1 {model_f_ref} 0 0 0)
 * is exact on any time step.
 Vpump pump_gate 0 PULSE(0 1 {model_period + pump_start - model_edge / 2} {model_edge} {model_edge}
 + {pump_window - model_edge} {model_period})
-Aref [ref_wave] [ref] bridge_in
+
+* REFERENCE STOP
+* With reference_run low no reference edge comes out and the pump passes no charge. The grid runs on,
+* so the reference comes back on its old phase.
+Bref_running ref_running 0 V=v(ref_wave) * v(reference_run)
+Bpump_running pump_running 0 V=v(pump_gate) * v(reference_run)
+Aref [ref_running] [ref] bridge_in
 
 * PHASE GENERATOR
 Amaster_start ref master_start master_start
@@ -35,7 +41,7 @@ Aband [band5 band4 band3 band2 band1 band0] [band5_level band4_level band3_level
 + band1_level band0_level] bridge_out
 
 * DETECTOR AND FILTER
-Npump phase slip cosine sine shift temp pump_gate run_level vp 0 pump
+Npump phase slip cosine sine shift temp pump_running run_level vp 0 pump
 Nfilter vp master vctrl vmid 0 master_level slave_level preset_level filter
 
 * REGULATOR AND RING

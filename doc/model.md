@@ -27,6 +27,7 @@ The top is `aitra_model` in model/aitra_model.sp. It needs the corner's paramete
 |---|---|---|
 | temp | analog in | die temperature, 1 V per °C |
 | shift | analog in | delay of the reference edge, 1 V per ns |
+| reference_run | analog in | 1 runs the reference, 0 stops it: no reference edge and no pump charge, with the grid running on |
 | pd, preset, hold, gate_en | digital in | from the logic; gate_en does not move the loop |
 | n4 to n0 | digital in | divide ratio |
 | band5 to band0 | digital in | band code |
