@@ -4,8 +4,8 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +33,7 @@ BAND = ["band5", "band4", "band3", "band2", "band1", "band0"]
 RATIO = ["n4", "n3", "n2", "n1", "n0"]
 STATE_POWER, STATE_SETTLE, STATE_TRIAL, STATE_CLOSE, STATE_ACQUIRE, STATE_LOCKED = 2, 3, 4, 5, 6, 7
 GATE_CYCLES = 64
+RESULT_CYCLES = 5   # from the gate's close to the edge that reads its count, at a 50 MHz divided clock
 TRIALS = 6
 HOLD_AFTER_LOAD = 8 / 400e6      # 8 cycles of a ring slower than any band
 
@@ -86,10 +87,11 @@ def overrides(run, params):
         for name, value in params.items():
             if re.fullmatch(r"ring_(period|step\d)_(cold|room|hot)", name):
                 lines[name] = value * scale
-    if "window_offset_mv" in run:
-        offset = run["window_offset_mv"] * 1e-3
-        lines["window_trip_high"] = params["window_trip_high"] - offset
-        lines["window_trip_low"] = params["window_trip_low"] + offset
+    if "window_narrowing_mv" in run:
+        # Both trips are distances from V_mid, so moving both inward narrows the window.
+        narrowing = run["window_narrowing_mv"] * 1e-3
+        lines["window_trip_high"] = params["window_trip_high"] - narrowing
+        lines["window_trip_low"] = params["window_trip_low"] - narrowing
     if run.get("detector_unwrap"):
         lines["detector_unwrap"] = 1
     if run.get("lowest_kpd"):
@@ -99,9 +101,9 @@ def overrides(run, params):
     return lines
 
 
-def run_temperature(run):
-    """Temperature of a run at its start."""
-    return run.get("temperature", [[0.0, CORNER_TEMPERATURE[run["corner"]]]])[0][1]
+def run_temperature(run, at=0):
+    """Temperature of a run at its start, or at its end with at=-1."""
+    return run.get("temperature", [[0.0, CORNER_TEMPERATURE[run["corner"]]]])[at][1]
 
 
 def temperature_weights(temp):
@@ -266,48 +268,78 @@ def divided_count(trace, start, cycles=GATE_CYCLES):
     return int(((edges > start) & (edges <= start + cycles * PERIOD)).sum())
 
 
-def check_search(trace, params, ratio, start, end, temp):
-    """Trials of one band search after start: counts against the model's ring and the kept bits."""
+def trial_spans(trace, start, end):
+    """Entry and exit times of every TRIAL state that begins in [start, end)."""
+    times, values = trace.word_changes(STATE)
+    exits = np.r_[times[1:], trace.end]
+    picked = (values == STATE_TRIAL) & (times >= start) & (times < end)
+    return list(zip(times[picked], exits[picked]))
+
+
+def check_search(trace, params, ratio, start, end, temp, stops=()):
+    """Trials of one band search after start: counts against the model's ring and the kept bits.
+
+    A trial that goes back to SETTLE on its band is one that a reference stop ended, and it is
+    not counted. A trial whose gate a stop cut must end that way.
+    """
     problems = []
-    opens = state_entries(trace, STATE_TRIAL, start, end)
+    spans = trial_spans(trace, start, end)
     closes = state_entries(trace, STATE_CLOSE, start, end)
-    if opens.size != TRIALS or closes.size != 1:
-        return [f"{opens.size} trials and {closes.size} closings"], None
-    target = ratio * 1 / PERIOD
-    for t_open in opens:
-        code = value_at(trace, BAND, t_open)
-        after = trace.word(BAND, t_open + (GATE_CYCLES + 20) * PERIOD)
-        count = divided_count(trace, t_open)
+    if closes.size != 1:
+        return [f"{closes.size} closings"], None
+    following = [value_at(trace, BAND, entry) for entry, _ in spans[1:]]
+    following.append(value_at(trace, BAND, closes[0]))
+    target = ratio / PERIOD
+    bit = TRIALS - 1
+    for (entry, exit), after in zip(spans, following):
+        code = value_at(trace, BAND, entry)
+        repeated = value_at(trace, STATE, exit) == STATE_SETTLE and after == code
+        stopped = [stop for stop, back in stops if stop < exit and back > entry]
+        if repeated and stopped:
+            continue
+        if repeated:
+            problems.append(f"band {code}: trial repeated with no reference stop")
+            continue
+        if any(stop <= entry + GATE_CYCLES * PERIOD for stop in stopped):
+            problems.append(f"band {code}: trial cut by a reference stop was not repeated")
+            continue
+        if bit < 0:
+            problems.append(f"more than {TRIALS} trials")
+            break
+        count = divided_count(trace, entry)
         expected = GATE_CYCLES * ring_hz(params, code, temp) / target
         if abs(count - expected) > 2.5:
             problems.append(f"band {code}: count {count} against {expected:.1f} from the model")
-        bit = 5 - list(opens).index(t_open)
-        kept = after >> bit & 1 if t_open != opens[-1] else value_at(trace, BAND, closes[0]) >> bit & 1
+        kept = after >> bit & 1
         if count >= GATE_CYCLES + 2 and not kept or count <= GATE_CYCLES - 1 and kept:
             problems.append(f"band {code}: count {count} but bit {bit} {'kept' if kept else 'cleared'}")
+        bit -= 1
+    if bit >= 0:
+        problems.append(f"only {TRIALS - 1 - bit} trials")
     return problems, value_at(trace, BAND, closes[0])
 
 
 def check_locked(trace, start, end):
+    """Every rise of lock in the window against the model's own divided count and comparators.
+
+    Over the gate that each rise follows, the model's divided clock must give 64 ± 1 edges and
+    neither hi nor lo may be set. Returns the problems and the first rise.
+    """
     problems = []
     rises = trace.edges("lock")
     rises = rises[(rises > start + PERIOD) & (rises < end)]
     if not rises.size:
         return ["no lock"], None
-    lock_time = float(rises[0])
-    count = divided_count(trace, lock_time - GATE_CYCLES * PERIOD)
-    if abs(count - GATE_CYCLES) > 1:
-        problems.append(f"count {count} over the {GATE_CYCLES} cycles before lock")
-    return problems, lock_time
-
-
-def gate_follows_lock(trace, start, end):
-    """gate_en equals lock at every change of either within the window."""
-    times = np.unique(np.concatenate([trace.times("lock"), trace.times("gate_en")]))
-    for t in times[(times >= start) & (times < end)]:
-        if trace.at("lock", t) != trace.at("gate_en", t):
-            return [f"gate_en differs from lock at {t * 1e6:.3f} us"]
-    return []
+    for rise in rises:
+        gate_end = rise - RESULT_CYCLES * PERIOD
+        gate_start = gate_end - GATE_CYCLES * PERIOD
+        count = divided_count(trace, gate_start)
+        if abs(count - GATE_CYCLES) > 1:
+            problems.append(f"count {count} over the gate before lock at {rise * 1e6:.3f} us")
+        for flag in ("hi", "lo"):
+            if ever(trace, flag, 1, gate_start, gate_end):
+                problems.append(f"{flag} set over the gate before lock at {rise * 1e6:.3f} us")
+    return problems, float(rises[0])
 
 
 def case_register_write_in_pd(trace, events, params, case):
@@ -333,8 +365,7 @@ def case_search_lock(trace, events, params, case):
     problems = []
     if value_at(trace, RATIO, start + 4 * PERIOD) != case["ratio"]:
         problems.append(f"n is not {case['ratio']}")
-    search, band = check_search(trace, params, case["ratio"], start, end,
-                                CORNER_TEMPERATURE["tt"])
+    search, _ = check_search(trace, params, case["ratio"], start, end, case["temperature"])
     problems += search
     locked, _ = check_locked(trace, start, end)
     problems += locked
@@ -345,7 +376,7 @@ def case_search_lock(trace, events, params, case):
         problems.append("preset and the divider hold were not released on the same edge")
     if ever(trace, "loss_of_lock", 1, start, end) or ever(trace, "no_band_fits", 1, start, end):
         problems.append("loss_of_lock or no_band_fits set")
-    return problems + gate_follows_lock(trace, start, end)
+    return problems
 
 
 def case_commanded_change(trace, events, params, case):
@@ -372,7 +403,7 @@ def case_commanded_change(trace, events, params, case):
     if value_at(trace, RATIO, end - PERIOD) != case["ratio"]:
         problems.append(f"n is not {case['ratio']} after the change")
     locked, _ = check_locked(trace, command + 2 * PERIOD, end)
-    return problems + locked + gate_follows_lock(trace, command - PERIOD, end)
+    return problems + locked
 
 
 def case_reference_stop(trace, events, params, case):
@@ -389,9 +420,12 @@ def case_reference_stop(trace, events, params, case):
             problems.append(f"{name} did not go to {value} while the reference was stopped")
     if ever(trace, "loss_of_lock", 0, back, end):
         problems.append("loss_of_lock did not stay set")
+    locked, relock = check_locked(trace, back, end)
     if trace.at("lock", end - PERIOD) != 1:
         problems.append("no lock again after the reference returned")
-    return problems + gate_follows_lock(trace, stop - PERIOD, end)
+    elif relock is not None:
+        print(f"  {case['name']}: lock {(relock - back) * 1e6:.2f} us after the reference returned")
+    return problems + locked
 
 
 def case_power_down(trace, events, params, case):
@@ -415,7 +449,10 @@ def case_power_down(trace, events, params, case):
 
 def case_no_band_fits(trace, events, params, case):
     start, bypass = (events[name] for name in case["events"])
-    problems = []
+    search, band = check_search(trace, params, case["ratio"], start, bypass, case["temperature"])
+    problems = search
+    if band is not None and band != case["code"]:
+        problems.append(f"search ended at code {band}, not {case['code']}")
     if trace.at("no_band_fits", bypass) != 1 or trace.at("loss_of_lock", bypass) != 1:
         problems.append("no_band_fits and loss_of_lock not both set")
     if ever(trace, "gate_en", 1, start, trace.end) or ever(trace, "lock", 1, start, trace.end):
@@ -426,6 +463,11 @@ def case_no_band_fits(trace, events, params, case):
     if ((references > bypass + 2 * PERIOD) & (references < trace.end)).sum() < 20:
         problems.append("ref_on does not clock the bypass path")
     return problems
+
+
+def nearest_code(params, ratio, temp):
+    """Band whose ring at V_mid comes closest to the target at a temperature, from the model's table."""
+    return min(range(64), key=lambda code: abs(ring_hz(params, code, temp) - ratio / PERIOD))
 
 
 def case_no_toggling(trace, events, params, case):
@@ -439,11 +481,40 @@ def case_no_toggling(trace, events, params, case):
     for (_, first), (t, second) in zip(moves, moves[1:]):
         if first * second < 0:
             problems.append(f"band reversed at {t * 1e6:.3f} us")
+
+    # The tracker need take no more steps than the model's ring asks for between the band at lock
+    # and the band nearest the target at the final temperature, with one to spare at each end.
+    final = nearest_code(params, case["ratio"], case["final_temperature"])
+    bound = abs(value_at(trace, BAND, lock_time) - final) + 2
+    if len(moves) > bound:
+        problems.append(f"{len(moves)} band steps after lock, more than {bound}")
     if ever(trace, "lock", 0, lock_time + PERIOD, trace.end):
         problems.append("lock fell after the first lock")
     if ever(trace, "loss_of_lock", 1, start, trace.end):
         problems.append("loss_of_lock set")
-    print(f"  {case['name']}: {len(moves)} band steps after lock")
+    print(f"  {case['name']}: {len(moves)} band steps after lock, at most {bound}")
+    return problems
+
+
+def case_search_gap(trace, events, params, case):
+    starts = [events[name] for name in case["events"]] + [trace.end]
+    problems = []
+    for name, stop_name, start, end in zip(case["events"], case["stops"], starts, starts[1:]):
+        stop, back = events[stop_name], events[stop_name + "_return"]
+        if value_at(trace, STATE, stop - PERIOD / 2) != STATE_TRIAL:
+            problems.append(f"{name}: the reference stopped outside a trial")
+        if trace.at("loss_of_lock", stop - PERIOD) != 0:
+            problems.append(f"{name}: loss_of_lock already set before the stop")
+        elif first_change(trace, "loss_of_lock", stop - PERIOD / 2, back + 2 * PERIOD, 1) is None:
+            problems.append(f"{name}: the watchdog did not fire for the stop")
+        search, _ = check_search(trace, params, case["ratio"], start, end, case["temperature"],
+                                 [(stop, back)])
+        locked, relock = check_locked(trace, back, end)
+        problems += [f"{name}: {text}" for text in search + locked]
+        if ever(trace, "no_band_fits", 1, start, end):
+            problems.append(f"{name}: no_band_fits set")
+        if relock is not None:
+            print(f"  {case['name']}: {name} locked {(relock - back) * 1e6:.2f} us after the stop")
     return problems
 
 
@@ -451,11 +522,11 @@ def case_closing_phase(trace, events, params, case):
     starts = [events[name] for name in case["events"]] + [trace.end]
     problems = []
     for name, start, end in zip(case["events"], starts, starts[1:]):
-        search, band = check_search(trace, params, case["ratio"], start, end,
-                                    CORNER_TEMPERATURE["ss"])
+        search, band = check_search(trace, params, case["ratio"], start, end, case["temperature"])
         if band != 0:
             problems.append(f"{name}: search ended at code {band}, not 0")
-        problems += [f"{name}: {text}" for text in search]
+        locked, _ = check_locked(trace, start, end)
+        problems += [f"{name}: {text}" for text in search + locked]
         if trace.at("lock", end - PERIOD) != 1:
             problems.append(f"{name}: not locked")
         wraps = sum(int(((edges > start) & (edges < end)).sum())
@@ -477,6 +548,7 @@ CHECKS = {
     "no_band_fits": case_no_band_fits,
     "no_toggling": case_no_toggling,
     "closing_phase": case_closing_phase,
+    "search_gap": case_search_gap,
 }
 
 
@@ -492,7 +564,7 @@ def load_cases(path=CASES):
     return runs, cases
 
 
-def main(workdir, only=None):
+def main(workdir, only=None, jobs=2):
     runs, cases = load_cases()
     if only:
         cases = [case for case in cases if case["run"] in only]
@@ -500,9 +572,12 @@ def main(workdir, only=None):
     failures = 0
     broken = 0
     total_cpu = 0.0
-    for name in dict.fromkeys(case["run"] for case in cases):
+    names = list(dict.fromkeys(case["run"] for case in cases))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        pending = {name: pool.submit(simulate, runs[name], workdir) for name in names}
+    for name in names:
         try:
-            trace, events, params, cpu = simulate(runs[name], workdir)
+            trace, events, params, cpu = pending[name].result()
             total_cpu += cpu
             print(f"run {name}: {cpu:.1f} CPU seconds")
         except (LogicBenchError, VcdError, OSError, subprocess.TimeoutExpired) as error:
@@ -513,8 +588,10 @@ def main(workdir, only=None):
             if trace is None:
                 problems = ["its run failed"]
             else:
+                temperatures = {"temperature": run_temperature(runs[name]),
+                                "final_temperature": run_temperature(runs[name], -1)}
                 try:
-                    problems = CHECKS[case["check"]](trace, events, params, case)
+                    problems = CHECKS[case["check"]](trace, events, params, {**case, **temperatures})
                 except (VcdError, KeyError, IndexError) as error:
                     problems = [f"check could not run: {error!r}"]
             failures += bool(problems)
@@ -530,7 +607,7 @@ if __name__ == "__main__":
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     chosen = [name for name in os.environ.get("AITRA_LOGIC_RUNS", "").split(",") if name]
     try:
-        broken = main(folder, chosen)
+        broken = main(folder, chosen, int(os.environ.get("AITRA_JOBS", "2")))
     except (LogicBenchError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"logic bench failed: {error}")
     if broken:

@@ -6,13 +6,13 @@ Aitra logic bench: the logic co-simulated around the phase-domain model
 .include logic_case.sp
 
 * MODEL
-Xmodel temp shift pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1 band0
-+ ref div hi lo vctrl vreg phase aitra_model
+Xmodel temp shift run_level pd preset hold gate_en n4 n3 n2 n1 n0 band5 band4 band3 band2 band1
++ band0 ref_on div hi lo vctrl vreg phase aitra_model
 
 * STIMULUS
 Astimulus [rst_level write_level addr1_level addr0_level data7_level data6_level data5_level
-+ data4_level data3_level data2_level data1_level data0_level run_level]
-+ [rst_n write addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0 reference_run] stimulus_bridge
++ data4_level data3_level data2_level data1_level data0_level]
++ [rst_n write addr1 addr0 data7 data6 data5 data4 data3 data2 data1 data0] stimulus_bridge
 
 * DETECTOR RANGE
 * The model's pump reads the error within half a period, while a tri-state detector pairs edges over
@@ -30,9 +30,6 @@ Awrap_down down_data phase_high_now NULL preset wrapped_down NULL wrap_flop
 Awrap_level [wrapped_up wrapped_down] [up_level down_level] level_bridge
 Bshift shift 0 V=v(shift_base) + detector_unwrap * 20 * (v(up_level) - v(down_level))
 
-* The stopped-reference case stops only the logic's copy of the reference.
-Areference [ref reference_run] ref_on reference_gate
-
 * LOGIC
 Alogic [data7 data6 data5 data4 data3 data2 data1 data0 addr1 addr0 write lo hi rst_n div ref_on]
 + [state3 state2 state1 state0 bad_ratio no_band_fits loss_of_lock lock band5 band4 band3 band2 band1
@@ -40,7 +37,6 @@ Alogic [data7 data6 data5 data4 data3 data2 data1 data0 addr1 addr0 write lo hi 
 
 .model logic d_cosim simulation="ivlng" sim_args=["aitra_logic_cosim.vvp"]
 .model stimulus_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-.model reference_gate d_and(rise_delay=10p fall_delay=10p)
 .model wrap_bridge adc_bridge(in_low=0.3 in_high=0.3 rise_delay=1p fall_delay=1p)
 .model wrap_delay d_buffer(rise_delay=1n fall_delay=1n)
 .model wrap_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)

@@ -21,7 +21,7 @@ logic = load("logic")
 reset = load("reset")
 
 PERIOD = logic.PERIOD
-SIGNALS = ["ref_on", "pd", "gate_en", "lock", "loss_of_lock", "div"]
+SIGNALS = ["ref_on", "pd", "gate_en", "lock", "loss_of_lock", "div", "hi", "lo"]
 
 
 def vcd_text(changes, names=SIGNALS, end_ns=2000):
@@ -116,10 +116,10 @@ def test_params_reader_and_ring_table(tmp_path):
     assert scaled["ring_period_room"] == pytest.approx(2.5)
     assert scaled["ring_step5_hot"] == pytest.approx(0.64)
     params.update(pump_kpd_cold=15e6, pump_kpd_hot=12e6, window_trip_high=20e-3, window_trip_low=19e-3)
-    weakest = logic.overrides({"lowest_kpd": True, "window_offset_mv": 1.5}, params)
+    weakest = logic.overrides({"lowest_kpd": True, "window_narrowing_mv": 1.5}, params)
     assert weakest["pump_kpd_room"] == weakest["pump_kpd_cold"] == pytest.approx(12e6)
     assert weakest["window_trip_high"] == pytest.approx(18.5e-3)
-    assert weakest["window_trip_low"] == pytest.approx(20.5e-3)
+    assert weakest["window_trip_low"] == pytest.approx(17.5e-3)
     slow = logic.overrides({"corner": "tt", "ratio": 16, "code_zero_slow_pct": 0.5}, params)
     assert 1e9 / slow["ring_period_room"] == pytest.approx(800e6 * 0.995)
     path.write_text(".param ring_period_room = fast\n")
@@ -148,13 +148,6 @@ def test_power_down_order():
     assert early and "-2.00" in early[0]
 
 
-def test_gate_follows_lock():
-    same = logic_vcd.read_vcd(vcd_text({"lock": [(100, 1), (500, 0)], "gate_en": [(100, 1), (500, 0)]}))
-    assert logic.gate_follows_lock(same, 0, 1e-6) == []
-    apart = logic_vcd.read_vcd(vcd_text({"lock": [(100, 1), (500, 0)], "gate_en": [(100, 1), (540, 0)]}))
-    assert logic.gate_follows_lock(apart, 0, 1e-6)
-
-
 def test_lock_count_window():
     divided = clock(20, 5, 3000)
     trace = logic_vcd.read_vcd(vcd_text({"lock": [(2000, 1)], "div": divided}, end_ns=3000))
@@ -167,12 +160,153 @@ def test_lock_count_window():
     assert logic.check_locked(never, 0, 3e-6) == (["no lock"], None)
 
 
+def test_every_lock_rise_is_checked():
+    # The gate before the second rise, 2520 to 3800 ns, sees the divided clock at twice the rate.
+    divided = clock(20, 5, 2500) + clock(10, 2505, 3850) + clock(20, 3855, 5000)
+    lock = [(1500, 1), (2000, 0), (3900, 1)]
+    trace = logic_vcd.read_vcd(vcd_text({"lock": lock, "div": divided}, end_ns=5000))
+    problems, first = logic.check_locked(trace, 0, 5e-6)
+    assert first == pytest.approx(1.5e-6)
+    assert len(problems) == 1 and "3.900 us" in problems[0] and "count 128 over" in problems[0]
+    assert logic.check_locked(trace, 0, 3e-6)[0] == []
+
+
+def test_comparators_quiet_over_the_gate_before_lock():
+    # For a rise at 2000 ns the gate runs from 620 to 1900 ns.
+    divided = clock(20, 5, 3000)
+    for flag, pulse, caught in (("hi", (1500, 1510), True), ("lo", (700, 710), True),
+                                ("hi", (1910, 1920), False), ("lo", (600, 610), False)):
+        changes = {"lock": [(2000, 1)], "div": divided, flag: [(pulse[0], 1), (pulse[1], 0)]}
+        problems, _ = logic.check_locked(logic_vcd.read_vcd(vcd_text(changes, end_ns=3000)), 0, 3e-6)
+        assert bool(problems) == caught, (flag, pulse)
+        if caught:
+            assert problems == [f"{flag} set over the gate before lock at 2.000 us"]
+
+
 def test_case_list_reads():
     runs, cases = logic.load_cases()
     assert len(cases) >= 6
     assert any(case["check"] == "no_band_fits" for case in cases)
     for case in cases:
         assert case["run"] in runs
+
+
+# BAND SEARCH
+
+def flat_ring():
+    """Model table with code 0 at 800 MHz and 10 ps more period a code, at every temperature."""
+    params = {"pump_kpd_room": 17e6}
+    for where in ("cold", "room", "hot"):
+        params[f"ring_period_{where}"] = 1.25
+        params.update({f"ring_step{bit}_{where}": 0.01 * 2 ** bit for bit in range(6)})
+    return params
+
+
+def search_trace(steps, extra=None):
+    """A trace from (state, band, ns) steps, with the divided clock of the band's ring over 16."""
+    changes = {name: [] for name in logic.STATE + logic.BAND + ["div"]}
+    changes.update(extra or {})
+    t = 100.0
+    for state, band, length in steps:
+        for k, name in enumerate(logic.STATE):
+            changes[name].append((t, state >> (3 - k) & 1))
+        for k, name in enumerate(logic.BAND):
+            changes[name].append((t, band >> (5 - k) & 1))
+        t += length
+    edge, k = 0.0, 0
+    while edge < t:
+        while k + 1 < len(steps) and edge >= 100 + sum(length for _, _, length in steps[:k + 1]):
+            k += 1
+        period = 16 * (1.25 + 0.01 * steps[k][1])
+        changes["div"] += [(edge, 1), (edge + period / 2, 0)]
+        edge += period
+    return logic_vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=t + 100))
+
+
+def trials(bands, close, acquire=400):
+    steps = []
+    for band in bands:
+        steps += [(3, band, 80), (4, band, 68 * 20)]
+    return steps + [(5, close, 80), (6, close, acquire)]
+
+
+def test_search_counts_and_kept_bits():
+    params = flat_ring()
+    trace = search_trace(trials([32, 16, 8, 4, 2, 1], 0))
+    assert logic.check_search(trace, params, 16, 0, 1e-3, 27.0) == ([], 0)
+    wrong = search_trace(trials([32, 16, 8, 12, 10, 9], 8))
+    problems, band = logic.check_search(wrong, params, 16, 0, 1e-3, 27.0)
+    assert band == 8 and problems == ["band 8: count 60 but bit 3 kept"]
+    short = search_trace(trials([32, 16, 8, 4, 2], 0))
+    assert logic.check_search(short, params, 16, 0, 1e-3, 27.0)[0] == ["only 5 trials"]
+
+
+def test_search_repeats_only_a_stopped_trial():
+    params = flat_ring()
+    # The second trial opens at 1620 ns and goes back to settle at 2320 ns.
+    steps = trials([32], 0)[:2] + [(3, 16, 80), (4, 16, 700)] + trials([16, 8, 4, 2, 1], 0)
+    trace = search_trace(steps)
+    assert logic.check_search(trace, params, 16, 0, 1e-3, 27.0, [(2.0e-6, 2.08e-6)]) == ([], 0)
+    problems, _ = logic.check_search(trace, params, 16, 0, 1e-3, 27.0)
+    assert problems == ["band 16: trial repeated with no reference stop"]
+
+    whole = search_trace(trials([32, 16, 8, 4, 2, 1], 0))
+    problems, _ = logic.check_search(whole, params, 16, 0, 1e-3, 27.0, [(2.0e-6, 2.08e-6)])
+    assert problems == ["band 16: trial cut by a reference stop was not repeated", "only 5 trials"]
+    # A stop after the gate has closed, while its count returns, leaves a valid trial.
+    after_gate = [(1.62e-6 + 65 * PERIOD, 1.62e-6 + 68 * PERIOD)]
+    assert logic.check_search(whole, params, 16, 0, 1e-3, 27.0, after_gate) == ([], 0)
+
+
+def test_no_fit_ends_at_its_code():
+    # The search closes at code 0 at 8740 ns.
+    flags = {"no_band_fits": [(9900, 1)], "loss_of_lock": [(9950, 1)], "lock": [], "gate_en": [],
+             "bypass": [(10100, 1)], "ref_on": clock(20, 0, 12000)}
+    trace = search_trace(trials([32, 16, 8, 4, 2, 1], 0, acquire=2400), flags)
+    events = {"start": 0.0, "bypass": 10.1e-6}
+    case = {"events": ["start", "bypass"], "ratio": 16, "code": 0, "temperature": 27.0}
+    assert logic.case_no_band_fits(trace, events, flat_ring(), case) == []
+    problems = logic.case_no_band_fits(trace, events, flat_ring(), {**case, "code": 63})
+    assert problems == ["search ended at code 0, not 63"]
+    unflagged = search_trace(trials([32, 16, 8, 4, 2, 1], 0, acquire=2400), {**flags, "no_band_fits": []})
+    assert logic.case_no_band_fits(unflagged, events, flat_ring(), case) == [
+        "no_band_fits and loss_of_lock not both set"]
+
+
+def test_search_stop_needs_the_watchdog():
+    # A trial on band 16 from 1620 ns is stopped at 2000 ns and runs again; lock rises at 11500 ns.
+    steps = trials([32], 0)[:2] + [(3, 16, 80), (4, 16, 700)] + trials([16, 8, 4, 2, 1], 0, acquire=2400)
+    base = {"lock": [(11500, 1)], "hi": [], "lo": [], "no_band_fits": []}
+    events = {"start": 0.0, "stop": 2.0e-6, "stop_return": 2.08e-6}
+    case = {"name": "gap", "events": ["start"], "stops": ["stop"], "ratio": 16, "temperature": 27.0}
+    for rise, verdict in ((2090, []), (None, ["start: the watchdog did not fire for the stop"]),
+                          (2200, ["start: the watchdog did not fire for the stop"])):
+        flags = {**base, "loss_of_lock": [(rise, 1)] if rise else []}
+        trace = search_trace(steps, flags)
+        assert logic.case_search_gap(trace, events, flat_ring(), case) == verdict, rise
+
+
+def test_tracker_steps_bounded_and_never_reversed():
+    # Lock at 2000 ns on band 3; the table puts the target at code 0, so at most 5 steps.
+    def run(bands):
+        changes = {"lock": [(2000, 1)], "div": clock(20, 5, 6000), "hi": [], "lo": [], "loss_of_lock": []}
+        moves = [(100, 3)] + [(2200 + 300 * k, band) for k, band in enumerate(bands)]
+        for k, name in enumerate(logic.BAND):
+            changes[name] = [(t, band >> (5 - k) & 1) for t, band in moves]
+        trace = logic_vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=6000))
+        case = {"name": "ramp", "events": ["start"], "ratio": 16, "final_temperature": 125.0}
+        return logic.case_no_toggling(trace, {"start": 0.0}, flat_ring(), case)
+
+    assert run([2, 1, 0]) == []
+    assert run([2, 3]) == ["band reversed at 2.500 us"]
+    assert run([4, 5, 6, 7, 8, 9]) == ["6 band steps after lock, more than 5"]
+
+
+def test_nearest_code_from_the_table():
+    params = flat_ring()
+    assert logic.nearest_code(params, 16, 27.0) == 0
+    assert logic.nearest_code(params, 12, 27.0) == 42   # 600 MHz is 1.667 ns, 41.7 steps of 10 ps
+    assert logic.nearest_code(params, 15, 125.0) == 8
 
 
 # RESET TEST

@@ -17,25 +17,56 @@ writes = [
   {event = "power_down", at_us = 102.5, register = "CTRL", data = 5},
 ]
 reference_stops = [{event = "reference_stop", at_us = 97.0, length_us = 0.4}]
+shift = [[0.0, 0.0], [97.2, -8.0]]  # a reference that stops need not come back on its old phase
+detector_unwrap = true  # the return overshoots past half a period at N = 12
 
 [[run]]
 name = "no_band"
 corner = "tt"
-stop_us = 18.5
+stop_us = 16.0
 ring_scale = 1.6  # code 0 near 690 MHz at V_mid with the centred ring, so no band reaches 800 MHz
 writes = [
   {event = "start", at_us = 0.4, register = "CTRL", data = 1},
-  {event = "bypass", at_us = 17.0, register = "CTRL", data = 3},
+  {event = "bypass", at_us = 14.5, register = "CTRL", data = 3},
 ]
 
 [[run]]
-name = "offset"
+name = "no_band_fast"
 corner = "tt"
+stop_us = 16.0
+ring_scale = 0.45  # code 63 near 1 GHz at V_mid, so no band comes down to 800 MHz
+writes = [
+  {event = "start", at_us = 0.4, register = "CTRL", data = 1},
+  {event = "bypass", at_us = 14.5, register = "CTRL", data = 3},
+]
+
+[[run]]
+name = "narrow"
+corner = "ss"
 stop_us = 40.0
-window_offset_mv = 1.5
+window_narrowing_mv = 1.5  # the window_trip limit
 lowest_kpd = true
 temperature = [[0.0, 27.0], [16.0, 27.0], [36.0, 125.0]]
 writes = [{event = "start", at_us = 0.4, register = "CTRL", data = 1}]
+
+[[run]]
+name = "search_gap"
+corner = "tt"
+stop_us = 48.4
+temperature = [[0.0, -40.0]]  # the fastest ring, so that the watchdog fires within an 80 ns stop
+writes = [
+  {event = "start_n12", at_us = 0.3, register = "RATIO", data = 12},
+  {event = "start_gate", at_us = 0.4, register = "CTRL", data = 1},
+  {event = "restart_gate_end", at_us = 16.4, register = "CTRL", data = 9},
+  {event = "clear_gate_end", at_us = 16.6, register = "STATUS", data = 2},
+  {event = "restart_count", at_us = 32.4, register = "CTRL", data = 9},
+  {event = "clear_count", at_us = 32.6, register = "STATUS", data = 2},
+]
+reference_stops = [
+  {event = "stop_gate", at_us = 2.2, length_us = 0.08},        # halfway through the first gate
+  {event = "stop_gate_end", at_us = 18.76, length_us = 0.08},  # over the first gate's last edge
+  {event = "stop_count", at_us = 34.82, length_us = 0.08},     # while the first count returns
+]
 
 [[run]]
 name = "closing"
@@ -129,13 +160,32 @@ events = ["clear_loss", "power_down"]
 name = "no_band_fits"
 run = "no_band"
 check = "no_band_fits"
+ratio = 16
+code = 0
 events = ["start", "bypass"]
 
 [[case]]
-name = "window_offset_lowest_gain"
-run = "offset"
+name = "no_band_fits_fast"
+run = "no_band_fast"
+check = "no_band_fits"
+ratio = 16
+code = 63
+events = ["start", "bypass"]
+
+[[case]]
+name = "window_narrowed_slow"
+run = "narrow"
 check = "no_toggling"
+ratio = 16
 events = ["start"]
+
+[[case]]
+name = "search_reference_stop"
+run = "search_gap"
+check = "search_gap"
+ratio = 12
+events = ["start_gate", "restart_gate_end", "restart_count"]
+stops = ["stop_gate", "stop_gate_end", "stop_count"]
 
 [[case]]
 name = "closing_phase_slow"
