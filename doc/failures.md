@@ -592,3 +592,20 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   move. The output buffer's rates side by side cut the planted faults' phase from 6.1 to 4.2
   minutes. The ss hi trip read 1.77 ns with the hit in that run.
 
+## Logic, reference stops
+
+- The first cut of the watchdog's release marked the end of reset with a flop that sampled lock's
+  held clear, and `make lint` failed on it: Verilator's SYNCASYNCNET, a net used both as a flop's
+  asynchronous clear and as another flop's data. The end of reset is now a three-flop count from the
+  reference domain's reset, so the held clear reaches synchronous logic only through its own
+  two-flop synchroniser.
+- With the model's own reference stopped for 400 ns at N = 12 and brought back 8 ns early, the
+  sequence run of `python3 benches/logic.py` had no lock again by 102 µs. The return's overshoot
+  carried the phase past half a period, where the model's pump reads the error with the wrong sign,
+  and the loop slipped cycles with vctrl 100 to 200 mV above V_mid and hi set. The run now moves the
+  reference by a period at a wrap, as the closing-phase run does, which gives the model's detector
+  the whole period of a tri-state detector, and it locks again 2.92 µs after the return.
+- The search-stop case first required loss_of_lock to rise while the reference was stopped. In
+  `AITRA_LOGIC_RUNS=search_gap python3 benches/logic.py`, at the first trial's 60 MHz divided clock,
+  the watchdog fired 10 ns after the reference came back, because it sees the stop only through its
+  synchronisers. The case now allows two reference cycles after the return.

@@ -27,6 +27,11 @@ that domain is timed at 110 MHz.
   moves per edge, so every sampled word is a real count. A single toggle would alias whenever two
   reference edges fall between divided edges. The Johnson count tells a running reference from a
   stopped one for divided clocks above 8.4 MHz.
+- The watchdog comes back into the reference domain through a reset synchroniser, which the watchdog
+  clears at once and which lets go on the second reference edge after the watchdog falls. Its output
+  is lock's asynchronous clear. The sequencer reads the held clear through a further two-flop
+  synchroniser, `lost_sync`, so a watchdog pulse that ends near a reference edge is still seen, and
+  no flop reads the first stage of a synchroniser.
 - Each domain has its own reset synchroniser on `rst_n`. Every flop is reset asynchronously, so
   all outputs are known during reset whether or not a clock runs.
 
@@ -55,7 +60,7 @@ Writes are sampled on the rising edge of `ref_on`. Unlisted bits read 0 and are 
 | OFF | 0 | 1 | 1 | 1 | power_down set |
 | IDLE | 1 | 0 | 1 | 1 | powered, enable clear |
 | POWER | 2 | 0 | 1 | 1 | 50 cycles (1 µs) for bias and regulator; n loads |
-| SETTLE | 3 | 0 | 1 | 0 | 4 cycles on the trial band |
+| SETTLE | 3 | 0 | 1 | 0 | 4 cycles on the trial band, with the reference running |
 | TRIAL | 4 | 0 | 1 | 0 | 64-cycle gate, then the count returns |
 | CLOSE | 5 | 0 | 1 | 1 | 4 cycles with the final band and the divider held |
 | ACQUIRE | 6 | 0 | 0 | 0 | loop closed, waiting for lock |
@@ -69,6 +74,11 @@ Writes are sampled on the rising edge of `ref_on`. Unlisted bits read 0 and are 
   is above 64, because the ring runs fast and a higher code adds capacitance. One trial takes 73
   reference cycles, so the six take 8.8 µs.
 - The preset and the divider hold are released by the same reference edge, at the end of CLOSE.
+- A reference stop that fires the watchdog during the search idles the gate engine, and a count that
+  comes back while `lost_sync` is high is dropped, because its gate may span the gap. A trial that
+  loses its count goes back to SETTLE with its band and bit kept. SETTLE counts its 4 cycles again
+  from the edge at which `lost_sync` falls, so the divided domain sees the old gate close before the
+  trial runs again. A stop too short for the watchdog only lengthens the gate by the gap.
 - A commanded change is an accepted RATIO write, restart, or a change of enable or power_down while
   the loop is starting or running. It clears lock, and with it gate_en, at the write edge, without
   loss_of_lock. The sequencer then spends two cycles in DRAIN with every analog output unchanged,
@@ -99,11 +109,14 @@ Writes are sampled on the rising edge of `ref_on`. Unlisted bits read 0 and are 
 ## Watchdog
 
 The watchdog counts divided cycles with no new reference edge. It arms at the first reference edge
-that it sees after reset and fires after 4 divided cycles with none. Its output sets loss_of_lock
-and clears lock, and so gate_en, asynchronously, because no reference edge may come to clock them.
-The release comes through two reference flops, so the flags move again only on reference edges,
-and the sequencer then returns to ACQUIRE with the 16-cycle blanking. loss_of_lock stays set until
-it is cleared by a write.
+that it sees after reset and fires after 4 divided cycles with none. It sees a stop only through
+its synchronisers, so at a divided clock near 60 MHz an 80 ns stop fires it about 10 ns after the
+reference has come back. Its output sets loss_of_lock and clears lock, and so gate_en,
+asynchronously, because no reference edge may come to clock them. The clear is released on the
+second reference edge after the watchdog falls, no earlier than `lost_sync` rises, and the state
+can't reach LOCKED while `lost_sync` is high, so lock waits for two good gates. In ACQUIRE and
+LOCKED the sequencer returns to ACQUIRE with the 16-cycle blanking, and during the search it runs
+the stopped trial again. loss_of_lock stays set until it is cleared by a write.
 
 ## Bypass
 
@@ -154,24 +167,32 @@ powered down, and prints `unknown_outputs`, the number of output ports that were
 
 The logic bench (`benches/logic.py`, deck `benches/logic.sp`) runs the logic through d_cosim
 around the phase-domain model, `aitra_model`, with the model's parameters for the run's corner.
-The schedules and cases are in `tests/cases/logic_cases.toml`. The model has no output buffer, so
-the gate is judged on gate_en and the bypass path on the bypass bit with `ref_on` running. The
-model's reference cannot stop, so the stopped-reference case stops the logic's copy of it. The
-model's pump reads the phase error within half a period, while a tri-state detector pairs edges
-over a whole one. For the closing-phase run the deck moves the reference by one period when the
-model's phase wraps after the loop closes, so errors of up to a period at closing are pulled in as
-the detector would pull them in.
+The schedules and cases are in `tests/cases/logic_cases.toml`, and the runs go two at a time. The
+model has no output buffer, so the gate is judged on gate_en and the bypass path on the bypass bit
+with `ref_on` running. A reference stop stops the model's own reference, so its pump and filter
+stop with the logic's clock and the loop runs open through the gap. The model's pump reads the
+phase error within half a period, while a tri-state detector pairs edges over a whole one. For the
+closing-phase run and the sequence run the deck moves the reference by one period when the model's
+phase wraps after the loop closes, so errors of up to a period are pulled in as the detector would
+pull them in. The model does not hold the down pulse that a tri-state detector keeps through a
+stop, and the sequence run brings the reference back 8 ns early in its place.
+
+Every rise of lock in a case's window is checked against the model's own divided clock: 64 ± 1
+edges over the gate that the rise follows, taken as the 64 reference cycles that end five cycles
+before it, and hi and lo low over that gate.
 
 | case | run | what is checked |
 |---|---|---|
 | register_write_in_pd | sequence | n loads 13 with power_down set, a write of 20 is refused with bad_ratio, bypass asserts, pd stays high, `ref_on` runs |
-| search_lock_n12 to n16 | sequence | six trials, each count within 2.5 of the model's ring at V_mid and its bit kept or cleared by it, preset and hold released on one edge, lock, 64 ± 1 counts before lock, no loss_of_lock or no_band_fits |
-| ratio_write_locked | sequence | 16 to 12 while locked: gate closed within a cycle, divider held two cycles later, band still until then, n moves only under hold and at least 20 ns before its release, no loss_of_lock, gate_en equal to lock until lock returns |
+| search_lock_n12 to n16 | sequence | six trials, each count within 2.5 of the model's ring at V_mid and its bit kept or cleared by it, preset and hold released on one edge, lock, no loss_of_lock or no_band_fits |
+| ratio_write_locked | sequence | 16 to 12 while locked: gate closed within a cycle, divider held two cycles later, band still until then, n moves only under hold and at least 20 ns before its release, no loss_of_lock, lock again |
 | restart_locked | sequence | as for the RATIO write, with n kept at 12 |
-| reference_stop | sequence | loss_of_lock set and gate_en and lock low before the reference returns, loss_of_lock sticky, lock again afterwards |
+| reference_stop | sequence | the model's reference stopped for 400 ns at N = 12 and back 8 ns early: loss_of_lock set and gate_en and lock low before the reference returns, loss_of_lock sticky, lock again |
 | power_down_from_lock | sequence | loss_of_lock cleared by writing 1, pd rises 2.00 ± 0.05 reference cycles after gate_en falls, no loss_of_lock |
-| no_band_fits | no_band | every ring period 1.6 times the model's: no_band_fits and loss_of_lock set, the gate never opens, bypass asserts with `ref_on` running |
-| window_offset_lowest_gain | offset | both trip points moved 1.5 mV the same way, Kpd at the lowest of the model's three temperatures, 27 to 125 °C over 20 µs after lock: no reverse band step, lock held, no loss_of_lock |
+| no_band_fits | no_band | every ring period 1.6 times the model's: the search ends at code 0, no_band_fits and loss_of_lock set, the gate never opens, bypass asserts with `ref_on` running |
+| no_band_fits_fast | no_band_fast | every ring period 0.45 times the model's: as no_band_fits, with the search ending at code 63 |
+| window_narrowed_slow | narrow | ss parameters, both trip points moved 1.5 mV toward V_mid (the window_trip limit), Kpd at the lowest of the model's three temperatures, 27 to 125 °C over 20 µs after lock: no reverse band step, no more band steps than the model's table asks for between the band at lock and the band nearest 800 MHz at 125 °C plus two, lock held, no loss_of_lock |
+| search_reference_stop | search_gap | N = 12 at −40 °C, three starts, each with an 80 ns stop of the model's reference in the first trial (halfway through the gate, over its last edge, while its count returns): the watchdog fires by two cycles after the return, a trial whose gate the stop cut runs again on its band, six whole trials as in search_lock, lock, no no_band_fits |
 | closing_phase_slow | closing | ss parameters with the ring scaled so that code 0 runs 0.5% slow of 800 MHz at V_mid, N = 16, reference shifted by −18, −9, 0, 9 and 18 ns at each closing: the search ends at code 0, lock, no no_band_fits or loss_of_lock |
 
 The bench prints a line for every case, then `failures`, `cases` and `cpu_s`. A run that fails
@@ -179,20 +200,24 @@ fails all of its cases.
 
 ## Results
 
-Measured with the model's committed tt parameters (ss for the closing run), on a shared machine.
+Measured on this revision by `signoff sim signoff/aitra.toml logic` and `signoff sim
+signoff/aitra.toml reset`, with the model's committed tt parameters (ss for the closing and
+narrowed-window runs), on a machine shared with other runs.
 
 | figure | value |
 |---|---|
 | reset test, unknown outputs | 0 of 16 ports over 70 samples |
-| logic bench, failed cases | 0 of 13 |
+| logic bench, failed cases | 0 of 15 |
 | lock after enable, N = 13, tt | 13.0 µs |
 | lock after a RATIO write or restart while locked, N = 12 to 16, tt | 13.0 to 14.4 µs |
-| tracker steps in the window-offset ramp, reversals | 9, 0 |
-| logic bench CPU time (ngspice) | 150 to 206 s |
+| lock after a 400 ns reference stop that returns 8 ns early, N = 12 | 2.92 µs after the return |
+| lock after an 80 ns reference stop in the first trial, N = 12, −40 °C | 10.62 to 12.06 µs after the stop |
+| tracker steps in the narrowed-window ramp at ss, bound, reversals | 7, 10, 0 |
+| logic bench CPU time (ngspice), wall time with two runs at a time | 287 s, 3.0 min |
 
 With the 16-cycle blanking removed on a copy, the closing-phase case still passes, because the
 tracker waits for a gate in range and the loss rules act only on gate results. That case therefore
 does not test the blanking on its own.
 
 The fault `tests/faults/logic_search_compare.patch` makes the search keep a bit when the count is
-below 64.
+below 64. Applied to a copy of this revision, it failed 14 of the 15 cases.
