@@ -21,7 +21,6 @@ from aitra.waveform import MeasurementError, crossings
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
-WINDOW_NS = 1.30  # comparator half-window in detector time, a capacitor ratio times T_ref
 
 
 def bench(name):
@@ -101,6 +100,29 @@ def loop_gains(ring_table, detector):
     return figures
 
 
+def half_windows(detector, trip_half_mv, corner_temp):
+    """Half-window in mV and in detector time at each temperature.
+
+    The trips are measured at the corner's temperature with its window current. The window step is
+    that current on capacitors, so at the other temperatures the trips are scaled by the window
+    current there. Each is read in time through Kpd of vctrl - vmid at its own temperature.
+    """
+    if not trip_half_mv > 0:
+        raise MeasurementError(f"half-window of {trip_half_mv} mV from the trips")
+    reference = detector[f"iwin_{temp_key(corner_temp)}_ua"]
+    half_mv, figures = {}, {}
+    for temp in TEMPERATURES:
+        key = temp_key(temp)
+        iwin = detector[f"iwin_{key}_ua"]
+        if not (iwin > 0 and reference > 0):
+            raise MeasurementError(f"window current at {temp:g} C must be positive")
+        half_mv[temp] = trip_half_mv * iwin / reference
+        figures[f"window_half_{key}_ns"] = bench("window").window_half_ns(
+            half_mv[temp], detector[f"kpd_window_{key}_mv_per_ns"])
+    figures["window_half_ns"] = figures[f"window_half_{temp_key(corner_temp)}_ns"]
+    return half_mv, figures
+
+
 def blocks(session, figures):
     vmid = vmid_at(session)
     for temp, value in vmid.items():
@@ -109,7 +131,7 @@ def blocks(session, figures):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         detector_job = pool.submit(bench("detector").measure, session, vmid=vmid)
-        ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=WINDOW_NS * 17.0,
+        ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
         regulator_job = pool.submit(bench("regulator").measure, session)
         edges_job = pool.submit(bench("edges").measure, session)
@@ -119,22 +141,26 @@ def blocks(session, figures):
         edges = edges_job.result()
 
     figures.update(detector)
-    figures["window_half_nominal_mv"] = WINDOW_NS * detector["kpd_mv_per_ns"]
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
     figures.update({key: value for key, value in ring.items() if key != "table"})
     figures.update(loop_gains(ring["table"], detector))
     figures.update(regulator)
     figures.update(edges)
 
+    # the trips that the fit reads, from this run's window current
+    window = bench("window").measure(session, sample=True, iwin_ua=detector["iwin_ua"])
+    half_mv, half_ns = half_windows(detector, window["window_half_mv"], session.corner.temp)
+    figures.update(half_ns)
+    figures["osc_window_gap_pct"] = bench("ring").coverage_gap(ring["table"], half_mv)
+
     fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
     figures.update(bench("divider").measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, ring["table"], detector, regulator, vmid))
+    figures.update(model_figures(session, ring["table"], detector, regulator, vmid, window))
 
 
-def model_figures(session, table, detector, regulator, vmid):
+def model_figures(session, table, detector, regulator, vmid, window):
     """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
     fit = importlib.import_module("aitra.fit")
-    window = bench("window").measure(session, sample=True)  # the trips and hysteresis that the fit reads
     params = fit.parameters(table, detector, regulator, window)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["blocks bench"], path)
@@ -199,16 +225,16 @@ def corner_fit(session, table, vmid):
             else value for key, value in table.items()}
     detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
     regulator = bench("regulator").measure(session, load_check=False)
-    params = fit.parameters(same, detector, regulator, design_window(session))
+    params = fit.parameters(same, detector, regulator, design_window(session, detector["iwin_ua"]))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
     return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"]}
 
 
-def design_window(session):
-    """The comparators' design trips in the form of the window bench's figures, from its capacitors."""
+def design_window(session, iwin_ua):
+    """The comparators' design trips in the form of the window bench's figures, from this run's window
+    current and the corner's capacitors."""
     window = bench("window")
-    iwin_ua, _ = window.PUMP[session.corner.name]
     nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
     return {"window_hi_mv": nominal, "window_lo_mv": -nominal, "hysteresis_mv": 0.0}
 

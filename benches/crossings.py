@@ -75,8 +75,9 @@ def window_centre(session, context):
 def detector_gain(session, context):
     import detector
 
-    vmid = context["vmid"]
-    kpd = detector.kpd_step(session, "crossing_kpd", session.corner.temp, vmid, vmid)
+    vmid, temp = context["vmid"], session.corner.temp
+    _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
+    kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, detector.window_hold(session, iwin * 1e6))
     return [at_least("chargepump", "Kpd at V_mid (mV/ns)", kpd, KPD_FLOOR)]
 
 
@@ -114,7 +115,7 @@ def regulator_start(session, context):
 def window_trip(session, context):
     import window
 
-    iwin_ua, _ = window.PUMP[session.corner.process]
+    iwin_ua = window.window_current(session, context.get("vmid"))
     cw, cu = window.capacitors(session)
     nominal = window.nominal_window_mv(iwin_ua, cw, cu)
     bands, _ = window.trip_search(session, iwin_ua, nominal)
@@ -151,7 +152,7 @@ CHECKS = (
     ("Kpd", detector_gain, ["refbuf", "pfd", "chargepump", "sampfilt", "wincomp"]),
     ("ring ends", ring_ends, ["regulator", "vco", "levelshift", "outbuf"]),
     ("regulator start", regulator_start, ["regulator", "vco"]),
-    ("window trip", window_trip, ["wincomp"]),
+    ("window trip", window_trip, ["chargepump", "wincomp"]),
     ("divider", divider_counts, ["levelshift", "divider"]),
     ("output buffer", output_buffer, ["outbuf"]),
 )

@@ -12,7 +12,7 @@ DECKS = Path(__file__).resolve().parent
 TEMPERATURES = (-40.0, 27.0, 125.0)
 PERIOD = 20e-9
 SOURCE_DELAY = 1e-9
-SAMPLE_AFTER_EDGE = 18e-9  # vctrl is still here, after the slave and before the next reset
+SAMPLE_AFTER_EDGE = 9.5e-9  # the compare phase of the next cycle, where the window block's kicks have died out
 SETTLE_CYCLES = 24
 TRANSFER_ERRORS = (0.0, -2e-9, -1e-9, 0.0, 1e-9, 2e-9)  # settling segment first
 
@@ -202,56 +202,89 @@ def run_currents(session, temp, vreg, vmid):
     return icp_up, icp_down, iwin
 
 
-def run_transfer(session, name, temp, vreg, vmid, errors, cycles, step):
-    """vctrl once a cycle under a settling segment and five segments of constant time error,
-    with the filter's phases."""
+def window_hold(session, iwin_ua):
+    """Starting level and share capacitance of the bench's hold on w2, from the design window at
+    this window current and the corner's capacitors."""
+    import window
+
+    nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
+    level, share = window.hold_start(iwin_ua, nominal)
+    return {"hold_level": level, "share_cap": share}
+
+
+def check_window_started(t, vmid, na, w2, hold_level, start, stop):
+    """Fail unless the window block's bias core, its V_mid buffer and its window reference run."""
+    core = cycle_average(t, na, start, stop)
+    if not 0.3 < core < 1.2:
+        raise MeasurementError(f"window bias core at {core:.3f} V, not started")
+    level = cycle_average(t, vmid, start, stop)
+    if not 1.0 < level < 1.7:
+        raise MeasurementError(f"vmid at {level:.3f} V, the buffer did not start")
+    held = cycle_average(t, w2, start, stop)
+    if not 0.5 * hold_level < held < 1.5 * hold_level:
+        raise MeasurementError(f"w2 at {held * 1e3:.1f} mV against a hold of {hold_level * 1e3:.1f} mV")
+
+
+def run_transfer(session, name, temp, vreg, hold, errors, cycles, step):
+    """vctrl and vmid once a cycle under a settling segment and five segments of constant time
+    error, with the filter's phases."""
     settle = SETTLE_CYCLES
     values = {f"e{k}": error for k, error in enumerate(errors)}
-    body = deck_body("detector_transfer", vreg=vreg, vmid=vmid, period=PERIOD,
-                     settle=settle, cycles=cycles, maxstep=step, **values)
+    body = deck_body("detector_transfer", vreg=vreg, period=PERIOD, settle=settle, cycles=cycles,
+                     maxstep=step, **hold, **values)
     count = settle + 5 * cycles
-    stop = (count + 0.5) * PERIOD
-    t, (ref, vctrl, master, reset, _, _, follower, diode, charge) = waveforms(
-        session, name, "detector_transfer", body, 9, stop, temp)
+    stop = (count + 1) * PERIOD
+    t, (ref, vctrl, master, reset, _, _, follower, diode, charge, vmid, w2, na) = waveforms(
+        session, name, "detector_transfer", body, 12, stop, temp)
     level = session.corner.vdd / 2
-    check_started(t, follower, diode, charge, session.corner.vdd, vreg,
-                  SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    idle = (SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
+    check_started(t, follower, diode, charge, session.corner.vdd, vreg, *idle)
+    check_window_started(t, vmid, na, w2, hold["hold_level"], *idle)
     after = SOURCE_DELAY + 3 * PERIOD
     phases = {"master": phase_window(t, ref, master, level, after),
               "reset": phase_window(t, ref, reset, level, after)}
     samples = settled_samples(t, ref, vctrl, count, level)
+    centre = settled_samples(t, ref, vmid, count, level)
     ends = settle - 1 + cycles * np.arange(6)
-    return samples, ends, phases
+    return samples, centre, ends, phases
 
 
-def transfer_figures(session, temp, vreg, vmid):
-    """Kpd from a line through five settled errors, with offset, memory and phase edges."""
-    samples, ends, phases = run_transfer(
-        session, f"detector_transfer_{temp_key(temp)}", temp, vreg, vmid, TRANSFER_ERRORS, 8, 50e-12)
+def transfer_figures(session, temp, vreg, hold):
+    """Kpd from a line through five settled errors, with offset, memory and phase edges.
+
+    kpd is the slope of vctrl, which the regulator follows, and kpd_window that of vctrl - vmid,
+    which the comparators see."""
+    samples, centre, ends, phases = run_transfer(
+        session, f"detector_transfer_{temp_key(temp)}", temp, vreg, hold, TRANSFER_ERRORS, 8, 50e-12)
     points = np.asarray(TRANSFER_ERRORS)
     settled = samples[ends]
     slope, _, linearity = line_fit(points, settled)
-    figures = {"kpd": slope * 1e-6, "linearity": linearity}
-    figures["offset"] = float(np.mean(settled[points == 0.0]) - vmid) * 1e3
+    window_slope, _, _ = line_fit(points, settled - centre[ends])
+    figures = {"kpd": slope * 1e-6, "kpd_window": window_slope * 1e-6, "linearity": linearity}
+    figures["offset"] = float(np.mean((settled - centre[ends])[points == 0.0])) * 1e3
     steps = [samples[ends[k]:ends[k + 1] + 1] for k in range(5) if abs(points[k + 1] - points[k]) >= 1e-9]
     figures["memory"] = settling_memory(steps)
     figures.update(phases)
     return figures
 
 
-def kpd_step(session, name, temp, vreg, vmid):
-    """Kpd from one step of the time error from -1 ns to +1 ns, in mV/ns."""
+def kpd_step(session, name, temp, vreg, hold):
+    """Kpd of vctrl and of vctrl - vmid from one step of the time error from -1 ns to +1 ns, in mV/ns."""
     errors = (-1e-9,) + (1e-9,) * 5
-    samples, ends, _ = run_transfer(session, name, temp, vreg, vmid, errors, 2, 200e-12)
-    return float(samples[ends[-1]] - samples[ends[0]]) / 2e-9 * 1e-6
+    samples, centre, ends, _ = run_transfer(session, name, temp, vreg, hold, errors, 2, 200e-12)
+    first, last = ends[0], ends[-1]
+    kpd = float(samples[last] - samples[first]) / 2e-9 * 1e-6
+    kpd_window = float((samples[last] - centre[last]) - (samples[first] - centre[first])) / 2e-9 * 1e-6
+    return kpd, kpd_window
 
 
-def settled_samples(t, ref, vctrl, count, level):
-    """vctrl once a cycle, SAMPLE_AFTER_EDGE after each ref rising edge."""
+def settled_samples(t, ref, wave, count, level):
+    """A waveform once a cycle, after each of count cycles' slave update: SAMPLE_AFTER_EDGE after the
+    next rising ref edge."""
     rises = crossings(t, ref, level, "rise")
-    if rises.size < count:
+    if rises.size < count + 1:
         raise MeasurementError(f"{rises.size} ref edges for {count} cycles")
-    return sample_at(t, vctrl, rises[:count] + SAMPLE_AFTER_EDGE)
+    return sample_at(t, wave, rises[1:count + 1] + SAMPLE_AFTER_EDGE)
 
 
 def run_power_down(session, temp, vreg, vmid):
@@ -313,17 +346,24 @@ def measure(session, vmid, vreg=None, fit_only=False):
         raise SimulationError(f"corner temperature {corner_temp} °C has no V_mid")
     figures = {}
 
+    holds = {}
+
     for temp in TEMPERATURES:
         if fit_only and temp != corner_temp:
             continue
         icp_up, icp_down, iwin = run_currents(session, temp, vreg[temp], vmid[temp])
         key = temp_key(temp)
         figures[f"icp_{key}_ua"] = (icp_up + icp_down) / 2 * 1e6
+        figures[f"iwin_{key}_ua"] = iwin * 1e6
+        holds[temp] = window_hold(session, iwin * 1e6)
         if temp != corner_temp:
-            figures[f"kpd_{key}_mv_per_ns"] = kpd_step(session, f"detector_kpd_{key}", temp, vreg[temp], vmid[temp])
+            kpd, kpd_window = kpd_step(session, f"detector_kpd_{key}", temp, vreg[temp], holds[temp])
+            figures[f"kpd_{key}_mv_per_ns"] = kpd
+            figures[f"kpd_window_{key}_mv_per_ns"] = kpd_window
             continue
-        transfer = transfer_figures(session, temp, vreg[temp], vmid[temp])
+        transfer = transfer_figures(session, temp, vreg[temp], holds[temp])
         figures[f"kpd_{key}_mv_per_ns"] = transfer["kpd"]
+        figures[f"kpd_window_{key}_mv_per_ns"] = transfer["kpd_window"]
         figures["icp_up_ua"] = icp_up * 1e6
         figures["icp_down_ua"] = icp_down * 1e6
         figures["icp_ua"] = (icp_up + icp_down) / 2 * 1e6
@@ -331,6 +371,7 @@ def measure(session, vmid, vreg=None, fit_only=False):
         figures["iwin_ua"] = iwin * 1e6
         figures["iwin_ratio"] = iwin / ((icp_up + icp_down) / 2)
         figures["kpd_mv_per_ns"] = transfer["kpd"]
+        figures["kpd_window_mv_per_ns"] = transfer["kpd_window"]
         figures["kpd_linearity_pct"] = transfer["linearity"]
         figures["filter_offset_mv"] = transfer["offset"]
         figures["filter_memory"] = transfer["memory"]
@@ -341,8 +382,8 @@ def measure(session, vmid, vreg=None, fit_only=False):
             {temp: figures[f"kpd_{temp_key(temp)}_mv_per_ns"] for temp in TEMPERATURES})
         for level in (1.3, 1.5):
             tag = f"{level:.1f}".replace(".", "v")
-            figures[f"kpd_mv_per_ns_vreg_{tag}"] = kpd_step(
-                session, f"detector_kpd_{tag}", corner_temp, level, vmid[corner_temp])
+            figures[f"kpd_mv_per_ns_vreg_{tag}"], _ = kpd_step(
+                session, f"detector_kpd_{tag}", corner_temp, level, holds[corner_temp])
         figures["vmid_preset_move_mv"] = run_preset(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e3
         figures["pd_current_ua"] = run_power_down(session, corner_temp, vreg[corner_temp], vmid[corner_temp]) * 1e6
 

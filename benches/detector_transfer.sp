@@ -1,7 +1,6 @@
 * aitra detector transfer
 
 .param vreg=1.42
-.param vmid=1.42
 .param period=20n
 .param ramp=3n
 .param overlap=0.2n
@@ -9,13 +8,17 @@
 .param settle=12
 .param cycles=6
 .param maxstep=50p
+.param servo_start=13
+.param release=20
+.param hold_level=83m
+.param share_cap=0.663p
 .param e0=0
 .param e1=-2n
 .param e2=-1n
 .param e3=0
 .param e4=1n
 .param e5=2n
-.param stop={(settle+5*cycles+0.5)*period}
+.param stop={(settle+5*cycles+1)*period}
 
 .include header.spice
 .include cells.spice
@@ -24,8 +27,6 @@
 VDD vdd 0 PWL(0 0 {ramp} {vdd})
 VSS vss 0 0
 VREG vreg 0 {vreg}
-VMID vmidsource 0 {vmid}
-RMID vmidsource vmid 100 ; the reset draws about Cp times the vp step from vmid each cycle
 VPD pd 0 0
 VPRESET preset 0 PWL(0 {vdd} {1n+2*period+15n-50p} {vdd} {1n+2*period+15n} 0)
 
@@ -68,13 +69,32 @@ XD2n dn dnmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
 XSF vdd vss pd preset ref vmid vp vctrl sampfilt
 
-* window comparator diode on iwin
-XMwin iwin iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* WINDOW COMPARATORS
+* The window block makes vmid, takes the pump's window current and loads vctrl, as in the loop.
+XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
+CHI hi vss 5f
+CLO lo vss 5f
+Cwvctrl vctrl vss 10f
+Cwvmid vmid vss 10f
+Cwiwin iwin vss 5f
 
-* regulator and comparator inputs on vctrl
+* WINDOW HOLD START
+* w2 charges from empty over about 13 cycles once the window current is up, and the comparators'
+* kick on vctrl follows it. A servo as in the window trip deck holds w2 where the reset at 11 ns
+* would move no charge, then lets it go before the first error segment.
+VHOLD hold 0 PULSE(0 1 {1n+11n} 100p 100p 300p {period})
+VHOLDON holdon 0 PWL(0 1 {1n+release*period+12n} 1 {1n+release*period+12.1n} 0)
+BSERVOON servoon 0 V=u(time-{1n+servo_start*period+10n})*u(sin({pi/period}*(time-{1n+servo_start*period+5n})))
+BHOLD xwin.w2 0 I=v(hold)*v(holdon)*(v(xwin.w2)-{hold_level}-v(held))*100m
+BSERVO 0 servosum I=v(hold)*v(holdon)*v(servoon)*(v(xwin.w2)-{hold_level}-v(held))*100m
+CSERVO servosum 0 {share_cap}
+RSERVO servosum 0 1T
+BHELD 0 held I=(v(servosum)-v(held))*(1-v(hold))*1m
+CHELD held 0 1p
+RHELD held 0 1T
+
+* regulator input on vctrl
 XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhi vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlo vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .options method=trap
 .tran 10p {stop} 0 {maxstep} uic
@@ -82,6 +102,6 @@ XMlo vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 set num_threads=1
 set numdgt=12
 run
-wrdata detector_transfer.txt v(ref) v(vctrl) v(xsf.masteron) v(xsf.reseton) v(up) v(dn) v(xcp.source) v(xcp.drain) v(xcp.charge)
+wrdata detector_transfer.txt v(ref) v(vctrl) v(xsf.masteron) v(xsf.reseton) v(up) v(dn) v(xcp.source) v(xcp.drain) v(xcp.charge) v(vmid) v(xwin.w2) v(xwin.na)
 .endc
 .end

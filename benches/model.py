@@ -340,7 +340,8 @@ def measure_blocks(session):
     measured["detector"] = importlib.import_module("detector").measure(session, vmid=vmid)
     measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
     measured["regulator"] = importlib.import_module("regulator").measure(session, load_check=False)
-    measured["window"] = importlib.import_module("window").measure(session, sample=True)  # trips and hysteresis
+    measured["window"] = importlib.import_module("window").measure(  # trips and hysteresis
+        session, sample=True, iwin_ua=measured["detector"]["iwin_ua"])
     return measured
 
 

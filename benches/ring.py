@@ -94,11 +94,7 @@ def band_figures(rows, window_v, span=SPAN):
         raise ValueError("no band lies near 600 to 800 MHz at V_mid")
     steps_in_use = steps[near[:-1] | near[1:]]
 
-    up = np.log(high / mid) / span
-    down = np.log(mid / low) / span
-    gap = window_gap(mid * np.exp(-down * window_v), mid * np.exp(up * window_v))
-
-    return {
+    result = {
         "fmin": float(np.min(low)),
         "fmax": float(np.max(high)),
         "step": float(np.max(steps)),
@@ -108,18 +104,25 @@ def band_figures(rows, window_v, span=SPAN):
         "tune": float(np.min((high - low) / mid * 100.0)),
         "overlap": float(np.min(overlap)),
         "reversals": reversals,
-        "gap": float(gap / 700.0 * 100.0),
         "kv_max": float(np.max(kv[near])),
         "kv_min": float(np.min(kv[near])),
         "range": float(mid[0] / mid[-1]),
     }
+    if window_v is not None:
+        up = np.log(high / mid) / span
+        down = np.log(mid / low) / span
+        gap = window_gap(mid * np.exp(-down * window_v), mid * np.exp(up * window_v))
+        result["gap"] = float(gap / 700.0 * 100.0)
+    return result
 
 
 def per_temperature(table, window_mv=13.0, span=SPAN):
-    """Band figures at each temperature; table maps temperature to codes x 3 voltages in MHz."""
-    if not window_mv > 0 or not span > window_mv / 1000.0:
+    """Band figures at each temperature; table maps temperature to codes x 3 voltages in MHz. Without a
+    window (None) the coverage gap is left out."""
+    if window_mv is not None and (not window_mv > 0 or not span > window_mv / 1000.0):
         raise ValueError("window must be positive and inside the control span")
-    return {temp: band_figures(rows, window_mv / 1000.0, span) for temp, rows in _checked_table(table).items()}
+    window_v = None if window_mv is None else window_mv / 1000.0
+    return {temp: band_figures(rows, window_v, span) for temp, rows in _checked_table(table).items()}
 
 
 def figures(table, window_mv=13.0, span=SPAN):
@@ -129,14 +132,13 @@ def figures(table, window_mv=13.0, span=SPAN):
     def worst(key, pick):
         return pick(item[key] for item in each)
 
-    return {
+    result = {
         "osc_fmin_mhz": worst("fmin", max),
         "osc_fmax_mhz": worst("fmax", min),
         "osc_step_max_pct": worst("step", max),
         "osc_tune_min_pct": worst("tune", min),
         "osc_overlap_min_steps": worst("overlap", min),
         "osc_reversals": float(worst("reversals", max)),
-        "osc_window_gap_pct": worst("gap", max),
         "kv_max_per_v": worst("kv_max", max),
         "kv_min_per_v": worst("kv_min", min),
         "osc_range_ratio": worst("range", min),
@@ -144,6 +146,22 @@ def figures(table, window_mv=13.0, span=SPAN):
         "osc_code0_vmid_min_mhz": worst("code0", min),
         "osc_code63_vmid_max_mhz": worst("code63", max),
     }
+    if window_mv is not None:
+        result["osc_window_gap_pct"] = worst("gap", max)
+    return result
+
+
+def coverage_gap(table, window_mv):
+    """Worst window coverage gap (%) over the table's temperatures, each with its own half-window
+    in mV, from a frequency table as measure returns it."""
+    worst = 0.0
+    for temp, per_level in table["freq_hz"].items():
+        if temp not in window_mv or not window_mv[temp] > 0:
+            raise ValueError(f"no positive half-window at {temp:g} C")
+        rows = np.column_stack([per_level[label] for label in LEVELS]) / 1e6
+        rows = _checked_table({temp: rows})[temp]
+        worst = max(worst, band_figures(rows, window_mv[temp] / 1000.0)["gap"])
+    return worst
 
 
 # BENCH DECK

@@ -23,10 +23,6 @@ MIRROR_RATIO = 0.25  # iwin to the window source
 STEP_RATIO = 0.25  # C_off / C_in
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# The charge pump at each corner's own temperature, from the detector bench: iwin (uA) and Kpd
-# (mV/ns). The window in detector time is the nominal window over Kpd.
-PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
-
 # TRIP SEARCH
 SETTLE_CYCLES = 12  # the tracker's last five decisions see w2 at its servo level
 SERVO_CYCLE = 13  # window current within 1% at ss, 0.2% at tt
@@ -231,18 +227,31 @@ def bias(session, iwin_ua, temp=None):
     return figures
 
 
-def measure(session, sample=False):
+def window_current(session, vmid=None):
+    """The charge pump's window current at the corner's temperature, with vreg and vp at V_mid, in uA."""
+    import aitra_bench
+    import detector
+
+    temp = session.corner.temp
+    if vmid is None:
+        vmid = aitra_bench.vmid_at(session, (temp,))[temp]
+    _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
+    if not iwin > 0:
+        raise MeasurementError(f"window current {iwin * 1e6:.3f} uA from the charge pump")
+    return iwin * 1e6
+
+
+def measure(session, sample=False, iwin_ua=None):
+    """Trips, hysteresis and dither with the window current given, or else measured from the charge pump."""
     corner = session.corner
-    if corner.name not in PUMP:
-        raise MeasurementError(f"no charge-pump figures for corner {corner.name}")
-    iwin_ua, kpd = PUMP[corner.name]
+    if iwin_ua is None:
+        iwin_ua = window_current(session)
     cw, cu = capacitors(session)
     nominal = nominal_window_mv(iwin_ua, cw, cu)
 
     bands, vmid = trip_search(session, iwin_ua, nominal)
     figures = window_figures(*bands, nominal)
     figures["window_nominal_mv"] = nominal
-    figures["window_half_ns"] = window_half_ns(nominal, kpd)
     figures["iwin_ua"] = iwin_ua
     figures["vmid_v"] = vmid
     if sample:
@@ -264,7 +273,7 @@ if __name__ == "__main__":
     seed = os.environ.get("SIGNOFF_SEED") or os.environ.get("AITRA_SEED") or ""
     folder = f"{corner.name}_{seed}" if seed else corner.name
     session = Session(workdir=Path(__file__).resolve().parent.parent / "build" / "window" / folder,
-                      corner=corner, cells=["wincomp"])
+                      corner=corner, cells=["chargepump", "wincomp"])
     if "SIGNOFF_DIR" not in os.environ and seed:
         mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
     for name, value in measure(session, sample=bool(seed)).items():

@@ -3,9 +3,10 @@ import pytest
 
 from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
-from benches.detector import (PERIOD, SOURCE_DELAY, check_started, cycle_average, deck_body,
-                              line_fit, lowest_over_temperature, measure, mismatch_pct, phase_window,
-                              preset_move, sample_at, settling_memory, temp_key)
+from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SOURCE_DELAY, check_started, check_window_started,
+                              cycle_average, deck_body, line_fit, lowest_over_temperature, measure,
+                              mismatch_pct, phase_window, preset_move, sample_at, settled_samples,
+                              settling_memory, temp_key)
 
 
 def square(stop, period, high_from, high_to, points=200001):
@@ -133,7 +134,7 @@ def test_deck_body_replaces_defaults_and_drops_includes():
     body = deck_body("detector_transfer", vreg=1.3, e1=-1.5e-9)
     assert ".param vreg=1.3" in body.splitlines()
     assert ".param e1=-1.5e-09" in body.splitlines()
-    assert ".param vmid=1.42" in body.splitlines()
+    assert ".param hold_level=83m" in body.splitlines()
     assert ".include" not in body and not body.rstrip().endswith(".end")
 
 
@@ -165,6 +166,40 @@ def test_check_started_fails_a_dead_bias(source, drain, charge_period):
     t, follower, diode, charge = started_waveforms(source, drain, charge_period)
     with pytest.raises(MeasurementError):
         check_started(t, follower, diode, charge, 1.8, 1.42, 40e-9, 180e-9)
+
+
+def test_settled_samples_read_the_next_compare_phase():
+    # each cycle's update lands at 12 ns and a kick follows at 15 ns; the sample sees only the update
+    t, ref = square(6 * PERIOD, PERIOD, SOURCE_DELAY, SOURCE_DELAY + PERIOD / 2)
+    cycle, phase = np.divmod(t - SOURCE_DELAY, PERIOD)
+    vctrl = 1.4 + 1e-3 * (cycle + (phase >= 12e-9)) + 5e-3 * ((phase >= 15e-9) & (phase < 18e-9))
+    samples = settled_samples(t, ref, vctrl, 4, 0.9)
+    assert SAMPLE_AFTER_EDGE < PERIOD / 2
+    assert samples == pytest.approx(1.4 + 1e-3 * np.arange(1, 5), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        settled_samples(t, ref, vctrl, 6, 0.9)
+
+
+def window_start_waveforms(na=0.75, vmid=1.42, w2=0.083):
+    t = np.linspace(0.0, 200e-9, 2001)
+    return t, np.full_like(t, vmid), np.full_like(t, na), np.full_like(t, w2)
+
+
+def test_check_window_started_passes_a_running_window_block():
+    t, vmid, na, w2 = window_start_waveforms()
+    check_window_started(t, vmid, na, w2, 0.083, 40e-9, 180e-9)
+
+
+@pytest.mark.parametrize("na, vmid, w2", [
+    (0.0, 1.42, 0.083),   # bias core off
+    (0.75, 0.0, 0.083),   # buffer dead
+    (0.75, 1.8, 0.083),   # buffer at the rail
+    (0.75, 1.42, 0.0),    # window reference empty
+])
+def test_check_window_started_fails_a_dead_window_block(na, vmid, w2):
+    t, vmid_wave, na_wave, w2_wave = window_start_waveforms(na, vmid, w2)
+    with pytest.raises(MeasurementError):
+        check_window_started(t, vmid_wave, na_wave, w2_wave, 0.083, 40e-9, 180e-9)
 
 
 def test_temperature_keys():

@@ -3,8 +3,8 @@ import pytest
 
 from aitra.sim import SimulationError
 from aitra.waveform import MeasurementError
-from benches.ring import (centre_at, code_levels, deck_text, figures, per_temperature, ring_run,
-                          switch_hit, window_gap)
+from benches.ring import (LEVELS, centre_at, code_levels, coverage_gap, deck_text, figures, per_temperature,
+                          ring_run, switch_hit, window_gap)
 
 VOLTAGES = np.array([-0.1, 0.0, 0.1])
 
@@ -238,3 +238,35 @@ def test_switch_deck_parameters():
         deck_text("ring_switch", supply=1.8)
     with pytest.raises(SimulationError):
         deck_text("ring_missing")
+
+
+def stored_table(rows_by_temp):
+    """A frequency table as the ring bench stores it, in Hz by level."""
+    return {"freq_hz": {temp: {label: (rows[:, index] * 1e6).tolist() for index, label in enumerate(LEVELS)}
+                        for temp, rows in rows_by_temp.items()}}
+
+
+def test_coverage_gap_takes_each_temperature_its_own_window():
+    sparse = stepped_table(middle_step=0.04)
+    dense = ideal_table()
+    table = stored_table({-40.0: dense, 27.0: sparse})
+    narrow = figures({27.0: sparse}, window_mv=5.0)["osc_window_gap_pct"]
+    wide = figures({27.0: sparse}, window_mv=10.0)["osc_window_gap_pct"]
+    assert narrow > wide > 0
+    assert coverage_gap(table, {-40.0: 10.0, 27.0: 5.0}) == pytest.approx(narrow, rel=1e-9)
+    assert coverage_gap(table, {-40.0: 5.0, 27.0: 10.0}) == pytest.approx(wide, rel=1e-9)
+    assert coverage_gap(table, {-40.0: 5.0, 27.0: 20.0}) < wide
+
+
+def test_coverage_gap_needs_a_window_at_every_temperature():
+    table = stored_table({-40.0: ideal_table(), 27.0: ideal_table()})
+    with pytest.raises(ValueError):
+        coverage_gap(table, {27.0: 10.0})
+    with pytest.raises(ValueError):
+        coverage_gap(table, {-40.0: 0.0, 27.0: 10.0})
+
+
+def test_figures_without_a_window_leave_the_gap_out():
+    result = figures({27.0: ideal_table()}, window_mv=None)
+    assert "osc_window_gap_pct" not in result
+    assert result["kv_max_per_v"] == pytest.approx(1.0, rel=1e-6)
