@@ -20,11 +20,11 @@ VPD pd 0 0
 VPRESET preset 0 PWL(0 0 {ramp} {vdd})
 
 * V_MID BUFFER
-* A source behind 1 kohm and 3.6 pF stands in for the window block's V_mid buffer, whose output
+* A source behind 1 kohm and 10.8 pF stands in for the window block's V_mid buffer, whose output
 * resistance is held under 1 kohm. With the whole window block the run took up to four times as long.
 VMID vmidsource 0 {vmid}
 RMID vmidsource vmid 1k
-CMID vmid vss 3.6p
+CMID vmid vss 10.8p
 
 * REFERENCE
 VREF refsource 0 PULSE(0 {vdd} 1n 200p 200p {period/2-200p} {period})

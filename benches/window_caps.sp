@@ -1,6 +1,6 @@
 * aitra window capacitors
 
-.param window_side=17.8
+.param window_side=17.9
 .param unit_side=2
 
 .include header.spice

@@ -162,12 +162,15 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
 * phase error. The buffer's output resistance times C_P times f_ref scales the loop gain down, so
 * it is kept under 1 kohm (11%). It also sinks the charge-pump current while the filter is preset.
+* What the buffer has not returned when the reset ends stays on vp and raises Kpd. That share
+* follows the buffer's speed over process and temperature, while the window does not, so C_M
+* keeps the reset's step on vmid small.
 XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 ; about 220 uA, a mirror of the bias core that pd turns off with it
 XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
 XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 0.25 V across at 1.71 V
 XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.6 pF, dominant pole and reset reservoir
+XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; 10.8 pF, dominant pole and reset reservoir
 
 * WINDOW CURRENT
 * The mirror ratio scales the window, so the quarter is taken at the PMOS side from four units
@@ -181,7 +184,7 @@ XWOFFN iwin pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WINDOW STEP
-* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 89 mV, taken on C_off as a quarter of it. Every
+* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 88 mV, taken on C_off as a quarter of it. Every
 * C_off rests on vss during the auto-zero, since a step node that ramps while the chain is
 * released reads as signal. C_w is emptied only while the strobe is high, right after the
 * decision, and rejoins w2 when the auto-zero starts, so no switch moves w2 in the compare phase.
@@ -193,7 +196,7 @@ XSHN d5 cmp sharen vdd vss wincomp_nor
 XSH sharen share vdd vss wincomp_inv
 XS2A s2 w2 share sharen vdd vss wincomp_tg
 XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
-XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 ; Cw + 2 Coff = 0.663 pF, a 22.2 mV window or 1.30 ns at 17.1 mV/ns
+XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; Cw + 2 Coff = 0.670 pF, a 21.9 mV design window
 XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS

@@ -592,3 +592,28 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   move. The output buffer's rates side by side cut the planted faults' phase from 6.1 to 4.2
   minutes. The ss hi trip read 1.77 ns with the hit in that run.
 
+
+## Half-window in detector time
+
+- With the window block on the detector's transfer deck (its V_mid buffer makes vmid and its chains
+  load vctrl), vctrl is no longer still after the slave phase: the chains kick it by several
+  millivolts from 11 ns to 3 ns of the next cycle. The deck now reads vctrl and vmid at 9.5 ns of
+  the next cycle, in the comparators' compare phase, where both are flat.
+- Measured that way with C_M at 3.6 pF, the half-window (design window from the measured iwin and
+  capacitors over Kpd of vctrl - vmid) read 1.22, 1.26 and 1.25 ns at tt, 1.11, 1.16 and 1.22 ns
+  at ss and 1.28, 1.28 and 1.28 ns at ff, at -40, 27 and 125 °C (detector runs by hand, 2026-12-21).
+  Kpd per µA of Icp rose 9.4% from 125 to -40 °C at ss, while the same deck with vmid held through
+  10 Ω moved 3.4% and the ideal-vmid deck of the sign-off run none.
+- Cause: each reset returns C_P times vp - vmid into vmid. What the buffer has not returned when
+  the reset ends (about a fifth at ss) stays on vp and adds to the next cycle, so Kpd rises by about
+  a quarter over a stiff vmid. That share follows the buffer's recovery against the reset's length,
+  which moves with process and temperature, while the window is a current on capacitors.
+- The buffer's PMOS loads three times wider changed Kpd per µA at ss and -40 °C by 0.15% and moved
+  vmid by 2.5 mV. Taken back.
+- C_M raised from 3.6 to 10.8 pF makes the reset's step on vmid a third as large. Kpd per µA then
+  moved 4.9% between -40 and 125 °C at ss, Kpd fell by 2 to 7%, and the filter offset moved to
+  -0.14, +0.08 and -0.34 mV at tt, ss and ff (from -0.48, -0.12 and -0.67 mV with the window block
+  and 3.6 pF). Kept, with C_w at 17.9 µm to centre the window.
+- The trip deck without mismatch reads the trips 3.6% inside the design window at tt, 3.3% outside
+  at ss and 4.6% inside at ff (the same at tt with either C_M). That spread partly cancels the pump's,
+  because the half-window is taken from the measured trips.
