@@ -81,7 +81,8 @@ they are given.
 | figure | source |
 |---|---|
 | band range, steps, tuning, overlap, window coverage | schematic, ring sweep of bench blocks at -40, 27 and 125 °C |
-| Kpd, pump match, filter offset and phase edges, V_mid move while preset | schematic, detector bench |
+| Kpd, pump match, filter offset and phase edges, V_mid move while preset | schematic, detector bench, with the window block making vmid and loading vctrl in the transfer run |
+| half-window in detector time | schematic, the window bench's trips with the pump's measured window current over the detector's Kpd of vctrl - vmid (bench blocks) |
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
 | lock, static phase, spur, power, step agreement | schematic, loop bench in the two-run form (settling run with a fitted behavioural ring, then a transistor run) |
