@@ -344,9 +344,7 @@ def measure(session, vmid, vreg=None, fit_only=False):
     corner_temp = session.corner.temp
     if corner_temp not in vmid:
         raise SimulationError(f"corner temperature {corner_temp} °C has no V_mid")
-    figures = {}
-
-    holds = {}
+    figures, holds = {}, {}
 
     for temp in TEMPERATURES:
         if fit_only and temp != corner_temp:
