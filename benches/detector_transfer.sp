@@ -5,7 +5,7 @@
 .param ramp=3n
 .param overlap=0.2n
 .param edge={1n+0.2n}
-.param settle=12
+.param settle=24
 .param cycles=6
 .param maxstep=50p
 .param servo_start=13

@@ -264,3 +264,13 @@ class NoSimulation:
 def test_measure_needs_vmid_at_every_temperature(vmid):
     with pytest.raises(SimulationError):
         measure(NoSimulation(), vmid)
+
+
+def test_transfer_deck_lets_w2_go_before_the_errors():
+    body = deck_body("detector_transfer", settle=24)
+    values = {}
+    for line in body.splitlines():
+        name, _, value = line.partition("=")
+        if name in (".param servo_start", ".param release", ".param settle"):
+            values[name.split()[1]] = float(value)
+    assert values["servo_start"] < values["release"] < values["settle"] - 1
