@@ -3,7 +3,7 @@ import pytest
 
 from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
-from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SOURCE_DELAY, check_started, check_window_started,
+from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, check_started, check_window_started,
                               cycle_average, deck_body, line_fit, lowest_over_temperature, measure,
                               mismatch_pct, phase_window, preset_move, sample_at, settled_samples,
                               settling_memory, temp_key)
@@ -267,7 +267,7 @@ def test_measure_needs_vmid_at_every_temperature(vmid):
 
 
 def test_transfer_deck_lets_w2_go_before_the_errors():
-    body = deck_body("detector_transfer", settle=24)
+    body = deck_body("detector_transfer", settle=SETTLE_CYCLES)
     values = {}
     for line in body.splitlines():
         name, _, value = line.partition("=")
