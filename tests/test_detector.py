@@ -3,10 +3,10 @@ import pytest
 
 from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
-from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, check_started, check_window_started,
-                              cycle_average, deck_body, line_fit, lowest_over_temperature, measure,
-                              mismatch_pct, phase_window, preset_move, sample_at, settled_samples,
-                              settling_memory, temp_key)
+from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, check_started,
+                              check_window_started, cycle_average, deck_body, line_fit,
+                              lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
+                              sample_at, settled_samples, settling_memory, temp_key)
 
 
 def square(stop, period, high_from, high_to, points=200001):
