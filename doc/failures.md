@@ -599,11 +599,16 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
   load vctrl), vctrl is no longer still after the slave phase: the chains kick it by several
   millivolts from 11 ns to 3 ns of the next cycle. The deck now reads vctrl and vmid at 9.5 ns of
   the next cycle, in the comparators' compare phase, where both are flat.
-- Measured that way with C_M at 3.6 pF, the half-window (design window from the measured iwin and
-  capacitors over Kpd of vctrl - vmid) read 1.22, 1.26 and 1.25 ns at tt, 1.11, 1.16 and 1.22 ns
-  at ss and 1.28, 1.28 and 1.28 ns at ff, at -40, 27 and 125 °C (detector runs by hand, 2026-12-21).
-  Kpd per µA of Icp rose 9.4% from 125 to -40 °C at ss, while the same deck with vmid held through
-  10 Ω moved 3.4% and the ideal-vmid deck of the sign-off run none.
+- Kpd per µA of Icp is 9% lower at ss than at tt and 13% higher at ff mostly because C_P is a MIM
+  capacitor at the corner's capacitance, and C_w follows it: the sign-off run's Kpd and iwin (vmid
+  ideal) with the capacitors read at each corner give the design window over Kpd as 1.30, 1.27 and
+  1.31 ns at tt, ss and ff.
+- Measured with the window block and C_M at 3.6 pF, the half-window (design window from the
+  measured iwin and capacitors over Kpd of vctrl - vmid) read 1.22, 1.26 and 1.25 ns at tt, 1.11,
+  1.16 and 1.22 ns at ss and 1.28, 1.28 and 1.28 ns at ff, at -40, 27 and 125 °C (detector runs by
+  hand, 2026-12-21). Kpd per µA of Icp rose 9.4% from 125 to -40 °C at ss, while the same deck with
+  vmid held through 10 Ω moved 3.4%, and the former deck with vmid ideal through 100 Ω and no window
+  block moved 0.2%.
 - Cause: each reset returns C_P times vp - vmid into vmid. What the buffer has not returned when
   the reset ends (about a fifth at ss) stays on vp and adds to the next cycle, so Kpd rises by about
   a quarter over a stiff vmid. That share follows the buffer's recovery against the reset's length,
