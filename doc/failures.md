@@ -622,3 +622,8 @@ at ss_cold with the same bench. Every attempt below was run on a copy of the thi
 - The trip deck without mismatch reads the trips 3.6% inside the design window at tt, 3.3% outside
   at ss and 4.6% inside at ff (the same at tt with either C_M). That spread partly cancels the pump's,
   because the half-window is taken from the measured trips.
+- `AITRA_JOBS=2 signoff sim signoff/aitra.toml blocks --corner ss` on this revision met every row it
+  judges at ss (jitter is taken at tt only): the half-window read 1.346 ns at 125 °C, with 1.258 and
+  1.313 ns at -40 and 27 °C, Kpd 15.02 mV/ns (the least over temperature), the filter offset
+  -0.11 mV, in 24 wall and 32.6 CPU minutes. The model's peaking rose from 0.45 to 0.84 dB at ss
+  against the sign-off run of 166c469, with G up to 17.3·10⁶/s at 27 °C.
