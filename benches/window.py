@@ -17,15 +17,11 @@ from detector import deck_body
 
 # DESIGN VALUES
 REFERENCE_PERIOD = 20e-9
-WINDOW_CAP_SIDE_UM = 17.8  # C_w, square cap_mim_m3_1
+WINDOW_CAP_SIDE_UM = 17.9  # C_w, square cap_mim_m3_1
 UNIT_CAP_SIDE_UM = 2.0  # C_off, one of the four units of C_in
 MIRROR_RATIO = 0.25  # iwin to the window source
 STEP_RATIO = 0.25  # C_off / C_in
 TEMPERATURES = (-40.0, 27.0, 125.0)
-
-# The charge pump at each corner's own temperature, from the detector bench: iwin (uA) and Kpd
-# (mV/ns). The window in detector time is the nominal window over Kpd.
-PUMP = {"tt": (11.77, 17.11), "ss": (11.35, 14.99), "ff": (10.60, 17.40)}
 
 # TRIP SEARCH
 SETTLE_CYCLES = 12  # the tracker's last five decisions see w2 at its servo level
@@ -333,18 +329,31 @@ def kick(session, iwin_ua):
     return figures
 
 
-def measure(session, sample=False):
+def window_current(session, vmid=None):
+    """The charge pump's window current at the corner's temperature, with vreg and vp at V_mid, in uA."""
+    import aitra_bench
+    import detector
+
+    temp = session.corner.temp
+    if vmid is None:
+        vmid = aitra_bench.vmid_at(session, (temp,))[temp]
+    _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
+    if not iwin > 0:
+        raise MeasurementError(f"window current {iwin * 1e6:.3f} uA from the charge pump")
+    return iwin * 1e6
+
+
+def measure(session, sample=False, iwin_ua=None):
+    """Trips, hysteresis and dither with the window current given, or else measured from the charge pump."""
     corner = session.corner
-    if corner.name not in PUMP:
-        raise MeasurementError(f"no charge-pump figures for corner {corner.name}")
-    iwin_ua, kpd = PUMP[corner.name]
+    if iwin_ua is None:
+        iwin_ua = window_current(session)
     cw, cu = capacitors(session)
     nominal = nominal_window_mv(iwin_ua, cw, cu)
 
     bands, vmid = trip_search(session, iwin_ua, nominal)
     figures = window_figures(*bands, nominal)
     figures["window_nominal_mv"] = nominal
-    figures["window_half_ns"] = window_half_ns(nominal, kpd)
     figures["iwin_ua"] = iwin_ua
     figures["vmid_v"] = vmid
     if sample:
@@ -367,10 +376,11 @@ if __name__ == "__main__":
     folder = f"{corner.name}_{seed}" if seed else corner.name
     build = Path(__file__).resolve().parent.parent / "build" / "window"
     if sys.argv[1:] == ["kick"]:
-        session = Session(workdir=build / f"kick_{corner.name}", corner=corner, cells=["wincomp", "sampfilt"])
-        figures = kick(session, PUMP[corner.name][0])
+        session = Session(workdir=build / f"kick_{corner.name}", corner=corner,
+                          cells=["chargepump", "wincomp", "sampfilt"])
+        figures = kick(session, window_current(session))
     else:
-        session = Session(workdir=build / folder, corner=corner, cells=["wincomp"])
+        session = Session(workdir=build / folder, corner=corner, cells=["chargepump", "wincomp"])
         if "SIGNOFF_DIR" not in os.environ and seed:
             mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
         figures = measure(session, sample=bool(seed))

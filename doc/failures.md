@@ -656,3 +656,38 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   `AITRA_LOGIC_RUNS=search_gap python3 benches/logic.py`, at the first trial's 60 MHz divided clock,
   the watchdog fired 10 ns after the reference came back, because it sees the stop only through its
   synchronisers. The case now allows two reference cycles after the return.
+
+## Half-window in detector time
+
+- With the window block on the detector's transfer deck (its V_mid buffer makes vmid and its chains
+  load vctrl), vctrl is no longer still after the slave phase: the chains kick it by several
+  millivolts from 11 ns to 3 ns of the next cycle. The deck now reads vctrl and vmid at 9.5 ns of
+  the next cycle, in the comparators' compare phase, where both are flat.
+- Kpd per µA of Icp is 9% lower at ss than at tt and 13% higher at ff mostly because C_P is a MIM
+  capacitor at the corner's capacitance, and C_w follows it: the sign-off run's Kpd and iwin (vmid
+  ideal) with the capacitors read at each corner give the design window over Kpd as 1.30, 1.27 and
+  1.31 ns at tt, ss and ff.
+- Measured with the window block and C_M at 3.6 pF, the half-window (design window from the
+  measured iwin and capacitors over Kpd of vctrl - vmid) read 1.22, 1.26 and 1.25 ns at tt, 1.11,
+  1.16 and 1.22 ns at ss and 1.28, 1.28 and 1.28 ns at ff, at -40, 27 and 125 °C (detector runs by
+  hand, 2026-12-21). Kpd per µA of Icp rose 9.4% from 125 to -40 °C at ss, while the same deck with
+  vmid held through 10 Ω moved 3.4%, and the former deck with vmid ideal through 100 Ω and no window
+  block moved 0.2%.
+- Cause: each reset returns C_P times vp - vmid into vmid. What the buffer has not returned when
+  the reset ends (about a fifth at ss) stays on vp and adds to the next cycle, so Kpd rises by about
+  a quarter over a stiff vmid. That share follows the buffer's recovery against the reset's length,
+  which moves with process and temperature, while the window is a current on capacitors.
+- The buffer's PMOS loads three times wider changed Kpd per µA at ss and -40 °C by 0.15% and moved
+  vmid by 2.5 mV. Taken back.
+- C_M raised from 3.6 to 10.8 pF makes the reset's step on vmid a third as large. Kpd per µA then
+  moved 4.9% between -40 and 125 °C at ss, Kpd fell by 2 to 7%, and the filter offset moved to
+  -0.14, +0.08 and -0.34 mV at tt, ss and ff (from -0.48, -0.12 and -0.67 mV with the window block
+  and 3.6 pF). Kept, with C_w at 17.9 µm to centre the window.
+- The trip deck without mismatch reads the trips 3.6% inside the design window at tt, 3.3% outside
+  at ss and 4.6% inside at ff (the same at tt with either C_M). That spread partly cancels the pump's,
+  because the half-window is taken from the measured trips.
+- `AITRA_JOBS=2 signoff sim signoff/aitra.toml blocks --corner ss` on this revision met every row it
+  judges at ss (jitter is taken at tt only): the half-window read 1.346 ns at 125 °C, with 1.258 and
+  1.313 ns at -40 and 27 °C, Kpd 15.02 mV/ns (the least over temperature), the filter offset
+  -0.11 mV, in 24 wall and 32.6 CPU minutes. The model's peaking rose from 0.45 to 0.84 dB at ss
+  against the sign-off run of 166c469, with G up to 17.3·10⁶/s at 27 °C.
