@@ -1,4 +1,6 @@
-"""Bypass edge check and power-down current."""
+"""Bypass edge check and the settled power-down reading."""
+
+import re
 
 import numpy as np
 
@@ -29,9 +31,49 @@ def bypass_errors(ref_edges, out_edges, start, stop, max_delay):
     return missing + extra
 
 
-def mean_current_ua(t, current, start, stop):
-    t, current = checked(t, current)
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasurementError("too few samples in the current window")
-    return 1e6 * np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+def window_mean(t, value, start, stop):
+    """Time average of a sampled value from start to stop, with both ends interpolated."""
+    t, value = checked(t, value)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def settled_means(t, value, edges, start, stop, cycles=1):
+    """Means over the last whole cycles between start and stop, and over as many cycles before them.
+
+    Returns (last, before); the reading has settled when the two agree.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("cycle edges must be finite and rising")
+    if cycles < 1:
+        raise MeasurementError("a window needs at least one cycle")
+    marks = edges[(edges >= start) & (edges <= stop)]
+    if marks.size < 2 * cycles + 1:
+        raise MeasurementError(f"{marks.size} edges between {start:g} and {stop:g} s, "
+                               f"{2 * cycles + 1} needed for two windows of {cycles} cycles")
+    marks = marks[-(2 * cycles + 1):]
+    before = window_mean(t, value, marks[0], marks[cycles])
+    last = window_mean(t, value, marks[cycles], marks[-1])
+    return last, before
+
+
+OPERATING_POINT_FAULTS = (
+    (re.compile(r"(?i)transient op started"), "the operating point came from ngspice's transient fallback"),
+    (re.compile(r"(?i)IC on non-existent node\s*-?\s*(\S+)"), "an initial condition names a missing node"),
+)
+
+
+def operating_point_faults(log):
+    """What a deck's log shows against a DC operating point, one line each."""
+    if not log.strip():
+        raise MeasurementError("empty ngspice log")
+    faults = []
+    for pattern, reason in OPERATING_POINT_FAULTS:
+        for match in pattern.finditer(log):
+            faults.append(f"{reason}: {match.group(1)}" if match.groups() else reason)
+    return faults

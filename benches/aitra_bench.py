@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from aitra.modes import bypass_errors, mean_current_ua
+from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings
 
@@ -229,23 +229,63 @@ def model_comparison(session, band, response, params_path):
 
 MODES_DECK = Path(__file__).resolve().parent / "modes.sp"
 MODES_START = ("start_ref_on_low", "start_ref_on_high", "start_vmid", "start_vreg")
-MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop")
+MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop", "hot_run")
+MODES_HOT = 125.0
 BYPASS_DELAY = 3e-9
+# a hundredth of the power-down row's 10 uA and a two-hundredth of the 20 mV vreg rows
+SETTLED_CURRENT_UA = 0.1
+SETTLED_VREG_MV = 0.1
+
+
+def power_down_reading(t, ref_on, supply, vreg, vdd, start, stop, suffix=""):
+    """Supply current and vreg over the last whole reference cycle, their move from the cycle
+    before, and the operating point's current."""
+    edges = crossings(t, ref_on, vdd / 2)
+    current, current_before = settled_means(t, supply, edges, start, stop)
+    level, level_before = settled_means(t, vreg, edges, start, stop)
+    return {f"pd_current{suffix}_ua": 1e6 * current,
+            f"pd_current{suffix}_move_ua": 1e6 * (current - current_before),
+            f"pd_vreg{suffix}_mv": 1e3 * level,
+            f"pd_vreg{suffix}_move_mv": 1e3 * (level - level_before),
+            f"pd_static{suffix}_ua": 1e6 * supply[0]}
 
 
 def modes(session, figures):
     vdd = session.corner.vdd
+    hot_run = session.corner.temp != MODES_HOT
     data = session.workdir / "modes.txt"
-    if data.exists():
-        data.unlink()
-    printed = session.run_deck("modes", MODES_DECK)
+    hot_data = session.workdir / "modes_hot.txt"
+    for path in (data, hot_data):
+        if path.exists():
+            path.unlink()
+    printed = session.run_deck("modes", MODES_DECK, params={"hot": MODES_HOT, "hot_run": int(hot_run)})
     missing = [name for name in MODES_START + MODES_PLAN if name not in printed]
     if missing:
         raise MeasurementError(f"modes: figures missing: {', '.join(missing)}")
+    faults = operating_point_faults((session.workdir / "modes.log").read_text())
+    if faults:
+        raise SimulationError(f"modes: {'; '.join(faults)}")
     if printed.get("start_ok") != 1.0:
         raise SimulationError("modes: the start check failed or did not run")
-    t, (ref_on, out, supply) = read_wrdata(data)
-    figures["pd_current_ua"] = mean_current_ua(t, -supply, printed["current_from"], printed["current_to"])
+
+    # POWER-DOWN READING
+    window = (printed["current_from"], printed["current_to"])
+    t, (ref_on, out, supply, vreg) = read_wrdata(data)
+    figures.update(power_down_reading(t, ref_on, -supply, vreg, vdd, *window))
+    if hot_run:
+        hot_t, (hot_ref_on, hot_supply, hot_vreg) = read_wrdata(hot_data)
+        figures.update(power_down_reading(hot_t, hot_ref_on, -hot_supply, hot_vreg, vdd, *window, suffix="_hot"))
+    else:
+        # the corner already runs at the hot temperature
+        figures.update(power_down_reading(t, ref_on, -supply, vreg, vdd, *window, suffix="_hot"))
+    moving = [name for name, value in figures.items()
+              if name.endswith("_move_ua") and abs(value) > SETTLED_CURRENT_UA
+              or name.endswith("_move_mv") and abs(value) > SETTLED_VREG_MV]
+    if moving:
+        raise MeasurementError("modes: the power-down reading still moves: "
+                               + ", ".join(f"{name} = {figures[name]:.4g}" for name in moving))
+
+    # BYPASS
     ref_edges = crossings(t, ref_on, vdd / 2)
     out_edges = crossings(t, out, vdd / 2)
     figures["bypass_errors"] = float(

@@ -1,22 +1,25 @@
-* aitra modes: power-down current, bypass and the start after power-down
+* aitra modes: power-down current and vreg, bypass, and the start after power-down
 * Run from a folder that holds models.spice (the corner's models, the cells and spice/aitra_pll.sp).
 .include models.spice
 
-.param ramp=5n
-.param ref_start=20n
-.param current_from=100n
-.param current_to=200n
-.param bypass_rise=200n
-.param pd_fall=300n
-.param stop=500n
+* The run starts from the power-down operating point. After one reference cycle, the supply current
+* and vreg are read over the next two whole cycles, the second against the first.
+.param ref_start=2n
+.param current_from=22n
+.param current_to=64n
+.param bypass_rise=64n
+.param pd_fall=157n
+.param stop=337n
 .param bias_span=40n
+.param hot=125
+.param hot_run=1
 
-* The reference path opens at the first reference fall after bypass rises, 10 ns later here.
-.param bypass_from={bypass_rise+15n}
+* The reference path opens at the first reference fall after bypass rises, 8 ns later here.
+.param bypass_from={bypass_rise+13n}
 
-* vmid and vreg are up about 90 ns after pd falls at tt, and the supply current reaches its running
-* value about 100 ns after at ss, so the start check averages them over the last 40 ns, from 160 ns
-* after pd falls.
+* From the power-down operating point vmid starts near 1.75 V and dips to about 1.26 V. vmid and vreg
+* are within 2 mV of their level 100 ns after pd falls at tt and 130 ns after at ss, so the start
+* check averages them over the last 40 ns, from 140 ns after pd falls.
 .param bias_from={stop-bias_span}
 
 .csparam stop={stop}
@@ -25,9 +28,11 @@
 .csparam bypass_from={bypass_from}
 .csparam pd_fall={pd_fall}
 .csparam bias_from={bias_from}
+.csparam hot={hot}
+.csparam hot_run={hot_run}
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vsource source 0 PULSE(0 {vdd} {ref_start} 200p 200p 9.8n 20n)
 Rsource source ref_in 50
@@ -55,11 +60,22 @@ Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
 + band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div aitra_pll
 Cload clk_out 0 20f
 
+* LATCH STATES
+* Power-down clocks neither comparator's hold latch, and the reference path's flop sees no edge
+* at the operating point. A DC solution parks them at their metastable point, 13 uA each, and gmin
+* stepping drops a .nodeset, so their states are held for the operating point and let go after it.
+.ic v(xpll.xwincomp.xhi.q)=0 v(xpll.xwincomp.xhi.qb)={vdd}
+.ic v(xpll.xwincomp.xlo.q)=0 v(xpll.xwincomp.xlo.qb)={vdd}
+.ic v(xpll.xoutbuf.xf3.m)=0 v(xpll.xoutbuf.xf3.mb)={vdd}
+* The ring path's flops start from the worse power-up state, a one in each master, which the clear
+* must empty before it lets go.
+.ic v(xpll.xoutbuf.xf1.m)={vdd} v(xpll.xoutbuf.xf2.m)={vdd}
+
 .options method=trap
 .control
 set num_threads=1
 set numdgt=12
-tran 20p $&stop 0 50p uic
+tran 20p $&stop 0 50p
 
 * START CHECK
 meas tran start_ref_on_low min v(ref_on) from=$&current_from to=$&current_to
@@ -76,7 +92,14 @@ else
 end
 
 * PLAN
-print current_from current_to bypass_from pd_fall stop
-wrdata modes.txt v(ref_on) v(clk_out) i(vdd)
+print current_from current_to bypass_from pd_fall stop hot_run
+wrdata modes.txt v(ref_on) v(clk_out) i(vdd) v(xpll.vreg)
+
+* HOT POWER-DOWN
+if hot_run
+  option temp=$&hot
+  tran 20p $&current_to 0 50p
+  wrdata modes_hot.txt v(ref_on) i(vdd) v(xpll.vreg)
+end
 .endc
 .end

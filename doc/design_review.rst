@@ -75,7 +75,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - A separate reference path in the output buffer, retimed on ref, fed from refbuf's output
        that power-down never stops.
      - Bench ``modes``: bypass with power-down set and with the ring running
-       (``bypass_errors``). Bench ``outbuf``: ``runt_count`` over bypass toggles.
+       (``bypass_errors``), from the power-down operating point with a one in the masters of the
+       ring path's flops. Bench ``outbuf``: ``runt_count`` over bypass toggles.
    * - R9
      - A stopped reference froze the flags at locked with the output open.
      - moderate
@@ -256,3 +257,15 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        in the window.
      - The loop bench's window, and a pytest of the spur measurement on a record with a known
        correction and no ripple.
+   * - S4
+     - vreg floated in power-down. Its pull-down went out with a withdrawn regulator change, and
+       the operating point at ss, 1.71 V and 125 °C gave vreg 0.44 V and ring nodes 0.34 V. The
+       modes bench read the current 100 to 200 ns after a supply ramp and could not see it.
+     - serious
+     - The pull-down is back, 4 µm wide for the pass device's leakage at ff and 125 °C. The modes
+       bench starts from the power-down operating point and reads the supply current and vreg over
+       a whole reference cycle against the cycle before, at the corner's temperature and at 125 °C.
+     - Bench ``modes`` at every corner: rows ``power_down`` and ``power_down_corners`` read that
+       way, and the project's rows ``power_down_vreg`` and ``power_down_vreg_hot`` at 20 mV. The
+       hot current is printed as ``pd_current_hot_ua`` with no row, since the specification gives
+       the power-down current at the typical corner.

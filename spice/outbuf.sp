@@ -29,7 +29,9 @@ XMP a off b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 .subckt outbuf_flop d ck ckb clr q vdd vss
 XTM d m ck ckb vdd vss outbuf_tg
 XM1 m mb vdd vss outbuf_inv
-XM2 mb mf vdd vss outbuf_inv
+* The clear empties the master as well. From power-up it may hold a one, which the slave would pass
+* to q when the clear lets go and open the ring path for a cycle.
+XM2 mb clr mf vdd vss outbuf_nor
 XTMF mf m ckb ck vdd vss outbuf_tg
 XTS mb s ckb ck vdd vss outbuf_tg
 XS1 s clr q vdd vss outbuf_nor

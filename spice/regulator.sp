@@ -22,6 +22,10 @@ XCC vdd gate sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
 XPI pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1
 XNI pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
 XPU gate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* Sinks the pass device's leakage in power-down, 35 uA at ff and 125 C, with 8 mV left on vreg.
+* Without it vreg floats near 0.4 V, where the ring and the vdd gates it feeds half conduct.
+* Off, it leaks under 1 nA at ff and 125 C, a few millionths of the ring's current.
+XPD vreg pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
 * WIRE ESTIMATES
 CWB nbias vss 3f
