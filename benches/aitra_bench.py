@@ -230,6 +230,7 @@ def model_comparison(session, band, response, params_path):
 MODES_DECK = Path(__file__).resolve().parent / "modes.sp"
 MODES_START = ("start_ref_on_low", "start_ref_on_high", "start_vmid", "start_vreg")
 MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop", "hot_run")
+MODES_HOT_FIGURES = ("hot_current", "hot_vreg")
 MODES_HOT = 125.0
 BYPASS_DELAY = 3e-9
 # a hundredth of the power-down row's 10 uA and a two-hundredth of the 20 mV vreg rows
@@ -237,29 +238,28 @@ SETTLED_CURRENT_UA = 0.1
 SETTLED_VREG_MV = 0.1
 
 
-def power_down_reading(t, ref_on, supply, vreg, vdd, start, stop, suffix=""):
+def power_down_reading(t, ref_on, supply, vreg, vdd, start, stop):
     """Supply current and vreg over the last whole reference cycle, their move from the cycle
     before, and the operating point's current."""
     edges = crossings(t, ref_on, vdd / 2)
     current, current_before = settled_means(t, supply, edges, start, stop)
     level, level_before = settled_means(t, vreg, edges, start, stop)
-    return {f"pd_current{suffix}_ua": 1e6 * current,
-            f"pd_current{suffix}_move_ua": 1e6 * (current - current_before),
-            f"pd_vreg{suffix}_mv": 1e3 * level,
-            f"pd_vreg{suffix}_move_mv": 1e3 * (level - level_before),
-            f"pd_static{suffix}_ua": 1e6 * supply[0]}
+    return {"pd_current_ua": 1e6 * current,
+            "pd_current_move_ua": 1e6 * (current - current_before),
+            "pd_vreg_mv": 1e3 * level,
+            "pd_vreg_move_mv": 1e3 * (level - level_before),
+            "pd_static_ua": 1e6 * supply[0]}
 
 
 def modes(session, figures):
     vdd = session.corner.vdd
     hot_run = session.corner.temp != MODES_HOT
     data = session.workdir / "modes.txt"
-    hot_data = session.workdir / "modes_hot.txt"
-    for path in (data, hot_data):
-        if path.exists():
-            path.unlink()
+    if data.exists():
+        data.unlink()
     printed = session.run_deck("modes", MODES_DECK, params={"hot": MODES_HOT, "hot_run": int(hot_run)})
-    missing = [name for name in MODES_START + MODES_PLAN if name not in printed]
+    expected = MODES_START + MODES_PLAN + (MODES_HOT_FIGURES if hot_run else ())
+    missing = [name for name in expected if name not in printed]
     if missing:
         raise MeasurementError(f"modes: figures missing: {', '.join(missing)}")
     faults = operating_point_faults((session.workdir / "modes.log").read_text())
@@ -271,19 +271,20 @@ def modes(session, figures):
     # POWER-DOWN READING
     window = (printed["current_from"], printed["current_to"])
     t, (ref_on, out, supply, vreg) = read_wrdata(data)
-    figures.update(power_down_reading(t, ref_on, -supply, vreg, vdd, *window))
+    reading = power_down_reading(t, ref_on, -supply, vreg, vdd, *window)
+    figures.update(reading)
+    if abs(reading["pd_current_move_ua"]) > SETTLED_CURRENT_UA or abs(reading["pd_vreg_move_mv"]) > SETTLED_VREG_MV:
+        raise MeasurementError(f"modes: the power-down reading still moves, {reading['pd_current_move_ua']:.3g} uA "
+                               f"and {reading['pd_vreg_move_mv']:.3g} mV in a cycle")
+
+    # HOT LEAKAGE
+    # from the operating point at the hot temperature, which a corner at that temperature already has
     if hot_run:
-        hot_t, (hot_ref_on, hot_supply, hot_vreg) = read_wrdata(hot_data)
-        figures.update(power_down_reading(hot_t, hot_ref_on, -hot_supply, hot_vreg, vdd, *window, suffix="_hot"))
+        figures["pd_current_hot_ua"] = 1e6 * printed["hot_current"]
+        figures["pd_vreg_hot_mv"] = 1e3 * printed["hot_vreg"]
     else:
-        # the corner already runs at the hot temperature
-        figures.update(power_down_reading(t, ref_on, -supply, vreg, vdd, *window, suffix="_hot"))
-    moving = [name for name, value in figures.items()
-              if name.endswith("_move_ua") and abs(value) > SETTLED_CURRENT_UA
-              or name.endswith("_move_mv") and abs(value) > SETTLED_VREG_MV]
-    if moving:
-        raise MeasurementError("modes: the power-down reading still moves: "
-                               + ", ".join(f"{name} = {figures[name]:.4g}" for name in moving))
+        figures["pd_current_hot_ua"] = 1e6 * -supply[0]
+        figures["pd_vreg_hot_mv"] = 1e3 * vreg[0]
 
     # BYPASS
     ref_edges = crossings(t, ref_on, vdd / 2)

@@ -9,7 +9,7 @@
 .param current_to=64n
 .param bypass_rise=64n
 .param pd_fall=157n
-.param stop=337n
+.param stop=317n
 .param bias_span=40n
 .param hot=125
 .param hot_run=1
@@ -18,8 +18,8 @@
 .param bypass_from={bypass_rise+13n}
 
 * From the power-down operating point vmid starts near 1.75 V and dips to about 1.26 V. vmid and vreg
-* are within 2 mV of their level 100 ns after pd falls at tt and 130 ns after at ss, so the start
-* check averages them over the last 40 ns, from 140 ns after pd falls.
+* are within 2 mV of their level 100 ns after pd falls at tt and 130 ns after at ss, and the start
+* check averages them over the last 40 ns, from 120 ns after pd falls.
 .param bias_from={stop-bias_span}
 
 .csparam stop={stop}
@@ -96,10 +96,13 @@ print current_from current_to bypass_from pd_fall stop hot_run
 wrdata modes.txt v(ref_on) v(clk_out) i(vdd) v(xpll.vreg)
 
 * HOT POWER-DOWN
+* Leakage only: the operating point at the hot temperature, with ref_on stopped
 if hot_run
   option temp=$&hot
-  tran 20p $&current_to 0 50p
-  wrdata modes_hot.txt v(ref_on) i(vdd) v(xpll.vreg)
+  tran 10p 20p 0 10p
+  let hot_current = -i(vdd)[0]
+  let hot_vreg = v(xpll.vreg)[0]
+  print hot_current hot_vreg
 end
 .endc
 .end

@@ -264,8 +264,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - The pull-down is back, 4 µm wide for the pass device's leakage at ff and 125 °C. The modes
        bench starts from the power-down operating point and reads the supply current and vreg over
-       a whole reference cycle against the cycle before, at the corner's temperature and at 125 °C.
+       a whole reference cycle against the cycle before. A second operating point at 125 °C gives
+       vreg and the leakage there.
      - Bench ``modes`` at every corner: rows ``power_down`` and ``power_down_corners`` read that
        way, and the project's rows ``power_down_vreg`` and ``power_down_vreg_hot`` at 20 mV. The
-       hot current is printed as ``pd_current_hot_ua`` with no row, since the specification gives
-       the power-down current at the typical corner.
+       leakage at 125 °C is printed as ``pd_current_hot_ua`` with no row, since the specification
+       gives the power-down current at the typical corner.

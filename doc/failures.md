@@ -298,6 +298,40 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   pass gate at the release. Presetting that node from the unloaded operating point made ss worse.
   The change was withdrawn for this revision, so the first-cut regulator stands, and its noise
   stays in the jitter estimate.
+- Withdrawing the change also took out the NMOS that held vreg at vss in power-down, although the
+  note on the larger pass device above still described it. An operating point of the whole top at
+  ss, 1.71 V and 125 °C with pd high then gave vreg 0.44 V and ring nodes 0.34 V on 0.83 µA of
+  pass-device leakage (a hand run with one supply for each block). The modes bench did not see it,
+  because it read the supply current 100 to 200 ns after a supply ramp, long before the leakage
+  lifts vreg.
+- The pull-down is back, now 4 µm wide. At the first cut's minimum width it left 84 mV on vreg at ff
+  and 125 °C, where the pass device leaks 35 µA. The modes bench now starts from the power-down
+  operating point and reads vreg and the supply current over a whole reference cycle against the
+  cycle before, and takes vreg and the leakage at 125 °C from a second operating point. In
+  `signoff sim signoff/aitra.toml modes` at tt, ss and ff on this revision, vreg read VREG_RUN in
+  power-down and VREG_HOT at 125 °C, and the power-down current CURRENT_RUN.
+
+## Modes bench, power-down operating point
+
+- The first operating point of the whole top read 53 to 80 µA in power-down at the three corners.
+  The DC solution had put the hold latches of both window comparators, and at tt the output
+  buffer's reference flop, at their metastable point, about 13 µA each. A .nodeset did not hold,
+  because ngspice's gmin stepping drops it. The deck now holds those latch states with .ic, which
+  the transient lets go after the operating point. In silicon the latches resolve at once, so this
+  is no conducting path.
+
+## Output buffer after power-up
+
+- Started from the power-down operating point, `signoff sim signoff/aitra.toml modes --corner ss`
+  read 2 bypass errors. The output gave an extra edge at 194 ns and lost the reference edge at
+  202 ns, as the ring started after pd fell at 157 ns. The clear of the ring path's flops reset
+  only their slaves, and the operating point had left a one in the master of the second flop. When
+  the clear let go, that one reached ring_on, closed the reference path and opened the ring path
+  for a cycle. The masters can power up in either state, so the first start after reset could do
+  the same. The clear now empties the masters too, and the modes deck starts both masters at one.
+  With the old flop that deck read 1 bypass error at tt (a shortened hand run to 240 ns), and with
+  the new one none. The output buffer bench at tt still reads no runts or gated edges, and with its
+  planted retiming fault it still reads 100 runts.
 
 ## Logic bench
 
