@@ -308,12 +308,13 @@ Measured by the ring bench on the schematic with wire estimates, at V_mid from t
   and 125 °C, where the pass device leaks 35 µA. The modes bench now starts from the power-down
   operating point and reads vreg and the supply current over a whole reference cycle against the
   cycle before, and takes vreg and the leakage at 125 °C from a second operating point. In
-  `signoff sim signoff/aitra.toml modes` at tt, ss and ff on this revision, vreg read VREG_RUN in
-  power-down and VREG_HOT at 125 °C, and the power-down current CURRENT_RUN.
+  `signoff sim signoff/aitra.toml modes` at tt, ss and ff on this revision, vreg read 0.014, 0.30 and
+  0.001 mV in power-down and 1.76, 0.30 and 7.70 mV at 125 °C, and the power-down current 6.33, 7.49
+  and 6.51 µA against 6.86, 8.39 and 6.81 µA from the old reading.
 
 ## Modes bench, power-down operating point
 
-- The first operating point of the whole top read 53 to 80 µA in power-down at the three corners.
+- The first operating point of the whole top read 46 to 80 µA in power-down at the three corners.
   The DC solution had put the hold latches of both window comparators, and at tt the output
   buffer's reference flop, at their metastable point, about 13 µA each. A .nodeset did not hold,
   because ngspice's gmin stepping drops it. The deck now holds those latch states with .ic, which
