@@ -109,8 +109,10 @@ CW4 qb vss 1f
 * The chains auto-zero while ref is low and compare while ref is high, and decide on the falling
 * ref edge. Both chains keep vctrl on their C_in through the slave update and let go about 2 ns
 * after the rising edge, when vctrl is still. What they take from vctrl as the auto-zero starts
-* lands on C_S and C_M together and follows C_in times (vctrl - vmid). The auto-zero switches'
-* charge as the chains let go lands on C_S alone, about 0.3 fC a cycle.
+* lands on C_S and C_M together and follows C_in times (vctrl - vmid). The az switch opens about
+* 0.5 ns before the input switch, so its charge reaches vctrl through C_in, about 0.23 fC at tt,
+* and sits on C_S alone until the next slave phase. Dummies on g1 or on vctrl did not cancel it
+* at every corner.
 XCKN ref pd ckn vdd vss wincomp_nor
 XCKP ckn ckp vdd vss wincomp_inv
 XT1 ckn t1 vdd vss wincomp_slow

@@ -638,3 +638,25 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   0.32 mV outward before and 0.26 mV inward after, which adds to the window's 0.8 mV narrowness
   at tt. Taking the lo chains into the latch the other way round, in place of swapping its
   outputs, gave seed 10 the same lo trip (-19.55 against -19.37 mV), so the output swap stays.
+- The cuts below were judged by a hand-run copy of the kick deck that writes the last three cycles
+  at a 20 ps step and takes the mean offset over the last cycle. On the product it reads 0.16 mV at
+  tt, 0.55 mV at ss and -0.34 mV at ff. It shows the auto-zero switch opening about 0.5 ns before
+  the input switch and taking 0.23 fC from vctrl through C_in at tt (0.19 fC at ss, 0.24 fC at
+  ff). The input switch's own release then adds +0.11 fC at ss and -0.10 fC at ff.
+- A dummy NMOS of 0.42 µm on g1, gated by az1b, overshot and gave +0.26 fC at release and a mean of
+  1.21 mV at tt. With a dummy PMOS beside it the mean was 0.76 mV. An az switch with a 0.84 µm NMOS
+  and a 0.42 µm dummy read 0.32 mV at tt. With the PMOS also doubled and a PMOS dummy added, it read
+  0.04 mV at tt but -0.55 mV at ff (kick run of the window bench), so the ff release charge stayed.
+- Dummies of 0.42 µm on the vctrl side of the input switch, gated by the opposite phase, brought ss
+  from 0.55 to 0.19 mV but left ff at -0.41 mV. They took back 0.32 fC at ss, three times what the
+  switch had left there. A 0.84 µm input switch with those dummies, together with the doubled az
+  NMOS, read 0.13 mV at ss and -0.43 mV at ff. Opening the input switch before the az switch read
+  -0.09 mV at tt and -0.46 mV at ff, with the input switch's release now the larger part.
+- The kick run's figure is not the comparators' share alone. Their chains load vctrl like a switched
+  capacitor toward vmid, and in this bench the filter lines sit 3.1 to 3.5 mV below vmid, because
+  both filters reset their vp onto the one real vmid. With an ideal 3.7 mV source lifting both
+  filters' vmid (a diagnostic copy, not a bench), the tt mean read -0.47 mV, and with -3.7 mV it
+  read +0.79 mV. The line moves by about 0.21 mV for each millivolt of filter offset. At the
+  filter's own offset the comparators' share at tt is therefore near -0.5 mV, and the 0.19 mV of
+  the kick run is that share less the load term. The cut with the doubled az switch and both
+  dummies read -0.57 mV in the same diagnostic. None of these cuts is kept.
