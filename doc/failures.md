@@ -653,8 +653,8 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   NMOS, read 0.13 mV at ss and -0.43 mV at ff. Opening the input switch before the az switch read
   -0.09 mV at tt and -0.46 mV at ff, with the input switch's release now the larger part.
 - The kick run's figure is not the comparators' share alone. Their chains load vctrl like a switched
-  capacitor toward vmid, and in this bench the filter lines sit 3.1 to 3.5 mV below vmid, because
-  both filters reset their vp onto the one real vmid. With an ideal 3.7 mV source lifting both
+  capacitor toward vmid, and in this bench the filter lines sit 3.1 to 3.5 mV below the real
+  vmid's mean (filter_alone_offset_mv of the kick run, cause not run down). With an ideal 3.7 mV source lifting both
   filters' vmid (a diagnostic copy, not a bench), the tt mean read -0.47 mV, and with -3.7 mV it
   read +0.79 mV. The line moves by about 0.21 mV for each millivolt of filter offset. At the
   filter's own offset the comparators' share at tt is therefore near -0.5 mV, and the 0.19 mV of
