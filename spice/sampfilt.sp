@@ -75,7 +75,7 @@ XMmasterdummyp vm masteron vm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 XMresetn vp reseton vmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMresetp vp resetoffn vmid vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; 0.6 ns with Cp, a residue of vp is gain error
 XMresetdummyn vp resetoffn vp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMresetdummyp vp reseton vp vdd sky130_fd_pr__pfet_01v8 w=20.25 l=0.15 ad=5.87 as=5.87 pd=41.08 ps=41.08 ; centres the offset between ss and ff
+XMresetdummyp vp reseton vp vdd sky130_fd_pr__pfet_01v8 w=13.8 l=0.15 ad=4.0 as=4.0 pd=28.18 ps=28.18 ; centres the offset that the comparators see, with the window block's vmid, between ss and ff
 XMslaven vm reseton vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMslavep vm resetoffn vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, its charge lands on Cs
 XMslavedummyn vctrl resetoffn vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

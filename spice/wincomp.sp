@@ -187,7 +187,7 @@ XWOFFN iwin pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WINDOW STEP
-* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 88 mV, taken on C_off as a quarter of it. Each
+* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 84 mV, taken on C_off as a quarter of it. Each
 * C_off holds vss in one phase and w2 in the other: the hi chain's steps up into the compare
 * phase and the lo chain's steps down, so neither chain releases onto a ramping step node
 * except the hi chain's w2, whose mean it integrates. C_w is emptied only while the strobe is high, right after the
@@ -200,7 +200,7 @@ XSHN d5 cmp sharen vdd vss wincomp_nor
 XSH sharen share vdd vss wincomp_inv
 XS2A s2 w2 share sharen vdd vss wincomp_tg
 XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
-XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 ; Cw + 2 Coff = 0.670 pF, a 21.9 mV design window
+XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3 ; Cw + 2 Coff near 0.70 pF, a 21 mV design window at tt
 XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS

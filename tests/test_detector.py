@@ -3,7 +3,8 @@ import pytest
 
 from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
-from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, check_started,
+from benches.detector import (COMPARE_PHASE, PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY,
+                              check_started, compare_means,
                               check_window_started, cycle_average, deck_body, line_fit,
                               lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
                               sample_at, settled_samples, settling_memory, temp_key)
@@ -178,6 +179,22 @@ def test_settled_samples_read_the_next_compare_phase():
     assert samples == pytest.approx(1.4 + 1e-3 * np.arange(1, 5), abs=1e-9)
     with pytest.raises(MeasurementError):
         settled_samples(t, ref, vctrl, 6, 0.9)
+
+
+def test_compare_means_weigh_vmid_over_the_compare_phase():
+    # vmid recovers from each reset: 2 mV high until 5 ns, then a ramp down to the cycle's level at 9 ns
+    t, ref = square(6 * PERIOD, PERIOD, SOURCE_DELAY, SOURCE_DELAY + PERIOD / 2)
+    cycle, phase = np.divmod(t - SOURCE_DELAY, PERIOD)
+    excess = np.where(phase < 5e-9, 2e-3, np.clip(2e-3 * (9e-9 - phase) / 4e-9, 0.0, 2e-3))
+    vmid = 1.42 + 1e-4 * cycle + excess
+    start, stop = COMPARE_PHASE
+    expected_excess = (2e-3 * (5e-9 - start) + 2e-3 * 4e-9 / 2) / (stop - start)
+    means = compare_means(t, ref, vmid, 4, 0.9)
+    assert means == pytest.approx(1.42 + 1e-4 * np.arange(1, 5) + expected_excess, abs=2e-6)
+    # a sample at the comparators' instant alone would read the full 2 mV
+    assert settled_samples(t, ref, vmid, 4, 0.9)[0] == pytest.approx(1.4221, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        compare_means(t, ref, vmid, 6, 0.9)
 
 
 def window_start_waveforms(na=0.75, vmid=1.42, w2=0.083):

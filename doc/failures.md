@@ -748,3 +748,20 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   1.313 ns at -40 and 27 °C, Kpd 15.02 mV/ns (the least over temperature), the filter offset
   -0.11 mV, in 24 wall and 32.6 CPU minutes. The model's peaking rose from 0.45 to 0.84 dB at ss
   against the sign-off run of 166c469, with G up to 17.3·10⁶/s at 27 °C.
+
+## Filter offset with the changed comparator chains
+
+- With both chains on vmid while they compare and the window block's vmid on the detector's
+  transfer deck (C_M at 10.8 pF), the filter offset read at 9.5 ns after the edge was -2.88 mV at
+  tt, -1.87 mV at ss and -3.44 mV at ff (transfer runs by hand on 9602209, 2026-12-21), against the
+  filter_offset row of ±0.5 mV. With the old chains the lo chain's compare-phase kick had lifted
+  vctrl by about 2 mV at that instant and hidden it. Read at 0.5 ns, where the comparators hold
+  their sample, the offset was -2.26, -1.93 and -2.26 mV, nearly the same at every corner.
+- The deck also read Kpd of vctrl - vmid 4 to 8% lower at 0.5 ns than at 9.5 ns, because vmid on
+  10.8 pF still recovers from the reset's charge early in the cycle. The comparators weigh vmid over
+  their compare phase, so the deck now takes vctrl at 0.5 ns and the mean of vmid from 3 to 9.5 ns.
+- The reset switch's PMOS dummy went from 20.25 to 16 µm, which moved the offset by +1.3 mV, and
+  then to 13.8 µm: -0.18, +0.34 and -0.37 mV at tt, ss and ff. With the new reading the
+  half-window stood at 1.357, 1.398 and 1.34 ns, so C_w went from 17.9 to 18.3 µm: 1.284, 1.340 and
+  1.274 ns (trips of the window bench without mismatch over the transfer deck's Kpd of vctrl - vmid
+  at 15.80, 13.87 and 16.11 mV/ns, hand runs on the same day).
