@@ -270,3 +270,116 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        way, and the project's rows ``power_down_vreg`` and ``power_down_vreg_hot`` at 20 mV. The
        leakage at 125 °C is printed as ``pd_current_hot_ua`` with no row, since the specification
        gives the power-down current at the typical corner.
+   * - S3
+     - An 80 ns stop of the reference during the band search left the sequencer in its trial for
+       good, with lock low and loss_of_lock set, because the watchdog idled the gate engine that the
+       trial waits on.
+     - serious
+     - On the watchdog a running trial returns to its settling step with its band and bit kept, a
+       count returned while the reference is lost is dropped, and the settling step counts its
+       cycles again from the reference's return.
+     - Logic bench case ``search_reference_stop`` (N = 12 at -40 °C, three 80 ns stops of the
+       model's own reference in the first trial: mid-gate, over the gate's last edge and while the
+       count returns), which also fails on the earlier logic, and the pytest
+       ``test_search_repeats_only_a_stopped_trial``.
+   * - S7
+     - The window-offset case moved both trips the same way, which shifts the window and keeps its
+       width, so the hunting case of both trips inward never ran.
+     - moderate
+     - Both trips move 1.5 mV toward V_mid, with the slow corner's parameters, where s/G is largest.
+     - Logic bench case ``window_narrowed_slow``: 27 to 125 °C, no reverse band step, 7 steps
+       against a bound of 10.
+   * - S8
+     - Some logic bench checks compared the logic with itself. ``gate_follows_lock`` compared two
+       names of one net, only the first lock was checked against the model's count, the model's
+       reference never stopped, and the code-63 side of no_band_fits never ran.
+     - moderate
+     - ``gate_follows_lock`` is gone. Every lock rise is checked against the model's own divided
+       count over the gate before it (64 ± 1) and quiet comparators over that gate. The model's
+       reference stops in the reference-stop case. lock no longer reads the watchdog's
+       metastable-side flag, since its clear now comes through a reset synchroniser.
+     - Every case of the logic bench (15 cases, row ``logic_cases``), ``reference_stop`` and
+       ``no_band_fits_fast`` (ends at code 63), ``no_band_fits`` (ends at code 0), and the pytests
+       ``test_every_lock_rise_is_checked``, ``test_comparators_quiet_over_the_gate_before_lock`` and
+       ``test_no_fit_ends_at_its_code``.
+   * - S10
+     - The measurements that set rows (``model_comparison``, ``loop_gains``, ``nearest_band``,
+       ``band_gain``, ``reference_samples``, the worst-case picks over N and the jitter assembly)
+       had no tests, and one test passed the path that it claimed to default.
+     - moderate
+     - Known-answer tests with a factor of 2 and a reversed sign, unequal values in both orders and
+       garbled input. They found six measurements that returned NaN, a wrong value or a wrong code
+       in place of failing, and each now fails.
+     - ``tests/test_aitra_bench.py``, and the new cases in ``tests/test_model_runs.py``,
+       ``tests/test_model_fit.py``, ``tests/test_model.py`` and ``tests/test_jitter.py``. The test of
+       the default parameter file now leaves the path out. A loop 15% off in G passes the 20%
+       agreement, which is kept as the expected failure ``model_gain_fit_case`` until the fitted-G
+       row exists.
+   * - S11
+     - The jitter estimate left out the comparators' kT/C on vctrl, used a default regulator pole
+       and update time in its shaping loop, and took the pump's on-time without the static error.
+     - minor
+     - The comparators' sampled noise is added analytically, the shaping loop takes the fitted
+       regulator pole and update time, and the pump pulse is the reset overlap plus the model's
+       static error at the band in use.
+     - Row ``jitter``. ``make jitter`` at tt on the committed parameter set gave 10.50 ps (comparators
+       1.33 ps), against 10.6 ps before, and pytests of the kT/C term and of the assembly in
+       ``tests/test_jitter.py``.
+   * - S5
+     - The window comparator's latch evaluates only during its strobe and is pulled to vss as it
+       closes, so a slow decision leaves the SR latch as it was. The latch pair's offset over the
+       chain's gain sets the trip spread (0.40 to 2.14 mV over 20 samples).
+     - serious
+     - Not yet taken: a latch reset while the chains auto-zero and regenerating from the falling
+       edge, behind a differential preamp with output offset storage. It is the row's fourth
+       attempt, after the specification's other parts are built.
+     - Row ``window_trip`` over 20 mismatch samples, pending with its three recorded attempts.
+   * - S6
+     - The lo chain's C_off stepped to w2 at the start of its compare phase while its C_in sat on
+       vctrl, which lifted vctrl by 1.5 to 1.8 mV in the compare phase and put a 50 MHz tone of 1.1
+       to 1.6 mV on it, most of it following w2. The detector bench loaded vctrl with MOS capacitors
+       and fed vmid from an ideal source, and the window bench drove vctrl through 200 Ω.
+     - moderate
+     - Both chains take vctrl in their auto-zero, while the slave phase ties vctrl to C_M, and vmid
+       while they compare. The lo chain's C_off steps down from w2 to vss (2% larger, so the two
+       half-windows agree), so both steps land on the buffered vmid. The detector's transfer deck
+       instantiates the window block, whose buffer makes vmid and whose chains load vctrl, and the
+       window bench holds vctrl on a capacitor of C_S's size. With the real loads the filter's own
+       offset showed as -1.9 to -2.3 mV where the comparators hold vctrl, and the reset switch's
+       dummy was resized to centre it.
+     - Kick run of the window bench (``python3 benches/window.py kick``): mean offset of vctrl 0.19,
+       0.51 and -0.44 mV at tt, ss and ff against 1.69, 1.52 and 1.77 mV, the part following w2
+       -0.17, -0.28 and +0.07 mV against 1.23, 0.99 and 2.01 mV. The remaining switch charge is
+       pending as ``window_kick`` after seven recorded cuts. Row ``filter_offset`` with the real
+       loads at every corner.
+   * - S9
+     - The window bench and the ring's window coverage used pump figures typed in from an earlier
+       run, so a slip that doubled the pump's window copy moved no row.
+     - moderate
+     - The blocks bench passes this run's measured window current and Kpd to the window
+       measurement and to the window coverage. The stand-alone window bench measures the window
+       current from the charge pump at its corner.
+     - Rows ``window_coverage`` and ``window_half`` from this run's pump, and the pytest
+       ``test_window_current_comes_from_the_pump`` (a doubled copy doubles the current that the
+       window bench works from).
+   * - S12
+     - The half-window in detector time was not printed, and the model note contradicted the
+       results (no lock at N = 16 at ss, 2912 ramp faults).
+     - minor
+     - The blocks bench prints ``window_half_ns`` at every corner, and at -40, 27 and 125 °C. The
+       model note's results are written from the sign-off run.
+     - Row ``window_half``, and the results of the model note.
+   * - P5
+     - The trips lay at 0.76 to 1.16 windows over the corners. The half-window in detector time
+       read 1.34, 1.42 and 1.16 ns at tt, ss and ff from the trip ramps, against 1.30 ns ± 5%.
+     - serious
+     - The spread of Kpd per µA of pump current over the corners follows the MIM corner, which C_w
+       tracks. With the window block's real vmid the spread came from the charge that the V_mid
+       buffer had not returned when the reset ends, which stays on vp and raises Kpd by an amount
+       that moves with the buffer's speed. C_M went from 3.6 to 10.8 pF, so the reset's step on vmid
+       is a third as large, and C_w went to 18.3 µm to centre the window. The static-phase figure
+       at the trips with the window_trip limit over Kpd added comes with the loop's steady-state
+       runs.
+     - The project's row ``window_half`` (1.235 to 1.365 ns) at every corner from the blocks bench:
+       trips of the window bench over Kpd of vctrl - vmid. Hand runs of the transfer deck and the
+       window bench gave 1.284, 1.340 and 1.274 ns at tt, ss and ff.
