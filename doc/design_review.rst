@@ -376,7 +376,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The spread of Kpd per µA of pump current over the corners follows the MIM corner, which C_w
        tracks. With the window block's real vmid the spread came from the charge that the V_mid
        buffer had not returned when the reset ends, which stays on vp and raises Kpd by an amount
-       that moves with the buffer's speed. C_M went from 3.6 to 10.8 pF, so the reset's step on vmid
+       that moves with the buffer's speed. The V_mid reservoir (XCM in the window block) went from 3.6 to 10.8 pF, so the reset's step on vmid
        is a third as large, and C_w went to 18.3 µm to centre the window. The static-phase figure
        at the trips with the window_trip limit over Kpd added comes with the loop's steady-state
        runs.

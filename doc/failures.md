@@ -724,7 +724,7 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   capacitor at the corner's capacitance, and C_w follows it: the sign-off run's Kpd and iwin (vmid
   ideal) with the capacitors read at each corner give the design window over Kpd as 1.30, 1.27 and
   1.31 ns at tt, ss and ff.
-- Measured with the window block and C_M at 3.6 pF, the half-window (design window from the
+- Measured with the window block and the V_mid reservoir (XCM) at 3.6 pF, the half-window (design window from the
   measured iwin and capacitors over Kpd of vctrl - vmid) read 1.22, 1.26 and 1.25 ns at tt, 1.11,
   1.16 and 1.22 ns at ss and 1.28, 1.28 and 1.28 ns at ff, at -40, 27 and 125 °C (detector runs by
   hand, 2026-12-21). Kpd per µA of Icp rose 9.4% from 125 to -40 °C at ss, while the same deck with
@@ -736,7 +736,7 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   which moves with process and temperature, while the window is a current on capacitors.
 - The buffer's PMOS loads three times wider changed Kpd per µA at ss and -40 °C by 0.15% and moved
   vmid by 2.5 mV. Taken back.
-- C_M raised from 3.6 to 10.8 pF makes the reset's step on vmid a third as large. Kpd per µA then
+- The V_mid reservoir (XCM in the window block) raised from 3.6 to 10.8 pF makes the reset's step on vmid a third as large. Kpd per µA then
   moved 4.9% between -40 and 125 °C at ss, Kpd fell by 2 to 7%, and the filter offset moved to
   -0.14, +0.08 and -0.34 mV at tt, ss and ff (from -0.48, -0.12 and -0.67 mV with the window block
   and 3.6 pF). Kept, with C_w at 17.9 µm to centre the window.
@@ -752,7 +752,7 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
 ## Filter offset with the changed comparator chains
 
 - With both chains on vmid while they compare and the window block's vmid on the detector's
-  transfer deck (C_M at 10.8 pF), the filter offset read at 9.5 ns after the edge was -2.88 mV at
+  transfer deck (its V_mid reservoir at 10.8 pF), the filter offset read at 9.5 ns after the edge was -2.88 mV at
   tt, -1.87 mV at ss and -3.44 mV at ff (transfer runs by hand on 9602209, 2026-12-21), against the
   filter_offset row of ±0.5 mV. With the old chains the lo chain's compare-phase kick had lifted
   vctrl by about 2 mV at that instant and hidden it. Read at 0.5 ns, where the comparators hold
