@@ -23,91 +23,92 @@ its window, which keeps the static phase error bounded as temperature pulls the 
 The ten analog blocks are transistor schematics, the logic is SystemVerilog with its reset test and
 its bench around the model, and the phase-domain model is fitted per corner from the block benches.
 The ring's bands are centred for the slow corner, the pump gives Kpd of at least 14 mV/ns, and the
-loop is closed on transistors at tt, ss and ff in the specification's two-run form. The OpenROAD
-flow of the logic and the drawn ring are not built yet, the window comparators' trip error under
-mismatch is over its row after three recorded attempts, and CI takes 46 wall minutes and 290 CPU
-minutes against the plan's 45 and 150.
+loop is closed on transistors at tt, ss and ff in the specification's two-run form. The regulator
+holds vreg at vss in power-down again, both window comparator chains take vctrl only in their
+auto-zero, and the half-window in detector time holds 1.30 ns ± 5% at every corner. The OpenROAD
+flow of the logic and the drawn ring are not built yet. The window comparators' trip error under
+mismatch is over its row after three recorded attempts, the static error at the lo trip misses its
+row at ss by 6 ps, and CI takes 62 wall minutes and 400 CPU minutes against the plan's 45 and 150.
 Every row that is not met, and every part not yet built, stands in `signoff/pending` with its
 reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of 166c469 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from the
-schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
+a clean clone of 250a0a7 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from
+the schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
 model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
 limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-That run ended `SIGNOFF OPEN`: 38 of its 42 rows held at every corner where they apply, and the four
-that failed are on the pending list (the three rows of the logic's flow, and the window trip
-error). Its three planted faults were each caught, and `signoff run signoff/vco.toml` ended `SIGNOFF
-OPEN` with range_high pending until the ring is drawn.
+That run ended `SIGNOFF FAIL` on one row, phase_at_trip_low at ss (-1.806 ns against -1.8), which
+was not yet on the pending list. It now is, with its cause as far as it is known, so the same run
+would end `SIGNOFF OPEN`. 40 of its 45 rows held at every corner where they apply, and the other
+four are the three rows of the logic's flow and the window trip error. Its three planted faults were
+each caught, and `signoff run signoff/vco.toml` ended `SIGNOFF OPEN` with range_high pending until
+the ring is drawn.
 
 | figure | limit or plan | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | 957.5 | 860.2 | 1077.5 | schematic, bench blocks |
+| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | 957.5 | 860.2 | 1077 | schematic, bench blocks |
 | code 63 at V_mid, fastest temperature (MHz) | plan ≤ 582 | 511.1 | 511.9 | 513.8 | schematic, bench blocks |
-| band range at V_mid, lowest over temperature | plan ≥ 2.15 | 2.41 | 2.18 | 2.60 | schematic, bench blocks |
-| largest band step in use (%) | plan ≤ 2.0 | 1.97 | 1.84 | 1.95 | schematic, bench blocks |
-| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 17.11 | 14.98 | 17.39 | schematic, bench blocks |
-| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 14.7 to 17.4 | 12.6 to 17.0 | 15.0 to 16.9 | schematic, bench blocks |
-| bandwidth over N (MHz) | 2 to 5 | 4.31 to 4.55 | 3.76 to 4.27 | 4.34 to 4.45 | model |
-| peaking (dB) | ≤ 1.5 | 0.65 | 0.45 | 0.68 | model |
+| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 16.58 | 14.90 | 16.61 | schematic, bench blocks |
+| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 14.6 to 17.0 | 12.6 to 17.3 | 15.1 to 16.2 | schematic, bench blocks |
+| half-window in detector time (ns) | 1.235 to 1.365 | 1.267 | 1.327 | 1.248 | schematic, bench blocks |
+| filter offset as the comparators see it (mV) | within ±0.5 | -0.14 | +0.35 | -0.32 | schematic, bench blocks |
+| bandwidth over N (MHz) | 2 to 5 | 4.06 to 4.27 | 3.64 to 4.08 | 4.06 to 4.15 | model |
+| peaking (dB) | ≤ 1.5 | 0.91 | 0.88 | 0.80 | model |
 | cold start, worst N (µs) | ≤ 20 | 14.37 | 14.39 | 14.37 | model with the logic |
-| temperature ramp, phase error (ns) | ≤ 2 | 1.32 | 1.38 | 1.32 | model with the logic |
-| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.6 | | | model estimate |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.30 | 1.31 | 1.31 | model with the logic |
+| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.48 | | | model estimate |
 | lock of the transistor loop | locked | yes | yes | yes | schematic, bench loop |
-| static phase error (ns) | within ±1.8 | -0.41 | +0.17 | -0.40 | schematic, settling run |
-| reference spur (dBc) | ≤ -32 | -50.6 | -45.5 | -48.7 | schematic, transistor run |
+| static phase error (ns) | within ±1.8 | -0.54 | +0.06 | -0.48 | schematic, settling run |
+| reference spur (dBc) | ≤ -32 | -38.5 | -43.0 | -39.4 | schematic, transistor run |
 | power (mW) | ≤ 14 | 2.85 | 2.60 | 3.12 | schematic, transistor run |
-| model against transistors, 1 ns step (%) | ≤ 20 | 7.6 | 7.5 | 6.4 | model and settling run |
-| phase at the hi / lo trip, hit included (ns) | within ±1.8 | +1.53 / -1.55 | +1.76 / -1.60 | +1.15 / -1.51 | schematic, trip run |
-| band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.17 | schematic, ring switch run |
-| power-down current (µA) | ≤ 10 | 6.86 | 8.39 | 6.81 | schematic, bench modes |
-| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.40 to 2.14 (pending) | | | schematic, bench window |
+| model against transistors, 1 ns step (%) | ≤ 20 | 2.0 | 6.0 | 2.3 | model and settling run |
+| phase at the hi / lo trip, hit included (ns) | within ±1.8 | +1.28 / -1.73 | +1.63 / -1.81 (pending) | +1.23 / -1.66 | schematic, trip run |
+| band-switch hit (ns) | plan 0.15 | 0.21 | 0.26 | 0.17 | schematic, ring switch run |
+| power-down current (µA) | ≤ 10 | 6.33 | 7.49 | 6.51 | schematic, bench modes, from the power-down operating point |
+| vreg in power-down, corner's temperature / 125 °C (mV) | ≤ 20 | 0.01 / 1.76 | 0.30 / 0.30 | 0.001 / 7.70 | schematic, bench modes |
+| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.23 to 2.26 (pending) | | | schematic, bench window |
 
-G runs above the plan's 16.5·10⁶/s at tt and ss in the bands with the highest Kv, which the
-bandwidth and peaking rows absorb. The jitter estimate at tt breaks down as V_mid 6.9 ps, regulator
-6.7 ps, filter kT/C 4.1 ps, ring 1.7 ps, pump 0.7 ps and reference 0.1 ps.
+G runs above the plan's 16.5·10⁶/s in the bands with the highest Kv at tt and ss, which the
+bandwidth and peaking rows absorb. The jitter estimate at tt holds the kT/C that the comparators'
+input switches leave on the control line, shapes every term with the fitted regulator pole and update
+time, and widens the pump pulse by the model's static error at the band in use. The jitter bench
+alone at tt on c5e5a07 (`make jitter`, the committed tt parameter set) gave 10.50 ps, made of V_mid
+6.71, regulator 6.59, filter 3.97, ring 1.71, comparators 1.33, pump 1.15 and reference 0.07 ps.
 
-Since c5e5a07 the estimate also holds the kT/C that the comparators' input switches leave on the
-control line, shapes every term with the fitted regulator pole (163 MHz) and update time (10.65 ns)
-in place of the defaults (40 MHz, 10.3 ns), and widens the pump pulse from 0.3 ns by the model's
-static error at band 16 (-0.48 ns). The jitter bench alone at tt on c5e5a07 (`make jitter`, the
-committed tt parameter set, G = 16.1·10⁶/s, 88 CPU seconds) gives 10.50 ps, made of V_mid 6.71,
-regulator 6.59, filter 3.97, ring 1.71, comparators 1.33, pump 1.15 and reference 0.07 ps. The same
-run's spectra, shaped by the default loop with a 0.3 ns pulse and no comparator term, give the
-breakdown above again at 10.60 ps. The fitted loop peaks less (0.46 dB against 0.75 dB), which takes
-0.22 ps off, while the comparators add 0.09 ps and the longer pulse 0.05 ps.
+The comparators' chains used to kick the control line in proportion to w2, by 1.5 to 1.8 mV through
+the compare phase, and the detector bench fed vmid from an ideal source. With both chains on vctrl
+only in their auto-zero and the window block on the detector's deck, the filter's own offset showed
+as about -2.2 mV where the comparators hold vctrl, and the reset switch's dummy was resized to centre
+it. The trip ramps of the loop bench now put the window's centre 0.22, 0.09 and 0.21 ns below zero
+error at tt, ss and ff, which the detector's deck does not show. That is what takes the ss lo trip
+past its row, and the pending list holds it. The transistor run's spur rose from -50.6 to -38.5 dBc
+at tt and the control line's ripple from 6.0 to 8.8 mV. A likely cause, not yet checked, is that
+the comparators' switch charge now reaches the line whatever w2's level, while the old kick followed
+w2, which is still charging in that run's window.
 
 The loop bench runs the specification's two-run form at every corner: a settling run with only the
 ring, level shifter and divider behavioural, then ten windowed cycles and a 0.3 ns move on
 transistors alone, and beside them a trip run that ramps the error slowly through each trip point,
 0.02 ns a reference cycle, aimed from the settling run's static error with the corner's measured Kv
-and Kpd. Every corner locked. At ff the first sign-off run of
-this work (d0f9e96) did not: the detector kept the up set by the reference edges of the divider's
-hold, and with the first divided edge 0.4 ns early it stayed a cycle ahead. The hold now clears
-the detector (see the design failures).
+and Kpd. Every corner locked.
 
-The whole transistor loop at tt (`make loop`, 5.2 µs with the trip ramps, every block as
-transistors) last ran on 2026-12-21 from 06:58 to 08:10 UTC on the circuits of this revision:
-locked, phase error -0.27 ns with 5.8 ps of drift over the lock window, spur -41.5 dBc, power
-2.86 mW, trip errors +1.35 and -1.40 ns before the band-switch hit (+1.56 and -1.61 ns with it),
-71.7 CPU minutes. The deck can't aim its ramps from its own static error, so they span 0.45 to 1.7
-windows aimed from zero. Its spur is 9 dB above the two-run form's transistor run at tt (-50.6 dBc in
-the sign-off run); the cause has not been looked into yet.
+The whole transistor loop at tt (`make loop`) last ran on 2026-12-21 from 06:58 to 08:10 UTC on
+the circuits of 166c469, not on this revision: locked, phase error -0.27 ns with 5.8 ps of drift
+over the lock window, spur -41.5 dBc, power 2.86 mW, trip errors +1.35 and -1.40 ns before the
+band-switch hit, 71.7 CPU minutes.
 
-That CI run took 46 wall minutes and 289.5 CPU minutes (.ci/run prints both at its end), against
-the plan's 45 minutes and about 150 CPU minutes, so `ci_time` stays in the pending list. Build and
-tests took 3 minutes, the sign-off rows 39.4, led by the ff loop bench (36.3 minutes, whose trip run
-ended 3.5 minutes after its transistor run), and the planted faults 6.1, led by the output buffer's.
-Of the CPU minutes, ngspice took 268: the loop bench 144 (trip runs 56, transistor runs 46, settling
-runs 26), the blocks bench 64, modes 18, the window bench's 20 samples 15, the faults 13, the
-output buffer 9 and the pump model 5. A later attempt with the trip ramps as two decks a corner
-(0f7776a) took 48 wall and 334.2 CPU minutes, because it ran twelve ngspice runs on eight cores,
-and was taken back, so the work tree's benches are those of 166c469. CI has not been run on a
-2-core machine; at 289.5 CPU minutes it would finish there within 120 minutes only if its runs went
-about a fifth faster than with 8 jobs side by side here.
+The CI run of 250a0a7 took 62 wall minutes and 400.0 CPU minutes (.ci/run prints both at its end),
+against the plan's 45 minutes and about 150 CPU minutes, so `ci_time` stays in the pending list.
+Of the CPU minutes the loop bench took 191.2 (64.0, 57.9 and 69.3 at tt, ss and ff), the blocks
+bench 92.2, modes 14.4 and the logic bench 4.9, and the window bench's 20 samples, the output
+buffer, the pump model, the planted faults (454 s of wall time), build and tests about 97 together.
+The detector's transfer deck now carries the window block and costs about 3.6 times its former CPU
+time in both the blocks bench and the loop bench's fit. The CI run of 166c469 took 46 wall and
+289.5 CPU minutes. CI has not been run on a 2-core machine, where 400 CPU minutes would not finish
+within 120 minutes.
 
 ## Set-up
 

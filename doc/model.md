@@ -72,26 +72,31 @@ benches/model.py runs the plain decks benches/model_step.sp (band forced, no log
 
 ## Results
 
-Each corner's parameter set was fitted from that corner's block benches (`AITRA_CORNER=tt python3 benches/model.py fit`, 16 to 20 minutes with the benches' own pools), and the figures come from `AITRA_CORNER=tt python3 benches/model.py`. Only the typical set is committed. The tt column was fitted from the detector with Kpd near 17 mV/ns.
+The figures below come from the blocks bench of the sign-off run `signoff run signoff/aitra.toml`,
+made by `bash .ci/run` on a clean clone of 250a0a7 on 2026-12-21. Each corner's parameter set was
+fitted there from that corner's own block benches and run at once, and the bench logs give every
+figure. The parameter sets committed under `model/` come from earlier fits, and the logic bench runs
+on them rather than on the sign-off run's own.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| Kpd at the corner's temperature (detector bench) | 17.11 mV/ns | 15.63 mV/ns | 17.40 mV/ns | |
-| G = Kv·Kpd over N = 12 to 16 | 16.2 to 17.0·10⁶/s | 10.7 to 13.0·10⁶/s | 14.9 to 15.5·10⁶/s | |
-| closed-loop bandwidth, lowest and highest over N | 4.35 and 4.59 MHz | 2.91 and 3.63 MHz | 3.99 and 4.08 MHz | 2 to 5 MHz |
-| peaking, worst over N | 0.67 dB | 0.09 dB | 0.39 dB | 1.5 dB |
-| cold start to lock, worst over N | 14.37 µs | no lock at N = 16 | 13.01 µs | 20 µs |
-| ramp, cycles with lock low or loss_of_lock high | 0 | 2912 (N = 16) | 0 | 0 |
-| ramp, largest phase error | 1.34 ns | 4.80 ns (N = 16), 1.72 ns (N = 12) | 1.75 ns | 2 ns |
+| Kpd at the corner's temperature (detector bench) | 16.58 mV/ns | 14.90 mV/ns | 16.61 mV/ns | |
+| G = Kv·Kpd over N = 12 to 16 | 15.6 to 16.5·10⁶/s | 13.5 to 15.3·10⁶/s | 15.7 to 16.2·10⁶/s | |
+| closed-loop bandwidth, lowest and highest over N | 4.06 and 4.27 MHz | 3.64 and 4.08 MHz | 4.06 and 4.15 MHz | 2 to 5 MHz |
+| peaking, worst over N | 0.91 dB | 0.88 dB | 0.80 dB | 1.5 dB |
+| cold start to lock, worst and best over N | 14.37 and 12.95 µs | 14.39 and 12.95 µs | 14.37 and 12.91 µs | 20 µs |
+| ramp, cycles with lock low or loss_of_lock high | 0 | 0 | 0 | 0 |
+| ramp, largest phase error | 1.30 ns | 1.31 ns | 1.31 ns | 2 ns |
 
-At ss no band reaches 800 MHz at 125 °C. Code 0 runs at 757 MHz at V_mid there, so at N = 16 the loop settles 4.8 ns late, hi stays set and the tracker reports no_band_fits. This is the ring's range at the slow corner, the same shortfall that the window coverage row shows, and not a fault of the model.
+Every corner locks at every N, and the ramp keeps lock with no loss_of_lock at N = 12 and 16.
 
-| run at tt | CPU seconds |
-|---|---|
-| bandwidth, five step runs of 1.8 µs | 5.0 |
-| cold start, five runs of 22 µs with the logic | 75.7 |
-| ramp, two runs of 125 µs with the logic | 166.6 |
+| run | CPU seconds at tt | at ss | at ff |
+|---|---|---|---|
+| bandwidth, five step runs of 1.8 µs | 5.1 | 3.6 | 5.5 |
+| cold start, five runs of 22 µs with the logic | 73.9 | 74.8 | 76.2 |
+| ramp, two runs of 125 µs with the logic | 163.6 | 174.9 | 172.4 |
 
 About a quarter of the logic runs' CPU time is system time spent passing events to Icarus.
 
-The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted numbers. At tt the two differ by 0.4% at N = 12 and 0.2% at N = 16, and the peaking by 0.02 dB; tests/test_model_runs.py holds the bandwidth within 10%.
+The ngspice bandwidth agrees with the discrete-time relation of aitra/model.py for the same fitted
+numbers. tests/test_model_runs.py holds the bandwidth within 10% on the committed tt set.
