@@ -93,14 +93,19 @@ they are given.
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch reads 0.40 to 2.14 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of 166c469), and the figure itself moves by about 0.6 mV
+- The trip error of the window comparators under mismatch reads 0.23 to 2.26 mV over 20 samples at
+  tt against its 1.5 mV row (sign-off run of 250a0a7), and the figure itself moves by about 0.6 mV
   with the path of the search, because the strobed latch does not always regenerate within its
   strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
   shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
 - The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it, the
-  static error where hi or lo has held for four cycles reads 1.15 to 1.76 ns against 1.8 ns (same
-  run), so the margin at ss is 0.04 ns.
+  static error where hi or lo has held for four cycles reads 1.23 to 1.81 ns against 1.8 ns (same
+  run): the lo trip at ss misses by 6 ps, because the loop's trips sit 0.09 to 0.22 ns below zero
+  error at every corner, which the block benches do not show yet.
+- The comparators' switch charge moves the control line's mean by 0.19, 0.51 and -0.44 mV at tt, ss
+  and ff (kick run of the window bench), against an aim of 0.1 mV.
+- In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, same
+  run). The leakage at 125 °C reaches 53 µA at ff, where the specification gives no bound.
 - The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the
   window bench's trip deck at tt with mismatch sample 1 and 15 settling cycles, whose hi trip read
   about 15.4 mV at cycle 22 against 20.5 mV settled), well inside the 8.8 µs of the band search.
