@@ -765,3 +765,17 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   half-window stood at 1.357, 1.398 and 1.34 ns, so C_w went from 17.9 to 18.3 µm: 1.284, 1.340 and
   1.274 ns (trips of the window bench without mismatch over the transfer deck's Kpd of vctrl - vmid
   at 15.80, 13.87 and 16.11 mV/ns, hand runs on the same day).
+
+## Static error at the lo trip, ss
+
+- The sign-off run of 250a0a7 read the lo trip at ss at -1.550 ns, -1.806 ns with the band-switch
+  hit, against -1.8 ns (-1.60 ns in the run of 166c469). Its trip runs put the window's centre
+  0.22, 0.09 and 0.21 ns below zero error at tt, ss and ff (hi / lo +1.08 / -1.53, +1.37 / -1.55 and
+  +1.06 / -1.49 ns before the hit), about 3 mV of offset at tt and ff as the comparators see it,
+  while the same run's transfer deck read -0.14, +0.35 and -0.32 mV. The reset dummy's resizing
+  moved the deck's offset by about +2.1 mV, which alone shifts the loop's centre by about -0.13 ns,
+  so the deck and the loop disagree on the offset before it. Not yet run down. The trip ramps also
+  run while w2 still charges and at 0.02 ns a cycle, six times the drift of the temperature ramp,
+  so each trip reads about 0.14 ns past it: the four cycles that the flag must hold, the filter's
+  lag and the flag's synchronisers. Open: the trip ramps from presets with w2 held at its settled
+  level, over ±0.3 ns around each trip, and the offset compared between the deck and the loop.
