@@ -106,7 +106,9 @@ Of the CPU minutes the loop bench took 191.2 (64.0, 57.9 and 69.3 at tt, ss and 
 bench 92.2, modes 14.4 and the logic bench 4.9, and the window bench's 20 samples, the output
 buffer, the pump model, the planted faults (454 s of wall time), build and tests about 97 together.
 The detector's transfer deck now carries the window block and costs about 3.6 times its former CPU
-time in both the blocks bench and the loop bench's fit. The CI run of 166c469 took 46 wall and
+time in both the blocks bench and the loop bench's fit. The CI run of ff1e862, which adds only the pending
+row of the ss lo trip and documents, ended `SIGNOFF OPEN` with the same figures in 57 wall and
+369.9 CPU minutes. The CI run of 166c469 took 46 wall and
 289.5 CPU minutes. CI has not been run on a 2-core machine, where 400 CPU minutes would not finish
 within 120 minutes.
 
