@@ -74,10 +74,12 @@ def window_centre(session, context):
 
 def detector_gain(session, context):
     import detector
+    import window
 
     vmid, temp = context["vmid"], session.corner.temp
     _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
-    kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, detector.window_hold(session, iwin * 1e6))
+    hold = detector.window_hold(iwin * 1e6, window.capacitors(session))
+    kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, hold)
     return [at_least("chargepump", "Kpd at V_mid (mV/ns)", kpd, KPD_FLOOR)]
 
 

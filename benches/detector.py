@@ -203,12 +203,12 @@ def run_currents(session, temp, vreg, vmid):
     return icp_up, icp_down, iwin
 
 
-def window_hold(session, iwin_ua):
+def window_hold(iwin_ua, capacitors):
     """Starting level and share capacitance of the bench's hold on w2, from the design window at
-    this window current and the corner's capacitors."""
+    this window current and the corner's window capacitors (C_w, C_off)."""
     import window
 
-    nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
+    nominal = window.nominal_window_mv(iwin_ua, *capacitors)
     level, share = window.hold_start(iwin_ua, nominal)
     return {"hold_level": level, "share_cap": share}
 
@@ -357,7 +357,10 @@ def measure(session, vmid, vreg=None, fit_only=False):
     corner_temp = session.corner.temp
     if corner_temp not in vmid:
         raise SimulationError(f"corner temperature {corner_temp} °C has no V_mid")
+    import window  # window imports this module, so not at the top
+
     figures, holds = {}, {}
+    capacitors = window.capacitors(session)
 
     for temp in TEMPERATURES:
         if fit_only and temp != corner_temp:
@@ -366,7 +369,7 @@ def measure(session, vmid, vreg=None, fit_only=False):
         key = temp_key(temp)
         figures[f"icp_{key}_ua"] = (icp_up + icp_down) / 2 * 1e6
         figures[f"iwin_{key}_ua"] = iwin * 1e6
-        holds[temp] = window_hold(session, iwin * 1e6)
+        holds[temp] = window_hold(iwin * 1e6, capacitors)
         if temp != corner_temp:
             kpd, kpd_window = kpd_step(session, f"detector_kpd_{key}", temp, vreg[temp], holds[temp])
             figures[f"kpd_{key}_mv_per_ns"] = kpd
