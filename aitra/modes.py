@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from aitra.waveform import MeasurementError, checked
+from aitra.waveform import MeasurementError, checked, window_mean
 
 
 def bypass_errors(ref_edges, out_edges, start, stop, max_delay):
@@ -29,17 +29,6 @@ def bypass_errors(ref_edges, out_edges, start, stop, max_delay):
             matched[hits[0]] = True
     extra = int(np.count_nonzero(~matched[out_inside < stop - max_delay]))
     return missing + extra
-
-
-def window_mean(t, value, start, stop):
-    """Time average of a sampled value from start to stop, with both ends interpolated."""
-    t, value = checked(t, value)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
-    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def settled_means(t, value, edges, start, stop, cycles=1):

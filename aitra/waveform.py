@@ -20,6 +20,17 @@ def checked(t, v, minimum=3):
     return t, v
 
 
+def window_mean(t, value, start, stop):
+    """Time average of a sampled value from start to stop, with both ends interpolated."""
+    t, value = checked(t, value)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
 def crossings(t, v, level, edge="rise"):
     """Interpolated times at which v crosses level; edge is rise, fall or both."""
     t, v = checked(t, v)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, read_wrdata
-from aitra.waveform import MeasurementError, checked, crossings
+from aitra.waveform import MeasurementError, checked, crossings, window_mean
 
 DECKS = Path(__file__).resolve().parent
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -19,17 +19,6 @@ TRANSFER_ERRORS = (0.0, -2e-9, -1e-9, 0.0, 1e-9, 2e-9)  # settling segment first
 
 
 # MEASUREMENTS
-
-def cycle_average(t, x, start, stop):
-    """Mean of x over [start, stop] by the trapezoid rule."""
-    t, x = checked(t, x)
-    if not stop > start or start < t[0] or stop > t[-1]:
-        raise MeasurementError(f"interval {start:g} to {stop:g} s outside the waveform")
-    inside = (t > start) & (t < stop)
-    tt = np.concatenate([[start], t[inside], [stop]])
-    xx = np.concatenate([[np.interp(start, t, x)], x[inside], [np.interp(stop, t, x)]])
-    return float(np.sum((xx[1:] + xx[:-1]) * np.diff(tt)) / 2 / (stop - start))
-
 
 def mismatch_pct(up, down):
     """Up minus down over their mean, in percent."""
@@ -153,10 +142,10 @@ def waveforms(session, name, deck, body, outputs, stop, temp=None):
 
 def check_started(t, follower, diode, charge, vdd, vreg, start, stop):
     """Fail unless the overdrive follower, the mirror diode and the charge phase are running."""
-    source = cycle_average(t, follower, start, stop)
+    source = window_mean(t, follower, start, stop)
     if not 0.2 < source < vreg - 0.2:
         raise MeasurementError(f"follower source at {source:.3f} V, not started")
-    drop = vdd - cycle_average(t, diode, start, stop)
+    drop = vdd - window_mean(t, diode, start, stop)
     if not 0.3 < drop < 1.2:
         raise MeasurementError(f"mirror diode {drop:.3f} V below vdd, not started")
     edges = crossings(t, charge, vdd / 2, "rise")
@@ -196,10 +185,10 @@ def run_currents(session, temp, vreg, vmid):
 
     idle_window = (SOURCE_DELAY + (settle - 3) * PERIOD, SOURCE_DELAY + (settle - 1) * PERIOD)
     check_started(t, follower, diode, charge, session.corner.vdd, vreg, *idle_window)
-    idle = cycle_average(t, vp_current, *idle_window)
-    icp_up = cycle_average(t, vp_current, *window(up_start)) - idle
-    icp_down = idle - cycle_average(t, vp_current, *window(down_start))
-    iwin = cycle_average(t, iwin_current, *window(up_start))
+    idle = window_mean(t, vp_current, *idle_window)
+    icp_up = window_mean(t, vp_current, *window(up_start)) - idle
+    icp_down = idle - window_mean(t, vp_current, *window(down_start))
+    iwin = window_mean(t, iwin_current, *window(up_start))
     return icp_up, icp_down, iwin
 
 
@@ -215,13 +204,13 @@ def window_hold(iwin_ua, capacitors):
 
 def check_window_started(t, vmid, na, w2, hold_level, start, stop):
     """Fail unless the window block's bias core, its V_mid buffer and its window reference run."""
-    core = cycle_average(t, na, start, stop)
+    core = window_mean(t, na, start, stop)
     if not 0.3 < core < 1.2:
         raise MeasurementError(f"window bias core at {core:.3f} V, not started")
-    level = cycle_average(t, vmid, start, stop)
+    level = window_mean(t, vmid, start, stop)
     if not 1.0 < level < 1.7:
         raise MeasurementError(f"vmid at {level:.3f} V, the buffer did not start")
-    held = cycle_average(t, w2, start, stop)
+    held = window_mean(t, w2, start, stop)
     if not 0.5 * hold_level < held < 1.5 * hold_level:
         raise MeasurementError(f"w2 at {held * 1e3:.1f} mV against a hold of {hold_level * 1e3:.1f} mV")
 
@@ -288,7 +277,7 @@ def compare_means(t, ref, wave, count, level):
     if rises.size < count + 1:
         raise MeasurementError(f"{rises.size} ref edges for {count} cycles")
     start, stop = COMPARE_PHASE
-    return np.array([cycle_average(t, wave, edge + start, edge + stop) for edge in rises[1:count + 1]])
+    return np.array([window_mean(t, wave, edge + start, edge + stop) for edge in rises[1:count + 1]])
 
 
 def settled_samples(t, ref, wave, count, level):
@@ -307,12 +296,12 @@ def run_power_down(session, temp, vreg, vmid):
     body = deck_body("detector_powerdown", vreg=vreg, vmid=vmid, period=PERIOD)
     t, (supply,) = waveforms(
         session, f"detector_powerdown_{temp_key(temp)}", "detector_powerdown", body, 1, stop, temp)
-    return -cycle_average(t, supply, SOURCE_DELAY + 4 * PERIOD, SOURCE_DELAY + 9 * PERIOD)
+    return -window_mean(t, supply, SOURCE_DELAY + 4 * PERIOD, SOURCE_DELAY + 9 * PERIOD)
 
 
 def cycle_means(t, v, first_edge, count):
     """Mean of v over each of count cycles from the first reference edge."""
-    return np.array([cycle_average(t, v, first_edge + k * PERIOD, first_edge + (k + 1) * PERIOD)
+    return np.array([window_mean(t, v, first_edge + k * PERIOD, first_edge + (k + 1) * PERIOD)
                      for k in range(count)])
 
 
@@ -323,7 +312,7 @@ def preset_move(t, vmid, up, vdd, locked, held):
     before = np.mean(means[locked - 4:locked - 1])
     if abs(np.mean(means[locked - 7:locked - 4]) - before) > 1e-3:
         raise MeasurementError("vmid still moving before the hold")
-    held_up = cycle_average(t, up, SOURCE_DELAY + (locked + 1) * PERIOD, SOURCE_DELAY + (locked + held - 1) * PERIOD)
+    held_up = window_mean(t, up, SOURCE_DELAY + (locked + 1) * PERIOD, SOURCE_DELAY + (locked + held - 1) * PERIOD)
     if held_up < 0.9 * vdd:
         raise MeasurementError(f"up averages {held_up:.2f} V while the divider is held, not high")
     return float(np.max(np.abs(means[locked:] - before)))

@@ -5,7 +5,7 @@ from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
 from benches.detector import (COMPARE_PHASE, PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY,
                               check_started, compare_means,
-                              check_window_started, cycle_average, deck_body, line_fit,
+                              check_window_started, window_mean, deck_body, line_fit,
                               lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
                               sample_at, settled_samples, settling_memory, temp_key)
 
@@ -16,28 +16,28 @@ def square(stop, period, high_from, high_to, points=200001):
     return t, np.where((phase >= high_from) & (phase < high_to), 1.8, 0.0)
 
 
-def test_cycle_average_of_a_pulse_train():
+def test_window_mean_of_a_pulse_train():
     t, v = square(100e-9, 20e-9, 0.0, 5e-9)
     current = v / 1.8 * 40e-6
-    assert cycle_average(t, current, 20e-9, 80e-9) == pytest.approx(10e-6, rel=1e-3)
+    assert window_mean(t, current, 20e-9, 80e-9) == pytest.approx(10e-6, rel=1e-3)
 
 
-def test_cycle_average_between_samples():
+def test_window_mean_between_samples():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     x = np.array([0.0, 2.0, 2.0, 0.0])
-    assert cycle_average(t, x, 0.5, 2.5) == pytest.approx(1.75)
+    assert window_mean(t, x, 0.5, 2.5) == pytest.approx(1.75)
 
 
-def test_cycle_average_rejects_bad_input():
+def test_window_mean_rejects_bad_input():
     t = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError):
-        cycle_average(t, t, 0.5, 1.5)
+        window_mean(t, t, 0.5, 1.5)
     with pytest.raises(MeasurementError):
-        cycle_average(t, t[:-1], 0.1, 0.5)
+        window_mean(t, t[:-1], 0.1, 0.5)
     bad = t.copy()
     bad[3] = np.nan
     with pytest.raises(MeasurementError):
-        cycle_average(t, bad, 0.1, 0.5)
+        window_mean(t, bad, 0.1, 0.5)
 
 
 def test_mismatch_sign_and_size():
