@@ -166,8 +166,8 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * phase error. The buffer's output resistance times C_P times f_ref scales the loop gain down, so
 * it is kept under 1 kohm (11%). It also sinks the charge-pump current while the filter is preset.
 * What the buffer has not returned when the reset ends stays on vp and raises Kpd. That share
-* follows the buffer's speed over process and temperature, while the window does not, so C_M
-* keeps the reset's step on vmid small.
+* follows the buffer's speed over process and temperature, while the window does not, so the
+* reservoir is large enough to keep the reset's step on vmid small.
 XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 ; about 220 uA, a mirror of the bias core that pd turns off with it
 XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
 XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -190,8 +190,9 @@ XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 84 mV, taken on C_off as a quarter of it. Each
 * C_off holds vss in one phase and w2 in the other: the hi chain's steps up into the compare
 * phase and the lo chain's steps down, so neither chain releases onto a ramping step node
-* except the hi chain's w2, whose mean it integrates. C_w is emptied only while the strobe is high, right after the
-* decision, and rejoins w2 when the auto-zero starts, so no switch moves w2 in the compare phase.
+* except the hi chain's w2, whose mean it integrates. C_w is emptied only while the strobe is
+* high, right after the decision, and rejoins w2 when the auto-zero starts, so no switch moves w2
+* in the compare phase.
 * The chains integrate over the compare phase rather than settle, so the trip follows the mean
 * of w2 there. w2 still ramps by about (Cw + 2 Coff) / C_h of Vw over a period, which is why the
 * hold is 8 pF. With 1 pF the window read 7% small, and with C_w emptied for the whole auto-zero
