@@ -143,3 +143,52 @@ def shrinking(errors, cycles=3):
         return False
     same_sign = np.all(np.sign(tail) == np.sign(tail[0]))
     return bool(same_sign and np.all(np.diff(np.abs(tail)) < 0))
+
+
+# SETTLED WINDOWS
+
+VMID_MOVE_LIMIT = 0.2e-3     # V, range of vmid's one-period means over a measuring window
+W2_MOVE_LIMIT = 0.005        # share of w2's mean, range of its one-period means over the window
+DRIFT_LIMIT = 20e-12         # s, range of the detector error over the window
+
+
+def period_means(t, value, edges, start, stop):
+    """Mean of value over each whole period between consecutive edges inside start to stop."""
+    from aitra.waveform import window_mean
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("period edges must be finite and rising")
+    marks = edges[(edges >= start) & (edges <= stop)]
+    if marks.size < 3:
+        raise MeasurementError(f"{marks.size} edges between {start:g} and {stop:g} s, three or more needed")
+    return np.array([window_mean(t, value, a, b) for a, b in zip(marks[:-1], marks[1:])])
+
+
+def settled_moves(t, vmid, w2, ref_edges, div_edges, start, stop):
+    """Moves over a measuring window: vmid's and w2's one-period means and the detector error.
+
+    Returns vmid's range in mV, w2's range in % of its mean, and the error's range in ps.
+    """
+    vmid_means = period_means(t, vmid, ref_edges, start, stop)
+    w2_means = period_means(t, w2, ref_edges, start, stop)
+    level = float(np.mean(w2_means))
+    if not level > 0:
+        raise MeasurementError(f"w2 holds {level:g} V over the window, not a positive level")
+    _, errors = errors_between(ref_edges, div_edges, start, stop)
+    return {
+        "vmid_move_mv": float(np.ptp(vmid_means)) * 1e3,
+        "w2_move_pct": 100.0 * float(np.ptp(w2_means)) / level,
+        "phase_drift_ps": float(np.ptp(errors)) * 1e12,
+    }
+
+
+def unsettled(moves):
+    """What still moves over a window, one phrase each; empty when the window is settled."""
+    limits = (("vmid_move_mv", VMID_MOVE_LIMIT * 1e3, "mV"), ("w2_move_pct", W2_MOVE_LIMIT * 100, "%"),
+              ("phase_drift_ps", DRIFT_LIMIT * 1e12, "ps"))
+    faults = []
+    for key, limit, unit in limits:
+        value = moves[key]
+        if not (np.isfinite(value) and value <= limit):
+            faults.append(f"{key} {value:.4g} {unit} over {limit:g}")
+    return faults

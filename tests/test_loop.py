@@ -213,3 +213,40 @@ def test_ring_counts_per_divided_period():
     div = np.arange(1, 10) * 20e-9 + 0.1e-9
     assert list(ring_counts(t, ring, div, 0, 200e-9, 0.7)) == [16] * 8
     assert list(ring_counts(t, ring, div[::2], 0, 200e-9, 0.7)) == [32] * 4
+
+
+# SETTLED WINDOWS
+
+def _settled_record(vmid_slope=0.0, w2_slope=0.0, drift=0.0):
+    period = 20e-9
+    t = np.linspace(0, 12 * period, 12 * 400 + 1)
+    ref = np.arange(12) * period + 1e-9
+    # an 8 mV dip once a cycle, as the settled loop shows, on a level that may ramp
+    dip = 8e-3 * (np.mod(t, period) < 2e-9)
+    vmid = 1.4 - dip + vmid_slope * t
+    w2 = 0.083 * (1 + 0.08 * np.mod(t, period) / period) + w2_slope * t
+    div = ref + 0.1e-9 + drift * np.arange(12) / 11
+    return t, vmid, w2, ref, div
+
+
+def test_settled_window_passes_a_cycle_dip_and_fails_a_ramp():
+    from aitra.loop import settled_moves, unsettled
+    t, vmid, w2, ref, div = _settled_record()
+    moves = settled_moves(t, vmid, w2, ref, div, ref[0], ref[-1])
+    assert moves["vmid_move_mv"] < 1e-6 and moves["w2_move_pct"] < 1e-6
+    assert unsettled(moves) == []
+    # 0.3 mV over ten periods of vmid, 1% of w2, 30 ps of drift: each fails alone
+    for key, kwargs in (("vmid_move_mv", {"vmid_slope": 0.3e-3 / 200e-9}),
+                        ("w2_move_pct", {"w2_slope": 0.083 * 0.01 / 200e-9}),
+                        ("phase_drift_ps", {"drift": 30e-12})):
+        faults = unsettled(settled_moves(*_settled_record(**kwargs)[:3], ref, _settled_record(**kwargs)[4],
+                                         ref[0], ref[-1]))
+        assert len(faults) == 1 and faults[0].startswith(key)
+
+
+def test_settled_window_refuses_nan_and_short_windows():
+    from aitra.loop import period_means, unsettled
+    t, vmid, w2, ref, div = _settled_record()
+    with pytest.raises(MeasurementError):
+        period_means(t, vmid, ref, ref[0], ref[1])
+    assert unsettled({"vmid_move_mv": float("nan"), "w2_move_pct": 0.0, "phase_drift_ps": 0.0})
