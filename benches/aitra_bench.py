@@ -203,7 +203,9 @@ def model_figures(session, table, detector, regulator, vmid, window):
 
 def loop(session, figures):
     temp = session.corner.temp
-    form = os.environ.get("AITRA_LOOP", "two-run")
+    form = os.environ.get("AITRA_LOOP", "sign-off")
+    if form not in ("sign-off", "whole-trips"):
+        raise SystemExit(f"AITRA_LOOP must be sign-off or whole-trips, not {form}")
     vmid = vmid_at(session, (temp,))[temp]
     ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
@@ -211,29 +213,31 @@ def loop(session, figures):
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
     kv = band_gain(ring["table"], temp, band)
-    try:
-        hit_ns, _ = bench("ring").band_switch(session, vmid)
-        figures["band_switch_hit_ns"] = hit_ns
-    except (SimulationError, MeasurementError) as error:
-        # phase_at_trip then goes unprinted and fails as missing, while the other figures still count
-        print(f"# band-switch hit not measured, so no phase_at_trip figure: {error}", file=sys.stderr)
-        hit_ns = None
-    if form == "whole":
-        gain = kv * bench("loop").KPD_ESTIMATE
-        figures.update(bench("loop").run_whole(session, band, ring_hz, vmid, gain, hit_ns))
-    elif form == "two-run":
-        # The model's block runs go beside the settling run, and the trip ramps take their Kpd.
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
-            result = bench("loop").run_two(session, ring["table"], band, vmid, kv, hit_ns,
-                                           lambda: fit_job.result()[1]["kpd_mv_per_ns"] * 1e6)
-            params_path, fitted = fit_job.result()
-        response = result.pop("step_response")
-        figures.update(result)
-        figures.update(fitted)
-        figures.update(model_comparison(session, band, response, params_path))
-    else:
-        raise SystemExit(f"AITRA_LOOP must be whole or two-run, not {form}")
+    figures["preset_band_kv_per_v"] = kv
+    hit_ns, _ = bench("ring").band_switch(session, vmid)
+    figures["band_switch_hit_ns"] = hit_ns
+    hold = window_hold_start(session, vmid)
+
+    # the model's block runs go beside the whole deck
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
+        gain = kv * bench("loop").KPD_ESTIMATE if form == "whole-trips" else None
+        whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold, hit_ns, gain)
+        params_path, fitted = fit_job.result()
+    response = whole.pop("step_response")
+    before = whole.pop("step_before")
+    figures.update(whole)
+    figures.update(fitted)
+    figures["model_gain_per_us"] = kv * fitted["kpd_mv_per_ns"]
+    figures.update(model_comparison(session, band, response, params_path))
+
+
+def window_hold_start(session, vmid):
+    """Starting level and share capacitance of the loop decks' servo on w2, from the window current
+    that the pump gives with vreg at V_mid and the corner's window capacitors."""
+    detector, window = bench("detector"), bench("window")
+    _, _, iwin = detector.run_currents(session, session.corner.temp, vmid, vmid)
+    return detector.window_hold(iwin * 1e6, window.capacitors(session))
 
 
 def corner_fit(session, table, vmid):

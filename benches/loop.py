@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from aitra.loop import (average_power_mw, errors_between, held_flag_error, lock_figures, shrinking,
-                        spur_dbc, step_record)
+from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, held_flag_error, lock_figures,
+                        settled_moves, shrinking, spur_dbc, step_record, unsettled)
 from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
 
@@ -45,7 +45,7 @@ TRIP_RAMP_CYCLES = round((TRIP_END - TRIP_START) * WINDOW_NS / TRIP_SLOPE_NS)
 WHOLE_TRIP_SPAN = (0.45, 1.7)
 WHOLE_TRIP_RAMP_CYCLES = round((WHOLE_TRIP_SPAN[1] - WHOLE_TRIP_SPAN[0]) * WINDOW_NS / TRIP_SLOPE_NS)
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
-PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring"]
+PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring", "w2", "held"]
 SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
 
 
@@ -66,11 +66,11 @@ def reference_edge(cycle):
     return REF_START + cycle * PERIOD
 
 
-def start_checked(figures, run):
+def start_checked(figures, run, nodes=("vmid", "vreg", "follower")):
     """The deck's start check, refused unless it ran and passed."""
     if figures.get("start_ok") != 1.0:
         raise SimulationError(f"{run}: start check failed or missing ({figures.get('start_ok')})")
-    return {f"{run}_start_{key}_v": figures[f"start_{key}"] for key in ("vmid", "vreg", "follower")}
+    return {f"{run}_start_{key}_v": figures[f"start_{key}"] for key in nodes}
 
 
 # DIVIDER LATENCY
@@ -140,51 +140,119 @@ def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, leve
 
 # WHOLE TRANSISTOR LOOP
 
-def run_whole(session, band, ring_hz, vmid, gain, hit_ns, ratio=RATIO):
-    """Settle, window, 1 ns step and both trip ramps on one transistor deck."""
+# The 1 ns start decays by about 0.74 a cycle at tt and 0.78 at ss, to about 20 ps in 16 cycles.
+WHOLE_SETTLE_CYCLES = 16
+RELEASE_BEFORE_WINDOW = 2   # cycles for which w2 runs free before the window checks its move
+WHOLE_WINDOW_CYCLES = 10
+W2_SAMPLE = 10.9e-9         # after the source edge, just before the servo's reset
+
+
+def whole_schedule(latency, ring_hz, trips=False, gain=None):
+    """Times of the whole deck: start, w2 release, measuring window, step and, for make loop, the ramps."""
+    hold_release, preset_release = start_times(latency, ring_hz, START_ERROR)
+    first = START_CYCLES + 1
+    window_cycle = first + WHOLE_SETTLE_CYCLES
+    step_cycle = window_cycle + WHOLE_WINDOW_CYCLES
+    plan = {
+        "hold_release": hold_release, "preset_release": preset_release,
+        "check_at": reference_edge(START_CYCLES), "servo_start": first,
+        "release_cycle": window_cycle - RELEASE_BEFORE_WINDOW,
+        "release_at": reference_edge(window_cycle - RELEASE_BEFORE_WINDOW) + 12e-9,
+        "window_cycles": (window_cycle, step_cycle),
+        "window": (reference_edge(window_cycle), reference_edge(step_cycle)),
+        "step_at": reference_edge(step_cycle) + MID_CYCLE,
+        "stop": reference_edge(step_cycle + STEP_CYCLES + 1),
+    }
+    if trips:
+        hi_cycle = step_cycle + STEP_CYCLES + 1
+        plan["hi"] = trip_schedule(hi_cycle, gain, +1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
+        lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1
+        plan["lo"] = trip_schedule(lo_cycle, gain, -1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
+        plan["stop"] = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1)
+    return plan
+
+
+def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=RATIO):
+    """The whole transistor loop from presets: a 1 ns start settles, ten windowed cycles, a 1 ns step.
+
+    hold gives the w2 servo's starting level and share capacitance. With gain, the deck goes on to
+    both trip ramps on transistors (make loop).
+    """
     vdd = session.corner.vdd
     latency = divider_latency(session, ring_hz, vmid, ratio)
-    hold_release, preset_release = start_times(latency, ring_hz, START_ERROR)
-    window_from = reference_edge(START_CYCLES + 1 + SETTLE_CYCLES)
-    window_cycles = max(LOCK_CYCLES, WINDOW_CYCLES)
-    step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + window_cycles
-    step_at = reference_edge(step_cycle) + MID_CYCLE
-    hi_cycle = step_cycle + STEP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
-    lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1
-    lo = trip_schedule(lo_cycle, gain, -1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
-    stop = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1)
-
+    trips = gain is not None
+    plan = whole_schedule(latency, ring_hz, trips, gain)
     params = {
         "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
-        "hold_release": hold_release, "preset_release": preset_release,
-        "check_at": reference_edge(START_CYCLES), "step_at": step_at, "step_size": STEP_SIZE,
-        "hi_at": hi[0], "hi_offset": hi[1], "hi_wait": hi[2], "hi_slope": hi[3], "hi_length": hi[4],
-        "lo_at": lo[0], "lo_offset": lo[1], "lo_wait": lo[2], "lo_slope": lo[3], "lo_length": lo[4],
-        "stop": stop, "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
+        "hold_release": plan["hold_release"], "preset_release": plan["preset_release"],
+        "check_at": plan["check_at"], "servo_start": plan["servo_start"], "release_at": plan["release_at"],
+        "hold_level": hold["hold_level"], "share_cap": hold["share_cap"],
+        "step_at": plan["step_at"], "step_size": STEP_SIZE, "stop": plan["stop"],
+        "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
     }
+    if trips:
+        for side in ("hi", "lo"):
+            params.update(dict(zip((f"{side}_at", f"{side}_offset", f"{side}_wait", f"{side}_slope",
+                                    f"{side}_length"), plan[side])))
+    else:
+        params.update({"hi_at": FAR, "hi_offset": 0.0, "hi_slope": 0.0, "lo_at": 2 * FAR, "lo_offset": 0.0,
+                       "lo_slope": 0.0})
     deck = session.run_deck("loop_whole", BENCHES / "loop.sp", params, outputs={"loop.txt": "loop_whole.txt"},
                             timeout=5400)
-    figures = start_checked(deck, "whole")
+    figures = start_checked(deck, "whole", ("na", "np", "vmid", "vreg", "follower"))
     t, waves = read_wrdata(session.workdir / "loop_whole.txt")
     wave = dict(zip(PROBES, waves))
+    np.savez_compressed(session.workdir / "loop_whole_waves.npz", t=t, **wave)
 
     ref_edges = crossings(t, wave["ref"], vdd / 2)
     div_edges = crossings(t, wave["div"], vdd / 2)
-    first_div = first_edge_after(div_edges, hold_release)
+    first_div = first_edge_after(div_edges, plan["hold_release"])
     start_ref = ref_edges[np.argmin(np.abs(ref_edges - first_div))]
     figures["start_error_ns"] = float(first_div - start_ref) * 1e9
 
-    window_to = window_from + window_cycles * PERIOD
-    inside_ref = ref_edges[ref_edges <= window_to + 0.5 * PERIOD]
-    figures.update(lock_figures(inside_ref, div_edges, cycles=LOCK_CYCLES))
-    figures.update(window_figures(t, wave, vdd, ratio, window_to - WINDOW_CYCLES * PERIOD, window_to))
+    # w2 as the servo lets it go against w2 in the window, both just before the reset at 11 ns
+    start, stop = plan["window"]
+    released = float(np.interp(reference_edge(plan["release_cycle"]) + W2_SAMPLE, t, wave["w2"]))
+    in_window = np.interp([reference_edge(k) + W2_SAMPLE for k in range(*plan["window_cycles"])], t, wave["w2"])
+    figures["w2_release_gap_pct"] = 100.0 * (released / float(np.mean(in_window)) - 1.0)
 
-    times, response = step_record(ref_edges, div_edges, step_at, 4, STEP_CYCLES)
-    figures.update(step_figures(session, "whole", times - step_at, response, STEP_SIZE))
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, vdd / 2, hit_ns))
-    np.savez_compressed(session.workdir / "loop_whole_waves.npz", t=t, **wave)
+    moves = settled_moves(t, wave["vmid"], wave["w2"], ref_edges, div_edges, start, stop)
+    figures.update(moves)
+    print("# moves over the measuring window (one-period means): " +
+          ", ".join(f"{key} {value:.4g}" for key, value in moves.items()), file=sys.stderr)
+    faults = unsettled(moves)
+    if faults:
+        raise MeasurementError("the measuring window is not settled: " + "; ".join(faults))
+
+    figures.update(window_figures(t, wave, vdd, ratio, start, stop))
+    _, errors = errors_between(ref_edges, div_edges, start, stop)
+    figures["phase_error_ns"] = float(np.mean(errors)) * 1e9
+    counts = ring_counts(t, wave["ring"], div_edges, start, stop, vmid / 2)
+    figures["count_errors"] = float(np.count_nonzero(counts != ratio))
+
+    before = errors_between(ref_edges, div_edges, start, plan["step_at"])[1]
+    times, response = step_record(ref_edges, div_edges, plan["step_at"], 4, STEP_CYCLES)
+    figures.update(step_figures(session, "whole", times - plan["step_at"], response, STEP_SIZE))
+    figures["step_falls"] = 1.0 if falls_with_loop(response, STEP_SIZE) else 0.0
+    figures["locked"] = 1.0 if (figures["count_errors"] == 0 and moves["phase_drift_ps"] <= DRIFT_LIMIT * 1e12
+                                and figures["step_falls"] == 1.0) else 0.0
+    if trips:
+        figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], plan["hi"], plan["lo"],
+                                    vdd / 2, hit_ns))
+    figures["step_response"] = response
+    figures["step_before"] = before - np.mean(before[-4:])
     return figures
+
+
+def falls_with_loop(response, step, cycles=5):
+    """True when the error after a reference step late by step shrinks cycle by cycle, keeping the
+    step's sign, from the first cycle after the step on, and ends under a fifth of it."""
+    response = np.asarray(response, dtype=float)
+    if response.size < cycles + 2 or not np.all(np.isfinite(response)):
+        raise MeasurementError(f"a step record of {response.size} cycles, {cycles + 2} or more finite ones needed")
+    early = response[1: cycles + 2]
+    same_sign = bool(np.all(np.sign(early) == -np.sign(step)))
+    return same_sign and bool(np.all(np.diff(np.abs(early)) < 0)) and abs(response[-1]) < 0.2 * abs(step)
 
 
 def window_figures(t, wave, vdd, ratio, start, stop):

@@ -22,6 +22,10 @@
 .param lo_wait=0.3u
 .param lo_slope=-10e3
 .param lo_length=0.5u
+.param servo_start=10
+.param release_at=700n
+.param hold_level=83m
+.param share_cap=0.663p
 .param stop=3.4u
 .param tstep=25p
 
@@ -33,6 +37,7 @@
 .csparam tstep={tstep}
 .csparam check_at={check_at}
 .csparam preset_release={preset_release}
+.csparam vdd_level={vdd}
 
 * SUPPLY
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
@@ -68,6 +73,21 @@ Vband2 band2 0 {vdd * bit(band, 2)}
 Vband1 band1 0 {vdd * bit(band, 1)}
 Vband0 band0 0 {vdd * bit(band, 0)}
 
+* WINDOW HOLD START
+* From empty, w2 takes about 1.4 us to charge on its hold. A servo as in the window trip deck holds
+* it where the reset 11 ns after each reference edge would move no charge, following the window
+* current as the loop settles, and lets it go before the measuring window, which checks its move.
+Vw2hold w2hold 0 PULSE(0 1 {ref_start+11n} 100p 100p 300p {1/fref})
+Vw2on w2on 0 PWL(0 1 {release_at} 1 {release_at+100p} 0)
+Bservoon servoon 0 V=u(time-{ref_start+servo_start/fref+10n})*u(sin({pi*fref}*(time-{ref_start+servo_start/fref+5n})))
+Bw2 xpll.xwincomp.w2 0 I=v(w2hold)*v(w2on)*(v(xpll.xwincomp.w2)-{hold_level}-v(held))*100m
+Bservo 0 servosum I=v(w2hold)*v(w2on)*v(servoon)*(v(xpll.xwincomp.w2)-{hold_level}-v(held))*100m
+Cservo servosum 0 {share_cap}
+Rservo servosum 0 1T
+Bheld 0 held I=(v(servosum)-v(held))*(1-v(w2hold))*1m
+Cheld held 0 1p
+Rheld held 0 1T
+
 * LOOP
 Xpll vdd vss ref_in pd preset hold bypass gate_en n4 n3 n2 n1 n0
 + band5 band4 band3 band2 band1 band0 clk_out ref_on hi lo div aitra_pll
@@ -77,14 +97,18 @@ Clo lo 0 5f
 
 .options method=trap
 .save v(xpll.ref) v(div) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.vreg) v(xpll.vmid) v(xpll.vp)
-+ v(hi) v(lo) v(xpll.xchargepump.source) v(xpll.ring)
++ v(hi) v(lo) v(xpll.xchargepump.source) v(xpll.ring) v(xpll.xwincomp.w2) v(xpll.xwincomp.na)
++ v(xpll.xwincomp.np) v(held)
 .control
 set num_threads=1
 set numdgt=12
 tran $&tstep $&stop 0 $&tstep uic
 
 * START CHECK
+* The bias core's own nodes, so that no preset can hide a dead bias
 let check_from = check_at - 40n
+meas tran start_na avg v(xpll.xwincomp.na) from=$&check_from to=$&check_at
+meas tran start_np avg v(xpll.xwincomp.np) from=$&check_from to=$&check_at
 meas tran start_vmid avg v(xpll.vmid) from=$&check_from to=$&check_at
 meas tran start_vreg avg v(xpll.vreg) from=$&check_from to=$&check_at
 meas tran start_vctrl avg v(xpll.vctrl) from=$&check_from to=$&check_at
@@ -92,16 +116,17 @@ meas tran start_follower avg v(xpll.xchargepump.source) from=$&check_from to=$&c
 meas tran start_ring_low min v(xpll.ring) from=$&check_from to=$&check_at
 meas tran start_ring_high max v(xpll.ring) from=$&check_from to=$&check_at
 let start_ring_swing = start_ring_high - start_ring_low
-let start_ok = (start_vmid gt 1.2) and (start_vmid lt 1.6) and (abs(start_vreg - start_vctrl) lt 0.05)
+let start_ok = (start_na gt 0.3) and (start_na lt 1.2) and (start_np gt 0.5) and (start_np lt vdd_level - 0.3)
+let start_ok = start_ok and (abs(start_vreg - start_vctrl) lt 0.05)
 let start_ok = start_ok and (start_follower gt 0.1) and (start_follower lt start_vreg)
 let start_ok = start_ok and (start_ring_swing gt 0.5 * start_vreg)
 print start_ring_swing start_ok
 if start_ok
   echo "start: biases, regulator and ring running before the preset is released"
 else
-  echo "start failed: vmid $&start_vmid, vreg $&start_vreg, follower $&start_follower, ring swing $&start_ring_swing"
+  echo "start failed: na $&start_na, np $&start_np, vreg $&start_vreg, follower $&start_follower, ring swing $&start_ring_swing"
 end
 
-wrdata loop.txt v(xpll.ref) v(div) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.vreg) v(xpll.vmid) v(xpll.vp) v(hi) v(lo) v(xpll.ring)
+wrdata loop.txt v(xpll.ref) v(div) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.vreg) v(xpll.vmid) v(xpll.vp) v(hi) v(lo) v(xpll.ring) v(xpll.xwincomp.w2) v(held)
 .endc
 .end
