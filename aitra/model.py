@@ -1,13 +1,15 @@
 """Phase-domain model of the type-I loop, one update a reference cycle."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 REFERENCE_HZ = 50e6
 SLAVE_START = 10.3e-9        # control line moves once a cycle, from here
 REGULATOR_HZ = 40e6
+RECORD_MIN = 10              # cycles on either side of a step
+GAIN_SEARCH = (0.2, 5.0)     # span of the G fit around the model's G
 
 
 class ModelError(ValueError):
@@ -142,6 +144,17 @@ class Loop:
         return self.transient(cycles, step=step)
 
 
+def fitted_loop(params, gain):
+    """The loop with the filter, regulator pole and update time of a fitted parameter set."""
+    names = ("filter_cp", "filter_cm", "filter_cs", "regulator_pole", "filter_slave_start")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise ModelError(f"parameter set lacks {missing}")
+    cp, cm, cs = params["filter_cp"], params["filter_cm"], params["filter_cs"]
+    return Loop(gain, filter_memory(cp, cm), slave_share(cm, cs), regulator_hz=params["regulator_pole"],
+                update=params["filter_slave_start"])
+
+
 def frequency_grid(reference_hz=REFERENCE_HZ, points=4000):
     return np.geomspace(reference_hz * 1e-4, reference_hz / 2, points)
 
@@ -228,3 +241,77 @@ def figures_from_step(shifts, reference_hz=REFERENCE_HZ):
     fraction = (-3.0103 - level[k - 1]) / (level[k] - level[k - 1])
     width = float(np.exp(np.log(grid[k - 1]) + fraction * (np.log(grid[k]) - np.log(grid[k - 1]))))
     return width, float(max(level.max(), 0.0))
+
+
+# STEP AGAINST THE MODEL
+
+def _record(values, name, shortest=RECORD_MIN):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < shortest:
+        raise ModelError(f"{name} needs {shortest} or more cycles, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds a non-finite error")
+    return values
+
+
+def _step(step):
+    if not (math.isfinite(step) and step != 0):
+        raise ModelError(f"step {step!r} must be finite and non-zero")
+    return step
+
+
+def step_gap(modelled, measured, step):
+    """Largest gap between the model's and a measured step record, in % of the step."""
+    measured = _record(measured, "the measured step")
+    modelled = _record(modelled, "the model's step", measured.size)
+    return float(100 * np.max(np.abs(modelled[:measured.size] - measured)) / abs(_step(step)))
+
+
+def drift_free_step(before, after):
+    """Errors after a step less the line through the errors before it.
+
+    before and after are the detector errors at consecutive reference edges, the last before the
+    step and the first after it. The line is fitted against cycle index and extrapolated.
+    """
+    before = _record(before, "the record before the step")
+    after = _record(after, "the record after the step")
+    slope, offset = np.polyfit(np.arange(before.size), before, 1)
+    cycles = before.size + np.arange(after.size)
+    return after - (offset + slope * cycles)
+
+
+def fitted_gain(record, step, loop, search=GAIN_SEARCH):
+    """G whose step response meets a drift-free step record best in least squares.
+
+    The other settings come from loop, whose G centres the search. A grid over the span finds the
+    best cell and a golden-section search refines it. A best G on an end of the grid is refused,
+    because the true G may lie beyond it (an open loop fits the lowest G).
+    """
+    record = _record(record, "the step record")
+    step = _step(step)
+
+    def misfit(gain):
+        return float(np.sum((replace(loop, gain=gain).step_response(step, record.size) - record) ** 2))
+
+    grid = loop.gain * np.geomspace(*search, 49)
+    best = int(np.argmin([misfit(gain) for gain in grid]))
+    if best in (0, grid.size - 1):
+        raise ModelError(f"the step fits G best at {grid[best]:.3g}/s, an end of the search "
+                         f"from {grid[0]:.3g} to {grid[-1]:.3g}/s")
+
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(50):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if misfit(left) < misfit(right):
+            high = right
+        else:
+            low = left
+    return 0.5 * (low + high)
+
+
+def gain_gap(fitted, modelled):
+    """Gap of the fitted G from the model's G, in % of the model's."""
+    if not (math.isfinite(fitted) and math.isfinite(modelled) and fitted > 0 and modelled > 0):
+        raise ModelError(f"G of {fitted!r} and {modelled!r}/s must both be positive")
+    return 100 * abs(fitted / modelled - 1)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
+from aitra.model import ModelError, step_gap
 from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings
@@ -268,15 +269,10 @@ def model_comparison(session, band, response, params_path):
     model = bench("model").step_response(session, band, ratio=bench("loop").RATIO, step=bench("loop").STEP_SIZE,
                                          cycles=len(response), params_path=params_path)
     modelled = np.asarray(model["errors"], dtype=float) - model["settled"]
-    measured = np.asarray(response, dtype=float)
-    count = measured.size
-    if count < 10 or modelled.size < count:
-        raise MeasurementError(f"step records of {count} and {modelled.size} cycles, ten or more each and "
-                               "the model's as long as the run's")
-    gap = np.max(np.abs(modelled[:count] - measured))
-    if not np.isfinite(gap):
-        raise MeasurementError("a step record holds a non-finite error")
-    return {"step_error_pct": 100.0 * gap / bench("loop").STEP_SIZE}
+    try:
+        return {"step_error_pct": step_gap(modelled, response, bench("loop").STEP_SIZE)}
+    except ModelError as error:
+        raise MeasurementError(f"model agreement: {error}") from None
 
 
 # MODES

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra import jitter  # noqa: E402
 from aitra.fit import REFERENCE_HZ  # noqa: E402
-from aitra.model import Loop, filter_memory, slave_share  # noqa: E402
+from aitra.model import fitted_loop  # noqa: E402
 from aitra.sim import ROOT, Session, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings  # noqa: E402
 
@@ -200,18 +200,6 @@ def cpu_seconds():
     """CPU time of this process and of the ngspice runs it waited for."""
     times = os.times()
     return times.user + times.system + times.children_user + times.children_system
-
-
-
-def fitted_loop(params, gain):
-    """The discrete-time loop with the filter, regulator pole and update time of a parameter set."""
-    names = ("filter_cp", "filter_cm", "filter_cs", "regulator_pole", "filter_slave_start")
-    missing = [name for name in names if name not in params]
-    if missing:
-        raise jitter.JitterError(f"parameter set lacks {missing}")
-    cp, cm, cs = params["filter_cp"], params["filter_cm"], params["filter_cs"]
-    return Loop(gain, filter_memory(cp, cm), slave_share(cm, cs), regulator_hz=params["regulator_pole"],
-                update=params["filter_slave_start"])
 
 
 def measure(session, params, loop_gain, kpd_mv_per_ns, static_error, vreg=VREG, code=None):

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from aitra import model
+from aitra import fit, model
 from aitra.waveform import MeasurementError
 from benches import aitra_bench
 
@@ -251,3 +252,125 @@ def test_model_comparison_refuses_a_garbled_record(monkeypatch, garble):
         settled = float("nan")
     with pytest.raises(MeasurementError):
         compare(monkeypatch, modelled, response, settled)
+
+
+# STEP AGREEMENT
+
+G0 = 15e6
+STEP = 1e-9
+AFTER = 15
+GAIN_LIMIT_PCT = 10.0
+
+
+def loop_at(scale=1.0):
+    return model.Loop(G0 * scale, memory=0.25, share=0.75)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_step_gap_fails_a_loop_off_by_2_or_of_reversed_sign(scale):
+    modelled = loop_at().step_response(STEP, AFTER)
+    measured = loop_at(scale).step_response(STEP, AFTER) if scale > 0 else -modelled
+    assert model.step_gap(modelled, modelled, STEP) == pytest.approx(0.0, abs=1e-9)
+    assert model.step_gap(modelled, measured, STEP) > AGREEMENT_LIMIT_PCT
+
+
+def test_step_gap_reads_a_longer_model_record_over_the_measured_cycles():
+    # 0.75^2 - 0.5^2 = 0.3125 of the step at the third cycle
+    assert model.step_gap(geometric(0.5, 20), geometric(0.75, 12), STEP) == pytest.approx(31.25, rel=1e-9)
+    assert model.step_gap(geometric(0.5), geometric(0.75), -STEP) == pytest.approx(31.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "short_model", "nan_measured", "nan_model", "infinite", "zero_step",
+                                    "nan_step"])
+def test_step_gap_refuses_a_garbled_record(garble):
+    modelled, measured, step = loop_at().step_response(STEP, AFTER), loop_at(1.1).step_response(STEP, AFTER), STEP
+    if garble == "short":
+        modelled, measured = modelled[:9], measured[:9]
+    elif garble == "short_model":
+        modelled = modelled[:-1]
+    elif garble == "nan_measured":
+        measured[7] = np.nan
+    elif garble == "nan_model":
+        modelled[3] = np.nan
+    elif garble == "infinite":
+        measured[0] = np.inf
+    elif garble == "zero_step":
+        step = 0.0
+    else:
+        step = float("nan")
+    with pytest.raises(model.ModelError):
+        model.step_gap(modelled, measured, step)
+
+
+# FITTED G
+
+DRIFT = 3e-12                 # a cycle, over the whole record
+BEFORE = 10
+
+
+def drifting_record(response, settled=0.4e-9, before=BEFORE):
+    """Errors before and after a step, on a line rising by DRIFT a cycle."""
+    line = settled + DRIFT * np.arange(before + len(response))
+    return line[:before], line[before:] + response
+
+
+def shaping_loops():
+    return [loop_at(), model.fitted_loop(fit.read(fit.MODEL_DIR / "params_tt.sp"), G0)]
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.0, 1.15])
+@pytest.mark.parametrize("loop", shaping_loops(), ids=["design", "tt"])
+def test_fitted_gain_of_a_drifting_record(loop, scale):
+    truth = replace(loop, gain=G0 * scale)
+    record = model.drift_free_step(*drifting_record(truth.step_response(STEP, AFTER)))
+    gain = model.fitted_gain(record, STEP, loop)
+    assert gain == pytest.approx(truth.gain, rel=0.01)
+    assert (model.gain_gap(gain, loop.gain) > GAIN_LIMIT_PCT) == (scale != 1.0)
+
+
+def test_fitted_gain_fails_a_reversed_step():
+    record = model.drift_free_step(*drifting_record(-loop_at().step_response(STEP, AFTER)))
+    assert model.gain_gap(model.fitted_gain(record, STEP, loop_at()), G0) > GAIN_LIMIT_PCT
+
+
+def test_drift_free_step_removes_the_line_of_the_cycles_before():
+    before, after = drifting_record(np.zeros(AFTER), settled=-0.7e-9, before=12)
+    assert model.drift_free_step(before, after) == pytest.approx(np.zeros(AFTER), abs=1e-18)
+    bent = after + DRIFT * np.arange(AFTER) ** 2
+    assert model.drift_free_step(before, bent) == pytest.approx(DRIFT * np.arange(AFTER) ** 2, abs=1e-18)
+
+
+@pytest.mark.parametrize("garble", ["short_before", "short_after", "nan_before", "nan_after"])
+def test_drift_free_step_refuses_a_garbled_record(garble):
+    before, after = drifting_record(loop_at().step_response(STEP, AFTER))
+    if garble == "short_before":
+        before = before[1:]
+    elif garble == "short_after":
+        after = after[:9]
+    elif garble == "nan_before":
+        before[4] = np.nan
+    else:
+        after[6] = np.nan
+    with pytest.raises(model.ModelError):
+        model.drift_free_step(before, after)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "open_loop", "zero_step"])
+def test_fitted_gain_refuses_a_garbled_or_flat_record(garble):
+    record, step = loop_at(1.1).step_response(STEP, AFTER), STEP
+    if garble == "short":
+        record = record[:9]
+    elif garble == "nan":
+        record[5] = np.nan
+    elif garble == "open_loop":
+        record = model.drift_free_step(*drifting_record(np.full(AFTER, -STEP)))
+    else:
+        step = 0.0
+    with pytest.raises(model.ModelError):
+        model.fitted_gain(record, step, loop_at())
+
+
+@pytest.mark.parametrize("pair", [(0.0, G0), (G0, -G0), (float("nan"), G0), (G0, float("inf"))])
+def test_gain_gap_refuses_a_gain_that_is_not_positive(pair):
+    with pytest.raises(model.ModelError):
+        model.gain_gap(*pair)

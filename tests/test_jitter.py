@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from aitra import fit, jitter  # noqa: E402
 from aitra.jitter import JitterError  # noqa: E402
-from aitra.model import Loop  # noqa: E402
+from aitra.model import Loop, ModelError  # noqa: E402
 from aitra.sim import SimulationError  # noqa: E402
 
 import jitter as bench  # noqa: E402
@@ -462,7 +462,7 @@ def test_shaping_loop_takes_the_fitted_pole_and_update():
     assert loop.memory == pytest.approx(params["filter_cm"] / (params["filter_cp"] + params["filter_cm"]))
     assert loop.share == pytest.approx(params["filter_cm"] / (params["filter_cm"] + params["filter_cs"]))
     assert loop.regulator_hz != Loop(1.6e7).regulator_hz and loop.update != Loop(1.6e7).update
-    with pytest.raises(JitterError):
+    with pytest.raises(ModelError):
         bench.fitted_loop({key: value for key, value in params.items() if key != "regulator_pole"}, 1.6e7)
 
 
