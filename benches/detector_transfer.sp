@@ -84,7 +84,9 @@ Cwiwin iwin vss 5f
 * would move no charge, then lets it go before the first error segment.
 VHOLD hold 0 PULSE(0 1 {1n+11n} 100p 100p 300p {period})
 VHOLDON holdon 0 PWL(0 1 {1n+release*period+12n} 1 {1n+release*period+12.1n} 0)
-BSERVOON servoon 0 V=u(time-{1n+servo_start*period+10n})*u(sin({pi/period}*(time-{1n+servo_start*period+5n})))
+* ngspice reads u(time-{...}) as 1 throughout, so the start goes in a parameter by name.
+.param servo_from={1n+servo_start*period}
+BSERVOON servoon 0 V=u(time-servo_from-10n)*u(sin(pi/period*(time-servo_from-5n)))
 BHOLD xwin.w2 0 I=v(hold)*v(holdon)*(v(xwin.w2)-{hold_level}-v(held))*100m
 BSERVO 0 servosum I=v(hold)*v(holdon)*v(servoon)*(v(xwin.w2)-{hold_level}-v(held))*100m
 CSERVO servosum 0 {share_cap}

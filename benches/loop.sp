@@ -79,7 +79,9 @@ Vband0 band0 0 {vdd * bit(band, 0)}
 * current as the loop settles, and lets it go before the measuring window, which checks its move.
 Vw2hold w2hold 0 PULSE(0 1 {ref_start+11n} 100p 100p 300p {1/fref})
 Vw2on w2on 0 PWL(0 1 {release_at} 1 {release_at+100p} 0)
-Bservoon servoon 0 V=u(time-{ref_start+servo_start/fref+10n})*u(sin({pi*fref}*(time-{ref_start+servo_start/fref+5n})))
+* ngspice reads u(time-{...}) as 1 throughout, so the start goes in a parameter by name.
+.param servo_from={ref_start+servo_start/fref}
+Bservoon servoon 0 V=u(time-servo_from-10n)*u(sin(pi*fref*(time-servo_from-5n)))
 Bw2 xpll.xwincomp.w2 0 I=v(w2hold)*v(w2on)*(v(xpll.xwincomp.w2)-{hold_level}-v(held))*100m
 Bservo 0 servosum I=v(w2hold)*v(w2on)*v(servoon)*(v(xpll.xwincomp.w2)-{hold_level}-v(held))*100m
 Cservo servosum 0 {share_cap}

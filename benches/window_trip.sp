@@ -51,7 +51,9 @@ IWIN vdda iwin PWL(0 0 {pdoff} 0 {pdoff+1n} {iwin})
 * every other reset is a B-source, since a pulse source would add breakpoints and time steps.
 VHOLD hold 0 PULSE(0 1 11n 100p 100p 300p {period})
 VHOLDON holdon 0 PWL(0 1 {release*period+12n} 1 {release*period+12.1n} 0)
-BSERVOON servoon 0 V=u(time-{servo_start*period+10n})*u(sin({pi/period}*(time-{servo_start*period+5n})))
+* ngspice reads u(time-{...}) as 1 throughout, so the start goes in a parameter by name.
+.param servo_from={servo_start*period}
+BSERVOON servoon 0 V=u(time-servo_from-10n)*u(sin(pi/period*(time-servo_from-5n)))
 BHOLD xwin.w2 0 I=v(hold)*v(holdon)*(v(xwin.w2)-{hold_level}-v(held))*100m
 BSERVO 0 servosum I=v(hold)*v(holdon)*v(servoon)*(v(xwin.w2)-{hold_level}-v(held))*100m
 CSERVO servosum 0 {share_cap}
