@@ -5,16 +5,13 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop loop-two-run blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
 # WHOLE BENCHES
 loop:
-	AITRA_LOOP=whole $(BENCH) loop
-
-loop-two-run:
-	$(BENCH) loop
+	AITRA_LOOP=whole-trips $(BENCH) loop
 
 blocks:
 	$(BENCH) blocks

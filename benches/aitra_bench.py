@@ -219,18 +219,34 @@ def loop(session, figures):
     figures["band_switch_hit_ns"] = hit_ns
     hold = window_hold_start(session, vmid)
 
-    # the model's block runs go beside the whole deck
+    # The model's block runs go beside the whole deck. With the trip ramps on transistors (make loop)
+    # the deck waits for them, since the ramps are aimed with the measured Kpd.
     with ThreadPoolExecutor(max_workers=1) as pool:
         fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
-        gain = kv * bench("loop").KPD_ESTIMATE if form == "whole-trips" else None
+        gain = kv * fit_job.result()[1]["kpd_mv_per_ns"] * 1e6 if form == "whole-trips" else None
         whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold, hit_ns, gain)
         params_path, fitted = fit_job.result()
     response = whole.pop("step_response")
-    before = whole.pop("step_before")
+    before, after = whole.pop("errors_before_step"), whole.pop("errors_after_step")
     figures.update(whole)
     figures.update(fitted)
-    figures["model_gain_per_us"] = kv * fitted["kpd_mv_per_ns"]
     figures.update(model_comparison(session, band, response, params_path))
+    figures.update(gain_fit(band, before, after, params_path, temp))
+
+
+def gain_fit(band, before, after, params_path, temp):
+    """G fitted to the transistor step with the model's matrices, against the model's G at the band."""
+    model, fit = bench("model"), importlib.import_module("aitra.fit")
+    from aitra.model import ModelError, drift_free_step, fitted_gain, fitted_loop, gain_gap
+    params = fit.read(params_path)
+    modelled = model.operating_point(params, temp, bench("loop").RATIO, band)["gain"]
+    try:
+        record = drift_free_step(before, after)
+        fitted = fitted_gain(record, bench("loop").STEP_SIZE, fitted_loop(params, modelled))
+        gap = gain_gap(fitted, modelled)
+    except ModelError as error:
+        raise MeasurementError(f"G fitted to the transistor step: {error}") from None
+    return {"model_gain_per_us": modelled / 1e6, "fitted_gain_per_us": fitted / 1e6, "fitted_gain_gap_pct": gap}
 
 
 def window_hold_start(session, vmid):

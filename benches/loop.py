@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, held_flag_error, lock_figures,
-                        settled_moves, shrinking, spur_dbc, step_record, unsettled)
+                        pair_edges, settled_moves, shrinking, spur_dbc, step_record, unsettled)
 from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
 
@@ -31,7 +31,6 @@ STEP_CYCLES = 15
 MOVE_SIZE = 0.3e-9
 HOLD_CYCLES = 4
 WINDOW_NS = 1.30
-KPD_ESTIMATE = 17e-3 / 1e-9  # V/s, aims the whole loop's trip ramps only
 # The ramp moves the error 0.02 ns a cycle, about six times the drift of -40 to 125 C in 100 us at
 # G = 15e6/s; at tt a ramp of 0.0125 ns a cycle read the same trips within 0.05 ns. The loop makes
 # about 0.88 of each aimed move at tt and all of it at ff, and the trips lie at 0.76 to 1.16 windows
@@ -142,7 +141,9 @@ def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, leve
 
 # The 1 ns start decays by about 0.74 a cycle at tt and 0.78 at ss, to about 20 ps in 16 cycles.
 WHOLE_SETTLE_CYCLES = 16
-RELEASE_BEFORE_WINDOW = 2   # cycles for which w2 runs free before the window checks its move
+# The pump's bias, which the window current copies, is within a few mV seven cycles after the start.
+SERVO_START_CYCLES = 7
+RELEASE_BEFORE_WINDOW = 1   # cycles for which w2 runs free before the window checks its move
 WHOLE_WINDOW_CYCLES = 10
 W2_SAMPLE = 10.9e-9         # after the source edge, just before the servo's reset
 
@@ -155,7 +156,7 @@ def whole_schedule(latency, ring_hz, trips=False, gain=None):
     step_cycle = window_cycle + WHOLE_WINDOW_CYCLES
     plan = {
         "hold_release": hold_release, "preset_release": preset_release,
-        "check_at": reference_edge(START_CYCLES), "servo_start": first,
+        "check_at": reference_edge(START_CYCLES), "servo_start": START_CYCLES + SERVO_START_CYCLES,
         "release_cycle": window_cycle - RELEASE_BEFORE_WINDOW,
         "release_at": reference_edge(window_cycle - RELEASE_BEFORE_WINDOW) + 12e-9,
         "window_cycles": (window_cycle, step_cycle),
@@ -230,8 +231,8 @@ def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=
     counts = ring_counts(t, wave["ring"], div_edges, start, stop, vmid / 2)
     figures["count_errors"] = float(np.count_nonzero(counts != ratio))
 
-    before = errors_between(ref_edges, div_edges, start, plan["step_at"])[1]
     times, response = step_record(ref_edges, div_edges, plan["step_at"], 4, STEP_CYCLES)
+    after = pair_edges(times, div_edges)[1]
     figures.update(step_figures(session, "whole", times - plan["step_at"], response, STEP_SIZE))
     figures["step_falls"] = 1.0 if falls_with_loop(response, STEP_SIZE) else 0.0
     figures["locked"] = 1.0 if (figures["count_errors"] == 0 and moves["phase_drift_ps"] <= DRIFT_LIMIT * 1e12
@@ -240,7 +241,8 @@ def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=
         figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], plan["hi"], plan["lo"],
                                     vdd / 2, hit_ns))
     figures["step_response"] = response
-    figures["step_before"] = before - np.mean(before[-4:])
+    figures["errors_before_step"] = errors_between(ref_edges, div_edges, start, plan["step_at"])[1]
+    figures["errors_after_step"] = after
     return figures
 
 
