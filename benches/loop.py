@@ -95,10 +95,15 @@ def divider_latency(session, ring_hz, vreg, ratio=RATIO):
     return latency
 
 
-def start_times(latency, ring_hz, error):
-    """Hold and preset release for a first divided edge about error after a reference edge."""
+def start_times(latency, error):
+    """Hold and preset release for a first divided edge about error after a reference edge.
+
+    The first ring edge after the release comes within a ring period of it; with half a period
+    allowed for it the first divided edge came 0.50 ns after the reference edge at tt and 0.38 ns
+    at ff instead of 1 ns, so none is allowed.
+    """
     ref_edge = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY
-    hold_release = ref_edge + error - latency - 0.5 / ring_hz
+    hold_release = ref_edge + error - latency
     preset_release = reference_edge(START_CYCLES) + PRESET_AFTER_EDGE
     return hold_release, preset_release
 
@@ -139,18 +144,18 @@ def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, leve
 
 # WHOLE TRANSISTOR LOOP
 
-# The 1 ns start decays by about 0.74 a cycle at tt and 0.78 at ss, to about 20 ps in 16 cycles.
-WHOLE_SETTLE_CYCLES = 16
-# The pump's bias, which the window current copies, is within a few mV seven cycles after the start.
-SERVO_START_CYCLES = 7
+# The pump's bias, which sets Kpd and the window current, settles from about 50 mV at the start
+# with a 60 ns time constant and is within 0.1 mV 24 cycles on; the 1 ns start rings out by then.
+WHOLE_SETTLE_CYCLES = 24
+SERVO_START_CYCLES = 7      # the bias within a few mV
 RELEASE_BEFORE_WINDOW = 1   # cycles for which w2 runs free before the window checks its move
 WHOLE_WINDOW_CYCLES = 10
 W2_SAMPLE = 10.9e-9         # after the source edge, just before the servo's reset
 
 
-def whole_schedule(latency, ring_hz, trips=False, gain=None):
+def whole_schedule(latency, trips=False, gain=None):
     """Times of the whole deck: start, w2 release, measuring window, step and, for make loop, the ramps."""
-    hold_release, preset_release = start_times(latency, ring_hz, START_ERROR)
+    hold_release, preset_release = start_times(latency, START_ERROR)
     first = START_CYCLES + 1
     window_cycle = first + WHOLE_SETTLE_CYCLES
     step_cycle = window_cycle + WHOLE_WINDOW_CYCLES
@@ -182,7 +187,7 @@ def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=
     vdd = session.corner.vdd
     latency = divider_latency(session, ring_hz, vmid, ratio)
     trips = gain is not None
-    plan = whole_schedule(latency, ring_hz, trips, gain)
+    plan = whole_schedule(latency, trips, gain)
     params = {
         "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
         "hold_release": plan["hold_release"], "preset_release": plan["preset_release"],
@@ -409,7 +414,7 @@ def run_transistor(session, band, ring_hz, vmid, error, ratio=RATIO):
     """Ten windowed cycles on transistors alone from the settled phase, then a 0.3 ns reference move."""
     vdd = session.corner.vdd
     latency = divider_latency(session, ring_hz, vmid, ratio)
-    hold_release, preset_release = start_times(latency, ring_hz, error)
+    hold_release, preset_release = start_times(latency, error)
     window_from = reference_edge(START_CYCLES + 1 + TRANSISTOR_SETTLE_CYCLES)
     window_to = window_from + WINDOW_CYCLES * PERIOD
     move_at = window_to + MID_CYCLE

@@ -8,7 +8,9 @@
 .param edge=100p
 .param switch_time=1
 .param step=10p
-.param stop=60n
+* At ss, 125 C the reference run stopping at 60 ns failed its last time step (timestep too small on
+* vc#branch at exactly 60 ns); the edges are read well before the end.
+.param stop=61n
 .param phases=8
 
 .include header.spice

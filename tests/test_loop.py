@@ -250,3 +250,20 @@ def test_settled_window_refuses_nan_and_short_windows():
     with pytest.raises(MeasurementError):
         period_means(t, vmid, ref, ref[0], ref[1])
     assert unsettled({"vmid_move_mv": float("nan"), "w2_move_pct": 0.0, "phase_drift_ps": 0.0})
+
+
+# LOCK AFTER THE STEP
+
+def test_step_must_fall_with_the_loop():
+    from aitra.model import Loop
+    from loop import falls_with_loop
+    closed = Loop(15e6).step_response(1e-9, 15)
+    assert falls_with_loop(closed, 1e-9)
+    # an open loop whose ring drifts 5 ps a cycle toward zero keeps most of the step
+    assert not falls_with_loop(-1e-9 + 5e-12 * np.arange(15), 1e-9)
+    # a correction of the wrong sign
+    assert not falls_with_loop(-closed, 1e-9)
+    with pytest.raises(MeasurementError):
+        falls_with_loop(closed[:5], 1e-9)
+    with pytest.raises(MeasurementError):
+        falls_with_loop(np.append(closed[:-1], np.nan), 1e-9)
