@@ -1,18 +1,17 @@
 """Transistor loop at one corner, whole or in the two-run form."""
 
 import json
-import math
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, held_flag_error, lock_figures,
+from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, lock_figures,
                         settled_moves, shrinking, spur_dbc, step_record, unsettled)
 from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
+from loop_trips import (ring_core_library, ring_fit, run_trips, settling_deck, settling_params,  # noqa: F401
+                        trip_figures, trip_schedule)
 
 BENCHES = ROOT / "benches"
 REFERENCE_HZ = 50e6
@@ -46,7 +45,6 @@ WHOLE_TRIP_SPAN = (0.45, 1.7)
 WHOLE_TRIP_RAMP_CYCLES = round((WHOLE_TRIP_SPAN[1] - WHOLE_TRIP_SPAN[0]) * WINDOW_NS / TRIP_SLOPE_NS)
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring", "w2", "held"]
-SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
 
 
 def ratio_bits(ratio):
@@ -102,40 +100,6 @@ def start_times(latency, ring_hz, error):
     hold_release = ref_edge + error - latency - 0.5 / ring_hz
     preset_release = reference_edge(START_CYCLES) + PRESET_AFTER_EDGE
     return hold_release, preset_release
-
-
-# TRIP RAMPS
-
-def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0, span=(TRIP_START, TRIP_END)):
-    """Frequency offset step, wait and slope that carry the error across span, in windows.
-
-    static is the loop's settled error in seconds, which the offset adds to, so the ramp covers the
-    same errors wherever the loop settles.
-    """
-    begin = reference_edge(start_cycle) + MID_CYCLE
-    low = (sign * span[0] * WINDOW_NS * 1e-9 - static) * gain
-    high = (sign * span[1] * WINDOW_NS * 1e-9 - static) * gain
-    length = cycles * PERIOD
-    return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
-
-
-def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
-    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side.
-
-    The flags are watched from the start of each slow ramp only, and a flag still high from the
-    move to the ramp's start must fall first, because the loop overshoots that move and a flag held
-    then would be read at an error the ramp never reached.
-    """
-    figures = {}
-    for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule)):
-        held = held_flag_error(ref_edges, div_edges, t, flag, schedule[0] + schedule[2], level, HOLD_CYCLES)
-        if held is None:
-            raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
-        error_ns = held[1] * 1e9
-        figures[f"trip_error_{side}_ns"] = error_ns
-        if hit_ns is not None:
-            figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
-    return figures
 
 
 # WHOLE TRANSISTOR LOOP
@@ -281,75 +245,9 @@ def step_figures(session, run, offsets, response, size):
 # TWO-RUN FORM
 
 SETTLING_STEP_CYCLES = 12
-# The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
-# 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
-SETTLING_TSTEP = 200e-12
-TRIP_TSTEP = 400e-12
 TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
-TRIP_SETTLE_CYCLES = 6
 MOVE_CYCLES = 5
 FAR = 1.0  # a stimulus time past every run's end
-
-
-def ring_fit(table, temp, band):
-    """Parameters of model/ring_core.va for one band at the corner's temperature, from the ring table."""
-    freqs = table["freq_hz"][temp]
-    volts = table["vreg_v"][temp]
-    current = table["supply_ua"][temp]
-    values = {}
-    for label in ("low", "mid", "high"):
-        values[f"f_{label}"] = float(freqs[label][band])
-        values[f"v_{label}"] = float(volts[label][band])
-    if not values["v_low"] < values["v_mid"] < values["v_high"]:
-        raise MeasurementError(f"band {band}: ring supplies {values['v_low']:.3f}, {values['v_mid']:.3f}, "
-                               f"{values['v_high']:.3f} V are out of order")
-    if not values["f_low"] < values["f_mid"] < values["f_high"]:
-        raise MeasurementError(f"band {band}: ring frequency does not rise with its supply")
-    values["i_mid"] = float(current["mid"][band]) * 1e-6
-    if values["i_mid"] <= 0:
-        raise MeasurementError(f"band {band}: no ring supply current in the table")
-    # charge that the ring moves each cycle, per volt of its supply
-    values["c_ring"] = values["i_mid"] / (values["f_mid"] * values["v_mid"])
-    return values
-
-
-def ring_core_library(session):
-    """model/ring_core.va compiled into the run folder."""
-    target = session.workdir / "ring_core.osdi"
-    partial = session.workdir / f"ring_core.{os.getpid()}.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or not partial.exists():
-        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
-    os.replace(partial, target)
-    return target
-
-
-def settling_params(fit, ratio):
-    """Parameters shared by the settling and trip decks, with every stimulus past the run's end."""
-    params = dict(fit)
-    div_first = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY + START_ERROR
-    params.update({
-        "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START, "run_at": div_first - 0.25 * PERIOD,
-        "div_first": div_first, "preset_release": reference_edge(START_CYCLES) + PRESET_AFTER_EDGE,
-        "check_at": reference_edge(START_CYCLES), "step_at": FAR, "step_size": STEP_SIZE,
-        "hi_at": FAR, "hi_offset": 0.0, "hi_wait": 1e-9, "hi_slope": 0.0, "hi_length": 1e-9,
-        "lo_at": 2 * FAR, "lo_offset": 0.0, "lo_wait": 1e-9, "lo_slope": 0.0, "lo_length": 1e-9,
-        "tstep": SETTLING_TSTEP,
-    })
-    return params
-
-
-def settling_deck(session, name, params):
-    printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
-                               outputs={"loop_settling.txt": f"{name}.txt"},
-                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
-    figures = start_checked(printed, name.replace("loop_", ""))
-    t, waves = read_wrdata(session.workdir / f"{name}.txt")
-    wave = dict(zip(SETTLING_PROBES, waves))
-    np.savez_compressed(session.workdir / f"{name}_waves.npz", t=t, **wave)
-    vdd = session.corner.vdd
-    return figures, t, wave, crossings(t, wave["ref"], vdd / 2), crossings(t, wave["div"], vdd / 2)
 
 
 def run_settling(session, fit, ratio=RATIO):
@@ -374,32 +272,6 @@ def run_settling(session, fit, ratio=RATIO):
     times, response = step_record(ref_edges, div_edges, step_at, 4, SETTLING_STEP_CYCLES)
     figures.update(step_figures(session, "settling", times - step_at, response, STEP_SIZE))
     figures["step_response"] = response
-    return figures
-
-
-def run_trips(session, fit, gain, hit_ns, static, ratio=RATIO):
-    """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
-
-    It runs beside the transistor run, aimed from the settling run's static error with G from this
-    corner's measured Kv and Kpd. The ramps begin after six cycles, because each move to a ramp's
-    start takes its own wait and the figure needs the error only to tens of picoseconds.
-    """
-    hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
-    ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES, static)
-    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES, static)
-
-    # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
-    # reference offset that moves the error the same way.
-    params = settling_params(fit, ratio)
-    params.update({
-        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
-        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
-        "stop": reference_edge(hi_cycle + 2 * ramp), "tstep": TRIP_TSTEP,
-    })
-    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_trips", params)
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, session.corner.vdd / 2,
-                                hit_ns))
     return figures
 
 

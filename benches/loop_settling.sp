@@ -13,16 +13,19 @@
 .param check_at=300n
 .param step_at=1.2u
 .param step_size=1n
-.param hi_at=1.6u
-.param hi_offset=-0.012
-.param hi_wait=0.3u
-.param hi_slope=-10e3
-.param hi_length=1.2u
-.param lo_at=3.2u
-.param lo_offset=0.012
-.param lo_wait=0.3u
-.param lo_slope=10e3
-.param lo_length=1.2u
+.param offset_zero=0
+.param offset_start=0
+.param approach_at=1.6u
+.param memory=0.54
+.param ramp_at=1.6u
+.param ramp_slope=0
+.param ramp_length=1u
+.param watch_at=1.6u
+.param watch_side=0
+.param held_stop=6.5
+.param servo_start=10
+.param hold_level=83m
+.param share_cap=0.663p
 .param stop=4.8u
 .param tstep=100p
 .param v_low=1.3
@@ -40,6 +43,8 @@
 .csparam stop={stop}
 .csparam tstep={tstep}
 .csparam check_at={check_at}
+.csparam held_stop={held_stop}
+.csparam vdd_level={vdd}
 
 * SUPPLY
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
@@ -61,12 +66,35 @@ Vrun run 0 PWL(0 0 {run_at} 0 {run_at + 100p} 1)
 Vhold hold 0 PWL(0 {vdd} {run_at} {vdd} {run_at + 100p} 0)
 
 * RING OFFSET
-* A fractional frequency offset of the behavioural ring carries the error through each trip.
-* Each ramp moves to its start over its wait, then at its slope (per second) for its length.
-* A jump to the start rang about 35% past it and set the flag before the ramp began.
-Voffset offset 0 PWL(0 0 {hi_at} 0 {hi_at + hi_wait} {hi_offset}
-+ {hi_at + hi_wait + hi_length} {hi_offset + hi_slope * hi_length} {lo_at} {hi_offset + hi_slope * hi_length}
-+ {lo_at + lo_wait} {lo_offset} {lo_at + lo_wait + lo_length} {lo_offset + lo_slope * lo_length})
+* A fractional frequency offset of the behavioural ring. It starts at offset_zero, where the preset's
+* vctrl = vmid is the ring's balance, and from approach_at follows the filter's approach to the
+* start error (memory a cycle) to offset_start, so the ring keeps pace with vctrl and the loop stays
+* at the start error. From ramp_at it moves at its slope (per second) for the ramp's length.
+Boffset offset 0 V=offset_zero+(offset_start-offset_zero)*(1-exp(-ramp_from(time-approach_at)*fref*ln(1/memory)))
++ +ramp_slope*(ramp_from(time-ramp_at)-ramp_from(time-ramp_at-ramp_length))
+
+* WINDOW HOLD
+* From empty, w2 takes about 1.4 us to charge on its hold. A servo as in the detector transfer deck
+* holds it where the reset 11 ns after each reference edge would move no charge, and keeps doing so
+* to the end, so that w2 follows the window current as vreg moves.
+* A brace expression goes into a B source as bare text, so each sum in one is put in parentheses.
+Vw2hold w2hold 0 PULSE(0 1 {ref_start+11n} 100p 100p 300p {1/fref})
+Bservoon servoon 0 V=u(time-({ref_start+servo_start/fref+10n}))*u(sin({pi*fref}*(time-({ref_start+servo_start/fref+5n}))))
+Bw2 xwincomp.w2 0 I=v(w2hold)*(v(xwincomp.w2)-{hold_level}-v(held))*100m
+Bservo 0 servosum I=v(w2hold)*v(servoon)*(v(xwincomp.w2)-{hold_level}-v(held))*100m
+Cservo servosum 0 {share_cap}
+Rservo servosum 0 1T
+Bheld 0 held I=(v(servosum)-v(held))*(1-v(w2hold))*1m
+Cheld held 0 1p
+Rheld held 0 1T
+
+* TRIP WATCH
+* watch counts the reference periods for which the watched flag (1 hi, -1 lo, 0 none) has stayed
+* high since watch_at, and the run stops once it passes held_stop, past the four held cycles.
+Bwatch 0 watch I={fref*1p}*u(time-{watch_at})*u({max(watch_side,0)}*v(hi)+{max(-watch_side,0)}*v(lo)-{vdd/2})
++ -1m*v(watch)*(1-u(time-{watch_at})*u({max(watch_side,0)}*v(hi)+{max(-watch_side,0)}*v(lo)-{vdd/2}))
+Cwatch watch 0 1p
+Rwatch watch 0 1T
 
 * TRANSISTOR BLOCKS
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf
@@ -104,27 +132,35 @@ Cw_ref_on ref_on vss 15f
 * The default trtol let 400 ps steps stride across the reference and divided edges, which moved
 * them by up to a step; trtol=1 holds them within a few picoseconds.
 .options method=trap trtol=1
+.save v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held)
++ v(xwincomp.na) v(xwincomp.np) v(xchargepump.source) v(watch)
 .control
 pre_osdi ring_core.osdi
 set num_threads=1
 set numdgt=12
+stop when v(watch) > $&held_stop
 tran $&tstep $&stop 0 $&tstep uic
 
 * START CHECK
+* The window bias core's own nodes, so that no preset can hide a dead bias
 let check_from = check_at - 40n
-meas tran start_vmid avg v(vmid) from=$&check_from to=$&check_at
+meas tran start_na avg v(xwincomp.na) from=$&check_from to=$&check_at
+meas tran start_np avg v(xwincomp.np) from=$&check_from to=$&check_at
 meas tran start_vreg avg v(vreg) from=$&check_from to=$&check_at
 meas tran start_vctrl avg v(vctrl) from=$&check_from to=$&check_at
 meas tran start_follower avg v(xchargepump.source) from=$&check_from to=$&check_at
-let start_ok = (start_vmid gt 1.2) and (start_vmid lt 1.6) and (abs(start_vreg - start_vctrl) lt 0.05)
+let start_ok = (start_na gt 0.3) and (start_na lt 1.2) and (start_np gt 0.5) and (start_np lt vdd_level - 0.3)
+let start_ok = start_ok and (abs(start_vreg - start_vctrl) lt 0.05)
 let start_ok = start_ok and (start_follower gt 0.1) and (start_follower lt start_vreg)
 print start_ok
 if start_ok
   echo "start: biases and regulator running before the preset is released"
 else
-  echo "start failed: vmid $&start_vmid, vreg $&start_vreg, follower $&start_follower"
+  echo "start failed: na $&start_na, np $&start_np, vreg $&start_vreg, follower $&start_follower"
 end
+let run_end = time[length(time) - 1]
+print run_end
 
-wrdata loop_settling.txt v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd)
+wrdata loop_settling.txt v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held) v(xwincomp.na) v(xwincomp.np)
 .endc
 .end

@@ -1,0 +1,363 @@
+"""Trip ramps on the settling form, with that form's deck and its behavioural ring."""
+
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from aitra.loop import errors_between, held_flag_error, period_means, settled_moves, unsettled  # noqa: E402
+from aitra.sim import ROOT, SimulationError, read_wrdata  # noqa: E402
+from aitra.waveform import MeasurementError, crossings, window_mean  # noqa: E402
+from detector import COMPARE_PHASE, SAMPLE_AFTER_EDGE  # noqa: E402
+
+BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "aitra.limits.toml"
+SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply", "w2", "held", "na",
+                   "np"]
+
+# The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
+# 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
+SETTLING_TSTEP = 200e-12
+TRIP_TSTEP = 400e-12
+
+# TRIP RAMPS
+# A flag is read as held at its fourth high sample, and it was decided on the error two edges
+# before it was read, so the held reading lies four to six cycles of the ramp past the trip:
+# 0.017 to 0.031 ns at 0.005 ns a cycle at tt, ss and ff.
+TRIP_SPAN = 0.3e-9          # each side of the predicted trip
+TRIP_SLOPE = 0.005e-9       # of equilibrium error a reference cycle
+STRETCH_CYCLES = 5          # the settled stretch before the ramp
+HELD_STOP = 2.5             # cycles past the held reading at which the deck stops
+FILTER_MEMORY = 0.54        # the detector bench's figure at tt, ss and ff
+# The window current settles some 300 ns after vreg, which follows V_mid's reservoir up for 150 ns,
+# and a servo started before it holds w2 far off and rings back over ten cycles.
+SERVO_CYCLE = 20
+STRETCH_CYCLE = 30
+
+
+# BEHAVIOURAL RING
+
+def ring_fit(table, temp, band):
+    """Parameters of model/ring_core.va for one band at the corner's temperature, from the ring table."""
+    freqs = table["freq_hz"][temp]
+    volts = table["vreg_v"][temp]
+    current = table["supply_ua"][temp]
+    values = {}
+    for label in ("low", "mid", "high"):
+        values[f"f_{label}"] = float(freqs[label][band])
+        values[f"v_{label}"] = float(volts[label][band])
+    if not values["v_low"] < values["v_mid"] < values["v_high"]:
+        raise MeasurementError(f"band {band}: ring supplies {values['v_low']:.3f}, {values['v_mid']:.3f}, "
+                               f"{values['v_high']:.3f} V are out of order")
+    if not values["f_low"] < values["f_mid"] < values["f_high"]:
+        raise MeasurementError(f"band {band}: ring frequency does not rise with its supply")
+    values["i_mid"] = float(current["mid"][band]) * 1e-6
+    if values["i_mid"] <= 0:
+        raise MeasurementError(f"band {band}: no ring supply current in the table")
+    # charge that the ring moves each cycle, per volt of its supply
+    values["c_ring"] = values["i_mid"] / (values["f_mid"] * values["v_mid"])
+    return values
+
+
+def ring_core_library(session):
+    """model/ring_core.va compiled into the run folder."""
+    target = session.workdir / "ring_core.osdi"
+    partial = session.workdir / f"ring_core.{os.getpid()}.{id(session)}.osdi"
+    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
+                          capture_output=True, text=True)
+    if proc.returncode != 0 or not partial.exists():
+        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
+    os.replace(partial, target)
+    return target
+
+
+# SETTLING FORM
+
+def settling_params(fit, ratio, start_error=None, hold=None):
+    """Parameters of the settling form's deck, with every stimulus past the run's end.
+
+    The divided clock's first edge comes start_error after its reference edge, and hold gives the
+    w2 servo's starting level and share capacitance.
+    """
+    import loop  # loop imports this module, so not at the top
+
+    start_error = loop.START_ERROR if start_error is None else start_error
+    params = dict(fit)
+    div_first = loop.reference_edge(loop.START_CYCLES) + loop.REFERENCE_BUFFER_DELAY + start_error
+    params.update({
+        "ratio": ratio, "fref": loop.REFERENCE_HZ, "ref_start": loop.REF_START,
+        "run_at": div_first - 0.25 * loop.PERIOD, "div_first": div_first,
+        "preset_release": loop.reference_edge(loop.START_CYCLES) + loop.PRESET_AFTER_EDGE,
+        "check_at": loop.reference_edge(loop.START_CYCLES), "step_at": loop.FAR, "step_size": loop.STEP_SIZE,
+        "offset_zero": 0.0, "offset_start": 0.0, "approach_at": loop.FAR, "memory": FILTER_MEMORY,
+        "ramp_at": loop.FAR, "ramp_slope": 0.0, "ramp_length": 1e-9,
+        "watch_at": loop.FAR, "watch_side": 0, "held_stop": loop.HOLD_CYCLES + HELD_STOP,
+        "servo_start": SERVO_CYCLE, "tstep": SETTLING_TSTEP,
+    })
+    if hold is not None:
+        params.update({"hold_level": hold["hold_level"], "share_cap": hold["share_cap"]})
+    return params
+
+
+def settling_deck(session, name, params):
+    import loop  # loop imports this module, so not at the top
+
+    printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
+                               outputs={"loop_settling.txt": f"{name}.txt"},
+                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
+    figures = loop.start_checked(printed, name.replace("loop_", ""), ("na", "np", "vreg", "follower"))
+    t, waves = read_wrdata(session.workdir / f"{name}.txt")
+    if len(waves) != len(SETTLING_PROBES):
+        raise SimulationError(f"{name}: {len(waves)} waveforms written, {len(SETTLING_PROBES)} expected")
+    wave = dict(zip(SETTLING_PROBES, waves))
+    np.savez_compressed(session.workdir / f"{name}_waves.npz", t=t, **wave)
+    vdd = session.corner.vdd
+    return figures, t, wave, crossings(t, wave["ref"], vdd / 2), crossings(t, wave["div"], vdd / 2)
+
+
+# AIM AND SCHEDULE
+
+def aim_offset(error, gain, fit, ratio):
+    """Ring frequency offset whose equilibrium is the given static error (s).
+
+    The loop settles where the ring makes ratio times the reference, and a late divided edge raises
+    the control voltage and speeds the ring, so e = (ln(N f_ref / f_mid) - ln(1 + offset)) / G, with
+    f_mid the band's frequency at the loop's zero-error supply.
+    """
+    import loop  # loop imports this module, so not at the top
+
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"loop gain {gain!r} /s is not positive")
+    if not (math.isfinite(error) and fit.get("f_mid", 0) > 0):
+        raise MeasurementError("the aim needs a finite error and the band's frequency at V_mid")
+    return ratio * loop.REFERENCE_HZ / fit["f_mid"] * math.exp(-gain * error) - 1.0
+
+
+def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, span=TRIP_SPAN):
+    """Start, ramp and stop of one trip deck, for a trip predicted at the given error (s).
+
+    The equilibrium error runs from span inside the predicted trip to span outside it, slope a
+    reference cycle, after a settled stretch at the ramp's start.
+    """
+    import loop  # loop imports this module, so not at the top
+
+    if not (math.isfinite(predicted) and abs(predicted) > span > 0):
+        raise MeasurementError(f"a predicted trip of {predicted!r} s lies within {span:g} s of zero")
+    if not slope > 0:
+        raise MeasurementError(f"ramp slope {slope!r} s a cycle is not positive")
+    sign = math.copysign(1.0, predicted)
+    cycles = round(2 * span / slope)
+    start_error, end_error = predicted - sign * span, predicted + sign * span
+    offset_start = aim_offset(start_error, gain, fit, ratio)
+    offset_end = aim_offset(end_error, gain, fit, ratio)
+    ramp_at = loop.reference_edge(STRETCH_CYCLE + STRETCH_CYCLES) + loop.MID_CYCLE
+    length = cycles * loop.PERIOD
+    return {
+        "side": "hi" if sign > 0 else "lo", "sign": sign, "predicted": predicted,
+        "start_error": start_error, "end_error": end_error, "slope": sign * 2 * span / cycles,
+        "cycles": cycles,
+        "stretch": (loop.reference_edge(STRETCH_CYCLE), loop.reference_edge(STRETCH_CYCLE + STRETCH_CYCLES)),
+        "offset_zero": aim_offset(0.0, gain, fit, ratio), "offset_start": offset_start, "offset_end": offset_end,
+        # half a cycle before the filter's first update, about 15 ns after the first compared edge
+        "approach_at": loop.reference_edge(loop.START_CYCLES + 1) + 0.25 * loop.PERIOD,
+        "ramp_at": ramp_at, "ramp_length": length, "ramp_slope": (offset_end - offset_start) / length,
+        "stop": ramp_at + length + (loop.HOLD_CYCLES + HELD_STOP + 1) * loop.PERIOD,
+    }
+
+
+# READINGS
+
+def window_trip_limit_mv():
+    """The window_trip row's limit, the comparators' trip error that the trip figure adds."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    limits = [row["max"] for row in rows if row.get("name") == "window_trip"]
+    if len(limits) != 1 or not limits[0] > 0:
+        raise MeasurementError(f"{LIMITS.name} holds {len(limits)} window_trip limits, not one")
+    return float(limits[0])
+
+
+def held_trip(ref_edges, div_edges, t, flag, schedule, level):
+    """Reference edge and error (s) where the flag has held for four cycles on the ramp.
+
+    The flag must read low at every reference edge of the settled stretch and at the ramp's start,
+    and the run of high samples that holds must begin before the ramp's end; otherwise the trip
+    lies outside the ramp and the reading fails.
+    """
+    import loop  # loop imports this module, so not at the top
+
+    t, flag = np.asarray(t, dtype=float), np.asarray(flag, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if t.size < 2 or t.shape != flag.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(flag))):
+        raise MeasurementError(f"the {schedule['side']} flag's record is empty, ragged or not finite")
+    ramp_at, ramp_end = schedule["ramp_at"], schedule["ramp_at"] + schedule["ramp_length"]
+    if t[-1] < ramp_at + loop.HOLD_CYCLES * loop.PERIOD:
+        raise MeasurementError(f"the record stops at {t[-1]:g} s, before the {schedule['side']} ramp has run")
+    before = ref_edges[(ref_edges >= schedule["stretch"][0]) & (ref_edges <= ramp_at)]
+    if before.size < STRETCH_CYCLES or np.any(np.interp(before, t, flag) > level):
+        raise MeasurementError(f"{schedule['side']} is already high before its ramp starts at "
+                               f"{schedule['start_error'] * 1e9:+.3f} ns")
+    held = held_flag_error(ref_edges, div_edges, t, flag, ramp_at, level, loop.HOLD_CYCLES)
+    if held is None:
+        raise MeasurementError(f"{schedule['side']} never held for {loop.HOLD_CYCLES} cycles on its ramp to "
+                               f"{schedule['end_error'] * 1e9:+.3f} ns")
+    first_high = held[0] - (loop.HOLD_CYCLES - 1) * loop.PERIOD
+    if first_high > ramp_end + 0.5 * loop.PERIOD:
+        raise MeasurementError(f"{schedule['side']} went high {(first_high - ramp_end) * 1e9:.1f} ns after its "
+                               f"ramp ended at {schedule['end_error'] * 1e9:+.3f} ns")
+    return held
+
+
+def trip_figures(side, error, hit_ns, epsilon_mv, kpd_window):
+    """The trip's reading and its phase figure: the error plus the band-switch hit and the
+    comparators' trip error over Kpd of vctrl - vmid (V/s), outward on the side's sign."""
+    if side not in ("hi", "lo"):
+        raise MeasurementError(f"unknown side {side!r}")
+    if not (math.isfinite(error) and math.isfinite(hit_ns) and hit_ns >= 0 and epsilon_mv >= 0):
+        raise MeasurementError("the trip figure needs a finite error, hit and trip error")
+    if not (math.isfinite(kpd_window) and kpd_window > 0):
+        raise MeasurementError(f"Kpd of vctrl - vmid of {kpd_window!r} V/s is not positive")
+    sign = 1.0 if side == "hi" else -1.0
+    epsilon_ns = epsilon_mv * 1e-3 / kpd_window * 1e9
+    return {
+        f"trip_error_{side}_ns": error * 1e9,
+        f"phase_at_trip_{side}_ns": error * 1e9 + sign * (hit_ns + epsilon_ns),
+    }
+
+
+def stretch_reading(t, wave, ref_edges, div_edges, schedule):
+    """Moves over the settled stretch before the ramp and the error that the loop sits at there."""
+    start, stop = schedule["stretch"]
+    moves = settled_moves(t, wave["vmid"], wave["w2"], ref_edges, div_edges, start, stop)
+    _, errors = errors_between(ref_edges, div_edges, start, stop)
+    moves["start_error_ns"] = float(np.mean(errors)) * 1e9
+    moves["aim_gap_ns"] = moves["start_error_ns"] - schedule["start_error"] * 1e9
+    return moves
+
+
+def compare_levels(t, wave, ref_edges, div_edges, start, stop):
+    """Each cycle's error against what the comparators weigh in the next: vctrl as the chains hold
+    it less vmid's mean over their compare phase, and vctrl - vmid over that phase, with vreg, w2
+    and vmid over the cycle (V)."""
+    edges = np.asarray(ref_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} reference edges between {start:g} and {stop:g} s")
+    _, errors = errors_between(edges, div_edges, edges[0], edges[-1])
+    after = edges[1:]
+    held = np.interp(after + SAMPLE_AFTER_EDGE, t, wave["vctrl"])
+    vmid = np.array([window_mean(t, wave["vmid"], edge + COMPARE_PHASE[0], edge + COMPARE_PHASE[1])
+                     for edge in after])
+    compare = np.array([window_mean(t, wave["vctrl"] - wave["vmid"], edge + COMPARE_PHASE[0], edge + COMPARE_PHASE[1])
+                        for edge in after])
+    return {
+        "edges": edges[:-1], "error": errors[:-1], "difference": held - vmid, "compare": compare,
+        "vreg": period_means(t, wave["vreg"], edges, start, stop),
+        "w2": period_means(t, wave["w2"], edges, start, stop),
+        "vmid": period_means(t, wave["vmid"], edges, start, stop),
+    }
+
+
+def trip_levels(levels, held_time, ramp_at):
+    """The compare levels where the flag first read high, and a line through them on the ramp.
+
+    A flag read at a reference edge was decided in the cycle before, on the level that the error
+    two edges back left, so the trip lies between that error and the one a cycle earlier.
+    """
+    import loop  # loop imports this module, so not at the top
+
+    first_high = held_time - (loop.HOLD_CYCLES - 1) * loop.PERIOD
+    index = int(np.argmin(np.abs(levels["edges"] - (first_high - 2 * loop.PERIOD))))
+    if index < 1 or abs(levels["edges"][index] - (first_high - 2 * loop.PERIOD)) > 0.25 * loop.PERIOD:
+        raise MeasurementError("no compare level before the flag's first high sample")
+    pair = slice(index - 1, index + 1)
+    reading = {key: float(np.mean(levels[key][pair])) for key in ("error", "difference", "compare", "vreg", "w2",
+                                                                    "vmid")}
+    ramp = (levels["edges"] >= ramp_at) & (levels["edges"] < levels["edges"][index - 1])
+    if np.count_nonzero(ramp) < 3:
+        raise MeasurementError("fewer than three ramp cycles before the trip for the compare line")
+    slope, offset = np.polyfit(levels["error"][ramp], levels["difference"][ramp], 1)
+    reading.update({"line_slope": float(slope), "line_offset": float(offset)})
+    return reading
+
+
+# TRIP DECKS
+
+def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TRIP_TSTEP):
+    """One trip deck: from presets at the ramp's start error, w2 held throughout, to a held flag."""
+    import loop  # loop imports this module, so not at the top
+
+    side = schedule["side"]
+    name = f"loop_trips_{side}" + ("" if tstep == TRIP_TSTEP else f"_{tstep * 1e12:.0f}ps")
+    params = settling_params(fit, ratio, schedule["start_error"], hold)
+    params.update({key: schedule[key] for key in ("offset_zero", "offset_start", "approach_at", "ramp_at",
+                                                   "ramp_slope", "ramp_length", "stop")})
+    params.update({"memory": memory, "servo_start": SERVO_CYCLE, "watch_at": schedule["ramp_at"],
+                   "watch_side": 1 if side == "hi" else -1, "tstep": tstep})
+    figures, t, wave, ref_edges, div_edges = settling_deck(session, name, params)
+    figures[f"trips_{side}_cpu_s"] = session.cpu_seconds[name]
+
+    moves = stretch_reading(t, wave, ref_edges, div_edges, schedule)
+    print(f"# {side} trip deck, settled stretch before the ramp (one-period means): " +
+          ", ".join(f"{key} {value:.4g}" for key, value in moves.items()), file=sys.stderr)
+    figures.update({f"trips_{side}_{key}": value for key, value in moves.items()})
+    faults = unsettled(moves)
+    if faults:
+        raise MeasurementError(f"the {side} trip deck is not settled before its ramp: " + "; ".join(faults))
+
+    level = session.corner.vdd / 2
+    held = held_trip(ref_edges, div_edges, t, wave[side], schedule, level)
+    levels = compare_levels(t, wave, ref_edges, div_edges, schedule["stretch"][0], held[0])
+    at_trip = trip_levels(levels, held[0], schedule["ramp_at"])
+    figures[f"trips_{side}_held_at_us"] = held[0] * 1e6
+    figures[f"trips_{side}_ramp_cycles"] = (held[0] - schedule["ramp_at"]) / loop.PERIOD
+    figures[f"trips_{side}_decided_ns"] = at_trip["error"] * 1e9
+    figures[f"trips_{side}_level_mv"] = at_trip["difference"] * 1e3
+    figures[f"trips_{side}_compare_mv"] = at_trip["compare"] * 1e3
+    figures[f"trips_{side}_line_mv_per_ns"] = at_trip["line_slope"] * 1e-6
+    figures[f"trips_{side}_line_offset_mv"] = at_trip["line_offset"] * 1e3
+    figures[f"trips_{side}_vreg_v"] = at_trip["vreg"]
+    figures[f"trips_{side}_w2_mv"] = at_trip["w2"] * 1e3
+    figures[f"trips_{side}_vmid_v"] = at_trip["vmid"]
+    return held[1], figures
+
+
+def run_trips(session, fit, hold, kpd_window, gain, hit_ns, half_window, ratio=16, predicted=None,
+              memory=FILTER_MEMORY, tstep=TRIP_TSTEP, slope=TRIP_SLOPE):
+    """Both trip decks side by side, each from presets and a settled stretch through one trip.
+
+    kpd_window is Kpd of vctrl - vmid and gain G = Kv Kpd, both per second, and half_window the
+    half-window in detector time (s). The trips are predicted at plus and minus the half-window
+    unless predicted gives them as (hi, lo). memory is the filter's, which aims the start.
+    """
+    hi, lo = (half_window, -half_window) if predicted is None else predicted
+    schedules = [trip_schedule(trip, gain, fit, ratio, slope) for trip in (hi, lo)]
+    if [schedule["side"] for schedule in schedules] != ["hi", "lo"]:
+        raise MeasurementError(f"predicted trips {hi!r} and {lo!r} s are not above and below zero")
+    ring_core_library(session)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run_side, session, fit, hold, schedule, ratio, memory, tstep) for schedule in schedules]
+        results = [job.result() for job in jobs]
+
+    epsilon_mv = window_trip_limit_mv()
+    figures = {"trip_epsilon_mv": epsilon_mv, "trip_epsilon_ns": epsilon_mv * 1e-3 / kpd_window * 1e9,
+               "trip_slope_ns": slope * 1e9}
+    errors = {}
+    for schedule, (error, side_figures) in zip(schedules, results):
+        side = schedule["side"]
+        errors[side] = error
+        figures.update(side_figures)
+        figures.update(trip_figures(side, error, hit_ns, epsilon_mv, kpd_window))
+        figures[f"trips_{side}_predicted_ns"] = schedule["predicted"] * 1e9
+    figures["window_centre_ns"] = 0.5 * (errors["hi"] + errors["lo"]) * 1e9
+    figures["window_half_read_ns"] = 0.5 * (errors["hi"] - errors["lo"]) * 1e9
+    figures["trips_cpu_s"] = figures["trips_hi_cpu_s"] + figures["trips_lo_cpu_s"]
+    return figures

@@ -1,0 +1,189 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aitra.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from loop_trips import (TRIP_SLOPE, aim_offset, held_trip, settling_params, trip_figures,  # noqa: E402
+                        trip_schedule, window_trip_limit_mv)
+
+GAIN = 16e6    # 1/s
+FIT = {"f_mid": 800e6}
+
+
+# RAMP SCHEDULE
+
+@pytest.mark.parametrize("predicted", [1.3e-9, -1.3e-9])
+def test_ramp_spans_the_predicted_trip(predicted):
+    plan = trip_schedule(predicted, GAIN, FIT, 16)
+    sign = math.copysign(1.0, predicted)
+    assert plan["side"] == ("hi" if sign > 0 else "lo")
+    assert plan["start_error"] == pytest.approx(predicted - sign * 0.3e-9)
+    assert plan["end_error"] == pytest.approx(predicted + sign * 0.3e-9)
+    assert plan["slope"] == pytest.approx(sign * TRIP_SLOPE)
+    assert plan["cycles"] * abs(plan["slope"]) == pytest.approx(0.6e-9)
+    assert plan["ramp_length"] == pytest.approx(plan["cycles"] * loop.PERIOD)
+
+
+def test_ramp_starts_after_a_settled_stretch_and_stops_past_its_end():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    start, stop = plan["stretch"]
+    assert stop - start >= 4 * loop.PERIOD
+    assert start > loop.reference_edge(loop.START_CYCLES + 1)
+    assert stop < plan["ramp_at"] < stop + loop.PERIOD
+    assert plan["stop"] > plan["ramp_at"] + plan["ramp_length"] + loop.HOLD_CYCLES * loop.PERIOD
+
+
+def test_slope_keeps_the_late_reading_near_twenty_picoseconds():
+    assert loop.HOLD_CYCLES * TRIP_SLOPE <= 0.02e-9 + 1e-15
+
+
+def test_trip_too_near_zero_for_the_span_is_refused():
+    with pytest.raises(MeasurementError):
+        trip_schedule(0.2e-9, GAIN, FIT, 16)
+    with pytest.raises(MeasurementError):
+        trip_schedule(float("nan"), GAIN, FIT, 16)
+
+
+# AIM OF THE START
+
+def test_aim_is_zero_offset_at_zero_error_on_a_ring_at_its_target():
+    assert aim_offset(0.0, GAIN, FIT, 16) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_late_edge_needs_a_slow_ring():
+    # a late divided edge raises vctrl and speeds the ring, so the ring's own offset must slow it
+    assert aim_offset(1e-9, GAIN, FIT, 16) < 0 < aim_offset(-1e-9, GAIN, FIT, 16)
+
+
+def test_aim_balances_the_ring_at_its_error():
+    fit = {"f_mid": 790e6}
+    error = 1.1e-9
+    offset = aim_offset(error, GAIN, fit, 16)
+    assert fit["f_mid"] * (1 + offset) * math.exp(GAIN * error) == pytest.approx(16 * loop.REFERENCE_HZ)
+
+
+def test_ramp_moves_the_offset_between_its_aims():
+    plan = trip_schedule(-1.4e-9, GAIN, FIT, 16)
+    assert plan["offset_start"] == pytest.approx(aim_offset(-1.1e-9, GAIN, FIT, 16))
+    assert plan["offset_start"] + plan["ramp_slope"] * plan["ramp_length"] == pytest.approx(
+        aim_offset(-1.7e-9, GAIN, FIT, 16))
+
+
+def test_aim_refuses_a_gain_that_is_not_positive():
+    with pytest.raises(MeasurementError):
+        aim_offset(1e-9, -GAIN, FIT, 16)
+    with pytest.raises(MeasurementError):
+        aim_offset(1e-9, float("nan"), FIT, 16)
+
+
+# FIGURE
+
+def test_window_trip_limit_is_read_from_the_rows():
+    assert window_trip_limit_mv() == pytest.approx(1.5)
+
+
+def test_figure_adds_hit_and_trip_error_outward_on_both_sides():
+    kpd_window = 15e-3 / 1e-9  # 15 mV/ns
+    hi = trip_figures("hi", 1.2e-9, 0.2, 1.5, kpd_window)
+    lo = trip_figures("lo", -1.55e-9, 0.256, 1.5, kpd_window)
+    assert hi["trip_error_hi_ns"] == pytest.approx(1.2)
+    assert hi["phase_at_trip_hi_ns"] == pytest.approx(1.2 + 0.2 + 0.1)
+    assert lo["trip_error_lo_ns"] == pytest.approx(-1.55)
+    assert lo["phase_at_trip_lo_ns"] == pytest.approx(-1.55 - 0.256 - 0.1)
+
+
+def test_figure_refuses_nan_and_a_dead_detector():
+    with pytest.raises(MeasurementError):
+        trip_figures("hi", float("nan"), 0.2, 1.5, 15e6)
+    with pytest.raises(MeasurementError):
+        trip_figures("lo", -1.5e-9, 0.2, 1.5, 0.0)
+
+
+# READING ON THE RAMP
+
+def ramp_record(plan, trip, stop=None, high_from=None):
+    """Reference and divided edges with the error following the plan's ramp, and a flag that reads
+    high from the cycle after the error first passes the trip (or from high_from on)."""
+    period = loop.PERIOD
+    stop = plan["stop"] if stop is None else stop
+    ref = loop.REF_START + 0.3e-9 + np.arange(int(stop / period)) * period
+    progress = np.clip((ref - plan["ramp_at"]) / plan["ramp_length"], 0, 1)
+    error = plan["start_error"] + progress * (plan["end_error"] - plan["start_error"])
+    div = ref + error
+    past = plan["sign"] * (error - trip) > 0
+    t = np.arange(0, ref[-1] + period, 0.5e-9)
+    flag = np.zeros_like(t)
+    for edge, crossed in zip(ref, past):
+        if crossed or (high_from is not None and edge >= high_from):
+            flag[t >= edge + 10e-9] = 1.8
+    return ref, div, t, flag, error
+
+
+@pytest.mark.parametrize("predicted", [1.3e-9, -1.3e-9])
+def test_held_reading_lies_a_few_ramp_cycles_past_the_trip(predicted):
+    plan = trip_schedule(predicted, GAIN, FIT, 16)
+    trip = predicted + plan["sign"] * 0.07e-9
+    ref, div, t, flag, _ = ramp_record(plan, trip)
+    _, error = held_trip(ref, div, t, flag, plan, 0.9)
+    late = plan["sign"] * (error - trip)
+    assert 2 * TRIP_SLOPE < late <= (loop.HOLD_CYCLES + 1) * TRIP_SLOPE
+
+
+def test_flag_high_before_the_ramp_fails():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    ref, div, t, flag, _ = ramp_record(plan, 1.3e-9, high_from=plan["stretch"][0] - loop.PERIOD)
+    with pytest.raises(MeasurementError, match="already high"):
+        held_trip(ref, div, t, flag, plan, 0.9)
+
+
+def test_trip_past_the_ramp_fails():
+    plan = trip_schedule(-1.3e-9, GAIN, FIT, 16)
+    ref, div, t, flag, _ = ramp_record(plan, -1.7e-9)
+    with pytest.raises(MeasurementError, match="never held"):
+        held_trip(ref, div, t, flag, plan, 0.9)
+
+
+def test_flag_that_rises_after_the_ramp_ended_fails():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    ramp_end = plan["ramp_at"] + plan["ramp_length"]
+    ref, div, t, flag, _ = ramp_record(plan, 5e-9, high_from=ramp_end + 1.5 * loop.PERIOD)
+    with pytest.raises(MeasurementError, match="after its ramp ended"):
+        held_trip(ref, div, t, flag, plan, 0.9)
+
+
+def test_nan_in_the_flag_fails():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    ref, div, t, flag, _ = ramp_record(plan, 1.3e-9)
+    flag[len(flag) // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        held_trip(ref, div, t, flag, plan, 0.9)
+
+
+def test_record_cut_before_the_ramp_fails():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    ref, div, t, flag, _ = ramp_record(plan, 1.3e-9, stop=plan["ramp_at"] + 2 * loop.PERIOD)
+    with pytest.raises(MeasurementError, match="before the hi ramp"):
+        held_trip(ref, div, t, flag, plan, 0.9)
+
+
+# DECK
+
+def test_every_parameter_that_the_decks_set_is_in_the_settling_deck():
+    text = (ROOT / "benches" / "loop_settling.sp").read_text()
+    declared = set(re.findall(r"(?m)^\.param\s+(\w+)\s*=", text))
+    fit = {key: 1.0 for key in ("f_low", "f_mid", "f_high", "v_low", "v_mid", "v_high", "i_mid", "c_ring")}
+    params = settling_params(fit, 16, 1e-9, {"hold_level": 0.08, "share_cap": 0.7e-12})
+    plan = trip_schedule(1.3e-9, GAIN, {"f_mid": 800e6}, 16)
+    wanted = set(params) | {"offset_zero", "offset_start", "approach_at", "ramp_at", "ramp_slope", "ramp_length",
+                            "stop", "memory", "servo_start", "watch_at", "watch_side", "tstep"}
+    assert wanted - declared == set()
+    assert {key for key in wanted if key in plan} >= {"offset_zero", "offset_start", "approach_at", "ramp_at"}
