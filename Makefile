@@ -11,7 +11,7 @@ all: test
 
 # WHOLE BENCHES
 loop:
-	AITRA_LOOP=whole-trips $(BENCH) loop
+	$(BENCH) loop
 
 blocks:
 	$(BENCH) blocks

@@ -4,7 +4,6 @@ import argparse
 import importlib
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -204,9 +203,6 @@ def model_figures(session, table, detector, regulator, vmid, window):
 
 def loop(session, figures):
     temp = session.corner.temp
-    form = os.environ.get("AITRA_LOOP", "sign-off")
-    if form not in ("sign-off", "whole-trips"):
-        raise SystemExit(f"AITRA_LOOP must be sign-off or whole-trips, not {form}")
     vmid = vmid_at(session, (temp,))[temp]
     ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
@@ -219,34 +215,30 @@ def loop(session, figures):
     figures["band_switch_hit_ns"] = hit_ns
     hold = window_hold_start(session, vmid)
 
-    # The model's block runs go beside the whole deck. With the trip ramps on transistors (make loop)
-    # the deck waits for them, since the ramps are aimed with the measured Kpd.
+    # The model's block runs and then the trip ramps, which take their Kpd, go beside the whole deck.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        fit_job = pool.submit(corner_fit, session, ring["table"], vmid)
-        gain = kv * fit_job.result()[1]["kpd_mv_per_ns"] * 1e6 if form == "whole-trips" else None
-        whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold, hit_ns, gain)
-        params_path, fitted = fit_job.result()
+        side_job = pool.submit(fit_and_trips, session, ring["table"], band, vmid, kv, hold, hit_ns)
+        whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold)
+        params_path, fitted, trips = side_job.result()
     response = whole.pop("step_response")
     before, after = whole.pop("errors_before_step"), whole.pop("errors_after_step")
     figures.update(whole)
     figures.update(fitted)
+    figures.update(trips)
     figures.update(model_comparison(session, band, response, params_path))
     figures.update(gain_fit(band, before, after, params_path, temp))
 
 
-def gain_fit(band, before, after, params_path, temp):
-    """G fitted to the transistor step with the model's matrices, against the model's G at the band."""
-    model, fit = bench("model"), importlib.import_module("aitra.fit")
-    from aitra.model import ModelError, drift_free_step, fitted_gain, fitted_loop, gain_gap
-    params = fit.read(params_path)
-    modelled = model.operating_point(params, temp, bench("loop").RATIO, band)["gain"]
-    try:
-        record = drift_free_step(before, after)
-        fitted = fitted_gain(record, bench("loop").STEP_SIZE, fitted_loop(params, modelled))
-        gap = gain_gap(fitted, modelled)
-    except ModelError as error:
-        raise MeasurementError(f"G fitted to the transistor step: {error}") from None
-    return {"model_gain_per_us": modelled / 1e6, "fitted_gain_per_us": fitted / 1e6, "fitted_gain_gap_pct": gap}
+def fit_and_trips(session, table, band, vmid, kv, hold, hit_ns):
+    """The model's parameters from this corner's block runs, then the trip ramps on the settling form."""
+    params_path, fitted = corner_fit(session, table, vmid)
+    trips_bench, window = bench("loop_trips"), bench("window")
+    kpd_window = fitted["kpd_window_mv_per_ns"] * 1e6
+    half_window = window.nominal_window_mv(fitted["iwin_ua"], *window.capacitors(session)) * 1e-3 / kpd_window
+    fit = trips_bench.ring_fit(table, session.corner.temp, band)
+    trips = trips_bench.run_trips(session, fit, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
+                                  half_window, memory=fitted["filter_memory"])
+    return params_path, fitted, trips
 
 
 def window_hold_start(session, vmid):
@@ -273,7 +265,9 @@ def corner_fit(session, table, vmid):
     params = fit.parameters(same, detector, regulator, design_window(session, detector["iwin_ua"]))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
-    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"]}
+    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"],
+                  "kpd_window_mv_per_ns": detector["kpd_window_mv_per_ns"],
+                  "filter_memory": detector["filter_memory"], "iwin_ua": detector["iwin_ua"]}
 
 
 def design_window(session, iwin_ua):
@@ -293,6 +287,21 @@ def model_comparison(session, band, response, params_path):
         return {"step_error_pct": step_gap(modelled, response, bench("loop").STEP_SIZE)}
     except ModelError as error:
         raise MeasurementError(f"model agreement: {error}") from None
+
+
+def gain_fit(band, before, after, params_path, temp):
+    """G fitted to the transistor step with the model's matrices, against the model's G at the band."""
+    model, fit = bench("model"), importlib.import_module("aitra.fit")
+    from aitra.model import ModelError, drift_free_step, fitted_gain, fitted_loop, gain_gap
+    params = fit.read(params_path)
+    modelled = model.operating_point(params, temp, bench("loop").RATIO, band)["gain"]
+    try:
+        record = drift_free_step(before, after)
+        fitted = fitted_gain(record, bench("loop").STEP_SIZE, fitted_loop(params, modelled))
+        gap = gain_gap(fitted, modelled)
+    except ModelError as error:
+        raise MeasurementError(f"G fitted to the transistor step: {error}") from None
+    return {"model_gain_per_us": modelled / 1e6, "fitted_gain_per_us": fitted / 1e6, "fitted_gain_gap_pct": gap}
 
 
 # MODES

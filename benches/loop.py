@@ -1,18 +1,15 @@
-"""Transistor loop at one corner, whole or in the two-run form."""
+"""The whole transistor loop at one corner, from presets, with its divider latency."""
 
 import json
-import math
-import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, held_flag_error, lock_figures,
-                        pair_edges, settled_moves, shrinking, spur_dbc, step_record, unsettled)
-from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
+from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, pair_edges, settled_moves, spur_dbc,
+                        step_record, unsettled)
+from aitra.sim import ROOT, SimulationError, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
+from loop_trips import ring_core_library, ring_fit  # noqa: F401
 
 BENCHES = ROOT / "benches"
 REFERENCE_HZ = 50e6
@@ -22,30 +19,13 @@ REF_START = 20e-9
 START_CYCLES = 9            # vmid is within 1 mV by the seventh cycle at every corner
 START_ERROR = 1e-9
 PRESET_AFTER_EDGE = 17.5e-9  # after the slave phase, so the first compared edge sees a clean vp
-SETTLE_CYCLES = 25  # a 1 ns start decays to a few ps at the slow corner
-LOCK_CYCLES = 20
-WINDOW_CYCLES = 10
-MID_CYCLE = 5e-9            # stimulus changes land here, away from the reference edges
 STEP_SIZE = 1e-9
 STEP_CYCLES = 15
-MOVE_SIZE = 0.3e-9
-HOLD_CYCLES = 4
-WINDOW_NS = 1.30
-# The ramp moves the error 0.02 ns a cycle, about six times the drift of -40 to 125 C in 100 us at
-# G = 15e6/s; at tt a ramp of 0.0125 ns a cycle read the same trips within 0.05 ns. The loop makes
-# about 0.88 of each aimed move at tt and all of it at ff, and the trips lie at 0.76 to 1.16 windows
-# at the three corners, so at ff the move to 0.75 ends close to the hi trip.
-TRIP_START = 0.75           # of the window, where each ramp starts
-TRIP_END = 1.5
-TRIP_SLOPE_NS = 0.02        # a reference cycle
-TRIP_WAIT_CYCLES = 12
-TRIP_RAMP_CYCLES = round((TRIP_END - TRIP_START) * WINDOW_NS / TRIP_SLOPE_NS)
-# The whole loop is one deck and can't aim from its own static error, so its ramps span wider.
-WHOLE_TRIP_SPAN = (0.45, 1.7)
-WHOLE_TRIP_RAMP_CYCLES = round((WHOLE_TRIP_SPAN[1] - WHOLE_TRIP_SPAN[0]) * WINDOW_NS / TRIP_SLOPE_NS)
+MID_CYCLE = 5e-9            # stimulus changes land here, away from the reference edges
+HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
+FAR = 1.0                   # a stimulus time past every run's end
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring", "w2", "held"]
-SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply"]
 
 
 def ratio_bits(ratio):
@@ -108,40 +88,6 @@ def start_times(latency, error):
     return hold_release, preset_release
 
 
-# TRIP RAMPS
-
-def trip_schedule(start_cycle, gain, sign, cycles=TRIP_RAMP_CYCLES, static=0.0, span=(TRIP_START, TRIP_END)):
-    """Frequency offset step, wait and slope that carry the error across span, in windows.
-
-    static is the loop's settled error in seconds, which the offset adds to, so the ramp covers the
-    same errors wherever the loop settles.
-    """
-    begin = reference_edge(start_cycle) + MID_CYCLE
-    low = (sign * span[0] * WINDOW_NS * 1e-9 - static) * gain
-    high = (sign * span[1] * WINDOW_NS * 1e-9 - static) * gain
-    length = cycles * PERIOD
-    return begin, low, TRIP_WAIT_CYCLES * PERIOD, (high - low) / length, length
-
-
-def trip_figures(ref_edges, div_edges, t, hi, lo, hi_schedule, lo_schedule, level, hit_ns):
-    """Error where hi or lo has held for four cycles, plus the band-switch hit, per side.
-
-    The flags are watched from the start of each slow ramp only, and a flag still high from the
-    move to the ramp's start must fall first, because the loop overshoots that move and a flag held
-    then would be read at an error the ramp never reached.
-    """
-    figures = {}
-    for side, flag, schedule in (("hi", hi, hi_schedule), ("lo", lo, lo_schedule)):
-        held = held_flag_error(ref_edges, div_edges, t, flag, schedule[0] + schedule[2], level, HOLD_CYCLES)
-        if held is None:
-            raise MeasurementError(f"{side} never held for {HOLD_CYCLES} cycles on its ramp")
-        error_ns = held[1] * 1e9
-        figures[f"trip_error_{side}_ns"] = error_ns
-        if hit_ns is not None:
-            figures[f"phase_at_trip_{side}_ns"] = error_ns + math.copysign(hit_ns, error_ns)
-    return figures
-
-
 # WHOLE TRANSISTOR LOOP
 
 # The pump's bias, which sets Kpd and the window current, settles from about 50 mV at the start
@@ -153,13 +99,13 @@ WHOLE_WINDOW_CYCLES = 10
 W2_SAMPLE = 10.9e-9         # after the source edge, just before the servo's reset
 
 
-def whole_schedule(latency, trips=False, gain=None):
-    """Times of the whole deck: start, w2 release, measuring window, step and, for make loop, the ramps."""
+def whole_schedule(latency):
+    """Times of the whole deck: start, w2 release, measuring window and step."""
     hold_release, preset_release = start_times(latency, START_ERROR)
     first = START_CYCLES + 1
     window_cycle = first + WHOLE_SETTLE_CYCLES
     step_cycle = window_cycle + WHOLE_WINDOW_CYCLES
-    plan = {
+    return {
         "hold_release": hold_release, "preset_release": preset_release,
         "check_at": reference_edge(START_CYCLES), "servo_start": START_CYCLES + SERVO_START_CYCLES,
         "release_cycle": window_cycle - RELEASE_BEFORE_WINDOW,
@@ -169,25 +115,16 @@ def whole_schedule(latency, trips=False, gain=None):
         "step_at": reference_edge(step_cycle) + MID_CYCLE,
         "stop": reference_edge(step_cycle + STEP_CYCLES + 1),
     }
-    if trips:
-        hi_cycle = step_cycle + STEP_CYCLES + 1
-        plan["hi"] = trip_schedule(hi_cycle, gain, +1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
-        lo_cycle = hi_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1
-        plan["lo"] = trip_schedule(lo_cycle, gain, -1, WHOLE_TRIP_RAMP_CYCLES, span=WHOLE_TRIP_SPAN)
-        plan["stop"] = reference_edge(lo_cycle + TRIP_WAIT_CYCLES + WHOLE_TRIP_RAMP_CYCLES + 1)
-    return plan
 
 
-def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=RATIO):
+def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO):
     """The whole transistor loop from presets: a 1 ns start settles, ten windowed cycles, a 1 ns step.
 
-    hold gives the w2 servo's starting level and share capacitance. With gain, the deck goes on to
-    both trip ramps on transistors (make loop).
+    hold gives the w2 servo's starting level and share capacitance.
     """
     vdd = session.corner.vdd
     latency = divider_latency(session, ring_hz, vmid, ratio)
-    trips = gain is not None
-    plan = whole_schedule(latency, trips, gain)
+    plan = whole_schedule(latency)
     params = {
         "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
         "hold_release": plan["hold_release"], "preset_release": plan["preset_release"],
@@ -196,13 +133,6 @@ def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=
         "step_at": plan["step_at"], "step_size": STEP_SIZE, "stop": plan["stop"],
         "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
     }
-    if trips:
-        for side in ("hi", "lo"):
-            params.update(dict(zip((f"{side}_at", f"{side}_offset", f"{side}_wait", f"{side}_slope",
-                                    f"{side}_length"), plan[side])))
-    else:
-        params.update({"hi_at": FAR, "hi_offset": 0.0, "hi_slope": 0.0, "lo_at": 2 * FAR, "lo_offset": 0.0,
-                       "lo_slope": 0.0})
     deck = session.run_deck("loop_whole", BENCHES / "loop.sp", params, outputs={"loop.txt": "loop_whole.txt"},
                             timeout=5400)
     figures = start_checked(deck, "whole", ("na", "np", "vmid", "vreg", "follower"))
@@ -242,9 +172,6 @@ def run_whole(session, band, ring_hz, vmid, hold, hit_ns=None, gain=None, ratio=
     figures["step_falls"] = 1.0 if falls_with_loop(response, STEP_SIZE) else 0.0
     figures["locked"] = 1.0 if (figures["count_errors"] == 0 and moves["phase_drift_ps"] <= DRIFT_LIMIT * 1e12
                                 and figures["step_falls"] == 1.0) else 0.0
-    if trips:
-        figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], plan["hi"], plan["lo"],
-                                    vdd / 2, hit_ns))
     figures["step_response"] = response
     figures["errors_before_step"] = errors_between(ref_edges, div_edges, start, plan["step_at"])[1]
     figures["errors_after_step"] = after
@@ -285,170 +212,6 @@ def step_figures(session, run, offsets, response, size):
     return {"step_first_ns": float(response[0]) * 1e9, "step_fifth_ns": float(response[min(4, response.size - 1)]) * 1e9}
 
 
-# TWO-RUN FORM
-
-SETTLING_STEP_CYCLES = 12
-# The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
-# 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
-SETTLING_TSTEP = 200e-12
-TRIP_TSTEP = 400e-12
-TRANSISTOR_SETTLE_CYCLES = 8  # the control line starts a few mV off and corrects within about four cycles
-TRIP_SETTLE_CYCLES = 6
-MOVE_CYCLES = 5
-FAR = 1.0  # a stimulus time past every run's end
-
-
-def ring_fit(table, temp, band):
-    """Parameters of model/ring_core.va for one band at the corner's temperature, from the ring table."""
-    freqs = table["freq_hz"][temp]
-    volts = table["vreg_v"][temp]
-    current = table["supply_ua"][temp]
-    values = {}
-    for label in ("low", "mid", "high"):
-        values[f"f_{label}"] = float(freqs[label][band])
-        values[f"v_{label}"] = float(volts[label][band])
-    if not values["v_low"] < values["v_mid"] < values["v_high"]:
-        raise MeasurementError(f"band {band}: ring supplies {values['v_low']:.3f}, {values['v_mid']:.3f}, "
-                               f"{values['v_high']:.3f} V are out of order")
-    if not values["f_low"] < values["f_mid"] < values["f_high"]:
-        raise MeasurementError(f"band {band}: ring frequency does not rise with its supply")
-    values["i_mid"] = float(current["mid"][band]) * 1e-6
-    if values["i_mid"] <= 0:
-        raise MeasurementError(f"band {band}: no ring supply current in the table")
-    # charge that the ring moves each cycle, per volt of its supply
-    values["c_ring"] = values["i_mid"] / (values["f_mid"] * values["v_mid"])
-    return values
-
-
-def ring_core_library(session):
-    """model/ring_core.va compiled into the run folder."""
-    target = session.workdir / "ring_core.osdi"
-    partial = session.workdir / f"ring_core.{os.getpid()}.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or not partial.exists():
-        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
-    os.replace(partial, target)
-    return target
-
-
-def settling_params(fit, ratio):
-    """Parameters shared by the settling and trip decks, with every stimulus past the run's end."""
-    params = dict(fit)
-    div_first = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY + START_ERROR
-    params.update({
-        "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START, "run_at": div_first - 0.25 * PERIOD,
-        "div_first": div_first, "preset_release": reference_edge(START_CYCLES) + PRESET_AFTER_EDGE,
-        "check_at": reference_edge(START_CYCLES), "step_at": FAR, "step_size": STEP_SIZE,
-        "hi_at": FAR, "hi_offset": 0.0, "hi_wait": 1e-9, "hi_slope": 0.0, "hi_length": 1e-9,
-        "lo_at": 2 * FAR, "lo_offset": 0.0, "lo_wait": 1e-9, "lo_slope": 0.0, "lo_length": 1e-9,
-        "tstep": SETTLING_TSTEP,
-    })
-    return params
-
-
-def settling_deck(session, name, params):
-    printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
-                               outputs={"loop_settling.txt": f"{name}.txt"},
-                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
-    figures = start_checked(printed, name.replace("loop_", ""))
-    t, waves = read_wrdata(session.workdir / f"{name}.txt")
-    wave = dict(zip(SETTLING_PROBES, waves))
-    np.savez_compressed(session.workdir / f"{name}_waves.npz", t=t, **wave)
-    vdd = session.corner.vdd
-    return figures, t, wave, crossings(t, wave["ref"], vdd / 2), crossings(t, wave["div"], vdd / 2)
-
-
-def run_settling(session, fit, ratio=RATIO):
-    """Settling run: transistors but for the ring, level shifter and divider; lock window and 1 ns step."""
-    window_from = reference_edge(START_CYCLES + 1 + SETTLE_CYCLES)
-    step_cycle = START_CYCLES + 1 + SETTLE_CYCLES + LOCK_CYCLES
-    step_at = reference_edge(step_cycle) + MID_CYCLE
-    params = settling_params(fit, ratio)
-    params.update({"step_at": step_at, "stop": reference_edge(step_cycle + SETTLING_STEP_CYCLES + 1)})
-    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_settling", params)
-
-    window_to = window_from + LOCK_CYCLES * PERIOD
-    figures.update(lock_figures(ref_edges[ref_edges <= window_to + 0.5 * PERIOD], div_edges, cycles=LOCK_CYCLES))
-    inside = (t >= window_from) & (t <= window_to)
-    figures["vctrl_v"] = float(np.mean(wave["vctrl"][inside]))
-    figures["vmid_v"] = float(np.mean(wave["vmid"][inside]))
-    figures["vreg_v"] = float(np.mean(wave["vreg"][inside]))
-    figures["settling_vctrl_ripple_mv"] = float(np.ptp(wave["vctrl"][inside])) * 1e3
-    first = first_edge_after(div_edges, params["div_first"] - 0.5 * PERIOD)
-    figures["start_error_ns"] = float(first - ref_edges[np.argmin(np.abs(ref_edges - first))]) * 1e9
-
-    times, response = step_record(ref_edges, div_edges, step_at, 4, SETTLING_STEP_CYCLES)
-    figures.update(step_figures(session, "settling", times - step_at, response, STEP_SIZE))
-    figures["step_response"] = response
-    return figures
-
-
-def run_trips(session, fit, gain, hit_ns, static, ratio=RATIO):
-    """Trip run: the settling run's blocks from the same start, then a slow ramp through each trip.
-
-    It runs beside the transistor run, aimed from the settling run's static error with G from this
-    corner's measured Kv and Kpd. The ramps begin after six cycles, because each move to a ramp's
-    start takes its own wait and the figure needs the error only to tens of picoseconds.
-    """
-    hi_cycle = START_CYCLES + 1 + TRIP_SETTLE_CYCLES
-    ramp = TRIP_WAIT_CYCLES + TRIP_RAMP_CYCLES + 1
-    hi = trip_schedule(hi_cycle, gain, +1, TRIP_RAMP_CYCLES, static)
-    lo = trip_schedule(hi_cycle + ramp, gain, -1, TRIP_RAMP_CYCLES, static)
-
-    # A slow ring needs a higher control voltage, so the ring's offset has the opposite sign of the
-    # reference offset that moves the error the same way.
-    params = settling_params(fit, ratio)
-    params.update({
-        "hi_at": hi[0], "hi_offset": -hi[1], "hi_wait": hi[2], "hi_slope": -hi[3], "hi_length": hi[4],
-        "lo_at": lo[0], "lo_offset": -lo[1], "lo_wait": lo[2], "lo_slope": -lo[3], "lo_length": lo[4],
-        "stop": reference_edge(hi_cycle + 2 * ramp), "tstep": TRIP_TSTEP,
-    })
-    figures, t, wave, ref_edges, div_edges = settling_deck(session, "loop_trips", params)
-    figures.update(trip_figures(ref_edges, div_edges, t, wave["hi"], wave["lo"], hi, lo, session.corner.vdd / 2,
-                                hit_ns))
-    return figures
-
-
-def run_transistor(session, band, ring_hz, vmid, error, ratio=RATIO):
-    """Ten windowed cycles on transistors alone from the settled phase, then a 0.3 ns reference move."""
-    vdd = session.corner.vdd
-    latency = divider_latency(session, ring_hz, vmid, ratio)
-    hold_release, preset_release = start_times(latency, error)
-    window_from = reference_edge(START_CYCLES + 1 + TRANSISTOR_SETTLE_CYCLES)
-    window_to = window_from + WINDOW_CYCLES * PERIOD
-    move_at = window_to + MID_CYCLE
-    stop = window_to + (MOVE_CYCLES + 1) * PERIOD
-    params = {
-        "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
-        "hold_release": hold_release, "preset_release": preset_release,
-        "check_at": reference_edge(START_CYCLES), "step_at": move_at, "step_size": MOVE_SIZE,
-        "hi_at": FAR, "hi_offset": 0.0, "hi_slope": 0.0, "lo_at": FAR, "lo_offset": 0.0, "lo_slope": 0.0,
-        "stop": stop, "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
-    }
-    printed = session.run_deck("loop_transistor", BENCHES / "loop.sp", params,
-                               outputs={"loop.txt": "loop_transistor.txt"}, timeout=3600)
-    figures = start_checked(printed, "transistor")
-    t, waves = read_wrdata(session.workdir / "loop_transistor.txt")
-    wave = dict(zip(PROBES, waves))
-    np.savez_compressed(session.workdir / "loop_transistor_waves.npz", t=t, **wave)
-
-    ref_edges = crossings(t, wave["ref"], vdd / 2)
-    div_edges = crossings(t, wave["div"], vdd / 2)
-    figures.update(window_figures(t, wave, vdd, ratio, window_from, window_to))
-    _, errors = errors_between(ref_edges, div_edges, window_from, window_to)
-    figures["transistor_phase_error_ns"] = float(np.mean(errors)) * 1e9
-    figures["transistor_phase_drift_ps"] = float(np.ptp(errors)) * 1e12
-
-    _, response = step_record(ref_edges, div_edges, move_at, 4, MOVE_CYCLES)
-    figures["transistor_move_record_ns"] = response * 1e9
-    figures["transistor_correction_ok"] = 1.0 if shrinking(response, cycles=3) and response[0] < 0 else 0.0
-    counts = ring_counts(t, wave["ring"], div_edges, window_from, stop, vmid / 2)
-    figures["transistor_count_errors"] = float(np.count_nonzero(counts != ratio))
-    figures["transistor_ring_cycles_per_reference"] = float(np.mean(counts))
-    return figures
-
-
 def ring_counts(t, ring, div_edges, start, stop, level):
     """Ring rising edges in each divided period between start and stop."""
     rises = crossings(t, ring, level)
@@ -456,41 +219,3 @@ def ring_counts(t, ring, div_edges, start, stop, level):
     if chosen.size < 3:
         raise MeasurementError("fewer than three divided edges to count ring cycles in")
     return np.diff(np.searchsorted(rises, chosen))
-
-
-def run_two(session, table, band, vmid, kv, hit_ns, kpd, ratio=RATIO):
-    """The two-run form: a settling run on a behavioural ring, then ten cycles on transistors.
-
-    The trip ramps run beside the transistor run from their own start, aimed from the settling run's
-    static error: at tt that error is -0.41 ns, and a ramp aimed from zero ended short of the hi trip.
-    kpd is called once the settling run is done and gives the corner's measured Kpd in V/s.
-    """
-    temp = session.corner.temp
-    fit = ring_fit(table, temp, band)
-    ring_core_library(session)
-    settling = run_settling(session, fit, ratio)
-    response = settling.pop("step_response")
-    static = settling["phase_error_ns"] * 1e-9
-    gain = kv * kpd()
-    with ThreadPoolExecutor(max_workers=pool_size(2)) as pool:
-        trips_job = pool.submit(run_trips, session, fit, gain, hit_ns, static, ratio)
-        transistor = run_transistor(session, band, fit["f_mid"], vmid, static, ratio)
-        trips = trips_job.result()
-    record = transistor.pop("transistor_move_record_ns")
-    print("# transistor run move record: " + " ".join(f"{value:+.3f}" for value in record) + " ns", file=sys.stderr)
-
-    figures = {}
-    figures.update(settling)
-    figures.update(trips)
-    figures["settling_locked"] = settling["locked"]
-    figures.update(transistor)
-    both = settling["locked"] == 1.0 and transistor["transistor_correction_ok"] == 1.0
-    figures["locked"] = 1.0 if both and transistor["transistor_count_errors"] == 0 else 0.0
-    figures["transistor_start_offset_mv"] = (settling["vctrl_v"] - settling["vmid_v"]) * 1e3
-    print("# settling run (transistors, ring, level shifter and divider behavioural): locked phase_error_ns "
-          "start_error_ns step_* vctrl_v vmid_v vreg_v settling_*; trip run (the same blocks from the same start): "
-          "trip_error_* phase_at_trip_* trips_*", file=sys.stderr)
-    print("# transistor run (every block as transistors): spur_dbc power_mw vctrl_ripple_mv clk_out_mhz "
-          "transistor_*; locked needs the settling lock, the count and the correction", file=sys.stderr)
-    figures["step_response"] = response
-    return figures

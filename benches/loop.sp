@@ -12,16 +12,6 @@
 .param check_at=300n
 .param step_at=1.2u
 .param step_size=1n
-.param hi_at=1.6u
-.param hi_offset=0.012
-.param hi_wait=0.3u
-.param hi_slope=10e3
-.param hi_length=0.5u
-.param lo_at=2.5u
-.param lo_offset=-0.012
-.param lo_wait=0.3u
-.param lo_slope=-10e3
-.param lo_length=0.5u
 .param servo_start=10
 .param release_at=700n
 .param hold_level=83m
@@ -30,8 +20,6 @@
 .param tstep=25p
 
 .func bit(x, k) {floor(x / 2**k) - 2 * floor(x / 2**(k + 1))}
-.func ramp_from(x) {x * u(x)}
-.func bend_from(x) {0.5 * x * x * u(x)}
 
 .csparam stop={stop}
 .csparam tstep={tstep}
@@ -44,14 +32,9 @@ Vdd vdd 0 PWL(0 0 {ramp} {vdd})
 Vss vss 0 0
 
 * REFERENCE
-* The source's phase is written in closed form, the integral of fref times one plus the frequency
-* offset. Each trip ramp jumps the offset, waits, then moves it at its slope (per second) for its
-* length. The tanh gives 10 to 90% edges of about 200 ps.
-.func offset_phase(t) {hi_offset * ramp_from(t - hi_at)
-+ + hi_slope * (bend_from(t - hi_at - hi_wait) - bend_from(t - hi_at - hi_wait - hi_length))
-+ + (lo_offset - hi_offset - hi_slope * hi_length) * ramp_from(t - lo_at)
-+ + lo_slope * (bend_from(t - lo_at - lo_wait) - bend_from(t - lo_at - lo_wait - lo_length))}
-.func ref_phase(t) {fref * (t - ref_start - step_size * u(t - step_at) + offset_phase(t))}
+* The phase is written in closed form, with the step late by step_size from step_at. The tanh gives
+* 10 to 90% edges of about 200 ps.
+.func ref_phase(t) {fref * (t - ref_start - step_size * u(t - step_at))}
 Bsource source 0 V = time < ref_start ? 0 : 0.5 * vdd * (1 + tanh(35 * sin(2 * pi * ref_phase(time))))
 Rsource source ref_in 50
 
