@@ -78,9 +78,9 @@ def divider_latency(session, ring_hz, vreg, ratio=RATIO):
 def start_times(latency, error):
     """Hold and preset release for a first divided edge about error after a reference edge.
 
-    The first ring edge after the release comes within a ring period of it; with half a period
-    allowed for it the first divided edge came 0.50 ns after the reference edge at tt and 0.38 ns
-    at ff instead of 1 ns, so none is allowed.
+    The first divided edge follows a ring edge, so the start error lands on a ring period's grid
+    near error: with half a period allowed for the first ring edge it came 0.50 ns after the
+    reference edge at tt and 0.38 ns at ff, and with none 1.75, 1.20 and 1.74 ns at tt, ss and ff.
     """
     ref_edge = reference_edge(START_CYCLES) + REFERENCE_BUFFER_DELAY
     hold_release = ref_edge + error - latency
@@ -178,13 +178,17 @@ def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO):
     return figures
 
 
-def falls_with_loop(response, step, cycles=5):
-    """True when the error after a reference step late by step shrinks cycle by cycle, keeping the
-    step's sign, from the first cycle after the step on, and ends under a fifth of it."""
+def falls_with_loop(response, step, cycles=3):
+    """True when the error after a reference step late by step shrinks cycle by cycle over the first
+    cycles after the step, keeping the step's sign, and ends under a fifth of it.
+
+    The loop's own overshoot crosses zero six cycles after the step at ff, so only the first cycles
+    are held to the sign.
+    """
     response = np.asarray(response, dtype=float)
     if response.size < cycles + 2 or not np.all(np.isfinite(response)):
         raise MeasurementError(f"a step record of {response.size} cycles, {cycles + 2} or more finite ones needed")
-    early = response[1: cycles + 2]
+    early = response[: cycles + 1]
     same_sign = bool(np.all(np.sign(early) == -np.sign(step)))
     return same_sign and bool(np.all(np.diff(np.abs(early)) < 0)) and abs(response[-1]) < 0.2 * abs(step)
 

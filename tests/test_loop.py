@@ -264,6 +264,6 @@ def test_step_must_fall_with_the_loop():
     # a correction of the wrong sign
     assert not falls_with_loop(-closed, 1e-9)
     with pytest.raises(MeasurementError):
-        falls_with_loop(closed[:5], 1e-9)
+        falls_with_loop(closed[:4], 1e-9)
     with pytest.raises(MeasurementError):
         falls_with_loop(np.append(closed[:-1], np.nan), 1e-9)
