@@ -779,3 +779,49 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   so each trip reads about 0.14 ns past it: the four cycles that the flag must hold, the filter's
   lag and the flag's synchronisers. Open: the trip ramps from presets with w2 held at its settled
   level, over ±0.3 ns around each trip, and the offset compared between the deck and the loop.
+
+## Servo gate on from the start
+
+- ngspice puts a brace expression into a B source as bare text, so `u(time-{a+b+c})` reads as
+  time - a + b + c. The w2 servo's gate in the detector's transfer deck was on from the first
+  nanosecond, and in the first loop decks it read w2 before the window current existed and set it
+  about 80 mV low at tt, which rang out over ten cycles. The gate's start now goes in a parameter by
+  name (`u(time-servo_from-10n)`), in the loop, transfer, window trip and trip decks. In the window
+  trip deck the slip had moved the start by 20 ns only.
+
+## Window current late in the loop decks
+
+- The pump's bias, which sets Kpd and the window current, comes up about 130 ns into a deck with
+  vreg and then settles with a time constant of about 60 ns (its 70 ns mirror filter): 50 mV off
+  at cycle 9, within 0.3 mV by cycle 23 at tt and 25 at ss with the filter held in preset (start
+  decks by hand on 885ec2d). A servo started at cycle 10 set w2 to 8 mV on its first step, and
+  w2 still moved 0.91% over the first whole loop's window at tt. At ff the loop's static error
+  followed the bias's tail and drifted 22.6 ps over the window, against 20.
+- The whole deck now starts the servo seven cycles after the preset, lets w2 go one cycle before
+  the window and settles 24 cycles: over the window vmid moved 0.018, 0.004 and 0.005 mV, w2
+  0.031, 0.064 and 0.088% and the phase 5.2, 6.1 and 5.5 ps at tt, ss and ff (loop bench by hand
+  on 885ec2d). The trip decks start their servo at cycle 20 and read a settled stretch at cycles
+  30 to 35.
+
+## Trip centre while w2 charged
+
+- The earlier trip ramps put the window's centre 0.22 ns below zero error at tt, which the
+  transfer deck's offset could not explain. Their hi ramp ran while w2 still charged: hi was read
+  at +1.071 ns with w2 at 55 mV, 70% of its settled 78.7 mV, and lo at -1.542 ns with w2 at
+  75.7 mV (the trip deck of 965acab by hand, w2 written out). With w2 held at its balance the
+  centre reads -0.058, -0.045 and -0.068 ns at tt, ss and ff. What is left comes from the pump,
+  whose gain follows vreg by about 0.14% a millivolt while the window follows it by about 0.12%,
+  so the hi trip comes a little early.
+
+## Band-switch deck at ss
+
+- At ss, 125 C the band-switch deck's reference run failed its last time step (timestep too small
+  on vc#branch at exactly 60 ns) with V_mid at 1.4061 V. The edges are read long before the end,
+  and the deck now stops at 61 ns, which ran at every phase.
+
+## Lock test after the step at ff
+
+- The lock test held the step error to the step's sign for six cycles. At ff the loop's own
+  overshoot crosses zero six cycles after the 1 ns step (-0.113 then +0.024 ns), so a locked loop
+  read unlocked. The sign is now held over the first three cycles, where the model's loop at up to
+  1.3 times G keeps it, and the error must end under a fifth of the step.
