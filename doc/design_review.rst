@@ -377,9 +377,76 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        tracks. With the window block's real vmid the spread came from the charge that the V_mid
        buffer had not returned when the reset ends, which stays on vp and raises Kpd by an amount
        that moves with the buffer's speed. The V_mid reservoir (XCM in the window block) went from 3.6 to 10.8 pF, so the reset's step on vmid
-       is a third as large, and C_w went to 18.3 µm to centre the window. The static-phase figure
-       at the trips with the window_trip limit over Kpd added comes with the loop's steady-state
-       runs.
+       is a third as large, and C_w went to 18.3 µm to centre the window. The trip figure adds the
+       window_trip limit over Kpd: +1.621 / -1.739, +1.757 / -1.838 and +1.525 / -1.661 ns at tt,
+       ss and ff from the trip decks (loop bench by hand on d689f8c). The ss lo row misses and is
+       pending: the loop's trips lie about 5% wider in detector time than the row below predicts.
      - The project's row ``window_half`` (1.235 to 1.365 ns) at every corner from the blocks bench:
        trips of the window bench over Kpd of vctrl - vmid. Hand runs of the transfer deck and the
        window bench gave 1.284, 1.340 and 1.274 ns at tt, ss and ff.
+   * - S1
+     - Spur and trip figures were read while the window reference w2 still charged (about 1.4 µs
+       from empty on its 8 pF hold), and the comparators' kick on vctrl followed w2.
+     - serious
+     - Every loop deck holds w2 with a bench servo at its balance with the present window current.
+       The whole deck starts the servo once the pump's bias is up, lets w2 go one cycle before the
+       measuring window and settles 24 cycles; the trip decks keep the servo on through their ramps.
+       With w2 held the trips' centre moved from 0.22 to 0.06 ns below zero at tt.
+     - Bench ``loop`` at every corner: the whole deck prints ``w2_move_pct`` and
+       ``w2_release_gap_pct`` and fails a window where w2's one-period means move over 0.5%; the trip
+       decks check a settled stretch before each ramp. By hand on d689f8c w2 moved 0.031, 0.064 and
+       0.088% over the window at tt, ss and ff. The spur's cause is in the failure notes.
+   * - S2
+     - The transistor run could show neither lock, nor the model agreement, nor the static phase:
+       the correction test read the move itself, the drift was left out of lock, and the agreement
+       and static phase came from the settling run.
+     - serious
+     - The whole transistor loop runs at every corner: a start error of 1.2 to 1.75 ns settles,
+       ten Hann-windowed cycles give spur, power and static phase, and a 1 ns step gives the
+       response. Lock is a right ring count over the window, a drift under 20 ps and a step error
+       that shrinks with the step's sign over its first three cycles and ends under a fifth. The
+       model's step at the same corner, fitted from this run's block decks, is compared with the
+       transistor step. The two-run form is gone.
+     - Rows ``lock_typical``, ``lock_corners``, ``static_phase``, ``reference_spur``, ``power`` and
+       ``model_agreement`` from the whole deck. Pytests: 2×, 0.5× G and a reversed sign fail the
+       agreement, an open loop drifting toward zero and a reversed correction fail the lock test,
+       short and NaN records fail.
+   * - S13
+     - CI could not land on a 2-core machine: 328 CPU minutes on a clean clone.
+     - serious
+     - The loop decks start settled from presets, the trip ramps run ±0.3 ns around each trip on
+       the settling form, and the block benches were cut toward their targets.
+     - ``.ci/run`` prints its wall and CPU minutes and the README gives them with the split by
+       bench; the pending ``ci_time`` row holds the attempts while over 180.
+   * - P1
+     - Initial conditions above 1 V are lost in the supply ramp, a block deck's w2 is not the
+       loop's, and a held vmid would hide a dead bias core.
+     - serious
+     - Presets go through the IP's own preset and hold (band forced, n = 16, gate open, filter at
+       V_mid), w2 through the servo on the present window current, and the start check reads the
+       window block's bias core (na, np).
+     - The whole and trip decks print ``start_na`` and ``start_np`` and fail a dead core; the
+       whole deck prints w2's gap at release.
+   * - P2
+     - A 0.5% move read instant by instant fails every settled run and, read loosely, passes the
+       unsettled one.
+     - serious
+     - Moves are ranges of one-period means over the window: vmid within 0.2 mV, w2 within 0.5%,
+       and the detector error within 20 ps.
+     - ``aitra.loop.settled_moves`` and ``unsettled``, with pytests on a record whose vmid dips 8 mV
+       each cycle (passes) and on ramps of vmid, w2 and the phase (each fails alone).
+   * - P3
+     - A 20% agreement on the step passes a loop from 0.75 to 1.3 times G.
+     - serious
+     - G is fitted to the transistor step with the model's own matrices after removing the drift
+       fitted on the window before the step, and held within 10% of the model's G.
+     - The project's row ``model_gain_fit``: 1.3, 4.4 and 4.3% at tt, ss and ff by hand on
+       d689f8c. Pytests: 0.85× and 1.15× G fail it with 3 ps a cycle of drift, 1.0× passes, and a
+       short, NaN or flat record raises.
+   * - P4
+     - The CPU estimate of the whole loop was too low.
+     - serious
+     - The whole deck is 63 reference cycles from presets; the trip ramps run ±0.3 ns around each
+       trip. By hand on d689f8c under load the whole deck took 6.8 to 8.6 CPU minutes a corner and
+       the two trip decks 10.3 to 10.7.
+     - CI's printed CPU minutes and the pending ``ci_time`` row.
