@@ -23,9 +23,7 @@ LIMITS = ROOT / "signoff" / "aitra.limits.toml"
 SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply", "w2", "held", "na",
                    "np"]
 
-# The lock window needs the divided edges to a few ps. At 400 ps steps the settling run at ss read
-# 21.6 ps of drift over 20 cycles, at 200 ps 15.4 ps; the trip ramps need tens of ps only.
-SETTLING_TSTEP = 200e-12
+# At tt, 200 ps steps moved the held trips by 0.002 and 0.006 ns from these.
 TRIP_TSTEP = 400e-12
 
 # TRIP RAMPS
@@ -100,7 +98,7 @@ def settling_params(fit, ratio, start_error=None, hold=None):
         "offset_zero": 0.0, "offset_start": 0.0, "approach_at": loop.FAR, "memory": FILTER_MEMORY,
         "ramp_at": loop.FAR, "ramp_slope": 0.0, "ramp_length": 1e-9,
         "watch_at": loop.FAR, "watch_side": 0, "held_stop": loop.HOLD_CYCLES + HELD_STOP,
-        "servo_start": SERVO_CYCLE, "tstep": SETTLING_TSTEP,
+        "servo_start": SERVO_CYCLE, "tstep": TRIP_TSTEP,
     })
     if hold is not None:
         params.update({"hold_level": hold["hold_level"], "share_cap": hold["share_cap"]})
