@@ -131,7 +131,9 @@ Cw_ref_on ref_on vss 15f
 
 * The default trtol let 400 ps steps stride across the reference and divided edges, which moved
 * them by up to a step; trtol=1 holds them within a few picoseconds.
-.options method=trap trtol=1
+* KLU read the tt trips 0.008 and 0.000 ns from the default solver's for about three quarters of
+* its CPU time.
+.options method=trap trtol=1 klu
 .save v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held)
 + v(xwincomp.na) v(xwincomp.np) v(xchargepump.source) v(watch)
 .control
