@@ -34,6 +34,9 @@ def temp_key(temp):
 
 # V_MID
 
+# From the supply ramp, vmid is within 10 uV of its level by 280 ns at every corner and temperature
+# (slowest at ss and -40 C), so its mean is read over the last two reference cycles before 320 ns,
+# and the cycles' difference must show that it has stopped.
 VMID_DECK = """
 Vdd vdd 0 PWL(0 0 5n {vdd:g})
 Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
@@ -41,22 +44,27 @@ Rsource source ref 50
 Vvctrl vctrl 0 1.4
 Iwin vdd iwin 8u
 Xwin vdd 0 0 ref vctrl vmid iwin hi lo wincomp
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12
-tran 50p 400n 0 50p uic
-meas tran vmid_v avg v(vmid) from=300n to=400n
+tran 200p 320n 0 200p uic
+meas tran vmid_v avg v(vmid) from=280n to=320n
 meas tran vmid_early_v avg v(vmid) from=200n to=250n
+meas tran vmid_before avg v(vmid) from=280n to=300n
+meas tran vmid_last avg v(vmid) from=300n to=320n
+let vmid_move = vmid_last - vmid_before
+print vmid_move
 let start_ok = (vmid_v gt 1.2) and (vmid_v lt 1.6) and (abs(vmid_v - vmid_early_v) lt 0.02)
 print start_ok
 if start_ok
   echo "start: vmid bias running and still by 250 ns"
 else
-  echo "start failed: vmid $&vmid_early_v at 250 ns, $&vmid_v at 400 ns"
+  echo "start failed: vmid $&vmid_early_v at 250 ns, $&vmid_v at 320 ns"
 end
 .endc
 """
+VMID_SETTLED = 20e-6  # largest move of vmid's cycle mean over the last cycle, V
 
 
 def vmid_at(session, temps=TEMPERATURES):
@@ -65,6 +73,9 @@ def vmid_at(session, temps=TEMPERATURES):
         printed = session.run(f"vmid_{temp_key(temp)}", VMID_DECK.format(vdd=session.corner.vdd), temp=temp)
         if printed.get("start_ok") != 1.0 or "vmid_v" not in printed:
             raise SimulationError(f"vmid at {temp:g} C: the bias did not start")
+        if "vmid_move" not in printed or not abs(printed["vmid_move"]) <= VMID_SETTLED:
+            raise SimulationError(f"vmid at {temp:g} C still moves {printed.get('vmid_move', float('nan')) * 1e6:.1f} uV "
+                                  f"in its last cycle")
         return printed["vmid_v"]
 
     with ThreadPoolExecutor(max_workers=pool_size(len(temps))) as pool:
