@@ -53,7 +53,7 @@ XCP vdd vss pd preset ref vreg up dn vp iwin chargepump
 VIWIN iwin iwinload 0
 XMwin iwinload iwinload vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
-.options method=trap
+.options method=trap klu
 .tran 10p {stop} 0 {maxstep} uic
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ XSF vddblocks vss pd preset ref vmid vp vctrl sampfilt
 XMwin iwin iwin vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.options method=trap
+.options method=trap klu
 .tran 10p {stop} 0 50p uic
 .control
 set num_threads=1

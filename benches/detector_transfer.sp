@@ -98,7 +98,7 @@ RHELD held 0 1T
 * regulator input on vctrl
 XMreg vss vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.options method=trap
+.options method=trap klu
 .tran 10p {stop} 0 {maxstep} uic
 .control
 set num_threads=1

@@ -67,7 +67,7 @@ Cdiv div 0 {div_load}
 .csparam bound3={t3}
 .csparam bound4={t4}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12

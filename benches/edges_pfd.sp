@@ -67,7 +67,7 @@ Xpump vdd 0 0 0 ref pump_vreg up dn pump_vp pump_iwin chargepump
 
 * The step is held to 10 ps because edge times scattered by up to 8 ps at a 50 ps ceiling (ss devices,
 * -40 C), which is as large as the smallest errors of the sweep.
-.options method=trap trtol=1
+.options method=trap klu trtol=1
 .control
 set num_threads=1
 set numdgt=12

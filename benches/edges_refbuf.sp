@@ -40,7 +40,7 @@ Cref_on ref_on 0 {ref_on_load}
 .csparam low_to={raised}
 .csparam high_from={raised+20n}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12

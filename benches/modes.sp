@@ -71,7 +71,7 @@ Cload clk_out 0 20f
 * must empty before it lets go.
 .ic v(xpll.xoutbuf.xf1.m)={vdd} v(xpll.xoutbuf.xf2.m)={vdd}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12

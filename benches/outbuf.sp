@@ -86,7 +86,7 @@ Cload out 0 {load}
 .csparam plan_bypass_whole={bypass_whole}
 .csparam plan_final={final}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12

@@ -123,7 +123,7 @@ def loop_deck(vdd_source, vctrl_source, code, vdd, stop, name, ring="vco", settl
         band_sources(code, vdd),
         "XREG vdd vss pd vctrl vreg gate regulator",
         *ring_lines,
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         *(["pre_osdi ring_core.osdi"] if ring == "fitted" else []),
         "set num_threads=1",
@@ -214,7 +214,7 @@ def bias_current(session):
     body = "\n".join([
         supply_ramp(vdd), "VSS vss 0 0", "VPD pd 0 0", f"VC vctrl 0 {VMID:g}",
         "XREG vdd vss pd vctrl vreg gate regulator", "RREG vreg 0 1e9",
-        ".options method=trap", ".control", "set num_threads=1",
+        ".options method=trap klu", ".control", "set num_threads=1",
         f"tran 50p {SETTLE:g} 0 50p uic",
         f"meas tran bias_current avg i(vdd) from={SETTLE * 0.8:g} to={SETTLE:g}",
         ".endc",

@@ -246,7 +246,7 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
         ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13",
         f".ic v({BIAS_NODE})={nbias:.4f}",
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set numdgt=12",

@@ -106,6 +106,8 @@ XCS vctrl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 CCTRL vctrl vss 10f ; the filter's wire
 
 .ic v(xwin.w2)={hold_level}
+* The sparse solver stays here. Under KLU the time steps fell differently, which moved a trip by
+* 0.02 mV and tripled w2's drift over the staircases at tt.
 .options method=trap
 .tran 100p {stop} 0 200p uic
 .meas tran vmid_v avg v(vmid) from={(release-5)*period} to={release*period}
