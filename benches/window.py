@@ -36,6 +36,9 @@ SETTLE_LIMIT_MV = 0.1  # w2 range over the staircases in trip terms, at most 0.0
 DECIDE_AT = 0.5e-9  # vctrl read as the chains hold it, before they let go about 2 ns after the rising edge
 READ_AT = 16e-9  # outputs read after the decision has settled
 
+# BIAS RUN
+VMID_SETTLED = 20e-6  # largest move of vmid between the halves of its last 200 ns, V
+
 # KICK RUN
 KICK_RELEASE_CYCLE = 10  # vmid settles by cycle 8
 KICK_CYCLES = 100
@@ -296,13 +299,16 @@ def trip_search(session, iwin_ua, nominal_mv):
 def bias(session, iwin_ua, temp=None):
     figures = session.run(f"window_bias_{session.corner.temp if temp is None else temp:g}c",
                           deck_body("window_bias", iwin=iwin_ua * 1e-6), temp=temp)
-    for name in ("pd_current", "vmid_v", "vmid_pp"):
+    for name in ("pd_current", "vmid_v", "vmid_pp", "vmid_first", "vmid_second"):
         if name not in figures:
             raise MeasurementError(f"window bias run gave no {name}")
     if not 1.0 < figures["vmid_v"] < 1.7:
         raise MeasurementError(f"vmid {figures['vmid_v']:.3f} V: the bias did not start")
     if figures["vmid_pp"] > 2e-3:
         raise MeasurementError(f"vmid still moves {figures['vmid_pp'] * 1e3:.2f} mV at the end of the run")
+    move = figures["vmid_second"] - figures["vmid_first"]
+    if not abs(move) <= VMID_SETTLED:
+        raise MeasurementError(f"vmid moves {move * 1e6:.1f} uV between the halves of its window: not settled")
     return figures
 
 

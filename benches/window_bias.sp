@@ -4,7 +4,7 @@
 .param period=20n
 .param ramp=3n
 .param pdoff=600n
-.param stop=1.4u
+.param stop=1.1u
 
 .include header.spice
 .include cells.spice
@@ -30,11 +30,14 @@ XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
 CLO lo vss 5f
 
-.options method=trap
+* vmid settles within 300 ns of pd falling, so the halves of the window read after that must agree.
+.options method=trap klu
 .tran 100p {stop} 0 200p uic
 .meas tran pd_current avg i(VDD) from={pdoff-300n} to={pdoff-20n}
 .meas tran vmid_v avg v(vmid) from={stop-200n} to={stop}
 .meas tran vmid_pp pp v(vmid) from={stop-200n} to={stop}
+.meas tran vmid_first avg v(vmid) from={stop-200n} to={stop-100n}
+.meas tran vmid_second avg v(vmid) from={stop-100n} to={stop}
 .control
 set num_threads=1
 run

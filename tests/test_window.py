@@ -208,6 +208,46 @@ def test_mismatch_sample_refuses_a_header_without_the_switch(tmp_path):
         mismatch_sample(FakeSession(tmp_path, ".param MC_MM_SWITCH=0\n.option seed=1\n"), 7, "wincomp_latch=1")
 
 
+# BIAS RUN
+
+class BiasSession:
+    """Stands in for a session: the bias run prints the given figures."""
+
+    def __init__(self, **printed):
+        self.corner = type("Corner", (), {"temp": 27.0})()
+        self.printed = printed
+
+    def run(self, name, body, temp=None):
+        return dict(self.printed)
+
+
+SETTLED_BIAS = dict(pd_current=-5e-8, vmid_v=1.419, vmid_pp=8e-5, vmid_first=1.418999, vmid_second=1.419001)
+
+
+def test_bias_reads_a_settled_run():
+    assert window.bias(BiasSession(**SETTLED_BIAS), 11.8)["vmid_v"] == 1.419
+
+
+@pytest.mark.parametrize("change", [
+    dict(vmid_second=1.419030),
+    dict(vmid_first=1.419030),
+    dict(vmid_first=float("nan")),
+    dict(vmid_v=0.9),
+    dict(vmid_pp=3e-3),
+])
+def test_bias_fails_a_run_that_still_moves_or_did_not_start(change):
+    with pytest.raises(MeasurementError):
+        window.bias(BiasSession(**dict(SETTLED_BIAS, **change)), 11.8)
+
+
+@pytest.mark.parametrize("missing", ["vmid_first", "vmid_second", "vmid_pp"])
+def test_bias_fails_a_run_without_its_figures(missing):
+    printed = dict(SETTLED_BIAS)
+    printed.pop(missing)
+    with pytest.raises(MeasurementError):
+        window.bias(BiasSession(**printed), 11.8)
+
+
 # KICK RUN
 
 PERIOD = 20e-9
