@@ -825,3 +825,12 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   overshoot crosses zero six cycles after the 1 ns step (-0.113 then +0.024 ns), so a locked loop
   read unlocked. The sign is now held over the first three cycles, where the model's loop at up to
   1.3 times G keeps it, and the error must end under a fifth of the step.
+
+## Window trip search under KLU
+
+- With KLU the window trip search took different time steps: at tt a trip moved 0.02 mV and w2's
+  drift over the staircases went from 0.026 to 0.081 mV, against the deck's 0.1 mV check. That
+  deck keeps the default solver, and the noise decks too, since KLU breaks .noise. The other
+  transient decks of the block, modes and output buffer benches use KLU, with their figures equal
+  to the default solver's to the printed digits and 6 to 42% less CPU time (bench runs by hand at
+  tt and ss on 254816e and after).
