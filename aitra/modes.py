@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from aitra.waveform import MeasurementError, checked, window_mean
+from aitra.waveform import MeasurementError, window_mean
 
 
 def bypass_errors(ref_edges, out_edges, start, stop, max_delay):

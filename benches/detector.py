@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, read_wrdata
-from aitra.waveform import MeasurementError, checked, crossings, window_mean
+from aitra.waveform import MeasurementError, crossings, window_mean
 
 DECKS = Path(__file__).resolve().parent
 TEMPERATURES = (-40.0, 27.0, 125.0)

@@ -9,7 +9,6 @@ from aitra.loop import (DRIFT_LIMIT, average_power_mw, errors_between, pair_edge
                         step_record, unsettled)
 from aitra.sim import ROOT, SimulationError, read_wrdata
 from aitra.waveform import MeasurementError, crossings, frequency
-from loop_trips import ring_core_library, ring_fit  # noqa: F401
 
 BENCHES = ROOT / "benches"
 REFERENCE_HZ = 50e6

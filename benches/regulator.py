@@ -1,6 +1,5 @@
 """Regulator into the running ring: closed-loop bandwidth and supply rejection."""
 
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra.sim import ROOT, Session, SimulationError, pool_size, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, checked, frequency  # noqa: E402
-from loop import ring_core_library  # noqa: E402
+from loop_trips import ring_core_library  # noqa: E402
 
 VMID = 1.4
 BASE = 5e6

@@ -12,7 +12,8 @@ from aitra.waveform import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import ring_counts, ring_fit  # noqa: E402
+from loop import ring_counts  # noqa: E402
+from loop_trips import ring_fit  # noqa: E402
 
 REF = 20e-9
 
