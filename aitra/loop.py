@@ -42,8 +42,12 @@ def lock_figures(ref_edges, div_edges, cycles=20, period_tolerance=1e-3, drift_l
     }
 
 
-def spur_dbc(t, v, carrier, offset, start=None, stop=None, points_per_cycle=16):
-    """Largest sideband at carrier ± offset against the carrier, from a Hann-windowed FFT."""
+def spur_dbc(t, v, carrier, offset, start=None, stop=None, points_per_cycle=256):
+    """Largest sideband at carrier ± offset against the carrier, from a Hann-windowed FFT.
+
+    The clock's harmonics fold onto the carrier's sidebands when the resampling is coarse: at 16
+    points a cycle the loop's output read up to 1.7 dB off, and a sharp square wave 12 dB.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     start = t[0] if start is None else start

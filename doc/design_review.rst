@@ -391,11 +391,16 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - Every loop deck holds w2 with a bench servo at its balance with the present window current.
        The whole deck starts the servo once the pump's bias is up, lets w2 go one cycle before the
        measuring window and settles 24 cycles; the trip decks keep the servo on through their ramps.
-       With w2 held the trips' centre moved from 0.22 to 0.06 ns below zero at tt.
+       With w2 held the trips' centre moved from 0.22 to 0.06 ns below zero at tt. Since the
+       comparator repair the spur does not follow w2. It is set by the pump's off currents, steered
+       into vreg, and by the comparators' auto-zero release on vctrl. A steering node of the pump's
+       own is not taken yet.
      - Bench ``loop`` at every corner: the whole deck prints ``w2_move_pct`` and
        ``w2_release_gap_pct`` and fails a window where w2's one-period means move over 0.5%; the trip
        decks check a settled stretch before each ramp. By hand on d689f8c w2 moved 0.031, 0.064 and
-       0.088% over the window at tt, ss and ff. The spur's cause is in the failure notes.
+       0.088% over the window at tt, ss and ff. At tt with w2 held through the window at its full and
+       half level the spur read -40.6 and -39.5 dBc and vctrl's 50 MHz tone 0.56 and 0.57 mV (whole
+       decks by hand, 64 points a cycle). The spur's cause is in the failure notes.
    * - S2
      - The transistor run could show neither lock, nor the model agreement, nor the static phase:
        the correction test read the move itself, the drift was left out of lock, and the agreement

@@ -56,7 +56,7 @@ def lock_transient(waves_path, out, vdd=1.8):
     lower.set_ylabel("phase error (ns)")
     lower.set_xlabel("time (µs)")
     lower.grid(alpha=0.3)
-    upper.set_title("Loop settling run at tt, N = 16, preset band (schematic, behavioural ring)", fontsize=9)
+    upper.set_title("Whole transistor loop at tt, N = 16, preset band, 1 ns step (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -66,4 +66,4 @@ if __name__ == "__main__":
     images = ROOT / "doc" / "img"
     images.mkdir(exist_ok=True)
     tuning_curves(runs / "blocks" / "tt" / "ring_table.json", images / "tuning_curves.png")
-    lock_transient(runs / "loop" / "tt" / "loop_settling_waves.npz", images / "lock_transient.png")
+    lock_transient(runs / "loop" / "tt" / "loop_whole_waves.npz", images / "lock_transient.png")

@@ -66,6 +66,14 @@ def test_spur_of_known_modulation():
         assert spur_dbc(t, v, 800e6, 50e6) == pytest.approx(20 * np.log10(beta / 2), abs=0.3)
 
 
+def test_spur_of_a_square_clock_is_not_folded():
+    # the harmonics of a clock with sharp edges carry k times the modulation and must not fold back
+    t = np.arange(0, 220e-9, 1e-12)
+    beta = 0.0197
+    v = 0.9 * (1 + np.tanh(20 * np.sin(2 * np.pi * 800e6 * t + beta * np.sin(2 * np.pi * 50e6 * t))))
+    assert spur_dbc(t, v, 800e6, 50e6, 10e-9, 210e-9) == pytest.approx(20 * np.log10(beta / 2), abs=0.3)
+
+
 def test_spur_of_clean_carrier_is_low():
     t, v = phase_modulated(0.0)
     assert spur_dbc(t, v, 800e6, 50e6) < -80

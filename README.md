@@ -121,14 +121,14 @@ sign-off command. Only a `signoff` run whose last line is `SIGNOFF PASS` is sign
 ends `SIGNOFF OPEN` has every failing item on the pending list.
 
 ```
-make loop    # the whole transistor loop at the typical corner, with its figures
+make loop    # the loop bench at the typical corner: whole transistor loop, trip decks, model comparison
 make ci      # the whole check: lint, tests, then signoff on each configuration, then the pending list
 ```
 
 `make test` runs the pytest suite of the measurements and the model. `make blocks`, `make modes`
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
-`make loop-two-run` runs the loop bench as CI does. `make behavioural` closes the loop on the
+`make loop` runs the loop bench as CI does, at the corner given by `CORNER`. `make behavioural` closes the loop on the
 behavioural blocks of `model/`. `python3 benches/window.py kick` puts the window comparators on a
 filter's control line and gives their share of its offset, the part that follows w2 and the 50 MHz
 tone. `make lint`, `make reset` and `make logic` check the logic,

@@ -834,3 +834,35 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   transient decks of the block, modes and output buffer benches use KLU, with their figures equal
   to the default solver's to the printed digits and 6 to 42% less CPU time (bench runs by hand at
   tt and ss on 254816e and after).
+
+## Reference spur of the whole loop
+
+- The whole transistor loop takes its reference spur from vreg's 50 MHz tone. At tt on band 16
+  vreg carries 1.28 mV at 50 MHz, which with Kv of 770 MHz/V is an FM index of 0.0197, or
+  -40.1 dBc, against -39.9 dBc measured (whole deck by hand on 885ec2d). vctrl carries 0.56 mV,
+  worth -47.3 dBc alone, so most of the tone reaches vreg directly. Each load was fed in turn
+  from an ideal copy of its node (21 whole decks at tt by hand, figures at 64 points a carrier
+  cycle).
+- The charge pump steers its off currents into vreg. At lock the down pulse outlasts the up pulse
+  by the static phase (-0.35 ns on band 16), so about 19 fC lands on vreg at each reference edge
+  and about 10 fC more leaves it from 10 to 16 ns. With the steering switches fed from an ideal
+  copy of vreg the spur read -47.2 dBc against -39.8 dBc.
+- The window comparators take 0.25 fC from vctrl as their auto-zero ends, and vctrl sits 1 mV low
+  on C_S until the slave phase. With the comparators fed from an ideal copy of vctrl the tone on
+  vctrl fell from 0.55 to 0.19 mV and the spur read -44.4 dBc. The regulator's input takes no
+  50 MHz charge.
+- The review took the spur to follow w2 through the lo chain's C_off step. Since the comparator
+  repair it does not: with w2 held through the window at its full and at half its level the spur
+  read -40.6 and -39.5 dBc, and vctrl's tone 0.56 and 0.57 mV.
+- Both shares grow with the static phase. The pump's edge charge was -59, -19 and +24 fC at -1.47,
+  -0.35 and +0.64 ns (bands 15, 16 and 17), and the shares add in phase on band 16 and partly
+  cancel on 15 and 17 (-39.4 and -45.7 dBc). With both removed the spur read -54.6 dBc. ss and ff
+  were not run, nor a band near the window's edge.
+- Open: the pump's off currents need a node of their own, held near vmid by a small buffer. An
+  ideal buffer of 1 kΩ on 5 pF gave -47.4, -40.6 and -41.1 dBc on bands 16, 15 and 17, where the
+  comparators then set the spur. Steering into vmid gave -46.1 dBc but lifted vmid by 1.3 mV
+  through the compare phase, which moves the window.
+- The spur measurement resampled the output at 16 points a carrier cycle, where the clock's 15th
+  and 17th harmonics fold onto the carrier's sidebands: the loop's output read up to 1.7 dB off
+  (-38.1 against -39.8 dBc), and a sharp square wave with a known index 12 dB off. It now takes
+  256 points a cycle, with a pytest on the square wave.
