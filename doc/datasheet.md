@@ -85,8 +85,8 @@ they are given.
 | half-window in detector time | schematic, the window bench's trips with the pump's measured window current over the detector's Kpd of vctrl - vmid (bench blocks) |
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
-| lock, static phase, spur, power, step agreement | schematic, loop bench in the two-run form (settling run with a fitted behavioural ring, then a transistor run) |
-| phase error at the trip points | schematic, trip run of the loop bench (the settling run's blocks, a slow ramp through each trip aimed from the settling run's static error), plus the band-switch hit from the ring's own switch run |
+| lock, static phase, spur, power, step agreement, fitted G | schematic, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a 1.2 to 1.75 ns start, ten windowed cycles, a 1 ns step) |
+| phase error at the trip points | schematic, trip decks of the loop bench (every block as transistors but the ring, level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the ring's own switch run and the window_trip limit over Kpd |
 | runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
@@ -116,5 +116,5 @@ they are given.
 ## Plots
 
 - `doc/img/tuning_curves.png`: tuning curves of the bands (bench blocks).
-- `doc/img/lock_transient.png`: lock transient and the 1 ns reference step at tt (settling run of the loop bench).
+- `doc/img/lock_transient.png`: lock transient and the 1 ns reference step at tt (whole transistor loop of the loop bench).
 - `doc/img/phase_noise.png`: phase noise by source at tt, from the jitter estimate.
