@@ -12,7 +12,7 @@ DECKS = Path(__file__).resolve().parent
 TEMPERATURES = (-40.0, 27.0, 125.0)
 PERIOD = 20e-9
 SOURCE_DELAY = 1e-9
-SAMPLE_AFTER_EDGE = 0.5e-9  # where the comparators hold their sample of vctrl, before the chains let go
+SAMPLE_AFTER_EDGE = 0.5e-9  # where the comparators hold their sample of vctrl and vmid, before the chains let go
 COMPARE_PHASE = (3e-9, 9.5e-9)  # the chains hold vmid from about 3 ns to the falling edge
 SETTLE_CYCLES = 24
 TRANSFER_ERRORS = (0.0, -2e-9, -1e-9, 0.0, 1e-9, 2e-9)  # settling segment first
@@ -233,8 +233,10 @@ def run_transfer(session, name, temp, vreg, hold, errors, cycles, step):
     after = SOURCE_DELAY + 3 * PERIOD
     phases = {"master": phase_window(t, ref, master, level, after),
               "reset": phase_window(t, ref, reset, level, after)}
+    # The dummy chain takes vmid in both phases, so vmid's recovery from the reset during the compare
+    # phase cancels, and the comparators weigh vmid where they hold vctrl.
     samples = settled_samples(t, ref, vctrl, count, level)
-    centre = compare_means(t, ref, vmid, count, level)
+    centre = settled_samples(t, ref, vmid, count, level)
     ends = settle - 1 + cycles * np.arange(6)
     return samples, centre, ends, phases
 
@@ -266,18 +268,6 @@ def kpd_step(session, name, temp, vreg, hold):
     kpd = float(samples[last] - samples[first]) / 2e-9 * 1e-6
     kpd_window = float((samples[last] - centre[last]) - (samples[first] - centre[first])) / 2e-9 * 1e-6
     return kpd, kpd_window
-
-
-def compare_means(t, ref, wave, count, level):
-    """A waveform's mean over the compare phase of the cycle after each of count cycles' slave update.
-
-    The comparators weigh vmid over their compare phase against the vctrl that they hold, and vmid
-    still recovers there from the reset's charge, which follows the error."""
-    rises = crossings(t, ref, level, "rise")
-    if rises.size < count + 1:
-        raise MeasurementError(f"{rises.size} ref edges for {count} cycles")
-    start, stop = COMPARE_PHASE
-    return np.array([window_mean(t, wave, edge + start, edge + stop) for edge in rises[1:count + 1]])
 
 
 def settled_samples(t, ref, wave, count, level):

@@ -3,8 +3,9 @@ import pytest
 
 from aitra.waveform import MeasurementError
 from aitra.sim import SimulationError
-from benches.detector import (COMPARE_PHASE, PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY,
-                              check_started, compare_means,
+import benches.detector as detector
+from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, TRANSFER_ERRORS,
+                              check_started, run_transfer,
                               check_window_started, window_mean, deck_body, line_fit,
                               lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
                               sample_at, settled_samples, settling_memory, temp_key)
@@ -181,20 +182,35 @@ def test_settled_samples_read_the_next_compare_phase():
         settled_samples(t, ref, vctrl, 6, 0.9)
 
 
-def test_compare_means_weigh_vmid_over_the_compare_phase():
+class TransferSession:
+    class corner:
+        vdd = 1.8
+
+
+def test_transfer_reads_vmid_where_the_comparators_hold_vctrl(monkeypatch):
     # vmid recovers from each reset: 2 mV high until 5 ns, then a ramp down to the cycle's level at 9 ns
-    t, ref = square(6 * PERIOD, PERIOD, SOURCE_DELAY, SOURCE_DELAY + PERIOD / 2)
+    cycles = 2
+    count = SETTLE_CYCLES + 5 * cycles
+    t, ref = square((count + 2) * PERIOD, PERIOD, SOURCE_DELAY, SOURCE_DELAY + PERIOD / 2, points=400001)
     cycle, phase = np.divmod(t - SOURCE_DELAY, PERIOD)
     excess = np.where(phase < 5e-9, 2e-3, np.clip(2e-3 * (9e-9 - phase) / 4e-9, 0.0, 2e-3))
     vmid = 1.42 + 1e-4 * cycle + excess
-    start, stop = COMPARE_PHASE
-    expected_excess = (2e-3 * (5e-9 - start) + 2e-3 * 4e-9 / 2) / (stop - start)
-    means = compare_means(t, ref, vmid, 4, 0.9)
-    assert means == pytest.approx(1.42 + 1e-4 * np.arange(1, 5) + expected_excess, abs=2e-6)
-    # a sample at the comparators' instant alone would read the full 2 mV
-    assert settled_samples(t, ref, vmid, 4, 0.9)[0] == pytest.approx(1.4221, abs=1e-6)
-    with pytest.raises(MeasurementError):
-        compare_means(t, ref, vmid, 6, 0.9)
+    vctrl = 1.43 + 2e-4 * cycle
+    flat = np.zeros_like(t)
+    columns = [ref, vctrl, flat, flat, flat, flat, flat, flat, flat, vmid, flat, flat]
+    monkeypatch.setattr(detector, "waveforms", lambda *args, **kwargs: (t, columns))
+    monkeypatch.setattr(detector, "check_started", lambda *args: None)
+    monkeypatch.setattr(detector, "check_window_started", lambda *args: None)
+    monkeypatch.setattr(detector, "phase_window", lambda *args: (0.0, 0.0))
+    hold = {"hold_level": 0.079, "share_cap": 0.7e-12}
+
+    samples, centre, ends, _ = run_transfer(TransferSession(), "transfer", 27.0, 1.42, hold, TRANSFER_ERRORS,
+                                            cycles, 50e-12)
+    assert SAMPLE_AFTER_EDGE < 5e-9
+    edges = np.arange(1, count + 1)
+    assert centre == pytest.approx(1.42 + 1e-4 * edges + 2e-3, abs=2e-6)
+    assert samples - centre == pytest.approx(0.01 + 1e-4 * edges - 2e-3, abs=2e-6)
+    assert list(ends) == [SETTLE_CYCLES - 1 + cycles * k for k in range(6)]
 
 
 def window_start_waveforms(na=0.75, vmid=1.42, w2=0.083):
