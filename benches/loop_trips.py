@@ -242,9 +242,9 @@ def stretch_reading(t, wave, ref_edges, div_edges, schedule):
 
 
 def compare_levels(t, wave, ref_edges, div_edges, start, stop):
-    """Each cycle's error against what the comparators weigh in the next: vctrl as the chains hold
-    it less vmid's mean over their compare phase, and vctrl - vmid over that phase, with vreg, w2
-    and vmid over the cycle (V)."""
+    """Each cycle's error against what the comparators weigh in the next: vctrl - vmid where the
+    chains hold vctrl, and vctrl - vmid over their compare phase, with vreg, w2 and vmid over the
+    cycle (V)."""
     edges = np.asarray(ref_edges, dtype=float)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
@@ -252,8 +252,7 @@ def compare_levels(t, wave, ref_edges, div_edges, start, stop):
     _, errors = errors_between(edges, div_edges, edges[0], edges[-1])
     after = edges[1:]
     held = np.interp(after + SAMPLE_AFTER_EDGE, t, wave["vctrl"])
-    vmid = np.array([window_mean(t, wave["vmid"], edge + COMPARE_PHASE[0], edge + COMPARE_PHASE[1])
-                     for edge in after])
+    vmid = np.interp(after + SAMPLE_AFTER_EDGE, t, wave["vmid"])
     compare = np.array([window_mean(t, wave["vctrl"] - wave["vmid"], edge + COMPARE_PHASE[0], edge + COMPARE_PHASE[1])
                         for edge in after])
     return {
