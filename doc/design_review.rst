@@ -377,7 +377,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        tracks. With the window block's real vmid the spread came from the charge that the V_mid
        buffer had not returned when the reset ends, which stays on vp and raises Kpd by an amount
        that moves with the buffer's speed. The V_mid reservoir (XCM in the window block) went from 3.6 to 10.8 pF, so the reset's step on vmid
-       is a third as large, and C_w went to 18.3 µm to centre the window. The trip figure adds the
+       is a third as large. Kpd of vctrl - vmid is read with vmid where the comparators hold vctrl,
+       not over their compare phase, which had put the row 3 to 5% under the loop's own trips, and
+       C_w went to 18.7 µm to centre the window. The trip figure adds the
        window_trip limit over Kpd: +1.621 / -1.739, +1.757 / -1.838 and +1.525 / -1.661 ns at tt,
        ss and ff from the trip decks (loop bench by hand on d689f8c). The ss lo row misses and is
        pending: the loop's trips lie about 5% wider in detector time than the row below predicts.

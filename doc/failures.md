@@ -866,3 +866,23 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   and 17th harmonics fold onto the carrier's sidebands: the loop's output read up to 1.7 dB off
   (-38.1 against -39.8 dBc), and a sharp square wave with a known index 12 dB off. It now takes
   256 points a cycle, with a pytest on the square wave.
+
+## Half-window against the loop's trips
+
+- The loop's trip decks read the half-window 5.8, 4.8 and 3.4% wider than the window_half row at
+  tt, ss and ff (loop bench by hand on d689f8c, trips where the flags first decided). The row took
+  Kpd of vctrl - vmid against vmid's mean over the compare phase. The dummy chain takes vmid in
+  both phases, so vmid's recovery from the pump's reset cancels there, and the comparators weigh
+  vmid where they hold vctrl. A vmid kick that followed the level, added to the window trip deck,
+  moved the trips by 0.1 mV read at 0.5 ns and by the whole 1.3 mV read against the compare-phase
+  mean (window trip decks by hand).
+- The detector bench now reads vmid at 0.5 ns after the edge, as it reads vctrl, for Kpd of
+  vctrl - vmid and for the filter offset. The row then read 1.332, 1.410 and 1.300 ns against the
+  loop's 1.355, 1.407 and 1.307 ns. The rest splits into the comparators' trips on the filter
+  against the window bench (+0.9, -2.2 and -0.4%), the loop's own Kpd (+0.3, +1.8 and -0.8%) and
+  the ramp's lag (+0.4%).
+- With the corrected reading the row missed at ss, so C_w went from 18.3 to 18.7 µm: 1.279, 1.354
+  and 1.250 ns (blocks' detector and window decks by hand on d9c770b with the cells copied). The
+  margins to 1.30 ns ± 5% are 0.8 to 1.2%, since the corner spread itself is about ±4%; a window
+  that tracks Kpd would widen them. The filter offset with the new reading is -0.31, +0.14 and
+  -0.46 mV against ±0.5 mV.
