@@ -29,10 +29,20 @@ EXTRA = {
     ],
     "Loop (bench loop)": [
         ("loop", "preset_band", "preset band", ""),
-        ("loop", "start_error_ns", "start error (ns)", "about 1"),
+        ("loop", "start_error_ns", "start error of the whole loop (ns)", "1 or more"),
+        ("loop", "vmid_move_mv", "vmid's move over the window (mV)", "≤ 0.2"),
+        ("loop", "w2_move_pct", "w2's move over the window (%)", "≤ 0.5"),
+        ("loop", "phase_drift_ps", "phase drift over the window (ps)", "≤ 20"),
         ("loop", "vctrl_ripple_mv", "vctrl ripple (mV peak to peak)", ""),
-        ("loop", "step_error_pct", "model against transistors on a 1 ns step (%)", "≤ 20"),
+        ("loop", "model_gain_per_us", "model's G at the preset band (10⁶/s)", ""),
+        ("loop", "fitted_gain_per_us", "G fitted to the transistor step (10⁶/s)", ""),
+        ("loop", "trip_error_hi_ns", "hi trip on the trip deck, before hit and ε (ns)", ""),
+        ("loop", "trip_error_lo_ns", "lo trip on the trip deck, before hit and ε (ns)", ""),
+        ("loop", "band_switch_hit_ns", "band-switch hit (ns)", "plan 0.15"),
+        ("loop", "trip_epsilon_ns", "window_trip limit over Kpd, ε (ns)", ""),
+        ("loop", "window_centre_ns", "window's centre on the trip decks (ns)", ""),
         ("loop", "loop_minutes", "bench wall time (minutes)", ""),
+        ("loop", "loop_cpu_minutes", "bench CPU time (minutes)", ""),
     ],
 }
 
