@@ -886,3 +886,12 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   margins to 1.30 ns ± 5% are 0.8 to 1.2%, since the corner spread itself is about ±4%; a window
   that tracks Kpd would widen them. The filter offset with the new reading is -0.31, +0.14 and
   -0.46 mV against ±0.5 mV.
+
+## Static error at the lo trip, ss, with the comparators' trip error
+
+- With the window_trip limit over Kpd added, the steady-state trip decks read the ss lo trip at
+  -1.838 ns against -1.8 (lo held at -1.473 ns, hit 0.257 ns, ε 0.108 ns; loop bench by hand on
+  d689f8c), after -1.806 ns without ε on the ramps of 250a0a7. The loop's trips lay 3 to 6% wider
+  in detector time than the window_half row, which the half-window note above runs down. With Kpd
+  read where the comparators hold vctrl and C_w at 18.7 µm the same bench read -1.777 ns at ss, and
+  +1.692 ns at the hi trip (`signoff sim` of the loop bench at ss on the commit after d9c770b).
