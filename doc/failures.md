@@ -894,4 +894,4 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   d689f8c), after -1.806 ns without ε on the ramps of 250a0a7. The loop's trips lay 3 to 6% wider
   in detector time than the window_half row, which the half-window note above runs down. With Kpd
   read where the comparators hold vctrl and C_w at 18.7 µm the same bench read -1.777 ns at ss, and
-  +1.692 ns at the hi trip (`signoff sim` of the loop bench at ss on the commit after d9c770b).
+  +1.692 ns at the hi trip (`signoff sim` of the loop bench at ss on ab98115).
