@@ -384,8 +384,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        ss and ff from the trip decks (loop bench by hand on d689f8c). The ss lo row misses and is
        pending: the loop's trips lie about 5% wider in detector time than the row below predicts.
      - The project's row ``window_half`` (1.235 to 1.365 ns) at every corner from the blocks bench:
-       trips of the window bench over Kpd of vctrl - vmid. Hand runs of the transfer deck and the
-       window bench gave 1.284, 1.340 and 1.274 ns at tt, ss and ff.
+       trips of the window bench over Kpd of vctrl - vmid, 1.264, 1.337 and 1.242 ns at tt, ss and
+       ff in the CI run of 54ac5ce, and the rows ``phase_at_trip_high`` and ``phase_at_trip_low``
+       there at +1.557 / -1.678, +1.692 / -1.776 and +1.458 / -1.593 ns.
    * - S1
      - Spur and trip figures were read while the window reference w2 still charged (about 1.4 µs
        from empty on its 8 pF hold), and the comparators' kick on vctrl followed w2.
@@ -408,7 +409,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        the correction test read the move itself, the drift was left out of lock, and the agreement
        and static phase came from the settling run.
      - serious
-     - The whole transistor loop runs at every corner: a start error of 1.2 to 1.75 ns settles,
+     - The whole transistor loop runs at every corner: a start error of 1 ns or more settles,
        ten Hann-windowed cycles give spur, power and static phase, and a 1 ns step gives the
        response. Lock is a right ring count over the window, a drift under 20 ps and a step error
        that shrinks with the step's sign over its first three cycles and ends under a fifth. The
@@ -424,7 +425,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The loop decks start settled from presets, the trip ramps run ±0.3 ns around each trip on
        the settling form, and the block benches were cut toward their targets.
      - ``.ci/run`` prints its wall and CPU minutes and the README gives them with the split by
-       bench; the pending ``ci_time`` row holds the attempts while over 180.
+       bench. The CI run of 54ac5ce took 20 wall and 137.5 CPU minutes on 8 cores.
    * - P1
      - Initial conditions above 1 V are lost in the supply ramp, a block deck's w2 is not the
        loop's, and a held vmid would hide a dead bias core.

@@ -74,7 +74,7 @@ Writes are synchronous to `ref_on`. The Logic note gives every field and rule.
 
 ## Performance
 
-The Results note (doc/results.md) holds every row and figure of the sign-off run at tt, ss and ff
+The results note holds every row and figure of the sign-off run at tt, ss and ff
 with its limit and source, and the README names that run. Figures from other runs are named where
 they are given.
 
@@ -85,7 +85,7 @@ they are given.
 | half-window in detector time | schematic, the window bench's trips with the pump's measured window current over the detector's Kpd of vctrl - vmid (bench blocks) |
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
-| lock, static phase, spur, power, step agreement, fitted G | schematic, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a 1.2 to 1.75 ns start, ten windowed cycles, a 1 ns step) |
+| lock, static phase, spur, power, step agreement, fitted G | schematic, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error of 1 ns or more, ten windowed cycles, a 1 ns step) |
 | phase error at the trip points | schematic, trip decks of the loop bench (every block as transistors but the ring, level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the ring's own switch run and the window_trip limit over Kpd |
 | runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
@@ -93,15 +93,19 @@ they are given.
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch reads 0.23 to 2.26 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of 250a0a7), and the figure itself moves by about 0.6 mV
+- The trip error of the window comparators under mismatch reads 0.18 to 2.26 mV over 20 samples at
+  tt against its 1.5 mV row (sign-off run of 54ac5ce), and the figure itself moves by about 0.6 mV
   with the path of the search, because the strobed latch does not always regenerate within its
   strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
   shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
-- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it, the
-  static error where hi or lo has held for four cycles reads 1.23 to 1.81 ns against 1.8 ns (same
-  run): the lo trip at ss misses by 6 ps, because the loop's trips sit 0.09 to 0.22 ns below zero
-  error at every corner, which the block benches do not show yet.
+- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it and the
+  comparators' trip error (the window_trip limit over Kpd), the static error where hi or lo has held
+  for four cycles reads 1.46 to 1.78 ns against 1.8 ns (same run), with 0.02 ns to spare at the ss
+  lo trip.
+- The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
+  leave on vreg and vctrl, which grows with the static phase: -38.9 to -43.2 dBc at the preset band
+  (same run) against -32 dBc, and about -36 dBc estimated, not run, where both add near the window's
+  edge at tt.
 - The comparators' switch charge moves the control line's mean by 0.19, 0.51 and -0.44 mV at tt, ss
   and ff (kick run of the window bench), against an aim of 0.1 mV.
 - In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, same
