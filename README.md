@@ -95,8 +95,12 @@ whole decks by hand at tt with one load at a time fed from an ideal copy of its 
 notes hold the figures). A steering node of the pump's own, held near vmid, would take the spur to
 about -47 dBc on the band in use and is not taken yet.
 
-`make loop` runs the same loop bench outside `signoff`. At tt on 54ac5ce it gave a spur of
-MAKE_LOOP_SPUR dBc beside the sign-off run's -39.4 dBc (MAKE_LOOP_RUN).
+`make loop` runs the same loop bench outside `signoff`. At tt on 54ac5ce (by hand on 2026-12-21,
+15.4 CPU minutes) it gave a spur of -39.7 dBc beside the sign-off run's -39.4 dBc, lock, power
+2.86 mW and trips with hit and ε of +1.59 / -1.69 ns. Its static phase read -0.35 ns against the
+sign-off run's -0.63 ns, and its detector gain 16.37 against 16.57 mV/ns, with the ring's table
+equal to nine digits. `signoff` runs ngspice with `ngbehavior=hsa` and a hand run does not; the
+cause of the 0.28 ns is not yet found.
 
 The CI run of 54ac5ce took 20 wall minutes and 137.5 CPU minutes (.ci/run prints both at its end),
 against the plan's 45 minutes and 150 CPU minutes and the bound of 180 under which a 2-core machine

@@ -895,3 +895,12 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   in detector time than the window_half row, which the half-window note above runs down. With Kpd
   read where the comparators hold vctrl and C_w at 18.7 µm the same bench read -1.777 ns at ss, and
   +1.692 ns at the hi trip (`signoff sim` of the loop bench at ss on ab98115).
+
+## Loop bench by hand against the sign-off run
+
+- `make loop` at tt on 54ac5ce read the static phase at -0.35 ns against -0.63 ns in the sign-off
+  run of the same commit, the detector's Kpd at 16.37 against 16.57 mV/ns, the model agreement at
+  2.7 against 8.3% and the fitted G's gap at 0.7 against 7.1%, while the ring's table agreed to
+  nine digits, the spur within 0.3 dB and the trips within 0.03 ns. `signoff` starts ngspice with a
+  `.spiceinit` that sets `ngbehavior=hsa`, which a hand run does not read. Not yet run down: the
+  next step is the transfer deck in both modes at one error.
