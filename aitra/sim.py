@@ -99,6 +99,21 @@ def write_header(corner, path):
     return Path(path)
 
 
+def write_spiceinit(path):
+    """The kit's ngspice set-up, which signoff also gives its runs, for a run folder outside it.
+
+    ngspice reads .spiceinit from the folder it runs in. Without the kit's ngbehavior=hsa the
+    devices' nf and W read differently, and the detector's Kpd came out 1.2% low at tt.
+    """
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    source = pdk / "libs.tech" / "ngspice" / "spinit"
+    if not source.exists():
+        raise SimulationError(f"the kit's ngspice set-up is missing: {source}")
+    lines = [line for line in source.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    Path(path).write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
+    return Path(path)
+
+
 def write_netlist(path, cells=CELLS):
     """All leaf cells, as signoff gives them to a command bench."""
     text = []
@@ -127,6 +142,7 @@ class Session:
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = write_header(self.corner, self.workdir / "header.spice")
             self.netlist = write_netlist(self.workdir / "cells.spice", cells)
+            write_spiceinit(self.workdir / ".spiceinit")
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = {}
         self.lock = threading.Lock()

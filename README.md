@@ -95,12 +95,11 @@ whole decks by hand at tt with one load at a time fed from an ideal copy of its 
 notes hold the figures). A steering node of the pump's own, held near vmid, would take the spur to
 about -47 dBc on the band in use and is not taken yet.
 
-`make loop` runs the same loop bench outside `signoff`. At tt on 54ac5ce (by hand on 2026-12-21,
-15.4 CPU minutes) it gave a spur of -39.7 dBc beside the sign-off run's -39.4 dBc, lock, power
-2.86 mW and trips with hit and ε of +1.59 / -1.69 ns. Its static phase read -0.35 ns against the
-sign-off run's -0.63 ns, and its detector gain 16.37 against 16.57 mV/ns, with the ring's table
-equal to nine digits. `signoff` runs ngspice with `ngbehavior=hsa` and a hand run does not; the
-cause of the 0.28 ns is not yet found.
+`make loop` runs the same loop bench outside `signoff`. At tt (by hand on 2026-12-21, 15.6 CPU
+minutes) it gave the sign-off run's figures to their printed digits: spur -39.39 dBc, static phase
+-0.634 ns, lock, power 2.85 mW and trips with hit and ε of +1.557 / -1.678 ns. Before hand runs
+read the kit's ngspice set-up (`ngbehavior=hsa`, which `signoff` gives its runs) the same bench had
+read -39.7 dBc and -0.35 ns, with Kpd 1.2% low.
 
 The CI run of 54ac5ce took 20 wall minutes and 137.5 CPU minutes (.ci/run prints both at its end),
 against the plan's 45 minutes and 150 CPU minutes and the bound of 180 under which a 2-core machine

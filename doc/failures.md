@@ -902,5 +902,9 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   run of the same commit, the detector's Kpd at 16.37 against 16.57 mV/ns, the model agreement at
   2.7 against 8.3% and the fitted G's gap at 0.7 against 7.1%, while the ring's table agreed to
   nine digits, the spur within 0.3 dB and the trips within 0.03 ns. `signoff` starts ngspice with a
-  `.spiceinit` that sets `ngbehavior=hsa`, which a hand run does not read. Not yet run down: the
-  next step is the transfer deck in both modes at one error.
+  `.spiceinit` that sets `ngbehavior=hsa`, as the kit's own ngspice set-up does for the devices'
+  nf and W, and a hand run read none. The detector's transfer deck at tt in both modes gave Kpd
+  16.56 against 16.37 mV/ns, filter memory 0.543 against 0.536 and the filter's phase edges 40 ps
+  apart, while a resistor's and a transistor's DC currents agreed (decks by hand on 54ac5ce).
+- Runs outside `signoff` now write the kit's ngspice set-up into their run folder, where ngspice
+  reads it.
