@@ -907,4 +907,5 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   16.56 against 16.37 mV/ns, filter memory 0.543 against 0.536 and the filter's phase edges 40 ps
   apart, while a resistor's and a transistor's DC currents agreed (decks by hand on 54ac5ce).
 - Runs outside `signoff` now write the kit's ngspice set-up into their run folder, where ngspice
-  reads it.
+  reads it, and `make loop` at tt then gave the sign-off run's figures to their printed digits. The
+  figures of runs "by hand" in the notes above were made without it; those of `signoff sim` with it.
