@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from aitra.waveform import MeasurementError
+from aitra.waveform import MeasurementError, window_mean
 
 
 def pair_edges(ref_edges, div_edges):
@@ -158,7 +158,6 @@ DRIFT_LIMIT = 20e-12         # s, range of the detector error over the window
 
 def period_means(t, value, edges, start, stop):
     """Mean of value over each whole period between consecutive edges inside start to stop."""
-    from aitra.waveform import window_mean
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise MeasurementError("period edges must be finite and rising")
@@ -168,13 +167,15 @@ def period_means(t, value, edges, start, stop):
     return np.array([window_mean(t, value, a, b) for a, b in zip(marks[:-1], marks[1:])])
 
 
-def settled_moves(t, vmid, w2, ref_edges, div_edges, start, stop):
-    """Moves over a measuring window: vmid's and w2's one-period means and the detector error.
+def settled_moves(t, vmid, w2, vreg, ref_edges, div_edges, start, stop):
+    """Moves over a measuring window: vmid's, w2's and vreg's one-period means and the detector error.
 
-    Returns vmid's range in mV, w2's range in % of its mean, and the error's range in ps.
+    Returns vmid's and vreg's ranges in mV, w2's range in % of its mean, and the error's range in ps.
+    vreg ripples 70 mV in a cycle of a settled loop, so its move is held only through the phase drift.
     """
     vmid_means = period_means(t, vmid, ref_edges, start, stop)
     w2_means = period_means(t, w2, ref_edges, start, stop)
+    vreg_means = period_means(t, vreg, ref_edges, start, stop)
     level = float(np.mean(w2_means))
     if not level > 0:
         raise MeasurementError(f"w2 holds {level:g} V over the window, not a positive level")
@@ -182,6 +183,7 @@ def settled_moves(t, vmid, w2, ref_edges, div_edges, start, stop):
     return {
         "vmid_move_mv": float(np.ptp(vmid_means)) * 1e3,
         "w2_move_pct": 100.0 * float(np.ptp(w2_means)) / level,
+        "vreg_move_mv": float(np.ptp(vreg_means)) * 1e3,
         "phase_drift_ps": float(np.ptp(errors)) * 1e12,
     }
 

@@ -21,16 +21,8 @@ PRESET_AFTER_EDGE = 17.5e-9  # after the slave phase, so the first compared edge
 STEP_SIZE = 1e-9
 STEP_CYCLES = 15
 MID_CYCLE = 5e-9            # stimulus changes land here, away from the reference edges
-HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
-FAR = 1.0                   # a stimulus time past every run's end
 REFERENCE_BUFFER_DELAY = 0.32e-9  # refbuf at tt; only aims the start
 PROBES = ["ref", "div", "clk_out", "supply", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "ring", "w2", "held"]
-
-
-def ratio_bits(ratio):
-    if not 12 <= ratio <= 16:
-        raise ValueError(f"ratio {ratio} outside 12 to 16")
-    return [(ratio >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 def first_edge_after(edges, time):
@@ -151,7 +143,7 @@ def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO):
     in_window = np.interp([reference_edge(k) + W2_SAMPLE for k in range(*plan["window_cycles"])], t, wave["w2"])
     figures["w2_release_gap_pct"] = 100.0 * (released / float(np.mean(in_window)) - 1.0)
 
-    moves = settled_moves(t, wave["vmid"], wave["w2"], ref_edges, div_edges, start, stop)
+    moves = settled_moves(t, wave["vmid"], wave["w2"], wave["vreg"], ref_edges, div_edges, start, stop)
     figures.update(moves)
     print("# moves over the measuring window (one-period means): " +
           ", ".join(f"{key} {value:.4g}" for key, value in moves.items()), file=sys.stderr)

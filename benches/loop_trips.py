@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from aitra.loop import errors_between, held_flag_error, period_means, settled_moves, unsettled  # noqa: E402
 from aitra.sim import ROOT, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings, window_mean  # noqa: E402
+import loop  # noqa: E402
 from detector import COMPARE_PHASE, SAMPLE_AFTER_EDGE  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -33,6 +34,8 @@ TRIP_TSTEP = 400e-12
 TRIP_SPAN = 0.3e-9          # each side of the predicted trip
 TRIP_SLOPE = 0.005e-9       # of equilibrium error a reference cycle
 STRETCH_CYCLES = 5          # the settled stretch before the ramp
+HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
+FAR = 1.0                   # a stimulus time past every run's end
 HELD_STOP = 2.5             # cycles past the held reading at which the deck stops
 FILTER_MEMORY = 0.54        # the detector bench's figure at tt, ss and ff
 # The window current settles some 300 ns after vreg, which follows V_mid's reservoir up for 150 ns,
@@ -85,8 +88,6 @@ def settling_params(fit, ratio, start_error=None, hold=None):
     The divided clock's first edge comes start_error after its reference edge, and hold gives the
     w2 servo's starting level and share capacitance.
     """
-    import loop  # loop imports this module, so not at the top
-
     start_error = loop.START_ERROR if start_error is None else start_error
     params = dict(fit)
     div_first = loop.reference_edge(loop.START_CYCLES) + loop.REFERENCE_BUFFER_DELAY + start_error
@@ -94,10 +95,10 @@ def settling_params(fit, ratio, start_error=None, hold=None):
         "ratio": ratio, "fref": loop.REFERENCE_HZ, "ref_start": loop.REF_START,
         "run_at": div_first - 0.25 * loop.PERIOD, "div_first": div_first,
         "preset_release": loop.reference_edge(loop.START_CYCLES) + loop.PRESET_AFTER_EDGE,
-        "check_at": loop.reference_edge(loop.START_CYCLES), "step_at": loop.FAR, "step_size": loop.STEP_SIZE,
-        "offset_zero": 0.0, "offset_start": 0.0, "approach_at": loop.FAR, "memory": FILTER_MEMORY,
-        "ramp_at": loop.FAR, "ramp_slope": 0.0, "ramp_length": 1e-9,
-        "watch_at": loop.FAR, "watch_side": 0, "held_stop": loop.HOLD_CYCLES + HELD_STOP,
+        "check_at": loop.reference_edge(loop.START_CYCLES), "step_at": FAR, "step_size": loop.STEP_SIZE,
+        "offset_zero": 0.0, "offset_start": 0.0, "approach_at": FAR, "memory": FILTER_MEMORY,
+        "ramp_at": FAR, "ramp_slope": 0.0, "ramp_length": 1e-9,
+        "watch_at": FAR, "watch_side": 0, "held_stop": HOLD_CYCLES + HELD_STOP,
         "servo_start": SERVO_CYCLE, "tstep": TRIP_TSTEP,
     })
     if hold is not None:
@@ -106,8 +107,6 @@ def settling_params(fit, ratio, start_error=None, hold=None):
 
 
 def settling_deck(session, name, params):
-    import loop  # loop imports this module, so not at the top
-
     printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
                                outputs={"loop_settling.txt": f"{name}.txt"},
                                includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
@@ -130,8 +129,6 @@ def aim_offset(error, gain, fit, ratio):
     the control voltage and speeds the ring, so e = (ln(N f_ref / f_mid) - ln(1 + offset)) / G, with
     f_mid the band's frequency at the loop's zero-error supply.
     """
-    import loop  # loop imports this module, so not at the top
-
     if not (math.isfinite(gain) and gain > 0):
         raise MeasurementError(f"loop gain {gain!r} /s is not positive")
     if not (math.isfinite(error) and fit.get("f_mid", 0) > 0):
@@ -145,8 +142,6 @@ def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, span=TRIP_SPAN)
     The equilibrium error runs from span inside the predicted trip to span outside it, slope a
     reference cycle, after a settled stretch at the ramp's start.
     """
-    import loop  # loop imports this module, so not at the top
-
     if not (math.isfinite(predicted) and abs(predicted) > span > 0):
         raise MeasurementError(f"a predicted trip of {predicted!r} s lies within {span:g} s of zero")
     if not slope > 0:
@@ -167,7 +162,7 @@ def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, span=TRIP_SPAN)
         # half a cycle before the filter's first update, about 15 ns after the first compared edge
         "approach_at": loop.reference_edge(loop.START_CYCLES + 1) + 0.25 * loop.PERIOD,
         "ramp_at": ramp_at, "ramp_length": length, "ramp_slope": (offset_end - offset_start) / length,
-        "stop": ramp_at + length + (loop.HOLD_CYCLES + HELD_STOP + 1) * loop.PERIOD,
+        "stop": ramp_at + length + (HOLD_CYCLES + HELD_STOP + 1) * loop.PERIOD,
     }
 
 
@@ -190,24 +185,22 @@ def held_trip(ref_edges, div_edges, t, flag, schedule, level):
     and the run of high samples that holds must begin before the ramp's end; otherwise the trip
     lies outside the ramp and the reading fails.
     """
-    import loop  # loop imports this module, so not at the top
-
     t, flag = np.asarray(t, dtype=float), np.asarray(flag, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
     if t.size < 2 or t.shape != flag.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(flag))):
         raise MeasurementError(f"the {schedule['side']} flag's record is empty, ragged or not finite")
     ramp_at, ramp_end = schedule["ramp_at"], schedule["ramp_at"] + schedule["ramp_length"]
-    if t[-1] < ramp_at + loop.HOLD_CYCLES * loop.PERIOD:
+    if t[-1] < ramp_at + HOLD_CYCLES * loop.PERIOD:
         raise MeasurementError(f"the record stops at {t[-1]:g} s, before the {schedule['side']} ramp has run")
     before = ref_edges[(ref_edges >= schedule["stretch"][0]) & (ref_edges <= ramp_at)]
     if before.size < STRETCH_CYCLES or np.any(np.interp(before, t, flag) > level):
         raise MeasurementError(f"{schedule['side']} is already high before its ramp starts at "
                                f"{schedule['start_error'] * 1e9:+.3f} ns")
-    held = held_flag_error(ref_edges, div_edges, t, flag, ramp_at, level, loop.HOLD_CYCLES)
+    held = held_flag_error(ref_edges, div_edges, t, flag, ramp_at, level, HOLD_CYCLES)
     if held is None:
-        raise MeasurementError(f"{schedule['side']} never held for {loop.HOLD_CYCLES} cycles on its ramp to "
+        raise MeasurementError(f"{schedule['side']} never held for {HOLD_CYCLES} cycles on its ramp to "
                                f"{schedule['end_error'] * 1e9:+.3f} ns")
-    first_high = held[0] - (loop.HOLD_CYCLES - 1) * loop.PERIOD
+    first_high = held[0] - (HOLD_CYCLES - 1) * loop.PERIOD
     if first_high > ramp_end + 0.5 * loop.PERIOD:
         raise MeasurementError(f"{schedule['side']} went high {(first_high - ramp_end) * 1e9:.1f} ns after its "
                                f"ramp ended at {schedule['end_error'] * 1e9:+.3f} ns")
@@ -234,7 +227,7 @@ def trip_figures(side, error, hit_ns, epsilon_mv, kpd_window):
 def stretch_reading(t, wave, ref_edges, div_edges, schedule):
     """Moves over the settled stretch before the ramp and the error that the loop sits at there."""
     start, stop = schedule["stretch"]
-    moves = settled_moves(t, wave["vmid"], wave["w2"], ref_edges, div_edges, start, stop)
+    moves = settled_moves(t, wave["vmid"], wave["w2"], wave["vreg"], ref_edges, div_edges, start, stop)
     _, errors = errors_between(ref_edges, div_edges, start, stop)
     moves["start_error_ns"] = float(np.mean(errors)) * 1e9
     moves["aim_gap_ns"] = moves["start_error_ns"] - schedule["start_error"] * 1e9
@@ -269,9 +262,7 @@ def trip_levels(levels, held_time, ramp_at):
     A flag read at a reference edge was decided in the cycle before, on the level that the error
     two edges back left, so the trip lies between that error and the one a cycle earlier.
     """
-    import loop  # loop imports this module, so not at the top
-
-    first_high = held_time - (loop.HOLD_CYCLES - 1) * loop.PERIOD
+    first_high = held_time - (HOLD_CYCLES - 1) * loop.PERIOD
     index = int(np.argmin(np.abs(levels["edges"] - (first_high - 2 * loop.PERIOD))))
     if index < 1 or abs(levels["edges"][index] - (first_high - 2 * loop.PERIOD)) > 0.25 * loop.PERIOD:
         raise MeasurementError("no compare level before the flag's first high sample")
@@ -290,8 +281,6 @@ def trip_levels(levels, held_time, ramp_at):
 
 def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TRIP_TSTEP):
     """One trip deck: from presets at the ramp's start error, w2 held throughout, to a held flag."""
-    import loop  # loop imports this module, so not at the top
-
     side = schedule["side"]
     name = f"loop_trips_{side}" + ("" if tstep == TRIP_TSTEP else f"_{tstep * 1e12:.0f}ps")
     params = settling_params(fit, ratio, schedule["start_error"], hold)

@@ -241,16 +241,22 @@ def _settled_record(vmid_slope=0.0, w2_slope=0.0, drift=0.0):
 def test_settled_window_passes_a_cycle_dip_and_fails_a_ramp():
     from aitra.loop import settled_moves, unsettled
     t, vmid, w2, ref, div = _settled_record()
-    moves = settled_moves(t, vmid, w2, ref, div, ref[0], ref[-1])
+    moves = settled_moves(t, vmid, w2, vmid, ref, div, ref[0], ref[-1])
     assert moves["vmid_move_mv"] < 1e-6 and moves["w2_move_pct"] < 1e-6
     assert unsettled(moves) == []
     # 0.3 mV over ten periods of vmid, 1% of w2, 30 ps of drift: each fails alone
     for key, kwargs in (("vmid_move_mv", {"vmid_slope": 0.3e-3 / 200e-9}),
                         ("w2_move_pct", {"w2_slope": 0.083 * 0.01 / 200e-9}),
                         ("phase_drift_ps", {"drift": 30e-12})):
-        faults = unsettled(settled_moves(*_settled_record(**kwargs)[:3], ref, _settled_record(**kwargs)[4],
+        record = _settled_record(**kwargs)
+        faults = unsettled(settled_moves(*record[:3], record[1], ref, record[4],
                                          ref[0], ref[-1]))
         assert len(faults) == 1 and faults[0].startswith(key)
+    # vreg's cycle ripple and move are printed and held only through the phase drift
+    t, vmid, w2, ref, div = _settled_record()
+    vreg = 1.42 + 0.07 * (np.mod(t, 20e-9) < 5e-9) + 2e-3 * t / t[-1]
+    moves = settled_moves(t, vmid, w2, vreg, ref, div, ref[0], ref[-1])
+    assert 1.5 < moves["vreg_move_mv"] < 2.0 and unsettled(moves) == []
 
 
 def test_settled_window_refuses_nan_and_short_windows():

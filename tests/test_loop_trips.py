@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from loop_trips import (TRIP_SLOPE, aim_offset, held_trip, settling_params, trip_figures,  # noqa: E402
+from loop_trips import (HOLD_CYCLES, TRIP_SLOPE, aim_offset, held_trip, settling_params, trip_figures,  # noqa: E402
                         trip_schedule, window_trip_limit_mv)
 
 GAIN = 16e6    # 1/s
@@ -39,11 +39,11 @@ def test_ramp_starts_after_a_settled_stretch_and_stops_past_its_end():
     assert stop - start >= 4 * loop.PERIOD
     assert start > loop.reference_edge(loop.START_CYCLES + 1)
     assert stop < plan["ramp_at"] < stop + loop.PERIOD
-    assert plan["stop"] > plan["ramp_at"] + plan["ramp_length"] + loop.HOLD_CYCLES * loop.PERIOD
+    assert plan["stop"] > plan["ramp_at"] + plan["ramp_length"] + HOLD_CYCLES * loop.PERIOD
 
 
 def test_slope_keeps_the_late_reading_near_twenty_picoseconds():
-    assert loop.HOLD_CYCLES * TRIP_SLOPE <= 0.02e-9 + 1e-15
+    assert HOLD_CYCLES * TRIP_SLOPE <= 0.02e-9 + 1e-15
 
 
 def test_trip_too_near_zero_for_the_span_is_refused():
@@ -135,7 +135,7 @@ def test_held_reading_lies_a_few_ramp_cycles_past_the_trip(predicted):
     ref, div, t, flag, _ = ramp_record(plan, trip)
     _, error = held_trip(ref, div, t, flag, plan, 0.9)
     late = plan["sign"] * (error - trip)
-    assert 2 * TRIP_SLOPE < late <= (loop.HOLD_CYCLES + 1) * TRIP_SLOPE
+    assert 2 * TRIP_SLOPE < late <= (HOLD_CYCLES + 1) * TRIP_SLOPE
 
 
 def test_flag_high_before_the_ramp_fails():
