@@ -385,7 +385,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        pending: the loop's trips lie about 5% wider in detector time than the row below predicts.
      - The project's row ``window_half`` (1.235 to 1.365 ns) at every corner from the blocks bench:
        trips of the window bench over Kpd of vctrl - vmid, 1.264, 1.337 and 1.242 ns at tt, ss and
-       ff in the CI run of c72c487, and the rows ``phase_at_trip_high`` and ``phase_at_trip_low``
+       ff in the CI run of 430165f, and the rows ``phase_at_trip_high`` and ``phase_at_trip_low``
        there at +1.557 / -1.678, +1.692 / -1.776 and +1.458 / -1.593 ns.
    * - S1
      - Spur and trip figures were read while the window reference w2 still charged (about 1.4 µs
@@ -425,7 +425,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The loop decks start settled from presets, the trip ramps run ±0.3 ns around each trip on
        the settling form, and the block benches were cut toward their targets.
      - ``.ci/run`` prints its wall and CPU minutes and the README gives them with the split by
-       bench. The CI run of c72c487 took 20 wall and 133.8 CPU minutes on 8 cores.
+       bench. The CI run of 430165f took 21 wall and 138.1 CPU minutes on 8 cores.
    * - P1
      - Initial conditions above 1 V are lost in the supply ramp, a block deck's w2 is not the
        loop's, and a held vmid would hide a dead bias core.

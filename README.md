@@ -28,13 +28,13 @@ settled before a figure is read. The regulator holds vreg at vss in power-down, 
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
 1.30 ns ± 5% at every corner. The OpenROAD flow of the logic and the drawn ring are not built yet.
 The window comparators' trip error under mismatch is over its row after three recorded attempts.
-CI takes 20 wall minutes and 133.8 CPU minutes on 8 cores. Every row that is not met, and every
+CI takes 21 wall minutes and 138.1 CPU minutes on 8 cores. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of c72c487 on 2026-12-21 (8 cores), unless a row says otherwise. Every figure is from
+a clean clone of 430165f on 2026-12-22 (8 cores), unless a row says otherwise. Every figure is from
 the schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
 model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
 limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
@@ -101,18 +101,18 @@ minutes) it gave the sign-off run's figures to their printed digits: spur -39.39
 read the kit's ngspice set-up (`ngbehavior=hsa`, which `signoff` gives its runs) the same bench had
 read -39.7 dBc and -0.35 ns, with Kpd 1.2% low.
 
-The CI run of c72c487 took 20 wall minutes and 133.8 CPU minutes (.ci/run prints both at its end),
+The CI run of 430165f took 21 wall minutes and 138.1 CPU minutes (.ci/run prints both at its end),
 against the plan's 45 minutes and 150 CPU minutes and the bound of 180 under which a 2-core machine
 finishes within 120 minutes. Of the CPU minutes, counted from each ngspice run's own log, the loop
-bench took 62.0 (20.8, 19.7 and 21.5 at tt, ss and ff, of which the whole deck 7.0 to 8.0 and the
-two trip decks 9.3 to 10.0 a corner), the blocks bench 32.0, the window bench's 20 samples 8.3, the
-pump model 4.6, the output buffer 4.1, modes 3.5, the logic bench 2.1 and the three planted faults
-9.8; the rest, about 7, is Python, the model's own runs, build and tests. The same CI on 54ac5ce,
-whose circuits and benches are the same, took 137.5 CPU minutes, and the runs of 250a0a7 and
-ff1e862 had taken 400.0 and 369.9. The loop decks now start from presets, the two-run form with its
-separate settling and transistor runs is gone, the transient decks use KLU (the window trip search
-and the noise decks keep the default solver), and the V_mid and window bias runs stop once checked
-settled. CI has not been run on a 2-core machine.
+bench took 63.5 (21.4, 20.2 and 21.9 at tt, ss and ff, of which the whole deck 7.1 to 8.2 and the
+two trip decks 9.8 to 10.1 a corner), the blocks bench 32.4, the window bench's 20 samples 8.7, the
+pump model 4.5, the output buffer 4.1, modes 3.6, the logic bench 2.3 and the three planted faults
+10.5; the rest, about 10, is Python, the model's own runs, build and tests. The same CI on c72c487
+and 54ac5ce, whose circuits and benches give the same figures, took 133.8 and 137.5 CPU minutes,
+and the runs of 250a0a7 and ff1e862 had taken 400.0 and 369.9. The loop decks now start from
+presets, the two-run form with its separate settling and transistor runs is gone, the transient
+decks use KLU (the window trip search and the noise decks keep the default solver), and the V_mid
+and window bias runs stop once checked settled. CI has not been run on a 2-core machine.
 
 ## Set-up
 

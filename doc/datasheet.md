@@ -94,7 +94,7 @@ they are given.
 ## Limits of use
 
 - The trip error of the window comparators under mismatch reads 0.18 to 2.26 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of c72c487), and the figure itself moves by about 0.6 mV
+  tt against its 1.5 mV row (sign-off run of 430165f), and the figure itself moves by about 0.6 mV
   with the path of the search, because the strobed latch does not always regenerate within its
   strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
   shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
