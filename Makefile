@@ -5,9 +5,20 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all layout extract loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
+
+# LAYOUT
+# The drawn ring; klayout's Python module is in $PYTHON_EXE on this machine
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/vco.py build/layout/vco.gds
+
+# The extracted netlist (capacitance) that the hand runs simulate, as signoff does
+extract: layout
+	signoff extract signoff/vco.toml vco
 
 # WHOLE BENCHES
 loop:

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["refbuf", "pfd", "chargepump", "sampfilt", "regulator",
          "vco", "levelshift", "divider", "wincomp", "outbuf"]
 TOP = ROOT / "spice" / "aitra_pll.sp"
+# The drawn ring's extraction (make extract), which signoff also simulates in its place
+EXTRACTED = {"vco": ROOT / "build" / "extracted" / "vco.spice"}
+RING_LOAD = ROOT / "benches" / "ring_load.sp"
 SIGNOFF_BENCHES = 15  # blocks, loop, modes, outbuf and window, side by side at tt, ss and ff
 
 
@@ -114,13 +117,32 @@ def write_spiceinit(path):
     return Path(path)
 
 
+def pass_devices(netlist):
+    """Instance names, lower case, of the vco's pass device fingers: the PMOS gated by its gate port."""
+    names, inside = [], False
+    for line in Path(netlist).read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "vco"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 and words[2] == "gate" and "pfet" in words[5]:
+            names.append(words[0])
+    if not names:
+        raise SimulationError(f"{netlist}: no pass device in the vco")
+    return names
+
+
 def write_netlist(path, cells=CELLS):
     """All leaf cells, as signoff gives them to a command bench."""
     text = []
     for cell in cells:
-        source = ROOT / "spice" / f"{cell}.sp"
+        source = EXTRACTED.get(cell, ROOT / "spice" / f"{cell}.sp")
         if not source.exists():
-            raise SimulationError(f"cell netlist missing: {source}")
+            raise SimulationError(f"cell netlist missing: {source}"
+                                  + (" (make extract)" if cell in EXTRACTED else ""))
         text.append(f"* {cell}\n" + source.read_text())
     Path(path).write_text("\n".join(text))
     return Path(path)
@@ -154,7 +176,7 @@ class Session:
         if temp is not None:
             header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
         path = self.workdir / f"{name}.sp"
-        path.write_text(f"* aitra {name}\n{header}\n.include {self.netlist}\n{body}\n.end\n")
+        path.write_text(f"* aitra {name}\n{header}\n.include {self.netlist}\n.include {RING_LOAD}\n{body}\n.end\n")
         return path
 
     def run(self, name, body, temp=None, timeout=1800):
@@ -182,7 +204,7 @@ class Session:
         if temp is not None:
             header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
         extra = "".join(f".include {path}\n" for path in includes)
-        models.write_text(f"{header}\n.include {self.netlist}\n.include {self.top}\n{extra}")
+        models.write_text(f"{header}\n.include {self.netlist}\n.include {RING_LOAD}\n.include {self.top}\n{extra}")
         text, count = re.subn(r"(?m)^\.include models\.spice\s*$", f".include {models}", text)
         if count != 1:
             raise SimulationError(f"{template}: expected one '.include models.spice'")

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aitra import jitter  # noqa: E402
 from aitra.fit import REFERENCE_HZ  # noqa: E402
 from aitra.model import fitted_loop  # noqa: E402
-from aitra.sim import ROOT, Session, SimulationError, read_wrdata  # noqa: E402
+from aitra.sim import ROOT, Session, SimulationError, pass_devices, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -238,7 +238,8 @@ def measure(session, params, loop_gain, kpd_mv_per_ns, static_error, vreg=VREG, 
                                        "vreg_dc")
     if abs(settled - vreg) > REGULATION_V:
         raise MeasurementError(f"regulator holds vreg at {settled:.3f} V for {vreg:.3f} V: not regulating")
-    white, flicker = summed(jitter.select_devices(devices, ("xreg.", "xvco.xmp.")))
+    passing = tuple(f"xvco.{name}." for name in pass_devices(session.netlist))
+    white, flicker = summed(jitter.select_devices(devices, ("xreg.",) + passing))
     regulator = jitter.supply_noise(offsets, grid, white + flicker, kv)
 
     # charge pump with both switches on

@@ -31,8 +31,7 @@ VB0 band0 0 PWL(0 0 2n {b0*vdd})
 * RING
 * The pass gate is tied to vdd, so the ideal vreg source alone supplies the ring.
 XVCO vdd vss vdd vreg band5 band4 band3 band2 band1 band0 ring vco
-XLA vdd vreg vss ring vco_shift_load
-XLB vdd vreg vss ring vco_buffer_load
+XLOAD vdd vreg vss ring ring_load
 
 * KICKS
 ISTART 0 ring PULSE(0 100u 3n 20p 20p 200p 1)

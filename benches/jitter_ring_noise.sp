@@ -28,8 +28,7 @@ VB0 band0 0 {b0*vdd}
 * The three stage outputs are held by sources, so every stage is frozen at its bias of that
 * instant. The current that the ring source takes is the node's short-circuit noise current.
 XVCO vdd vss vdd vreg band5 band4 band3 band2 band1 band0 ring vco
-XLA vdd vreg vss ring vco_shift_load
-XLB vdd vreg vss ring vco_buffer_load
+XLOAD vdd vreg vss ring ring_load
 VHR ring 0 {v_ring}
 VH1 xvco.n1 0 {v_n1}
 VH2 xvco.n2 0 {v_n2}

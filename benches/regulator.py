@@ -106,8 +106,7 @@ def start_check(settle, ring=True):
 def loop_deck(vdd_source, vctrl_source, code, vdd, stop, name, ring="vco", settle=SETTLE, probes="v(ring)"):
     ring_lines = {
         "vco": ["XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco",
-                "XLA vdd vreg vss ring vco_shift_load",
-                "XLB vdd vreg vss ring vco_buffer_load",
+                "XLOAD vdd vreg vss ring ring_load",
                 # A kick stands in for the noise that starts a ring whose stages are all alike
                 "IKICK 0 ring PULSE(0 100u 10n 20p 20p 200p 1)"],
         "fitted": ["XVCO vdd vss gate vreg offset run excess vco_settling",

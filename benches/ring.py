@@ -35,7 +35,7 @@ DRIFT_LIMIT = 0.002
 SWITCH_LATE = 10e-9
 DECKS = Path(__file__).resolve().parent
 BIAS_NODE = "xreg.nbias"
-PASS_CURRENT = "@m.xvco.xmp.msky130_fd_pr__pfet_01v8_lvt[id]"
+PASS_CURRENT = "i(viring)"  # the vco's vdd pin feeds only the pass device and its well
 
 
 # FREQUENCY TABLE TO FIGURES
@@ -184,8 +184,9 @@ def ring_load(session, real=True):
             "VBY bypass 0 0",
             "XOB vdd vss vreg ring ref obgate bypass pd clk_out outbuf",
             "CCLK clk_out vss 20f",
+            "CROUTE ring vss 8f",  # the route to them, as aitra_pll estimates it
         ])
-    return "XLA vdd vreg vss ring vco_shift_load\nXLB vdd vreg vss ring vco_buffer_load"
+    return "XLOAD vdd vreg vss ring ring_load"
 
 
 def bias_deck(session, vmid):
@@ -231,7 +232,8 @@ def sweep_deck(session, voltages, tag, real_load=True, codes=range(CODES), bias=
     lines += [f"VB{bit} band{bit} 0 0" for bit in range(6)]
     lines += [
         "XREG vdd vss pd vctrl vreg gate regulator",
-        "XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco",
+        "VIRING vdd vdd_ring 0",
+        "XVCO vdd_ring vss gate vreg band5 band4 band3 band2 band1 band0 ring vco",
         ring_load(session, real_load),
         f"IKICK 0 ring PULSE(0 100u {RAMP:g} 20p 20p 200p 1)",
         "",

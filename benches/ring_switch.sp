@@ -48,8 +48,7 @@ RB0 b0 band0 1k
 * RING
 XREG vdd vss pd vctrl vreg gate regulator
 XVCO vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring vco
-XLA vdd vreg vss ring vco_shift_load
-XLB vdd vreg vss ring vco_buffer_load
+XLOAD vdd vreg vss ring ring_load
 IKICK 0 ring PULSE(0 100u {ramp} 20p 20p 200p 1)
 
 .options method=trap

@@ -51,7 +51,7 @@ XLSP shift_out ring vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487
 XLSN shift_out ring vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLBN buffer_out ring vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBP buffer_out ring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CLR ring vss 4f
+CLR ring vss 12f ; the route outside the cell (8f, as in aitra_pll) and these inputs' wiring (4f)
 CLS shift_out vss 1f
 CLB buffer_out vss 2f
 IKICK 0 ring PULSE(0 100u {ramp} 20p 20p 200p 1)

@@ -29,5 +29,7 @@ Cw_vctrl vctrl vss 10f
 Cw_vmid vmid vss 10f
 Cw_div_in div_in vss 5f
 Cw_iwin iwin vss 5f
+Cw_ring ring vss 8f ; the ring's route to the level shifter and the output buffer
+Cw_pass_gate pass_gate vss 5f
 Cw_ref_on ref_on vss 15f
 .ends aitra_pll
