@@ -43,10 +43,11 @@ VIA3 = 200
 
 # DEVICE SIZES (spice/vco.sp)
 SW_W, SW_L = 420, 150      # band switch unit
-CAP_W, CAP_L = 660, 500    # band capacitor unit
+CAP_W, CAP_L = 760, 500    # band capacitor unit
+CAP_W0 = 700               # weight 0's capacitor (spice/vco.sp: its switch has a whole diffusion end)
 INV_N_W, INV_N_L, INV_N_F = 3300, 300, 2    # 6.6/0.3 as two fingers
 INV_P_W, INV_P_L, INV_P_F = 3300, 350, 4    # 13.2/0.35 as four fingers
-RES_W, RES_L = 1250, 1700
+RES_W, RES_L = 1250, 850
 PASS_W, PASS_L, PASS_F = 5000, 350, 12
 WEIGHTS = [5, 4, 3, 2, 1, 0]    # left to right in the band row
 
@@ -151,16 +152,16 @@ class Drawing:
 
 
 # STRIP FLOORPLAN (nm, y from the strip's foot)
-STRIP = 8100                          # strip pitch
+STRIP = 7650                          # strip pitch
 VSS_RAIL = (100, 530)                 # met1, over the substrate taps
 BIT_TRACK0, BIT_PITCH = 900, 460      # met2 bit tracks, one a weight, weight 0 lowest
 Y_SW = 4300                           # band switch diffusion foot
-OUT_BUS = (4950, 5250)                # met1, the stage output, just over the switches
-CAP_BAR = (5550, 5720)                # li joining a switch pair to its two capacitor gates
-Y_CAP = 6300                          # band capacitor diffusion foot
-VREG_RAIL = (7350, 7780)              # met1, over the n-well taps
+OUT_BUS = (4345, 4675)                # met1, the stage output, over the switch row itself
+CAP_BAR = (4950, 5120)                # li joining a switch pair to its two capacitor gates
+Y_CAP = 5700                          # band capacitor diffusion foot
+VREG_RAIL = (6900, 7330)              # met1, over the n-well taps
 Y_IN = 3800                           # the input stub (met1)
-Y_OUT = 5100                          # the output's return to its trunk (met2)
+Y_OUT = 4510                          # the output's return to its trunk (met2)
 
 # COLUMNS (nm, x)
 TRUNK_W = 400
@@ -169,7 +170,7 @@ TRUNK_X.update({"vss": 4800, "ring": 6400, "n1": 8000, "n2": 9600, "vss2": 11200
 X_DUMMY = 12400                       # the ring loads' copies (stages 2 and 3)
 X_INV = 16000                         # inverter
 X_RES = 22800                         # delay resistor, lying along x
-X_BAND = 29600                        # band row
+X_BAND = 28750                        # band row
 PITCH_C = CAP_L + SD                  # one unit capacitor
 
 
@@ -202,12 +203,18 @@ def band_row(d, y0):
     units = []
     for k in WEIGHTS:
         units += [k] * (1 << k)
-    # capacitors: one diffusion, gates one a unit, source and drain all vreg
-    cregions, cgates = d.mos(X_BAND, y0 + Y_CAP, CAP_W, CAP_L, len(units), "p")
-    cap_top = y0 + Y_CAP + CAP_W
+    # capacitors: one diffusion, gates one a unit, source and drain all vreg; weight 0 apart
+    cregions, cgates = d.mos(X_BAND, y0 + Y_CAP, CAP_W, CAP_L, len(units) - 1, "p")
+    last, last_gate = d.mos(cregions[-1] + SD // 2 + 270, y0 + Y_CAP, CAP_W0, CAP_L, 1, "p")
+    cregions += last
+    cgates += last_gate
+    # implants over both at the row's height, so that their edges meet without a notch
+    d.box("psdm", cregions[-3] - 125, y0 + Y_CAP - 125, cregions[-1] + SD // 2 + 125, y0 + Y_CAP + CAP_W + 125)
+    d.box("lvtn", cregions[-3] - 180, y0 + Y_CAP - 180, cregions[-1] + SD // 2 + 180, y0 + Y_CAP + CAP_W + 180)
     yc = y0 + Y_CAP - 320   # poly contacts 0.235 from p diffusion
     h = LICON // 2
-    for gx in cgates:
+    for i, gx in enumerate(cgates):
+        cap_top = y0 + Y_CAP + (CAP_W if i < len(cgates) - 1 else CAP_W0)
         d.box("poly", gx - CAP_L // 2, yc - 135, gx + CAP_L // 2, cap_top + 130)
         d.box("licon", gx - h, yc - h, gx + h, yc + h)
         d.box("npc", gx - h - 100, yc - h - 100, gx + h + 100, yc + h + 100)
@@ -247,10 +254,9 @@ def band_row(d, y0):
         lo, hi = bar_span.get(k, (None, None))
         g_lo, g_hi = min(gates) - SW_L // 2, max(max(gates) + SW_L // 2, cap_x + 135)
         bar_span[k] = (g_lo if lo is None else min(lo, g_lo), g_hi if hi is None else max(hi, g_hi))
-        # outputs up to the bus
+        # outputs straight up into the bus over the row
         for ox in out_xs:
-            d.sd_li(ox, y0 + Y_SW + 45, y0 + OUT_BUS[1] - 60)
-            d.cuts("mcon", ox - h, y0 + OUT_BUS[0] + 65, ox + h, y0 + OUT_BUS[1] - 65, MCON, 190)
+            d.box("mcon", ox - h, y0 + Y_SW + 125, ox + h, y0 + Y_SW + 295)
             outs.append(ox)
         # capacitor node up to the li bar under the two capacitor gates
         d.sd_li(cap_x, y0 + Y_SW + 45, y0 + CAP_BAR[1])
@@ -349,7 +355,7 @@ def resistor(d, y0):
         d.box("li", xa - 80, y1, xb + 80, y2)
         d.li_m1(xa, ym - 355, xb, ym + 355)
     # the right head up to the output bus
-    d.box("met1", x2 - 2000, ym - 415, x2 - 1500, y0 + OUT_BUS[1])
+    d.box("met1", x2 - 2110, ym - 415, x2 + 30, y0 + OUT_BUS[1])
     d.box("met1", x2 - 2000, y0 + OUT_BUS[0], X_BAND + 600, y0 + OUT_BUS[1])
     return x2
 

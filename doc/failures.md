@@ -909,3 +909,33 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
 - Runs outside `signoff` now write the kit's ngspice set-up into their run folder, where ngspice
   reads it, and `make loop` at tt then gave the sign-off run's figures to their printed digits. The
   figures of runs "by hand" in the notes above were made without it; those of `signoff sim` with it.
+
+## The drawn ring: band weights that were not binary
+
+- The first drawn ring (ring bench by hand at tt, ss and ff on 2026-12-22, not committed) put the
+  63 switches on one diffusion at 0.44 µm a finger under 63 capacitors at 0.79 µm, and joined each
+  weight's switches to its capacitors by one metal-1 track a weight. A track's length followed the
+  span of both rows, not the weight: weight 0's capacitor node carried 4.5 fF of wiring against a
+  unit capacitor of about 2.8 fF, weight 5's 13.3 fF. The bench read 4 band reversals at every
+  corner and steps of up to 4.7% (the band_order row allows none).
+- Fix: unit cells. Each pair of units of one weight has its own switch island (out, gate,
+  capacitor node, gate, out) under its two capacitor fingers, with the same short li joint, and a
+  metal-1 bar a weight joins the pairs. The capacitor nodes' wiring then read 0.53, 0.86, 1.71,
+  3.42, 6.86 and 13.73 fF, and the reversals went to 0.
+- Weight 0's switch stands alone, so its capacitor node has a whole diffusion end where a pair
+  shares one. The steps that turn weight 0 on read 1.19 to 1.23 times the others at every corner
+  and temperature (weight 0 about 9% of a unit heavy). Its capacitor is now 0.70 µm wide against
+  0.76 for the other units.
+
+## The drawn ring: slower than its schematic
+
+- On the unit-cell ring with the schematic's sizes the bench read code 0 at V_mid at ss and 125 °C
+  at 754.7 MHz against the plan's 824 (the schematic with its wire estimates gave 860.2 in the CI
+  run of 430165f), and the band range at ss at 2.02 against 2.15. The output node carried 25 fF of
+  wiring against the schematic's estimate of 20 fF, and its coupling to the capacitor nodes (about
+  9 fF) stays on it in code 0 through the switches' off state.
+- The output bus moved over the switch row itself, the node trunks lost their vss shields and span
+  the same 15 µm each, and the weight bars moved away from the bus: 23.7 fF with 6.6 fF to vss. That
+  alone gave 764.5 MHz (probe of codes 0 to 63 at V_mid by hand, ss).
+- Then the delay resistor went from 1.7 to 0.85 µm and the unit capacitor from 0.66 to 0.76 µm
+  wide: code 0 at 839.8 MHz at 125 °C and a range of 2.165 at -40 °C (the lowest) in the same probe.
