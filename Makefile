@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all layout extract loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all layout layout-image extract loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -16,9 +16,15 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/vco.py build/layout/vco.gds
 
-# The extracted netlist (capacitance) that the hand runs simulate, as signoff does
+# The layout's picture for the documents (doc/img/vco_layout.png is generated here)
+layout-image:
+	$(LAYOUT_PYTHON) layout/vco.py build/layout/vco.gds doc/img/vco_layout.png
+
+# The extracted netlist (capacitance), its parallel fingers merged into devices with m, which the
+# sign-off and the hand runs simulate
 extract: layout
-	signoff extract signoff/vco.toml vco
+	signoff extract signoff/vco.toml vco -D merged=
+	$(PYTHON) layout/merge_parallel.py build/extracted/vco.spice build/extracted/vco_merged.spice
 
 # WHOLE BENCHES
 loop:

@@ -265,11 +265,17 @@ def ring_rate_parameters(params, rings, temp):
     values["vco_v_mid"] = values["window_v_mid"] = ring["vmid"]
 
     # The ring-rate cell multiplies its frequency by one factor a bit, so ln f is refitted over the bands
-    # in use, where that cell runs.
-    codes = codes_in_use(ring)
+    # in use, where that cell runs. Where those bands leave a bit unexercised (at ss and 125 C the
+    # slowest band in use is below code 32), the range widens a step at a time until every bit is.
+    margin = 1.06
+    codes = codes_in_use(ring, margin=margin)
     design = np.column_stack([np.ones(len(codes)), -code_bits(codes)])
+    while np.linalg.matrix_rank(design) < BITS + 1 and margin < 2.0:
+        margin *= 1.06
+        codes = codes_in_use(ring, margin=margin)
+        design = np.column_stack([np.ones(len(codes)), -code_bits(codes)])
     if np.linalg.matrix_rank(design) < BITS + 1:
-        raise FitError(f"the bands in use at {temp:g} C do not exercise every band bit")
+        raise FitError(f"the bands within a factor 2 of 600 to 800 MHz at {temp:g} C do not exercise every band bit")
     logs = np.log([ring_frequency(ring, code, ring["vmid"]) for code in codes])
     coefficients, *_ = np.linalg.lstsq(design, logs, rcond=None)
     values["vco_f_zero"] = float(math.exp(coefficients[0]))

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["refbuf", "pfd", "chargepump", "sampfilt", "regulator",
          "vco", "levelshift", "divider", "wincomp", "outbuf"]
 TOP = ROOT / "spice" / "aitra_pll.sp"
-# The drawn ring's extraction (make extract), which signoff also simulates in its place
-EXTRACTED = {"vco": ROOT / "build" / "extracted" / "vco.spice"}
+# The drawn ring's extraction with its fingers merged (make extract), which signoff also simulates
+EXTRACTED = {"vco": ROOT / "build" / "extracted" / "vco_merged.spice"}
 RING_LOAD = ROOT / "benches" / "ring_load.sp"
 SIGNOFF_BENCHES = 15  # blocks, loop, modes, outbuf and window, side by side at tt, ss and ff
 

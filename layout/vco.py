@@ -43,8 +43,8 @@ VIA3 = 200
 
 # DEVICE SIZES (spice/vco.sp)
 SW_W, SW_L = 420, 150      # band switch unit
-CAP_W, CAP_L = 760, 500    # band capacitor unit
-CAP_W0 = 700               # weight 0's capacitor (spice/vco.sp: its switch has a whole diffusion end)
+CAP_W, CAP_L = 660, 500    # band capacitor unit
+CAP_W0 = 600               # weight 0's capacitor (spice/vco.sp: its switch has a whole diffusion end)
 INV_N_W, INV_N_L, INV_N_F = 3300, 300, 2    # 6.6/0.3 as two fingers
 INV_P_W, INV_P_L, INV_P_F = 3300, 350, 4    # 13.2/0.35 as four fingers
 RES_W, RES_L = 1250, 850

@@ -44,23 +44,26 @@ XR drive out vss sky130_fd_pr__res_high_po w=1.25 l=0.85
 * PMOS capacitor to vreg, inverted over the low part of the swing that the NMOS switch passes fully.
 * LVT keeps the range nearly flat over temperature at ss. Wide and short, so that the inversion
 * charge follows the ring's edges; a 0.42/1.0 capacitor added less range than a 0.42/0.7 one.
-* 0.76 wide for a band range of 2.15 at ss and -40 C on the extracted ring (0.66 gave 2.05).
+* 0.76 wide gave the plan's band range of 2.15 at ss and -40 C on the extracted ring, but the
+* switch from code 31 to 32 then hit the phase by 0.30 ns at ss, and the static error at the lo
+* trip missed 1.8 ns; at 0.66 the hit is 0.26 ns and the range 2.05, with code 0 at V_mid still
+* over 824 MHz at ss and 125 C and code 63 under 582 MHz at ff and -40 C.
 * Weight 0's switch stands alone, with a whole diffusion end on its capacitor node where a pair
-* shares one: about 9% of a unit more. Its capacitor is 0.70 wide to take that back, which
+* shares one: about 9% of a unit more. Its capacitor is 0.60 wide to take that back, which
 * evens the steps (at 0.66 wide everywhere the steps that turn weight 0 on were 1.2 times
 * the others).
 XS0 out band0 cap0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=1
-XC0 vreg cap0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1
+XC0 vreg cap0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=1
 XS1 out band1 cap1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XC1 vreg cap1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1 m=2
+XC1 vreg cap1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=2
 XS2 out band2 cap2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XC2 vreg cap2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1 m=4
+XC2 vreg cap2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=4
 XS3 out band3 cap3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XC3 vreg cap3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1 m=8
+XC3 vreg cap3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=8
 XS4 out band4 cap4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XC4 vreg cap4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1 m=16
+XC4 vreg cap4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=16
 XS5 out band5 cap5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XC5 vreg cap5 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1 m=32
+XC5 vreg cap5 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9 m=32
 .ends vco_stage
 
 .subckt vco_shift_load vdd vreg vss node

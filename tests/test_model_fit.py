@@ -226,6 +226,18 @@ def test_ring_rate_set_matches_the_fitted_ring():
         fit.ring_rate_parameters(params, rings, 60.0)
 
 
+def test_ring_rate_fit_widens_until_every_bit_is_exercised():
+    params = fit.parameters(table(), DETECTOR, REGULATOR, WINDOW)
+    ring = dict(fit.fit_rings(table())[125.0])
+    ring["steps"] = list(ring["steps"][:5]) + [1.0]   # code 32 and slower fall below 566 MHz
+    assert not any(code & 32 for code in fit.codes_in_use(ring))
+    values = fit.ring_rate_parameters(params, {125.0: ring}, 125.0)
+    for code in (0, 31, 32, 33):
+        weights = sum(values[f"vco_w{bit}"] for bit in range(6) if (code >> bit) & 1)
+        assert values["vco_f_zero"] * math.exp(-weights) == pytest.approx(
+            fit.ring_frequency(ring, code, ring["vmid"]), rel=0.05)
+
+
 def test_garbled_parameter_file_fails(tmp_path):
     with pytest.raises(FitError):
         fit.read(tmp_path / "absent.sp")

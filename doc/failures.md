@@ -939,3 +939,22 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   alone gave 764.5 MHz (probe of codes 0 to 63 at V_mid by hand, ss).
 - Then the delay resistor went from 1.7 to 0.85 µm and the unit capacitor from 0.66 to 0.76 µm
   wide: code 0 at 839.8 MHz at 125 °C and a range of 2.165 at -40 °C (the lowest) in the same probe.
+
+## The drawn ring: a larger band switch hit
+
+- With 0.76 µm unit capacitors the CI run of 4fd1fb8 (`bash .ci/run` on a clean clone) met every
+  band target at ss but read the static error at the ss lo trip at -1.813 ns against -1.8: the
+  switch from code 31 to 32 hit the phase by 0.298 ns at ss against 0.26 on the schematic. The
+  hit follows the capacitance that weight 5 switches in: the off capacitor nodes rest near 0 V and
+  take their charge from the ring when the switch turns on. The ring's own switch deck at ss gave
+  0.298 ns at 0.76 µm and 0.256 ns at 0.66 µm (by hand on the same extraction).
+- Fix: the unit capacitor went back to 0.66 µm (weight 0 at 0.60). The band range at V_mid at ss
+  and -40 °C then falls to about 2.05 against the plan's 2.15, while the absolute targets that the
+  plan derives it from still hold: code 0 over 824 MHz at ss and 125 °C, code 63 under 582 MHz at
+  ff and -40 °C. Charging the off capacitor nodes to their running mean would take the hit down
+  and let the range grow again; it is not built.
+- That CI run took 65 wall and 359.5 CPU minutes: Magic lists every finger, 434 MOS devices in the
+  ring against 51 with m, and the whole transistor loop ran at 38 to 43 CPU minutes a corner
+  against 7 to 8. `layout/merge_parallel.py` now merges parallel fingers of one size and nets into
+  one device with m, keeping each net's junction area and perimeter and every capacitance, and the
+  sign-off simulates that netlist (the oscillator row at ss read 901.563 MHz on both).
