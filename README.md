@@ -22,11 +22,12 @@ its window, which keeps the static phase error bounded as temperature pulls the 
 
 The ten analog blocks are transistor schematics, the logic is SystemVerilog with its reset test and
 its bench around the model, and the phase-domain model is fitted per corner from the block benches.
-The ring's bands are centred for the slow corner, the pump gives Kpd of at least 14 mV/ns, and the
+The ring is drawn (`layout/vco.py`), clean in DRC and LVS, and every bench simulates its extraction
+in its place. Its bands are centred again on that extraction, the pump gives Kpd of at least 14 mV/ns, and the
 whole transistor loop is closed at tt, ss and ff from presets, with every measuring window checked
 settled before a figure is read. The regulator holds vreg at vss in power-down, both window
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
-1.30 ns ± 5% at every corner. The OpenROAD flow of the logic and the drawn ring are not built yet.
+1.30 ns ± 5% at every corner. The OpenROAD flow of the logic is not built yet.
 The window comparators' trip error under mismatch is over its row after three recorded attempts.
 CI takes 21 wall minutes and 138.1 CPU minutes on 8 cores. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
@@ -114,11 +115,35 @@ presets, the two-run form with its separate settling and transistor runs is gone
 decks use KLU (the window trip search and the noise decks keep the default solver), and the V_mid
 and window bias runs stop once checked settled. CI has not been run on a 2-core machine.
 
+## Layout
+
+The ring oscillator (cell `vco`: pass device, three stages with their delay resistors and 6-bit
+bands, the copies of the ring's loads on n1 and n2, and the decoupling capacitor) is drawn by
+`layout/vco.py`, a short klayout.db script that places the kit's layers and wires them with straight
+metal, in 93.4 × 23.4 µm (2182 µm²). The three stages are equal strips stacked one over the other.
+Each holds its inverter, its resistor and a band row of 63 unit capacitors over their switches: a
+switch pair under each two capacitors of one weight, so that every unit carries the same wiring and
+the weights stay binary, weight 0's capacitor trimmed for its switch's unshared diffusion end. The
+three ring nodes come from metal-3 trunks of one span, and each stage taps every band bit once. The
+pass device and the capacitor stand right of the vreg spine. Every port is labelled on metal in
+the top cell.
+
+![layout of the ring](doc/img/vco_layout.png)
+
+`make layout` writes the GDS to `build/layout/` (never committed), `make extract` runs `signoff
+extract` on it and merges the parallel fingers of Magic's netlist into devices with m
+(`layout/merge_parallel.py`), which the sign-off and the hand runs simulate, and `make layout-image`
+draws the picture above. `signoff run signoff/vco.toml` judges the drawn block: DRC in the kit's
+KLayout deck and Magic's rules, LVS, the extraction, the fastest band with the ring supply held at
+1.5 V on the block alone at -40, 27 and 125 °C, and a planted layout slip (a unit capacitor left
+unconnected), which LVS catches.
+
 ## Set-up
 
 The project needs the tools of this machine's kind: ngspice 45, OpenVAF, Icarus Verilog, Verilator,
 Yosys with read_slang, the
-SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the
+SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, a Python with
+klayout's module for the layout (`$PYTHON_EXE` here; CI installs PyPI's `klayout` where it lacks), and `signoff`, the
 sign-off command. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` has every failing item on the pending list.
 
@@ -127,7 +152,8 @@ make loop    # the loop bench at the typical corner: whole transistor loop, trip
 make ci      # the whole check: lint, tests, then signoff on each configuration, then the pending list
 ```
 
-`make test` runs the pytest suite of the measurements and the model. `make blocks`, `make modes`
+`make test` runs the pytest suite of the measurements and the model. The benches simulate the
+drawn ring's extraction, so `make extract` runs once before any of them. `make blocks`, `make modes`
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
 `make loop` runs the loop bench as CI does, at the corner given by `CORNER`. `make behavioural` closes the loop on the
@@ -145,6 +171,7 @@ corners leave out (recorded in `doc/crossings.md`).
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `aitra_pll` |
+| `layout/` | the ring's layout script and the merge of its extraction's parallel fingers |
 | `rtl/` | the logic (SystemVerilog) and its co-simulation wrapper |
 | `model/` | the phase-domain model, its fitted parameter sets (generated by `make model-fit`), and behavioural blocks with the same ports as the cells |
 | `benches/` | plain ngspice decks and the Python that runs and reads them, one module a block |

@@ -10,8 +10,10 @@ so the static phase error stays bounded as temperature pulls the ring.
 
 Every figure names its run and whether it comes from the schematic (transistors with junction areas
 and estimated wire loads), the model (the phase-domain loop fitted to the block benches of the same
-corner) or an extracted layout. No figure comes from an extracted layout yet, because the ring is
-not drawn.
+corner) or an extracted layout. The ring (the vco: pass device, three stages, bands, dummy loads and
+decoupling) is drawn, and every figure below simulates its extraction (Magic, capacitance only)
+with the other blocks as schematics; the README gives the ring's figures extracted against
+schematic.
 
 ## Operating conditions
 
@@ -23,6 +25,7 @@ not drawn.
 | ratio N | 12 to 16 |
 | load on clk_out | 20 fF |
 | process | SKY130 (sky130A), corners tt, ss and ff |
+| ring area | 93.4 × 23.4 µm (2182 µm²), the drawn vco; the other blocks are not drawn |
 
 ## Pins
 
@@ -80,13 +83,14 @@ they are given.
 
 | figure | source |
 |---|---|
-| band range, steps, tuning, overlap, window coverage | schematic, ring sweep of bench blocks at -40, 27 and 125 °C |
+| band range, steps, tuning, overlap, window coverage | extracted ring, ring sweep of bench blocks at -40, 27 and 125 °C |
+| fastest band with the ring supply held at 1.5 V | extracted ring alone, bench osc of the vco's own sign-off at -40, 27 and 125 °C |
 | Kpd, pump match, filter offset and phase edges, V_mid move while preset | schematic, detector bench, with the window block making vmid and loading vctrl in the transfer run |
 | half-window in detector time | schematic, the window bench's trips with the pump's measured window current over the detector's Kpd of vctrl - vmid (bench blocks) |
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
-| lock, static phase, spur, power, step agreement, fitted G | schematic, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error of 1 ns or more, ten windowed cycles, a 1 ns step) |
-| phase error at the trip points | schematic, trip decks of the loop bench (every block as transistors but the ring, level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the ring's own switch run and the window_trip limit over Kpd |
+| lock, static phase, spur, power, step agreement, fitted G | extracted ring with the other blocks as schematics, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error of 1 ns or more, ten windowed cycles, a 1 ns step) |
+| phase error at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
 | runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
@@ -113,12 +117,12 @@ they are given.
 - The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the
   window bench's trip deck at tt with mismatch sample 1 and 15 settling cycles, whose hi trip read
   about 15.4 mV at cycle 22 against 20.5 mV settled), well inside the 8.8 µs of the band search.
-- The logic has not been through the OpenROAD flow, and the ring has not been drawn, so no figure
-  includes layout parasitics. An extracted ring runs at 0.45 to 0.8 of its schematic, and the band plan
-  will be centred again from it.
+- The logic has not been through the OpenROAD flow, and only the ring is drawn: the other blocks'
+  figures carry estimated wire loads, not extracted ones.
 
 ## Plots
 
 - `doc/img/tuning_curves.png`: tuning curves of the bands (bench blocks).
 - `doc/img/lock_transient.png`: lock transient and the 1 ns reference step at tt (whole transistor loop of the loop bench).
 - `doc/img/phase_noise.png`: phase noise by source at tt, from the jitter estimate.
+- `doc/img/vco_layout.png`: the drawn ring (`make layout-image`).
