@@ -52,8 +52,10 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - Row ``window_coverage``. Schematics carry junction areas and wire estimates, and the ring is
        re-centred from its extraction once drawn.
-     - Row ``window_coverage`` on the schematic now. The extracted ring comes with the layout
-       (pending ``vco_layout``).
+     - Row ``window_coverage`` on the drawn ring's extraction: 0% at tt, ss and ff (CI run of
+       c92b83f), after the band plan was centred again on that extraction (resistor 0.85 µm, weight
+       0's capacitor trimmed); the ring's own row ``range_high`` in ``signoff/vco.toml`` (901.7 MHz at
+       ss at 1.5 V, same run).
    * - R6
      - The transistor loop run was shorter than the lock detector, so the output stayed gated.
      - serious

@@ -29,59 +29,89 @@ settled before a figure is read. The regulator holds vreg at vss in power-down, 
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
 1.30 ns ± 5% at every corner. The OpenROAD flow of the logic is not built yet.
 The window comparators' trip error under mismatch is over its row after three recorded attempts.
-CI takes 21 wall minutes and 138.1 CPU minutes on 8 cores. Every row that is not met, and every
+CI takes 22 wall minutes and 144.3 CPU minutes on 8 cores. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of 430165f on 2026-12-22 (8 cores), unless a row says otherwise. Every figure is from
-the schematic (transistors with junction areas and estimated wire loads, no extraction) or from the
-model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with its
-limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
+a clean clone of c92b83f on 2026-12-22 (8 cores), unless a row says otherwise. In that run every
+bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
+the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
+the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with
+its limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-That run ended `SIGNOFF OPEN`. 42 of its 46 rows held at every corner where they apply, and the
-other four are the three rows of the logic's flow and the window trip error, all pending. Its three
-planted faults were each caught, and `signoff run signoff/vco.toml` ended `SIGNOFF OPEN` with
-range_high pending until the ring is drawn.
+That run ended `SIGNOFF OPEN`. 42 of its 46 rows held at every corner where they apply, the same 42
+as on the schematic in the run of 430165f, and the other four are the three rows of the logic's
+flow and the window trip error, all pending. Its three planted faults were each caught, and
+`signoff run signoff/vco.toml` ended `SIGNOFF PASS`: DRC, LVS, the extraction, the fastest band at
+1.5 V on the block alone (901.7 MHz at ss, the worst corner) and the layout fault.
 
 | figure | limit or plan | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | 957.5 | 860.2 | 1077 | schematic, bench blocks |
-| code 63 at V_mid, fastest temperature (MHz) | plan ≤ 582 | 511.1 | 511.9 | 513.8 | schematic, bench blocks |
+| code 0 at V_mid, slowest temperature (MHz) | plan ≥ 824 | 947.1 | 840.1 | 1076 | extracted ring, bench blocks |
+| code 63 at V_mid, fastest temperature (MHz) | plan ≤ 582 | 541.2 | 533.1 | 543.2 | extracted ring, bench blocks |
+| band range at V_mid, lowest over temperature | plan ≥ 2.15 | 2.24 | 2.04 | 2.42 | extracted ring, bench blocks |
+| largest band step in use (%) | plan ≤ 2.0 | 1.81 | 1.71 | 1.75 | extracted ring, bench blocks |
 | Kpd, lowest over temperature (mV/ns) | ≥ 14 | 16.57 | 14.89 | 16.58 | schematic, bench blocks |
-| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 14.6 to 17.0 | 12.6 to 17.4 | 15.1 to 16.1 | schematic, bench blocks |
+| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 16.2 to 18.1 | 13.7 to 17.6 | 16.9 to 17.7 | extracted ring, bench blocks |
 | half-window in detector time (ns) | 1.235 to 1.365 | 1.264 | 1.337 | 1.242 | schematic, bench blocks |
 | filter offset as the comparators see it (mV) | within ±0.5 | -0.27 | +0.15 | -0.40 | schematic, bench blocks |
-| bandwidth over N (MHz) | 2 to 5 | 4.06 to 4.27 | 3.64 to 4.08 | 4.06 to 4.15 | model |
-| peaking (dB) | ≤ 1.5 | 0.90 | 0.87 | 0.79 | model |
-| cold start, worst N (µs) | ≤ 20 | 14.37 | 14.39 | 14.37 | model with the logic |
-| temperature ramp, phase error (ns) | ≤ 2 | 1.25 | 1.25 | 1.26 | model with the logic |
-| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.49 | | | model estimate |
-| lock of the transistor loop | locked | yes | yes | yes | schematic, whole transistor loop |
-| static phase error (ns) | within ±1.8 | -0.63 | -0.01 | -0.49 | schematic, whole transistor loop |
-| reference spur (dBc) | ≤ -32 | -39.4 | -43.2 | -38.9 | schematic, whole transistor loop |
-| power (mW) | ≤ 14 | 2.85 | 2.60 | 3.12 | schematic, whole transistor loop |
-| model against transistors, 1 ns step (%) | ≤ 20 | 8.3 | 5.9 | 4.5 | model and whole transistor loop |
-| G fitted to the transistor step against the model's (%) | ≤ 10 | 7.1 | 6.2 | 0.2 | model's matrices and whole transistor loop |
-| phase at the hi / lo trip, hit and ε included (ns) | within ±1.8 | +1.56 / -1.68 | +1.69 / -1.78 | +1.46 / -1.59 | schematic, trip decks |
-| band-switch hit (ns) | plan 0.15 | 0.21 | 0.26 | 0.17 | schematic, ring switch run |
-| power-down current (µA) | ≤ 10 | 6.33 | 7.49 | 6.51 | schematic, bench modes, from the power-down operating point |
-| vreg in power-down, corner's temperature / 125 °C (mV) | ≤ 20 | 0.01 / 1.76 | 0.30 / 0.30 | 0.001 / 7.70 | schematic, bench modes |
+| bandwidth over N (MHz) | 2 to 5 | 4.37 to 4.57 | 3.89 to 4.27 | 4.43 to 4.50 | model |
+| peaking (dB) | ≤ 1.5 | 1.25 | 1.13 | 1.19 | model |
+| cold start, worst N (µs) | ≤ 20 | 14.39 | 14.39 | 12.99 | model with the logic |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.25 | 1.23 | 1.26 | model with the logic |
+| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.86 | | | model estimate |
+| lock of the transistor loop | locked | yes | yes | yes | whole transistor loop |
+| static phase error (ns) | within ±1.8 | +0.15 | +0.74 | +0.61 | whole transistor loop |
+| reference spur (dBc) | ≤ -32 | -41.3 | -42.7 | -39.9 | whole transistor loop |
+| power (mW) | ≤ 14 | 2.92 | 2.64 | 3.23 | whole transistor loop |
+| model against transistors, 1 ns step (%) | ≤ 20 | 2.6 | 4.8 | 4.8 | model and whole transistor loop |
+| G fitted to the transistor step against the model's (%) | ≤ 10 | 0.1 | 3.3 | 5.1 | model's matrices and whole transistor loop |
+| phase at the hi / lo trip, hit and ε included (ns) | within ±1.8 | +1.56 / -1.67 | +1.69 / -1.77 | +1.45 / -1.59 | trip decks |
+| band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.16 | extracted ring, ring switch run |
+| power-down current (µA) | ≤ 10 | 6.33 | 7.49 | 6.50 | bench modes, from the power-down operating point |
+| vreg in power-down, corner's temperature / 125 °C (mV) | ≤ 20 | 0.01 / 1.76 | 0.30 / 0.30 | 0.001 / 7.70 | bench modes |
 | window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.18 to 2.26 (pending) | | | schematic, bench window |
 
-G runs above the plan's 16.5·10⁶/s in the bands with the highest Kv at tt and ss, which the
-bandwidth and peaking rows absorb. The jitter estimate at tt holds the kT/C that the comparators'
-input switches leave on the control line, shapes every term with the fitted regulator pole and update
-time, and widens the pump pulse by the model's static error at the band in use. The jitter bench
-alone at tt on c5e5a07 (`make jitter`, the committed tt parameter set) gave 10.50 ps, made of V_mid
-6.71, regulator 6.59, filter 3.97, ring 1.71, comparators 1.33, pump 1.15 and reference 0.07 ps.
+The whole transistor loop is every block as transistors with the drawn ring's extraction. The
+plan's band range of 2.15 is missed at ss (2.04 at -40 °C). The plan derives it from the spread of
+one code between ss at 125 °C and ff at -40 °C, and the two absolute targets that it guards hold:
+code 0 at 840 MHz at ss and code 63 at 543 MHz at ff. A unit capacitor of 0.76 µm met the range
+but raised the band-switch hit at ss to 0.30 ns and put the ss lo trip at -1.81 ns (the failure
+notes hold that run). Kv reaches 1.11 /V at ss against the plan's 1.1, and G runs above the plan's
+16.5·10⁶/s in the bands with the highest Kv at every corner, which the bandwidth and peaking rows
+absorb. The static phase error now comes out positive: the preset band lies up to half a step from
+800 MHz at V_mid, and the loop takes the difference on its control line.
+
+### The ring extracted against its schematic
+
+The schematic column is the ring as it stood before it was drawn (delay resistor 1.7 µm, wire
+estimates on every node; CI run of 430165f); the extracted column is the drawn ring, whose band plan
+was centred again on its extraction (resistor 0.85 µm, weight 0's capacitor 0.60 µm; CI run of
+c92b83f). The failure notes give the steps between them.
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| fastest band, ring supply held at 1.5 V, worst over temperature (MHz) | 1035.7 | 1025.6 | 923.8 | 901.7 | 1163.7 | 1163.9 |
+| fastest band at the highest control voltage (MHz) | 1028 | 1026 | 924.9 | 911.6 | 1152 | 1161 |
+| slowest band at the lowest control voltage (MHz) | 459.0 | 482.6 | 454.9 | 473.4 | 463.9 | 485.8 |
+| code 0 at V_mid, slowest temperature (MHz) | 957.5 | 947.1 | 860.2 | 840.1 | 1077 | 1076 |
+| code 63 at V_mid, fastest temperature (MHz) | 511.1 | 541.2 | 511.9 | 533.1 | 513.8 | 543.2 |
+| band range at V_mid, lowest over temperature | 2.41 | 2.24 | 2.18 | 2.04 | 2.60 | 2.42 |
+| largest band step in use (%) | 1.97 | 1.81 | 1.84 | 1.71 | 1.95 | 1.75 |
+| largest Kv in use (1/V) | 1.016 | 1.089 | 1.096 | 1.110 | 0.972 | 1.063 |
+| band-switch hit (ns) | 0.21 | 0.20 | 0.26 | 0.26 | 0.17 | 0.16 |
+
+With the schematic's own sizes the first drawn ring read code 0 at 754.7 MHz at ss, 0.88 of the
+schematic's 860.2 (ring bench by hand on the unit-cell layout, not committed); the output node's
+wiring and its coupling to the capacitor nodes made the difference.
 
 The loop bench runs the whole transistor loop at every corner from presets applied through the
 IP's own preset and hold (the band nearest 800 MHz at V_mid, N = 16, the gate open and the filter
 at V_mid). A bench servo holds the window reference w2 at its balance with the present window
 current until one cycle before the measuring window, so that no figure is read while w2 charges.
-A start error of 1 ns or more (1.4 to 1.6 ns in the run above) settles over 24 cycles, ten Hann-windowed cycles give the spur,
+A start error aimed at 1 ns or more (2.04, 0.95 and 1.05 ns at tt, ss and ff in the run above; at ss the preset band on the extracted ring left it 0.05 ns short of the aim, and the bench does not gate on it) settles over 24 cycles, ten Hann-windowed cycles give the spur,
 power and static phase, and a 1 ns reference step and 15 cycles give the response that the model
 is compared with and that G is fitted to. The deck fails a window where vmid's one-period means
 move over 0.2 mV, w2's over 0.5% or the phase over 20 ps. The trip points come from two trip decks
@@ -92,28 +122,24 @@ trip. Their figure adds the band-switch hit and the window_trip limit over Kpd.
 The reference spur follows vreg's 50 MHz tone through Kv, not w2. At tt about two thirds of that
 tone is charge that the pump's off currents steer into vreg while the down pulse outlasts the up
 pulse by the static phase, and the rest mostly the comparators' auto-zero release on vctrl (21
-whole decks by hand at tt with one load at a time fed from an ideal copy of its node; the failure
+whole decks by hand at tt on the schematic, before the ring was drawn, with one load at a time fed from an ideal copy of its node; the failure
 notes hold the figures). A steering node of the pump's own, held near vmid, would take the spur to
 about -47 dBc on the band in use and is not taken yet.
 
-`make loop` runs the same loop bench outside `signoff`. At tt (by hand on 2026-12-21, 15.6 CPU
-minutes) it gave the sign-off run's figures to their printed digits: spur -39.39 dBc, static phase
--0.634 ns, lock, power 2.85 mW and trips with hit and ε of +1.557 / -1.678 ns. Before hand runs
-read the kit's ngspice set-up (`ngbehavior=hsa`, which `signoff` gives its runs) the same bench had
-read -39.7 dBc and -0.35 ns, with Kpd 1.2% low.
+`make loop` runs the same loop bench outside `signoff`. At tt on the schematic (by hand on
+2026-12-21, 15.6 CPU minutes, before the ring was drawn) it gave that day's sign-off run's figures
+to their printed digits. Hand runs read the kit's ngspice set-up (`ngbehavior=hsa`, which `signoff`
+gives its runs); without it the same bench had read Kpd 1.2% low.
 
-The CI run of 430165f took 21 wall minutes and 138.1 CPU minutes (.ci/run prints both at its end),
-against the plan's 45 minutes and 150 CPU minutes and the bound of 180 under which a 2-core machine
-finishes within 120 minutes. Of the CPU minutes, counted from each ngspice run's own log, the loop
-bench took 63.5 (21.4, 20.2 and 21.9 at tt, ss and ff, of which the whole deck 7.1 to 8.2 and the
-two trip decks 9.8 to 10.1 a corner), the blocks bench 32.4, the window bench's 20 samples 8.7, the
-pump model 4.5, the output buffer 4.1, modes 3.6, the logic bench 2.3 and the three planted faults
-10.5; the rest, about 10, is Python, the model's own runs, build and tests. The same CI on c72c487
-and 54ac5ce, whose circuits and benches give the same figures, took 133.8 and 137.5 CPU minutes,
-and the runs of 250a0a7 and ff1e862 had taken 400.0 and 369.9. The loop decks now start from
-presets, the two-run form with its separate settling and transistor runs is gone, the transient
-decks use KLU (the window trip search and the noise decks keep the default solver), and the V_mid
-and window bias runs stop once checked settled. CI has not been run on a 2-core machine.
+The CI run of c92b83f took 22 wall minutes and 144.3 CPU minutes (.ci/run prints both at its end),
+against the plan's 150 CPU minutes and the bound of 180 under which a 2-core machine finishes within
+120 minutes. Of those, counted from each bench's own log, the loop bench took 65.9 (22.3, 20.9 and
+22.7 at tt, ss and ff, whole deck and the two trip decks) and the blocks bench 34.5; the rest is
+the window, pump-model, output-buffer, modes and logic benches, the three planted faults, the
+vco's own sign-off, Python, build and tests. Magic's extraction lists every finger of the ring, 434
+MOS devices against 51 once merged, and on it the CI run of 4fd1fb8 took 65 wall and 359.5 CPU
+minutes; the merged netlist gives the same figures (the fastest band at ss read 901.563 MHz on
+both). CI has not been run on a 2-core machine.
 
 ## Layout
 

@@ -89,25 +89,26 @@ they are given.
 | half-window in detector time | schematic, the window bench's trips with the pump's measured window current over the detector's Kpd of vctrl - vmid (bench blocks) |
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
-| lock, static phase, spur, power, step agreement, fitted G | extracted ring with the other blocks as schematics, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error of 1 ns or more, ten windowed cycles, a 1 ns step) |
+| lock, static phase, spur, power, step agreement, fitted G | extracted ring with the other blocks as schematics, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error aimed at 1 ns or more, 0.95 ns at ss, ten windowed cycles, a 1 ns step) |
 | phase error at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
-| runts, gated edges, bypass, power-down current | schematic, outbuf and modes benches |
+| runts, gated edges, bypass, power-down current | outbuf bench (schematic) and modes bench (extracted ring, the other blocks as schematics) |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
 
 ## Limits of use
 
 - The trip error of the window comparators under mismatch reads 0.18 to 2.26 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of 430165f), and the figure itself moves by about 0.6 mV
+  tt against its 1.5 mV row (sign-off run of c92b83f), and the figure itself moves by about 0.6 mV
   with the path of the search, because the strobed latch does not always regenerate within its
   strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
   shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
-- The ring's band-switch hit measures 0.17 to 0.26 ns against 0.15 ns in the plan. With it and the
-  comparators' trip error (the window_trip limit over Kpd), the static error where hi or lo has held
-  for four cycles reads 1.46 to 1.78 ns against 1.8 ns (same run), with 0.02 ns to spare at the ss
-  lo trip.
+- The ring's band-switch hit measures 0.16 to 0.26 ns against 0.15 ns in the plan (extracted
+  ring). With it and the comparators' trip error (the window_trip limit over Kpd), the static error
+  where hi or lo has held for four cycles reads 1.45 to 1.77 ns against 1.8 ns (same run), with
+  0.03 ns to spare at the ss lo trip. The hit grows with the capacitance of the band's top bit, which
+  is why the band range at V_mid stays at 2.04 at ss against the plan's 2.15.
 - The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
-  leave on vreg and vctrl, which grows with the static phase: -38.9 to -43.2 dBc at the preset band
+  leave on vreg and vctrl, which grows with the static phase: -39.9 to -42.7 dBc at the preset band
   (same run) against -32 dBc, and about -36 dBc estimated, not run, where both add near the window's
   edge at tt.
 - The comparators' switch charge moves the control line's mean by 0.19, 0.51 and -0.44 mV at tt, ss

@@ -958,3 +958,6 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   against 7 to 8. `layout/merge_parallel.py` now merges parallel fingers of one size and nets into
   one device with m, keeping each net's junction area and perimeter and every capacitance, and the
   sign-off simulates that netlist (the oscillator row at ss read 901.563 MHz on both).
+- The layout fault's copy first rebuilt the merged netlist too (`make extract`), and there `signoff
+  extract` refuses the slipped layout before LVS can judge it, so the fault read as a failed build,
+  which is no catch (CI run of 1988214). The fault now rebuilds the GDS alone.
