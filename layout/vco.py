@@ -45,8 +45,9 @@ VIA3 = 200
 SW_W, SW_L = 420, 150      # band switch unit
 CAP_W, CAP_L = 660, 500    # band capacitor unit
 CAP_W0 = 600               # weight 0's capacitor (spice/vco.sp: its switch has a whole diffusion end)
-INV_N_W, INV_N_L, INV_N_F = 3300, 300, 2    # 6.6/0.3 as two fingers
-INV_P_W, INV_P_L, INV_P_F = 3300, 350, 4    # 13.2/0.35 as four fingers
+INV_FINGER = 1650                           # both inverter devices in fingers of 1.65
+INV_N_L, INV_N_F = 300, 4                   # 6.6/0.3 as four fingers
+INV_P_L, INV_P_F = 350, 8                   # 13.2/0.35 as eight fingers
 RES_W, RES_L = 1250, 850
 PASS_W, PASS_L, PASS_F = 5000, 350, 12
 WEIGHTS = [5, 4, 3, 2, 1, 0]    # left to right in the band row
@@ -117,7 +118,7 @@ class Drawing:
         return (x - h, y - h - 80, x + h, y + h + 80)
 
     # MOS ROW
-    def mos(self, x0, y0, w, l, fingers, kind, lvt=True, ends=True):
+    def mos(self, x0, y0, w, l, fingers, kind, lvt=True):
         """A row of fingers on one diffusion, gates vertical from y0 to y0 + w.
 
         Returns the x centres of the source/drain regions (fingers + 1) and of the gates.
@@ -171,7 +172,6 @@ X_DUMMY = 12400                       # the ring loads' copies (stages 2 and 3)
 X_INV = 16000                         # inverter
 X_RES = 22800                         # delay resistor, lying along x
 X_BAND = 28750                        # band row
-PITCH_C = CAP_L + SD                  # one unit capacitor
 
 
 def trunk_x(name):
@@ -291,13 +291,12 @@ def band_row(d, y0):
 
 
 INV_Y_N, INV_Y_P = 1100, 4900          # inverter NMOS and PMOS diffusion feet
-INV_FINGER = 1650                     # 6.6 as four fingers, 13.2 as eight
 
 
 def inverter(d, y0):
     """The stage inverter; returns the x of its gate line and of its drive line's right end."""
-    n_regions, n_gates = d.mos(X_INV, y0 + INV_Y_N, INV_FINGER, INV_N_L, 4, "n")
-    p_regions, p_gates = d.mos(X_INV, y0 + INV_Y_P, INV_FINGER, INV_P_L, 8, "p")
+    n_regions, n_gates = d.mos(X_INV, y0 + INV_Y_N, INV_FINGER, INV_N_L, INV_N_F, "n")
+    p_regions, p_gates = d.mos(X_INV, y0 + INV_Y_P, INV_FINGER, INV_P_L, INV_P_F, "p")
     n_top = y0 + INV_Y_N + INV_FINGER
     p_foot = y0 + INV_Y_P
     gate_x = X_INV - 300

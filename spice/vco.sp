@@ -46,7 +46,7 @@ XR drive out vss sky130_fd_pr__res_high_po w=1.25 l=0.85
 * charge follows the ring's edges; a 0.42/1.0 capacitor added less range than a 0.42/0.7 one.
 * 0.76 wide gave the plan's band range of 2.15 at ss and -40 C on the extracted ring, but the
 * switch from code 31 to 32 then hit the phase by 0.30 ns at ss, and the static error at the lo
-* trip missed 1.8 ns; at 0.66 the hit is 0.26 ns and the range 2.05, with code 0 at V_mid still
+* trip missed 1.8 ns; at 0.66 the hit is 0.26 ns and the range 2.04, with code 0 at V_mid still
 * over 824 MHz at ss and 125 C and code 63 under 582 MHz at ff and -40 C.
 * Weight 0's switch stands alone, with a whole diffusion end on its capacitor node where a pair
 * shares one: about 9% of a unit more. Its capacitor is 0.60 wide to take that back, which

@@ -282,3 +282,39 @@ def test_step_must_fall_with_the_loop():
         falls_with_loop(closed[:4], 1e-9)
     with pytest.raises(MeasurementError):
         falls_with_loop(np.append(closed[:-1], np.nan), 1e-9)
+
+
+def device_sizes(path, subckt):
+    """(model, w, l) of each device in one subcircuit of a netlist, in order."""
+    sizes, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            params = dict(word.split("=") for word in words[6:] if "=" in word)
+            sizes.append((words[5], params["w"], params["l"]))
+    return sizes
+
+
+def capacitor_value(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == name.lower():
+            return words[3]
+    raise AssertionError(f"{name} not in {path}")
+
+
+def test_bench_ring_load_copies_the_vco_dummies_and_the_route():
+    """benches/ring_load.sp copies what the drawn cell's dummies on n1 and n2 copy, and aitra_pll's route."""
+    vco = ROOT / "spice" / "vco.sp"
+    load = ROOT / "benches" / "ring_load.sp"
+    dummies = sorted(device_sizes(vco, "vco_shift_load") + device_sizes(vco, "vco_buffer_load"))
+    assert sorted(device_sizes(load, "ring_load")) == dummies
+    route = capacitor_value(ROOT / "spice" / "aitra_pll.sp", "Cw_ring")
+    assert capacitor_value(load, "CROUTE") == route
+    assert f'"CROUTE ring vss {route}"' in (ROOT / "benches" / "ring.py").read_text()
