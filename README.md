@@ -29,7 +29,7 @@ settled before a figure is read. The regulator holds vreg at vss in power-down, 
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
 1.30 ns ± 5% at every corner. The OpenROAD flow of the logic is not built yet.
 The window comparators' trip error under mismatch is over its row after three recorded attempts.
-CI takes 22 wall minutes and 144.3 CPU minutes on 8 cores. Every row that is not met, and every
+CI takes 22 to 24 wall minutes and 144.3 to 163.4 CPU minutes on 8 cores (the runs of c92b83f and 1c306f0). Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
@@ -139,7 +139,10 @@ the window, pump-model, output-buffer, modes and logic benches, the three plante
 vco's own sign-off, Python, build and tests. Magic's extraction lists every finger of the ring, 434
 MOS devices against 51 once merged, and on it the CI run of 4fd1fb8 took 65 wall and 359.5 CPU
 minutes; the merged netlist gives the same figures (the fastest band at ss read 901.563 MHz on
-both). CI has not been run on a 2-core machine.
+both). The CI run of 1c306f0, which only tidies the layout script (the same GDS) and adds a test, gave the
+same rows and figures to their printed digits in 24 wall and 163.4 CPU minutes: the loop bench took
+25.4 to 27.1 CPU minutes a corner on the same decks, so the CPU count moves by about a tenth from run
+to run on this machine. CI has not been run on a 2-core machine.
 
 ## Layout
 
