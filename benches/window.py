@@ -24,8 +24,8 @@ STEP_RATIO = 0.25  # C_off / C_in
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
 # TRIP SEARCH
-SETTLE_CYCLES = 12  # the tracker's last five decisions see w2 at its servo level
-SERVO_CYCLE = 13  # window current within 1% at ss, 0.2% at tt
+SETTLE_CYCLES = 16  # with 12, w2 still moved 0.13 mV in trip terms over the staircases at ss, -40 C
+SERVO_CYCLE = 15  # the window current was within 1% of its level at ss and 0.2% at tt by cycle 13
 RELEASE_CYCLE = 20
 HOLD_RATIO = 0.938  # settled w2 at 11 ns over the step, 0.931 to 0.944 at ff, tt and ss
 TRACK_CYCLES = 8

@@ -98,6 +98,20 @@ BCTRL ctrlsource 0 V=v(vmid)+(1-v(lophase))*({nominal}+v(acchi))+v(lophase)*(v(a
 VSLAVE slave 0 PULSE(0 1 11n 100p 100p 8.4n {period})
 BSLAVE ctrlsource vctrl I=v(slave)*(v(ctrlsource)-v(vctrl))/1k
 
+* DECISION TIME STEPS
+* The latches regenerate with a time constant of a few tens of picoseconds after the falling
+* reference edge. A time step several times longer makes the implicit integration flip the sign of
+* their differential, and a decision then came out against an input of 135 mV at ss, -40 C. The
+* corners of this source are breakpoints that hold the step to 20 ps from 10.1 to 10.9 ns of every
+* cycle from the one before the tracker starts: decisions read the same with 5 ps.
+VFINE fine 0 PWL(
++ 0 0 10.1n 0 10.12n 0 10.14n 0 10.16n 0 10.18n 0 10.2n 0 10.22n 0 10.24n 0 10.26n 0 10.28n 0
++ 10.3n 0 10.32n 0 10.34n 0 10.36n 0 10.38n 0 10.4n 0 10.42n 0 10.44n 0 10.46n 0 10.48n 0 10.5n 0
++ 10.52n 0 10.54n 0 10.56n 0 10.58n 0 10.6n 0 10.62n 0 10.64n 0 10.66n 0 10.68n 0 10.7n 0 10.72n 0
++ 10.74n 0 10.76n 0 10.78n 0 10.8n 0 10.82n 0 10.84n 0 10.86n 0 10.88n 0 10.9n 0 20n 0
++ ) td={(settle-1)*period} r=0
+RFINE fine 0 1k
+
 XWIN vdd vss pd ref vctrl vmid iwin hi lo wincomp
 CHI hi vss 5f
 CLO lo vss 5f

@@ -47,7 +47,7 @@ XCIN4 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The resistor slows the step on C_off to the pace of the step on C_in, near 0.15 ns.
 XSOA bs offa smp smpb vdd vss wincomp_tg
 XSOC bs offc cmp cmpb vdd vss wincomp_tg
-XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=15 ; 14 kohm
+XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 37 kohm
 XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w={coff_side} l={coff_side}
 
 * gain stage
@@ -64,43 +64,75 @@ CW3 g1 vss 1f
 CW4 out vss 2f
 .ends wincomp_chain
 
-* COMPARATOR
-* The dummy chain takes the same switch charge and release drift as the signal chain, so the
-* latch sees only the signal. Alone, that drift is several millivolts at the input.
-* The signal chain's step cancels its input change at the trip point, so both chains sit at their
-* auto-zero level when it matters and a gain difference between them does not move the trip.
-.subckt wincomp_comparator vdd vss pd ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear coff_side=2
-XSIG vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain coff_side={coff_side}
-XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
-
-* strobed latch, open for about a nanosecond after the falling reference edge
-* PMOS inputs, since the chains sit near 0.7 V. The strobe closes before the auto-zero starts,
-* so the input pair never kicks a released chain.
-XSB ck strobeb vdd vss wincomp_inv
-XLT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The resistors make both inputs look alike to the kick of the strobe, whatever the chain states.
-XRI1 sig sigl vss sky130_fd_pr__res_high_po w=0.35 l=54 ; 50 kohm
-XRI2 dum duml vss sky130_fd_pr__res_high_po w=0.35 l=54
-XLI1 x1 sigl tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LVT for headroom above the chain level, offset over the chain gain near 0.2 mV
-XLI2 x2 duml tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLP1 outp outn x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLP2 outn outp x2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLN1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLN2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLR1 outp strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLR2 outn strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLR3 x1 strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLR4 x2 strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* hold for the whole cycle
-XSR1 outn qb q vdd vss wincomp_nor
-XSR2 outp q qb vdd vss wincomp_nor
-XOA qb pd clear vdd vss wincomp_nor
-XOB q pd trip vdd vss wincomp_nor
+* PREAMP
+* Output offset storage: the latch side of each coupling capacitor is held at vdd while the chains
+* auto-zero, so the preamp's own offset never reaches the latch. PMOS switches to vdd have the whole
+* supply as gate drive; transmission gates to a level near mid-supply were almost off at ss, 1.71 V,
+* -40 C, and the latch then decided on the last cycle's outputs.
+.subckt wincomp_preamp vdd vss np sig dum azb outs outd
+XPT tail np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ; two core copies, about 20 uA: four slowed vmid's start on np at ff, -40 C
+XPS ps sig tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LVT, headroom under the tail at 1.71 V
+XPD pd dum tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRS ps vss vss sky130_fd_pr__res_high_po w=0.35 l=88 ; 80 kohm, gain near 8
+XRD pd vss vss sky130_fd_pr__res_high_po w=0.35 l=88
+XCS ps outs sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCD pd outd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XZS outs azb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZD outd azb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZX outs azb outd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; equalises what the two leave
 
 * wire estimates
-CW1 outp vss 1f
-CW2 outn vss 1f
+CW1 ps vss 2f
+CW2 pd vss 2f
+CW3 outs vss 1f
+CW4 outd vss 1f
+.ends wincomp_preamp
+
+* LATCH
+* Reset while ck is low, regenerating for the whole time it is high. qs falls when ins is the
+* higher input.
+.subckt wincomp_latch vdd vss ck ins ind qs qd
+XT tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIS xs ins tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XID xd ind tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS qs qd xs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND qd qs xd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS qs qd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD qd qs vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS qs ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XRD qd ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XRXS xs ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+XRXD xd ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* wire estimates
+CW1 qs vss 1f
+CW2 qd vss 1f
+.ends wincomp_latch
+
+* COMPARATOR
+* The dummy chain takes the same switch charge and release drift as the signal chain, so the
+* preamp sees only the signal. Alone, that drift is several millivolts at the input.
+* The signal chain's step cancels its input change at the trip point, so both chains sit at their
+* auto-zero level when it matters and a gain difference between them does not move the trip.
+.subckt wincomp_comparator vdd vss pd np ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear coff_side=2.06
+XSIG vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain coff_side={coff_side}
+XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
+XPRE vdd vss np sig dum az1b outs outd wincomp_preamp
+XLAT vdd vss ck outs outd qs qd wincomp_latch
+
+* hold for the whole cycle
+* The latch sees two equal inverters, whatever the hold latch holds: a NAND hold latch on its
+* outputs loaded them by its state and gave about 1 mV of hysteresis at the input.
+XBS qd set vdd vss wincomp_inv
+XBR qs reset vdd vss wincomp_inv
+XSR1 reset qb q vdd vss wincomp_nor
+XSR2 set q qb vdd vss wincomp_nor
+XOA q pd clear vdd vss wincomp_nor
+XOB qb pd trip vdd vss wincomp_nor
+
+* wire estimates
+CW1 sig vss 1f
+CW2 dum vss 1f
 CW3 q vss 1f
 CW4 qb vss 1f
 .ends wincomp_comparator
@@ -115,6 +147,7 @@ CW4 qb vss 1f
 * at every corner.
 XCKN ref pd ckn vdd vss wincomp_nor
 XCKP ckn ckp vdd vss wincomp_inv
+XLCK ckp lck vdd vss wincomp_inv ; latch clock, high while ref is low
 XT1 ckn t1 vdd vss wincomp_slow
 XD1 t1 d1 vdd vss wincomp_slow
 XT2 d1 t2 vdd vss wincomp_slow
@@ -212,8 +245,8 @@ XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1
 * latch's clear side.
 * The lo chain holds w2 as its auto-zero ends, while the hi chain follows the mean of w2 over the
 * compare phase, about 1.8% higher on the ramp. The lo C_off is 1.9% larger to match.
-XHI vdd vss pd vctrl vmid vmid vss w2 strobe d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
-XLO vdd vss pd vctrl vmid vmid w2 vss strobe d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator coff_side=2.02
+XHI vdd vss pd np vctrl vmid vmid vss w2 lck d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
+XLO vdd vss pd np vctrl vmid vmid w2 vss lck d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator coff_side=2.08
 
 * wire estimates
 CW1 vctrl vss 5f
