@@ -961,3 +961,38 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
 - The layout fault's copy first rebuilt the merged netlist too (`make extract`), and there `signoff
   extract` refuses the slipped layout before LVS can judge it, so the fault read as a failed build,
   which is no catch (CI run of 1988214). The fault now rebuilds the GDS alone.
+
+## Window comparators: stale decisions at the slow, cold crossing
+
+Runs by hand of the window bench's trip search (the `measure` of benches/window.py with the
+sample switch, no mismatch unless named) on the comparators of commit aa7d85d and its drafts.
+- The strobed PMOS latch of the earlier cut never switched at ss, 1.71 V, -40 °C. Its successor, a
+  differential preamp with output offset storage and a StrongARM latch that regenerates from the
+  falling reference edge, first fed the latch through a NAND hold latch: the hold latch loaded the
+  latch's two outputs by its state and gave about 1 mV of hysteresis at the input. Two equal
+  inverters now drive a NOR hold latch.
+- The preamp's outputs were first reset through transmission gates to a level a PMOS threshold
+  under vdd. At ss, -40 °C both devices of those gates were nearly off at that level, the outputs
+  kept 18 mV of the last cycle, and the latch decided on it. They are now reset to vdd by PMOS
+  switches with the whole supply as gate drive.
+- The trip deck ran with time steps up to 200 ps, several times the latch's regeneration time
+  constant, and the implicit integration then flips the sign of the latch's differential: the lo
+  comparator decided against 135 mV of input for 30 cycles at ss, -40 °C. The deck now holds the
+  step to 20 ps over 10.1 to 10.9 ns of every cycle with a breakpoint source; 5 ps gave the same
+  decisions. Read that way, the nominal trip error is 0.28 mV at tt, 0.49 mV at ss, 0.69 mV at ff
+  and 0.55 mV at ss, -40 °C, with hysteresis under 0.002 mV.
+- Four core copies in the preamp's tail slowed vmid's start on np: at ff, -40 °C vmid still moved
+  21 µV in the last cycle of its 320 ns run against 20 µV. Two copies with 80 kΩ loads keep the
+  gain near 8 and give 11 µV, as before the preamp.
+- The window read 6% under its design value at ff and 2.6% over it at ss. A 37 kΩ resistor in
+  place of 14 kΩ before C_off narrows that spread (16.66 and 18.97 mV at ss and ff with 37 kΩ,
+  18.19 and 19.56 mV with 4 kΩ), and C_off at 2.06 and 2.08 µm recentres it: -2.7% at ff, +1.2% at
+  tt and +1.9% at ss.
+- Under the kit's mismatch (20 fixed-seed samples at tt, `signoff sim signoff/aitra.toml window
+  --corner tt --samples 20` on aa7d85d) the trip error reads 0.27 to 2.66 mV, 17 of the 19 measured
+  samples within 1.5 mV, and sample 16's lo comparator never switched in its staircase of ±0.5 mV
+  while its tracker had closed near -20.55 mV: some samples show up to 0.4 mV of hysteresis that
+  the nominal design does not. Switching the kit's mismatch on one subcircuit at a time (by hand,
+  on the draft with 20 µA) put most of the spread in the auto-zeroed chains, signal against dummy,
+  about 1 mV from their inverters and 1 mV from their switches, with the preamp and latch near
+  the nominal. The row stays pending after this fourth attempt.
