@@ -5,8 +5,8 @@
 .param period=20n
 .param ramp=3n
 .param pdoff=40n
-.param settle=12
-.param servo_start=13
+.param settle=16
+.param servo_start=15
 .param release=20
 .param hold_level=83m
 .param share_cap=0.663p
