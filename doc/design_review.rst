@@ -460,3 +460,25 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        trip. By hand on d689f8c under load the whole deck took 6.8 to 8.6 CPU minutes a corner and
        the two trip decks 10.3 to 10.7.
      - CI's printed CPU minutes and the pending ``ci_time`` row.
+   * - T1
+     - The window comparators kept their last decision at ss, 1.71 V, -40 °C: the trip check of the
+       crossings run never switched.
+     - serious
+     - A differential preamp with output offset storage to vdd between the signal and dummy chains,
+       and a StrongARM latch reset while the chains auto-zero and regenerating from the falling
+       reference edge into a NOR hold latch. The trip deck holds its time step to 20 ps over the
+       decisions, since longer steps flipped the latch's sign (see the design failures).
+     - The window bench's trip search by hand on aa7d85d: trip error 0.55 mV at ss, 1.71 V, -40 °C,
+       0.28 mV at tt. The project row for that crossing and the crossings run on the drawn ring are
+       not built yet (pending ``window_cold`` and ``crossings_drawn``).
+   * - T2
+     - The spur is read only at the preset band, near the centre of the window.
+     - moderate
+     - Not built yet: the spur read on the trip decks' settled stretch near each trip, and a whole
+       loop one band off the preset.
+     - Pending ``spur_at_trips``.
+   * - T5
+     - window_kick is a measured figure under a key meant for parts not built.
+     - minor
+     - Not built yet: a project row with the 0.1 mV aim.
+     - Pending ``window_kick``, with the figure of the comparators of aa7d85d.
