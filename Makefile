@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all layout layout-image extract loop blocks modes ring regulator divider detector edges window outbuf behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all layout layout-image extract loop blocks modes ring regulator divider detector edges window outbuf window-cold window-kick behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -39,6 +39,14 @@ modes:
 # SINGLE BLOCKS
 ring regulator divider detector edges window outbuf:
 	$(PYTHON) benches/$@.py
+
+# The comparators' trip search alone at the slow, cold crossing, and their kick on the filter line,
+# as the sign-off runs them
+window-cold:
+	signoff sim signoff/aitra.toml window_cold --corner ss --at temp=-40
+
+window-kick:
+	signoff sim signoff/aitra.toml window_kick --corner $(CORNER)
 
 behavioural: model
 	$(PYTHON) benches/behavioural_loop.py

@@ -44,6 +44,7 @@ KICK_RELEASE_CYCLE = 10  # vmid settles by cycle 8
 KICK_CYCLES = 100
 KICK_SETTLED_CYCLES = 10
 KICK_W2_LIMIT = 0.005  # w2's range of cycle means over the settled cycles, as a share of its level
+KICK_MOVE_LIMIT = 0.02  # the offset's move between the halves of the settled cycles, mV: a fifth of the aim
 
 
 # MEASUREMENTS
@@ -187,9 +188,19 @@ def kick_figures(offset_mv, w2_mv, first, settled):
         raise MeasurementError(f"w2 moved {np.ptp(w2_mv[tail]):.3f} mV over the settled cycles: it was not settled")
     if np.ptp(w2_mv[first:]) < 0.2 * w2_settled:
         raise MeasurementError("w2 barely moved after the release, so the slope can't be read")
+    half = settled // 2
+    move = float(np.mean(offset_mv[-half:]) - np.mean(offset_mv[-2 * half:-half]))
+    print(f"# kick run, settled cycles: the offset moved {move:+.4f} mV between their halves, "
+          f"w2 {np.ptp(w2_mv[tail]):.4f} mV", file=sys.stderr)
+    if abs(move) > KICK_MOVE_LIMIT:
+        raise MeasurementError(f"vctrl's offset moved {move:+.3f} mV between the halves of the settled cycles: "
+                               "it was not settled")
     slope = np.polyfit(w2_mv[first:], offset_mv[first:], 1)[0]
+    offset = float(np.mean(offset_mv[tail]))
     return {
-        "kick_offset_mv": float(np.mean(offset_mv[tail])),
+        "kick_offset_mv": offset,
+        "kick_size_mv": abs(offset),
+        "kick_offset_move_mv": move,
         "kick_w2_mv": float(slope * w2_settled),
         "w2_mv": w2_settled,
     }
@@ -381,7 +392,10 @@ if __name__ == "__main__":
     seed = os.environ.get("SIGNOFF_SEED") or os.environ.get("AITRA_SEED") or ""
     folder = f"{corner.name}_{seed}" if seed else corner.name
     build = Path(__file__).resolve().parent.parent / "build" / "window"
-    if sys.argv[1:] == ["kick"]:
+    mode = sys.argv[1:]
+    if mode not in ([], ["kick"], ["nominal"]):
+        sys.exit(f"usage: window.py [kick|nominal], not {' '.join(mode)}")
+    if mode == ["kick"]:
         session = Session(workdir=build / f"kick_{corner.name}", corner=corner,
                           cells=["chargepump", "wincomp", "sampfilt"])
         figures = kick(session, window_current(session))
@@ -389,6 +403,7 @@ if __name__ == "__main__":
         session = Session(workdir=build / folder, corner=corner, cells=["chargepump", "wincomp"])
         if "SIGNOFF_DIR" not in os.environ and seed:
             mismatch_sample(session, seed, os.environ.get("AITRA_MISMATCH_FACTORS", ""))
-        figures = measure(session, sample=bool(seed))
+        # nominal: the trip search alone, as the slow, cold crossing's row reads it
+        figures = measure(session, sample=bool(seed) or mode == ["nominal"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

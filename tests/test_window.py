@@ -287,6 +287,20 @@ def test_kick_figures_split_the_offset():
     figures = kick_figures(np.full(w2.size, 0.05), w2, 20, 10)
     assert figures["kick_w2_mv"] == pytest.approx(0.0, abs=1e-9)
     assert figures["kick_offset_mv"] == pytest.approx(0.05)
+    # the row reads the offset's size, whichever its sign
+    figures = kick_figures(np.full(w2.size, -0.34), w2, 20, 10)
+    assert figures["kick_size_mv"] == pytest.approx(0.34)
+    assert figures["kick_offset_move_mv"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_kick_figures_refuse_an_offset_still_moving():
+    w2 = settling_w2()
+    # 0.01 mV a cycle moves the halves of the last ten cycles 0.05 mV apart
+    offset = 0.01 * np.arange(w2.size)
+    with pytest.raises(MeasurementError, match="not settled"):
+        kick_figures(offset, w2, 20, 10)
+    figures = kick_figures(0.002 * np.arange(w2.size), w2, 20, 10)
+    assert figures["kick_offset_move_mv"] == pytest.approx(0.01)
 
 
 def test_kick_figures_refuse_an_unsettled_or_short_run():
