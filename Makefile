@@ -67,7 +67,7 @@ jitter:
 
 # CROSSINGS OUTSIDE THE SIGN-OFF CORNERS
 crossings:
-	$(PYTHON) benches/crossings.py
+	AITRA_JOBS=1 $(PYTHON) benches/crossings.py --jobs 4 --table build/crossings/table.md
 
 # LOGIC
 LOGIC_SOURCES = -f rtl/aitra_logic.f rtl/aitra_logic_cosim.sv

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -192,16 +193,17 @@ def main():
     parser.add_argument("--crossing", nargs="*", help="crossing names to run")
     parser.add_argument("--table", type=Path, help="also write the markdown table here")
     parser.add_argument("--commit", help="commit of the circuits, for a run in an exported tree")
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="crossings run side by side, each in its own folder and one ngspice run at a time")
     args = parser.parse_args()
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                            text=True).stdout.strip() or "unknown"
     when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     folder = ROOT / "build" / "crossings"
-    results = []
-    for corner in CROSSINGS:
-        if args.crossing and corner.name not in args.crossing:
-            continue
-        results.append((corner.name, run_crossing(corner, folder, args.only)))
+    chosen = [corner for corner in CROSSINGS if not args.crossing or corner.name in args.crossing]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        runs = [pool.submit(run_crossing, corner, folder, args.only) for corner in chosen]
+        results = [(corner.name, run.result()) for corner, run in zip(chosen, runs)]
     text = table(results, commit, when)
     print(text)
     if args.table:
