@@ -468,9 +468,10 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        and a StrongARM latch reset while the chains auto-zero and regenerating from the falling
        reference edge into a NOR hold latch. The trip deck holds its time step to 20 ps over the
        decisions, since longer steps flipped the latch's sign (see the design failures).
-     - The window bench's trip search by hand on aa7d85d: trip error 0.55 mV at ss, 1.71 V, -40 °C,
-       0.28 mV at tt. The project row for that crossing and the crossings run on the drawn ring are
-       not built yet (pending ``window_cold`` and ``crossings_drawn``).
+     - The project's row ``window_cold``, the window bench's trip search alone at ss with
+       ``at = {temp = -40}``: 0.564 mV against 1.5 mV (signoff sim on 9c65f59). ``make crossings``
+       on 6dce600 (circuits of aa7d85d, drawn ring extracted) passed all 60 checks at the four
+       crossings, the ss_cold trip at 0.548 mV (Crossings, Results).
    * - T2
      - The spur is read only at the preset band, near the centre of the window.
      - moderate
@@ -480,5 +481,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
    * - T5
      - window_kick is a measured figure under a key meant for parts not built.
      - minor
-     - Not built yet: a project row with the 0.1 mV aim.
-     - Pending ``window_kick``, with the figure of the comparators of aa7d85d.
+     - The project's row ``window_kick`` with the 0.1 mV aim, read by the window bench's kick run at
+       every corner, which fails while the line's offset still moves.
+     - The row reads 0.340 mV at tt (signoff sim on 9c65f59) and stays pending as
+       ``aitra:spec:window_kick`` with its attempts.
