@@ -5,7 +5,7 @@ export AITRA_CORNER := $(CORNER)
 
 BENCH = $(PYTHON) benches/aitra_bench.py
 
-.PHONY: all layout layout-image extract loop blocks modes ring regulator divider detector edges window outbuf window-cold window-kick behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
+.PHONY: all layout layout-image extract loop loop-edge blocks modes ring regulator divider detector edges window outbuf window-cold window-kick behavioural model model-fit model-runs model-pump jitter crossings lint reset logic test signoff ci plots clean
 
 all: test
 
@@ -35,6 +35,11 @@ blocks:
 
 modes:
 	$(BENCH) modes
+
+# The whole transistor loop one band off the preset, its static phase near the hi trip, for the spur
+# there against the trip decks' (outside CI; the README records its run)
+loop-edge:
+	$(BENCH) loop-edge
 
 # SINGLE BLOCKS
 ring regulator divider detector edges window outbuf:

@@ -240,6 +240,41 @@ def loop(session, figures):
     figures.update(gain_fit(band, before, after, params_path, temp))
 
 
+# One band step moves the static phase by about 1 ns at tt: a code up (a slower band) takes it from
+# +0.15 ns towards the hi trip, a code down towards the lo trip, where the trip decks read their spur.
+EDGE_STEPS = {"hi": 1, "lo": -1}
+EDGE_FIGURES = ("phase_error_ns", "spur_dbc", "vctrl_ripple_mv", "vmid_move_mv", "w2_move_pct", "phase_drift_ps",
+                "count_errors", "locked", "clk_out_mhz", "power_mw")
+
+
+def loop_edge(session, figures):
+    """The whole transistor loop with its band one step off the preset on each side, so that its static
+    phase sits towards a trip: its spur, against the trip decks' figures near that static phase."""
+    temp = session.corner.temp
+    vmid = vmid_at(session, (temp,))[temp]
+    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    preset, _ = nearest_band(ring["table"], temp, TARGET_HZ)
+    codes = list(ring["table"]["codes"])
+    hold = window_hold_start(session, vmid)
+    figures["preset_band"] = preset
+
+    def one(side):
+        band = preset + EDGE_STEPS[side]
+        if band not in codes:
+            raise MeasurementError(f"band {band}, one step off the preset {preset}, is not in the ring table")
+        ring_hz = float(ring["table"]["freq_hz"][temp]["mid"][codes.index(band)])
+        edge = Session(workdir=session.workdir / f"edge_{side}", corner=session.corner)
+        whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold)
+        with session.lock:
+            session.cpu_seconds.update({f"edge_{side}_{name}": value for name, value in edge.cpu_seconds.items()})
+        return {f"edge_{side}_band": band, f"edge_{side}_band_mhz": ring_hz / 1e6,
+                **{f"edge_{side}_{key}": whole[key] for key in EDGE_FIGURES}}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for result in pool.map(one, EDGE_STEPS):
+            figures.update(result)
+
+
 def fit_and_trips(session, table, band, vmid, kv, hold, hit_ns):
     """The model's parameters from this corner's block runs, then the trip ramps on the settling form."""
     params_path, fitted = corner_fit(session, table, vmid)
@@ -386,15 +421,16 @@ def modes(session, figures):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "loop", "modes"])
+    parser.add_argument("bench", choices=["blocks", "loop", "loop-edge", "modes"])
     parser.add_argument("--workdir", type=Path, help="run folder, by default build/BENCH/CORNER")
     args = parser.parse_args()
     session = Session(workdir=args.workdir or ROOT / "build" / args.bench / corner_from_env().name)
     figures = {}
     start = time.time()
-    {"blocks": blocks, "loop": loop, "modes": modes}[args.bench](session, figures)
-    figures[f"{args.bench}_minutes"] = (time.time() - start) / 60
-    figures[f"{args.bench}_cpu_minutes"] = session.cpu_minutes()
+    {"blocks": blocks, "loop": loop, "loop-edge": loop_edge, "modes": modes}[args.bench](session, figures)
+    label = args.bench.replace("-", "_")
+    figures[f"{label}_minutes"] = (time.time() - start) / 60
+    figures[f"{label}_cpu_minutes"] = session.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")
 

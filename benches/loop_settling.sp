@@ -23,6 +23,8 @@
 .param watch_at=1.6u
 .param watch_side=0
 .param held_stop=6.5
+.param back_step=0
+.param spur_stop=0
 .param servo_start=10
 .param hold_level=83m
 .param share_cap=0.663p
@@ -44,6 +46,7 @@
 .csparam tstep={tstep}
 .csparam check_at={check_at}
 .csparam held_stop={held_stop}
+.csparam spur_stop={spur_stop}
 .csparam vdd_level={vdd}
 
 * SUPPLY
@@ -58,8 +61,6 @@ Rsource source ref_in 50
 
 * PRESET CODES
 Vpd pd 0 0
-Vbypass bypass 0 0
-Vgate gate_en 0 0
 Vpreset preset 0 PWL(0 {vdd} {preset_release} {vdd} {preset_release + 100p} 0)
 Vrun run 0 PWL(0 0 {run_at} 0 {run_at + 100p} 1)
 * The divider's hold, released as the behavioural divider starts
@@ -70,8 +71,14 @@ Vhold hold 0 PWL(0 {vdd} {run_at} {vdd} {run_at + 100p} 0)
 * vctrl = vmid is the ring's balance, and from approach_at follows the filter's approach to the
 * start error (memory a cycle) to offset_start, so the ring keeps pace with vctrl and the loop stays
 * at the start error. From ramp_at it moves at its slope (per second) for the ramp's length.
+* Once the watched flag has held (fired), the ramp stops where it stands (frozen) and the offset
+* steps back by back_step, so that the loop settles again a little inside the trip.
+.func ramp_now(x) {ramp_slope*(ramp_from(x-ramp_at)-ramp_from(x-ramp_at-ramp_length))}
 Boffset offset 0 V=offset_zero+(offset_start-offset_zero)*(1-exp(-ramp_from(time-approach_at)*fref*ln(1/memory)))
-+ +ramp_slope*(ramp_from(time-ramp_at)-ramp_from(time-ramp_at-ramp_length))
++ +(1-v(fired))*ramp_now(time)+v(fired)*(v(frozen)+back_step)
+Bfrozen 0 frozen I=(1-v(fired))*1m*(ramp_now(time)-v(frozen))
+Cfrozen frozen 0 1p
+Rfrozen frozen 0 1T
 
 * WINDOW HOLD
 * From empty, w2 takes about 1.4 us to charge on its hold. A servo as in the detector transfer deck
@@ -95,6 +102,14 @@ Bwatch 0 watch I={fref*1p}*u(time-{watch_at})*u({max(watch_side,0)}*v(hi)+{max(-
 + -1m*v(watch)*(1-u(time-{watch_at})*u({max(watch_side,0)}*v(hi)+{max(-watch_side,0)}*v(lo)-{vdd/2}))
 Cwatch watch 0 1p
 Rwatch watch 0 1T
+* fired latches within about 3 ns once watch passes held_stop, and after counts the reference
+* periods since, for the stop of a deck that settles again inside the trip.
+Bfired 0 fired I=1m*u(v(watch)-{held_stop})*(1-v(fired))
+Cfired fired 0 1p
+Rfired fired 0 1T
+Bafter 0 after I={fref*1p}*v(fired)
+Cafter after 0 1p
+Rafter after 0 1T
 
 * TRANSISTOR BLOCKS
 Xrefbuf vdd vss pd ref_in ref ref_on refbuf
@@ -103,9 +118,8 @@ Xchargepump vdd vss pd preset ref vreg up dn vp iwin chargepump
 Xsampfilt vdd vss pd preset ref vmid vp vctrl sampfilt
 Xregulator vdd vss pd vctrl vreg pass_gate regulator
 Xwincomp vdd vss pd ref vctrl vmid iwin hi lo wincomp
-Xoutbuf vdd vss vreg ring_idle ref_on gate_en bypass pd clk_out outbuf
-Vring_idle ring_idle 0 0
-Cload clk_out 0 20f
+* The output buffer is left out: with the ring behavioural its input would sit idle, and with it the
+* ss hi trip read 0.002 ns later and its spur 0.002 dB lower for 45% more CPU time.
 Chi hi 0 5f
 Clo lo 0 5f
 
@@ -135,12 +149,16 @@ Cw_ref_on ref_on vss 15f
 * its CPU time.
 .options method=trap trtol=1 klu
 .save v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held)
-+ v(xwincomp.na) v(xwincomp.np) v(xchargepump.source) v(watch)
++ v(xwincomp.na) v(xwincomp.np) v(xchargepump.source) v(watch) v(fired) v(after)
 .control
 pre_osdi ring_core.osdi
 set num_threads=1
 set numdgt=12
-stop when v(watch) > $&held_stop
+if spur_stop > 0
+  stop when v(after) > $&spur_stop
+else
+  stop when v(watch) > $&held_stop
+end
 tran $&tstep $&stop 0 $&tstep uic
 
 * START CHECK
@@ -163,6 +181,6 @@ end
 let run_end = time[length(time) - 1]
 print run_end
 
-wrdata loop_settling.txt v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held) v(xwincomp.na) v(xwincomp.np)
+wrdata loop_settling.txt v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held) v(xwincomp.na) v(xwincomp.np) v(fired)
 .endc
 .end

@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra.loop import errors_between, held_flag_error, period_means, settled_moves, unsettled  # noqa: E402
+from aitra.loop import (errors_between, held_flag_error, period_means, settled_moves, spur_dbc,  # noqa: E402
+                        unsettled)
 from aitra.sim import ROOT, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings, window_mean  # noqa: E402
 import loop  # noqa: E402
@@ -22,7 +23,7 @@ from detector import COMPARE_PHASE, SAMPLE_AFTER_EDGE  # noqa: E402
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "aitra.limits.toml"
 SETTLING_PROBES = ["ref", "div", "vctrl", "vreg", "vmid", "vp", "hi", "lo", "excess", "supply", "w2", "held", "na",
-                   "np"]
+                   "np", "fired"]
 
 # At tt, 200 ps steps moved the held trips by 0.002 and 0.006 ns from these.
 TRIP_TSTEP = 400e-12
@@ -33,7 +34,7 @@ TRIP_TSTEP = 400e-12
 # 0.017 to 0.031 ns at 0.005 ns a cycle at tt, ss and ff.
 TRIP_SPAN = 0.3e-9          # each side of the predicted trip
 TRIP_SLOPE = 0.005e-9       # of equilibrium error a reference cycle
-STRETCH_CYCLES = 5          # the settled stretch before the ramp
+STRETCH_CYCLES = 10         # the settled stretch before the ramp, long enough for a spur reading
 HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
 FAR = 1.0                   # a stimulus time past every run's end
 HELD_STOP = 2.5             # cycles past the held reading at which the deck stops
@@ -42,6 +43,15 @@ FILTER_MEMORY = 0.54        # the detector bench's figure at tt, ss and ff
 # and a servo started before it holds w2 far off and rings back over ten cycles.
 SERVO_CYCLE = 20
 STRETCH_CYCLE = 30
+
+# SPUR AT THE TRIP
+# Once its flag has held, a trip deck stops its ramp and steps the ring's offset back so that the
+# loop settles BACK_STEP inside the held reading, about 0.08 ns inside the trip itself, and reads
+# the reference spur there over a settled stretch, as the whole loop reads it at its preset band.
+BACK_STEP = 0.12e-9         # of equilibrium error, inward
+SPUR_SETTLE_CYCLES = 20     # after the step back
+SPUR_CYCLES = 10            # the stretch that the spur is read on
+SPUR_NEAR = 0.2e-9          # the stretch's static phase must lie within this of the trip, inside it
 
 
 # BEHAVIOURAL RING
@@ -98,7 +108,7 @@ def settling_params(fit, ratio, start_error=None, hold=None):
         "check_at": loop.reference_edge(loop.START_CYCLES), "step_at": FAR, "step_size": loop.STEP_SIZE,
         "offset_zero": 0.0, "offset_start": 0.0, "approach_at": FAR, "memory": FILTER_MEMORY,
         "ramp_at": FAR, "ramp_slope": 0.0, "ramp_length": 1e-9,
-        "watch_at": FAR, "watch_side": 0, "held_stop": HOLD_CYCLES + HELD_STOP,
+        "watch_at": FAR, "watch_side": 0, "held_stop": HOLD_CYCLES + HELD_STOP, "back_step": 0.0, "spur_stop": 0.0,
         "servo_start": SERVO_CYCLE, "tstep": TRIP_TSTEP,
     })
     if hold is not None:
@@ -162,7 +172,9 @@ def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, span=TRIP_SPAN)
         # half a cycle before the filter's first update, about 15 ns after the first compared edge
         "approach_at": loop.reference_edge(loop.START_CYCLES + 1) + 0.25 * loop.PERIOD,
         "ramp_at": ramp_at, "ramp_length": length, "ramp_slope": (offset_end - offset_start) / length,
-        "stop": ramp_at + length + (HOLD_CYCLES + HELD_STOP + 1) * loop.PERIOD,
+        "back_step": aim_offset(predicted - sign * BACK_STEP, gain, fit, ratio) - aim_offset(predicted, gain, fit, ratio),
+        "spur_stop": SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1.5,
+        "stop": ramp_at + length + (HOLD_CYCLES + HELD_STOP + SPUR_SETTLE_CYCLES + SPUR_CYCLES + 2) * loop.PERIOD,
     }
 
 
@@ -234,6 +246,64 @@ def stretch_reading(t, wave, ref_edges, div_edges, schedule):
     return moves
 
 
+def spur_stretch(t, fired, ref_edges, level=0.5):
+    """The reference edges that bound the spur's stretch: SPUR_SETTLE_CYCLES after the deck fired
+    its step back, SPUR_CYCLES long."""
+    t, fired = np.asarray(t, dtype=float), np.asarray(fired, dtype=float)
+    if t.shape != fired.shape or not np.all(np.isfinite(fired)):
+        raise MeasurementError("the step-back record is ragged or not finite")
+    above = np.flatnonzero(fired > level)
+    if above.size == 0:
+        raise MeasurementError("the deck never stepped back from its trip")
+    edges = np.asarray(ref_edges, dtype=float)
+    edges = edges[edges > t[above[0]]]
+    if edges.size < SPUR_SETTLE_CYCLES + SPUR_CYCLES + 1 or edges[SPUR_SETTLE_CYCLES + SPUR_CYCLES] > t[-1]:
+        raise MeasurementError(f"the record stops {edges.size} reference edges after the step back, before "
+                               f"{SPUR_SETTLE_CYCLES} settling and {SPUR_CYCLES} measured cycles")
+    return float(edges[SPUR_SETTLE_CYCLES]), float(edges[SPUR_SETTLE_CYCLES + SPUR_CYCLES])
+
+
+def ring_clock(t, excess, ratio, div_first, start, stop, points_per_cycle=256):
+    """The ring's clock over a window, a sine on its phase: ratio times the divided clock's, which is
+    f_ref (t - div_first) plus the excess phase in cycles."""
+    count = int(np.ceil((stop - start) * ratio * loop.REFERENCE_HZ * points_per_cycle))
+    grid = np.linspace(start, stop, count + 1)
+    phase = ratio * (loop.REFERENCE_HZ * (grid - div_first) + np.interp(grid, t, excess))
+    return grid, np.sin(2 * np.pi * phase)
+
+
+def spur_reading(t, wave, ref_edges, div_edges, schedule, trip_error, ratio, div_first, level):
+    """The reference spur on the settled stretch after the step back, its moves, and where it sits.
+
+    The stretch must be settled, both flags must read low through it (the loop sits inside the
+    window), and its static phase must lie inside the trip by no more than SPUR_NEAR.
+    """
+    side, sign = schedule["side"], schedule["sign"]
+    start, stop = spur_stretch(t, wave["fired"], ref_edges)
+    moves = settled_moves(t, wave["vmid"], wave["w2"], wave["vreg"], ref_edges, div_edges, start, stop)
+    faults = unsettled(moves)
+    if faults:
+        raise MeasurementError(f"the {side} trip deck is not settled inside its trip: " + "; ".join(faults))
+    edges = np.asarray(ref_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    for flag in ("hi", "lo"):
+        if np.any(np.interp(edges, t, wave[flag]) > level):
+            raise MeasurementError(f"{flag} reads high on the {side} trip deck's stretch inside the trip")
+    _, errors = errors_between(ref_edges, div_edges, start, stop)
+    error = float(np.mean(errors))
+    inside = sign * (trip_error - error)
+    if not 0 < inside <= SPUR_NEAR:
+        raise MeasurementError(f"the {side} spur stretch sits at {error * 1e9:+.3f} ns, {inside * 1e9:+.3f} ns "
+                               f"inside the trip at {trip_error * 1e9:+.3f} ns, not within {SPUR_NEAR * 1e9:g} ns")
+    grid, clock = ring_clock(t, wave["excess"], ratio, div_first, start, stop)
+    moves.update({
+        "dbc": spur_dbc(grid, clock, ratio * loop.REFERENCE_HZ, loop.REFERENCE_HZ, start, stop),
+        "error_ns": error * 1e9,
+        "inside_ns": inside * 1e9,
+    })
+    return moves
+
+
 def compare_levels(t, wave, ref_edges, div_edges, start, stop):
     """Each cycle's error against what the comparators weigh in the next: vctrl - vmid where the
     chains hold vctrl, and vctrl - vmid over their compare phase, with vreg, w2 and vmid over the
@@ -285,7 +355,7 @@ def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TR
     name = f"loop_trips_{side}" + ("" if tstep == TRIP_TSTEP else f"_{tstep * 1e12:.0f}ps")
     params = settling_params(fit, ratio, schedule["start_error"], hold)
     params.update({key: schedule[key] for key in ("offset_zero", "offset_start", "approach_at", "ramp_at",
-                                                   "ramp_slope", "ramp_length", "stop")})
+                                                   "ramp_slope", "ramp_length", "back_step", "spur_stop", "stop")})
     params.update({"memory": memory, "servo_start": SERVO_CYCLE, "watch_at": schedule["ramp_at"],
                    "watch_side": 1 if side == "hi" else -1, "tstep": tstep})
     figures, t, wave, ref_edges, div_edges = settling_deck(session, name, params)
@@ -298,6 +368,12 @@ def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TR
     faults = unsettled(moves)
     if faults:
         raise MeasurementError(f"the {side} trip deck is not settled before its ramp: " + "; ".join(faults))
+    # the spur where the loop sits before the ramp, which the whole loop one band off the preset is
+    # compared with
+    start, stop = schedule["stretch"]
+    grid, clock = ring_clock(t, wave["excess"], ratio, params["div_first"], start, stop)
+    figures[f"trips_{side}_stretch_spur_dbc"] = spur_dbc(grid, clock, ratio * loop.REFERENCE_HZ, loop.REFERENCE_HZ,
+                                                         start, stop)
 
     level = session.corner.vdd / 2
     held = held_trip(ref_edges, div_edges, t, wave[side], schedule, level)
@@ -313,6 +389,11 @@ def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TR
     figures[f"trips_{side}_vreg_v"] = at_trip["vreg"]
     figures[f"trips_{side}_w2_mv"] = at_trip["w2"] * 1e3
     figures[f"trips_{side}_vmid_v"] = at_trip["vmid"]
+
+    spur = spur_reading(t, wave, ref_edges, div_edges, schedule, held[1], ratio, params["div_first"], level)
+    print(f"# {side} trip deck, settled stretch inside the trip (one-period means): " +
+          ", ".join(f"{key} {value:.4g}" for key, value in spur.items()), file=sys.stderr)
+    figures.update({f"trips_{side}_spur_{key}": value for key, value in spur.items()})
     return held[1], figures
 
 
@@ -343,6 +424,7 @@ def run_trips(session, fit, hold, kpd_window, gain, hit_ns, half_window, ratio=1
         figures.update(side_figures)
         figures.update(trip_figures(side, error, hit_ns, epsilon_mv, kpd_window))
         figures[f"trips_{side}_predicted_ns"] = schedule["predicted"] * 1e9
+    figures["spur_at_trips_dbc"] = max(figures["trips_hi_spur_dbc"], figures["trips_lo_spur_dbc"])
     figures["window_centre_ns"] = 0.5 * (errors["hi"] + errors["lo"]) * 1e9
     figures["window_half_read_ns"] = 0.5 * (errors["hi"] - errors["lo"]) * 1e9
     figures["trips_cpu_s"] = figures["trips_hi_cpu_s"] + figures["trips_lo_cpu_s"]

@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from loop_trips import (HOLD_CYCLES, TRIP_SLOPE, aim_offset, held_trip, settling_params, trip_figures,  # noqa: E402
+from loop_trips import (BACK_STEP, HOLD_CYCLES, SPUR_CYCLES, SPUR_SETTLE_CYCLES, TRIP_SLOPE, aim_offset,  # noqa: E402
+                        held_trip, ring_clock, settling_params, spur_reading, spur_stretch, trip_figures,
                         trip_schedule, window_trip_limit_mv)
+from aitra.loop import spur_dbc  # noqa: E402
 
 GAIN = 16e6    # 1/s
 FIT = {"f_mid": 800e6}
@@ -184,6 +186,85 @@ def test_every_parameter_that_the_decks_set_is_in_the_settling_deck():
     params = settling_params(fit, 16, 1e-9, {"hold_level": 0.08, "share_cap": 0.7e-12})
     plan = trip_schedule(1.3e-9, GAIN, {"f_mid": 800e6}, 16)
     wanted = set(params) | {"offset_zero", "offset_start", "approach_at", "ramp_at", "ramp_slope", "ramp_length",
-                            "stop", "memory", "servo_start", "watch_at", "watch_side", "tstep"}
+                            "stop", "memory", "servo_start", "watch_at", "watch_side", "tstep", "back_step",
+                            "spur_stop"}
     assert wanted - declared == set()
     assert {key for key in wanted if key in plan} >= {"offset_zero", "offset_start", "approach_at", "ramp_at"}
+
+
+# SPUR INSIDE THE TRIP
+
+@pytest.mark.parametrize("predicted", [1.3e-9, -1.3e-9])
+def test_step_back_moves_the_equilibrium_inward(predicted):
+    plan = trip_schedule(predicted, GAIN, FIT, 16)
+    # a late edge needs a slower ring, so moving inward on the hi side raises the offset
+    assert plan["back_step"] == pytest.approx(aim_offset(predicted - plan["sign"] * BACK_STEP, GAIN, FIT, 16)
+                                              - aim_offset(predicted, GAIN, FIT, 16))
+    assert math.copysign(1.0, plan["back_step"]) == plan["sign"]
+    assert plan["spur_stop"] > SPUR_SETTLE_CYCLES + SPUR_CYCLES
+    held_end = plan["ramp_at"] + plan["ramp_length"] + (HOLD_CYCLES + 3) * loop.PERIOD
+    assert plan["stop"] >= held_end + (SPUR_SETTLE_CYCLES + SPUR_CYCLES) * loop.PERIOD
+
+
+def test_ring_clock_spur_of_a_known_phase_modulation():
+    # excess phase of the divided clock a sine of 1e-4 cycles at f_ref: the ring's phase swings
+    # 16 times that, beta = 2 pi 16e-4 rad, and each first sideband is beta / 2 of the carrier
+    t = np.linspace(0, 400e-9, 4001)
+    excess = 1e-4 * np.sin(2 * np.pi * loop.REFERENCE_HZ * t)
+    grid, clock = ring_clock(t, excess, 16, 0.0, 100e-9, 300e-9)
+    beta = 2 * np.pi * 16e-4
+    expected = 20 * np.log10(beta / 2)
+    assert spur_dbc(grid, clock, 16 * loop.REFERENCE_HZ, loop.REFERENCE_HZ, 100e-9, 300e-9) == pytest.approx(
+        expected, abs=0.1)
+
+
+def spur_record(plan, error_at, fire_at, cycles=40, hi_from=None):
+    """A settled loop after its step back: edges at a fixed error, flat nodes, fired from fire_at."""
+    period = loop.PERIOD
+    ref = fire_at - 0.5 * period + np.arange(cycles) * period
+    div = ref + error_at
+    t = np.arange(fire_at - period, ref[-1] + 0.5 * period, 0.25e-9)
+    flat = np.full_like(t, 1.2)
+    wave = {"fired": (t > fire_at).astype(float), "vmid": flat, "w2": 0.08 + 0 * t, "vreg": flat,
+            "hi": 0 * t, "lo": 0 * t, "excess": 1e-4 * np.sin(2 * np.pi * loop.REFERENCE_HZ * t)}
+    if hi_from is not None:
+        wave["hi"] = np.where(t > hi_from, 1.8, 0.0)
+    return t, wave, ref, div
+
+
+def test_spur_stretch_begins_after_its_settling_cycles():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    t, wave, ref, _ = spur_record(plan, 1.2e-9, 3e-6)
+    start, stop = spur_stretch(t, wave["fired"], ref)
+    assert start == pytest.approx(ref[SPUR_SETTLE_CYCLES + 1])
+    assert stop - start == pytest.approx(SPUR_CYCLES * loop.PERIOD)
+    t, wave, ref, _ = spur_record(plan, 1.2e-9, 3e-6, cycles=SPUR_SETTLE_CYCLES + 5)
+    with pytest.raises(MeasurementError, match="record stops"):
+        spur_stretch(t, wave["fired"], ref)
+    with pytest.raises(MeasurementError, match="never stepped back"):
+        spur_stretch(t, 0 * t, ref)
+
+
+def test_spur_reading_holds_the_stretch_near_the_trip_and_inside_the_window():
+    plan = trip_schedule(1.3e-9, GAIN, FIT, 16)
+    t, wave, ref, div = spur_record(plan, 1.2e-9, 3e-6)
+    reading = spur_reading(t, wave, ref, div, plan, 1.3e-9, 16, 0.0, 0.9)
+    assert reading["inside_ns"] == pytest.approx(0.1)
+    assert reading["dbc"] == pytest.approx(20 * np.log10(np.pi * 16e-4), abs=0.1)
+    # outside the trip, or too far inside it
+    with pytest.raises(MeasurementError, match="not within"):
+        spur_reading(t, wave, ref, div, plan, 1.15e-9, 16, 0.0, 0.9)
+    with pytest.raises(MeasurementError, match="not within"):
+        spur_reading(t, wave, ref, div, plan, 1.45e-9, 16, 0.0, 0.9)
+    # a flag high on the stretch
+    t, wave, ref, div = spur_record(plan, 1.2e-9, 3e-6, hi_from=3e-6 + 25 * loop.PERIOD)
+    with pytest.raises(MeasurementError, match="reads high"):
+        spur_reading(t, wave, ref, div, plan, 1.3e-9, 16, 0.0, 0.9)
+
+
+def test_spur_reading_refuses_a_moving_stretch():
+    plan = trip_schedule(-1.3e-9, GAIN, FIT, 16)
+    t, wave, ref, div = spur_record(plan, -1.2e-9, 3e-6)
+    div = div + 5e-12 * np.arange(div.size)
+    with pytest.raises(MeasurementError, match="not settled"):
+        spur_reading(t, wave, ref, div, plan, -1.3e-9, 16, 0.0, 0.9)
