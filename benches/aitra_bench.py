@@ -243,6 +243,9 @@ def loop(session, figures):
 # One band step moves the static phase by about 1 ns at tt: a code up (a slower band) takes it from
 # +0.15 ns towards the hi trip, a code down towards the lo trip, where the trip decks read their spur.
 EDGE_STEPS = {"hi": 1, "lo": -1}
+# Each side starts 1 ns towards its own static phase: from +1 ns the lo side still drifted 25 ps over
+# its window after the 24 settling cycles.
+EDGE_START_ERRORS = {"hi": 1e-9, "lo": -1e-9}
 EDGE_FIGURES = ("phase_error_ns", "spur_dbc", "vctrl_ripple_mv", "vmid_move_mv", "w2_move_pct", "phase_drift_ps",
                 "count_errors", "locked", "clk_out_mhz", "power_mw")
 
@@ -264,7 +267,7 @@ def loop_edge(session, figures):
             raise MeasurementError(f"band {band}, one step off the preset {preset}, is not in the ring table")
         ring_hz = float(ring["table"]["freq_hz"][temp]["mid"][codes.index(band)])
         edge = Session(workdir=session.workdir / f"edge_{side}", corner=session.corner)
-        whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold)
+        whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
         with session.lock:
             session.cpu_seconds.update({f"edge_{side}_{name}": value for name, value in edge.cpu_seconds.items()})
         return {f"edge_{side}_band": band, f"edge_{side}_band_mhz": ring_hz / 1e6,

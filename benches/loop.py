@@ -90,9 +90,9 @@ WHOLE_WINDOW_CYCLES = 10
 W2_SAMPLE = 10.9e-9         # after the source edge, just before the servo's reset
 
 
-def whole_schedule(latency):
+def whole_schedule(latency, start_error=START_ERROR):
     """Times of the whole deck: start, w2 release, measuring window and step."""
-    hold_release, preset_release = start_times(latency, START_ERROR)
+    hold_release, preset_release = start_times(latency, start_error)
     first = START_CYCLES + 1
     window_cycle = first + WHOLE_SETTLE_CYCLES
     step_cycle = window_cycle + WHOLE_WINDOW_CYCLES
@@ -108,14 +108,15 @@ def whole_schedule(latency):
     }
 
 
-def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO):
+def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO, start_error=START_ERROR):
     """The whole transistor loop from presets: a 1 ns start settles, ten windowed cycles, a 1 ns step.
 
-    hold gives the w2 servo's starting level and share capacitance.
+    hold gives the w2 servo's starting level and share capacitance; start_error aims the first
+    divided edge (the lock rows take 1 ns or more).
     """
     vdd = session.corner.vdd
     latency = divider_latency(session, ring_hz, vmid, ratio)
-    plan = whole_schedule(latency)
+    plan = whole_schedule(latency, start_error)
     params = {
         "band": band, "ratio": ratio, "fref": REFERENCE_HZ, "ref_start": REF_START,
         "hold_release": plan["hold_release"], "preset_release": plan["preset_release"],

@@ -58,6 +58,15 @@ Vss vss 0 0
 .func ref_phase(t) {fref * (t - ref_start - step_size * u(t - step_at))}
 Bsource source 0 V = time < ref_start ? 0 : 0.5 * vdd * (1 + tanh(35 * sin(2 * pi * ref_phase(time))))
 Rsource source ref_in 50
+* The source's edges set no breakpoints, and a 400 ps time step that strode across one moved the
+* buffered reference edge by up to 20 ps in a single cycle at tt, which read as phase drift. The
+* corners of this source hold the step to 50 ps over 0.3 ns either side of each source edge.
+VREFGRID refgrid 0 PWL(
++ 0.00n 0 0.05n 0 0.10n 0 0.15n 0 0.20n 0 0.25n 0 0.30n 0 0.35n 0 0.40n 0
++ 0.45n 0 0.50n 0 0.55n 0 0.60n 0 10.00n 0 10.05n 0 10.10n 0 10.15n 0 10.20n 0
++ 10.25n 0 10.30n 0 10.35n 0 10.40n 0 10.45n 0 10.50n 0 10.55n 0 10.60n 0
++ 20n 0) td={ref_start - 3e-10} r=0
+RREFGRID refgrid 0 1k
 
 * PRESET CODES
 Vpd pd 0 0

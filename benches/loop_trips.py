@@ -34,7 +34,7 @@ TRIP_TSTEP = 400e-12
 # 0.017 to 0.031 ns at 0.005 ns a cycle at tt, ss and ff.
 TRIP_SPAN = 0.3e-9          # each side of the predicted trip
 TRIP_SLOPE = 0.005e-9       # of equilibrium error a reference cycle
-STRETCH_CYCLES = 10         # the settled stretch before the ramp, long enough for a spur reading
+STRETCH_CYCLES = 5          # the settled stretch before the ramp
 HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
 FAR = 1.0                   # a stimulus time past every run's end
 HELD_STOP = 2.5             # cycles past the held reading at which the deck stops
@@ -368,12 +368,6 @@ def run_side(session, fit, hold, schedule, ratio, memory=FILTER_MEMORY, tstep=TR
     faults = unsettled(moves)
     if faults:
         raise MeasurementError(f"the {side} trip deck is not settled before its ramp: " + "; ".join(faults))
-    # the spur where the loop sits before the ramp, which the whole loop one band off the preset is
-    # compared with
-    start, stop = schedule["stretch"]
-    grid, clock = ring_clock(t, wave["excess"], ratio, params["div_first"], start, stop)
-    figures[f"trips_{side}_stretch_spur_dbc"] = spur_dbc(grid, clock, ratio * loop.REFERENCE_HZ, loop.REFERENCE_HZ,
-                                                         start, stop)
 
     level = session.corner.vdd / 2
     held = held_trip(ref_edges, div_edges, t, wave[side], schedule, level)

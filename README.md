@@ -185,10 +185,13 @@ make ci      # the whole check: lint, tests, then signoff on each configuration,
 drawn ring's extraction, so `make extract` runs once before any of them. `make blocks`, `make modes`
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
-`make loop` runs the loop bench as CI does, at the corner given by `CORNER`. `make behavioural` closes the loop on the
-behavioural blocks of `model/`. `python3 benches/window.py kick` puts the window comparators on a
-filter's control line and gives their share of its offset, the part that follows w2 and the 50 MHz
-tone. `make lint`, `make reset` and `make logic` check the logic,
+`make loop` runs the loop bench as CI does, at the corner given by `CORNER`, and `make loop-edge`
+runs its whole transistor loop with the band one step off the preset on each side, so that the
+static phase sits towards a trip (outside CI). `make behavioural` closes the loop on the
+behavioural blocks of `model/`. `make window-kick` puts the window comparators on a filter's
+control line and gives their share of its offset, the part that follows w2 and the 50 MHz tone, and
+`make window-cold` runs their trip search alone at ss, 1.71 V and -40 °C; both run through
+`signoff sim` as the sign-off does. `make lint`, `make reset` and `make logic` check the logic,
 `make model-fit` and `make model-runs` fit and run the model at a corner, `make model-pump` runs the
 model's loop response with its pump refitted from a detector run at the corner, `make jitter` runs the
 jitter estimate on the corner's committed parameter set and draws its plot, and `make crossings` runs
