@@ -332,10 +332,12 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        closes, so a slow decision leaves the SR latch as it was. The latch pair's offset over the
        chain's gain sets the trip spread (0.40 to 2.14 mV over 20 samples).
      - serious
-     - Not yet taken: a latch reset while the chains auto-zero and regenerating from the falling
-       edge, behind a differential preamp with output offset storage. It is the row's fourth
-       attempt, after the specification's other parts are built.
-     - Row ``window_trip`` over 20 mismatch samples, pending with its three recorded attempts.
+     - Taken in aa7d85d as the row's fourth attempt: a StrongARM latch reset while the chains
+       auto-zero and regenerating from the falling edge, behind a differential preamp with output
+       offset storage (gain near 8), into a NOR hold latch.
+     - Row ``window_trip`` over 20 mismatch samples: 0.27 to 2.66 mV over 19 samples and sample 16
+       not switching (CI run of 26527a4), pending with its four recorded attempts; most of the
+       spread is the auto-zeroed chains' own mismatch.
    * - S6
      - The lo chain's C_off stepped to w2 at the start of its compare phase while its C_in sat on
        vctrl, which lifted vctrl by 1.5 to 1.8 mV in the compare phase and put a 50 MHz tone of 1.1
@@ -475,13 +477,19 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
    * - T2
      - The spur is read only at the preset band, near the centre of the window.
      - moderate
-     - Not built yet: the spur read on the trip decks' settled stretch near each trip, and a whole
-       loop one band off the preset.
-     - Pending ``spur_at_trips``.
+     - Each trip deck, once its flag has held, steps its ring back about 0.1 ns inside the trip,
+       settles 20 cycles and reads the spur over 10 settled cycles with the whole loop's measure;
+       the project's row ``spur_at_trips`` takes the worse side. ``make loop-edge`` runs the whole
+       transistor loop one band off the preset on each side.
+     - Row ``spur_at_trips`` in the CI run of 26527a4: -37.4, -34.3 and -38.3 dBc at tt, ss and ff
+       (the lo side each time). ``make loop-edge`` at tt on 26527a4: -54.5 dBc at +0.947 ns and
+       -38.8 dBc at -0.743 ns, within 1.9 and 0.7 dB of the line through the trip decks' readings.
+       Pytests of the step back, the stretch, the clock rebuilt from the ring's phase and a known
+       phase modulation.
    * - T5
      - window_kick is a measured figure under a key meant for parts not built.
      - minor
      - The project's row ``window_kick`` with the 0.1 mV aim, read by the window bench's kick run at
        every corner, which fails while the line's offset still moves.
-     - The row reads 0.340 mV at tt (signoff sim on 9c65f59) and stays pending as
-       ``aitra:spec:window_kick`` with its attempts.
+     - The row reads 0.340, 0.164 and 0.795 mV at tt, ss and ff (CI run of 26527a4) and stays
+       pending as ``aitra:spec:window_kick`` with its attempts.

@@ -120,7 +120,11 @@ def write(folder, config, run, out):
         unit = next(iter(where.values()))[1]
         netlist = next(iter(where.values()))[2]
         per_corner = [cell(values.get(corner)) for corner in CORNERS]
-        if not any(corner in values for corner in CORNERS):
+        if len(values) == 1 and not any(corner in values for corner in CORNERS):
+            # a row held at one corner with its own conditions, such as ss at -40 C
+            (where_one, value), = values.items()
+            per_corner = [f"{cell(value)} at {where_one}", "", ""]
+        elif not any(corner in values for corner in CORNERS):
             # mismatch samples: the spread over the samples, in the first column
             spread = list(values.values())
             per_corner = [f"{cell(min(spread))} to {cell(max(spread))} over {len(spread)} samples", "", ""]

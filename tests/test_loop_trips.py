@@ -268,3 +268,17 @@ def test_spur_reading_refuses_a_moving_stretch():
     div = div + 5e-12 * np.arange(div.size)
     with pytest.raises(MeasurementError, match="not settled"):
         spur_reading(t, wave, ref, div, plan, -1.3e-9, 16, 0.0, 0.9)
+
+
+def test_reference_edges_hold_the_time_step_in_the_settling_deck():
+    # the breakpoint source's corners, one period of it from its delay, cover 0.3 ns either side of
+    # the rising and the falling source edge at 50 ps or less
+    text = (ROOT / "benches" / "loop_settling.sp").read_text()
+    block = re.search(r"(?ms)^VREFGRID refgrid 0 PWL\((.*?)\)\s*td=\{ref_start - 3e-10\} r=0", text)
+    assert block
+    times = [float(word[:-1]) for word in re.findall(r"[\d.]+n", block.group(1))]
+    assert times == sorted(times) and times[-1] == pytest.approx(20.0)
+    for edge in (0.3, 10.3):
+        near = [value for value in times if abs(value - edge) <= 0.3 + 1e-9]
+        assert near[0] == pytest.approx(edge - 0.3) and near[-1] == pytest.approx(edge + 0.3)
+        assert max(np.diff(near)) <= 0.05 + 1e-9

@@ -28,22 +28,31 @@ whole transistor loop is closed at tt, ss and ff from presets, with every measur
 settled before a figure is read. The regulator holds vreg at vss in power-down, both window
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
 1.30 ns ± 5% at every corner. The OpenROAD flow of the logic is not built yet.
-The window comparators' trip error under mismatch is over its row after three recorded attempts.
-CI takes 22 to 24 wall minutes and 144.3 to 163.4 CPU minutes on 8 cores (the runs of c92b83f and 1c306f0). Every row that is not met, and every
+The window comparators decide through a preamp with output offset storage and a latch that
+regenerates from the falling reference edge; their trip error at the slow, cold crossing is a row
+of its own, the four crossings outside the sign-off corners pass every check on the drawn ring, and
+the spur is read where the tracker lets the loop sit, near each trip. Their trip error under
+mismatch is over its row after four recorded attempts, and their kick on the control line over its
+0.1 mV aim.
+CI took 53 wall minutes and 350.0 CPU minutes on this 8-core machine (the run of 26527a4), over its
+bounds of 45 and 180; the failure notes give the count by bench and how much a deck's time moves
+with the machine's load, and the pending list holds it as ci_time. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of c92b83f on 2026-12-22 (8 cores), unless a row says otherwise. In that run every
+a clean clone of 26527a4 on 2026-12-22 (8 cores), unless a row says otherwise. Later commits change
+only documents and add one pytest, which `make test` ran. In that run every
 bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
 the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
 the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with
 its limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-That run ended `SIGNOFF OPEN`. 42 of its 46 rows held at every corner where they apply, the same 42
-as on the schematic in the run of 430165f, and the other four are the three rows of the logic's
-flow and the window trip error, all pending. Its three planted faults were each caught, and
+That run ended `SIGNOFF OPEN`. 44 of its 49 items held at every corner where they apply: the 42
+rows that held in the run of c92b83f and the two new rows window_cold and spur_at_trips. The other
+five are the three rows of the logic's flow, the window trip error and the comparators' kick, all
+pending. Its three planted faults were each caught, and
 `signoff run signoff/vco.toml` ended `SIGNOFF PASS`: DRC, LVS, the extraction, the fastest band at
 1.5 V on the block alone (901.7 MHz at ss, the worst corner) and the layout fault.
 
@@ -53,26 +62,29 @@ flow and the window trip error, all pending. Its three planted faults were each 
 | code 63 at V_mid, fastest temperature (MHz) | plan ≤ 582 | 541.2 | 533.1 | 543.2 | extracted ring, bench blocks |
 | band range at V_mid, lowest over temperature | plan ≥ 2.15 | 2.24 | 2.04 | 2.42 | extracted ring, bench blocks |
 | largest band step in use (%) | plan ≤ 2.0 | 1.81 | 1.71 | 1.75 | extracted ring, bench blocks |
-| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 16.57 | 14.89 | 16.58 | schematic, bench blocks |
-| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 16.2 to 18.1 | 13.7 to 17.6 | 16.9 to 17.7 | extracted ring, bench blocks |
-| half-window in detector time (ns) | 1.235 to 1.365 | 1.264 | 1.337 | 1.242 | schematic, bench blocks |
-| filter offset as the comparators see it (mV) | within ±0.5 | -0.27 | +0.15 | -0.40 | schematic, bench blocks |
-| bandwidth over N (MHz) | 2 to 5 | 4.37 to 4.57 | 3.89 to 4.27 | 4.43 to 4.50 | model |
-| peaking (dB) | ≤ 1.5 | 1.25 | 1.13 | 1.19 | model |
+| Kpd, lowest over temperature (mV/ns) | ≥ 14 | 16.69 | 15.09 | 16.79 | schematic, bench blocks |
+| G = Kv·Kpd over the bands in use (10⁶/s) | plan 10.5 to 16.5 | 16.2 to 18.3 | 13.9 to 17.5 | 16.7 to 17.9 | extracted ring, bench blocks |
+| half-window in detector time (ns) | 1.235 to 1.365 | 1.307 | 1.296 | 1.250 | schematic, bench blocks |
+| filter offset as the comparators see it (mV) | within ±0.5 | -0.20 | -0.06 | -0.09 | schematic, bench blocks |
+| bandwidth over N (MHz) | 2 to 5 | 4.41 to 4.62 | 3.93 to 4.30 | 4.48 to 4.54 | model |
+| peaking (dB) | ≤ 1.5 | 1.34 | 1.23 | 1.23 | model |
 | cold start, worst N (µs) | ≤ 20 | 14.39 | 14.39 | 12.99 | model with the logic |
-| temperature ramp, phase error (ns) | ≤ 2 | 1.25 | 1.23 | 1.26 | model with the logic |
-| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.86 | | | model estimate |
+| temperature ramp, phase error (ns) | ≤ 2 | 1.30 | 1.21 | 1.26 | model with the logic |
+| jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.77 | | | model estimate |
 | lock of the transistor loop | locked | yes | yes | yes | whole transistor loop |
-| static phase error (ns) | within ±1.8 | +0.15 | +0.74 | +0.61 | whole transistor loop |
-| reference spur (dBc) | ≤ -32 | -41.3 | -42.7 | -39.9 | whole transistor loop |
-| power (mW) | ≤ 14 | 2.92 | 2.64 | 3.23 | whole transistor loop |
-| model against transistors, 1 ns step (%) | ≤ 20 | 2.6 | 4.8 | 4.8 | model and whole transistor loop |
-| G fitted to the transistor step against the model's (%) | ≤ 10 | 0.1 | 3.3 | 5.1 | model's matrices and whole transistor loop |
-| phase at the hi / lo trip, hit and ε included (ns) | within ±1.8 | +1.56 / -1.67 | +1.69 / -1.77 | +1.45 / -1.59 | trip decks |
+| static phase error (ns) | within ±1.8 | +0.15 | +0.73 | +0.55 | whole transistor loop |
+| reference spur (dBc) | ≤ -32 | -42.1 | -42.6 | -41.2 | whole transistor loop |
+| power (mW) | ≤ 14 | 2.99 | 2.70 | 3.31 | whole transistor loop |
+| model against transistors, 1 ns step (%) | ≤ 20 | 2.7 | 5.0 | 9.4 | model and whole transistor loop |
+| G fitted to the transistor step against the model's (%) | ≤ 10 | 1.0 | 3.7 | 8.3 | model's matrices and whole transistor loop |
+| phase at the hi / lo trip, hit and ε included (ns) | within ±1.8 | +1.54 / -1.68 | +1.68 / -1.73 | +1.44 / -1.65 | trip decks |
+| spur about 0.1 ns inside the hi / lo trip (dBc) | ≤ -32 | -67.7 / -37.4 | -37.8 / -34.3 | -43.0 / -38.3 | trip decks |
 | band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.16 | extracted ring, ring switch run |
-| power-down current (µA) | ≤ 10 | 6.33 | 7.49 | 6.50 | bench modes, from the power-down operating point |
+| power-down current (µA) | ≤ 10 | 6.34 | 7.50 | 6.51 | bench modes, from the power-down operating point |
 | vreg in power-down, corner's temperature / 125 °C (mV) | ≤ 20 | 0.01 / 1.76 | 0.30 / 0.30 | 0.001 / 7.70 | bench modes |
-| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.18 to 2.26 (pending) | | | schematic, bench window |
+| window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.27 to 2.66, sample 16 never switched (pending) | | | schematic, bench window |
+| window trip error at ss, 1.71 V, -40 °C (mV) | ≤ 1.5 | | 0.564 | | schematic, bench window_cold |
+| comparators' kick on the control line (mV) | ≤ 0.1 | 0.340 | 0.164 | 0.795 | schematic, bench window_kick (pending) |
 
 The whole transistor loop is every block as transistors with the drawn ring's extraction. The
 plan's band range of 2.15 is missed at ss (2.04 at -40 °C). The plan derives it from the spread of
@@ -111,13 +123,19 @@ The loop bench runs the whole transistor loop at every corner from presets appli
 IP's own preset and hold (the band nearest 800 MHz at V_mid, N = 16, the gate open and the filter
 at V_mid). A bench servo holds the window reference w2 at its balance with the present window
 current until one cycle before the measuring window, so that no figure is read while w2 charges.
-A start error aimed at 1 ns or more (2.04, 0.95 and 1.05 ns at tt, ss and ff in the run above; at ss the preset band on the extracted ring left it 0.05 ns short of the aim, and the bench does not gate on it) settles over 24 cycles, ten Hann-windowed cycles give the spur,
+A start error aimed at 1 ns or more (2.17, 1.40 and 2.17 ns at tt, ss and ff in the run above) settles over 24 cycles, ten Hann-windowed cycles give the spur,
 power and static phase, and a 1 ns reference step and 15 cycles give the response that the model
 is compared with and that G is fitted to. The deck fails a window where vmid's one-period means
 move over 0.2 mV, w2's over 0.5% or the phase over 20 ps. The trip points come from two trip decks
-on the settling form (every block as transistors but the ring, level shifter and divider), from
-the same presets with w2 held at its balance, ramped at 0.005 ns a cycle over ±0.3 ns around each
-trip. Their figure adds the band-switch hit and the window_trip limit over Kpd.
+on the settling form (every block as transistors but the ring, level shifter, divider and output
+buffer; the ring a behavioural core fitted to the extracted ring's table), from the same presets
+with w2 held at its balance, ramped at 0.005 ns a cycle over ±0.3 ns around each trip. Their figure
+adds the band-switch hit and the window_trip limit over Kpd. Once its flag has held, each trip deck
+stops its ramp, steps the ring back so that the loop settles about 0.1 ns inside the trip, and after
+20 cycles reads the reference spur over 10 settled cycles with the whole loop's Hann-windowed
+measure, on a clock rebuilt from the ring core's phase: the row spur_at_trips takes the worse side.
+The deck fails where that stretch moves, where either flag reads high on it, or where it sits
+outside the trip or more than 0.2 ns inside it.
 
 The reference spur follows vreg's 50 MHz tone through Kv, not w2. At tt about two thirds of that
 tone is charge that the pump's off currents steer into vreg while the down pulse outlasts the up
@@ -125,6 +143,17 @@ pulse by the static phase, and the rest mostly the comparators' auto-zero releas
 whole decks by hand at tt on the schematic, before the ring was drawn, with one load at a time fed from an ideal copy of its node; the failure
 notes hold the figures). A steering node of the pump's own, held near vmid, would take the spur to
 about -47 dBc on the band in use and is not taken yet.
+
+Where the tracker lets the loop sit, the spur follows the static phase in sideband amplitude along a
+line that crosses zero near +1.23 ns at tt: the two mechanisms above cancel on the hi side and add on
+the lo side. The trip decks read -67.7 dBc at +1.15 ns and -37.4 dBc at -1.27 ns at tt, and the
+worse side is the lo side at every corner (-34.3 dBc at ss, 1.7 dB inside the row), so the pump's own
+steering node is not needed for the row. `make loop-edge` ran on 2026-12-22 on 26527a4 (tt, by
+hand beside the CI run, 40 CPU minutes): the whole transistor loop with band 18, one code above the
+preset, sits at +0.947 ns and reads -54.5 dBc, and with band 16 at -0.743 ns and reads -38.8 dBc.
+The trip decks reach no stretch at those phases, so the comparison takes the line through their two
+readings at tt in sideband amplitude: it gives -56.4 and -39.5 dBc there, 1.9 and 0.7 dB from the
+whole loop, and -44.7 dBc at the preset band's +0.147 ns against the whole loop's -42.1 (2.7 dB).
 
 `make loop` runs the same loop bench outside `signoff`. At tt on the schematic (by hand on
 2026-12-21, 15.6 CPU minutes, before the ring was drawn) it gave that day's sign-off run's figures

@@ -90,29 +90,29 @@ they are given.
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
 | lock, static phase, spur, power, step agreement, fitted G | extracted ring with the other blocks as schematics, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error aimed at 1 ns or more, 0.95 ns at ss, ten windowed cycles, a 1 ns step) |
-| phase error at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter and divider, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
+| phase error and spur at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter, divider and output buffer, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
 | runts, gated edges, bypass, power-down current | outbuf bench (schematic) and modes bench (extracted ring, the other blocks as schematics) |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch reads 0.18 to 2.26 mV over 20 samples at
-  tt against its 1.5 mV row (sign-off run of c92b83f), and the figure itself moves by about 0.6 mV
-  with the path of the search, because the strobed latch does not always regenerate within its
-  strobe. The row stands in the pending list after three recorded attempts. A trip moved by 2.2 mV
-  shifts the tracker's decision by about 0.13 ns of phase at Kpd 17 mV/ns.
+- The trip error of the window comparators under mismatch reads 0.27 to 2.66 mV over 19 of 20
+  samples at tt against its 1.5 mV row, and in sample 16 the lo comparator did not switch within the
+  bench's ±0.5 mV staircase (sign-off run of 26527a4). The row stands in the pending list after four
+  recorded attempts. A trip moved by 2.7 mV shifts the tracker's decision by about 0.16 ns of phase
+  at Kpd 17 mV/ns. At ss, 1.71 V and -40 °C the nominal trip error reads 0.564 mV (same run).
 - The ring's band-switch hit measures 0.16 to 0.26 ns against 0.15 ns in the plan (extracted
   ring). With it and the comparators' trip error (the window_trip limit over Kpd), the static error
-  where hi or lo has held for four cycles reads 1.45 to 1.77 ns against 1.8 ns (same run), with
-  0.03 ns to spare at the ss lo trip. The hit grows with the capacitance of the band's top bit, which
+  where hi or lo has held for four cycles reads 1.44 to 1.73 ns against 1.8 ns (same run), with
+  0.07 ns to spare at the ss lo trip. The hit grows with the capacitance of the band's top bit, which
   is why the band range at V_mid stays at 2.04 at ss against the plan's 2.15.
 - The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
-  leave on vreg and vctrl, which grows with the static phase: -39.9 to -42.7 dBc at the preset band
-  (same run) against -32 dBc, and about -36 dBc estimated, not run, where both add near the window's
-  edge at tt.
-- The comparators' switch charge moves the control line's mean by 0.19, 0.51 and -0.44 mV at tt, ss
-  and ff (kick run of the window bench), against an aim of 0.1 mV.
+  leave on vreg and vctrl: -41.2 to -42.6 dBc at the preset band (same run) against -32 dBc. The two
+  cancel near the hi trip and add near the lo trip, where the trip decks read -37.4, -34.3 and
+  -38.3 dBc at tt, ss and ff about 0.1 ns inside it (same run).
+- The comparators' switch charge moves the control line's mean by -0.34, -0.16 and -0.79 mV at tt,
+  ss and ff (kick run of the window bench, same run), against an aim of 0.1 mV.
 - In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, same
   run). The leakage at 125 °C reaches 53 µA at ff, where the specification gives no bound.
 - The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the

@@ -980,7 +980,9 @@ sample switch, no mismatch unless named) on the comparators of commit aa7d85d an
   comparator decided against 135 mV of input for 30 cycles at ss, -40 °C. The deck now holds the
   step to 20 ps over 10.1 to 10.9 ns of every cycle with a breakpoint source; 5 ps gave the same
   decisions. Read that way, the nominal trip error is 0.28 mV at tt, 0.49 mV at ss, 0.69 mV at ff
-  and 0.55 mV at ss, -40 °C, with hysteresis under 0.002 mV.
+  and 0.55 mV at ss, -40 °C, with hysteresis under 0.002 mV. The sign-off's own run at ss, 1.71 V,
+  -40 °C (row window_cold, signoff sim on 9c65f59) reads a trip error of 0.564 mV and 0.098 mV of
+  hysteresis.
 - Four core copies in the preamp's tail slowed vmid's start on np: at ff, -40 °C vmid still moved
   21 µV in the last cycle of its 320 ns run against 20 µV. Two copies with 80 kΩ loads keep the
   gain near 8 and give 11 µV, as before the preamp.
@@ -996,3 +998,40 @@ sample switch, no mismatch unless named) on the comparators of commit aa7d85d an
   on the draft with 20 µA) put most of the spread in the auto-zeroed chains, signal against dummy,
   about 1 mV from their inverters and 1 mV from their switches, with the preamp and latch near
   the nominal. The row stays pending after this fourth attempt.
+
+## Trip decks: a reference edge that moved between time steps, and a stretch read too long
+
+The spur at the trips is read on a settled stretch of 10 cycles that each trip deck reaches by
+stepping its ring back inside the held trip. In the CI run of 001da8b the tt hi deck failed that
+stretch with 23 ps of phase drift, and the ss hi deck failed its stretch before the ramp with
+25.45 ps (w2 moving 0.62% on the lo deck), where that stretch had been lengthened from 5 to 10
+cycles for a second spur reading.
+- Cause of the drift: single cycles in which the error jumped by about 18 ps and came back. The
+  divided edges, read from the behavioural ring's excess phase, were steady to 0.3 ps; the buffered
+  reference edge itself came 18 ps early. The reference source is a B source, which sets no
+  breakpoints, and a time step of up to 400 ps that strode across its edge fed the reference buffer
+  a coarser ramp in that cycle.
+- Fix: a source of breakpoints holds the step to 50 ps over 0.3 ns either side of each source edge,
+  as the window bench's trip deck does over its decisions. Rebuilt by hand from the CI run's tt and
+  ss trip decks, the drift over the stretch inside the trip reads 2.1 and 7.0 ps at tt (hi, lo) and
+  2.7 and 1.2 ps at ss, and the stretch before the ramp 2.4 to 11.3 ps.
+- The stretch before the ramp stays at 5 cycles: at cycles 30 to 40 from the presets w2 still moves
+  at ss, and the spur is read on the stretch inside the trip alone.
+
+## CI time over its bound
+
+The CI run of 001da8b took 50 wall and 354.1 CPU minutes on this 8-core machine against 45 and 180;
+the runs of c92b83f and 1c306f0 on an earlier machine took 144.3 and 163.4. Counted from each
+bench's own log, the loop bench took 158 CPU minutes (57.9 at ff), the blocks bench 82 and the
+window bench 37.
+- The comparators' redesign is not the cause. Side by side on this machine, the whole-loop deck at
+  ff (first 0.5 µs) took 397 s with the new comparators and 388 s with those of 4d7967e, and the
+  detector's transfer deck at tt 218 and 242 s.
+- A deck's CPU time here moves with the machine's load by up to a factor of two: the window bench's
+  trip deck took 57 s alone at 16:20 UTC, 83 s alone at 17:38 and 97 to 126 s with eight copies at
+  once, all on 2026-12-22. The sign-off runs some 15 benches side by side (load average 14).
+- Tried without a saving: the whole deck's largest step at 30 points a ring period in place of 50
+  (1034 against 1047 CPU s at ff: the ring's edges set the step), and Gear integration on the
+  window trip deck (63 against 57 s). Leaving the output buffer, whose input is idle there, out of
+  the trip decks saved 31% of their CPU time.
+- Open, listed as ci_time: the loop bench's trip decks and whole deck are the largest share.
