@@ -116,7 +116,14 @@ def settling_params(fit, ratio, start_error=None, hold=None):
     return params
 
 
+# The deck's breakpoint source around the reference edges is laid out for this period.
+GRID_PERIOD = 20e-9
+
+
 def settling_deck(session, name, params):
+    if abs(1.0 / params["fref"] - GRID_PERIOD) > 1e-15:
+        raise SimulationError(f"{name}: the settling deck's reference-edge breakpoints are laid out for a "
+                              f"{GRID_PERIOD * 1e9:g} ns period, not {1e9 / params['fref']:g} ns")
     printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
                                outputs={"loop_settling.txt": f"{name}.txt"},
                                includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)

@@ -282,3 +282,10 @@ def test_reference_edges_hold_the_time_step_in_the_settling_deck():
         near = [value for value in times if abs(value - edge) <= 0.3 + 1e-9]
         assert near[0] == pytest.approx(edge - 0.3) and near[-1] == pytest.approx(edge + 0.3)
         assert max(np.diff(near)) <= 0.05 + 1e-9
+
+
+def test_settling_deck_refuses_a_reference_its_breakpoints_do_not_fit():
+    from loop_trips import settling_deck
+    from aitra.sim import SimulationError
+    with pytest.raises(SimulationError, match="laid out"):
+        settling_deck(None, "loop_trips_hi", {"fref": 40e6})
