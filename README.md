@@ -43,8 +43,9 @@ part not yet built, stands in `signoff/pending` with its reason, and CI prints t
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
 a clean clone of 26527a4 on 2026-12-22 (8 cores), unless a row says otherwise. Later commits change
-documents, the words that describe two rows and the results note's generator, and add one pytest;
-`make test` ran on them, and the whole of CI did not. In that run every
+documents, the words that describe two rows and the results note's generator, add two pytests, and
+make the trip decks refuse a reference period other than the 20 ns their edge breakpoints are laid
+out for; `make test` ran on them, and the whole of CI did not. In that run every
 bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
 the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
 the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with
