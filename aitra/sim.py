@@ -1,11 +1,14 @@
 """Corner set-up and ngspice runs for the Aitra benches."""
 
-import math
+import fcntl
 import os
+import random
 import re
 import subprocess
+import tempfile
 import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,22 +19,65 @@ TOP = ROOT / "spice" / "aitra_pll.sp"
 # The drawn ring's extraction with its fingers merged (make extract), which signoff also simulates
 EXTRACTED = {"vco": ROOT / "build" / "extracted" / "vco_merged.spice"}
 RING_LOAD = ROOT / "benches" / "ring_load.sp"
-SIGNOFF_BENCHES = 15  # blocks, loop, modes, outbuf and window, side by side at tt, ss and ff
 
 
 class SimulationError(RuntimeError):
     pass
 
 
+# LANES
+# Every ngspice run of every bench takes a lane, a lock file in the system's temporary folder, so that
+# the runs of all the benches that signoff starts side by side, and of the fault runs in its copies of
+# the project, never outnumber the cores. Runs side by side slow each other through the shared cache
+# and memory: one window trip deck took 50 CPU s alone, 61 with four copies at once, 80 with eight and
+# 101 with sixteen, within one quarter hour on this 8-core machine, and sixteen at once did less work
+# an hour than eight. A lane a core, unless AITRA_LANES says otherwise.
+LANES_DIR = Path(tempfile.gettempdir()) / f"aitra-lanes-{os.getuid()}"
+LANE_POLL = 0.5  # seconds between tries while every lane is taken
+
+
+def lane_count():
+    if "AITRA_LANES" in os.environ:
+        count = int(os.environ["AITRA_LANES"])
+        if count < 1:
+            raise SimulationError(f"AITRA_LANES={count} leaves no lane")
+        return count
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+@contextmanager
+def lane(folder=None):
+    """Hold one lane for the length of the block, waiting while all are taken."""
+    folder = Path(folder or LANES_DIR)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = lane_count()
+    while True:
+        for index in random.sample(range(count), count):
+            handle = open(folder / f"lane_{index}.lock", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(LANE_POLL)
+
+
 def pool_size(wanted):
-    """Workers for a bench's own pool: the cores that the other benches leave, at least one."""
-    cores = len(os.sched_getaffinity(0))
+    """Workers for a bench's own pool. Under signoff the lanes share the machine among the benches,
+    so a bench may queue as many runs as there are lanes; by hand it takes the cores that the load
+    leaves, at least one."""
     if "AITRA_JOBS" in os.environ:
         cores = int(os.environ["AITRA_JOBS"])
     elif "SIGNOFF_DIR" in os.environ:
-        cores = cores // SIGNOFF_BENCHES
+        cores = lane_count()
     else:
-        cores = cores - math.floor(os.getloadavg()[0])
+        cores = len(os.sched_getaffinity(0)) - int(os.getloadavg()[0])
     return max(1, min(int(wanted), cores))
 
 
@@ -214,8 +260,9 @@ class Session:
 
     def execute(self, name, path, timeout):
         log = self.workdir / f"{name}.log"
-        started = time.time()
-        with open(log, "w") as output:
+        queued = time.time()
+        with lane(), open(log, "w") as output:
+            started = time.time()
             proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.workdir,
                                     stdout=output, stderr=subprocess.STDOUT, text=True)
             timer = threading.Timer(timeout, proc.kill)
@@ -231,7 +278,8 @@ class Session:
             self.cpu_seconds[name] = seconds
         text = log.read_text()
         with open(log, "a") as output:
-            output.write(f"\n* {name}: {seconds:.1f} CPU s, {time.time() - started:.1f} s wall\n")
+            output.write(f"\n* {name}: {seconds:.1f} CPU s, {time.time() - started:.1f} s wall, "
+                         f"{started - queued:.1f} s waiting for a lane\n")
         if time.time() - started >= timeout:
             raise SimulationError(f"{name}: ngspice ran past {timeout} s")
         if proc.returncode != 0:

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from aitra.sim import lane  # noqa: E402
 from logic_vcd import VcdError, read_vcd  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,8 +228,9 @@ def simulate(run, workdir):
     if vcd.exists():
         vcd.unlink()
     before = os.times()
-    proc = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=RUN_LIMIT)
+    with lane():
+        proc = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT)
     after = os.times()
     (folder / "logic.log").write_text(proc.stdout + proc.stderr)
     cpu = after.children_user + after.children_system - before.children_user - before.children_system

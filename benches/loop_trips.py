@@ -32,7 +32,12 @@ TRIP_TSTEP = 400e-12
 # A flag is read as held at its fourth high sample, and it was decided on the error two edges
 # before it was read, so the held reading lies four to six cycles of the ramp past the trip:
 # 0.017 to 0.031 ns at 0.005 ns a cycle at tt, ss and ff.
-TRIP_SPAN = 0.3e-9          # each side of the predicted trip
+# The ramp starts TRIP_INNER inside the predicted trip and runs to TRIP_OUTER past it. The trips
+# came 0.03 ns inside to 0.11 ns outside the prediction (plus and minus the half-window) in the CI
+# run of 26527a4, the hi trip at ff the most inside (0.106 ns); the deck fails if a flag is high
+# before its ramp, or never holds on it.
+TRIP_INNER = 0.2e-9
+TRIP_OUTER = 0.3e-9
 TRIP_SLOPE = 0.005e-9       # of equilibrium error a reference cycle
 STRETCH_CYCLES = 5          # the settled stretch before the ramp
 HOLD_CYCLES = 4             # cycles a flag must hold before the logic moves the band
@@ -49,7 +54,10 @@ STRETCH_CYCLE = 30
 # loop settles BACK_STEP inside the held reading, about 0.08 ns inside the trip itself, and reads
 # the reference spur there over a settled stretch, as the whole loop reads it at its preset band.
 BACK_STEP = 0.12e-9         # of equilibrium error, inward
-SPUR_SETTLE_CYCLES = 20     # after the step back
+# After the step back, 12 cycles against 20 moved the spur by at most 0.2 dB and the static phase by
+# at most 4 ps, and every stretch passed the settled checks (both trip decks at tt, ss and ff,
+# re-read from the CI run of 26527a4); 10 failed the drift check at ss and ff.
+SPUR_SETTLE_CYCLES = 12
 SPUR_CYCLES = 10            # the stretch that the spur is read on
 SPUR_NEAR = 0.2e-9          # the stretch's static phase must lie within this of the trip, inside it
 
@@ -153,26 +161,26 @@ def aim_offset(error, gain, fit, ratio):
     return ratio * loop.REFERENCE_HZ / fit["f_mid"] * math.exp(-gain * error) - 1.0
 
 
-def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, span=TRIP_SPAN):
+def trip_schedule(predicted, gain, fit, ratio, slope=TRIP_SLOPE, inner=TRIP_INNER, outer=TRIP_OUTER):
     """Start, ramp and stop of one trip deck, for a trip predicted at the given error (s).
 
-    The equilibrium error runs from span inside the predicted trip to span outside it, slope a
+    The equilibrium error runs from inner inside the predicted trip to outer outside it, slope a
     reference cycle, after a settled stretch at the ramp's start.
     """
-    if not (math.isfinite(predicted) and abs(predicted) > span > 0):
-        raise MeasurementError(f"a predicted trip of {predicted!r} s lies within {span:g} s of zero")
+    if not (math.isfinite(predicted) and abs(predicted) > inner > 0 and outer > 0):
+        raise MeasurementError(f"a predicted trip of {predicted!r} s lies within {inner:g} s of zero")
     if not slope > 0:
         raise MeasurementError(f"ramp slope {slope!r} s a cycle is not positive")
     sign = math.copysign(1.0, predicted)
-    cycles = round(2 * span / slope)
-    start_error, end_error = predicted - sign * span, predicted + sign * span
+    cycles = round((inner + outer) / slope)
+    start_error, end_error = predicted - sign * inner, predicted + sign * outer
     offset_start = aim_offset(start_error, gain, fit, ratio)
     offset_end = aim_offset(end_error, gain, fit, ratio)
     ramp_at = loop.reference_edge(STRETCH_CYCLE + STRETCH_CYCLES) + loop.MID_CYCLE
     length = cycles * loop.PERIOD
     return {
         "side": "hi" if sign > 0 else "lo", "sign": sign, "predicted": predicted,
-        "start_error": start_error, "end_error": end_error, "slope": sign * 2 * span / cycles,
+        "start_error": start_error, "end_error": end_error, "slope": sign * (inner + outer) / cycles,
         "cycles": cycles,
         "stretch": (loop.reference_edge(STRETCH_CYCLE), loop.reference_edge(STRETCH_CYCLE + STRETCH_CYCLES)),
         "offset_zero": aim_offset(0.0, gain, fit, ratio), "offset_start": offset_start, "offset_end": offset_end,

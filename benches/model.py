@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aitra import fit, model  # noqa: E402
-from aitra.sim import ROOT, Session, SimulationError, corner_from_env, read_wrdata  # noqa: E402
+from aitra.sim import ROOT, Session, SimulationError, corner_from_env, lane, read_wrdata  # noqa: E402
 
 BENCH_DIR = ROOT / "benches"
 MODEL_DIR = ROOT / "model"
@@ -79,8 +79,9 @@ def run_deck(workdir, name, text, timeout=900):
     deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
-                              timeout=timeout)
+        with lane():
+            proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+                                  timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

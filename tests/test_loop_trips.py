@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from loop_trips import (BACK_STEP, HOLD_CYCLES, SPUR_CYCLES, SPUR_SETTLE_CYCLES, TRIP_SLOPE, aim_offset,  # noqa: E402
-                        held_trip, ring_clock, settling_params, spur_reading, spur_stretch, trip_figures,
+from loop_trips import (BACK_STEP, HOLD_CYCLES, SPUR_CYCLES, SPUR_SETTLE_CYCLES, TRIP_INNER,  # noqa: E402
+                        TRIP_OUTER, TRIP_SLOPE, aim_offset, held_trip, ring_clock, settling_params, spur_reading, spur_stretch, trip_figures,
                         trip_schedule, window_trip_limit_mv)
 from aitra.loop import spur_dbc  # noqa: E402
 
@@ -28,10 +28,10 @@ def test_ramp_spans_the_predicted_trip(predicted):
     plan = trip_schedule(predicted, GAIN, FIT, 16)
     sign = math.copysign(1.0, predicted)
     assert plan["side"] == ("hi" if sign > 0 else "lo")
-    assert plan["start_error"] == pytest.approx(predicted - sign * 0.3e-9)
-    assert plan["end_error"] == pytest.approx(predicted + sign * 0.3e-9)
+    assert plan["start_error"] == pytest.approx(predicted - sign * TRIP_INNER)
+    assert plan["end_error"] == pytest.approx(predicted + sign * TRIP_OUTER)
     assert plan["slope"] == pytest.approx(sign * TRIP_SLOPE)
-    assert plan["cycles"] * abs(plan["slope"]) == pytest.approx(0.6e-9)
+    assert plan["cycles"] * abs(plan["slope"]) == pytest.approx(TRIP_INNER + TRIP_OUTER)
     assert plan["ramp_length"] == pytest.approx(plan["cycles"] * loop.PERIOD)
 
 
@@ -75,9 +75,9 @@ def test_aim_balances_the_ring_at_its_error():
 
 def test_ramp_moves_the_offset_between_its_aims():
     plan = trip_schedule(-1.4e-9, GAIN, FIT, 16)
-    assert plan["offset_start"] == pytest.approx(aim_offset(-1.1e-9, GAIN, FIT, 16))
+    assert plan["offset_start"] == pytest.approx(aim_offset(-1.4e-9 + TRIP_INNER, GAIN, FIT, 16))
     assert plan["offset_start"] + plan["ramp_slope"] * plan["ramp_length"] == pytest.approx(
-        aim_offset(-1.7e-9, GAIN, FIT, 16))
+        aim_offset(-1.4e-9 - TRIP_OUTER, GAIN, FIT, 16))
 
 
 def test_aim_refuses_a_gain_that_is_not_positive():
@@ -257,7 +257,7 @@ def test_spur_reading_holds_the_stretch_near_the_trip_and_inside_the_window():
     with pytest.raises(MeasurementError, match="not within"):
         spur_reading(t, wave, ref, div, plan, 1.45e-9, 16, 0.0, 0.9)
     # a flag high on the stretch
-    t, wave, ref, div = spur_record(plan, 1.2e-9, 3e-6, hi_from=3e-6 + 25 * loop.PERIOD)
+    t, wave, ref, div = spur_record(plan, 1.2e-9, 3e-6, hi_from=3e-6 + (SPUR_SETTLE_CYCLES + 5) * loop.PERIOD)
     with pytest.raises(MeasurementError, match="reads high"):
         spur_reading(t, wave, ref, div, plan, 1.3e-9, 16, 0.0, 0.9)
 
