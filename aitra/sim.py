@@ -5,6 +5,7 @@ import os
 import random
 import re
 import subprocess
+import sys
 import tempfile
 import threading
 import time
@@ -263,17 +264,25 @@ class Session:
         queued = time.time()
         with lane(), open(log, "w") as output:
             started = time.time()
+            progress(f"{self.corner.name} {name}: started")
             proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.workdir,
                                     stdout=output, stderr=subprocess.STDOUT, text=True)
             timer = threading.Timer(timeout, proc.kill)
             timer.start()
+            done = threading.Event()
+            watcher = threading.Thread(target=watch_transient, args=(f"{self.corner.name} {name}", log, done),
+                                       daemon=True)
+            watcher.start()
             try:
                 # wait4 gives this run's own CPU time, which a pool's shared rusage can't
                 _, status, usage = os.wait4(proc.pid, 0)
             finally:
                 timer.cancel()
+                done.set()
         proc.returncode = os.waitstatus_to_exitcode(status)
         seconds = usage.ru_utime + usage.ru_stime
+        progress(f"{self.corner.name} {name}: ended, exit {proc.returncode}, {seconds:.1f} CPU s, "
+                 f"{time.time() - started:.0f} s wall")
         with self.lock:
             self.cpu_seconds[name] = seconds
         text = log.read_text()
@@ -294,6 +303,37 @@ class Session:
     def cpu_minutes(self, prefix=""):
         with self.lock:
             return sum(seconds for name, seconds in self.cpu_seconds.items() if name.startswith(prefix)) / 60
+
+
+# PROGRESS
+# On standard error, so that the figures that signoff parses on standard output stay clean.
+PROGRESS_EVERY = 60.0  # seconds between reports of the simulated time of a running transient
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def progress(text):
+    print(f"# {time.strftime('%H:%M:%S')} {text}", file=sys.stderr, flush=True)
+
+
+def simulated_time(log):
+    """The last simulated time that ngspice's progress lines in a run's log give, or None."""
+    try:
+        with open(log, "rb") as handle:
+            handle.seek(0, os.SEEK_END)
+            handle.seek(max(0, handle.tell() - 4096))
+            tail = handle.read().decode(errors="replace")
+    except OSError:
+        return None
+    found = REFERENCE_VALUE.findall(tail)
+    return float(found[-1]) if found else None
+
+
+def watch_transient(label, log, done, every=PROGRESS_EVERY):
+    """Report a running transient's simulated time about once a minute until done is set."""
+    while not done.wait(every):
+        reached = simulated_time(log)
+        if reached is not None:
+            progress(f"{label}: {reached * 1e9:.1f} ns simulated")
 
 
 # print gives "name = value"; meas adds "from= ... to= ..." or "at= ..." after the value

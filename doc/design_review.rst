@@ -493,3 +493,32 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        every corner, which fails while the line's offset still moves.
      - The row reads 0.340, 0.164 and 0.795 mV at tt, ss and ff (CI run of 26527a4) and stays
        pending as ``aitra:spec:window_kick`` with its attempts.
+   * - T3
+     - Several held rows stand on thin margins: the ss lo trip, window_half at ff and the peaking.
+     - moderate
+     - Open: the band-switch hit and the half-window's centring are the work of the margins that
+       come after the flow and the house.
+     - Open. Each trip, window_half and peaking row's margin stands in the results note of every
+       CI run.
+   * - T4
+     - The README's main command failed on a fresh clone: no target built the extraction.
+     - moderate
+     - Every bench target of the Makefile depends on the model's OSDI files and on the merged
+       extraction, which depends on the GDS, which depends on the layout script. Every ngspice
+       run prints its start, its end with its CPU seconds, and about once a minute the simulated
+       time of a long transient, on standard error.
+     - ``make loop`` from a fresh clone with an empty HOME (README, Results).
+   * - T6
+     - The bench scripts import each other in a tower.
+     - moderate
+     - Open: aitra/ is to hold the measurements and standard runs, a module a block, with
+       benches/ thin runners over it.
+     - Open.
+   * - T7
+     - The layout's picture printed its band and supply labels over each other, and the layout
+       script opened with a floorplan summary.
+     - minor
+     - Each trunk's pin and label sit at a height of their own up the trunk; the floorplan stays
+       in the README's Layout section alone.
+     - The picture doc/img/vco_layout.png from ``make layout-image``; the layout fault's patch
+       regenerated against the script.

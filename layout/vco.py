@@ -2,16 +2,6 @@
 
 Run with $PYTHON_EXE (it has klayout): python layout/vco.py [out.gds] [out.png]
 All lengths are in nm. Devices are drawn as the kit's layers; sizes follow spice/vco.sp.
-
-Floorplan (x right, y up): three equal stage strips stacked, stage 1 at the bottom. Each strip
-holds, left to right, the copies of the ring's loads (stages 2 and 3), the inverter, its delay
-resistor lying along x, then the band row: 63 unit capacitors (PMOS LVT, 0.66/0.5) on one
-diffusion over their switches (NMOS, 0.42/0.15), a switch island under each pair of units of one
-weight, so that every unit carries the same wiring; weight 5 at the left, weight 0 at the right.
-The output bus runs just over the switches and returns to its trunk on metal 2. The ring nodes
-and the band bits come from vertical metal-3 trunks left of the strips: the three node trunks
-span the same height, so every ring node has the same wire, and every stage taps each bit once.
-The pass device and the decoupling capacitor sit above the strips on the vreg spine.
 """
 
 import sys
@@ -168,6 +158,7 @@ Y_OUT = 4510                          # the output's return to its trunk (met2)
 TRUNK_W = 400
 TRUNK_X = {f"band{k}": k * 800 for k in range(6)}   # metal-3 trunks
 TRUNK_X.update({"vss": 4800, "ring": 6400, "n1": 8000, "n2": 9600, "vss2": 11200})
+LABEL_STEP = 1800                     # between the pins of neighbouring trunks, up the trunks
 X_DUMMY = 12400                       # the ring loads' copies (stages 2 and 3)
 X_INV = 16000                         # inverter
 X_RES = 22800                         # delay resistor, lying along x
@@ -425,13 +416,18 @@ def build():
             d.box("met3", x, low, x + TRUNK_W, high)
         else:
             d.box("met3", x, -400, x + TRUNK_W, height)
-    for name, x in TRUNK_X.items():
-        if name in ("n1", "n2"):
-            d.label("met3", x + TRUNK_W // 2, low + 200, name)   # inner nodes, named for probes
-        elif name == "ring":
-            d.pin("met3", x, low, x + TRUNK_W, low + 400, name)
-        elif name != "vss2":
-            d.pin("met3", x, -400, x + TRUNK_W, 0, name)
+    # Each trunk's pin and label sit at a height of their own, LABEL_STEP above the last, so that
+    # labels of neighbouring trunks never overprint.
+    for rank, (name, x) in enumerate((name, x) for name, x in TRUNK_X.items() if name.startswith("band")
+                                     or name == "vss"):
+        y = -400 + rank * LABEL_STEP
+        d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
+    for rank, name in enumerate(("ring", "n1", "n2"), start=rank + 1):
+        x, y = TRUNK_X[name], -400 + rank * LABEL_STEP
+        if name == "ring":
+            d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
+        else:
+            d.label("met3", x + TRUNK_W // 2, y + 200, name)   # inner nodes, named for probes
     # vreg spine joining the strips' rails, the pass device and the decoupling capacitor
     spine = right + 1000
     top = pass_device(d, spine)
