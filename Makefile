@@ -29,8 +29,10 @@ layout-image:
 # sign-off and the hand runs simulate
 extract: $(EXTRACTED)
 
+# Magic exits on a segmentation fault where HOME is unset, so it gets a folder under build/ then
 $(EXTRACTED): $(GDS) layout/merge_parallel.py signoff/vco.toml
-	signoff extract signoff/vco.toml vco -D merged=
+	mkdir -p build/home
+	HOME=$${HOME:-$(CURDIR)/build/home} signoff extract signoff/vco.toml vco -D merged=
 	$(PYTHON) layout/merge_parallel.py build/extracted/vco.spice $(EXTRACTED)
 
 # What every transistor bench needs: the model's compiled Verilog-A and the drawn ring's extraction
