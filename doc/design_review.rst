@@ -478,7 +478,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The spur is read only at the preset band, near the centre of the window.
      - moderate
      - Each trip deck, once its flag has held, steps its ring back about 0.1 ns inside the trip,
-       settles 20 cycles and reads the spur over 10 settled cycles with the whole loop's measure;
+       settles 12 cycles and reads the spur over 10 settled cycles with the whole loop's measure;
        the project's row ``spur_at_trips`` takes the worse side. ``make loop-edge`` runs the whole
        transistor loop one band off the preset on each side.
      - Row ``spur_at_trips`` in the CI run of 26527a4: -37.4, -34.3 and -38.3 dBc at tt, ss and ff

@@ -27,7 +27,8 @@ in its place. Its bands are centred again on that extraction, the pump gives Kpd
 whole transistor loop is closed at tt, ss and ff from presets, with every measuring window checked
 settled before a figure is read. The regulator holds vreg at vss in power-down, both window
 comparator chains take vctrl only in their auto-zero, and the half-window in detector time holds
-1.30 ns ± 5% at every corner. The OpenROAD flow of the logic is not built yet.
+1.30 ns ± 5% at every corner. The logic goes through the stock OpenROAD flow, routed clean with
+positive setup and hold slack at the kit's slowest and fastest views.
 The window comparators decide through a preamp with output offset storage and a latch that
 regenerates from the falling reference edge; their trip error at the slow, cold crossing is a row
 of its own, the four crossings outside the sign-off corners pass every check on the drawn ring, and
@@ -131,10 +132,11 @@ is compared with and that G is fitted to. The deck fails a window where vmid's o
 move over 0.2 mV, w2's over 0.5% or the phase over 20 ps. The trip points come from two trip decks
 on the settling form (every block as transistors but the ring, level shifter, divider and output
 buffer; the ring a behavioural core fitted to the extracted ring's table), from the same presets
-with w2 held at its balance, ramped at 0.005 ns a cycle over ±0.3 ns around each trip. Their figure
+with w2 held at its balance, ramped at 0.005 ns a cycle from 0.2 ns inside each predicted trip
+(plus or minus the half-window) to 0.3 ns past it. Their figure
 adds the band-switch hit and the window_trip limit over Kpd. Once its flag has held, each trip deck
 stops its ramp, steps the ring back so that the loop settles about 0.1 ns inside the trip, and after
-20 cycles reads the reference spur over 10 settled cycles with the whole loop's Hann-windowed
+12 cycles reads the reference spur over 10 settled cycles with the whole loop's Hann-windowed
 measure, on a clock rebuilt from the ring core's phase: the row spur_at_trips takes the worse side.
 The deck fails where that stretch moves, where either flag reads high on it, or where it sits
 outside the trip or more than 0.2 ns inside it.
@@ -198,10 +200,32 @@ KLayout deck and Magic's rules, LVS, the extraction, the fastest band with the r
 1.5 V on the block alone at -40, 27 and 125 °C, and a planted layout slip (a unit capacitor left
 unconnected), which LVS catches.
 
+## Logic flow
+
+`flow/flow.py` takes the logic (`rtl/`) through OpenROAD-flow-scripts' stock flow on sky130hd
+(`$FLOW_HOME`; `flow/config.mk`, `flow/constraint.sdc`), to a routed and filled layout in
+`build/flow` (never committed), and prints the flow bench's figures: the worst setup and hold slack
+over the two corners, the violations left after detailed routing, and the cells' area and count. A
+figure that the flow's reports don't give fails the run. The front end is read_slang, since the
+stock one refuses a `return` of the band search's function. The kit's hd library has no 125 °C
+view, so the flow times and repairs at its slowest view (ss, 100 °C, 1.60 V) and its fastest (ff,
+-40 °C, 1.95 V), with 5% derate on every delay at both. The reference (ref_on) is a 50 MHz clock
+and the divided clock (div) a 110 MHz one, the rate it reaches during the band search; each
+crossing between them is bounded to 9.09 ns with clock latency left out and has no hold check;
+rst_n, hi and lo are asynchronous; the register port's inputs and reg_rdata, combinational from
+reg_addr, take 40% of the reference period each, and the analog and status outputs half of it.
+
+By hand on ddeaad2 (`make flow`, 8 threads) the flow took 3.7 wall and 8.4 CPU minutes: 1000 cells
+in 8478 µm², worst setup slack 1.333 ns and worst hold slack 0.098 ns, no routing violation; the
+same figures came out of `signoff sim signoff/aitra.toml flow` (2 threads). `make flow-image` draws
+the routed logic from the flow's final GDS:
+
+![routed logic](doc/img/logic_layout.png)
+
 ## Set-up
 
 The project needs the tools of this machine's kind: ngspice 45, OpenVAF, Icarus Verilog, Verilator,
-Yosys with read_slang, the
+Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, the
 SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, a Python with
 klayout's module for the layout (`$PYTHON_EXE` here; CI installs PyPI's `klayout` where it lacks), and `signoff`, the
 sign-off command. Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that
@@ -212,8 +236,20 @@ make loop    # the loop bench at the typical corner: whole transistor loop, trip
 make ci      # the whole check: lint, tests, then signoff on each configuration, then the pending list
 ```
 
-`make test` runs the pytest suite of the measurements and the model. The benches simulate the
-drawn ring's extraction, so `make extract` runs once before any of them. `make blocks`, `make modes`
+Both work from a fresh clone: every bench target first builds what it needs, the model's compiled
+Verilog-A, the ring's GDS and its merged extraction (`make extract` gives Magic a HOME under
+`build/` where none is set). Each ngspice run prints its start and its end with its CPU seconds on
+standard error, and a long transient its simulated time about once a minute, so that a stalled run
+shows. The ngspice runs of all the benches take one of a lane a core (`aitra/sim.py`; `AITRA_LANES`
+sets another count), so that the benches that `signoff` starts side by side never run more
+simulations than the machine has cores.
+
+From a fresh clone of ddeaad2 with HOME unset, `make loop` built the model, the GDS and the
+extraction and ran the loop bench at tt in 17.3 wall and 35.4 CPU minutes (8 cores, alone on the
+machine), locked with the static phase at +0.147 ns, the trips at +1.544 and -1.679 ns and the
+spur at the trips at -37.35 dBc, the figures of the CI run of 3dfdc5a at tt.
+
+`make test` runs the pytest suite of the measurements and the model. `make blocks`, `make modes`
 and one target per block bench (`make ring`, `make detector`, `make divider`, `make edges`,
 `make window`, `make outbuf`, `make regulator`) run at the corner given by `CORNER=tt|ss|ff`.
 `make loop` runs the loop bench as CI does, at the corner given by `CORNER`, and `make loop-edge`
@@ -236,6 +272,7 @@ corners leave out (recorded in `doc/crossings.md`).
 | `spice/` | one subcircuit a block, and the top `aitra_pll` |
 | `layout/` | the ring's layout script and the merge of its extraction's parallel fingers |
 | `rtl/` | the logic (SystemVerilog) and its co-simulation wrapper |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints, the script and the picture's generator |
 | `model/` | the phase-domain model, its fitted parameter sets (generated by `make model-fit`), and behavioural blocks with the same ports as the cells |
 | `benches/` | plain ngspice decks and the Python that runs and reads them, one module a block |
 | `aitra/` | simulation runner, measurements, the model fit, the jitter estimate and the discrete-time loop |

@@ -90,10 +90,11 @@ they are given.
 | bandwidth, peaking, cold start, temperature ramp | model, fitted by bench blocks at the same corner |
 | jitter | model estimate from impulse sensitivity and .noise at tt (bench blocks); ngspice has no periodic noise analysis and its devices are silent in transient |
 | lock, static phase, spur, power, step agreement, fitted G | extracted ring with the other blocks as schematics, the whole transistor loop of the loop bench from presets, with w2 held until one cycle before its settled window (a start error aimed at 1 ns or more, 0.95 ns at ss, ten windowed cycles, a 1 ns step) |
-| phase error and spur at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter, divider and output buffer, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp over ±0.3 ns around each trip), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
+| phase error and spur at the trip points | trip decks of the loop bench (every block as transistors but the ring, whose behavioural core is fitted to the extracted ring's table, the level shifter, divider and output buffer, from presets with w2 held at its balance, a 0.005 ns-a-cycle ramp from 0.2 ns inside each predicted trip to 0.3 ns past it), plus the band-switch hit from the extracted ring's own switch run and the window_trip limit over Kpd |
 | runts, gated edges, bypass, power-down current | outbuf bench (schematic) and modes bench (extracted ring, the other blocks as schematics) |
 | trip error under mismatch | schematic, window bench over 20 seeded samples at tt |
 | logic | Icarus reset test and the logic bench around the model at tt |
+| setup and hold slack, routing | the logic through OpenROAD-flow-scripts' stock flow on sky130hd, timed at the hd library's slowest (ss, 100 °C, 1.60 V) and fastest (ff, -40 °C, 1.95 V) views with 5% derate; the library has no 125 °C view |
 
 ## Limits of use
 
@@ -118,8 +119,9 @@ they are given.
 - The window's reference charges for about 1 µs after power-down ends (schematic, a hand run of the
   window bench's trip deck at tt with mismatch sample 1 and 15 settling cycles, whose hi trip read
   about 15.4 mV at cycle 22 against 20.5 mV settled), well inside the 8.8 µs of the band search.
-- The logic has not been through the OpenROAD flow, and only the ring is drawn: the other blocks'
-  figures carry estimated wire loads, not extracted ones.
+- Only the ring is drawn among the analog blocks: the other blocks' figures carry estimated wire
+  loads, not extracted ones. The logic is routed (1000 cells, 8478 µm² on sky130hd), but its
+  timing stands on the hd library's views at 100 °C and -40 °C, since the kit gives none at 125 °C.
 
 ## Plots
 
@@ -127,3 +129,4 @@ they are given.
 - `doc/img/lock_transient.png`: lock transient and the 1 ns reference step at tt (whole transistor loop of the loop bench).
 - `doc/img/phase_noise.png`: phase noise by source at tt, from the jitter estimate.
 - `doc/img/vco_layout.png`: the drawn ring (`make layout-image`).
+- `doc/img/logic_layout.png`: the routed logic (`make flow-image`, from the flow's final GDS).

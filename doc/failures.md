@@ -1034,4 +1034,31 @@ window bench 37.
   (1034 against 1047 CPU s at ff: the ring's edges set the step), and Gear integration on the
   window trip deck (63 against 57 s). Leaving the output buffer, whose input is idle there, out of
   the trip decks saved 31% of their CPU time.
-- Open, listed as ci_time: the loop bench's trip decks and whole deck are the largest share.
+- First attempt's end: the loop bench's trip decks and whole deck are the largest share.
+- Second attempt (3dfdc5a): lanes, a lane a core, so that the benches side by side never run more
+  ngspice processes than there are cores (the sign-off had run up to about 14 at once: each loop
+  bench runs its whole deck beside its two trip decks), the trip decks' ramps started 0.2 ns inside
+  the predicted trip in place of 0.3 ns (50 to 64 ramp cycles to the held flag against 70 to 84),
+  and 12 settling cycles after the step back in place of 20. The CI run of 3dfdc5a took 51 wall and
+  355.2 CPU minutes, no saving: the loop bench 157.0, the blocks bench 83.4, the window bench 34.0.
+  The trip rows read the same to within 8 ps, and the spur at the trips within 0.5 dB.
+- Measured while choosing the lanes (window trip deck, copies at once within one quarter hour):
+  50 CPU s alone, 61 with four, 80 with eight, 101 with sixteen. Fewer lanes cost wall time
+  faster than they save CPU time: at four, the sign-off's some 210 lone-run CPU minutes would take
+  about 64 wall minutes. Alone, side by side with one other run, the whole deck at tt took 803 CPU s
+  and a trip deck 497, against 1093 and 772 in the CI run of 26527a4.
+- Tried without a saving worth its error: the detector's transfer deck with its largest step at
+  100 and 200 ps in place of 50 took 143 and 98 CPU s against 185, but moved the filter offset from
+  -0.195 to -0.309 and -0.481 mV against a row of ±0.5 mV; the whole deck at 50 ps steps in place of
+  25 took 654 against 803 CPU s (not run to its figures, since the ring's frequency, and with it
+  the static phase, moves with the step, and the ring table is read at 10 ps).
+- Open, listed as ci_time after two attempts: the sign-off's work, counted alone, is some 210 CPU
+  minutes on this machine, so meeting 180 with the lanes' contention and 45 wall minutes together
+  needs about 145; the loop bench's whole and trip decks are half of it.
+
+## Magic's extraction without a HOME
+
+`make loop` in a fresh clone with HOME unset stopped in `make extract`: Magic exited on a
+segmentation fault (-11) while it set up its tools. CI had never met it, since `.ci/run` gives an
+empty HOME a folder of its own. The extraction's make rule now gives Magic `build/home` where HOME
+is unset, and `make loop` from a fresh clone with HOME unset ran through (README, Set-up).
