@@ -481,8 +481,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        settles 12 cycles and reads the spur over 10 settled cycles with the whole loop's measure;
        the project's row ``spur_at_trips`` takes the worse side. ``make loop-edge`` runs the whole
        transistor loop one band off the preset on each side.
-     - Row ``spur_at_trips`` in the CI run of 26527a4: -37.4, -34.3 and -38.3 dBc at tt, ss and ff
-       (the lo side each time). ``make loop-edge`` at tt on 26527a4: -54.5 dBc at +0.947 ns and
+     - Row ``spur_at_trips`` in the CI run of 7c61b42: -37.4, -34.3 and -38.0 dBc at tt, ss and ff
+       (the lo side each time; -37.4, -34.3 and -38.3 with 20 settling cycles in the run of
+       26527a4). ``make loop-edge`` at tt on 26527a4: -54.5 dBc at +0.947 ns and
        -38.8 dBc at -0.743 ns, within 1.9 and 0.7 dB of the line through the trip decks' readings.
        Pytests of the step back, the stretch, the clock rebuilt from the ring's phase and a known
        phase modulation.
@@ -491,7 +492,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - minor
      - The project's row ``window_kick`` with the 0.1 mV aim, read by the window bench's kick run at
        every corner, which fails while the line's offset still moves.
-     - The row reads 0.340, 0.164 and 0.795 mV at tt, ss and ff (CI run of 26527a4) and stays
+     - The row reads 0.340, 0.164 and 0.795 mV at tt, ss and ff (CI runs of 26527a4 and 7c61b42) and stays
        pending as ``aitra:spec:window_kick`` with its attempts.
    * - T3
      - Several held rows stand on thin margins: the ss lo trip, window_half at ff and the peaking.

@@ -35,27 +35,24 @@ of its own, the four crossings outside the sign-off corners pass every check on 
 the spur is read where the tracker lets the loop sit, near each trip. Their trip error under
 mismatch is over its row after four recorded attempts, and their kick on the control line over its
 0.1 mV aim.
-CI took 53 wall minutes and 350.0 CPU minutes on this 8-core machine (the run of 26527a4), over its
-bounds of 45 and 180; the failure notes give the count by bench and how much a deck's time moves
-with the machine's load, and the pending list holds it as ci_time. Every row that is not met, and every
+CI took 47 wall minutes and 329.6 CPU minutes on this 8-core machine (the run of 7c61b42, the
+logic's flow included), over its bounds of 45 and 180 after two recorded attempts; the failure
+notes give the count by bench and how much a deck's time moves with the machine's load, and the
+pending list holds it as ci_time. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of 26527a4 on 2026-12-22 (8 cores), unless a row says otherwise. Later commits change
-documents, the words that describe two rows and the results note's generator, add two pytests, and
-make the trip decks refuse a reference period other than the 20 ns their edge breakpoints are laid
-out for; `make test` ran on them, and the whole of CI did not. In that run every
+a clean clone of 7c61b42 on 2026-12-22 (8 cores), unless a row says otherwise. In that run every
 bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
 the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
 the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with
 its limit and status, and is written by `doc/results.py` from that run's tables and bench logs.
 
-That run ended `SIGNOFF OPEN`. 44 of its 49 items held at every corner where they apply: the 42
-rows that held in the run of c92b83f and the two new rows window_cold and spur_at_trips. The other
-five are the three rows of the logic's flow, the window trip error and the comparators' kick, all
-pending. Its three planted faults were each caught, and
+That run ended `SIGNOFF OPEN`. 47 of its 49 items held at every corner where they apply: the 42
+rows that held in the run of c92b83f, the rows window_cold and spur_at_trips, and the three rows of
+the logic's flow. The other two, the window trip error and the comparators' kick, are pending. Its three planted faults were each caught, and
 `signoff run signoff/vco.toml` ended `SIGNOFF PASS`: DRC, LVS, the extraction, the fastest band at
 1.5 V on the block alone (901.7 MHz at ss, the worst corner) and the layout fault.
 
@@ -81,13 +78,15 @@ pending. Its three planted faults were each caught, and
 | model against transistors, 1 ns step (%) | ≤ 20 | 2.7 | 5.0 | 9.4 | model and whole transistor loop |
 | G fitted to the transistor step against the model's (%) | ≤ 10 | 1.0 | 3.7 | 8.3 | model's matrices and whole transistor loop |
 | phase at the hi / lo trip, hit and ε included (ns) | within ±1.8 | +1.54 / -1.68 | +1.68 / -1.73 | +1.44 / -1.65 | trip decks |
-| spur about 0.1 ns inside the hi / lo trip (dBc) | ≤ -32 | -67.7 / -37.4 | -37.8 / -34.3 | -43.0 / -38.3 | trip decks |
+| spur about 0.1 ns inside the hi / lo trip (dBc) | ≤ -32 | -67.8 / -37.4 | -37.7 / -34.3 | -43.1 / -38.0 | trip decks |
 | band-switch hit (ns) | plan 0.15 | 0.20 | 0.26 | 0.16 | extracted ring, ring switch run |
 | power-down current (µA) | ≤ 10 | 6.34 | 7.50 | 6.51 | bench modes, from the power-down operating point |
 | vreg in power-down, corner's temperature / 125 °C (mV) | ≤ 20 | 0.01 / 1.76 | 0.30 / 0.30 | 0.001 / 7.70 | bench modes |
 | window trip error under mismatch, 20 samples (mV) | ≤ 1.5 | 0.27 to 2.66, sample 16 never switched (pending) | | | schematic, bench window |
 | window trip error at ss, 1.71 V, -40 °C (mV) | ≤ 1.5 | | 0.564 | | schematic, bench window_cold |
 | comparators' kick on the control line (mV) | ≤ 0.1 | 0.340 | 0.164 | 0.795 | schematic, bench window_kick (pending) |
+| logic's worst setup / hold slack, slow and fast views (ns) | ≥ 0 | 1.333 / 0.098 | | | flow |
+| logic's violations after detailed routing | 0 | 0 | | | flow |
 
 The whole transistor loop is every block as transistors with the drawn ring's extraction. The
 plan's band range of 2.15 is missed at ss (2.04 at -40 °C). The plan derives it from the spread of

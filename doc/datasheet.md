@@ -100,7 +100,7 @@ they are given.
 
 - The trip error of the window comparators under mismatch reads 0.27 to 2.66 mV over 19 of 20
   samples at tt against its 1.5 mV row, and in sample 16 the lo comparator did not switch within the
-  bench's ±0.5 mV staircase (sign-off run of 26527a4). The row stands in the pending list after four
+  bench's ±0.5 mV staircase (sign-off runs of 26527a4 and 7c61b42). The row stands in the pending list after four
   recorded attempts. A trip moved by 2.7 mV shifts the tracker's decision by about 0.16 ns of phase
   at Kpd 17 mV/ns. At ss, 1.71 V and -40 °C the nominal trip error reads 0.564 mV (same run).
 - The ring's band-switch hit measures 0.16 to 0.26 ns against 0.15 ns in the plan (extracted
@@ -111,7 +111,7 @@ they are given.
 - The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
   leave on vreg and vctrl: -41.2 to -42.6 dBc at the preset band (same run) against -32 dBc. The two
   cancel near the hi trip and add near the lo trip, where the trip decks read -37.4, -34.3 and
-  -38.3 dBc at tt, ss and ff about 0.1 ns inside it (same run).
+  -38.0 dBc at tt, ss and ff about 0.1 ns inside it (run of 7c61b42).
 - The comparators' switch charge moves the control line's mean by -0.34, -0.16 and -0.79 mV at tt,
   ss and ff (kick run of the window bench, same run), against an aim of 0.1 mV.
 - In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, same
