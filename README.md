@@ -44,7 +44,8 @@ part not yet built, stands in `signoff/pending` with its reason, and CI prints t
 ## Results
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
-a clean clone of 7c61b42 on 2026-12-22 (8 cores), unless a row says otherwise. In that run every
+a clean clone of 7c61b42 on 2026-12-22 (8 cores), unless a row says otherwise. Later commits change
+only documents, the pending list's words and the layout's picture. In that run every
 bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
 the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
 the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with
