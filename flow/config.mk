@@ -1,5 +1,5 @@
 # Aitra logic through OpenROAD-flow-scripts' stock flow on sky130hd (run by flow/flow.py, which sets
-# AITRA_ROOT, WORK_HOME and NUM_CORES).
+# AITRA_ROOT in the environment, and WORK_HOME and NUM_CORES on the command line).
 export DESIGN_NAME = aitra_logic
 export DESIGN_NICKNAME = aitra
 export PLATFORM = sky130hd

@@ -36,7 +36,7 @@ def run_flow(work, cores):
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts' Makefile")
     work.mkdir(parents=True, exist_ok=True)
     # Yosys's abc hangs on a long TMPDIR
-    env = os.environ | {"TMPDIR": "/tmp", "AITRA_ROOT": str(ROOT), "WORK_HOME": str(work)}
+    env = os.environ | {"TMPDIR": "/tmp", "AITRA_ROOT": str(ROOT)}
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}", "finish"]
     log = work / "flow.log"

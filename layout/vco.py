@@ -418,16 +418,13 @@ def build():
             d.box("met3", x, -400, x + TRUNK_W, height)
     # Each trunk's pin and label sit at a height of their own, LABEL_STEP above the last, so that
     # labels of neighbouring trunks never overprint.
-    for rank, (name, x) in enumerate((name, x) for name, x in TRUNK_X.items() if name.startswith("band")
-                                     or name == "vss"):
-        y = -400 + rank * LABEL_STEP
-        d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
-    for rank, name in enumerate(("ring", "n1", "n2"), start=rank + 1):
+    labelled = [name for name in TRUNK_X if name != "vss2"]
+    for rank, name in enumerate(labelled):
         x, y = TRUNK_X[name], -400 + rank * LABEL_STEP
-        if name == "ring":
-            d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
-        else:
+        if name in ("n1", "n2"):
             d.label("met3", x + TRUNK_W // 2, y + 200, name)   # inner nodes, named for probes
+        else:
+            d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
     # vreg spine joining the strips' rails, the pass device and the decoupling capacitor
     spine = right + 1000
     top = pass_device(d, spine)
