@@ -36,7 +36,8 @@ the spur is read where the tracker lets the loop sit, near each trip. Their trip
 mismatch is over its row after four recorded attempts, and their kick on the control line over its
 0.1 mV aim.
 CI took 47 wall minutes and 329.6 CPU minutes on this 8-core machine (the run of 7c61b42, the
-logic's flow included), over its bounds of 45 and 180 after two recorded attempts; the failure
+logic's flow included), and 50 and 350.5 on eb03b1c, which changes no figure, over its bounds of 45
+and 180 after two recorded attempts; the failure
 notes give the count by bench and how much a deck's time moves with the machine's load, and the
 pending list holds it as ci_time. Every row that is not met, and every
 part not yet built, stands in `signoff/pending` with its reason, and CI prints that list.
@@ -45,7 +46,9 @@ part not yet built, stands in `signoff/pending` with its reason, and CI prints t
 
 The figures come from the sign-off run `signoff run signoff/aitra.toml` made by `bash .ci/run` on
 a clean clone of 7c61b42 on 2026-12-22 (8 cores), unless a row says otherwise. Later commits change
-only documents, the pending list's words and the layout's picture. In that run every
+documents, the pending list's words and the layout's picture, write the layout's labels in one loop
+(the same geometry) and pass the flow its work folder once; CI on a clean clone of eb03b1c gave every
+figure of the results note to its printed digits. In that run every
 bench simulated the drawn ring's extraction (Magic, capacitance only, parallel fingers merged) with
 the other nine blocks as schematics (transistors with junction areas and estimated wire loads), or
 the model fitted to that run's block benches. `doc/results.md` holds every row at tt, ss and ff with

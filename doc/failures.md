@@ -1053,8 +1053,8 @@ window bench 37.
   25 took 654 against 803 CPU s (not run to its figures, since the ring's frequency, and with it
   the static phase, moves with the step, and the ring table is read at 10 ps).
 - The CI run of 7c61b42, the same with the logic's flow added (7.8 CPU minutes), took 47 wall and
-  329.6 CPU minutes: the loop bench 133.9, the blocks bench 80.8, the window bench 38.7; the same
-  decks again move by a tenth or more from run to run.
+  329.6 CPU minutes: the loop bench 133.9, the blocks bench 80.8, the window bench 38.7; that of
+  eb03b1c, with the same decks, 50 and 350.5, so the count moves by a tenth or more from run to run.
 - Open, listed as ci_time after two attempts: the sign-off's work, counted alone, is some 210 CPU
   minutes on this machine, so meeting 180 with the lanes' contention and 45 wall minutes together
   needs about 145; the loop bench's whole and trip decks are half of it.
