@@ -1,9 +1,11 @@
 """Corner set-up and ngspice runs for the Aitra benches."""
 
 import fcntl
+import hashlib
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -260,6 +262,35 @@ class Session:
         return self.execute(name, path, timeout)
 
     def execute(self, name, path, timeout):
+        """Run a deck, or take the result of a run of the same deck that another bench has made."""
+        store = shared_store()
+        key = None if store is None else run_key(path, self.workdir)
+        if key is None:
+            return self.simulate(name, path, timeout)
+        store.mkdir(parents=True, exist_ok=True)
+        entry = store / key
+        with open(store / f"{key}.lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            if not (entry / "done").exists():
+                figures = self.simulate(name, path, timeout)
+                keep_run(entry, name, self.workdir, key_outputs(path))
+                return figures
+        return self.reuse(name, entry)
+
+    def reuse(self, name, entry):
+        """Copy a shared run's log and outputs into this run folder and read its figures."""
+        made_as = (entry / "name").read_text().strip()
+        text = (entry / "log").read_text()
+        for output in (entry / "outputs").iterdir():
+            shutil.copyfile(output, self.workdir / output.name)
+        (self.workdir / f"{name}.log").write_text(
+            text + f"\n* {name}: the run of the same deck made as {made_as}, shared ({entry.name})\n")
+        progress(f"{self.corner.name} {name}: shared with the run of the same deck made as {made_as}")
+        with self.lock:
+            self.cpu_seconds[name] = 0.0
+        return parse_figures(text)
+
+    def simulate(self, name, path, timeout):
         log = self.workdir / f"{name}.log"
         queued = time.time()
         with lane(), open(log, "w") as output:
@@ -303,6 +334,167 @@ class Session:
     def cpu_minutes(self, prefix=""):
         with self.lock:
             return sum(seconds for name, seconds in self.cpu_seconds.items() if name.startswith(prefix)) / 60
+
+
+# SHARED RUNS
+# Several benches run the same standard decks at a corner (V_mid, the detector's transfer and
+# currents, the regulator's tones, the ring table). A run is kept under a key of everything that
+# ngspice reads for it: the deck's text, with each file that it includes from outside the kit
+# replaced by the key of that file's text without its comment lines, the compiled models it loads,
+# the run folder's ngspice set-up and the simulator's version. A bench whose deck has the key of a
+# kept run copies that run's log and output files instead of running it again; a deck whose output
+# files can't all be named from its text, or that reads a file that is missing, always runs. The runs
+# are kept for one signoff run only (shared_store).
+INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(\"?)([^\s\"]+)\2(.*)$")
+LOADS = re.compile(r"(?im)^\s*(?:pre_osdi|osdi)\s+(\S+)\s*$")
+OUTPUTS = re.compile(r"(?im)^\s*wrdata\s+(\S+)|>\s*([^\s>]+)\s*$")
+SHARED_NAME = "shared-runs"
+
+
+def shared_store():
+    """Where a run keeps its shared runs: beside the bench folders of one signoff run, which signoff
+    empties as each run starts, or where AITRA_SHARED_RUNS names; by hand, nowhere."""
+    if "AITRA_SHARED_RUNS" in os.environ:
+        return Path(os.environ["AITRA_SHARED_RUNS"])
+    if "SIGNOFF_DIR" in os.environ:
+        # SIGNOFF_DIR is <run>/spec/<bench>/<corner>
+        return Path(os.environ["SIGNOFF_DIR"]).resolve().parents[2] / SHARED_NAME
+    return None
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+
+
+_VERSION = []
+
+
+def simulator_version():
+    if not _VERSION:
+        proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+        _VERSION.append(proc.stdout.strip())
+    return _VERSION[0]
+
+
+def expanded_lines(path, folder, seen=frozenset()):
+    """The deck's lines with continuations joined and comments dropped, each file that it includes
+    from outside the kit expanded in place; a compiled model it loads stands as its content's hash.
+    None where a file that it reads is missing."""
+    path = Path(path)
+    if not path.is_file() or path in seen:
+        return None
+    seen = seen | {path}
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("*") or not raw.strip():
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    out = []
+    for line in lines:
+        include, load = INCLUDE.match(line), LOADS.match(line)
+        if include:
+            target = Path(include.group(3))
+            target = target if target.is_absolute() else (path.parent / target)
+            if not target.exists():
+                target = Path(folder) / include.group(3)
+            target = target.resolve()
+            if kit_root() in target.parents:
+                out.append(line)
+                continue
+            inner = expanded_lines(target, folder, seen)
+            if inner is None:
+                return None
+            out += inner
+        elif load:
+            target = Path(load.group(1))
+            target = target if target.is_absolute() else Path(folder) / target
+            if not target.is_file():
+                return None
+            out.append(f"osdi {target.name} {hashlib.sha256(target.read_bytes()).hexdigest()}")
+        else:
+            out.append(line)
+    return out
+
+
+def instance_subcircuit(line):
+    """The subcircuit that an X line instantiates: its last word before any parameter."""
+    words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
+    return words[-1].lower() if words else None
+
+
+def text_key(path, folder):
+    """Key of a deck: its lines outside subcircuits, and the text of every subcircuit that they reach,
+    so that the cells a netlist holds but the deck never places don't enter it."""
+    lines = expanded_lines(path, folder)
+    if lines is None:
+        return None
+    top, circuits, current = [], {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            circuits.setdefault(current, []).append([line])
+        elif words[0] == ".ends" and current is not None:
+            circuits[current][-1].append(line)
+            current = None
+        elif current is not None:
+            circuits[current][-1].append(line)
+        else:
+            top.append(line)
+    reached, queue = set(), [instance_subcircuit(line) for line in top if line[:1] in "xX"]
+    while queue:
+        name = queue.pop()
+        if name is None or name in reached or name not in circuits:
+            continue
+        reached.add(name)
+        for body in circuits[name]:
+            queue += [instance_subcircuit(line) for line in body[1:] if line[:1] in "xX"]
+    parts = top + [line for name in sorted(reached) for body in circuits[name] for line in body]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+def key_outputs(path):
+    """The files that a deck writes, as named in its text, or None where one can't be named."""
+    names = []
+    for match in OUTPUTS.finditer(Path(path).read_text()):
+        name = match.group(1) or match.group(2)
+        if "/" in name or "$" in name or "{" in name:
+            return None
+        names.append(name)
+    return names
+
+
+def run_key(path, folder):
+    """The key of a run of this deck in this folder, or None if it can't be kept."""
+    if key_outputs(path) is None:
+        return None
+    deck = text_key(path, folder)
+    if deck is None:
+        return None
+    init = Path(folder) / ".spiceinit"
+    setup = init.read_text() if init.is_file() else ""
+    return hashlib.sha256("\n".join([deck, setup, simulator_version()]).encode()).hexdigest()[:32]
+
+
+def keep_run(entry, name, folder, outputs):
+    """Keep a finished run's log and outputs under its key; written aside, then moved in whole."""
+    partial = entry.with_name(entry.name + f".{os.getpid()}.{threading.get_ident()}")
+    shutil.rmtree(partial, ignore_errors=True)
+    (partial / "outputs").mkdir(parents=True)
+    for output in outputs:
+        source = Path(folder) / output
+        if not source.is_file():
+            shutil.rmtree(partial)
+            return
+        shutil.copyfile(source, partial / "outputs" / output)
+    shutil.copyfile(Path(folder) / f"{name}.log", partial / "log")
+    (partial / "name").write_text(f"{name} in {folder}\n")
+    (partial / "done").write_text("")
+    shutil.rmtree(entry, ignore_errors=True)
+    os.replace(partial, entry)
 
 
 # PROGRESS
