@@ -347,7 +347,9 @@ class Session:
 # are kept for one signoff run only (shared_store).
 INCLUDE = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(\"?)([^\s\"]+)\2(.*)$")
 LOADS = re.compile(r"(?im)^\s*(?:pre_osdi|osdi)\s+(\S+)\s*$")
-OUTPUTS = re.compile(r"(?im)^\s*wrdata\s+(\S+)|>\s*([^\s>]+)\s*$")
+REDIRECT = re.compile(r">\s*([^\s>=]+)\s*$")
+WRITERS = {"print", "echo", "eprvcd", "eprint", "write", "fprint"}
+COMPARISONS = {"stop", "if", "elseif", "while", "dowhile", "let", "meas", ".meas", ".measure", "set", ".param"}
 SHARED_NAME = "shared-runs"
 
 
@@ -457,13 +459,30 @@ def text_key(path, folder):
 
 
 def key_outputs(path):
-    """The files that a deck writes, as named in its text, or None where one can't be named."""
-    names = []
-    for match in OUTPUTS.finditer(Path(path).read_text()):
-        name = match.group(1) or match.group(2)
-        if "/" in name or "$" in name or "{" in name:
+    """The files that a deck writes, as named in its text, or None where one can't be named: a line
+    that ends in '> NAME' and is neither an output command nor a comparison makes it unnamed."""
+    names, lines = [], []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        elif not raw.startswith("*"):
+            lines.append(raw.strip())
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command == "wrdata" and len(words) > 1:
+            names.append(words[1])
+            continue
+        redirect = REDIRECT.search(line)
+        if redirect is None or command in COMPARISONS:
+            continue
+        if command not in WRITERS:
             return None
-        names.append(name)
+        names.append(redirect.group(1))
+    if any("/" in name or "$" in name or "{" in name for name in names):
+        return None
     return names
 
 

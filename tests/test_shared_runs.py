@@ -72,6 +72,7 @@ def test_a_missing_include_is_never_kept(tmp_path):
 def test_the_second_bench_takes_the_first_run_and_its_outputs(tmp_path, monkeypatch):
     monkeypatch.setenv("AITRA_SHARED_RUNS", str(tmp_path / "shared"))
     monkeypatch.setenv("AITRA_LANES", "2")
+    monkeypatch.setattr(sim, "LANES_DIR", tmp_path / "lanes")
     sessions = []
     for bench in ("blocks", "loop"):
         path = folder(tmp_path, bench)
@@ -88,3 +89,11 @@ def test_the_second_bench_takes_the_first_run_and_its_outputs(tmp_path, monkeypa
         assert (session.workdir / "rc.dat").read_text() == (sessions[0][0].workdir / "rc.dat").read_text()
     shared = [session for session, _ in sessions if session.cpu_seconds["rc"] == 0.0][0]
     assert "shared" in (shared.workdir / "rc.log").read_text()
+
+
+def test_outputs_are_named_from_output_commands_only(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("* t\n.control\nstop when v(a) > $&level\neprvcd a b\n+ c > run.vcd\nwrdata run.dat v(a)\n.endc\n")
+    assert sim.key_outputs(path) == ["run.vcd", "run.dat"]
+    path.write_text("* t\n.control\nshell cat x > y.txt\n.endc\n")
+    assert sim.key_outputs(path) is None
