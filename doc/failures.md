@@ -1055,9 +1055,22 @@ window bench 37.
 - The CI run of 7c61b42, the same with the logic's flow added (7.8 CPU minutes), took 47 wall and
   329.6 CPU minutes: the loop bench 133.9, the blocks bench 80.8, the window bench 38.7; that of
   eb03b1c, with the same decks, 50 and 350.5, so the count moves by a tenth or more from run to run.
-- Open, listed as ci_time after two attempts: the sign-off's work, counted alone, is some 210 CPU
-  minutes on this machine, so meeting 180 with the lanes' contention and 45 wall minutes together
-  needs about 145; the loop bench's whole and trip decks are half of it.
+- After two attempts: the sign-off's work, counted alone, is some 210 CPU minutes on this machine,
+  so meeting 180 with the lanes' contention and 45 wall minutes together needs about 145; the loop
+  bench's whole and trip decks are half of it.
+- Third attempt (c84d14b): shared runs. The loop, model_pump, window_kick and window_cold benches ran
+  again the decks that the blocks bench runs at the same corner (V_mid, the detector's transfer and
+  currents, the regulator's tones and supply run, the ring table at the corner's temperature), some
+  730 CPU s a corner in the CI run of eb03b1c. A run is now kept for one sign-off run under a key of
+  what ngspice reads for it, and a bench whose deck has that key copies the kept log and outputs
+  (`aitra/sim.py`). The CI run of c84d14b took 49 wall and 320.0 CPU minutes: the ngspice runs 278.5
+  CPU minutes against 303.0 in that of eb03b1c (loop bench 129.0 against 150.4, model_pump 0 against
+  12.9), 63 runs taken from another bench, and every figure of the sign-off table the same. The wall
+  time did not fall: the whole deck at ff waited 638 s for a lane behind the window bench's samples
+  and ended last, 19 minutes after its trip decks.
+- Open, listed as ci_time after three attempts: 320 CPU minutes against 180. The loop bench's
+  whole and trip decks (9 runs, about 150 CPU minutes in CI) and the window bench's 20 samples (38)
+  are most of what is left; cutting them means fewer cycles in a deck whose figures are rows.
 
 ## Magic's extraction without a HOME
 
