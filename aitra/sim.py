@@ -49,26 +49,76 @@ def lane_count():
 
 
 @contextmanager
-def lane(folder=None):
-    """Hold one lane for the length of the block, waiting while all are taken."""
+def lane(folder=None, first=False):
+    """Hold one lane for the length of the block, waiting while all are taken.
+
+    A run that goes first (the loop's long decks, which end last) leaves a marker while it waits, and
+    other runs take no lane while a marker stands, so that the window bench's many short runs don't
+    hold the long decks back. A marker whose process has gone is removed.
+    """
     folder = Path(folder or LANES_DIR)
     folder.mkdir(parents=True, exist_ok=True)
     count = lane_count()
-    while True:
-        for index in random.sample(range(count), count):
-            handle = open(folder / f"lane_{index}.lock", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(LANE_POLL)
+    marker = waiting_marker(folder) if first else None
+    try:
+        while True:
+            if first or not first_waiting(folder):
+                for index in random.sample(range(count), count):
+                    handle = open(folder / f"lane_{index}.lock", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    if marker is not None:
+                        drop_marker(marker)
+                        marker = None
+                    try:
+                        yield index
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(LANE_POLL)
+    finally:
+        if marker is not None:
+            drop_marker(marker)
+
+
+def waiting_marker(folder):
+    """A locked marker file for a run that goes first; it is locked before it takes its name, so that
+    no one reads it as left over."""
+    partial = folder / f"first_{os.getpid()}_{threading.get_ident()}.partial"
+    handle = open(partial, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    path = partial.with_suffix(".wait")
+    os.replace(partial, path)
+    return handle, path
+
+
+def drop_marker(marker):
+    handle, path = marker
+    path.unlink(missing_ok=True)
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+def first_waiting(folder):
+    """Whether a run that goes first is waiting for a lane."""
+    for path in Path(folder).glob("first_*.wait"):
+        try:
+            handle = open(path, "r")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return True
+        path.unlink(missing_ok=True)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+    return False
 
 
 def pool_size(wanted):
@@ -232,7 +282,7 @@ class Session:
         """Run a deck in batch; returns the printed 'name = value' figures."""
         return self.execute(name, self.deck(name, body, temp), timeout)
 
-    def run_deck(self, name, template, params=None, temp=None, outputs=None, timeout=1800, includes=()):
+    def run_deck(self, name, template, params=None, temp=None, outputs=None, timeout=1800, includes=(), first=False):
         """Run a plain deck from benches/ with some .param defaults replaced.
 
         outputs renames the files that the deck writes, so that runs of one deck can share a folder.
@@ -259,20 +309,20 @@ class Session:
             raise SimulationError(f"{template}: expected one '.include models.spice'")
         path = self.workdir / f"{name}.sp"
         path.write_text(text)
-        return self.execute(name, path, timeout)
+        return self.execute(name, path, timeout, first)
 
-    def execute(self, name, path, timeout):
+    def execute(self, name, path, timeout, first=False):
         """Run a deck, or take the result of a run of the same deck that another bench has made."""
         store = shared_store()
         key = None if store is None else run_key(path, self.workdir)
         if key is None:
-            return self.simulate(name, path, timeout)
+            return self.simulate(name, path, timeout, first)
         store.mkdir(parents=True, exist_ok=True)
         entry = store / key
         with open(store / f"{key}.lock", "a") as handle:
             fcntl.flock(handle, fcntl.LOCK_EX)
             if not (entry / "done").exists():
-                figures = self.simulate(name, path, timeout)
+                figures = self.simulate(name, path, timeout, first)
                 keep_run(entry, name, self.workdir, key_outputs(path))
                 return figures
         return self.reuse(name, entry)
@@ -290,10 +340,10 @@ class Session:
             self.cpu_seconds[name] = 0.0
         return parse_figures(text)
 
-    def simulate(self, name, path, timeout):
+    def simulate(self, name, path, timeout, first=False):
         log = self.workdir / f"{name}.log"
         queued = time.time()
-        with lane(), open(log, "w") as output:
+        with lane(first=first), open(log, "w") as output:
             started = time.time()
             progress(f"{self.corner.name} {name}: started")
             proc = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.workdir,

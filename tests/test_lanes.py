@@ -65,3 +65,34 @@ def test_no_lanes_is_refused(monkeypatch):
 def test_a_lane_a_core_by_default(monkeypatch):
     monkeypatch.delenv("AITRA_LANES", raising=False)
     assert sim.lane_count() == len(sim.os.sched_getaffinity(0))
+
+
+def test_a_run_that_goes_first_takes_the_next_free_lane(tmp_path, monkeypatch):
+    monkeypatch.setenv("AITRA_LANES", "1")
+    order, started = [], threading.Event()
+
+    def holder():
+        with sim.lane(tmp_path):
+            started.set()
+            time.sleep(0.6)
+
+    def run(label, first, delay):
+        time.sleep(delay)
+        with sim.lane(tmp_path, first=first):
+            order.append(label)
+            time.sleep(0.1)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(holder)]
+        started.wait()
+        jobs += [pool.submit(run, "short", False, 0.0), pool.submit(run, "long", True, 0.2)]
+        for job in jobs:
+            job.result()
+    assert order == ["long", "short"]
+    assert not list(tmp_path.glob("first_*"))
+
+
+def test_a_marker_left_by_a_gone_run_is_removed(tmp_path):
+    (tmp_path / "first_1_1.wait").write_text("")
+    assert not sim.first_waiting(tmp_path)
+    assert not (tmp_path / "first_1_1.wait").exists()
