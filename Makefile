@@ -49,7 +49,7 @@ modes: $(SIMULATION)
 	$(BENCH) modes
 
 # The whole transistor loop one band off the preset, its static phase near the hi trip, for the spur
-# there against the trip decks' (outside CI; the README records its run)
+# there against the trip decks' (outside CI; the results note records its run)
 loop-edge: $(SIMULATION)
 	$(BENCH) loop-edge
 

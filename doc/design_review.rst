@@ -428,8 +428,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - serious
      - The loop decks start settled from presets, the trip ramps run ±0.3 ns around each trip on
        the settling form, and the block benches were cut toward their targets.
-     - ``.ci/run`` prints its wall and CPU minutes and the README gives them with the split by
-       bench. The CI run of 430165f took 21 wall and 138.1 CPU minutes on 8 cores.
+     - ``.ci/run`` prints its wall and CPU minutes and the results note gives them with the split
+       by bench (Results, CI time). The CI run of 430165f took 21 wall and 138.1 CPU minutes on 8
+       cores.
    * - P1
      - Initial conditions above 1 V are lost in the supply ramp, a block deck's w2 is not the
        loop's, and a held vmid would hide a dead bias core.
@@ -508,7 +509,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        extraction, which depends on the GDS, which depends on the layout script. Every ngspice
        run prints its start, its end with its CPU seconds, and about once a minute the simulated
        time of a long transient, on standard error.
-     - ``make loop`` from a fresh clone with an empty HOME (README, Results).
+     - ``make loop`` from a fresh clone with an empty HOME (Results, Hand runs of the loop bench).
    * - T6
      - The bench scripts import each other in a tower.
      - moderate
@@ -520,6 +521,6 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        script opened with a floorplan summary.
      - minor
      - Each trunk's pin and label sit at a height of their own up the trunk; the floorplan stays
-       in the README's Layout section alone.
+       in the results note's Ring layout section alone.
      - The picture doc/img/vco_layout.png from ``make layout-image``; the layout fault's patch
        regenerated against the script.

@@ -1,14 +1,106 @@
-"""Write doc/results.md from a sign-off run's tables and bench logs."""
+"""Write doc/results.md and the results tables of the datasheet and the README from a sign-off run."""
 
 import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+BEGIN = "<!-- Begin of the table written by doc/results.py: edits between these markers are lost. -->"
+END = "<!-- End of the table written by doc/results.py. -->"
+NOTES = "<!-- Notes written by hand: doc/results.py keeps everything below this line as it stands. -->"
+
+# SOURCES
+EXTRACTED = "extracted ring"
+WHOLE = "extracted ring, other blocks schematic"
+TRIPS = "schematic, ring core fitted to the extracted ring"
+SCHEMATIC = "schematic"
+MODEL = "model"
+
+# ROWS OF THE DATASHEET, IN ITS ORDER
+ROWS = [
+    ("Oscillator", [
+        ("range_low", "slowest band at the lowest control voltage, worst over temperature", EXTRACTED),
+        ("range_high", "fastest band at the highest control voltage, worst over temperature", EXTRACTED),
+        ("band_step", "largest step between adjacent bands at V_mid", EXTRACTED),
+        ("band_tuning", "least tuning of a band over the control range", EXTRACTED),
+        ("band_overlap", "least overlap of adjacent bands", EXTRACTED),
+        ("band_order", "adjacent bands out of frequency order", EXTRACTED),
+        ("window_coverage", "largest gap in 600 to 800 MHz that no band reaches within the window", EXTRACTED),
+        ("divider_range", "wrong divisions for N = 12 to 16 up to the ring's highest frequency", SCHEMATIC),
+        ("regulator_rejection", "ring supply rejection at 1 MHz", SCHEMATIC),
+        ("regulator_fitted_load", "vreg's step into the ring against the fitted ring load", SCHEMATIC),
+    ]),
+    ("Detector, filter and window", [
+        ("kpd_min", "detector gain, lowest over temperature", SCHEMATIC),
+        ("pump_mismatch", "up against down pump current", SCHEMATIC),
+        ("filter_offset", "filter offset that the comparators can't see", SCHEMATIC),
+        ("filter_reset_end", "end of the filter's reset after the rising reference edge", SCHEMATIC),
+        ("vmid_preset_move", "move of vmid while preset", SCHEMATIC),
+        ("window_half", "comparator half-window in detector time", SCHEMATIC),
+        ("window_trip", "trip error under mismatch, 20 samples", SCHEMATIC),
+        ("window_cold", "trip error at ss, 1.71 V, -40 °C", SCHEMATIC),
+        ("window_kick", "comparators' move of the control line's mean", SCHEMATIC),
+    ]),
+    ("Loop dynamics", [
+        ("bandwidth_low", "closed-loop bandwidth, lowest over N", MODEL),
+        ("bandwidth_high", "closed-loop bandwidth, highest over N", MODEL),
+        ("peaking", "closed-loop peaking, worst over N", MODEL),
+        ("model_bandwidth_pump", "lowest bandwidth with the pump refitted", "model, pump refitted from the schematic"),
+        ("cold_start", "cold start to lock, band search included, worst N", MODEL),
+        ("ramp_lock", "cycles unlocked in the -40 to 125 to -40 °C ramp in 100 µs", MODEL),
+        ("ramp_phase", "largest static phase error in the same ramp", MODEL),
+        ("jitter", "rms jitter, 100 kHz to 25 MHz, at 800 MHz", MODEL),
+        ("jitter_stretch", "the same estimate against the stretch goal", MODEL),
+    ]),
+    ("Transistor loop", [
+        ("lock_typical", "settled lock of the transistor loop", WHOLE),
+        ("lock_corners", "settled lock of the transistor loop", WHOLE),
+        ("static_phase", "static phase error at the detector", WHOLE),
+        ("reference_spur", "reference spur at the output, preset band", WHOLE),
+        ("power", "supply power in lock at 800 MHz into 20 fF", WHOLE),
+        ("model_agreement", "model against transistors, 1 ns step", WHOLE),
+        ("model_gain_fit", "G fitted to the transistor step against the model's", WHOLE),
+        ("phase_at_trip_high", "static phase error at the hi trip, hit and trip error included", TRIPS),
+        ("phase_at_trip_low", "static phase error at the lo trip, hit and trip error included", TRIPS),
+        ("spur_at_trips", "reference spur 0.1 ns inside either trip, the worse", TRIPS),
+    ]),
+    ("Output and power-down", [
+        ("no_runt", "output runts over enable and bypass toggles", SCHEMATIC),
+        ("gated_output", "output edges while the gate is closed", SCHEMATIC),
+        ("bypass", "reference edges missing or misplaced in bypass", WHOLE),
+        ("power_down", "supply current in power-down, ref_on running", WHOLE),
+        ("power_down_corners", "supply current in power-down, ref_on running", WHOLE),
+        ("power_down_vreg", "vreg in power-down", WHOLE),
+        ("power_down_vreg_hot", "vreg in power-down at 125 °C", WHOLE),
+    ]),
+    ("Logic", [
+        ("logic_bench", "failed checks of the logic bench around the model", "RTL with the model"),
+        ("logic_cases", "cases run by the logic bench", "RTL with the model"),
+        ("reset_known", "logic outputs unknown after reset", "RTL"),
+        ("setup_slack", "worst setup slack, slow and fast views", "routed logic layout"),
+        ("hold_slack", "worst hold slack, slow and fast views", "routed logic layout"),
+        ("routed_clean", "violations after detailed routing", "routed logic layout"),
+    ]),
+]
+
+HEADLINE = [
+    ("range_low", "slowest band, lowest control voltage"),
+    ("range_high", "fastest band, highest control voltage"),
+    ("jitter", "rms jitter, 100 kHz to 25 MHz"),
+    ("cold_start", "cold start to lock, worst N"),
+    ("reference_spur", "reference spur, preset band"),
+    ("spur_at_trips", "reference spur near the trips"),
+    ("power", "power at 800 MHz into 20 fF"),
+    ("static_phase", "static phase error"),
+    ("phase_at_trip_high", "phase error at the hi trip"),
+    ("phase_at_trip_low", "phase error at the lo trip"),
+]
 
 # FIGURES BEYOND THE ROWS
 EXTRA = {
@@ -25,6 +117,7 @@ EXTRA = {
         ("blocks", "icp_ua", "pump current (µA)", ""),
         ("blocks", "window_half_ns", "half-window in detector time (ns)", "plan 1.30 ± 5%"),
         ("blocks", "reg_bw_mhz", "regulator bandwidth (MHz)", "plan ≥ 40"),
+        ("blocks", "model_lock_min_us", "cold start to lock, best N (µs)", ""),
         ("blocks", "blocks_minutes", "bench wall time (minutes)", ""),
     ],
     "Loop (bench loop)": [
@@ -34,6 +127,7 @@ EXTRA = {
         ("loop", "w2_move_pct", "w2's move over the window (%)", "≤ 0.5"),
         ("loop", "phase_drift_ps", "phase drift over the window (ps)", "≤ 20"),
         ("loop", "vctrl_ripple_mv", "vctrl ripple (mV peak to peak)", ""),
+        ("loop", "power_mw", "supply power in lock (mW)", "≤ 14 at tt"),
         ("loop", "model_gain_per_us", "model's G at the preset band (10⁶/s)", ""),
         ("loop", "fitted_gain_per_us", "G fitted to the transistor step (10⁶/s)", ""),
         ("loop", "trip_error_hi_ns", "hi trip on the trip deck, before hit and ε (ns)", ""),
@@ -50,6 +144,8 @@ EXTRA = {
     ],
 }
 
+UNITS = {"us": "µs", "uA": "µA"}
+
 
 def read_rows(folder):
     path = folder / "spec" / "values.csv"
@@ -58,7 +154,7 @@ def read_rows(folder):
     rows = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            rows.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["unit"], record["netlist"])
+            rows.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
     return rows
 
 
@@ -75,23 +171,38 @@ def read_bench(folder, bench, corner):
     return figures
 
 
-def limits(config):
-    text = (ROOT / config).read_text()
-    for include in re.findall(r'^include\s*=\s*"([^"]+)"', text, re.M):
-        text += (ROOT / include).read_text()
-    bounds = {}
-    for block in text.split("[[spec]]")[1:]:
-        name = re.search(r'^name\s*=\s*"([^"]+)"', block, re.M).group(1)
-        low = re.search(r"^min\s*=\s*([-\d.e]+)", block, re.M)
-        high = re.search(r"^max\s*=\s*([-\d.e]+)", block, re.M)
-        stretch = re.search(r"^stretch\s*=\s*true", block, re.M)
-        parts = []
-        if low:
-            parts.append(f"≥ {low.group(1)}")
-        if high:
-            parts.append(f"≤ {high.group(1)}")
-        bounds[name] = " and ".join(parts) + (" (stretch)" if stretch else "")
-    return bounds
+def read_specs(config):
+    text = tomllib.loads((ROOT / config).read_text())
+    specs = list(text.get("spec", []))
+    for include in [text["include"]] if isinstance(text.get("include"), str) else text.get("include", []):
+        specs += tomllib.loads((ROOT / include).read_text()).get("spec", [])
+    return {spec["name"]: spec for spec in specs}
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g}")
+    return " and ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+
+
+def unit_of(spec):
+    unit = spec.get("unit", "")
+    return UNITS.get(unit, unit)
+
+
+def margin(spec, value):
+    """Distance to the nearer limit, positive when met, and that distance over the limit's size."""
+    candidates = []
+    if "min" in spec:
+        candidates.append((value - spec["min"], spec["min"]))
+    if "max" in spec:
+        candidates.append((spec["max"] - value, spec["max"]))
+    distance, limit = min(candidates)
+    share = 100.0 * distance / abs(limit) if limit else None
+    return distance, share
 
 
 def cell(value):
@@ -100,53 +211,171 @@ def cell(value):
     return f"{value:.4g}"
 
 
-def write(folder, config, run, out):
-    rows = read_rows(folder)
-    bounds = limits(config)
-    pending = (ROOT / "signoff" / "pending").read_text()
+def margin_text(distance, share, where):
+    amount = "0" if distance == 0 else f"{distance:+.3g}"
+    if share is not None and distance != 0:
+        amount += f" ({share:+.1f}%)"
+    return f"{amount} at {where}" if where else amount
+
+
+def judge(name, spec, where, pending):
+    """Per-corner cells, the worst margin and the status of one row."""
+    values = {key: value for key, (value, _) in where.items()}
+    cells = [cell(values.get(corner)) for corner in CORNERS]
+    if values and not any(corner in values for corner in CORNERS):
+        if len(values) == 1:
+            # a row held at one corner with its own conditions, such as ss at -40 C
+            (label, value), = values.items()
+            cells = [f"{cell(value)} at {label}", "", ""]
+        else:
+            spread = list(values.values())
+            cells = [f"{cell(min(spread))} to {cell(max(spread))} over {len(spread)} samples", "", ""]
+    margins = {label: margin(spec, value) for label, value in values.items()}
+    worst = None
+    if margins:
+        label = min(margins, key=lambda key: margins[key][0])
+        distance, share = margins[label]
+        # a corner is named only where it alone sets the margin
+        alone = len(margins) > 1 and sum(other[0] == distance for other in margins.values()) == 1
+        worst = (distance, share, label if alone or len(values) == 1 and label not in CORNERS else "")
+    listed = re.search(rf"(?m)^aitra:spec:{re.escape(name)}\s", pending)
+    if worst is None:
+        status = "pending, no figure" if listed else "no figure"
+        worst_text = "–"
+    else:
+        worst_text = margin_text(*worst)
+        if worst[0] >= 0:
+            status = "met"
+        elif spec.get("stretch"):
+            status = "stretch, not met"
+        else:
+            status = "pending" if listed else "not met"
+    if listed and worst is not None and worst[0] >= 0:
+        status = "met, pending"
+    return cells, worst_text, status
+
+
+def ordered(specs):
+    """The datasheet's rows with their group, then every other row of the configuration."""
+    placed = {name for _, rows in ROWS for name, _, _ in rows}
+    groups = [(title, list(rows)) for title, rows in ROWS]
+    rest = [(name, spec.get("about", ""), "") for name, spec in specs.items() if name not in placed]
+    if rest:
+        groups.append(("Other rows", rest))
+    return groups
+
+
+def rows_table(rows, specs, pending):
     lines = [
-        f"<!-- Generated by doc/results.py from {run}; do not edit. -->",
+        "| row | limit | tt | ss | ff | worst margin | netlist | status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for _, group in ordered(specs):
+        for name, _, _ in group:
+            if name not in specs:
+                continue
+            spec, where = specs[name], rows.get(name, {})
+            cells, worst, status = judge(name, spec, where, pending)
+            netlist = next(iter(where.values()))[1] if where else "–"
+            unit = unit_of(spec)
+            label = f"{name} ({unit})" if unit else name
+            lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells)
+                         + f" | {worst} | {netlist} | {status} |")
+    return lines
+
+
+def datasheet_table(rows, specs, pending, tag):
+    lines = [
+        "| figure | row | limit | tt | ss | ff | worst margin | source | run | status |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for title, group in ordered(specs):
+        lines.append(f"| **{title}** | | | | | | | | | |")
+        for name, text, source in group:
+            if name not in specs:
+                continue
+            spec = specs[name]
+            cells, worst, status = judge(name, spec, rows.get(name, {}), pending)
+            unit = unit_of(spec)
+            figure = f"{text} ({unit})" if unit else text
+            lines.append(f"| {figure} | `{name}` | {limit_text(spec)} | " + " | ".join(cells)
+                         + f" | {worst} | {source or '–'} | {tag} | {status} |")
+    return lines
+
+
+def headline_table(rows, specs, pending):
+    lines = ["| figure | limit | tt | ss | ff | worst margin |", "|---|---|---|---|---|---|"]
+    for name, text in HEADLINE:
+        spec = specs[name]
+        cells, worst, _ = judge(name, spec, rows.get(name, {}), pending)
+        unit = unit_of(spec)
+        figure = f"{text} ({unit})" if unit else text
+        lines.append(f"| {figure} | {limit_text(spec)} | " + " | ".join(cells) + f" | {worst} |")
+    return lines
+
+
+def between(path, lines):
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        sys.exit(f"{path} needs exactly one of each marker line:\n{BEGIN}\n{END}")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail
+
+
+def results_text(folder, rows, specs, pending, run, out):
+    if not out.exists() or NOTES not in out.read_text():
+        sys.exit(f"{out} has no notes marker, so its hand-written notes would be lost:\n{NOTES}")
+    notes = out.read_text().split(NOTES, 1)[1]
+    lines = [
+        f"<!-- Generated by doc/results.py from {run}, down to the notes marker; do not edit above it. -->",
         "# Results",
         "",
-        f"Every figure below comes from {run}. A row marked pending stands in the pending list with its reason. A dash marks a figure that the run did not give, and the rows table holds only the rows that signoff's table lists. The netlist column is signoff's own record; where the run simulated the drawn ring's extraction with the other blocks as schematics, signoff records schematic.",
+        f"Every figure in the tables below comes from {run}. Each row of the sign-off configuration is "
+        "listed with its limit, and its worst margin is the distance to the nearer limit over the corners "
+        "where the row applies, in the row's unit and as a share of the limit, positive where the row is "
+        "met. A row marked pending stands in the pending list with its reason, and a dash marks a figure "
+        "that the run did not give. The netlist column is signoff's own record, which reads schematic "
+        "where the run simulated the drawn ring's extraction with the other blocks as schematics.",
         "",
         "## Rows",
         "",
-        "| row | limit | tt | ss | ff | netlist | status |",
-        "|---|---|---|---|---|---|---|",
     ]
-    for name, where in rows.items():
-        values = {key: value for key, (value, _, _) in where.items()}
-        unit = next(iter(where.values()))[1]
-        netlist = next(iter(where.values()))[2]
-        per_corner = [cell(values.get(corner)) for corner in CORNERS]
-        if len(values) == 1 and not any(corner in values for corner in CORNERS):
-            # a row held at one corner with its own conditions, such as ss at -40 C
-            (where_one, value), = values.items()
-            per_corner = [f"{cell(value)} at {where_one}", "", ""]
-        elif not any(corner in values for corner in CORNERS):
-            # mismatch samples: the spread over the samples, in the first column
-            spread = list(values.values())
-            per_corner = [f"{cell(min(spread))} to {cell(max(spread))} over {len(spread)} samples", "", ""]
-        status = "pending" if re.search(rf"(?m)^aitra:spec:{re.escape(name)}\s", pending) else ""
-        label = f"{name} ({unit})" if unit else name
-        lines.append(f"| {label} | {bounds.get(name, '')} | " + " | ".join(per_corner) + f" | {netlist} | {status} |")
+    lines += rows_table(rows, specs, pending)
     for title, figures in EXTRA.items():
         lines += ["", f"## {title}", "", "| figure | plan | tt | ss | ff |", "|---|---|---|---|---|"]
         for bench, key, label, plan in figures:
             values = [read_bench(folder, bench, corner).get(key) for corner in CORNERS]
             lines.append(f"| {label} | {plan} | " + " | ".join(cell(value) for value in values) + " |")
-    out.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n\n" + NOTES + notes
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--folder", default="build/signoff/aitra")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="build/signoff/aitra", help="the sign-off run's folder")
     parser.add_argument("--config", default="signoff/aitra.toml")
     parser.add_argument("--run", required=True, help="words that name the run, e.g. its command, date and commit")
+    parser.add_argument("--tag", required=True, help="the run's short name for the datasheet's run column")
     parser.add_argument("--out", default="doc/results.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
-    write(ROOT / args.folder, args.config, args.run, ROOT / args.out)
+
+    folder = ROOT / args.folder
+    rows = read_rows(folder)
+    specs = read_specs(args.config)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    naming = [f"Every figure in this table comes from {args.run}."]
+
+    # Every file is read and checked before any is written, so that a missing marker changes none.
+    outputs = {
+        ROOT / args.out: results_text(folder, rows, specs, pending, args.run, ROOT / args.out),
+        ROOT / args.datasheet: between(ROOT / args.datasheet,
+                                       naming + [""] + datasheet_table(rows, specs, pending, args.tag)),
+        ROOT / args.readme: between(ROOT / args.readme, naming + [""] + headline_table(rows, specs, pending)),
+    }
+    for path, text in outputs.items():
+        path.write_text(text)
 
 
 if __name__ == "__main__":

@@ -1064,4 +1064,5 @@ window bench 37.
 `make loop` in a fresh clone with HOME unset stopped in `make extract`: Magic exited on a
 segmentation fault (-11) while it set up its tools. CI had never met it, since `.ci/run` gives an
 empty HOME a folder of its own. The extraction's make rule now gives Magic `build/home` where HOME
-is unset, and `make loop` from a fresh clone with HOME unset ran through (README, Set-up).
+is unset, and `make loop` from a fresh clone with HOME unset ran through (Results, Hand runs of the
+loop bench).
