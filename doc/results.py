@@ -119,6 +119,7 @@ EXTRA = {
         ("blocks", "reg_bw_mhz", "regulator bandwidth (MHz)", "plan ≥ 40"),
         ("blocks", "model_lock_min_us", "cold start to lock, best N (µs)", ""),
         ("blocks", "blocks_minutes", "bench wall time (minutes)", ""),
+        ("blocks", "blocks_cpu_minutes", "bench CPU time (minutes)", ""),
     ],
     "Loop (bench loop)": [
         ("loop", "preset_band", "preset band", ""),
@@ -163,12 +164,28 @@ def read_bench(folder, bench, corner):
     log = next((path for path in logs if path.exists()), None)
     if log is None:
         return {}
+    return read_log(log)
+
+
+def read_log(log):
     figures = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def read_samples(folder, spec):
+    """A mismatch row's figures from its bench's sample logs, for a run whose table holds none."""
+    bench, key = spec["figure"].split(".", 1)
+    where = {}
+    for log in sorted((folder / "spec" / bench).glob("*_sample_*/command.log")):
+        corner, _, number = log.parent.name.partition("_sample_")
+        value = read_log(log).get(key)
+        if value is not None:
+            where[f"{corner} sample {number}"] = (value, "–")
+    return where
 
 
 def read_specs(config):
@@ -229,7 +246,8 @@ def judge(name, spec, where, pending):
             cells = [f"{cell(value)} at {label}", "", ""]
         else:
             spread = list(values.values())
-            cells = [f"{cell(min(spread))} to {cell(max(spread))} over {len(spread)} samples", "", ""]
+            counted = f"{len(spread)} of {spec['samples']}" if "samples" in spec else f"{len(spread)}"
+            cells = [f"{cell(min(spread))} to {cell(max(spread))} over {counted} samples", "", ""]
     margins = {label: margin(spec, value) for label, value in values.items()}
     worst = None
     if margins:
@@ -364,6 +382,9 @@ def main():
     folder = ROOT / args.folder
     rows = read_rows(folder)
     specs = read_specs(args.config)
+    for name, spec in specs.items():
+        if "samples" in spec and name not in rows:
+            rows[name] = read_samples(folder, spec)
     pending = (ROOT / "signoff" / "pending").read_text()
     naming = [f"Every figure in this table comes from {args.run}."]
 

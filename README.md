@@ -18,33 +18,35 @@ leave its window, which keeps the static phase error bounded as temperature pull
  (20 fF)      ^ gate_en, bypass           \--> levelshift --> divider --div--> pfd
 ```
 
-The ring is drawn and every transistor bench simulates its extraction. The other nine analog blocks
-are schematics with estimated wire loads, and the logic is routed through the stock OpenROAD flow.
-The datasheet (doc/datasheet.md) gives the pins, registers, programming and limits of use, and the
-results note (doc/results.md) gives every row and how each run is made. The worst margin below is
-the distance to the nearer limit at the worst corner, positive where the row is met.
+The ring is drawn, and every transistor bench simulates its extraction or, in the trip decks, a ring
+core fitted to it. The other nine analog blocks are schematics with estimated wire loads, and the
+logic is routed through the stock OpenROAD flow. The datasheet (doc/datasheet.md) gives the pins,
+registers, programming and limits of use, and the results note (doc/results.md) gives every row and
+how each run is made. The worst margin below is the distance to the nearer limit at the worst
+corner, positive where the row is met.
 
 <!-- Begin of the table written by doc/results.py: edits between these markers are lost. -->
-Every figure in this table comes from the CI run of 7c61b42 (bash .ci/run on a clean clone, 2026-12-22, 8 cores).
+Every figure in this table comes from the CI run of c84d14b (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
 
 | figure | limit | tt | ss | ff | worst margin |
 |---|---|---|---|---|---|
 | slowest band, lowest control voltage (MHz) | ≤ 600 | 482.6 | 473.4 | 485.8 | +114 (+19.0%) at ff |
-| fastest band, highest control voltage (MHz) | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+14.0%) at ss |
-| rms jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.77 | – | – | +1.23 (+10.3%) |
-| cold start to lock, worst N (µs) | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.1%) |
+| fastest band, highest control voltage (MHz) | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+13.9%) at ss |
+| rms jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.77 | – | – | +1.23 (+10.2%) |
+| cold start to lock, worst N (µs) | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.0%) |
 | reference spur, preset band (dBc) | ≤ -32 | -42.08 | -42.58 | -41.16 | +9.16 (+28.6%) at ff |
 | reference spur near the trips (dBc) | ≤ -32 | -37.35 | -34.26 | -37.95 | +2.26 (+7.1%) at ss |
 | power at 800 MHz into 20 fF (mW) | ≤ 14 | 2.989 | – | – | +11 (+78.6%) |
 | static phase error (ns) | ≥ -1.8 and ≤ 1.8 | 0.1472 | 0.7343 | 0.5469 | +1.07 (+59.2%) at ss |
 | phase error at the hi trip (ns) | ≤ 1.8 | 1.544 | 1.675 | 1.436 | +0.125 (+6.9%) at ss |
-| phase error at the lo trip (ns) | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.065 (+3.6%) at ss |
+| phase error at the lo trip (ns) | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.0652 (+3.6%) at ss |
 <!-- End of the table written by doc/results.py. -->
 
-The run ended `SIGNOFF OPEN`. The comparators' trip error under mismatch (0.27 to 2.66 mV over 19
-of 20 samples against 1.5 mV, and one sample that never switched) and their kick on the control line
-are pending, as is the CI time. CI of 7c61b42 took 47 wall and 329.6 CPU minutes on this 8-core
-machine against bounds of 45 and 180, so neither bound is met.
+That run ended `SIGNOFF OPEN`, and the drawn ring's own sign-off in it ended `SIGNOFF PASS`. The
+comparators' trip error under mismatch (0.27 to 2.66 mV over 19 of 20 samples against 1.5 mV, and one
+sample that never switched) and their kick on the control line are pending, as is the CI time. CI of
+c84d14b took 49 wall and 320.0 CPU minutes on this 8-core machine against bounds of 45 and 180, so
+neither bound is met.
 
 ## Set-up
 
