@@ -31,7 +31,7 @@ def tuning_curves(table_path, out):
     axes.axhspan(600, 800, color="0.9", zorder=0)
     axes.set_xlabel("band code")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring bands at tt: V_mid solid, -0.1 V dotted, +0.1 V dashed (schematic)", fontsize=9)
+    axes.set_title("Ring bands at tt: V_mid solid, -0.1 V dotted, +0.1 V dashed (extracted ring)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -56,7 +56,7 @@ def lock_transient(waves_path, out, vdd=1.8):
     lower.set_ylabel("phase error (ns)")
     lower.set_xlabel("time (µs)")
     lower.grid(alpha=0.3)
-    upper.set_title("Whole transistor loop at tt, N = 16, preset band, 1 ns step (schematic)", fontsize=9)
+    upper.set_title("Whole transistor loop at tt, N = 16, preset band, 1 ns step (extracted ring)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

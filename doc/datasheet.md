@@ -373,7 +373,7 @@ by hand on ddeaad2).
 
 Tuning curves of the 64 bands at tt and -40, 27 and 125 °C, at V_mid and 0.1 V either side, from the
 ring sweep of the blocks bench (CI run of c84d14b, 2026-12-23, extracted ring, drawn by
-doc/plots.py). The plot's title still says schematic, as it did before the ring was drawn.
+doc/plots.py).
 
 ![lock transient](img/lock_transient.png)
 

@@ -200,20 +200,22 @@ fails all of its cases.
 
 ## Results
 
-Measured on this revision by `signoff sim signoff/aitra.toml logic` and `signoff sim
-signoff/aitra.toml reset`, with the model's committed tt parameters (ss for the closing and
-narrowed-window runs), on a machine shared with other runs.
+The logic bench and the reset test ran in the CI run of c84d14b (2026-12-23, 8 cores), with the
+model's committed tt parameters (ss for the closing and narrowed-window runs), beside the other
+benches. The lock times after enable and after a RATIO write are not printed by that bench; they come
+from a hand run of `signoff sim signoff/aitra.toml logic` on 15da674 (2026-12-20), before a later
+change to the RTL, and were not measured again.
 
-| figure | value |
-|---|---|
-| reset test, unknown outputs | 0 of 16 ports over 70 samples |
-| logic bench, failed cases | 0 of 15 |
-| lock after enable, N = 13, tt | 13.0 µs |
-| lock after a RATIO write or restart while locked, N = 12 to 16, tt | 13.0 to 14.4 µs |
-| lock after a 400 ns reference stop that returns 8 ns early, N = 12 | 2.92 µs after the return |
-| lock after an 80 ns reference stop in the first trial, N = 12, −40 °C | 10.62 to 12.06 µs after the stop |
-| tracker steps in the narrowed-window ramp at ss, bound, reversals | 7, 10, 0 |
-| logic bench CPU time (ngspice), wall time with two runs at a time | 287 s, 3.0 min |
+| figure | value | run |
+|---|---|---|
+| reset test, unknown outputs | 0 of 16 ports over 70 samples | CI c84d14b |
+| logic bench, failed cases | 0 of 15 | CI c84d14b |
+| lock after enable, N = 13, tt | 13.0 µs | hand run, 15da674 |
+| lock after a RATIO write or restart while locked, N = 12 to 16, tt | 13.0 to 14.4 µs | hand run, 15da674 |
+| lock after a 400 ns reference stop that returns 8 ns early, N = 12 | 2.92 µs after the return | CI c84d14b |
+| lock after an 80 ns reference stop in the first trial, N = 12, −40 °C | 10.62 to 12.06 µs after the stop | CI c84d14b |
+| tracker steps in the narrowed-window ramp at ss, and their bound | 8 and 11, none reversed | CI c84d14b |
+| logic bench CPU time (ngspice) | 176.8 s | CI c84d14b |
 
 With the 16-cycle blanking removed on a copy, the closing-phase case still passes, because the
 tracker waits for a gate in range and the loss rules act only on gate results. That case therefore
