@@ -379,7 +379,7 @@ doc/plots.py).
 
 Lock transient of the whole transistor loop at tt, N = 16, from presets on the preset band, with the
 1 ns reference step at about 0.9 µs (loop bench, CI run of c84d14b, extracted ring with the other
-blocks as schematics, drawn by doc/plots.py). Its title says schematic for the same reason.
+blocks as schematics, drawn by doc/plots.py).
 
 ![phase noise by source](img/phase_noise.png)
 
