@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
+from aitra import divider, edges
 from aitra.model import ModelError, step_gap
 from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
@@ -166,18 +167,18 @@ def blocks(session, figures):
         ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
         regulator_job = pool.submit(bench("regulator").measure, session)
-        edges_job = pool.submit(bench("edges").measure, session)
+        edges_job = pool.submit(edges.measure, session)
         detector = detector_job.result()
         ring = ring_job.result()
         regulator = regulator_job.result()
-        edges = edges_job.result()
+        edge_figures = edges_job.result()
 
     figures.update(detector)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
     figures.update({key: value for key, value in ring.items() if key != "table"})
     figures.update(loop_gains(ring["table"], detector))
     figures.update(regulator)
-    figures.update(edges)
+    figures.update(edge_figures)
 
     # the trips that the fit reads, from this run's window current
     window = bench("window").measure(session, sample=True, iwin_ua=detector["iwin_ua"])
@@ -186,7 +187,7 @@ def blocks(session, figures):
     figures["osc_window_gap_pct"] = bench("ring").coverage_gap(ring["table"], half_mv)
 
     fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
-    figures.update(bench("divider").measure(session, fmax_mhz=fastest / 1e6))
+    figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
     figures.update(model_figures(session, ring["table"], detector, regulator, vmid, window))
 
 

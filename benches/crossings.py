@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from aitra import divider, edges, outbuf
 from aitra.sim import ROOT, Corner, Session
 
 # CROSSINGS
@@ -53,8 +54,6 @@ def within(block, figure, value, low, high):
 
 # CHECKS
 def reference_and_detector(session, context):
-    import edges
-
     run = edges.reference_run(session, session.corner.temp)
     detector = edges.detector_run(session)
     return [
@@ -127,8 +126,6 @@ def window_trip(session, context):
 
 
 def divider_counts(session, context):
-    import divider
-
     top = max(RING_TOP_MHZ, context.get("ring_top_mhz", 0.0))
     misses = 0
     frequencies = divider.segment_frequencies(top)
@@ -139,8 +136,6 @@ def divider_counts(session, context):
 
 
 def output_buffer(session, context):
-    import outbuf
-
     figures = outbuf.run(session, RING_TOP_MHZ * 1e6)
     label = f"{RING_TOP_MHZ:.0f}mhz"
     return [at_most("outbuf", f"runts at {RING_TOP_MHZ:.0f} MHz", figures[f"runt_count_{label}"], 0),

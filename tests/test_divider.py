@@ -1,14 +1,9 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from aitra.divider import (clean_limit, division_counts, edge_delays, latch_started, segment_frequencies,
+                           segment_miscounts)
 from aitra.waveform import MeasurementError
-from divider import (clean_limit, division_counts, edge_delays, latch_started, segment_frequencies,
-                     segment_miscounts)
 
 PERIOD = 1e-9
 

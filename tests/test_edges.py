@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
+from aitra.edges import dead_zone, high_time, input_error, net_width, overlap_time, rising_edges, transfer_fit
 from aitra.waveform import MeasurementError
-from edges import dead_zone, high_time, input_error, net_width, overlap_time, rising_edges, transfer_fit
 
 NS = 1e-9
 

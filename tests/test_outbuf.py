@@ -1,12 +1,7 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-from outbuf import closed_windows, edges_inside, reference_edge_errors, runt_count, started, toggles
+from aitra.outbuf import closed_windows, edges_inside, reference_edge_errors, runt_count, started, toggles
 from aitra.waveform import MeasurementError
 
 VDD = 1.8
