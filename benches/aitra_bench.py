@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from aitra import divider, edges
+from aitra import divider, edges, regulator
 from aitra.model import ModelError, step_gap
 from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
@@ -166,18 +166,18 @@ def blocks(session, figures):
         detector_job = pool.submit(bench("detector").measure, session, vmid=vmid)
         ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
-        regulator_job = pool.submit(bench("regulator").measure, session)
+        regulator_job = pool.submit(regulator.measure, session)
         edges_job = pool.submit(edges.measure, session)
         detector = detector_job.result()
         ring = ring_job.result()
-        regulator = regulator_job.result()
+        regulator_figures = regulator_job.result()
         edge_figures = edges_job.result()
 
     figures.update(detector)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
     figures.update({key: value for key, value in ring.items() if key != "table"})
     figures.update(loop_gains(ring["table"], detector))
-    figures.update(regulator)
+    figures.update(regulator_figures)
     figures.update(edge_figures)
 
     # the trips that the fit reads, from this run's window current
@@ -188,7 +188,7 @@ def blocks(session, figures):
 
     fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
     figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, ring["table"], detector, regulator, vmid, window))
+    figures.update(model_figures(session, ring["table"], detector, regulator_figures, vmid, window))
 
 
 def model_figures(session, table, detector, regulator, vmid, window):
@@ -311,11 +311,11 @@ def corner_fit(session, table, vmid):
     same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
             else value for key, value in table.items()}
     detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
-    regulator = bench("regulator").measure(session, load_check=False)
-    params = fit.parameters(same, detector, regulator, design_window(session, detector["iwin_ua"]))
+    regulator_figures = regulator.measure(session, load_check=False)
+    params = fit.parameters(same, detector, regulator_figures, design_window(session, detector["iwin_ua"]))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
-    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"],
+    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator_figures["reg_bw_mhz"],
                   "kpd_window_mv_per_ns": detector["kpd_window_mv_per_ns"],
                   "filter_memory": detector["filter_memory"], "iwin_ua": detector["iwin_ua"]}
 

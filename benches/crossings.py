@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra import divider, edges, outbuf
+from aitra import divider, edges, outbuf, regulator
 from aitra.sim import ROOT, Corner, Session
 
 # CROSSINGS
@@ -102,8 +102,6 @@ def ring_ends(session, context):
 
 
 def regulator_start(session, context):
-    import regulator
-
     vdd, vmid = session.corner.vdd, context["vmid"]
     name = "crossing_regulator"
     deck = regulator.loop_deck(regulator.supply_ramp(vdd), f"VC vctrl 0 {vmid:.4f}", 0, vdd,

@@ -1,8 +1,6 @@
 """Trip ramps on the settling form, with that form's deck and its behavioural ring."""
 
 import math
-import os
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from aitra.decks import ring_core_library  # noqa: E402
 from aitra.loop import (errors_between, held_flag_error, period_means, settled_moves, spur_dbc,  # noqa: E402
                         unsettled)
 from aitra.sim import ROOT, SimulationError, read_wrdata  # noqa: E402
@@ -84,18 +83,6 @@ def ring_fit(table, temp, band):
     # charge that the ring moves each cycle, per volt of its supply
     values["c_ring"] = values["i_mid"] / (values["f_mid"] * values["v_mid"])
     return values
-
-
-def ring_core_library(session):
-    """model/ring_core.va compiled into the run folder."""
-    target = session.workdir / "ring_core.osdi"
-    partial = session.workdir / f"ring_core.{os.getpid()}.{id(session)}.osdi"
-    proc = subprocess.run(["openvaf", str(ROOT / "model" / "ring_core.va"), "-o", str(partial)],
-                          capture_output=True, text=True)
-    if proc.returncode != 0 or not partial.exists():
-        raise SimulationError(f"openvaf failed on ring_core.va: {proc.stderr.strip()}")
-    os.replace(partial, target)
-    return target
 
 
 # SETTLING FORM

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aitra import fit, model  # noqa: E402
+from aitra import fit, model, regulator  # noqa: E402
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, lane, read_wrdata  # noqa: E402
 
 BENCH_DIR = ROOT / "benches"
@@ -348,7 +348,7 @@ def measure_blocks(session):
     measured = {"vmid": vmid}
     measured["detector"] = importlib.import_module("detector").measure(session, vmid=vmid)
     measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
-    measured["regulator"] = importlib.import_module("regulator").measure(session, load_check=False)
+    measured["regulator"] = regulator.measure(session, load_check=False)
     measured["window"] = importlib.import_module("window").measure(  # trips and hysteresis
         session, sample=True, iwin_ua=measured["detector"]["iwin_ua"])
     return measured

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
+from aitra.regulator import bandwidth, peaking_db, rejection_db, step_gap_pct, tone
 from aitra.waveform import MeasurementError
-from benches.regulator import bandwidth, peaking_db, rejection_db, step_gap_pct, tone
 
 FREQS = 5e6 * np.array([1, 2, 4, 8, 16, 32])
 
