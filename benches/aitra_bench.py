@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from aitra import divider, edges, regulator
+from aitra import divider, edges, pump_window, regulator, window
 from aitra.model import ModelError, step_gap
 from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
@@ -30,56 +30,6 @@ def bench(name):
 
 def temp_key(temp):
     return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-
-
-# V_MID
-
-# From the supply ramp, vmid is within 10 uV of its level by 280 ns at every corner and temperature
-# (slowest at ss and -40 C), so its mean is read over the last two reference cycles before 320 ns,
-# and the cycles' difference must show that it has stopped.
-VMID_DECK = """
-Vdd vdd 0 PWL(0 0 5n {vdd:g})
-Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
-Rsource source ref 50
-Vvctrl vctrl 0 1.4
-Iwin vdd iwin 8u
-Xwin vdd 0 0 ref vctrl vmid iwin hi lo wincomp
-.options method=trap klu
-.control
-set num_threads=1
-set numdgt=12
-tran 200p 320n 0 200p uic
-meas tran vmid_v avg v(vmid) from=280n to=320n
-meas tran vmid_early_v avg v(vmid) from=200n to=250n
-meas tran vmid_before avg v(vmid) from=280n to=300n
-meas tran vmid_last avg v(vmid) from=300n to=320n
-let vmid_move = vmid_last - vmid_before
-print vmid_move
-let start_ok = (vmid_v gt 1.2) and (vmid_v lt 1.6) and (abs(vmid_v - vmid_early_v) lt 0.02)
-print start_ok
-if start_ok
-  echo "start: vmid bias running and still by 250 ns"
-else
-  echo "start failed: vmid $&vmid_early_v at 250 ns, $&vmid_v at 320 ns"
-end
-.endc
-"""
-VMID_SETTLED = 20e-6  # largest move of vmid's cycle mean over the last cycle, V
-
-
-def vmid_at(session, temps=TEMPERATURES):
-    """V_mid as the window comparator generates it, at each temperature, from a supply ramp."""
-    def one(temp):
-        printed = session.run(f"vmid_{temp_key(temp)}", VMID_DECK.format(vdd=session.corner.vdd), temp=temp)
-        if printed.get("start_ok") != 1.0 or "vmid_v" not in printed:
-            raise SimulationError(f"vmid at {temp:g} C: the bias did not start")
-        if "vmid_move" not in printed or not abs(printed["vmid_move"]) <= VMID_SETTLED:
-            raise SimulationError(f"vmid at {temp:g} C still moves {printed.get('vmid_move', float('nan')) * 1e6:.1f} uV "
-                                  f"in its last cycle")
-        return printed["vmid_v"]
-
-    with ThreadPoolExecutor(max_workers=pool_size(len(temps))) as pool:
-        return dict(zip(temps, pool.map(one, temps)))
 
 
 def nearest_band(table, temp, target_hz):
@@ -133,37 +83,14 @@ def loop_gains(ring_table, detector):
     return figures
 
 
-def half_windows(detector, trip_half_mv, corner_temp):
-    """Half-window in mV and in detector time at each temperature.
-
-    The trips are measured at the corner's temperature with its window current. The window step is
-    that current on capacitors, so at the other temperatures the trips are scaled by the window
-    current there. Each is read in time through Kpd of vctrl - vmid at its own temperature.
-    """
-    if not trip_half_mv > 0:
-        raise MeasurementError(f"half-window of {trip_half_mv} mV from the trips")
-    reference = detector[f"iwin_{temp_key(corner_temp)}_ua"]
-    half_mv, figures = {}, {}
-    for temp in TEMPERATURES:
-        key = temp_key(temp)
-        iwin = detector[f"iwin_{key}_ua"]
-        if not (iwin > 0 and reference > 0):
-            raise MeasurementError(f"window current at {temp:g} C must be positive")
-        half_mv[temp] = trip_half_mv * iwin / reference
-        figures[f"window_half_{key}_ns"] = bench("window").window_half_ns(
-            half_mv[temp], detector[f"kpd_window_{key}_mv_per_ns"])
-    figures["window_half_ns"] = figures[f"window_half_{temp_key(corner_temp)}_ns"]
-    return half_mv, figures
-
-
 def blocks(session, figures):
-    vmid = vmid_at(session)
+    vmid = window.vmid_at(session)
     for temp, value in vmid.items():
         figures[f"vmid_{temp_key(temp)}_v"] = value
     workers = pool_size(4)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        detector_job = pool.submit(bench("detector").measure, session, vmid=vmid)
+        detector_job = pool.submit(pump_window.detector_figures, session, vmid=vmid)
         ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
         regulator_job = pool.submit(regulator.measure, session)
@@ -181,20 +108,20 @@ def blocks(session, figures):
     figures.update(edge_figures)
 
     # the trips that the fit reads, from this run's window current
-    window = bench("window").measure(session, sample=True, iwin_ua=detector["iwin_ua"])
-    half_mv, half_ns = half_windows(detector, window["window_half_mv"], session.corner.temp)
+    trips = window.measure(session, sample=True, iwin_ua=detector["iwin_ua"])
+    half_mv, half_ns = window.half_windows(detector, trips["window_half_mv"], session.corner.temp)
     figures.update(half_ns)
     figures["osc_window_gap_pct"] = bench("ring").coverage_gap(ring["table"], half_mv)
 
     fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
     figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, ring["table"], detector, regulator_figures, vmid, window))
+    figures.update(model_figures(session, ring["table"], detector, regulator_figures, vmid, trips))
 
 
-def model_figures(session, table, detector, regulator, vmid, window):
+def model_figures(session, table, detector, regulator_figures, vmid, trips):
     """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
     fit = importlib.import_module("aitra.fit")
-    params = fit.parameters(table, detector, regulator, window)
+    params = fit.parameters(table, detector, regulator_figures, trips)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["blocks bench"], path)
     figures = bench("model").run_model(session, params_path=path)
@@ -215,7 +142,7 @@ def model_figures(session, table, detector, regulator, vmid, window):
 
 def loop(session, figures):
     temp = session.corner.temp
-    vmid = vmid_at(session, (temp,))[temp]
+    vmid = window.vmid_at(session, (temp,))[temp]
     ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
     (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
     band, ring_hz = nearest_band(ring["table"], temp, TARGET_HZ)
@@ -225,7 +152,7 @@ def loop(session, figures):
     figures["preset_band_kv_per_v"] = kv
     hit_ns, _ = bench("ring").band_switch(session, vmid)
     figures["band_switch_hit_ns"] = hit_ns
-    hold = window_hold_start(session, vmid)
+    hold = pump_window.window_hold_start(session, vmid)
 
     # The model's block runs and then the trip ramps, which take their Kpd, go beside the whole deck.
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -255,11 +182,11 @@ def loop_edge(session, figures):
     """The whole transistor loop with its band one step off the preset on each side, so that its static
     phase sits towards a trip: its spur, against the trip decks' figures near that static phase."""
     temp = session.corner.temp
-    vmid = vmid_at(session, (temp,))[temp]
+    vmid = window.vmid_at(session, (temp,))[temp]
     ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
     preset, _ = nearest_band(ring["table"], temp, TARGET_HZ)
     codes = list(ring["table"]["codes"])
-    hold = window_hold_start(session, vmid)
+    hold = pump_window.window_hold_start(session, vmid)
     figures["preset_band"] = preset
 
     def one(side):
@@ -282,21 +209,13 @@ def loop_edge(session, figures):
 def fit_and_trips(session, table, band, vmid, kv, hold, hit_ns):
     """The model's parameters from this corner's block runs, then the trip ramps on the settling form."""
     params_path, fitted = corner_fit(session, table, vmid)
-    trips_bench, window = bench("loop_trips"), bench("window")
+    trips_bench = bench("loop_trips")
     kpd_window = fitted["kpd_window_mv_per_ns"] * 1e6
     half_window = window.nominal_window_mv(fitted["iwin_ua"], *window.capacitors(session)) * 1e-3 / kpd_window
     fit = trips_bench.ring_fit(table, session.corner.temp, band)
     trips = trips_bench.run_trips(session, fit, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
                                   half_window, memory=fitted["filter_memory"])
     return params_path, fitted, trips
-
-
-def window_hold_start(session, vmid):
-    """Starting level and share capacitance of the loop decks' servo on w2, from the window current
-    that the pump gives with vreg at V_mid and the corner's window capacitors."""
-    detector, window = bench("detector"), bench("window")
-    _, _, iwin = detector.run_currents(session, session.corner.temp, vmid, vmid)
-    return detector.window_hold(iwin * 1e6, window.capacitors(session))
 
 
 def corner_fit(session, table, vmid):
@@ -310,22 +229,14 @@ def corner_fit(session, table, vmid):
     fit = importlib.import_module("aitra.fit")
     same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
             else value for key, value in table.items()}
-    detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
+    detector = pump_window.detector_figures(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
     regulator_figures = regulator.measure(session, load_check=False)
-    params = fit.parameters(same, detector, regulator_figures, design_window(session, detector["iwin_ua"]))
+    params = fit.parameters(same, detector, regulator_figures, window.design_window(session, detector["iwin_ua"]))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
     return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator_figures["reg_bw_mhz"],
                   "kpd_window_mv_per_ns": detector["kpd_window_mv_per_ns"],
                   "filter_memory": detector["filter_memory"], "iwin_ua": detector["iwin_ua"]}
-
-
-def design_window(session, iwin_ua):
-    """The comparators' design trips in the form of the window bench's figures, from this run's window
-    current and the corner's capacitors."""
-    window = bench("window")
-    nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
-    return {"window_hi_mv": nominal, "window_lo_mv": -nominal, "hysteresis_mv": 0.0}
 
 
 def model_comparison(session, band, response, params_path):

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra import divider, edges, outbuf, regulator
+from aitra import detector, divider, edges, outbuf, pump_window, regulator, window
 from aitra.sim import ROOT, Corner, Session
 
 # CROSSINGS
@@ -55,30 +55,25 @@ def within(block, figure, value, low, high):
 # CHECKS
 def reference_and_detector(session, context):
     run = edges.reference_run(session, session.corner.temp)
-    detector = edges.detector_run(session)
+    pfd = edges.detector_run(session)
     return [
         within("refbuf", "duty cycle (%)", run["duty_pct"], 50 - DUTY_SPAN, 50 + DUTY_SPAN),
         at_most("refbuf", "ref edges in power-down", run["ref_edges"], 0),
         at_least("refbuf", "ref_on rising edges in power-down", run["ref_on_edges"], PD_REF_CYCLES - 1),
-        at_most("pfd", "dead zone (ps)", detector["pfd_deadzone_ps"], 0),
-        within("pfd", "gain (net width over error)", detector["pfd_gain"], 0.9, 1.1),
+        at_most("pfd", "dead zone (ps)", pfd["pfd_deadzone_ps"], 0),
+        within("pfd", "gain (net width over error)", pfd["pfd_gain"], 0.9, 1.1),
     ]
 
 
 def window_centre(session, context):
-    import aitra_bench
-
-    context["vmid"] = aitra_bench.vmid_at(session, (session.corner.temp,))[session.corner.temp]
+    context["vmid"] = window.vmid_at(session, (session.corner.temp,))[session.corner.temp]
     return [within("wincomp", "V_mid (V)", context["vmid"], 1.0, 1.7)]
 
 
 def detector_gain(session, context):
-    import detector
-    import window
-
     vmid, temp = context["vmid"], session.corner.temp
     _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
-    hold = detector.window_hold(iwin * 1e6, window.capacitors(session))
+    hold = window.window_hold(iwin * 1e6, window.capacitors(session))
     kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, hold)
     return [at_least("chargepump", "Kpd at V_mid (mV/ns)", kpd, KPD_FLOOR)]
 
@@ -113,9 +108,7 @@ def regulator_start(session, context):
 
 
 def window_trip(session, context):
-    import window
-
-    iwin_ua = window.window_current(session, context.get("vmid"))
+    iwin_ua = pump_window.window_current(session, context.get("vmid"))
     cw, cu = window.capacitors(session)
     nominal = window.nominal_window_mv(iwin_ua, cw, cu)
     bands, _ = window.trip_search(session, iwin_ua, nominal)

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aitra import fit, model, regulator  # noqa: E402
+from aitra import fit, model, pump_window, regulator, window  # noqa: E402
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, lane, read_wrdata  # noqa: E402
 
 BENCH_DIR = ROOT / "benches"
@@ -344,12 +344,12 @@ def run_model(session, params_path=None):
 def measure_blocks(session):
     """What the fit needs, from the ring, detector, regulator and window benches at the session's corner."""
     sys.path.insert(0, str(BENCH_DIR))
-    vmid = importlib.import_module("aitra_bench").vmid_at(session)
+    vmid = window.vmid_at(session)
     measured = {"vmid": vmid}
-    measured["detector"] = importlib.import_module("detector").measure(session, vmid=vmid)
+    measured["detector"] = pump_window.detector_figures(session, vmid=vmid)
     measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
     measured["regulator"] = regulator.measure(session, load_check=False)
-    measured["window"] = importlib.import_module("window").measure(  # trips and hysteresis
+    measured["window"] = window.measure(  # trips and hysteresis
         session, sample=True, iwin_ua=measured["detector"]["iwin_ua"])
     return measured
 

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra import fit  # noqa: E402
+from aitra import fit, pump_window, window  # noqa: E402
 from aitra.sim import ROOT, Session, corner_from_env  # noqa: E402
 
 PUMP_PARAMETERS = ("pump_kpd_", "pump_mismatch", "pump_offset", "filter_cp", "filter_cm", "filter_cs",
@@ -39,11 +39,10 @@ def pump_refit(base, detector):
 
 
 def measure(session):
-    aitra_bench = importlib.import_module("aitra_bench")
     temp = session.corner.temp
-    vmid = aitra_bench.vmid_at(session, (temp,))[temp]
-    detector = importlib.import_module("detector").measure(
-        session, {other: vmid for other in aitra_bench.TEMPERATURES}, fit_only=True)
+    vmid = window.vmid_at(session, (temp,))[temp]
+    detector = pump_window.detector_figures(
+        session, {other: vmid for other in window.TEMPERATURES}, fit_only=True)
     base = fit.read(ROOT / "model" / f"params_{session.corner.name}.sp")
     path = session.workdir / f"params_{session.corner.name}_pump.sp"
     fit.write(pump_refit(base, detector), session.corner,

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra.sim import ROOT, CELLS, Session, SimulationError, read_wrdata  # noqa: E402
 from aitra.waveform import MeasurementError, crossings  # noqa: E402
-from detector import deck_body  # noqa: E402
+from aitra.decks import deck_body  # noqa: E402
 
 VMID = 1.4
 SPAN = 0.1
@@ -466,7 +466,7 @@ def main(mode):
     import json
 
     from aitra.sim import corner_from_env
-    from aitra_bench import vmid_at
+    from aitra.window import vmid_at
 
     corner = corner_from_env()
     session = Session(workdir=ROOT / "build" / "ring" / corner.name, corner=corner, cells=bench_cells())

@@ -27,44 +27,6 @@ def falling_bands():
     return [1.05e9 / STEP_RATIO ** code for code in range(64)]
 
 
-# V_MID
-
-class VmidSession:
-    """Stands in for a session: every vmid run prints the given figures."""
-
-    def __init__(self, **printed):
-        self.corner = CORNERS["tt"]
-        self.printed = printed
-
-    def run(self, name, body, temp=None):
-        return dict(self.printed)
-
-
-def test_vmid_at_reads_a_settled_run():
-    session = VmidSession(vmid_v=1.419, vmid_move=3e-6, start_ok=1.0)
-    assert aitra_bench.vmid_at(session, (ROOM,)) == {ROOM: 1.419}
-
-
-@pytest.mark.parametrize("printed", [
-    dict(vmid_v=1.419, vmid_move=25e-6, start_ok=1.0),
-    dict(vmid_v=1.419, vmid_move=-25e-6, start_ok=1.0),
-    dict(vmid_v=1.419, vmid_move=float("nan"), start_ok=1.0),
-    dict(vmid_v=1.419, start_ok=1.0),
-    dict(vmid_v=1.419, vmid_move=0.0, start_ok=0.0),
-    dict(vmid_move=0.0, start_ok=1.0),
-])
-def test_vmid_at_fails_a_run_still_moving_or_not_started(printed):
-    with pytest.raises(aitra_bench.SimulationError):
-        aitra_bench.vmid_at(VmidSession(**printed), (ROOM,))
-
-
-def test_vmid_deck_reads_its_last_two_cycles():
-    deck = aitra_bench.VMID_DECK.format(vdd=1.8)
-    assert "tran 200p 320n 0 200p uic" in deck
-    assert "meas tran vmid_v avg v(vmid) from=280n to=320n" in deck
-    assert "let vmid_move = vmid_last - vmid_before" in deck
-
-
 # NEAREST BAND
 
 def test_nearest_band_of_a_known_table():

@@ -1,14 +1,15 @@
 import numpy as np
 import pytest
 
-from aitra.waveform import MeasurementError
+from aitra import detector
+from aitra.decks import deck_body, temp_key
+from aitra.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, TRANSFER_ERRORS,
+                            check_started, run_transfer,
+                            check_window_started, window_mean, line_fit,
+                            lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
+                            pump_currents, sample_at, settled_samples, settling_memory)
 from aitra.sim import SimulationError
-import benches.detector as detector
-from benches.detector import (PERIOD, SAMPLE_AFTER_EDGE, SETTLE_CYCLES, SOURCE_DELAY, TRANSFER_ERRORS,
-                              check_started, run_transfer,
-                              check_window_started, window_mean, deck_body, line_fit,
-                              lowest_over_temperature, measure, mismatch_pct, phase_window, preset_move,
-                              sample_at, settled_samples, settling_memory, temp_key)
+from aitra.waveform import MeasurementError
 
 
 def square(stop, period, high_from, high_to, points=200001):
@@ -296,7 +297,9 @@ class NoSimulation:
 ])
 def test_measure_needs_vmid_at_every_temperature(vmid):
     with pytest.raises(SimulationError):
-        measure(NoSimulation(), vmid)
+        pump_currents(NoSimulation(), vmid)
+    with pytest.raises(SimulationError):
+        measure(NoSimulation(), vmid, {}, {})
 
 
 def test_transfer_deck_lets_w2_go_before_the_errors():

@@ -1,17 +1,13 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-
-import window
-from window import (compare_charge, cycle_means, deck_body, flags_at, hold_start, kick_figures, mismatch_sample,
-                    nominal_window_mv, search_segments, settle_drift, tone_amplitude, trip_band, window_figures,
-                    window_half_ns)
-from aitra.sim import SimulationError
+from aitra import window
+from aitra.decks import deck_body
+from aitra.sim import CORNERS, SimulationError
 from aitra.waveform import MeasurementError
+from aitra.window import (VMID_DECK, compare_charge, cycle_means, flags_at, half_windows, hold_start, kick_figures,
+                          mismatch_sample, nominal_window_mv, search_segments, settle_drift, tone_amplitude, trip_band,
+                          vmid_at, window_figures, window_half_ns)
 
 
 def test_nominal_window_is_a_charge_over_capacitance():
@@ -348,34 +344,106 @@ def test_kick_deck_defaults_follow_the_bench():
     assert f".param release={window.KICK_RELEASE_CYCLE:g}\n" in body
 
 
-class PumpSession:
-    class corner:
-        name = "tt"
-        temp = 27.0
+# V_MID
+
+ROOM = 27.0
 
 
-@pytest.mark.parametrize("iwin, expected", [(11.77e-6, 11.77), (23.54e-6, 23.54)])
-def test_window_current_comes_from_the_pump(monkeypatch, iwin, expected):
-    # a doubled window copy in the pump doubles the current that the window bench works from
-    import aitra_bench
-    import detector
+class VmidSession:
+    """Stands in for a session: every vmid run prints the given figures."""
 
-    calls = []
-    monkeypatch.setattr(aitra_bench, "vmid_at", lambda session, temps: {temps[0]: 1.42})
-    monkeypatch.setattr(detector, "run_currents",
-                        lambda session, temp, vreg, vmid: calls.append((temp, vreg, vmid)) or (46e-6, 46e-6, iwin))
-    assert window.window_current(PumpSession()) == pytest.approx(expected)
-    assert calls == [(27.0, 1.42, 1.42)]
-    assert window.window_current(PumpSession(), vmid=1.40) == pytest.approx(expected)
-    assert calls[-1] == (27.0, 1.40, 1.40)
+    def __init__(self, **printed):
+        self.corner = CORNERS["tt"]
+        self.printed = printed
+
+    def run(self, name, body, temp=None):
+        return dict(self.printed)
 
 
-@pytest.mark.parametrize("iwin", [0.0, -1e-6, float("nan")])
-def test_window_current_refuses_a_dead_copy(monkeypatch, iwin):
-    import aitra_bench
-    import detector
+def test_vmid_at_reads_a_settled_run():
+    session = VmidSession(vmid_v=1.419, vmid_move=3e-6, start_ok=1.0)
+    assert vmid_at(session, (ROOM,)) == {ROOM: 1.419}
 
-    monkeypatch.setattr(aitra_bench, "vmid_at", lambda session, temps: {temps[0]: 1.42})
-    monkeypatch.setattr(detector, "run_currents", lambda session, temp, vreg, vmid: (46e-6, 46e-6, iwin))
+
+@pytest.mark.parametrize("printed", [
+    dict(vmid_v=1.419, vmid_move=25e-6, start_ok=1.0),
+    dict(vmid_v=1.419, vmid_move=-25e-6, start_ok=1.0),
+    dict(vmid_v=1.419, vmid_move=float("nan"), start_ok=1.0),
+    dict(vmid_v=1.419, start_ok=1.0),
+    dict(vmid_v=1.419, vmid_move=0.0, start_ok=0.0),
+    dict(vmid_move=0.0, start_ok=1.0),
+])
+def test_vmid_at_fails_a_run_still_moving_or_not_started(printed):
+    with pytest.raises(SimulationError):
+        vmid_at(VmidSession(**printed), (ROOM,))
+
+
+def test_vmid_deck_reads_its_last_two_cycles():
+    deck = VMID_DECK.format(vdd=1.8)
+    assert "tran 200p 320n 0 200p uic" in deck
+    assert "meas tran vmid_v avg v(vmid) from=280n to=320n" in deck
+    assert "let vmid_move = vmid_last - vmid_before" in deck
+
+
+# HALF-WINDOW IN DETECTOR TIME
+
+def detector_figures(iwin=(11.0, 11.8, 12.4), kpd=(18.0, 17.0, 15.0)):
+    figures = {}
+    for key, current, gain in zip(("m40c", "27c", "125c"), iwin, kpd):
+        figures[f"iwin_{key}_ua"] = current
+        figures[f"kpd_window_{key}_mv_per_ns"] = gain
+    return figures
+
+
+def test_half_window_known_answer():
+    # 22.1 mV at 17 mV/ns is 1.30 ns; the other temperatures scale the trips by their window current
+    half_mv, figures = half_windows(detector_figures(), 22.1, 27.0)
+    assert figures["window_half_ns"] == pytest.approx(1.30)
+    assert figures["window_half_27c_ns"] == pytest.approx(1.30)
+    assert half_mv[-40.0] == pytest.approx(22.1 * 11.0 / 11.8)
+    assert figures["window_half_m40c_ns"] == pytest.approx(22.1 * 11.0 / 11.8 / 18.0)
+    assert figures["window_half_125c_ns"] == pytest.approx(22.1 * 12.4 / 11.8 / 15.0)
+
+
+def test_half_window_at_the_corner_temperature_takes_its_own_trips():
+    _, figures = half_windows(detector_figures(), 22.1, 125.0)
+    assert figures["window_half_ns"] == pytest.approx(22.1 / 15.0)
+    assert figures["window_half_27c_ns"] == pytest.approx(22.1 * 11.8 / 12.4 / 17.0)
+
+
+def test_doubled_window_copy_doubles_the_half_window():
+    # a slip that doubles the pump's window copy doubles the current and the trips that follow it
+    _, single = half_windows(detector_figures(), 22.1, 27.0)
+    doubled_mv, doubled = half_windows(detector_figures(iwin=(22.0, 23.6, 24.8)), 44.2, 27.0)
+    assert doubled["window_half_ns"] == pytest.approx(2.60)
+    for key in ("m40c", "27c", "125c"):
+        assert doubled[f"window_half_{key}_ns"] == pytest.approx(2 * single[f"window_half_{key}_ns"])
+    assert doubled_mv[125.0] == pytest.approx(2 * 22.1 * 12.4 / 11.8)
+
+
+def test_half_window_follows_kpd_and_its_temperature():
+    _, figures = half_windows(detector_figures(kpd=(18.0, 8.5, 15.0)), 22.1, 27.0)
+    assert figures["window_half_ns"] == pytest.approx(2.60)
+    _, swapped = half_windows(detector_figures(kpd=(15.0, 17.0, 18.0)), 22.1, 27.0)
+    assert swapped["window_half_m40c_ns"] == pytest.approx(22.1 * 11.0 / 11.8 / 15.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"iwin_125c_ua": 0.0},
+    {"kpd_window_m40c_mv_per_ns": -17.0},
+    {"iwin_27c_ua": float("nan")},
+])
+def test_half_window_refuses_bad_figures(change):
+    figures = detector_figures()
+    figures.update(change)
     with pytest.raises(MeasurementError):
-        window.window_current(PumpSession())
+        half_windows(figures, 22.1, 27.0)
+
+
+def test_half_window_needs_every_temperature_and_real_trips():
+    figures = detector_figures()
+    del figures["kpd_window_125c_mv_per_ns"]
+    with pytest.raises(KeyError):
+        half_windows(figures, 22.1, 27.0)
+    with pytest.raises(MeasurementError):
+        half_windows(detector_figures(), 0.0, 27.0)
