@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from aitra import divider, edges, pump_window, regulator, window
+from aitra import divider, edges, pump_window, regulator, ring, window
 from aitra.model import ModelError, step_gap
 from aitra.modes import bypass_errors, operating_point_faults, settled_means
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
@@ -30,36 +30,6 @@ def bench(name):
 
 def temp_key(temp):
     return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-
-
-def nearest_band(table, temp, target_hz):
-    """Band whose frequency at V_mid lies nearest the target, from the ring's own table."""
-    freqs = np.array(table["freq_hz"][temp]["mid"], dtype=float)
-    codes = list(table["codes"])
-    if freqs.size != 64 or len(codes) != 64 or not np.all(np.isfinite(freqs) & (freqs > 0)):
-        raise MeasurementError("the ring table needs 64 codes and 64 positive frequencies at V_mid")
-    if not (math.isfinite(target_hz) and target_hz > 0):
-        raise MeasurementError(f"target frequency {target_hz!r} is not a positive number")
-    best = int(np.argmin(np.abs(np.log(freqs / target_hz))))
-    return int(codes[best]), float(freqs[best])
-
-
-def band_gain(table, temp, band):
-    """Kv of one band at V_mid, the chord of ln f over V_mid ± 0.1 V."""
-    codes = list(table["codes"])
-    if band not in codes:
-        raise MeasurementError(f"band {band!r} is not in the ring table")
-    row = codes.index(band)
-    volts = table["voltages"][temp]
-    freqs = table["freq_hz"][temp]
-    low, high = float(freqs["low"][row]), float(freqs["high"][row])
-    span = float(volts["high"]) - float(volts["low"])
-    if not (low > 0 and high > 0 and span > 0):
-        raise MeasurementError(f"band {band}: frequencies {low:g} and {high:g} Hz over {span:g} V give no Kv")
-    gain = math.log(high / low) / span
-    if not (math.isfinite(gain) and gain > 0):
-        raise MeasurementError(f"band {band}: Kv of {gain:g} /V is not positive")
-    return gain
 
 
 # BLOCKS
@@ -91,19 +61,19 @@ def blocks(session, figures):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         detector_job = pool.submit(pump_window.detector_figures, session, vmid=vmid)
-        ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
+        ring_job = pool.submit(ring.measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
         regulator_job = pool.submit(regulator.measure, session)
         edges_job = pool.submit(edges.measure, session)
         detector = detector_job.result()
-        ring = ring_job.result()
+        bands = ring_job.result()
         regulator_figures = regulator_job.result()
         edge_figures = edges_job.result()
 
     figures.update(detector)
-    (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
-    figures.update({key: value for key, value in ring.items() if key != "table"})
-    figures.update(loop_gains(ring["table"], detector))
+    (session.workdir / "ring_table.json").write_text(json.dumps(bands["table"], default=float))
+    figures.update({key: value for key, value in bands.items() if key != "table"})
+    figures.update(loop_gains(bands["table"], detector))
     figures.update(regulator_figures)
     figures.update(edge_figures)
 
@@ -111,11 +81,11 @@ def blocks(session, figures):
     trips = window.measure(session, sample=True, iwin_ua=detector["iwin_ua"])
     half_mv, half_ns = window.half_windows(detector, trips["window_half_mv"], session.corner.temp)
     figures.update(half_ns)
-    figures["osc_window_gap_pct"] = bench("ring").coverage_gap(ring["table"], half_mv)
+    figures["osc_window_gap_pct"] = ring.coverage_gap(bands["table"], half_mv)
 
-    fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
+    fastest = max(max(max(row) for row in per_temp.values()) for per_temp in bands["table"]["freq_hz"].values())
     figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, ring["table"], detector, regulator_figures, vmid, trips))
+    figures.update(model_figures(session, bands["table"], detector, regulator_figures, vmid, trips))
 
 
 def model_figures(session, table, detector, regulator_figures, vmid, trips):
@@ -127,8 +97,8 @@ def model_figures(session, table, detector, regulator_figures, vmid, trips):
     figures = bench("model").run_model(session, params_path=path)
     if session.corner.name == "tt":
         temp = 27.0
-        band, _ = nearest_band(table, temp, TARGET_HZ)
-        gain = band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
+        band, _ = ring.nearest_band(table, temp, TARGET_HZ)
+        gain = ring.band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
 
         # The loop bench's static error is not at hand in this bench, so the model's at this band stands in.
         jitter = bench("jitter")
@@ -143,20 +113,20 @@ def model_figures(session, table, detector, regulator_figures, vmid, trips):
 def loop(session, figures):
     temp = session.corner.temp
     vmid = window.vmid_at(session, (temp,))[temp]
-    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
-    (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
-    band, ring_hz = nearest_band(ring["table"], temp, TARGET_HZ)
+    bands = ring.measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    (session.workdir / "ring_table.json").write_text(json.dumps(bands["table"], default=float))
+    band, ring_hz = ring.nearest_band(bands["table"], temp, TARGET_HZ)
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
-    kv = band_gain(ring["table"], temp, band)
+    kv = ring.band_gain(bands["table"], temp, band)
     figures["preset_band_kv_per_v"] = kv
-    hit_ns, _ = bench("ring").band_switch(session, vmid)
+    hit_ns, _ = ring.band_switch(session, vmid)
     figures["band_switch_hit_ns"] = hit_ns
     hold = pump_window.window_hold_start(session, vmid)
 
     # The model's block runs and then the trip ramps, which take their Kpd, go beside the whole deck.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        side_job = pool.submit(fit_and_trips, session, ring["table"], band, vmid, kv, hold, hit_ns)
+        side_job = pool.submit(fit_and_trips, session, bands["table"], band, vmid, kv, hold, hit_ns)
         whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold)
         params_path, fitted, trips = side_job.result()
     response = whole.pop("step_response")
@@ -183,9 +153,9 @@ def loop_edge(session, figures):
     phase sits towards a trip: its spur, against the trip decks' figures near that static phase."""
     temp = session.corner.temp
     vmid = window.vmid_at(session, (temp,))[temp]
-    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
-    preset, _ = nearest_band(ring["table"], temp, TARGET_HZ)
-    codes = list(ring["table"]["codes"])
+    bands = ring.measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    preset, _ = ring.nearest_band(bands["table"], temp, TARGET_HZ)
+    codes = list(bands["table"]["codes"])
     hold = pump_window.window_hold_start(session, vmid)
     figures["preset_band"] = preset
 
@@ -193,7 +163,7 @@ def loop_edge(session, figures):
         band = preset + EDGE_STEPS[side]
         if band not in codes:
             raise MeasurementError(f"band {band}, one step off the preset {preset}, is not in the ring table")
-        ring_hz = float(ring["table"]["freq_hz"][temp]["mid"][codes.index(band)])
+        ring_hz = float(bands["table"]["freq_hz"][temp]["mid"][codes.index(band)])
         edge = Session(workdir=session.workdir / f"edge_{side}", corner=session.corner)
         whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
         with session.lock:

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from aitra import detector, divider, edges, outbuf, pump_window, regulator, window
+from aitra import detector, divider, edges, outbuf, pump_window, regulator, ring, window
 from aitra.sim import ROOT, Corner, Session
 
 # CROSSINGS
@@ -79,8 +79,6 @@ def detector_gain(session, context):
 
 
 def ring_ends(session, context):
-    import ring
-
     vmid, temp = context["vmid"], session.corner.temp
     bias = ring.regulator_bias(session, temp, vmid)
     rates = {}

@@ -1,6 +1,5 @@
 """Runs of the phase-domain model: loop response, cold start and temperature ramp."""
 
-import importlib
 import json
 import math
 import os
@@ -14,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aitra import fit, model, pump_window, regulator, window  # noqa: E402
+from aitra import fit, model, pump_window, regulator, ring, window  # noqa: E402
 from aitra.sim import ROOT, Session, SimulationError, corner_from_env, lane, read_wrdata  # noqa: E402
 
 BENCH_DIR = ROOT / "benches"
@@ -347,7 +346,7 @@ def measure_blocks(session):
     vmid = window.vmid_at(session)
     measured = {"vmid": vmid}
     measured["detector"] = pump_window.detector_figures(session, vmid=vmid)
-    measured["ring"] = importlib.import_module("ring").measure(session, vmid=vmid, real_load=False)["table"]
+    measured["ring"] = ring.measure(session, vmid=vmid, real_load=False)["table"]
     measured["regulator"] = regulator.measure(session, load_check=False)
     measured["window"] = window.measure(  # trips and hysteresis
         session, sample=True, iwin_ua=measured["detector"]["iwin_ua"])

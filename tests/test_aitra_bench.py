@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from aitra import fit, model
-from aitra.sim import CORNERS
 from aitra.waveform import MeasurementError
 from benches import aitra_bench
 
@@ -25,106 +24,6 @@ def band_table(mid_hz, kv=1.1, codes=None, temp=ROOM):
 def falling_bands():
     """1.05 GHz at code 0, 1.3% slower a code."""
     return [1.05e9 / STEP_RATIO ** code for code in range(64)]
-
-
-# NEAREST BAND
-
-def test_nearest_band_of_a_known_table():
-    # ln(1.05 GHz / 800 MHz) / ln(1.013) = 21.05
-    code, hz = aitra_bench.nearest_band(band_table(falling_bands()), ROOM, 800e6)
-    assert code == 21
-    assert hz == pytest.approx(1.05e9 / STEP_RATIO ** 21, rel=1e-12)
-
-
-def test_nearest_band_splits_at_the_geometric_midpoint():
-    bands = falling_bands()
-    middle = math.sqrt(bands[21] * bands[22])
-    assert aitra_bench.nearest_band(band_table(bands), ROOM, middle * 1.0005)[0] == 21
-    assert aitra_bench.nearest_band(band_table(bands), ROOM, middle * 0.9995)[0] == 22
-
-
-def test_nearest_band_returns_the_code_not_the_row():
-    # Rows listed from code 63 down to 0, so the row of 800 MHz is 42 and its code 21.
-    bands = falling_bands()
-    table = band_table(bands[::-1], codes=range(63, -1, -1))
-    code, hz = aitra_bench.nearest_band(table, ROOM, 800e6)
-    assert code == 21
-    assert hz == pytest.approx(bands[21], rel=1e-12)
-
-
-def test_nearest_band_with_frequency_rising_with_code():
-    # 500 MHz at code 0, 1.3% faster a code: ln(1.6) / ln(1.013) = 36.39
-    rising = [500e6 * STEP_RATIO ** code for code in range(64)]
-    assert aitra_bench.nearest_band(band_table(rising), ROOM, 800e6)[0] == 36
-
-
-@pytest.mark.parametrize("garble", ["short", "nan", "negative", "zero", "codes_short", "target_nan", "target_zero"])
-def test_nearest_band_refuses_a_garbled_table(garble):
-    bands = falling_bands()
-    codes = list(range(64))
-    target = 800e6
-    if garble == "short":
-        bands = bands[:63]
-        codes = codes[:63]
-    elif garble == "nan":
-        bands[30] = float("nan")
-    elif garble == "negative":
-        bands[30] = -bands[30]
-    elif garble == "zero":
-        bands[30] = 0.0
-    elif garble == "codes_short":
-        codes = codes[:63]
-    elif garble == "target_nan":
-        target = float("nan")
-    else:
-        target = 0.0
-    with pytest.raises(MeasurementError):
-        aitra_bench.nearest_band(band_table(bands, codes=codes), ROOM, target)
-
-
-# BAND GAIN
-
-def test_band_gain_of_a_known_tuning():
-    bands = falling_bands()
-    assert aitra_bench.band_gain(band_table(bands, kv=1.1), ROOM, 21) == pytest.approx(1.1, rel=1e-9)
-    assert aitra_bench.band_gain(band_table(bands, kv=0.55), ROOM, 21) == pytest.approx(0.55, rel=1e-9)
-
-
-def test_band_gain_reads_its_own_band():
-    table = band_table(falling_bands(), kv=1.1)
-    for level in ("low", "high"):
-        table["freq_hz"][ROOM][level][40] = table["freq_hz"][ROOM]["mid"][40] * math.exp(
-            0.7 * (VOLTS[level] - VOLTS["mid"]))
-    assert aitra_bench.band_gain(table, ROOM, 40) == pytest.approx(0.7, rel=1e-9)
-    assert aitra_bench.band_gain(table, ROOM, 39) == pytest.approx(1.1, rel=1e-9)
-    assert aitra_bench.band_gain(table, ROOM, 41) == pytest.approx(1.1, rel=1e-9)
-    rows = band_table(falling_bands()[::-1], kv=1.1, codes=range(63, -1, -1))
-    for level in ("low", "high"):
-        rows["freq_hz"][ROOM][level][63 - 40] = rows["freq_hz"][ROOM]["mid"][63 - 40] * math.exp(
-            0.7 * (VOLTS[level] - VOLTS["mid"]))
-    assert aitra_bench.band_gain(rows, ROOM, 40) == pytest.approx(0.7, rel=1e-9)
-
-
-@pytest.mark.parametrize("garble", ["voltages_swapped", "frequencies_swapped", "nan", "zero", "absent_code",
-                                    "equal_voltages"])
-def test_band_gain_refuses_a_garbled_table(garble):
-    table = band_table(falling_bands(), kv=1.1)
-    volts, freqs = table["voltages"][ROOM], table["freq_hz"][ROOM]
-    band = 21
-    if garble == "voltages_swapped":
-        volts["low"], volts["high"] = volts["high"], volts["low"]
-    elif garble == "frequencies_swapped":
-        freqs["low"], freqs["high"] = freqs["high"], freqs["low"]
-    elif garble == "nan":
-        freqs["high"][band] = float("nan")
-    elif garble == "zero":
-        freqs["low"][band] = 0.0
-    elif garble == "absent_code":
-        band = 64
-    else:
-        volts["high"] = volts["low"]
-    with pytest.raises(MeasurementError):
-        aitra_bench.band_gain(table, ROOM, band)
 
 
 # LOOP GAINS

@@ -317,4 +317,4 @@ def test_bench_ring_load_copies_the_vco_dummies_and_the_route():
     assert sorted(device_sizes(load, "ring_load")) == dummies
     route = capacitor_value(ROOT / "spice" / "aitra_pll.sp", "Cw_ring")
     assert capacitor_value(load, "CROUTE") == route
-    assert f'"CROUTE ring vss {route}"' in (ROOT / "benches" / "ring.py").read_text()
+    assert f'"CROUTE ring vss {route}"' in (ROOT / "aitra" / "ring.py").read_text()
