@@ -14,11 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from aitra import divider, edges, pump_window, regulator, ring, window
+from aitra import divider, edges, modes, pump_window, regulator, ring, window
 from aitra.model import ModelError, step_gap
-from aitra.modes import bypass_errors, operating_point_faults, settled_means
-from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
-from aitra.waveform import MeasurementError, crossings
+from aitra.sim import ROOT, Session, corner_from_env, pool_size
+from aitra.waveform import MeasurementError
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
@@ -53,7 +52,7 @@ def loop_gains(ring_table, detector):
     return figures
 
 
-def blocks(session, figures):
+def run_blocks(session, figures):
     vmid = window.vmid_at(session)
     for temp, value in vmid.items():
         figures[f"vmid_{temp_key(temp)}_v"] = value
@@ -110,7 +109,7 @@ def model_figures(session, table, detector, regulator_figures, vmid, trips):
 
 # LOOP
 
-def loop(session, figures):
+def run_loop(session, figures):
     temp = session.corner.temp
     vmid = window.vmid_at(session, (temp,))[temp]
     bands = ring.measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
@@ -148,7 +147,7 @@ EDGE_FIGURES = ("phase_error_ns", "spur_dbc", "vctrl_ripple_mv", "vmid_move_mv",
                 "count_errors", "locked", "clk_out_mhz", "power_mw")
 
 
-def loop_edge(session, figures):
+def run_loop_edge(session, figures):
     """The whole transistor loop with its band one step off the preset on each side, so that its static
     phase sits towards a trip: its spur, against the trip decks' figures near that static phase."""
     temp = session.corner.temp
@@ -237,71 +236,8 @@ def gain_fit(band, before, after, params_path, temp):
 
 # MODES
 
-MODES_DECK = Path(__file__).resolve().parent / "modes.sp"
-MODES_START = ("start_ref_on_low", "start_ref_on_high", "start_vmid", "start_vreg")
-MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop", "hot_run")
-MODES_HOT_FIGURES = ("hot_current", "hot_vreg")
-MODES_HOT = 125.0
-BYPASS_DELAY = 3e-9
-# a hundredth of the power-down row's 10 uA and a two-hundredth of the 20 mV vreg rows
-SETTLED_CURRENT_UA = 0.1
-SETTLED_VREG_MV = 0.1
-
-
-def power_down_reading(t, ref_on, supply, vreg, vdd, start, stop):
-    """Supply current and vreg over the last whole reference cycle, their move from the cycle
-    before, and the operating point's current."""
-    edges = crossings(t, ref_on, vdd / 2)
-    current, current_before = settled_means(t, supply, edges, start, stop)
-    level, level_before = settled_means(t, vreg, edges, start, stop)
-    return {"pd_current_ua": 1e6 * current,
-            "pd_current_move_ua": 1e6 * (current - current_before),
-            "pd_vreg_mv": 1e3 * level,
-            "pd_vreg_move_mv": 1e3 * (level - level_before),
-            "pd_static_ua": 1e6 * supply[0]}
-
-
-def modes(session, figures):
-    vdd = session.corner.vdd
-    hot_run = session.corner.temp != MODES_HOT
-    data = session.workdir / "modes.txt"
-    if data.exists():
-        data.unlink()
-    printed = session.run_deck("modes", MODES_DECK, params={"hot": MODES_HOT, "hot_run": int(hot_run)})
-    expected = MODES_START + MODES_PLAN + (MODES_HOT_FIGURES if hot_run else ())
-    missing = [name for name in expected if name not in printed]
-    if missing:
-        raise MeasurementError(f"modes: figures missing: {', '.join(missing)}")
-    faults = operating_point_faults((session.workdir / "modes.log").read_text())
-    if faults:
-        raise SimulationError(f"modes: {'; '.join(faults)}")
-    if printed.get("start_ok") != 1.0:
-        raise SimulationError("modes: the start check failed or did not run")
-
-    # POWER-DOWN READING
-    window = (printed["current_from"], printed["current_to"])
-    t, (ref_on, out, supply, vreg) = read_wrdata(data)
-    reading = power_down_reading(t, ref_on, -supply, vreg, vdd, *window)
-    figures.update(reading)
-    if abs(reading["pd_current_move_ua"]) > SETTLED_CURRENT_UA or abs(reading["pd_vreg_move_mv"]) > SETTLED_VREG_MV:
-        raise MeasurementError(f"modes: the power-down reading still moves, {reading['pd_current_move_ua']:.3g} uA "
-                               f"and {reading['pd_vreg_move_mv']:.3g} mV in a cycle")
-
-    # HOT LEAKAGE
-    # from the operating point at the hot temperature, which a corner at that temperature already has
-    if hot_run:
-        figures["pd_current_hot_ua"] = 1e6 * printed["hot_current"]
-        figures["pd_vreg_hot_mv"] = 1e3 * printed["hot_vreg"]
-    else:
-        figures["pd_current_hot_ua"] = 1e6 * -supply[0]
-        figures["pd_vreg_hot_mv"] = 1e3 * vreg[0]
-
-    # BYPASS
-    ref_edges = crossings(t, ref_on, vdd / 2)
-    out_edges = crossings(t, out, vdd / 2)
-    figures["bypass_errors"] = float(
-        bypass_errors(ref_edges, out_edges, printed["bypass_from"], printed["pd_fall"], BYPASS_DELAY)
-        + bypass_errors(ref_edges, out_edges, printed["pd_fall"], printed["stop"], BYPASS_DELAY))
+def run_modes(session, figures):
+    figures.update(modes.measure(session))
 
 
 def main():
@@ -312,7 +248,7 @@ def main():
     session = Session(workdir=args.workdir or ROOT / "build" / args.bench / corner_from_env().name)
     figures = {}
     start = time.time()
-    {"blocks": blocks, "loop": loop, "loop-edge": loop_edge, "modes": modes}[args.bench](session, figures)
+    {"blocks": run_blocks, "loop": run_loop, "loop-edge": run_loop_edge, "modes": run_modes}[args.bench](session, figures)
     label = args.bench.replace("-", "_")
     figures[f"{label}_minutes"] = (time.time() - start) / 60
     figures[f"{label}_cpu_minutes"] = session.cpu_minutes()
