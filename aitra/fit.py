@@ -379,6 +379,36 @@ def ring_at(params, temp):
     }
 
 
+# PUMP AND FILTER FROM A NEW DETECTOR RUN
+
+PUMP_PARAMETERS = ("pump_kpd_", "pump_mismatch", "pump_offset", "filter_cp", "filter_cm", "filter_cs",
+                   "filter_master_", "filter_slave_")
+
+
+def pump_refit(base, detector):
+    """The committed parameter set with its pump and filter taken from a new detector run.
+
+    The ring, regulator and window keep the values that the blocks bench fitted, so a change in the
+    pump or filter reaches the model's rows alone. A temperature whose Kpd the detector run did not
+    measure keeps its committed Kpd.
+    """
+    table = {name: value for name, value in base.items()}
+    for temp, gain in pump_gains(detector).items():
+        if kpd_key(temp) in detector:
+            table[f"pump_kpd_{SUFFIXES[temp]}"] = gain
+    table["pump_mismatch"] = detector["cp_mismatch_pct"] / 100
+    table["pump_offset"] = detector["filter_offset_mv"] * 1e-3
+    cp, cm, cs = filter_capacitors(detector["filter_memory"])
+    table.update(filter_cp=cp, filter_cm=cm, filter_cs=cs)
+    edges = [detector[f"phase_{name}_ns"] * 1e-9 for name in ("master_start", "master_end", "reset_start", "reset_end")]
+    table.update(filter_master_start=edges[0], filter_master_end=edges[1],
+                 filter_slave_start=edges[2], filter_slave_end=edges[3])
+    missing = [name for name in table if name.startswith(PUMP_PARAMETERS) and name not in base]
+    if missing:
+        raise FitError(f"the committed set lacks {missing}")
+    return table
+
+
 def merge_tables(tables):
     """One ring table from tables measured one temperature at a time."""
     merged = {"codes": None, "vmid": {}, "voltages": {}, "freq_hz": {}}

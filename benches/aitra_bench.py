@@ -1,56 +1,25 @@
 """Aitra benches at one corner: blocks, the transistor loop, and the modes."""
 
 import argparse
-import importlib
 import json
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import numpy as np
-
-from aitra import divider, edges, modes, pump_window, regulator, ring, window
-from aitra.model import ModelError, step_gap
-from aitra.sim import ROOT, Session, corner_from_env, pool_size
-from aitra.waveform import MeasurementError
+from aitra import (divider, edges, fit, jitter_runs, loop, model_runs, modes, pump_window, regulator,  # noqa: E402
+                   ring, trips, window)
+from aitra.decks import temp_key  # noqa: E402
+from aitra.sim import ROOT, Session, corner_from_env, pool_size  # noqa: E402
+from aitra.waveform import MeasurementError  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
 
 
-def bench(name):
-    return importlib.import_module(name)
-
-
-def temp_key(temp):
-    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-
-
 # BLOCKS
-
-def loop_gains(ring_table, detector):
-    """G = Kv·Kpd in 10^6/s at each temperature, Kv over the bands in use there."""
-    figures = {}
-    for temp in TEMPERATURES:
-        try:
-            kpd = float(detector[f"kpd_{temp_key(temp)}_mv_per_ns"])
-            low, high = float(ring_table["kv_min"][temp]), float(ring_table["kv_max"][temp])
-        except KeyError as error:
-            raise MeasurementError(f"loop gain at {temp:g} C: the figure {error} is missing") from None
-        if not all(math.isfinite(value) and value > 0 for value in (kpd, low, high)):
-            raise MeasurementError(f"loop gain at {temp:g} C needs a positive Kpd and Kv, not {kpd:g} mV/ns "
-                                   f"and {low:g} to {high:g} /V")
-        figures[f"loop_gain_{temp_key(temp)}_min_per_us"] = low * kpd
-        figures[f"loop_gain_{temp_key(temp)}_max_per_us"] = high * kpd
-    figures["loop_gain_min_per_us"] = min(figures[f"loop_gain_{temp_key(t)}_min_per_us"] for t in TEMPERATURES)
-    figures["loop_gain_max_per_us"] = max(figures[f"loop_gain_{temp_key(t)}_max_per_us"] for t in TEMPERATURES)
-    return figures
-
 
 def run_blocks(session, figures):
     vmid = window.vmid_at(session)
@@ -72,38 +41,36 @@ def run_blocks(session, figures):
     figures.update(detector)
     (session.workdir / "ring_table.json").write_text(json.dumps(bands["table"], default=float))
     figures.update({key: value for key, value in bands.items() if key != "table"})
-    figures.update(loop_gains(bands["table"], detector))
+    figures.update(loop.loop_gains(bands["table"], detector))
     figures.update(regulator_figures)
     figures.update(edge_figures)
 
     # the trips that the fit reads, from this run's window current
-    trips = window.measure(session, sample=True, iwin_ua=detector["iwin_ua"])
-    half_mv, half_ns = window.half_windows(detector, trips["window_half_mv"], session.corner.temp)
+    window_trips = window.measure(session, sample=True, iwin_ua=detector["iwin_ua"])
+    half_mv, half_ns = window.half_windows(detector, window_trips["window_half_mv"], session.corner.temp)
     figures.update(half_ns)
     figures["osc_window_gap_pct"] = ring.coverage_gap(bands["table"], half_mv)
 
     fastest = max(max(max(row) for row in per_temp.values()) for per_temp in bands["table"]["freq_hz"].values())
     figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, bands["table"], detector, regulator_figures, vmid, trips))
+    figures.update(model_figures(session, bands["table"], detector, regulator_figures, vmid, window_trips))
 
 
-def model_figures(session, table, detector, regulator_figures, vmid, trips):
+def model_figures(session, table, detector, regulator_figures, vmid, window_trips):
     """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
-    fit = importlib.import_module("aitra.fit")
-    params = fit.parameters(table, detector, regulator_figures, trips)
+    params = fit.parameters(table, detector, regulator_figures, window_trips)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["blocks bench"], path)
-    figures = bench("model").run_model(session, params_path=path)
+    figures = model_runs.run_model(session, params_path=path)
     if session.corner.name == "tt":
         temp = 27.0
         band, _ = ring.nearest_band(table, temp, TARGET_HZ)
         gain = ring.band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
 
         # The loop bench's static error is not at hand in this bench, so the model's at this band stands in.
-        jitter = bench("jitter")
-        static_error = bench("model").operating_point(params, temp, jitter.RATIO, band)["error"]
-        figures.update(jitter.measure(session, params, gain, detector["kpd_mv_per_ns"], static_error,
-                                      vreg=vmid[temp], code=band))
+        static_error = model_runs.operating_point(params, temp, jitter_runs.RATIO, band)["error"]
+        figures.update(jitter_runs.measure(session, params, gain, detector["kpd_mv_per_ns"], static_error,
+                                           vreg=vmid[temp], code=band))
     return figures
 
 
@@ -126,15 +93,15 @@ def run_loop(session, figures):
     # The model's block runs and then the trip ramps, which take their Kpd, go beside the whole deck.
     with ThreadPoolExecutor(max_workers=1) as pool:
         side_job = pool.submit(fit_and_trips, session, bands["table"], band, vmid, kv, hold, hit_ns)
-        whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold)
-        params_path, fitted, trips = side_job.result()
+        whole = loop.run_whole(session, band, ring_hz, vmid, hold)
+        params_path, fitted, trip_figures = side_job.result()
     response = whole.pop("step_response")
     before, after = whole.pop("errors_before_step"), whole.pop("errors_after_step")
     figures.update(whole)
     figures.update(fitted)
-    figures.update(trips)
-    figures.update(model_comparison(session, band, response, params_path))
-    figures.update(gain_fit(band, before, after, params_path, temp))
+    figures.update(trip_figures)
+    figures.update(model_runs.model_comparison(session, band, response, params_path))
+    figures.update(model_runs.gain_fit(band, before, after, params_path, temp))
 
 
 # One band step moves the static phase by about 1 ns at tt: a code up (a slower band) takes it from
@@ -164,7 +131,7 @@ def run_loop_edge(session, figures):
             raise MeasurementError(f"band {band}, one step off the preset {preset}, is not in the ring table")
         ring_hz = float(bands["table"]["freq_hz"][temp]["mid"][codes.index(band)])
         edge = Session(workdir=session.workdir / f"edge_{side}", corner=session.corner)
-        whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
+        whole = loop.run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
         with session.lock:
             session.cpu_seconds.update({f"edge_{side}_{name}": value for name, value in edge.cpu_seconds.items()})
         return {f"edge_{side}_band": band, f"edge_{side}_band_mhz": ring_hz / 1e6,
@@ -178,13 +145,12 @@ def run_loop_edge(session, figures):
 def fit_and_trips(session, table, band, vmid, kv, hold, hit_ns):
     """The model's parameters from this corner's block runs, then the trip ramps on the settling form."""
     params_path, fitted = corner_fit(session, table, vmid)
-    trips_bench = bench("loop_trips")
     kpd_window = fitted["kpd_window_mv_per_ns"] * 1e6
     half_window = window.nominal_window_mv(fitted["iwin_ua"], *window.capacitors(session)) * 1e-3 / kpd_window
-    fit = trips_bench.ring_fit(table, session.corner.temp, band)
-    trips = trips_bench.run_trips(session, fit, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
-                                  half_window, memory=fitted["filter_memory"])
-    return params_path, fitted, trips
+    ring_core = trips.ring_fit(table, session.corner.temp, band)
+    trip_figures = trips.run_trips(session, ring_core, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
+                                   half_window, memory=fitted["filter_memory"])
+    return params_path, fitted, trip_figures
 
 
 def corner_fit(session, table, vmid):
@@ -195,7 +161,6 @@ def corner_fit(session, table, vmid):
     its band and never reads hi or lo, so the comparators keep their design trips here.
     """
     temp = session.corner.temp
-    fit = importlib.import_module("aitra.fit")
     same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
             else value for key, value in table.items()}
     detector = pump_window.detector_figures(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
@@ -206,32 +171,6 @@ def corner_fit(session, table, vmid):
     return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator_figures["reg_bw_mhz"],
                   "kpd_window_mv_per_ns": detector["kpd_window_mv_per_ns"],
                   "filter_memory": detector["filter_memory"], "iwin_ua": detector["iwin_ua"]}
-
-
-def model_comparison(session, band, response, params_path):
-    """Largest gap between the model's and the settling run's 1 ns step responses, in % of the step."""
-    model = bench("model").step_response(session, band, ratio=bench("loop").RATIO, step=bench("loop").STEP_SIZE,
-                                         cycles=len(response), params_path=params_path)
-    modelled = np.asarray(model["errors"], dtype=float) - model["settled"]
-    try:
-        return {"step_error_pct": step_gap(modelled, response, bench("loop").STEP_SIZE)}
-    except ModelError as error:
-        raise MeasurementError(f"model agreement: {error}") from None
-
-
-def gain_fit(band, before, after, params_path, temp):
-    """G fitted to the transistor step with the model's matrices, against the model's G at the band."""
-    model, fit = bench("model"), importlib.import_module("aitra.fit")
-    from aitra.model import ModelError, drift_free_step, fitted_gain, fitted_loop, gain_gap
-    params = fit.read(params_path)
-    modelled = model.operating_point(params, temp, bench("loop").RATIO, band)["gain"]
-    try:
-        record = drift_free_step(before, after)
-        fitted = fitted_gain(record, bench("loop").STEP_SIZE, fitted_loop(params, modelled))
-        gap = gain_gap(fitted, modelled)
-    except ModelError as error:
-        raise MeasurementError(f"G fitted to the transistor step: {error}") from None
-    return {"model_gain_per_us": modelled / 1e6, "fitted_gain_per_us": fitted / 1e6, "fitted_gain_gap_pct": gap}
 
 
 # MODES
@@ -248,7 +187,8 @@ def main():
     session = Session(workdir=args.workdir or ROOT / "build" / args.bench / corner_from_env().name)
     figures = {}
     start = time.time()
-    {"blocks": run_blocks, "loop": run_loop, "loop-edge": run_loop_edge, "modes": run_modes}[args.bench](session, figures)
+    benches = {"blocks": run_blocks, "loop": run_loop, "loop-edge": run_loop_edge, "modes": run_modes}
+    benches[args.bench](session, figures)
     label = args.bench.replace("-", "_")
     figures[f"{label}_minutes"] = (time.time() - start) / 60
     figures[f"{label}_cpu_minutes"] = session.cpu_minutes()

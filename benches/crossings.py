@@ -10,7 +10,6 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aitra import detector, divider, edges, outbuf, pump_window, regulator, ring, window
 from aitra.sim import ROOT, Corner, Session

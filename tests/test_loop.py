@@ -1,19 +1,16 @@
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aitra.loop import (average_power_mw, held_flag_error, lock_figures, pair_edges, shrinking, spur_dbc,
-                        step_record)
+from aitra import loop
+from aitra.decks import temp_key
+from aitra.loop import (average_power_mw, falls_with_loop, held_flag_error, lock_figures, pair_edges, ring_counts,
+                        shrinking, spur_dbc, step_record)
 from aitra.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-from loop import ring_counts  # noqa: E402
-from loop_trips import ring_fit  # noqa: E402
 
 REF = 20e-9
 
@@ -195,27 +192,6 @@ def test_settling_ring_keeps_the_pass_device_and_decoupling():
         ROOT / "spice" / "vco.sp", names)
 
 
-def ring_table(band, low=700e6, mid=760e6, high=820e6):
-    freqs = {label: [0.0] * 64 for label in ("low", "mid", "high")}
-    volts = {label: [value] * 64 for label, value in (("low", 1.32), ("mid", 1.42), ("high", 1.52))}
-    for label, value in (("low", low), ("mid", mid), ("high", high)):
-        freqs[label][band] = value
-    current = {label: [900.0] * 64 for label in ("low", "mid", "high")}
-    return {"freq_hz": {27.0: freqs}, "vreg_v": {27.0: volts}, "supply_ua": {27.0: current}}
-
-
-def test_ring_fit_takes_the_band_row():
-    fit = ring_fit(ring_table(12), 27.0, 12)
-    assert (fit["f_low"], fit["f_mid"], fit["f_high"]) == (700e6, 760e6, 820e6)
-    assert fit["v_mid"] == pytest.approx(1.42)
-    assert fit["i_mid"] == pytest.approx(900e-6)
-    assert fit["c_ring"] == pytest.approx(900e-6 / (760e6 * 1.42))
-    with pytest.raises(MeasurementError):
-        ring_fit(ring_table(12, low=820e6, high=700e6), 27.0, 12)
-    with pytest.raises(MeasurementError):
-        ring_fit(ring_table(12), 27.0, 13)
-
-
 def test_ring_counts_per_divided_period():
     t = np.arange(0, 200e-9, 10e-12)
     ring = 0.7 + 0.7 * np.sin(2 * np.pi * 800e6 * t)
@@ -271,7 +247,6 @@ def test_settled_window_refuses_nan_and_short_windows():
 
 def test_step_must_fall_with_the_loop():
     from aitra.model import Loop
-    from loop import falls_with_loop
     closed = Loop(15e6).step_response(1e-9, 15)
     assert falls_with_loop(closed, 1e-9)
     # an open loop whose ring drifts 5 ps a cycle toward zero keeps most of the step
@@ -318,3 +293,47 @@ def test_bench_ring_load_copies_the_vco_dummies_and_the_route():
     route = capacitor_value(ROOT / "spice" / "aitra_pll.sp", "Cw_ring")
     assert capacitor_value(load, "CROUTE") == route
     assert f'"CROUTE ring vss {route}"' in (ROOT / "aitra" / "ring.py").read_text()
+
+
+# LOOP GAINS
+
+def gain_inputs(kv_min, kv_max, kpd):
+    temps = loop.TEMPERATURES
+    detector = {f"kpd_{temp_key(temp)}_mv_per_ns": value for temp, value in zip(temps, kpd)}
+    return {"kv_min": dict(zip(temps, kv_min)), "kv_max": dict(zip(temps, kv_max))}, detector
+
+
+def test_loop_gains_of_known_kv_and_kpd():
+    # G in 10^6/s is Kv in /V times Kpd in mV/ns; lowest at -40 C, highest at 125 C
+    table, detector = gain_inputs((0.9, 1.0, 1.2), (1.1, 1.25, 1.5), (15.0, 17.0, 16.0))
+    figures = loop.loop_gains(table, detector)
+    for key, (low, high) in {"m40c": (13.5, 16.5), "27c": (17.0, 21.25), "125c": (19.2, 24.0)}.items():
+        assert figures[f"loop_gain_{key}_min_per_us"] == pytest.approx(low)
+        assert figures[f"loop_gain_{key}_max_per_us"] == pytest.approx(high)
+    assert figures["loop_gain_min_per_us"] == pytest.approx(13.5)
+    assert figures["loop_gain_max_per_us"] == pytest.approx(24.0)
+
+
+def test_loop_gains_pick_the_worst_in_either_order():
+    # lowest at 125 C, highest at -40 C
+    table, detector = gain_inputs((1.2, 1.0, 0.9), (1.5, 1.25, 1.1), (16.0, 17.0, 15.0))
+    figures = loop.loop_gains(table, detector)
+    assert figures["loop_gain_min_per_us"] == pytest.approx(13.5)
+    assert figures["loop_gain_max_per_us"] == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("garble", ["nan_kpd", "nan_kv", "negative_kpd", "missing_kpd", "missing_temperature"])
+def test_loop_gains_refuse_garbled_figures(garble):
+    table, detector = gain_inputs((0.9, 1.0, 1.2), (1.1, 1.25, 1.5), (15.0, 17.0, 16.0))
+    if garble == "nan_kpd":
+        detector["kpd_125c_mv_per_ns"] = float("nan")
+    elif garble == "nan_kv":
+        table["kv_max"][-40.0] = float("nan")
+    elif garble == "negative_kpd":
+        detector["kpd_27c_mv_per_ns"] = -17.0
+    elif garble == "missing_kpd":
+        del detector["kpd_m40c_mv_per_ns"]
+    else:
+        del table["kv_min"][125.0]
+    with pytest.raises(MeasurementError):
+        loop.loop_gains(table, detector)

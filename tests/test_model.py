@@ -1,17 +1,12 @@
 import math
-import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from aitra import fit
+from aitra import fit, model
 from aitra.model import (Loop, ModelError, bandwidth, filter_memory, gain_span, largest_band_step,
                          loop_gain, peaking_db, slave_share, static_error, static_error_bound)
-from aitra.sim import ROOT, SimulationError
-from aitra.waveform import MeasurementError
-from benches.behavioural_loop import (MODEL_DIR, band_frequency, band_gain, deck_body, distinct_times,
-                                      lock_figures, nearest_band, phase_errors, read_params, spice_number,
-                                      time_average)
 
 REF = 20e-9
 
@@ -143,182 +138,131 @@ def test_bad_loop_settings_are_refused():
             Loop(**settings)
 
 
-# BENCH MEASUREMENTS
+# STEP AGREEMENT
 
-def test_spice_numbers():
-    assert spice_number("22.5u") == pytest.approx(22.5e-6)
-    assert spice_number("1meg") == pytest.approx(1e6)
-    assert spice_number("3.3n") == pytest.approx(3.3e-9)
-    assert spice_number("1.05828e9") == pytest.approx(1.05828e9)
-    assert spice_number("12mV") == pytest.approx(12e-3)
-    for text in ["", "abc", "1.2.3", "{vdd}"]:
-        with pytest.raises(ValueError):
-            spice_number(text)
+AGREEMENT_LIMIT_PCT = 20.0
+CYCLES = 12
 
 
-def test_params_and_band_choice(tmp_path):
-    path = tmp_path / "params.sp"
-    weights = " ".join(f"vco_w{bit}={math.log(1.013) * 2 ** bit:.6f}" for bit in range(6))
-    kv = " ".join(f"vco_kv{bit}=0" for bit in range(6))
-    path.write_text(f"* OSCILLATOR\n.param vco_f_zero = 1.05828e9 ; code 0\n.param {weights}\n"
-                    f".param vco_kv_zero=1.1 {kv}\n")
-    params = read_params(path)
-    assert params["vco_f_zero"] == pytest.approx(1.05828e9)
-    assert nearest_band(params, 800e6) == 22
-    assert nearest_band(params, 700e6) == 32
-    empty = tmp_path / "empty.sp"
-    empty.write_text("* nothing\n")
-    with pytest.raises(ValueError):
-        read_params(empty)
+def geometric(ratio, cycles=CYCLES):
+    return -1e-9 * ratio ** np.arange(cycles)
 
 
-def band_params(f_zero, ratio, kv_steps=(0.01, 0.02, 0.04, -0.03, 0.05, 0.07)):
-    """Ring-rate parameters whose band frequency changes by ratio a code."""
-    params = {"vco_f_zero": f_zero, "vco_kv_zero": 1.1}
-    for bit in range(6):
-        params[f"vco_w{bit}"] = math.log(ratio) * 2 ** bit
-        params[f"vco_kv{bit}"] = kv_steps[bit]
-    return params
+G0 = 15e6
+STEP = 1e-9
+AFTER = 15
+GAIN_LIMIT_PCT = 10.0
 
 
-def test_band_frequency_and_nearest_band_either_way():
-    slowing = band_params(1.05828e9, 1.013)
-    assert band_frequency(slowing, 22) == pytest.approx(1.05828e9 / 1.013 ** 22, rel=1e-12)
-    middle = math.sqrt(band_frequency(slowing, 22) * band_frequency(slowing, 23))
-    assert nearest_band(slowing, middle * 1.0005) == 22
-    assert nearest_band(slowing, middle * 0.9995) == 23
-    # 500 MHz at code 0 and 1.3% faster a code: ln(1.6) / ln(1.013) = 36.39
-    rising = band_params(500e6, 1 / 1.013)
-    assert nearest_band(rising, 800e6) == 36
+def loop_at(scale=1.0):
+    return model.Loop(G0 * scale, memory=0.25, share=0.75)
 
 
-def test_band_gain_adds_the_steps_of_its_bits():
-    params = band_params(1.05828e9, 1.013)
-    assert band_gain(params, 0) == pytest.approx(1.1)
-    assert band_gain(params, 19) == pytest.approx(1.18)   # bits 0, 1 and 4
-    assert band_gain(params, 38) == pytest.approx(1.23)   # bits 1, 2 and 5
-    assert band_gain(params, 63) == pytest.approx(1.26)
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_step_gap_fails_a_loop_off_by_2_or_of_reversed_sign(scale):
+    modelled = loop_at().step_response(STEP, AFTER)
+    measured = loop_at(scale).step_response(STEP, AFTER) if scale > 0 else -modelled
+    assert model.step_gap(modelled, modelled, STEP) == pytest.approx(0.0, abs=1e-9)
+    assert model.step_gap(modelled, measured, STEP) > AGREEMENT_LIMIT_PCT
 
 
-@pytest.mark.parametrize("garble", ["code_64", "code_negative", "target_nan", "target_zero"])
-def test_band_functions_refuse_a_code_or_target_out_of_range(garble):
-    params = band_params(1.05828e9, 1.013)
-    if garble.startswith("code"):
-        code = 64 if garble == "code_64" else -1
-        for function in (band_frequency, band_gain):
-            with pytest.raises(SimulationError):
-                function(params, code)
+def test_step_gap_reads_a_longer_model_record_over_the_measured_cycles():
+    # 0.75^2 - 0.5^2 = 0.3125 of the step at the third cycle
+    assert model.step_gap(geometric(0.5, 20), geometric(0.75, 12), STEP) == pytest.approx(31.25, rel=1e-9)
+    assert model.step_gap(geometric(0.5), geometric(0.75), -STEP) == pytest.approx(31.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "short_model", "nan_measured", "nan_model", "infinite", "zero_step",
+                                    "nan_step"])
+def test_step_gap_refuses_a_garbled_record(garble):
+    modelled, measured, step = loop_at().step_response(STEP, AFTER), loop_at(1.1).step_response(STEP, AFTER), STEP
+    if garble == "short":
+        modelled, measured = modelled[:9], measured[:9]
+    elif garble == "short_model":
+        modelled = modelled[:-1]
+    elif garble == "nan_measured":
+        measured[7] = np.nan
+    elif garble == "nan_model":
+        modelled[3] = np.nan
+    elif garble == "infinite":
+        measured[0] = np.inf
+    elif garble == "zero_step":
+        step = 0.0
     else:
-        with pytest.raises(MeasurementError):
-            nearest_band(params, float("nan") if garble == "target_nan" else 0.0)
+        step = float("nan")
+    with pytest.raises(model.ModelError):
+        model.step_gap(modelled, measured, step)
 
 
-def test_phase_error_sign():
-    ref = np.arange(40) * REF
-    _, late, _ = phase_errors(ref, ref + 0.5e-9, REF)
-    _, early, _ = phase_errors(ref, ref - 0.5e-9, REF)
-    assert late == pytest.approx(0.5e-9)
-    assert early == pytest.approx(-0.5e-9)
+# FITTED G
+
+DRIFT = 3e-12                 # a cycle, over the whole record
+BEFORE = 10
 
 
-def test_lock_on_steady_phase():
-    ref = np.arange(60) * REF
-    settling = 1e-9 * np.exp(-np.arange(60) / 5.0)
-    figures = lock_figures(ref, ref + 0.4e-9 + settling, REF)
-    assert figures["locked"] == 1.0
-    assert figures["static_phase"] == pytest.approx(0.4e-9, abs=1e-12)
-    assert figures["initial_phase"] == pytest.approx(1.4e-9)
-    assert figures["settle_time"] == pytest.approx(20 * REF, abs=1e-9)
+def drifting_record(response, settled=0.4e-9, before=BEFORE):
+    """Errors before and after a step, on a line rising by DRIFT a cycle."""
+    line = settled + DRIFT * np.arange(before + len(response))
+    return line[:before], line[before:] + response
 
 
-def test_no_lock_on_frequency_offset():
-    ref = np.arange(60) * REF
-    figures = lock_figures(ref, np.arange(60) * REF * 1.002 + 0.1e-9, REF)
-    assert figures["locked"] == 0.0
-    assert figures["period_mismatch"] == pytest.approx(2e-3, rel=1e-3)
+def shaping_loops():
+    return [loop_at(), model.fitted_loop(fit.read(fit.MODEL_DIR / "params_tt.sp"), G0)]
 
 
-def test_no_lock_on_slow_drift():
-    ref = np.arange(60) * REF
-    figures = lock_figures(ref, ref + np.arange(60) * 2e-12, REF)
-    assert figures["phase_drift"] == pytest.approx(40e-12, rel=1e-6)
-    assert figures["locked"] == 0.0
+@pytest.mark.parametrize("scale", [0.85, 1.0, 1.15])
+@pytest.mark.parametrize("loop", shaping_loops(), ids=["design", "tt"])
+def test_fitted_gain_of_a_drifting_record(loop, scale):
+    truth = replace(loop, gain=G0 * scale)
+    record = model.drift_free_step(*drifting_record(truth.step_response(STEP, AFTER)))
+    gain = model.fitted_gain(record, STEP, loop)
+    assert gain == pytest.approx(truth.gain, rel=0.01)
+    assert (model.gain_gap(gain, loop.gain) > GAIN_LIMIT_PCT) == (scale != 1.0)
 
 
-def test_missing_or_unpaired_edges_fail():
-    ref = np.arange(60) * REF
-    with pytest.raises(MeasurementError):
-        lock_figures(ref, np.array([]), REF)
-    with pytest.raises(MeasurementError):
-        lock_figures(ref[:10], ref[:10] + 100 * REF, REF)
-    with pytest.raises(MeasurementError):
-        lock_figures(ref[:10], ref[:10] + 1e-9, REF)
+def test_fitted_gain_fails_a_reversed_step():
+    record = model.drift_free_step(*drifting_record(-loop_at().step_response(STEP, AFTER)))
+    assert model.gain_gap(model.fitted_gain(record, STEP, loop_at()), G0) > GAIN_LIMIT_PCT
 
 
-def test_repeated_time_points_are_dropped():
-    t, v = distinct_times([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0])
-    assert list(t) == [0.0, 1.0, 2.0]
-    assert list(v) == [0.0, 2.0, 3.0]
+def test_drift_free_step_removes_the_line_of_the_cycles_before():
+    before, after = drifting_record(np.zeros(AFTER), settled=-0.7e-9, before=12)
+    assert model.drift_free_step(before, after) == pytest.approx(np.zeros(AFTER), abs=1e-18)
+    bent = after + DRIFT * np.arange(AFTER) ** 2
+    assert model.drift_free_step(before, bent) == pytest.approx(DRIFT * np.arange(AFTER) ** 2, abs=1e-18)
 
 
-def test_time_average_weights_by_duration():
-    t = np.array([0.0, 1.0, 1.001, 4.0])
-    v = np.array([0.0, 0.0, 3.0, 3.0])
-    assert time_average(t, v) == pytest.approx(3.0 * 2.9995 / 4.0)
-    with pytest.raises(MeasurementError):
-        time_average([1.0], [1.0])
+@pytest.mark.parametrize("garble", ["short_before", "short_after", "nan_before", "nan_after"])
+def test_drift_free_step_refuses_a_garbled_record(garble):
+    before, after = drifting_record(loop_at().step_response(STEP, AFTER))
+    if garble == "short_before":
+        before = before[1:]
+    elif garble == "short_after":
+        after = after[:9]
+    elif garble == "nan_before":
+        before[4] = np.nan
+    else:
+        after[6] = np.nan
+    with pytest.raises(model.ModelError):
+        model.drift_free_step(before, after)
 
 
-# BEHAVIOURAL CELLS
-
-PORTS = {
-    "refbuf": "vdd vss pd ref_in ref ref_on",
-    "pfd": "vdd vss ref div hold up dn",
-    "chargepump": "vdd vss pd preset ref vreg up dn vp iwin",
-    "sampfilt": "vdd vss pd preset ref vmid vp vctrl",
-    "regulator": "vdd vss pd vctrl vreg gate",
-    "vco": "vdd vss gate vreg band5 band4 band3 band2 band1 band0 ring",
-    "levelshift": "vdd vss vreg ring div_in",
-    "divider": "vdd vss n4 n3 n2 n1 n0 hold div_in div",
-    "wincomp": "vdd vss pd ref vctrl vmid iwin hi lo",
-    "outbuf": "vdd vss vreg ring ref gate bypass pd clk_out",
-}
-
-
-def subckt_ports(path, cell):
-    text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
-    assert match, f"no .subckt {cell} in {path}"
-    return [port for port in match.group(1).split() if "=" not in port]
+@pytest.mark.parametrize("garble", ["short", "nan", "open_loop", "zero_step"])
+def test_fitted_gain_refuses_a_garbled_or_flat_record(garble):
+    record, step = loop_at(1.1).step_response(STEP, AFTER), STEP
+    if garble == "short":
+        record = record[:9]
+    elif garble == "nan":
+        record[5] = np.nan
+    elif garble == "open_loop":
+        record = model.drift_free_step(*drifting_record(np.full(AFTER, -STEP)))
+    else:
+        step = 0.0
+    with pytest.raises(model.ModelError):
+        model.fitted_gain(record, step, loop_at())
 
 
-@pytest.mark.parametrize("cell", sorted(PORTS))
-def test_behavioural_ports_match_the_cell(cell):
-    assert subckt_ports(MODEL_DIR / f"{cell}.sp", cell) == PORTS[cell].split()
-    transistor = ROOT / "spice" / f"{cell}.sp"
-    if transistor.exists():
-        assert subckt_ports(transistor, cell) == PORTS[cell].split()
-
-
-def instances(text):
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    return sorted(" ".join(line.split()[1:]) for line in lines if re.match(r"(?i)^X\w+\s", line))
-
-
-def test_deck_wires_cells_like_the_transistor_top(tmp_path):
-    top = ROOT / "spice" / "aitra_pll.sp"
-    if not top.exists():
-        pytest.skip("no transistor top yet")
-    body = deck_body(1.8, tmp_path / "params.sp", [], 22, 16, 15e-9, tmp_path / "data.txt", [])
-    assert instances(body) == instances(top.read_text())
-
-
-def test_typical_parameters_follow_the_fitted_model():
-    params = read_params(MODEL_DIR / "params_tt.sp")
-    fitted = fit.read(MODEL_DIR / "params_tt.sp")
-    ring = fit.ring_at(fitted, 27.0)
-    for code in fit.codes_in_use(ring):
-        assert band_frequency(params, code) == pytest.approx(fit.ring_frequency(ring, code, ring["vmid"]), rel=0.02)
-    assert params["chargepump_icp"] / params["filter_cp"] == pytest.approx(fitted["pump_kpd_room"])
-    assert params["vco_kv_zero"] == pytest.approx(fitted["ring_kv_room"])
-    assert params["vco_v_mid"] == params["window_v_mid"] == pytest.approx(fitted["vmid_room"])
+@pytest.mark.parametrize("pair", [(0.0, G0), (G0, -G0), (float("nan"), G0), (G0, float("inf"))])
+def test_gain_gap_refuses_a_gain_that_is_not_positive(pair):
+    with pytest.raises(model.ModelError):
+        model.gain_gap(*pair)

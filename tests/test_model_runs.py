@@ -4,9 +4,10 @@ import numpy as np
 import pytest
 
 from aitra import fit, model
+from aitra import model_runs as runs
 from aitra.model import ModelError
 from aitra.sim import CORNERS, Session, SimulationError
-from benches import model as runs
+from aitra.waveform import MeasurementError
 
 REF = 20e-9
 
@@ -404,3 +405,87 @@ def test_failed_run_leaves_its_figures_out(monkeypatch, tmp_path):
     monkeypatch.setattr(runs, "temperature_ramp", lambda session, params_path=None: {"model_ramp_phase_ns": 1.5})
     figures = runs.run_model(Session(workdir=tmp_path, corner=CORNERS["tt"], cells=[]))
     assert figures == {"model_bw_min_mhz": 2.4, "model_ramp_phase_ns": 1.5, "model_failures": 1.0}
+
+
+# MODEL AGAINST THE SETTLING RUN
+
+SETTLED = 0.4e-9
+CYCLES = 12
+AGREEMENT_LIMIT_PCT = 20.0
+
+
+class ModelStep:
+    """Stand-in for the model's step run that returns a set record and keeps each call."""
+
+    def __init__(self, relative, settled=SETTLED):
+        self.errors = settled + np.asarray(relative, dtype=float)
+        self.settled = settled
+        self.calls = []
+
+    def __call__(self, session, band, **options):
+        self.calls.append(dict(options, band=band))
+        return {"errors": self.errors, "settled": self.settled, "cpu_s": 0.0}
+
+
+def compare(monkeypatch, modelled, response, settled=SETTLED):
+    stub = ModelStep(modelled, settled)
+    monkeypatch.setattr(runs, "step_response", stub)
+    figures = runs.model_comparison(None, 21, list(response), "params_tt.sp")
+    return figures["step_error_pct"], stub
+
+
+def geometric(ratio, cycles=CYCLES):
+    return -1e-9 * ratio ** np.arange(cycles)
+
+
+def test_model_comparison_of_known_records(monkeypatch):
+    # 0.75^2 - 0.5^2 = 0.3125 of the 1 ns step is the largest gap
+    pct, stub = compare(monkeypatch, geometric(0.5), geometric(0.5))
+    assert pct == pytest.approx(0.0, abs=1e-9)
+    assert stub.calls == [{"band": 21, "ratio": 16, "step": 1e-9, "cycles": CYCLES, "params_path": "params_tt.sp"}]
+    assert compare(monkeypatch, geometric(0.5), geometric(0.75))[0] == pytest.approx(31.25, rel=1e-9)
+    assert compare(monkeypatch, geometric(0.75), geometric(0.5))[0] == pytest.approx(31.25, rel=1e-9)
+    assert compare(monkeypatch, geometric(0.5), -geometric(0.5))[0] == pytest.approx(200.0, rel=1e-9)
+
+
+def test_model_comparison_removes_the_settled_error(monkeypatch):
+    for settled in (-0.7e-9, 0.0, 0.9e-9):
+        assert compare(monkeypatch, geometric(0.5), geometric(0.5), settled)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def discrete_step(gain, cycles=CYCLES):
+    return model.Loop(gain).step_response(1e-9, cycles)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_model_comparison_fails_a_loop_off_by_2_or_of_reversed_sign(monkeypatch, scale):
+    gain = 17.4e6
+    response = discrete_step(gain * scale) if scale > 0 else -discrete_step(gain)
+    assert compare(monkeypatch, discrete_step(gain), discrete_step(gain))[0] < 1e-6
+    assert compare(monkeypatch, discrete_step(gain), response)[0] > AGREEMENT_LIMIT_PCT
+
+
+@pytest.mark.xfail(strict=True, reason="the step agreement reads about 11% at 0.85 G and 10% at 1.15 G, "
+                                       "inside its 20% limit; the fitted-G row (model_gain_fit) catches them")
+@pytest.mark.parametrize("scale", [0.85, 1.15])
+def test_model_comparison_fails_a_loop_15_percent_off(monkeypatch, scale):
+    gain = 17.4e6
+    pct, _ = compare(monkeypatch, discrete_step(gain), discrete_step(gain * scale))
+    assert pct > AGREEMENT_LIMIT_PCT
+
+
+@pytest.mark.parametrize("garble", ["short_response", "short_model", "nan_response", "nan_model", "nan_settled"])
+def test_model_comparison_refuses_a_garbled_record(monkeypatch, garble):
+    modelled, response, settled = geometric(0.5), geometric(0.6), SETTLED
+    if garble == "short_response":
+        modelled, response = geometric(0.5, 9), geometric(0.6, 9)
+    elif garble == "short_model":
+        modelled = geometric(0.5, CYCLES - 1)
+    elif garble == "nan_response":
+        response[7] = np.nan
+    elif garble == "nan_model":
+        modelled[3] = np.nan
+    else:
+        settled = float("nan")
+    with pytest.raises(MeasurementError):
+        compare(monkeypatch, modelled, response, settled)

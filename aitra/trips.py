@@ -4,20 +4,15 @@ import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from aitra.decks import ring_core_library  # noqa: E402
-from aitra.detector import COMPARE_PHASE, SAMPLE_AFTER_EDGE  # noqa: E402
-from aitra.loop import (errors_between, held_flag_error, period_means, settled_moves, spur_dbc,  # noqa: E402
-                        unsettled)
-from aitra.sim import ROOT, SimulationError, read_wrdata  # noqa: E402
-from aitra.waveform import MeasurementError, crossings, window_mean  # noqa: E402
-import loop  # noqa: E402
+from aitra import loop
+from aitra.decks import ring_core_library
+from aitra.detector import COMPARE_PHASE, SAMPLE_AFTER_EDGE
+from aitra.loop import errors_between, held_flag_error, period_means, settled_moves, spur_dbc, unsettled
+from aitra.sim import ROOT, SimulationError, read_wrdata
+from aitra.waveform import MeasurementError, crossings, window_mean
 
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "aitra.limits.toml"

@@ -1,21 +1,18 @@
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from aitra import loop
+from aitra.loop import spur_dbc
+from aitra.trips import (BACK_STEP, HOLD_CYCLES, SPUR_CYCLES, SPUR_SETTLE_CYCLES, TRIP_INNER, TRIP_OUTER, TRIP_SLOPE,
+                         aim_offset, held_trip, ring_clock, ring_fit, settling_deck, settling_params, spur_reading,
+                         spur_stretch, trip_figures, trip_schedule, window_trip_limit_mv)
 from aitra.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import loop  # noqa: E402
-from loop_trips import (BACK_STEP, HOLD_CYCLES, SPUR_CYCLES, SPUR_SETTLE_CYCLES, TRIP_INNER,  # noqa: E402
-                        TRIP_OUTER, TRIP_SLOPE, aim_offset, held_trip, ring_clock, settling_params, spur_reading, spur_stretch, trip_figures,
-                        trip_schedule, window_trip_limit_mv)
-from aitra.loop import spur_dbc  # noqa: E402
 
 GAIN = 16e6    # 1/s
 FIT = {"f_mid": 800e6}
@@ -285,7 +282,29 @@ def test_reference_edges_hold_the_time_step_in_the_settling_deck():
 
 
 def test_settling_deck_refuses_a_reference_its_breakpoints_do_not_fit():
-    from loop_trips import settling_deck
     from aitra.sim import SimulationError
     with pytest.raises(SimulationError, match="laid out"):
         settling_deck(None, "loop_trips_hi", {"fref": 40e6})
+
+
+# BEHAVIOURAL RING
+
+def ring_table(band, low=700e6, mid=760e6, high=820e6):
+    freqs = {label: [0.0] * 64 for label in ("low", "mid", "high")}
+    volts = {label: [value] * 64 for label, value in (("low", 1.32), ("mid", 1.42), ("high", 1.52))}
+    for label, value in (("low", low), ("mid", mid), ("high", high)):
+        freqs[label][band] = value
+    current = {label: [900.0] * 64 for label in ("low", "mid", "high")}
+    return {"freq_hz": {27.0: freqs}, "vreg_v": {27.0: volts}, "supply_ua": {27.0: current}}
+
+
+def test_ring_fit_takes_the_band_row():
+    fit = ring_fit(ring_table(12), 27.0, 12)
+    assert (fit["f_low"], fit["f_mid"], fit["f_high"]) == (700e6, 760e6, 820e6)
+    assert fit["v_mid"] == pytest.approx(1.42)
+    assert fit["i_mid"] == pytest.approx(900e-6)
+    assert fit["c_ring"] == pytest.approx(900e-6 / (760e6 * 1.42))
+    with pytest.raises(MeasurementError):
+        ring_fit(ring_table(12, low=820e6, high=700e6), 27.0, 12)
+    with pytest.raises(MeasurementError):
+        ring_fit(ring_table(12), 27.0, 13)
