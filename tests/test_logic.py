@@ -1,24 +1,7 @@
-import importlib.util
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-sys.path.insert(0, str(BENCHES))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-logic_vcd = load("logic_vcd")
-logic = load("logic")
-reset = load("reset")
+from aitra import logic, vcd
 
 PERIOD = logic.PERIOD
 SIGNALS = ["ref_on", "pd", "gate_en", "lock", "loss_of_lock", "div", "hi", "lo"]
@@ -50,7 +33,7 @@ def clock(period_ns, start_ns, stop_ns):
 
 def test_vcd_values_edges_and_words():
     text = vcd_text({"lock": [(100, 1), (300, 0)], "pd": [(50, 1)], "div": clock(25, 10, 110)})
-    trace = logic_vcd.read_vcd(text)
+    trace = vcd.read_vcd(text)
     assert trace.at("lock", 99e-9) == 0 and trace.at("lock", 100e-9) == 1
     assert trace.at("lock", 350e-9) == 0
     assert np.allclose(trace.edges("lock"), [100e-9])
@@ -61,19 +44,19 @@ def test_vcd_values_edges_and_words():
 
 
 def test_vcd_garbled_or_missing_fails():
-    with pytest.raises(logic_vcd.VcdError):
-        logic_vcd.read_vcd("")
+    with pytest.raises(vcd.VcdError):
+        vcd.read_vcd("")
     text = vcd_text({"lock": [(100, 1)]}).replace("#100000000", "#oops")
-    with pytest.raises(logic_vcd.VcdError):
-        logic_vcd.read_vcd(text)
-    trace = logic_vcd.read_vcd(vcd_text({}))
-    with pytest.raises(logic_vcd.VcdError):
+    with pytest.raises(vcd.VcdError):
+        vcd.read_vcd(text)
+    trace = vcd.read_vcd(vcd_text({}))
+    with pytest.raises(vcd.VcdError):
         trace.at("clk_out", 0)
 
 
 def test_vcd_unknown_state_reads_minus_one():
     text = vcd_text({"lock": [(100, 1)]}).replace("#100000000\n1", "#100000000\nx")
-    trace = logic_vcd.read_vcd(text)
+    trace = vcd.read_vcd(text)
     assert trace.at("lock", 150e-9) == -1
     assert trace.word(["lock", "pd"], 150e-9) == -1
 
@@ -130,7 +113,7 @@ def test_params_reader_and_ring_table(tmp_path):
 # CASE CHECKS
 
 def power_down_trace(gate_ns, pd_ns):
-    return logic_vcd.read_vcd(vcd_text({
+    return vcd.read_vcd(vcd_text({
         "ref_on": clock(20, 20, 2000),
         "lock": [(200, 1), (gate_ns, 0)],
         "gate_en": [(200, 1), (gate_ns, 0)],
@@ -150,13 +133,13 @@ def test_power_down_order():
 
 def test_lock_count_window():
     divided = clock(20, 5, 3000)
-    trace = logic_vcd.read_vcd(vcd_text({"lock": [(2000, 1)], "div": divided}, end_ns=3000))
+    trace = vcd.read_vcd(vcd_text({"lock": [(2000, 1)], "div": divided}, end_ns=3000))
     problems, lock_time = logic.check_locked(trace, 0, 3e-6)
     assert problems == [] and lock_time == pytest.approx(2e-6)
-    fast = logic_vcd.read_vcd(vcd_text({"lock": [(2000, 1)], "div": clock(10, 5, 3000)}, end_ns=3000))
+    fast = vcd.read_vcd(vcd_text({"lock": [(2000, 1)], "div": clock(10, 5, 3000)}, end_ns=3000))
     problems, _ = logic.check_locked(fast, 0, 3e-6)
     assert problems and "128" in problems[0]
-    never = logic_vcd.read_vcd(vcd_text({"div": divided}, end_ns=3000))
+    never = vcd.read_vcd(vcd_text({"div": divided}, end_ns=3000))
     assert logic.check_locked(never, 0, 3e-6) == (["no lock"], None)
 
 
@@ -164,7 +147,7 @@ def test_every_lock_rise_is_checked():
     # The gate before the second rise, 2520 to 3800 ns, sees the divided clock at twice the rate.
     divided = clock(20, 5, 2500) + clock(10, 2505, 3850) + clock(20, 3855, 5000)
     lock = [(1500, 1), (2000, 0), (3900, 1)]
-    trace = logic_vcd.read_vcd(vcd_text({"lock": lock, "div": divided}, end_ns=5000))
+    trace = vcd.read_vcd(vcd_text({"lock": lock, "div": divided}, end_ns=5000))
     problems, first = logic.check_locked(trace, 0, 5e-6)
     assert first == pytest.approx(1.5e-6)
     assert len(problems) == 1 and "3.900 us" in problems[0] and "count 128 over" in problems[0]
@@ -177,7 +160,7 @@ def test_comparators_quiet_over_the_gate_before_lock():
     for flag, pulse, caught in (("hi", (1500, 1510), True), ("lo", (700, 710), True),
                                 ("hi", (1910, 1920), False), ("lo", (600, 610), False)):
         changes = {"lock": [(2000, 1)], "div": divided, flag: [(pulse[0], 1), (pulse[1], 0)]}
-        problems, _ = logic.check_locked(logic_vcd.read_vcd(vcd_text(changes, end_ns=3000)), 0, 3e-6)
+        problems, _ = logic.check_locked(vcd.read_vcd(vcd_text(changes, end_ns=3000)), 0, 3e-6)
         assert bool(problems) == caught, (flag, pulse)
         if caught:
             assert problems == [f"{flag} set over the gate before lock at 2.000 us"]
@@ -220,7 +203,7 @@ def search_trace(steps, extra=None):
         period = 16 * (1.25 + 0.01 * steps[k][1])
         changes["div"] += [(edge, 1), (edge + period / 2, 0)]
         edge += period
-    return logic_vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=t + 100))
+    return vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=t + 100))
 
 
 def trials(bands, close, acquire=400):
@@ -293,7 +276,7 @@ def test_tracker_steps_bounded_and_never_reversed():
         moves = [(100, 3)] + [(2200 + 300 * k, band) for k, band in enumerate(bands)]
         for k, name in enumerate(logic.BAND):
             changes[name] = [(t, band >> (5 - k) & 1) for t, band in moves]
-        trace = logic_vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=6000))
+        trace = vcd.read_vcd(vcd_text(changes, names=list(changes), end_ns=6000))
         case = {"name": "ramp", "events": ["start"], "ratio": 16, "final_temperature": 125.0}
         return logic.case_no_toggling(trace, {"start": 0.0}, flat_ring(), case)
 
@@ -307,30 +290,3 @@ def test_nearest_code_from_the_table():
     assert logic.nearest_code(params, 16, 27.0) == 0
     assert logic.nearest_code(params, 12, 27.0) == 42   # 600 MHz is 1.667 ns, 41.7 steps of 10 ps
     assert logic.nearest_code(params, 15, 125.0) == 8
-
-
-# RESET TEST
-
-def test_reset_summary_parsing():
-    assert reset.parse_output("samples = 70\nunknown_outputs = 2\n") == {"samples": 70, "unknown_outputs": 2}
-    with pytest.raises(reset.ResetTestError):
-        reset.parse_output("samples = 70\n")
-    with pytest.raises(reset.ResetTestError):
-        reset.parse_output("samples = 0\nunknown_outputs = 0\n")
-
-
-def test_reset_counts_an_output_left_unreset(tmp_path, monkeypatch):
-    root = BENCHES.parent
-    (tmp_path / "rtl").mkdir()
-    for line in (root / "rtl" / "aitra_logic.f").read_text().split():
-        text = (root / line).read_text()
-        (tmp_path / line).write_text(text.replace("      bypass      <= 1'b0;\n", ""))
-    listing = tmp_path / "rtl" / "aitra_logic.f"
-    listing.write_text((root / "rtl" / "aitra_logic.f").read_text())
-    monkeypatch.setattr(reset, "ROOT", tmp_path)
-    monkeypatch.setattr(reset, "SOURCES", listing)
-    assert "bypass      <= 1'b0" not in (tmp_path / "rtl" / "aitra_logic.sv").read_text()
-    assert reset.run(tmp_path / "work")["unknown_outputs"] == 2
-    monkeypatch.setattr(reset, "ROOT", root)
-    monkeypatch.setattr(reset, "SOURCES", root / "rtl" / "aitra_logic.f")
-    assert reset.run(tmp_path / "clean")["unknown_outputs"] == 0

@@ -1,3 +1,5 @@
+"""One-bit value changes of a VCD, as ngspice's eprvcd writes them, read at any time."""
+
 import re
 
 import numpy as np
