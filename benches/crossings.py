@@ -71,8 +71,7 @@ def window_centre(session, context):
 
 def detector_gain(session, context):
     vmid, temp = context["vmid"], session.corner.temp
-    _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
-    hold = window.window_hold(iwin * 1e6, window.capacitors(session))
+    hold = pump_window.window_hold_start(session, vmid)
     kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, hold)
     return [at_least("chargepump", "Kpd at V_mid (mV/ns)", kpd, KPD_FLOOR)]
 
