@@ -56,7 +56,7 @@ The fit refuses a table with a missing temperature, a non-finite or non-positive
 
 ## Runs
 
-benches/model.py runs the plain decks benches/model_step.sp (band forced, no logic) and benches/model_logic.sp (the logic through d_cosim). The blocks bench calls these functions with the corner's own parameter file.
+aitra/model_runs.py runs the plain decks benches/model_step.sp (band forced, no logic) and benches/model_logic.sp (the logic through d_cosim); benches/model.py is their command line. The blocks bench calls these functions with the corner's own parameter file.
 
 | function | returns |
 |---|---|
