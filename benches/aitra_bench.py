@@ -1,243 +1,107 @@
 """Aitra benches at one corner: blocks, the transistor loop, and the modes."""
 
 import argparse
-import importlib
 import json
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import numpy as np
-
-from aitra.model import ModelError, step_gap
-from aitra.modes import bypass_errors, operating_point_faults, settled_means
-from aitra.sim import ROOT, Session, SimulationError, corner_from_env, pool_size, read_wrdata
-from aitra.waveform import MeasurementError, crossings
+from aitra import (divider, edges, fit, jitter_runs, loop, model_runs, modes, pump_window, regulator,  # noqa: E402
+                   ring, trips, window)
+from aitra.decks import temp_key  # noqa: E402
+from aitra.sim import ROOT, Session, corner_from_env, pool_size  # noqa: E402
+from aitra.waveform import MeasurementError  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_HZ = 800e6
 
 
-def bench(name):
-    return importlib.import_module(name)
-
-
-def temp_key(temp):
-    return f"{'m' if temp < 0 else ''}{abs(temp):g}c"
-
-
-# V_MID
-
-# From the supply ramp, vmid is within 10 uV of its level by 280 ns at every corner and temperature
-# (slowest at ss and -40 C), so its mean is read over the last two reference cycles before 320 ns,
-# and the cycles' difference must show that it has stopped.
-VMID_DECK = """
-Vdd vdd 0 PWL(0 0 5n {vdd:g})
-Vsource source 0 PULSE(0 {vdd:g} 20n 200p 200p 9.8n 20n)
-Rsource source ref 50
-Vvctrl vctrl 0 1.4
-Iwin vdd iwin 8u
-Xwin vdd 0 0 ref vctrl vmid iwin hi lo wincomp
-.options method=trap klu
-.control
-set num_threads=1
-set numdgt=12
-tran 200p 320n 0 200p uic
-meas tran vmid_v avg v(vmid) from=280n to=320n
-meas tran vmid_early_v avg v(vmid) from=200n to=250n
-meas tran vmid_before avg v(vmid) from=280n to=300n
-meas tran vmid_last avg v(vmid) from=300n to=320n
-let vmid_move = vmid_last - vmid_before
-print vmid_move
-let start_ok = (vmid_v gt 1.2) and (vmid_v lt 1.6) and (abs(vmid_v - vmid_early_v) lt 0.02)
-print start_ok
-if start_ok
-  echo "start: vmid bias running and still by 250 ns"
-else
-  echo "start failed: vmid $&vmid_early_v at 250 ns, $&vmid_v at 320 ns"
-end
-.endc
-"""
-VMID_SETTLED = 20e-6  # largest move of vmid's cycle mean over the last cycle, V
-
-
-def vmid_at(session, temps=TEMPERATURES):
-    """V_mid as the window comparator generates it, at each temperature, from a supply ramp."""
-    def one(temp):
-        printed = session.run(f"vmid_{temp_key(temp)}", VMID_DECK.format(vdd=session.corner.vdd), temp=temp)
-        if printed.get("start_ok") != 1.0 or "vmid_v" not in printed:
-            raise SimulationError(f"vmid at {temp:g} C: the bias did not start")
-        if "vmid_move" not in printed or not abs(printed["vmid_move"]) <= VMID_SETTLED:
-            raise SimulationError(f"vmid at {temp:g} C still moves {printed.get('vmid_move', float('nan')) * 1e6:.1f} uV "
-                                  f"in its last cycle")
-        return printed["vmid_v"]
-
-    with ThreadPoolExecutor(max_workers=pool_size(len(temps))) as pool:
-        return dict(zip(temps, pool.map(one, temps)))
-
-
-def nearest_band(table, temp, target_hz):
-    """Band whose frequency at V_mid lies nearest the target, from the ring's own table."""
-    freqs = np.array(table["freq_hz"][temp]["mid"], dtype=float)
-    codes = list(table["codes"])
-    if freqs.size != 64 or len(codes) != 64 or not np.all(np.isfinite(freqs) & (freqs > 0)):
-        raise MeasurementError("the ring table needs 64 codes and 64 positive frequencies at V_mid")
-    if not (math.isfinite(target_hz) and target_hz > 0):
-        raise MeasurementError(f"target frequency {target_hz!r} is not a positive number")
-    best = int(np.argmin(np.abs(np.log(freqs / target_hz))))
-    return int(codes[best]), float(freqs[best])
-
-
-def band_gain(table, temp, band):
-    """Kv of one band at V_mid, the chord of ln f over V_mid ± 0.1 V."""
-    codes = list(table["codes"])
-    if band not in codes:
-        raise MeasurementError(f"band {band!r} is not in the ring table")
-    row = codes.index(band)
-    volts = table["voltages"][temp]
-    freqs = table["freq_hz"][temp]
-    low, high = float(freqs["low"][row]), float(freqs["high"][row])
-    span = float(volts["high"]) - float(volts["low"])
-    if not (low > 0 and high > 0 and span > 0):
-        raise MeasurementError(f"band {band}: frequencies {low:g} and {high:g} Hz over {span:g} V give no Kv")
-    gain = math.log(high / low) / span
-    if not (math.isfinite(gain) and gain > 0):
-        raise MeasurementError(f"band {band}: Kv of {gain:g} /V is not positive")
-    return gain
-
-
 # BLOCKS
 
-def loop_gains(ring_table, detector):
-    """G = Kv·Kpd in 10^6/s at each temperature, Kv over the bands in use there."""
-    figures = {}
-    for temp in TEMPERATURES:
-        try:
-            kpd = float(detector[f"kpd_{temp_key(temp)}_mv_per_ns"])
-            low, high = float(ring_table["kv_min"][temp]), float(ring_table["kv_max"][temp])
-        except KeyError as error:
-            raise MeasurementError(f"loop gain at {temp:g} C: the figure {error} is missing") from None
-        if not all(math.isfinite(value) and value > 0 for value in (kpd, low, high)):
-            raise MeasurementError(f"loop gain at {temp:g} C needs a positive Kpd and Kv, not {kpd:g} mV/ns "
-                                   f"and {low:g} to {high:g} /V")
-        figures[f"loop_gain_{temp_key(temp)}_min_per_us"] = low * kpd
-        figures[f"loop_gain_{temp_key(temp)}_max_per_us"] = high * kpd
-    figures["loop_gain_min_per_us"] = min(figures[f"loop_gain_{temp_key(t)}_min_per_us"] for t in TEMPERATURES)
-    figures["loop_gain_max_per_us"] = max(figures[f"loop_gain_{temp_key(t)}_max_per_us"] for t in TEMPERATURES)
-    return figures
-
-
-def half_windows(detector, trip_half_mv, corner_temp):
-    """Half-window in mV and in detector time at each temperature.
-
-    The trips are measured at the corner's temperature with its window current. The window step is
-    that current on capacitors, so at the other temperatures the trips are scaled by the window
-    current there. Each is read in time through Kpd of vctrl - vmid at its own temperature.
-    """
-    if not trip_half_mv > 0:
-        raise MeasurementError(f"half-window of {trip_half_mv} mV from the trips")
-    reference = detector[f"iwin_{temp_key(corner_temp)}_ua"]
-    half_mv, figures = {}, {}
-    for temp in TEMPERATURES:
-        key = temp_key(temp)
-        iwin = detector[f"iwin_{key}_ua"]
-        if not (iwin > 0 and reference > 0):
-            raise MeasurementError(f"window current at {temp:g} C must be positive")
-        half_mv[temp] = trip_half_mv * iwin / reference
-        figures[f"window_half_{key}_ns"] = bench("window").window_half_ns(
-            half_mv[temp], detector[f"kpd_window_{key}_mv_per_ns"])
-    figures["window_half_ns"] = figures[f"window_half_{temp_key(corner_temp)}_ns"]
-    return half_mv, figures
-
-
-def blocks(session, figures):
-    vmid = vmid_at(session)
+def run_blocks(session, figures):
+    vmid = window.vmid_at(session)
     for temp, value in vmid.items():
         figures[f"vmid_{temp_key(temp)}_v"] = value
     workers = pool_size(4)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        detector_job = pool.submit(bench("detector").measure, session, vmid=vmid)
-        ring_job = pool.submit(bench("ring").measure, session, vmid=vmid, window_mv=None,
+        detector_job = pool.submit(pump_window.detector_figures, session, vmid=vmid)
+        ring_job = pool.submit(ring.measure, session, vmid=vmid, window_mv=None,
                                real_load=False, workers=pool_size(3))
-        regulator_job = pool.submit(bench("regulator").measure, session)
-        edges_job = pool.submit(bench("edges").measure, session)
+        regulator_job = pool.submit(regulator.measure, session)
+        edges_job = pool.submit(edges.measure, session)
         detector = detector_job.result()
-        ring = ring_job.result()
-        regulator = regulator_job.result()
-        edges = edges_job.result()
+        bands = ring_job.result()
+        regulator_figures = regulator_job.result()
+        edge_figures = edges_job.result()
 
     figures.update(detector)
-    (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
-    figures.update({key: value for key, value in ring.items() if key != "table"})
-    figures.update(loop_gains(ring["table"], detector))
-    figures.update(regulator)
-    figures.update(edges)
+    (session.workdir / "ring_table.json").write_text(json.dumps(bands["table"], default=float))
+    figures.update({key: value for key, value in bands.items() if key != "table"})
+    figures.update(loop.loop_gains(bands["table"], detector))
+    figures.update(regulator_figures)
+    figures.update(edge_figures)
 
     # the trips that the fit reads, from this run's window current
-    window = bench("window").measure(session, sample=True, iwin_ua=detector["iwin_ua"])
-    half_mv, half_ns = half_windows(detector, window["window_half_mv"], session.corner.temp)
+    window_trips = window.measure(session, sample=True, iwin_ua=detector["iwin_ua"])
+    half_mv, half_ns = window.half_windows(detector, window_trips["window_half_mv"], session.corner.temp)
     figures.update(half_ns)
-    figures["osc_window_gap_pct"] = bench("ring").coverage_gap(ring["table"], half_mv)
+    figures["osc_window_gap_pct"] = ring.coverage_gap(bands["table"], half_mv)
 
-    fastest = max(max(max(row) for row in per_temp.values()) for per_temp in ring["table"]["freq_hz"].values())
-    figures.update(bench("divider").measure(session, fmax_mhz=fastest / 1e6))
-    figures.update(model_figures(session, ring["table"], detector, regulator, vmid, window))
+    fastest = max(max(max(row) for row in per_temp.values()) for per_temp in bands["table"]["freq_hz"].values())
+    figures.update(divider.measure(session, fmax_mhz=fastest / 1e6))
+    figures.update(model_figures(session, bands["table"], detector, regulator_figures, vmid, window_trips))
 
 
-def model_figures(session, table, detector, regulator, vmid, window):
+def model_figures(session, table, detector, regulator_figures, vmid, window_trips):
     """The model fitted to this corner's blocks, its runs, and at tt the jitter budget."""
-    fit = importlib.import_module("aitra.fit")
-    params = fit.parameters(table, detector, regulator, window)
+    params = fit.parameters(table, detector, regulator_figures, window_trips)
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["blocks bench"], path)
-    figures = bench("model").run_model(session, params_path=path)
+    figures = model_runs.run_model(session, params_path=path)
     if session.corner.name == "tt":
         temp = 27.0
-        band, _ = nearest_band(table, temp, TARGET_HZ)
-        gain = band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
+        band, _ = ring.nearest_band(table, temp, TARGET_HZ)
+        gain = ring.band_gain(table, temp, band) * detector[f"kpd_{temp_key(temp)}_mv_per_ns"] * 1e6
 
         # The loop bench's static error is not at hand in this bench, so the model's at this band stands in.
-        jitter = bench("jitter")
-        static_error = bench("model").operating_point(params, temp, jitter.RATIO, band)["error"]
-        figures.update(jitter.measure(session, params, gain, detector["kpd_mv_per_ns"], static_error,
-                                      vreg=vmid[temp], code=band))
+        static_error = model_runs.operating_point(params, temp, jitter_runs.RATIO, band)["error"]
+        figures.update(jitter_runs.measure(session, params, gain, detector["kpd_mv_per_ns"], static_error,
+                                           vreg=vmid[temp], code=band))
     return figures
 
 
 # LOOP
 
-def loop(session, figures):
+def run_loop(session, figures):
     temp = session.corner.temp
-    vmid = vmid_at(session, (temp,))[temp]
-    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
-    (session.workdir / "ring_table.json").write_text(json.dumps(ring["table"], default=float))
-    band, ring_hz = nearest_band(ring["table"], temp, TARGET_HZ)
+    vmid = window.vmid_at(session, (temp,))[temp]
+    bands = ring.measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    (session.workdir / "ring_table.json").write_text(json.dumps(bands["table"], default=float))
+    band, ring_hz = ring.nearest_band(bands["table"], temp, TARGET_HZ)
     figures["preset_band"] = band
     figures["preset_band_mhz"] = ring_hz / 1e6
-    kv = band_gain(ring["table"], temp, band)
+    kv = ring.band_gain(bands["table"], temp, band)
     figures["preset_band_kv_per_v"] = kv
-    hit_ns, _ = bench("ring").band_switch(session, vmid)
+    hit_ns, _ = ring.band_switch(session, vmid)
     figures["band_switch_hit_ns"] = hit_ns
-    hold = window_hold_start(session, vmid)
+    hold = pump_window.window_hold_start(session, vmid)
 
     # The model's block runs and then the trip ramps, which take their Kpd, go beside the whole deck.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        side_job = pool.submit(fit_and_trips, session, ring["table"], band, vmid, kv, hold, hit_ns)
-        whole = bench("loop").run_whole(session, band, ring_hz, vmid, hold)
-        params_path, fitted, trips = side_job.result()
+        side_job = pool.submit(fit_and_trips, session, bands["table"], band, vmid, kv, hold, hit_ns)
+        whole = loop.run_whole(session, band, ring_hz, vmid, hold)
+        params_path, fitted, trip_figures = side_job.result()
     response = whole.pop("step_response")
     before, after = whole.pop("errors_before_step"), whole.pop("errors_after_step")
     figures.update(whole)
     figures.update(fitted)
-    figures.update(trips)
-    figures.update(model_comparison(session, band, response, params_path))
-    figures.update(gain_fit(band, before, after, params_path, temp))
+    figures.update(trip_figures)
+    figures.update(model_runs.model_comparison(session, band, response, params_path))
+    figures.update(model_runs.gain_fit(band, before, after, params_path, temp))
 
 
 # One band step moves the static phase by about 1 ns at tt: a code up (a slower band) takes it from
@@ -250,24 +114,24 @@ EDGE_FIGURES = ("phase_error_ns", "spur_dbc", "vctrl_ripple_mv", "vmid_move_mv",
                 "count_errors", "locked", "clk_out_mhz", "power_mw")
 
 
-def loop_edge(session, figures):
+def run_loop_edge(session, figures):
     """The whole transistor loop with its band one step off the preset on each side, so that its static
     phase sits towards a trip: its spur, against the trip decks' figures near that static phase."""
     temp = session.corner.temp
-    vmid = vmid_at(session, (temp,))[temp]
-    ring = bench("ring").measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
-    preset, _ = nearest_band(ring["table"], temp, TARGET_HZ)
-    codes = list(ring["table"]["codes"])
-    hold = window_hold_start(session, vmid)
+    vmid = window.vmid_at(session, (temp,))[temp]
+    bands = ring.measure(session, vmid={temp: vmid}, temps=(temp,), real_load=False)
+    preset, _ = ring.nearest_band(bands["table"], temp, TARGET_HZ)
+    codes = list(bands["table"]["codes"])
+    hold = pump_window.window_hold_start(session, vmid)
     figures["preset_band"] = preset
 
     def one(side):
         band = preset + EDGE_STEPS[side]
         if band not in codes:
             raise MeasurementError(f"band {band}, one step off the preset {preset}, is not in the ring table")
-        ring_hz = float(ring["table"]["freq_hz"][temp]["mid"][codes.index(band)])
+        ring_hz = float(bands["table"]["freq_hz"][temp]["mid"][codes.index(band)])
         edge = Session(workdir=session.workdir / f"edge_{side}", corner=session.corner)
-        whole = bench("loop").run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
+        whole = loop.run_whole(edge, band, ring_hz, vmid, hold, start_error=EDGE_START_ERRORS[side])
         with session.lock:
             session.cpu_seconds.update({f"edge_{side}_{name}": value for name, value in edge.cpu_seconds.items()})
         return {f"edge_{side}_band": band, f"edge_{side}_band_mhz": ring_hz / 1e6,
@@ -281,21 +145,12 @@ def loop_edge(session, figures):
 def fit_and_trips(session, table, band, vmid, kv, hold, hit_ns):
     """The model's parameters from this corner's block runs, then the trip ramps on the settling form."""
     params_path, fitted = corner_fit(session, table, vmid)
-    trips_bench, window = bench("loop_trips"), bench("window")
     kpd_window = fitted["kpd_window_mv_per_ns"] * 1e6
     half_window = window.nominal_window_mv(fitted["iwin_ua"], *window.capacitors(session)) * 1e-3 / kpd_window
-    fit = trips_bench.ring_fit(table, session.corner.temp, band)
-    trips = trips_bench.run_trips(session, fit, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
-                                  half_window, memory=fitted["filter_memory"])
-    return params_path, fitted, trips
-
-
-def window_hold_start(session, vmid):
-    """Starting level and share capacitance of the loop decks' servo on w2, from the window current
-    that the pump gives with vreg at V_mid and the corner's window capacitors."""
-    detector, window = bench("detector"), bench("window")
-    _, _, iwin = detector.run_currents(session, session.corner.temp, vmid, vmid)
-    return detector.window_hold(iwin * 1e6, window.capacitors(session))
+    ring_core = trips.ring_fit(table, session.corner.temp, band)
+    trip_figures = trips.run_trips(session, ring_core, hold, kpd_window, kv * fitted["kpd_mv_per_ns"] * 1e6, hit_ns,
+                                   half_window, memory=fitted["filter_memory"])
+    return params_path, fitted, trip_figures
 
 
 def corner_fit(session, table, vmid):
@@ -306,120 +161,22 @@ def corner_fit(session, table, vmid):
     its band and never reads hi or lo, so the comparators keep their design trips here.
     """
     temp = session.corner.temp
-    fit = importlib.import_module("aitra.fit")
     same = {key: {other: value[temp] for other in TEMPERATURES} if isinstance(value, dict) and temp in value
             else value for key, value in table.items()}
-    detector = bench("detector").measure(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
-    regulator = bench("regulator").measure(session, load_check=False)
-    params = fit.parameters(same, detector, regulator, design_window(session, detector["iwin_ua"]))
+    detector = pump_window.detector_figures(session, vmid={other: vmid for other in TEMPERATURES}, fit_only=True)
+    regulator_figures = regulator.measure(session, load_check=False)
+    params = fit.parameters(same, detector, regulator_figures, window.design_window(session, detector["iwin_ua"]))
     path = session.workdir / f"params_{session.corner.name}.sp"
     fit.write(params, session.corner, ["loop bench"], path)
-    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator["reg_bw_mhz"],
+    return path, {"kpd_mv_per_ns": detector["kpd_mv_per_ns"], "reg_bw_mhz": regulator_figures["reg_bw_mhz"],
                   "kpd_window_mv_per_ns": detector["kpd_window_mv_per_ns"],
                   "filter_memory": detector["filter_memory"], "iwin_ua": detector["iwin_ua"]}
 
 
-def design_window(session, iwin_ua):
-    """The comparators' design trips in the form of the window bench's figures, from this run's window
-    current and the corner's capacitors."""
-    window = bench("window")
-    nominal = window.nominal_window_mv(iwin_ua, *window.capacitors(session))
-    return {"window_hi_mv": nominal, "window_lo_mv": -nominal, "hysteresis_mv": 0.0}
-
-
-def model_comparison(session, band, response, params_path):
-    """Largest gap between the model's and the settling run's 1 ns step responses, in % of the step."""
-    model = bench("model").step_response(session, band, ratio=bench("loop").RATIO, step=bench("loop").STEP_SIZE,
-                                         cycles=len(response), params_path=params_path)
-    modelled = np.asarray(model["errors"], dtype=float) - model["settled"]
-    try:
-        return {"step_error_pct": step_gap(modelled, response, bench("loop").STEP_SIZE)}
-    except ModelError as error:
-        raise MeasurementError(f"model agreement: {error}") from None
-
-
-def gain_fit(band, before, after, params_path, temp):
-    """G fitted to the transistor step with the model's matrices, against the model's G at the band."""
-    model, fit = bench("model"), importlib.import_module("aitra.fit")
-    from aitra.model import ModelError, drift_free_step, fitted_gain, fitted_loop, gain_gap
-    params = fit.read(params_path)
-    modelled = model.operating_point(params, temp, bench("loop").RATIO, band)["gain"]
-    try:
-        record = drift_free_step(before, after)
-        fitted = fitted_gain(record, bench("loop").STEP_SIZE, fitted_loop(params, modelled))
-        gap = gain_gap(fitted, modelled)
-    except ModelError as error:
-        raise MeasurementError(f"G fitted to the transistor step: {error}") from None
-    return {"model_gain_per_us": modelled / 1e6, "fitted_gain_per_us": fitted / 1e6, "fitted_gain_gap_pct": gap}
-
-
 # MODES
 
-MODES_DECK = Path(__file__).resolve().parent / "modes.sp"
-MODES_START = ("start_ref_on_low", "start_ref_on_high", "start_vmid", "start_vreg")
-MODES_PLAN = ("current_from", "current_to", "bypass_from", "pd_fall", "stop", "hot_run")
-MODES_HOT_FIGURES = ("hot_current", "hot_vreg")
-MODES_HOT = 125.0
-BYPASS_DELAY = 3e-9
-# a hundredth of the power-down row's 10 uA and a two-hundredth of the 20 mV vreg rows
-SETTLED_CURRENT_UA = 0.1
-SETTLED_VREG_MV = 0.1
-
-
-def power_down_reading(t, ref_on, supply, vreg, vdd, start, stop):
-    """Supply current and vreg over the last whole reference cycle, their move from the cycle
-    before, and the operating point's current."""
-    edges = crossings(t, ref_on, vdd / 2)
-    current, current_before = settled_means(t, supply, edges, start, stop)
-    level, level_before = settled_means(t, vreg, edges, start, stop)
-    return {"pd_current_ua": 1e6 * current,
-            "pd_current_move_ua": 1e6 * (current - current_before),
-            "pd_vreg_mv": 1e3 * level,
-            "pd_vreg_move_mv": 1e3 * (level - level_before),
-            "pd_static_ua": 1e6 * supply[0]}
-
-
-def modes(session, figures):
-    vdd = session.corner.vdd
-    hot_run = session.corner.temp != MODES_HOT
-    data = session.workdir / "modes.txt"
-    if data.exists():
-        data.unlink()
-    printed = session.run_deck("modes", MODES_DECK, params={"hot": MODES_HOT, "hot_run": int(hot_run)})
-    expected = MODES_START + MODES_PLAN + (MODES_HOT_FIGURES if hot_run else ())
-    missing = [name for name in expected if name not in printed]
-    if missing:
-        raise MeasurementError(f"modes: figures missing: {', '.join(missing)}")
-    faults = operating_point_faults((session.workdir / "modes.log").read_text())
-    if faults:
-        raise SimulationError(f"modes: {'; '.join(faults)}")
-    if printed.get("start_ok") != 1.0:
-        raise SimulationError("modes: the start check failed or did not run")
-
-    # POWER-DOWN READING
-    window = (printed["current_from"], printed["current_to"])
-    t, (ref_on, out, supply, vreg) = read_wrdata(data)
-    reading = power_down_reading(t, ref_on, -supply, vreg, vdd, *window)
-    figures.update(reading)
-    if abs(reading["pd_current_move_ua"]) > SETTLED_CURRENT_UA or abs(reading["pd_vreg_move_mv"]) > SETTLED_VREG_MV:
-        raise MeasurementError(f"modes: the power-down reading still moves, {reading['pd_current_move_ua']:.3g} uA "
-                               f"and {reading['pd_vreg_move_mv']:.3g} mV in a cycle")
-
-    # HOT LEAKAGE
-    # from the operating point at the hot temperature, which a corner at that temperature already has
-    if hot_run:
-        figures["pd_current_hot_ua"] = 1e6 * printed["hot_current"]
-        figures["pd_vreg_hot_mv"] = 1e3 * printed["hot_vreg"]
-    else:
-        figures["pd_current_hot_ua"] = 1e6 * -supply[0]
-        figures["pd_vreg_hot_mv"] = 1e3 * vreg[0]
-
-    # BYPASS
-    ref_edges = crossings(t, ref_on, vdd / 2)
-    out_edges = crossings(t, out, vdd / 2)
-    figures["bypass_errors"] = float(
-        bypass_errors(ref_edges, out_edges, printed["bypass_from"], printed["pd_fall"], BYPASS_DELAY)
-        + bypass_errors(ref_edges, out_edges, printed["pd_fall"], printed["stop"], BYPASS_DELAY))
+def run_modes(session, figures):
+    figures.update(modes.measure(session))
 
 
 def main():
@@ -430,7 +187,8 @@ def main():
     session = Session(workdir=args.workdir or ROOT / "build" / args.bench / corner_from_env().name)
     figures = {}
     start = time.time()
-    {"blocks": blocks, "loop": loop, "loop-edge": loop_edge, "modes": modes}[args.bench](session, figures)
+    benches = {"blocks": run_blocks, "loop": run_loop, "loop-edge": run_loop_edge, "modes": run_modes}
+    benches[args.bench](session, figures)
     label = args.bench.replace("-", "_")
     figures[f"{label}_minutes"] = (time.time() - start) / 60
     figures[f"{label}_cpu_minutes"] = session.cpu_minutes()

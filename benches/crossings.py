@@ -10,8 +10,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from aitra import detector, divider, edges, outbuf, pump_window, regulator, ring, window
 from aitra.sim import ROOT, Corner, Session
 
 # CROSSINGS
@@ -53,40 +53,30 @@ def within(block, figure, value, low, high):
 
 # CHECKS
 def reference_and_detector(session, context):
-    import edges
-
     run = edges.reference_run(session, session.corner.temp)
-    detector = edges.detector_run(session)
+    pfd = edges.detector_run(session)
     return [
         within("refbuf", "duty cycle (%)", run["duty_pct"], 50 - DUTY_SPAN, 50 + DUTY_SPAN),
         at_most("refbuf", "ref edges in power-down", run["ref_edges"], 0),
         at_least("refbuf", "ref_on rising edges in power-down", run["ref_on_edges"], PD_REF_CYCLES - 1),
-        at_most("pfd", "dead zone (ps)", detector["pfd_deadzone_ps"], 0),
-        within("pfd", "gain (net width over error)", detector["pfd_gain"], 0.9, 1.1),
+        at_most("pfd", "dead zone (ps)", pfd["pfd_deadzone_ps"], 0),
+        within("pfd", "gain (net width over error)", pfd["pfd_gain"], 0.9, 1.1),
     ]
 
 
 def window_centre(session, context):
-    import aitra_bench
-
-    context["vmid"] = aitra_bench.vmid_at(session, (session.corner.temp,))[session.corner.temp]
+    context["vmid"] = window.vmid_at(session, (session.corner.temp,))[session.corner.temp]
     return [within("wincomp", "V_mid (V)", context["vmid"], 1.0, 1.7)]
 
 
 def detector_gain(session, context):
-    import detector
-    import window
-
     vmid, temp = context["vmid"], session.corner.temp
-    _, _, iwin = detector.run_currents(session, temp, vmid, vmid)
-    hold = detector.window_hold(iwin * 1e6, window.capacitors(session))
+    hold = pump_window.window_hold_start(session, vmid)
     kpd, _ = detector.kpd_step(session, "crossing_kpd", temp, vmid, hold)
     return [at_least("chargepump", "Kpd at V_mid (mV/ns)", kpd, KPD_FLOOR)]
 
 
 def ring_ends(session, context):
-    import ring
-
     vmid, temp = context["vmid"], session.corner.temp
     bias = ring.regulator_bias(session, temp, vmid)
     rates = {}
@@ -103,8 +93,6 @@ def ring_ends(session, context):
 
 
 def regulator_start(session, context):
-    import regulator
-
     vdd, vmid = session.corner.vdd, context["vmid"]
     name = "crossing_regulator"
     deck = regulator.loop_deck(regulator.supply_ramp(vdd), f"VC vctrl 0 {vmid:.4f}", 0, vdd,
@@ -116,9 +104,7 @@ def regulator_start(session, context):
 
 
 def window_trip(session, context):
-    import window
-
-    iwin_ua = window.window_current(session, context.get("vmid"))
+    iwin_ua = pump_window.window_current(session, context.get("vmid"))
     cw, cu = window.capacitors(session)
     nominal = window.nominal_window_mv(iwin_ua, cw, cu)
     bands, _ = window.trip_search(session, iwin_ua, nominal)
@@ -127,8 +113,6 @@ def window_trip(session, context):
 
 
 def divider_counts(session, context):
-    import divider
-
     top = max(RING_TOP_MHZ, context.get("ring_top_mhz", 0.0))
     misses = 0
     frequencies = divider.segment_frequencies(top)
@@ -139,8 +123,6 @@ def divider_counts(session, context):
 
 
 def output_buffer(session, context):
-    import outbuf
-
     figures = outbuf.run(session, RING_TOP_MHZ * 1e6)
     label = f"{RING_TOP_MHZ:.0f}mhz"
     return [at_most("outbuf", f"runts at {RING_TOP_MHZ:.0f} MHz", figures[f"runt_count_{label}"], 0),
