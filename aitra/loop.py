@@ -348,8 +348,9 @@ def run_whole(session, band, ring_hz, vmid, hold, ratio=RATIO, start_error=START
         "step_at": plan["step_at"], "step_size": STEP_SIZE, "stop": plan["stop"],
         "tstep": 1.0 / (50.0 * ratio * REFERENCE_HZ),
     }
+    # the longest deck of the sign-off goes first for a lane
     deck = session.run_deck("loop_whole", BENCHES / "loop.sp", params, outputs={"loop.txt": "loop_whole.txt"},
-                            timeout=5400)
+                            timeout=5400, first=True)
     figures = start_checked(deck, "whole", ("na", "np", "vmid", "vreg", "follower"))
     t, waves = read_wrdata(session.workdir / "loop_whole.txt")
     wave = dict(zip(PROBES, waves))

@@ -116,7 +116,7 @@ def settling_deck(session, name, params):
                               f"{GRID_PERIOD * 1e9:g} ns period, not {1e9 / params['fref']:g} ns")
     printed = session.run_deck(name, BENCHES / "loop_settling.sp", params,
                                outputs={"loop_settling.txt": f"{name}.txt"},
-                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600)
+                               includes=[ROOT / "model" / "vco_settling.sp"], timeout=3600, first=True)
     figures = loop.start_checked(printed, name.replace("loop_", ""), ("na", "np", "vreg", "follower"))
     t, waves = read_wrdata(session.workdir / f"{name}.txt")
     if len(waves) != len(SETTLING_PROBES):
