@@ -513,9 +513,12 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
    * - T6
      - The bench scripts import each other in a tower.
      - moderate
-     - Open: aitra/ is to hold the measurements and standard runs, a module a block, with
-       benches/ thin runners over it.
-     - Open.
+     - aitra/ holds the measurements and the standard runs, a module a block, and benches/ holds
+       the decks and thin runners that import aitra only; nothing is loaded by name.
+     - tests/test_house.py parses every import of aitra/ and benches/ and holds the rules. The
+       sign-off table of the moved code, run with the kept runs of the CI run of c84d14b for the
+       decks that did not change and the trip, band-switch and fitted-load decks run again, equals
+       that of the CI run to its printed digits, as do the 970 figure lines of the benches' logs.
    * - T7
      - The layout's picture printed its band and supply labels over each other, and the layout
        script opened with a floorplan summary.
