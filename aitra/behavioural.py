@@ -1,14 +1,13 @@
 """Closed loop on behavioural blocks, with any subset of cells taken from transistors."""
 
 import math
-import os
 import re
-import subprocess
 import time
 
 import numpy as np
 
 from aitra import model
+from aitra.decks import compile_models, read_params
 from aitra.sim import CELLS, ROOT, SimulationError, read_wrdata
 from aitra.waveform import MeasurementError, crossings
 
@@ -31,58 +30,12 @@ COMPARED_CYCLES = 30
 PERIOD_LIMIT = 1e-3
 DRIFT_LIMIT = 20e-12
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
-# MODEL FILES
-
-def spice_number(text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def read_params(path):
-    """Numeric .param values of an include file, by name."""
-    values = {}
-    for line in path.read_text().splitlines():
-        line = line.split(";")[0].split("$")[0].strip()
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-            values[name.lower()] = spice_number(value)
-    if not values:
-        raise ValueError(f"no parameters in {path}")
-    return values
-
 
 def params_file(corner):
     path = MODEL_DIR / f"params_{corner.name}.sp"
     if not path.exists():
         raise SimulationError(f"no model parameters for corner {corner.name}: {path}")
     return path
-
-
-def compile_models(build=BUILD_DIR):
-    """Compile every Verilog-A module that is missing or older than its source."""
-    build.mkdir(parents=True, exist_ok=True)
-    libraries = []
-    for name in VERILOG_A:
-        source = MODEL_DIR / f"{name}.va"
-        target = build / f"{name}.osdi"
-        if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
-            # Build beside the target and rename, so that a run in progress never loads half a file.
-            partial = build / f"{name}.{os.getpid()}.osdi"
-            proc = subprocess.run(["openvaf", str(source), "-o", str(partial)],
-                                  capture_output=True, text=True)
-            if proc.returncode != 0 or not partial.exists():
-                raise SimulationError(f"openvaf failed on {source}: {proc.stderr.strip()}")
-            os.replace(partial, target)
-        libraries.append(target)
-    return libraries
 
 
 def checked_code(code):
@@ -274,7 +227,7 @@ def measure(session, model_cells=CELLS, stop=STOP, step=STEP, band=None):
 
     path = params_file(session.corner)
     params = read_params(path)
-    libraries = compile_models()
+    libraries = compile_models(BUILD_DIR, VERILOG_A)
     target = RATIO * REFERENCE_HZ
     if band is None:
         band = nearest_band(params, target)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from aitra import decks
 from aitra.sim import ROOT, lane
 from aitra.vcd import read_vcd
 
@@ -37,31 +38,17 @@ RESULT_CYCLES = 5   # from the gate's close to the edge that reads its count, at
 TRIALS = 6
 HOLD_AFTER_LOAD = 8 / 400e6      # 8 cycles of a ring slower than any band
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
-
 class LogicBenchError(RuntimeError):
     pass
 
 
 # PARAMETERS
 
-def spice_number(text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise LogicBenchError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
 def read_params(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        line = line.split(";")[0].strip()
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
-                values[name.lower()] = spice_number(value)
+    try:
+        values = decks.read_params(path)
+    except ValueError as error:
+        raise LogicBenchError(str(error)) from error
     if "ring_period_room" not in values or "pump_kpd_room" not in values:
         raise LogicBenchError(f"{path} holds no parameters of the phase-domain model")
     return values

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aitra import fit, loop, model, pump_window, regulator, ring, window
+from aitra import decks, fit, loop, model, pump_window, regulator, ring, window
 from aitra.sim import ROOT, SimulationError, lane, read_wrdata
 from aitra.waveform import MeasurementError
 
@@ -40,21 +40,7 @@ FAULT = re.compile(r"(?i)(^\s*error\b|\berror\s*:|failed|timestep too small|sing
 # FILES AND RUNS
 
 def compile_models(build=BUILD_DIR, names=VERILOG_A):
-    """OSDI libraries of the model, rebuilt where missing or older than the source."""
-    build.mkdir(parents=True, exist_ok=True)
-    libraries = []
-    for name in names:
-        source = MODEL_DIR / f"{name}.va"
-        target = build / f"{name}.osdi"
-        if not target.exists() or target.stat().st_mtime < source.stat().st_mtime:
-            # Build beside the target and rename, so that a run in progress never loads half a file.
-            partial = build / f"{name}.{os.getpid()}.osdi"
-            proc = subprocess.run(["openvaf", str(source), "-o", str(partial)], capture_output=True, text=True)
-            if proc.returncode != 0 or not partial.exists():
-                raise SimulationError(f"openvaf failed on {source}: {proc.stderr.strip()}")
-            os.replace(partial, target)
-        libraries.append(target)
-    return libraries
+    return decks.compile_models(build, names)
 
 
 def parameterise(template, values, params_path, data_path):

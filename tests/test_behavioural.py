@@ -6,7 +6,8 @@ import pytest
 
 from aitra import fit
 from aitra.behavioural import (MODEL_DIR, band_frequency, band_gain, deck_body, distinct_times, lock_figures,
-                               nearest_band, phase_errors, read_params, spice_number, time_average)
+                               nearest_band, phase_errors, time_average)
+from aitra.decks import read_params
 from aitra.sim import ROOT, SimulationError
 from aitra.waveform import MeasurementError
 
@@ -14,17 +15,6 @@ REF = 20e-9
 
 
 # PARAMETER TABLE
-
-def test_spice_numbers():
-    assert spice_number("22.5u") == pytest.approx(22.5e-6)
-    assert spice_number("1meg") == pytest.approx(1e6)
-    assert spice_number("3.3n") == pytest.approx(3.3e-9)
-    assert spice_number("1.05828e9") == pytest.approx(1.05828e9)
-    assert spice_number("12mV") == pytest.approx(12e-3)
-    for text in ["", "abc", "1.2.3", "{vdd}"]:
-        with pytest.raises(ValueError):
-            spice_number(text)
-
 
 def test_params_and_band_choice(tmp_path):
     path = tmp_path / "params.sp"
