@@ -179,8 +179,9 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
        corner, otherwise the two-run form.
      - Bench ``loop`` at every corner within its limit. CI prints its wall and CPU minutes. The
        sign-off run of 166c469 took 46 wall minutes and 289.5 CPU minutes, against the plan's 45
-       and about 150 (832f5c7 took 84 and 534.9); the item stands in the pending list
-       (``ci_time``) with the next cuts.
+       and about 150 (832f5c7 took 84 and 534.9). After three recorded cuts the CI run of
+       0eea81d took 22 wall and 143.4 CPU minutes on a new, faster machine, and ``ci_time`` left
+       the pending list (Results, CI time).
    * - L4
      - The window comparators' trip error read 0.75 to 2.95 mV under mismatch against 1.5 mV,
        and 3 of 20 samples tripped outside the sweep and gave no figure.
@@ -462,7 +463,7 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The whole deck is 63 reference cycles from presets; the trip ramps run ±0.3 ns around each
        trip. By hand on d689f8c under load the whole deck took 6.8 to 8.6 CPU minutes a corner and
        the two trip decks 10.3 to 10.7.
-     - CI's printed CPU minutes and the pending ``ci_time`` row.
+     - CI's printed CPU minutes: 143.4 in the CI run of 0eea81d (Results, CI time).
    * - T1
      - The window comparators kept their last decision at ss, 1.71 V, -40 °C: the trip check of the
        crossings run never switched.

@@ -203,67 +203,67 @@ the specification gives at tt alone shows a dash at ss and ff. The results note 
 holds the bench figures behind the rows and the plan's block targets.
 
 <!-- Begin of the table written by doc/results.py: edits between these markers are lost. -->
-Every figure in this table comes from the CI run of c84d14b (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
+Every figure in this table comes from the CI run of 0eea81d (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
 
 | figure | row | limit | tt | ss | ff | worst margin | source | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | **Oscillator** | | | | | | | | | |
-| slowest band at the lowest control voltage, worst over temperature (MHz) | `range_low` | ≤ 600 | 482.6 | 473.4 | 485.8 | +114 (+19.0%) at ff | extracted ring | CI c84d14b | met |
-| fastest band at the highest control voltage, worst over temperature (MHz) | `range_high` | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+13.9%) at ss | extracted ring | CI c84d14b | met |
-| largest step between adjacent bands at V_mid (%) | `band_step` | ≤ 6 | 2.078 | 1.763 | 2.314 | +3.69 (+61.4%) at ff | extracted ring | CI c84d14b | met |
-| least tuning of a band over the control range (%) | `band_tuning` | ≥ 9 | 17.13 | 15.95 | 16.18 | +6.95 (+77.2%) at ss | extracted ring | CI c84d14b | met |
-| least overlap of adjacent bands (steps) | `band_overlap` | ≥ 0.5 | 7.473 | 8.285 | 6.248 | +5.75 (+1149.5%) at ff | extracted ring | CI c84d14b | met |
-| adjacent bands out of frequency order | `band_order` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI c84d14b | met |
-| largest gap in 600 to 800 MHz that no band reaches within the window (%) | `window_coverage` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI c84d14b | met |
-| wrong divisions for N = 12 to 16 up to the ring's highest frequency | `divider_range` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI c84d14b | met |
-| ring supply rejection at 1 MHz (dB) | `regulator_rejection` | ≥ 20 (stretch) | 36.84 | 30.21 | 36.67 | +10.2 (+51.0%) at ss | schematic | CI c84d14b | met |
-| vreg's step into the ring against the fitted ring load (%) | `regulator_fitted_load` | ≤ 10 | 6.041 | 5.171 | 6.789 | +3.21 (+32.1%) at ff | schematic | CI c84d14b | met |
+| slowest band at the lowest control voltage, worst over temperature (MHz) | `range_low` | ≤ 600 | 482.6 | 473.4 | 485.8 | +114 (+19.0%) at ff | extracted ring | CI 0eea81d | met |
+| fastest band at the highest control voltage, worst over temperature (MHz) | `range_high` | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+13.9%) at ss | extracted ring | CI 0eea81d | met |
+| largest step between adjacent bands at V_mid (%) | `band_step` | ≤ 6 | 2.078 | 1.763 | 2.314 | +3.69 (+61.4%) at ff | extracted ring | CI 0eea81d | met |
+| least tuning of a band over the control range (%) | `band_tuning` | ≥ 9 | 17.13 | 15.95 | 16.18 | +6.95 (+77.2%) at ss | extracted ring | CI 0eea81d | met |
+| least overlap of adjacent bands (steps) | `band_overlap` | ≥ 0.5 | 7.473 | 8.285 | 6.248 | +5.75 (+1149.5%) at ff | extracted ring | CI 0eea81d | met |
+| adjacent bands out of frequency order | `band_order` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 0eea81d | met |
+| largest gap in 600 to 800 MHz that no band reaches within the window (%) | `window_coverage` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 0eea81d | met |
+| wrong divisions for N = 12 to 16 up to the ring's highest frequency | `divider_range` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
+| ring supply rejection at 1 MHz (dB) | `regulator_rejection` | ≥ 20 (stretch) | 36.84 | 30.21 | 36.67 | +10.2 (+51.0%) at ss | schematic | CI 0eea81d | met |
+| vreg's step into the ring against the fitted ring load (%) | `regulator_fitted_load` | ≤ 10 | 6.041 | 5.171 | 6.789 | +3.21 (+32.1%) at ff | schematic | CI 0eea81d | met |
 | **Detector, filter and window** | | | | | | | | | |
-| detector gain, lowest over temperature (mV/ns) | `kpd_min` | ≥ 14 | 16.69 | 15.09 | 16.79 | +1.09 (+7.8%) at ss | schematic | CI c84d14b | met |
-| up against down pump current (%) | `pump_mismatch` | ≥ -5 and ≤ 5 | 0.6532 | -0.7788 | 1.706 | +3.29 (+65.9%) at ff | schematic | CI c84d14b | met |
-| filter offset that the comparators can't see (mV) | `filter_offset` | ≥ -0.5 and ≤ 0.5 | -0.195 | -0.05813 | -0.08704 | +0.305 (+61.0%) at tt | schematic | CI c84d14b | met |
-| end of the filter's reset after the rising reference edge (ns) | `filter_reset_end` | ≤ 17 | 14.27 | 15.72 | 13.32 | +1.28 (+7.6%) at ss | schematic | CI c84d14b | met |
-| move of vmid while preset (mV) | `vmid_preset_move` | ≤ 1 | 1.177e-05 | 1.721e-05 | 6.31e-06 | +1 (+100.0%) at ss | schematic | CI c84d14b | met |
-| comparator half-window in detector time (ns) | `window_half` | ≥ 1.235 and ≤ 1.365 | 1.307 | 1.296 | 1.25 | +0.0152 (+1.2%) at ff | schematic | CI c84d14b | met |
-| trip error under mismatch, 20 samples (mV) | `window_trip` | ≤ 1.5 | 0.2692 to 2.663 over 19 of 20 samples |  |  | -1.16 (-77.5%) at tt sample 6 | schematic | CI c84d14b | pending |
-| trip error at ss, 1.71 V, -40 °C (mV) | `window_cold` | ≤ 1.5 | 0.5639 at ss temp=-40 |  |  | +0.936 (+62.4%) at ss temp=-40 | schematic | CI c84d14b | met |
-| comparators' move of the control line's mean (mV) | `window_kick` | ≤ 0.1 | 0.3403 | 0.1642 | 0.7948 | -0.695 (-694.8%) at ff | schematic | CI c84d14b | pending |
+| detector gain, lowest over temperature (mV/ns) | `kpd_min` | ≥ 14 | 16.69 | 15.09 | 16.79 | +1.09 (+7.8%) at ss | schematic | CI 0eea81d | met |
+| up against down pump current (%) | `pump_mismatch` | ≥ -5 and ≤ 5 | 0.6532 | -0.7788 | 1.706 | +3.29 (+65.9%) at ff | schematic | CI 0eea81d | met |
+| filter offset that the comparators can't see (mV) | `filter_offset` | ≥ -0.5 and ≤ 0.5 | -0.195 | -0.05813 | -0.08704 | +0.305 (+61.0%) at tt | schematic | CI 0eea81d | met |
+| end of the filter's reset after the rising reference edge (ns) | `filter_reset_end` | ≤ 17 | 14.27 | 15.72 | 13.32 | +1.28 (+7.6%) at ss | schematic | CI 0eea81d | met |
+| move of vmid while preset (mV) | `vmid_preset_move` | ≤ 1 | 1.177e-05 | 1.721e-05 | 6.31e-06 | +1 (+100.0%) at ss | schematic | CI 0eea81d | met |
+| comparator half-window in detector time (ns) | `window_half` | ≥ 1.235 and ≤ 1.365 | 1.307 | 1.296 | 1.25 | +0.0152 (+1.2%) at ff | schematic | CI 0eea81d | met |
+| trip error under mismatch, 20 samples (mV) | `window_trip` | ≤ 1.5 | 0.2692 to 2.663 over 19 of 20 samples |  |  | -1.16 (-77.5%) at tt sample 6 | schematic | CI 0eea81d | pending |
+| trip error at ss, 1.71 V, -40 °C (mV) | `window_cold` | ≤ 1.5 | 0.5639 at ss temp=-40 |  |  | +0.936 (+62.4%) at ss temp=-40 | schematic | CI 0eea81d | met |
+| comparators' move of the control line's mean (mV) | `window_kick` | ≤ 0.1 | 0.3403 | 0.1642 | 0.7948 | -0.695 (-694.8%) at ff | schematic | CI 0eea81d | pending |
 | **Loop dynamics** | | | | | | | | | |
-| closed-loop bandwidth, lowest over N (MHz) | `bandwidth_low` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model | CI c84d14b | met |
-| closed-loop bandwidth, highest over N (MHz) | `bandwidth_high` | ≤ 5 | 4.618 | 4.302 | 4.542 | +0.382 (+7.6%) at tt | model | CI c84d14b | met |
-| closed-loop peaking, worst over N (dB) | `peaking` | ≤ 1.5 | 1.342 | 1.227 | 1.232 | +0.158 (+10.5%) at tt | model | CI c84d14b | met |
-| lowest bandwidth with the pump refitted (MHz) | `model_bandwidth_pump` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model, pump refitted from the schematic | CI c84d14b | met |
-| cold start to lock, band search included, worst N (µs) | `cold_start` | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.0%) | model | CI c84d14b | met |
-| cycles unlocked in the -40 to 125 to -40 °C ramp in 100 µs | `ramp_lock` | ≤ 0 | 0 | 0 | 0 | 0 | model | CI c84d14b | met |
-| largest static phase error in the same ramp (ns) | `ramp_phase` | ≤ 2 | 1.302 | 1.205 | 1.263 | +0.698 (+34.9%) at tt | model | CI c84d14b | met |
-| rms jitter, 100 kHz to 25 MHz, at 800 MHz (ps) | `jitter` | ≤ 12 | 10.77 | – | – | +1.23 (+10.2%) | model | CI c84d14b | met |
-| the same estimate against the stretch goal (ps) | `jitter_stretch` | ≤ 9 (stretch) | 10.77 | – | – | -1.77 (-19.7%) | model | CI c84d14b | stretch, not met |
+| closed-loop bandwidth, lowest over N (MHz) | `bandwidth_low` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model | CI 0eea81d | met |
+| closed-loop bandwidth, highest over N (MHz) | `bandwidth_high` | ≤ 5 | 4.618 | 4.302 | 4.542 | +0.382 (+7.6%) at tt | model | CI 0eea81d | met |
+| closed-loop peaking, worst over N (dB) | `peaking` | ≤ 1.5 | 1.342 | 1.227 | 1.232 | +0.158 (+10.5%) at tt | model | CI 0eea81d | met |
+| lowest bandwidth with the pump refitted (MHz) | `model_bandwidth_pump` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model, pump refitted from the schematic | CI 0eea81d | met |
+| cold start to lock, band search included, worst N (µs) | `cold_start` | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.0%) | model | CI 0eea81d | met |
+| cycles unlocked in the -40 to 125 to -40 °C ramp in 100 µs | `ramp_lock` | ≤ 0 | 0 | 0 | 0 | 0 | model | CI 0eea81d | met |
+| largest static phase error in the same ramp (ns) | `ramp_phase` | ≤ 2 | 1.302 | 1.205 | 1.263 | +0.698 (+34.9%) at tt | model | CI 0eea81d | met |
+| rms jitter, 100 kHz to 25 MHz, at 800 MHz (ps) | `jitter` | ≤ 12 | 10.77 | – | – | +1.23 (+10.2%) | model | CI 0eea81d | met |
+| the same estimate against the stretch goal (ps) | `jitter_stretch` | ≤ 9 (stretch) | 10.77 | – | – | -1.77 (-19.7%) | model | CI 0eea81d | stretch, not met |
 | **Transistor loop** | | | | | | | | | |
-| settled lock of the transistor loop | `lock_typical` | ≥ 1 | 1 | – | – | 0 | extracted ring, other blocks schematic | CI c84d14b | met |
-| settled lock of the transistor loop | `lock_corners` | ≥ 1 | 1 | 1 | 1 | 0 | extracted ring, other blocks schematic | CI c84d14b | met |
-| static phase error at the detector (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.1472 | 0.7343 | 0.5469 | +1.07 (+59.2%) at ss | extracted ring, other blocks schematic | CI c84d14b | met |
-| reference spur at the output, preset band (dBc) | `reference_spur` | ≤ -32 | -42.08 | -42.58 | -41.16 | +9.16 (+28.6%) at ff | extracted ring, other blocks schematic | CI c84d14b | met |
-| supply power in lock at 800 MHz into 20 fF (mW) | `power` | ≤ 14 | 2.989 | – | – | +11 (+78.6%) | extracted ring, other blocks schematic | CI c84d14b | met |
-| model against transistors, 1 ns step (%) | `model_agreement` | ≤ 20 | 2.733 | 4.972 | 9.396 | +10.6 (+53.0%) at ff | extracted ring, other blocks schematic | CI c84d14b | met |
-| G fitted to the transistor step against the model's (%) | `model_gain_fit` | ≤ 10 | 0.9535 | 3.731 | 8.264 | +1.74 (+17.4%) at ff | extracted ring, other blocks schematic | CI c84d14b | met |
-| static phase error at the hi trip, hit and trip error included (ns) | `phase_at_trip_high` | ≤ 1.8 | 1.544 | 1.675 | 1.436 | +0.125 (+6.9%) at ss | schematic, ring core fitted to the extracted ring | CI c84d14b | met |
-| static phase error at the lo trip, hit and trip error included (ns) | `phase_at_trip_low` | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.0652 (+3.6%) at ss | schematic, ring core fitted to the extracted ring | CI c84d14b | met |
-| reference spur 0.1 ns inside either trip, the worse (dBc) | `spur_at_trips` | ≤ -32 | -37.35 | -34.26 | -37.95 | +2.26 (+7.1%) at ss | schematic, ring core fitted to the extracted ring | CI c84d14b | met |
+| settled lock of the transistor loop | `lock_typical` | ≥ 1 | 1 | – | – | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
+| settled lock of the transistor loop | `lock_corners` | ≥ 1 | 1 | 1 | 1 | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
+| static phase error at the detector (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.1472 | 0.7343 | 0.5469 | +1.07 (+59.2%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
+| reference spur at the output, preset band (dBc) | `reference_spur` | ≤ -32 | -42.08 | -42.58 | -41.16 | +9.16 (+28.6%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
+| supply power in lock at 800 MHz into 20 fF (mW) | `power` | ≤ 14 | 2.989 | – | – | +11 (+78.6%) | extracted ring, other blocks schematic | CI 0eea81d | met |
+| model against transistors, 1 ns step (%) | `model_agreement` | ≤ 20 | 2.733 | 4.972 | 9.396 | +10.6 (+53.0%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
+| G fitted to the transistor step against the model's (%) | `model_gain_fit` | ≤ 10 | 0.9535 | 3.731 | 8.264 | +1.74 (+17.4%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
+| static phase error at the hi trip, hit and trip error included (ns) | `phase_at_trip_high` | ≤ 1.8 | 1.544 | 1.675 | 1.436 | +0.125 (+6.9%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
+| static phase error at the lo trip, hit and trip error included (ns) | `phase_at_trip_low` | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.0652 (+3.6%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
+| reference spur 0.1 ns inside either trip, the worse (dBc) | `spur_at_trips` | ≤ -32 | -37.35 | -34.26 | -37.95 | +2.26 (+7.1%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
 | **Output and power-down** | | | | | | | | | |
-| output runts over enable and bypass toggles | `no_runt` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI c84d14b | met |
-| output edges while the gate is closed | `gated_output` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI c84d14b | met |
-| reference edges missing or misplaced in bypass | `bypass` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring, other blocks schematic | CI c84d14b | met |
-| supply current in power-down, ref_on running (µA) | `power_down` | ≤ 10 | 6.335 | – | – | +3.66 (+36.6%) | extracted ring, other blocks schematic | CI c84d14b | met |
-| supply current in power-down, ref_on running (µA) | `power_down_corners` | ≤ 10 | – | 7.5 | 6.505 | +2.5 (+25.0%) at ss | extracted ring, other blocks schematic | CI c84d14b | met |
-| vreg in power-down (mV) | `power_down_vreg` | ≤ 20 | 0.01376 | 0.2996 | 0.001204 | +19.7 (+98.5%) at ss | extracted ring, other blocks schematic | CI c84d14b | met |
-| vreg in power-down at 125 °C (mV) | `power_down_vreg_hot` | ≤ 20 | 1.757 | 0.2996 | 7.703 | +12.3 (+61.5%) at ff | extracted ring, other blocks schematic | CI c84d14b | met |
+| output runts over enable and bypass toggles | `no_runt` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
+| output edges while the gate is closed | `gated_output` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
+| reference edges missing or misplaced in bypass | `bypass` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
+| supply current in power-down, ref_on running (µA) | `power_down` | ≤ 10 | 6.335 | – | – | +3.66 (+36.6%) | extracted ring, other blocks schematic | CI 0eea81d | met |
+| supply current in power-down, ref_on running (µA) | `power_down_corners` | ≤ 10 | – | 7.5 | 6.505 | +2.5 (+25.0%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
+| vreg in power-down (mV) | `power_down_vreg` | ≤ 20 | 0.01376 | 0.2996 | 0.001204 | +19.7 (+98.5%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
+| vreg in power-down at 125 °C (mV) | `power_down_vreg_hot` | ≤ 20 | 1.757 | 0.2996 | 7.703 | +12.3 (+61.5%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
 | **Logic** | | | | | | | | | |
-| failed checks of the logic bench around the model | `logic_bench` | ≤ 0 | 0 | – | – | 0 | RTL with the model | CI c84d14b | met |
-| cases run by the logic bench | `logic_cases` | ≥ 6 | 15 | – | – | +9 (+150.0%) | RTL with the model | CI c84d14b | met |
-| logic outputs unknown after reset | `reset_known` | ≤ 0 | 0 | – | – | 0 | RTL | CI c84d14b | met |
-| worst setup slack, slow and fast views (ns) | `setup_slack` | ≥ 0 | 1.333 | – | – | +1.33 | routed logic layout | CI c84d14b | met |
-| worst hold slack, slow and fast views (ns) | `hold_slack` | ≥ 0 | 0.09838 | – | – | +0.0984 | routed logic layout | CI c84d14b | met |
-| violations after detailed routing | `routed_clean` | ≤ 0 | 0 | – | – | 0 | routed logic layout | CI c84d14b | met |
+| failed checks of the logic bench around the model | `logic_bench` | ≤ 0 | 0 | – | – | 0 | RTL with the model | CI 0eea81d | met |
+| cases run by the logic bench | `logic_cases` | ≥ 6 | 15 | – | – | +9 (+150.0%) | RTL with the model | CI 0eea81d | met |
+| logic outputs unknown after reset | `reset_known` | ≤ 0 | 0 | – | – | 0 | RTL | CI 0eea81d | met |
+| worst setup slack, slow and fast views (ns) | `setup_slack` | ≥ 0 | 1.333 | – | – | +1.33 | routed logic layout | CI 0eea81d | met |
+| worst hold slack, slow and fast views (ns) | `hold_slack` | ≥ 0 | 0.09838 | – | – | +0.0984 | routed logic layout | CI 0eea81d | met |
+| violations after detailed routing | `routed_clean` | ≤ 0 | 0 | – | – | 0 | routed logic layout | CI 0eea81d | met |
 <!-- End of the table written by doc/results.py. -->
 
 The sources are as follows:
