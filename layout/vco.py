@@ -40,6 +40,8 @@ INV_N_L, INV_N_F = 300, 4                   # 6.6/0.3 as four fingers
 INV_P_L, INV_P_F = 350, 8                   # 13.2/0.35 as eight fingers
 RES_W, RES_L = 1250, 850
 PASS_W, PASS_L, PASS_F = 5000, 350, 12
+DRIVER_L = 150                  # band drivers: first inverter 3.3/0.84, second 6.6/13.2
+DRIVER_FINGERS = {"first": (2, 840, 1), "second": (4, INV_FINGER, 8)}   # NMOS fingers, PMOS width and fingers
 WEIGHTS = [5, 4, 3, 2, 1, 0]    # left to right in the band row
 
 
@@ -97,6 +99,13 @@ class Drawing:
         self.box("via2", x - h, y - h, x + h, y + h)
         self.box("met2", x - h - 85, y - h - 40, x + h + 85, y + h + 40)
         self.box("met3", x - h - 65, y - h - 65, x + h + 65, y + h + 65)
+
+    def via3(self, x, y):
+        """A via3 at x, y with its met3 and met4 landings; the met3 square meets the minimum area."""
+        h = VIA3 // 2
+        self.box("via3", x - h, y - h, x + h, y + h)
+        self.box("met3", x - 250, y - 250, x + 250, y + 250)
+        self.box("met4", x - h - 65, y - h - 65, x + h + 65, y + h + 65)
 
     def poly_contact(self, x, y):
         """licon on poly at (x, y) with its poly pad, npc and li pad; returns the li box."""
@@ -163,6 +172,9 @@ X_DUMMY = 12400                       # the ring loads' copies (stages 2 and 3)
 X_INV = 16000                         # inverter
 X_RES = 22800                         # delay resistor, lying along x
 X_BAND = 28750                        # band row
+X_DRIVERS = -1000                     # right end of the band drivers, left of the trunks
+DRIVER_GAP = 900                      # between a driver's two inverters
+VDD_BUS = (6915, 7315)                # met4 from the pass device's n-well tap to the drivers
 
 
 def trunk_x(name):
@@ -370,6 +382,111 @@ def dummy_pair(d, y0, x, n_w, n_l, p_w, p_l):
     d.sd_li(p_regions[0], y0 + INV_Y_P + 40, y0 + VREG_RAIL[1])
 
 
+def cmos_inverter(d, x, y0, n_fingers, p_width, p_fingers):
+    """An inverter of the band drivers at the strip's heights, vss below and vdd above.
+
+    Returns the x of its gate line and the left end of its output line (met1 at Y_IN).
+    """
+    n_regions, n_gates = d.mos(x, y0 + INV_Y_N, INV_FINGER, DRIVER_L, n_fingers, "n", lvt=False)
+    p_regions, p_gates = d.mos(x, y0 + INV_Y_P, p_width, DRIVER_L, p_fingers, "p", lvt=False)
+    n_top = y0 + INV_Y_N + INV_FINGER
+    p_foot = y0 + INV_Y_P
+    gate_x = x - 300
+    yn, yp = n_top + 295, p_foot - 320
+    for gx in n_gates:
+        d.box("poly", gx - DRIVER_L // 2, y0 + INV_Y_N - 130, gx + DRIVER_L // 2, n_top + 460)
+    for gx in p_gates:
+        d.box("poly", gx - DRIVER_L // 2, yp - 165, gx + DRIVER_L // 2, p_foot + p_width + 130)
+    d.box("poly", gate_x - 165, n_top + 130, n_gates[-1] + DRIVER_L // 2, n_top + 460)
+    d.box("poly", gate_x - 165, yp - 165, p_gates[-1] + DRIVER_L // 2, yp + 165)
+    for y in (yn, yp):
+        d.poly_contact(gate_x, y)
+        d.li_m1(gate_x - 85, y - 85, gate_x + 85, y + 85)
+    d.box("met1", gate_x - 115, yn, gate_x + 115, yp)
+    out = (y0 + Y_IN - 150, y0 + Y_IN + 150)
+    drains = []
+    for i, cx in enumerate(n_regions):
+        if i % 2 == 0:
+            d.sd_li(cx, y0 + VSS_RAIL[0] + 50, n_top - 40)
+        else:
+            d.sd_li(cx, y0 + INV_Y_N + 40, out[1])
+            d.cuts("mcon", cx - 85, out[0] + 65, cx + 85, out[1] - 65, MCON, 190)
+            drains.append(cx)
+    for i, cx in enumerate(p_regions):
+        if i % 2 == 0:
+            d.sd_li(cx, p_foot + 40, y0 + VREG_RAIL[1])
+        else:
+            d.sd_li(cx, out[0], p_foot + p_width - 40)
+            if min(abs(cx - other) for other in drains) > 360:
+                d.cuts("mcon", cx - 85, out[0] + 65, cx + 85, out[1] - 65, MCON, 190)
+            drains.append(cx)
+    return gate_x, min(drains) - 115
+
+
+def driver_width():
+    """From a driver's first diffusion to the via that takes its output up to met2."""
+    first, second = DRIVER_FINGERS["first"], DRIVER_FINGERS["second"]
+    first_end = SD + max(first[0], first[2]) * (DRIVER_L + SD)
+    second_end = SD + max(second[0], second[2]) * (DRIVER_L + SD)
+    return first_end + DRIVER_GAP + second_end + 400
+
+
+def band_driver(d, x, y0, bit, route_y):
+    """Two inverters from the pin bandK to the trunk of bit K's switch gates.
+
+    The output goes up to met2 beside the second inverter and runs right at route_y to the trunk.
+    """
+    first, second = DRIVER_FINGERS["first"], DRIVER_FINGERS["second"]
+    x2 = x + SD + max(first[0], first[2]) * (DRIVER_L + SD) + DRIVER_GAP
+    gate1, out1 = cmos_inverter(d, x, y0, *first)
+    gate2, out2 = cmos_inverter(d, x2, y0, *second)
+    d.box("met1", out1, y0 + Y_IN - 150, gate2 + 115, y0 + Y_IN + 150)
+    x_via = x + driver_width()
+    d.box("met1", out2, y0 + Y_IN - 150, x_via + 130, y0 + Y_IN + 150)
+    d.via1(x_via, y0 + Y_IN)
+    trunk = trunk_x(f"band{bit}")
+    y_route = y0 + route_y
+    d.box("met2", x_via - 130, min(y0 + Y_IN, y_route) - 160, x_via + 130, max(y0 + Y_IN, y_route) + 160)
+    d.box("met2", x_via - 130, y_route - 160, trunk + 130, y_route + 160)
+    d.via2(trunk, y_route)
+    # the input pin on met1
+    d.pin("met1", gate1 - 1500, y0 + Y_IN - 145, gate1 + 115, y0 + Y_IN + 145, f"band{bit}")
+    return x - 1500 - 300
+
+
+def band_drivers(d):
+    """Bits 0 and 1 beside stage 1, 2 and 3 beside stage 2, 4 and 5 beside stage 3.
+
+    The right driver's output runs to its trunk at the output's height; the left one's passes over
+    the right driver higher up. Returns the left end of the block.
+    """
+    pitch = driver_width() + 1500 + 300 + 440
+    left_end = 0
+    for stage in range(3):
+        y0 = stage * STRIP
+        right_x = X_DRIVERS - driver_width() - 140
+        left_x = right_x - pitch
+        band_driver(d, right_x, y0, 2 * stage + 1, Y_IN)
+        left_end = band_driver(d, left_x, y0, 2 * stage, INV_Y_P + 300)
+        # rails and taps; vss joins the strip's rail, vdd the block's spine on met2
+        x1, x2 = left_end - 600, X_DRIVERS
+        d.box("met1", x1, y0 + VSS_RAIL[0], TRUNK_X["vss"], y0 + VSS_RAIL[1])
+        tap_row(d, x1 + 200, x2, y0 + 150, y0 + 480, "p")
+        d.cuts("mcon", x1 + 200, y0 + 230, x2, y0 + 400, MCON, 400)
+        d.box("met1", x1 - 600, y0 + VREG_RAIL[0], x2, y0 + VREG_RAIL[1])
+        tap_row(d, x1 + 200, x2, y0 + VREG_RAIL[0] + 50, y0 + VREG_RAIL[1] - 50, "n")
+        d.cuts("mcon", x1 + 200, y0 + VREG_RAIL[0] + 130, x2, y0 + VREG_RAIL[1] - 130, MCON, 400)
+        d.box("nwell", x1 - 200, y0 + INV_Y_P - 180, x2 + 200, y0 + VREG_RAIL[1] + 130)
+    spine = left_end - 1000
+    mid = (VREG_RAIL[0] + VREG_RAIL[1]) // 2
+    d.box("met2", spine - 200, mid - 300, spine + 200, 2 * STRIP + mid + 300)
+    for stage in range(3):
+        d.via1(spine, stage * STRIP + mid)
+    d.via2(spine, mid)
+    d.via3(spine, mid)
+    return spine
+
+
 def strip(d, stage):
     """One stage: returns the strip's right end."""
     y0 = (stage - 1) * STRIP
@@ -423,11 +540,14 @@ def build():
         x, y = TRUNK_X[name], -400 + rank * LABEL_STEP
         if name in ("n1", "n2"):
             d.label("met3", x + TRUNK_W // 2, y + 200, name)   # inner nodes, named for probes
+        elif name.startswith("band"):
+            d.label("met3", x + TRUNK_W // 2, y + 200, name.replace("band", "switch"))   # driven inside
         else:
             d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
     # vreg spine joining the strips' rails, the pass device and the decoupling capacitor
+    vdd_spine = band_drivers(d)
     spine = right + 1000
-    top = pass_device(d, spine)
+    top = pass_device(d, spine, vdd_spine)
     d.box("met2", spine - 200, 200, spine + 200, max(top, 2 * STRIP + VREG_RAIL[1]))
     for s in range(3):
         d.via1(spine, s * STRIP + (VREG_RAIL[0] + VREG_RAIL[1]) // 2)
@@ -435,10 +555,11 @@ def build():
     return d
 
 
-def pass_device(d, spine):
+def pass_device(d, spine, vdd_left):
     """The pass device right of the vreg spine: drains down to a vreg rail, sources up to vdd.
 
-    The decoupling capacitor stands over it. Returns the top of the spine's reach.
+    The decoupling capacitor stands over it, and vdd leaves its n-well tap on met4 for the band
+    drivers at vdd_left. Returns the top of the spine's reach.
     """
     x0 = spine + 2300          # its n-well 1.27 and more from the strips' vreg well
     yd = 1550
@@ -489,6 +610,12 @@ def pass_device(d, spine):
         y = s * STRIP + (VSS_RAIL[0] + VSS_RAIL[1]) // 2
         d.box("met1", spine - 1200, s * STRIP + VSS_RAIL[0], cx1 - 300, s * STRIP + VSS_RAIL[1])
         stack_m1_m3(d, cx1 - 600, y)   # beside the capm plate, under the metal-3 plate
+    # vdd climbs to met4 right of the capacitor, whose bottom plate keeps other met3 1.34 away
+    x_up = cx2 + 200 + 1340 + 300
+    d.box("met1", x_end + 400, tap_y - 50, x_up + 300, tap_y + 380)
+    stack_m1_m3(d, x_up, tap_y + 165)
+    d.via3(x_up, tap_y + 165)
+    d.box("met4", vdd_left - 165, VDD_BUS[0], x_up + 165, VDD_BUS[1])
     return cy1 + 800
 
 

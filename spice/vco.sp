@@ -9,10 +9,24 @@ XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=
 * Kept small so that the supply pole stays well above the regulator's crossover
 XCD vreg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
+* BAND DRIVERS
+* Each band bit reaches the switch gates of all three stages through a driver of its own, so that
+* every bit switches within tens of ps of the others however many switches it carries. Without them
+* bit 5 (96 gates and 53 fF of wiring behind the logic's 1 kOhm) rose over about 0.3 ns after bits
+* 0 to 4 had fallen, and from code 31 to 32 the ring ran that long with the new capacitors half
+* connected: 0.20 ns of the 0.20 ns hit at tt came from that gap and from the new capacitors'
+* charge.
+XD5 vdd vss band5 switch5 vco_band_driver
+XD4 vdd vss band4 switch4 vco_band_driver
+XD3 vdd vss band3 switch3 vco_band_driver
+XD2 vdd vss band2 switch2 vco_band_driver
+XD1 vdd vss band1 switch1 vco_band_driver
+XD0 vdd vss band0 switch0 vco_band_driver
+
 * RING
-XS1 vreg vss ring n1 band5 band4 band3 band2 band1 band0 vco_stage
-XS2 vreg vss n1 n2 band5 band4 band3 band2 band1 band0 vco_stage
-XS3 vreg vss n2 ring band5 band4 band3 band2 band1 band0 vco_stage
+XS1 vreg vss ring n1 switch5 switch4 switch3 switch2 switch1 switch0 vco_stage
+XS2 vreg vss n1 n2 switch5 switch4 switch3 switch2 switch1 switch0 vco_stage
+XS3 vreg vss n2 ring switch5 switch4 switch3 switch2 switch1 switch0 vco_stage
 
 * DUMMY LOADS
 * Copies of the level shifter and output buffer inputs that ring drives, one pair on each other stage
@@ -24,6 +38,18 @@ XDB2 vdd vreg vss n2 vco_buffer_load
 * n1 and n2 carry these copies inside the cell; the route from ring to the level shifter and the
 * output buffer lies outside it, in aitra_pll.
 .ends vco
+
+.subckt vco_band_driver vdd vss band switch
+* The first inverter's pull-up is weak, so that a bit that turns off follows one that turns on by
+* about 50 ps. The capacitors that connect then take part of their charge from those that leave
+* rather than from the ring: the switch from code 31 to 32 moved the edges by 0.037 ns at tt with
+* it, and by 0.11 ns with equal edges.
+XN1 inverse band vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=1
+XP1 inverse band vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1
+* Fast edges on about 125 fF of switch gates and wiring for bit 5
+XN2 switch inverse vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=1
+XP2 switch inverse vdd vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.828 as=3.828 pd=26.98 ps=26.98 m=1
+.ends vco_band_driver
 
 .subckt vco_stage vreg vss in out band5 band4 band3 band2 band1 band0
 
