@@ -29,7 +29,7 @@ CALIBRATION_SPAN = 6e-9
 DRIFT_LIMIT = 0.002
 SWITCH_LATE = 10e-9
 BIAS_NODE = "xreg.nbias"
-PASS_CURRENT = "i(viring)"  # the vco's vdd pin feeds only the pass device and its well
+PASS_CURRENT = "i(viring)"  # the vco's vdd pin feeds the pass device, its well and the band drivers (leakage alone here)
 
 
 # FREQUENCY TABLE TO FIGURES

@@ -10,12 +10,10 @@ XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=
 XCD vreg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
 
 * BAND DRIVERS
-* Each band bit reaches the switch gates of all three stages through a driver of its own, so that
-* every bit switches within tens of ps of the others however many switches it carries. Without them
-* bit 5 (96 gates and 53 fF of wiring behind the logic's 1 kOhm) rose over about 0.3 ns after bits
-* 0 to 4 had fallen, and from code 31 to 32 the ring ran that long with the new capacitors half
-* connected: 0.20 ns of the 0.20 ns hit at tt came from that gap and from the new capacitors'
-* charge.
+* Each band bit reaches the switch gates of all three stages through a driver of its own. Behind
+* the logic's 1 kOhm alone, bit 5's line (96 switch gates and 53 fF of wiring) rose over about
+* 0.3 ns after bits 0 to 4 had fallen, and from code 31 to 32 the ring ran that long with neither
+* set of capacitors fully on: the edges came 0.20 ns early at tt and 0.26 ns at ss.
 XD5 vdd vss band5 switch5 vco_band_driver
 XD4 vdd vss band4 switch4 vco_band_driver
 XD3 vdd vss band3 switch3 vco_band_driver
@@ -70,10 +68,10 @@ XR drive out vss sky130_fd_pr__res_high_po w=1.25 l=0.85
 * PMOS capacitor to vreg, inverted over the low part of the swing that the NMOS switch passes fully.
 * LVT keeps the range nearly flat over temperature at ss. Wide and short, so that the inversion
 * charge follows the ring's edges; a 0.42/1.0 capacitor added less range than a 0.42/0.7 one.
-* 0.76 wide gave the plan's band range of 2.15 at ss and -40 C on the extracted ring, but the
-* switch from code 31 to 32 then hit the phase by 0.30 ns at ss, and the static error at the lo
-* trip missed 1.8 ns; at 0.66 the hit is 0.26 ns and the range 2.04, with code 0 at V_mid still
-* over 824 MHz at ss and 125 C and code 63 under 582 MHz at ff and -40 C.
+* 0.76 wide gave the plan's band range of 2.15 at ss and -40 C on the extracted ring, but before
+* the band drivers the switch from code 31 to 32 then hit the phase by 0.30 ns at ss, and the
+* static error at the lo trip missed 1.8 ns. At 0.66 the hit was 0.26 ns and the range 2.04, with
+* code 0 at V_mid still over 824 MHz at ss and 125 C and code 63 under 582 MHz at ff and -40 C.
 * Weight 0's switch stands alone, with a whole diffusion end on its capacitor node where a pair
 * shares one: about 9% of a unit more. Its capacitor is 0.60 wide to take that back, which
 * evens the steps (at 0.66 wide everywhere the steps that turn weight 0 on were 1.2 times
