@@ -457,8 +457,8 @@ def band_driver(d, x, y0, bit, route_y):
 def band_drivers(d):
     """Bits 0 and 1 beside stage 1, 2 and 3 beside stage 2, 4 and 5 beside stage 3.
 
-    The right driver's output runs to its trunk at the output's height; the left one's passes over
-    the right driver higher up. Returns the left end of the block.
+    The right driver's output runs to its trunk at the output's height, and the left one's passes
+    over the right driver higher up. Returns the x of their vdd spine.
     """
     pitch = driver_width() + 1500 + 300 + 440
     left_end = 0
@@ -468,7 +468,7 @@ def band_drivers(d):
         left_x = right_x - pitch
         band_driver(d, right_x, y0, 2 * stage + 1, Y_IN)
         left_end = band_driver(d, left_x, y0, 2 * stage, INV_Y_P + 300)
-        # rails and taps; vss joins the strip's rail, vdd the block's spine on met2
+        # rails and taps, vss joined to the strip's rail
         x1, x2 = left_end - 600, X_DRIVERS
         d.box("met1", x1, y0 + VSS_RAIL[0], TRUNK_X["vss"], y0 + VSS_RAIL[1])
         tap_row(d, x1 + 200, x2, y0 + 150, y0 + 480, "p")
@@ -477,6 +477,7 @@ def band_drivers(d):
         tap_row(d, x1 + 200, x2, y0 + VREG_RAIL[0] + 50, y0 + VREG_RAIL[1] - 50, "n")
         d.cuts("mcon", x1 + 200, y0 + VREG_RAIL[0] + 130, x2, y0 + VREG_RAIL[1] - 130, MCON, 400)
         d.box("nwell", x1 - 200, y0 + INV_Y_P - 180, x2 + 200, y0 + VREG_RAIL[1] + 130)
+    # vdd spine on met2, up to the met4 line at stage 1's rail
     spine = left_end - 1000
     mid = (VREG_RAIL[0] + VREG_RAIL[1]) // 2
     d.box("met2", spine - 200, mid - 300, spine + 200, 2 * STRIP + mid + 300)
@@ -544,8 +545,8 @@ def build():
             d.label("met3", x + TRUNK_W // 2, y + 200, name.replace("band", "switch"))   # driven inside
         else:
             d.pin("met3", x, y, x + TRUNK_W, y + 400, name)
-    # vreg spine joining the strips' rails, the pass device and the decoupling capacitor
     vdd_spine = band_drivers(d)
+    # vreg spine joining the strips' rails, the pass device and the decoupling capacitor
     spine = right + 1000
     top = pass_device(d, spine, vdd_spine)
     d.box("met2", spine - 200, 200, spine + 200, max(top, 2 * STRIP + VREG_RAIL[1]))

@@ -38,14 +38,11 @@ XDB2 vdd vreg vss n2 vco_buffer_load
 .ends vco
 
 .subckt vco_band_driver vdd vss band switch
-* The first inverter's pull-up is weak, so that a bit that turns off follows one that turns on by
-* about 50 ps. The capacitors that connect then take part of their charge from those that leave
-* rather than from the ring: the switch from code 31 to 32 moved the edges by 0.037 ns at tt with
-* it, and by 0.11 ns with equal edges.
+* A bit turns off about 0.2 ns after another turns on (at tt), so that the capacitors that connect
+* take part of their charge from those that leave. Equal edges left 0.14 ns of the hit at tt.
 XN1 inverse band vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=1
-XP1 inverse band vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1
-* Fast edges on about 125 fF of switch gates and wiring for bit 5
-XN2 switch inverse vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=1
+XP1 inverse band vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=1 ; weak, it sets that delay
+XN2 switch inverse vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 m=1 ; bit 5 carries about 125 fF
 XP2 switch inverse vdd vdd sky130_fd_pr__pfet_01v8 w=13.2 l=0.15 ad=3.828 as=3.828 pd=26.98 ps=26.98 m=1
 .ends vco_band_driver
 
