@@ -191,6 +191,85 @@ With the schematic's own sizes the first drawn ring read code 0 at 754.7 MHz at 
 schematic's 860.2 (ring bench by hand on the unit-cell layout, not committed). The output node's
 wiring and its coupling to the capacitor nodes made the difference.
 
+## Band-switch hit
+
+The switch from code 31 to 32 moved every edge after it early, by 0.204 ns at tt and 0.255 ns at
+ss in the CI run of 0eea81d, and the trip rows carry that hit. Most of it came from the band lines'
+timing. Behind the logic's 1 kΩ, bit 5's line rose over about 0.3 ns after bits 0 to 4 had fallen,
+and the ring ran that long with neither set of capacitors fully on. Each band bit now reaches the
+switches of all three stages through a driver of its own in the vco, two inverters on vdd (3.3/0.84
+and 6.6/13.2 µm, 0.15 µm long). The first inverter's weak pull-up turns a bit off about 0.2 ns after
+another turns on at tt, so that the capacitors that connect take part of their charge from those
+that leave. The off capacitors are not precharged. Holding them at a fixed level moved the hit by
+0.055 ns at tt at the most, and the design failures hold those tries.
+
+The figures below come from the ring bench's band-switch deck by hand (`AITRA_CORNER=tt python3
+benches/ring.py switch`, and ss and ff), before on the extraction of 0eea81d and after on that of
+4863db4. The switch back from 32 to 31 ran the same deck with its codes swapped, from a script
+outside the repository. Each figure is the largest hit over the bench's eight phases with its
+sign, negative for early edges.
+
+| band switch | tt | ss | ff |
+|---|---|---|---|
+| 31 to 32, 0eea81d (ns) | -0.204 | -0.255 | -0.163 |
+| 31 to 32, 4863db4 (ns) | -0.037 | -0.053 | -0.026 |
+| 32 to 31, 0eea81d (ns) | -0.108 | -0.154 | -0.085 |
+| 32 to 31, 4863db4 (ns) | -0.020 | -0.020 | +0.029 |
+
+On 4863db4 the eight phases of the switch from 31 to 32 read -0.037 to -0.011 ns at tt, -0.053 to
+-0.018 ns at ss and -0.026 to +0.005 ns at ff.
+
+The ring sweep by hand (`AITRA_CORNER=tt python3 benches/ring.py`, 18 mV window, and ss and ff)
+gives every oscillator figure of the blocks bench. On 0eea81d it read the CI run's figures. The
+drivers' routes and the metal-4 vdd line add 0.15 to 0.3 fF to each ring node, and every band runs
+0.1 to 0.2% slower. No row and no plan figure crossed its limit.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| slowest band at the lowest control voltage (MHz) | 482.55 | 482.02 | 473.37 | 472.52 | 485.80 | 484.97 |
+| fastest band at the highest control voltage (MHz) | 1025.72 | 1023.90 | 911.56 | 909.97 | 1161.34 | 1159.31 |
+| largest band step (%) | 2.078 | 2.078 | 1.763 | 1.766 | 2.314 | 2.311 |
+| least tuning of a band (%) | 17.13 | 17.12 | 15.95 | 15.96 | 16.18 | 16.18 |
+| least overlap (steps) | 7.47 | 7.49 | 8.28 | 8.30 | 6.25 | 6.27 |
+| band reversals | 0 | 0 | 0 | 0 | 0 | 0 |
+| window gap (%) | 0 | 0 | 0 | 0 | 0 | 0 |
+| code 0 at V_mid, slowest temperature (MHz) | 947.08 | 945.41 | 840.13 | 838.63 | 1076.44 | 1074.56 |
+| code 63 at V_mid, fastest temperature (MHz) | 541.23 | 540.72 | 533.06 | 532.27 | 543.17 | 542.48 |
+| band range at V_mid, lowest over temperature | 2.243 | 2.241 | 2.044 | 2.043 | 2.422 | 2.420 |
+| largest band step in use (%) | 1.811 | 1.806 | 1.714 | 1.708 | 1.752 | 1.748 |
+| least Kv in use (1/V) | 0.942 | 0.934 | 0.908 | 0.909 | 0.885 | 0.885 |
+| largest Kv in use (1/V) | 1.089 | 1.092 | 1.110 | 1.113 | 1.063 | 1.068 |
+
+The ring's current from vdd moved by under 0.1% at -40 and 27 °C. At 125 °C the drivers' leakage
+adds about 1 µA at tt, 0.3 µA at ss and 8 µA at ff to a ring current of 370 to 770 µA. The
+power-down row is read at tt, where the ring's current from vdd moved by under 0.1 µA, and the
+modes bench was not run again. The largest Kv at ss stays over the plan's 1.1, at 1.113 /V
+against 1.110 before.
+
+The loop bench ran by hand at each corner on the extraction of 4863db4 (`signoff sim
+signoff/aitra.toml loop --corner tt`, and ss and ff, one at a time, 10 to 17 wall minutes each on
+the shared machine). The trip decks read the same trip errors as the CI run of 0eea81d to within
+3 ps, so the trip rows moved by the hit alone. The other loop rows moved with the bands' 0.15% and
+stay met.
+
+| row | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| phase_at_trip_high (ns, ≤ 1.8) | 1.544 | 1.378 | 1.675 | 1.473 | 1.436 | 1.301 |
+| phase_at_trip_low (ns, ≥ -1.8) | -1.679 | -1.510 | -1.735 | -1.533 | -1.654 | -1.514 |
+| spur_at_trips (dBc, ≤ -32) | -37.35 | -37.35 | -34.26 | -34.26 | -37.95 | -37.93 |
+| static_phase (ns, within ±1.8) | 0.147 | 0.234 | 0.734 | 0.845 | 0.547 | 0.660 |
+| reference_spur (dBc, ≤ -32) | -42.08 | -42.68 | -42.58 | -41.57 | -41.16 | -41.78 |
+| power (mW, ≤ 14) | 2.989 | 2.992 | 2.701 | 2.703 | 3.311 | 3.314 |
+| model_agreement (%, ≤ 20) | 2.73 | 3.78 | 4.97 | 6.39 | 9.40 | 6.31 |
+| model_gain_fit (%, ≤ 10) | 0.95 | 1.45 | 3.73 | 7.16 | 8.26 | 5.50 |
+
+The preset bands stay 17, 3 and 29, now at 802.65, 796.85 and 795.07 MHz at V_mid, and the static
+phase grows by about 0.1 ns at every corner. The vco's own sign-off (`signoff run signoff/vco.toml`
+on 0bc6887, the same GDS as 4863db4) printed SIGNOFF PASS, with DRC and LVS clean on the drawn
+drivers and the fastest band with the ring supply held at 1.5 V at 1023.83, 900.16 and 1161.93 MHz
+at tt, ss and ff (1025.6, 901.7 and 1163.9 before). The lower hit leaves room to take the unit capacitor back
+to 0.76 µm for the plan's band range of 2.15 at ss, which is not done here.
+
 ## Loop bench and trip decks
 
 The loop bench runs the whole transistor loop at every corner from presets applied through the IP's
@@ -254,15 +333,18 @@ spur at the trips at -37.35 dBc, the figures of the CI run of 3dfdc5a at tt.
 ## Ring layout
 
 The ring oscillator (cell `vco`, with its pass device, three stages with their delay resistors and
-6-bit bands, the copies of the ring's loads on n1 and n2, and the decoupling capacitor) is drawn by
-`layout/vco.py`, a short klayout.db script that places the kit's layers and wires them with straight
-metal, in 93.4 × 23.4 µm (2182 µm²). The three stages are equal strips stacked one over the other.
+6-bit bands, a driver for each band bit, the copies of the ring's loads on n1 and n2, and the
+decoupling capacitor) is drawn by `layout/vco.py`, a short klayout.db script that places the kit's
+layers and wires them with straight metal, in 114.4 × 23.4 µm (2670 µm²). The band drivers have
+grown it from 93.4 × 23.4 µm (2182 µm²). The three stages are equal strips stacked one over the other.
 Each holds its inverter, its resistor and a band row of 63 unit capacitors over their switches. A
 switch pair sits under each two capacitors of one weight, so that every unit carries the same wiring
 and the weights stay binary, and weight 0's capacitor is trimmed for its switch's unshared diffusion
 end. The three ring nodes come from metal-3 trunks of one span, and each stage taps every band bit
-once. The pass device and the capacitor stand right of the vreg spine. Every port is labelled on
-metal in the top cell.
+once. The six band drivers stand left of the trunks, two beside each strip, and each drives its
+bit's trunk. Their vdd comes from the pass device's n-well tap on a metal-4 line across the cell,
+which climbs right of the capacitor to keep its metal-3 plate clear. The pass device and the
+capacitor stand right of the vreg spine. Every port is labelled on metal in the top cell.
 
 `make layout` writes the GDS to `build/layout/` (never committed). `make extract` runs `signoff
 extract` on it and merges the parallel fingers of Magic's netlist into devices with m
