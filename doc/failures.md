@@ -1088,22 +1088,22 @@ committed). The committed ring read 0.204 ns at tt and 0.255 ns at ss, every pha
 
 - The off capacitors of bit 5 do not sit near 0 V at the switch in this bench. vreg pulls their
   floating gates up as it rises, and they start from about 1.02 V. Holding them through 50 kΩ from
-  an ideal source gave 0.149 ns at 0 V, 0.192 ns at 0.63 V (their running mean once switched on)
-  and 0.198 ns at 1.2 V, and 50 kΩ from each stage output to its weight-5 node (the stage's mean
-  through an RC of about 3 ns) gave 0.207 ns. The level that the new capacitors start from is the
-  smaller part of the hit, so no precharge path was built.
-- The larger part is the band lines' timing. Behind the bench's 1 kΩ, bit 5's line carries 96
-  switch gates and 53 fF of wiring and rose over about 0.3 ns, while bits 0 to 4 fell within about
-  0.1 ns, so the ring ran for a few hundred ps with neither set of capacitors fully on. The first
-  rising edge after the switch came 118 ps early. Ideal 20 ps band edges through 10 Ω (a diagnosis,
-  not a design) gave 0.113 ns at tt and 0.166 ns at ss. Turning bits 0 to 4 off 50 ps after bit 5
-  turned on gave 0.071 ns at tt, and 100 ps gave 0.054 ns.
+  an ideal source gave 0.149 ns at 0 V, 0.192 ns at 0.63 V (their running mean once switched on) and
+  0.198 ns at 1.2 V, and 50 kΩ from each stage output to its weight-5 node (the stage's mean through
+  an RC of about 3 ns) gave 0.207 ns. The level that the new capacitors start from is the smaller
+  part of the hit, so no precharge path was built.
+- The larger part is the band lines' timing. Behind the bench's 1 kΩ, bit 5's line carries 96 switch
+  gates and 53 fF of wiring and rose over about 0.3 ns, while bits 0 to 4 fell within about 0.1 ns,
+  so the ring ran for a few hundred ps with neither set of capacitors fully on. The first rising
+  edge after the switch came 118 ps early. Ideal 20 ps band edges through 10 Ω (a diagnosis, not a
+  design) gave 0.113 ns at tt and 0.166 ns at ss. With those edges, turning bits 0 to 4 off 50 ps
+  after bit 5 turned on gave 0.071 ns at tt, and 100 ps gave 0.054 ns.
 - Drivers in the vco with equal rise and fall left 0.142 ns at tt and 0.214 ns at ss with second
   inverters of 0.5/1 to 4/8 µm, and 0.144 ns at tt with 4/8 to 8/16 µm, because bit 5 still rose
-  about 25 ps after bits 0 to 4 fell. A first inverter with a pull-up of 0.42/0.5 µm held the old bits on too long,
-  and the edges came 0.165 ns late at tt.
-- Drivers sized per bit (second inverter 4/8 to 8/16 µm, pull-up 0.42/0.15 µm) read 0.023, 0.024
-  and 0.015 ns at tt, ss and ff, but 0.069 ns late at tt in the switch back from 32 to 31, where bit
-  5's larger gate load held it on longer. Fix: one driver size for every bit, with a pull-up of
+  about 25 ps after bits 0 to 4 fell. A first inverter with a pull-up of 0.42/0.5 µm held the old
+  bits on too long, and the edges came 0.165 ns late at tt.
+- Drivers sized per bit (second inverter 4/8 to 8/16 µm, pull-up 0.42/0.15 µm) read 0.023, 0.024 and
+  0.015 ns at tt, ss and ff, but 0.069 ns late at tt in the switch back from 32 to 31, where bit 5's
+  larger gate load held it on longer. Fix: one driver size for every bit, with a pull-up of
   0.84/0.15 µm, whose turn-off follows the turn-on by the same time in both directions (Results,
   Band-switch hit).
