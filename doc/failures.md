@@ -1105,5 +1105,5 @@ committed). The committed ring read 0.204 ns at tt and 0.255 ns at ss, every pha
 - Drivers sized per bit (second inverter 4/8 to 8/16 µm, pull-up 0.42/0.15 µm) read 0.023, 0.024 and
   0.015 ns at tt, ss and ff, but 0.069 ns late at tt in the switch back from 32 to 31, where bit 5's
   larger gate load held it on longer. Fix: one driver size for every bit, with a pull-up of
-  0.84/0.15 µm, whose turn-off follows the turn-on by the same time in both directions (Results,
+  0.84/0.15 µm, whose turn-off follows the turn-on by about the same time in both directions (Results,
   Band-switch hit).
