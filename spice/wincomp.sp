@@ -194,6 +194,22 @@ XCR vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the replic
 * can't hold the replica on in power-down.
 XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* V_MID FILTER
+* The replica and the bias core put most of vmid's noise in the loop's band. An RC at the buffer's
+* gate, which draws no current, takes it below 20 kHz. A PMOS across the resistor keeps the RC
+* out of the start until a one-shot from pd lets go, after vmid_ref has settled and well inside the
+* 1 us before the band search.
+XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 3 Mohm, a 26 kHz corner with XCF
+XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF: through the bypass the replica settles it with a 50 ns time constant
+XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own well on vmid_ref, 0.2 mV of charge as it opens
+
+* bypass one-shot
+XTR pdb timer vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 Mohm
+XTC timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the bypass opens near 0.65 us after pd falls
+XTK timer pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rearms within a short pd
+XTI1 timer bypass vdd vss wincomp_slow
+XTI2 bypass bypassb vdd vss wincomp_inv
+
 * V_MID BUFFER
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
 * phase error. The buffer's output resistance times C_P times f_ref scales the loop gain down, so
@@ -202,7 +218,7 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * follows the buffer's speed over process and temperature, while the window does not, so the
 * reservoir is large enough to keep the reset's step on vmid small.
 XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 ; about 220 uA, a mirror of the bias core that pd turns off with it
-XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
+XVI1 vd1 vmid_filtered vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
 XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 0.25 V across at 1.71 V
 XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -257,4 +273,5 @@ CW5 ckn vss 3f
 CW6 cmp vss 3f
 CW7 d5 vss 3f
 CW8 iwin vss 3f
+CW9 vmid_filtered vss 3f
 .ends wincomp
