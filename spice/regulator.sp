@@ -8,8 +8,10 @@ XBK nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 
 * OTA
 XT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-XI1 mirror vreg tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XI2 gate vctrl tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* The pair's flicker noise on vreg led the jitter estimate, so it has four times the gate area of
+* the first cut at the same W/L, which keeps its gm and the loop's bandwidth.
+XI1 mirror vreg tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XI2 gate vctrl tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 * LVT loads at the pass device's current density, so the output rests near the mirror voltage
 XL1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.363 as=0.363 pd=3.08 ps=3.08 m=1
 XL2 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.363 as=0.363 pd=3.08 ps=3.08 m=1
