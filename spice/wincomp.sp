@@ -184,28 +184,34 @@ XBOFFN na pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XBOFFP np pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ring replica stack
-XBP3 vmid_ref np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; ring length, high current density
-XCR vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the replica
-* XBP3 alone slews vmid_ref for about 120 ns at ss, -40 C. XPC lifts it to a threshold below
-* vdd first and is cut off by more than 0.3 V once vmid_ref has settled (its 18 nA at ff, 125 C
-* lifts vmid by 0.5 mV). The LVT device leaked 5 mV onto vmid there. Its gate is pdb, so it
-* can't hold the replica on in power-down.
+* Four times the first cut's current at the same density, since through the bypass the replica
+* also charges the V_mid filter's capacitor. At the first cut's current, with 2 pF in the filter
+* and 1 pF on vmid_ref, vmid was still 230 mV low 300 ns after the supply ramp at ss, -40 C.
+* The filter now does the replica's filtering.
+XBP3 vmid_ref np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=4 ; ring length, high current density
+* XPC lifts vmid_ref to a threshold below vdd first and is cut off by more than 0.3 V once
+* vmid_ref has settled (its 18 nA at ff, 125 C lifts vmid by 0.5 mV). The LVT device leaked 5 mV
+* onto vmid there. Its gate is pdb, so it can't hold the replica on in power-down.
 XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * V_MID FILTER
 * The replica and the bias core put most of vmid's noise in the loop's band. An RC at the buffer's
-* gate, which draws no current, takes it below 20 kHz. A PMOS across the resistor keeps the RC
-* out of the start until a one-shot from pd lets go, after vmid_ref has settled and well inside the
-* 1 us before the band search.
-XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 3 Mohm, a 26 kHz corner with XCF
-XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF: through the bypass the replica settles it with a 50 ns time constant
-XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own well on vmid_ref, 0.2 mV of charge as it opens
+* gate, which draws no current, takes it below 60 kHz. A PMOS across the resistor keeps the RC
+* out of the start until a one-shot from pd lets go, after vmid_ref has settled and inside the
+* 1 us before the band search. Nothing else may touch vmid_filtered: 1 nA into it moves vmid by
+* about 3 mV.
+XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 2.8 Mohm, the resistor's own noise now leads vmid's
+XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: with 2 pF vmid still moved 22 uV in the start check's last cycle at ss, -40 C
+XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; own well on vmid_ref
+* The half-width dummy takes back the bypass's channel charge as it opens. Without it the opening
+* stepped vmid up by 0.5 to 0.9 mV, and it opens while the loop and window benches measure.
+XFD vmid_filtered bypass vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bypass one-shot
 XTR pdb timer vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 Mohm
-XTC timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the bypass opens near 0.65 us after pd falls
+XTC timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the bypass opens 0.46 to 0.94 us after pd falls
 XTK timer pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rearms within a short pd
 XTI1 timer bypass vdd vss wincomp_slow
 XTI2 bypass bypassb vdd vss wincomp_inv
