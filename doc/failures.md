@@ -1079,3 +1079,27 @@ segmentation fault (-11) while it set up its tools. CI had never met it, since `
 empty HOME a folder of its own. The extraction's make rule now gives Magic `build/home` where HOME
 is unset, and `make loop` from a fresh clone with HOME unset ran through (Results, Hand runs of the
 loop bench).
+
+## V_mid filter, second cut
+
+Start figures are from the window bench's V_mid deck (`aitra/window.py`) run by hand to 1.2 µs, with
+vmid averaged over a reference cycle. The noise shares are from `python3 benches/jitter.py` with
+AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.57 mV/ns, vreg 1.419 V).
+
+- The first cut of 0badeb5 (2.8 MΩ and 2 pF at the buffer's gate, a 1 µm bypass) took V_mid's share
+  from 6.89 to 1.68 ps, but the replica had to charge the filter's 2 pF and its own 1 pF through the
+  bypass. vmid was still 120 mV low 250 ns after the supply ramp at tt, -40 °C and 230 mV low 300 ns
+  after it at ss, -40 °C, while the window bench reads V_mid from 280 to 320 ns and the loop decks
+  count on it within 1 mV by the seventh cycle.
+- Twice the replica's current without its own 1 pF still left vmid 1.2 mV low at 300 ns at ss,
+  -40 °C. Four times the current with 2 pF moved vmid 22 µV over the deck's last cycle there, against
+  the 20 µV that the V_mid deck allows. Four times the current with 1 pF settles within 8 µV at tt, ss
+  and ff at -40, 27 and 125 °C, at the earlier level within 0.15 mV. The 2.8 MΩ resistor's own noise
+  then leads the share, 1.9 of its 2.4 ps.
+- The bypass stepped vmid up by 0.4 to 0.8 mV as it opened, 0.46 to 0.94 µs after the ramp and
+  so inside the loop bench's measuring window at some corners. A 0.42 µm bypass alone stepped it by
+  0.15 to 0.22 mV but tracked more slowly, and vmid moved 21 µV over the last cycle at ss, 125 °C.
+  The bypass's gate taken from the timer itself, a slow opening with no inverters, weakened the
+  switch before the capacitor had charged, and vmid sat 5.8 mV low at 1.1 µs at ss, -40 °C. Neither
+  was kept. A 0.84 µm bypass with a 0.42 µm dummy on the filter side, whose gate opens as the
+  bypass closes, leaves a step of -0.18 to +0.24 mV at the nine corners and temperatures.

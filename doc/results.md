@@ -251,6 +251,34 @@ extraction and ran the loop bench at tt in 17.3 wall and 35.4 CPU minutes (8 cor
 machine). It locked with the static phase at +0.147 ns, the trips at +1.544 and -1.679 ns and the
 spur at the trips at -37.35 dBc, the figures of the CI run of 3dfdc5a at tt.
 
+## Jitter estimate by hand
+
+`python3 benches/jitter.py` with AITRA_CORNER=tt runs the estimate alone, in under a minute of CPU,
+on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.57 mV/ns, vreg 1.419 V). The blocks
+bench runs the same estimate on the parameters that it fits. The shares in ps:
+
+| source | 0eea81d, by hand | 056e4ef, by hand | 9cccbb2, by hand | 9cccbb2, blocks bench |
+|---|---|---|---|---|
+| regulator | 7.16 | 4.85 | 4.85 | 4.81 |
+| V_mid | 6.89 | 1.68 | 2.41 | 2.38 |
+| filter kT/C | 3.78 | 3.78 | 3.78 | 3.75 |
+| ring | 1.55 | 1.55 | 1.55 | 1.54 |
+| comparators | 1.10 | 1.10 | 1.10 | 1.09 |
+| pump | 0.98 | 0.98 | 0.98 | 0.96 |
+| reference edges | 0.08 | 0.08 | 0.08 | 0.08 |
+| estimate | 10.85 | 6.72 | 6.94 | 6.88 |
+
+The blocks column is `signoff sim signoff/aitra.toml blocks --corner tt` on 9cccbb2. The
+regulator's input pair at 8 µm by 1 µm (056e4ef) halved each device's flicker share, from 4.4 to
+2.3 ps, and its white share of 2.3 ps a device is now as large. V_mid's filter (2.8 MΩ and 1 pF at
+the buffer's gate) leaves 2.4 ps, 1.9 ps of it the resistor's own noise and 0.7 ps each from the
+buffer's input pair. The first cut's 2 pF read 1.68 ps but did not settle in time (doc/failures.md,
+V_mid filter, second cut).
+
+`python3 benches/regulator.py` on 056e4ef read 62.2 MHz of bandwidth, 31.0 dB of rejection at 1 MHz
+and a fitted-load gap of 5.35% at ss, against 53.9 MHz, 30.2 dB and 5.17% in the CI run of c84d14b,
+and 185 MHz, 38.8 dB and 6.48% at tt.
+
 ## Ring layout
 
 The ring oscillator (cell `vco`, with its pass device, three stages with their delay resistors and
