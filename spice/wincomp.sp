@@ -198,13 +198,18 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * V_MID FILTER
 * The replica and the bias core put most of vmid's noise in the loop's band. An RC at the buffer's
-* gate, which draws no current, takes it below 60 kHz. A PMOS across the resistor keeps the RC
+* gate, which draws no current, takes it below 60 kHz. A switch across the resistor keeps the RC
 * out of the start until a one-shot from pd lets go, after vmid_ref has settled and inside the
 * 1 us before the band search. Nothing else may touch vmid_filtered: 1 nA into it moves vmid by
 * about 3 mV.
 XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 2.8 Mohm, the resistor's own noise now leads vmid's
 XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: with 2 pF vmid still moved 22 uV in the start check's last cycle at ss, -40 C
 XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; own well on vmid_ref
+* The NMOS carries the start while vmid_ref is below the PMOS's threshold. With the PMOS alone
+* vmid reached V_mid 11 ns later at ss, 125 C, close to the loop's first compared edge. At V_mid
+* its gate is at most 0.5 V above its source, below its threshold, so only its overlap charge
+* reaches the filter.
+XFN vmid_ref bypass vmid_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The half-width dummy takes back the bypass's channel charge as it opens. Without it the opening
 * stepped vmid up by 0.5 to 0.9 mV, and it opens while the loop and window benches measure.
 XFD vmid_filtered bypass vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
