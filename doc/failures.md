@@ -1103,3 +1103,26 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   switch before the capacitor had charged, and vmid sat 5.8 mV low at 1.1 µs at ss, -40 °C. Neither
   was kept. A 0.84 µm bypass with a 0.42 µm dummy on the filter side, whose gate opens as the
   bypass closes, leaves a step of -0.18 to +0.24 mV at the nine corners and temperatures.
+
+## V_mid filter, loop start at ss
+
+- The loop bench at ss on 85fa5de (`signoff sim signoff/aitra.toml loop --corner ss`) stopped
+  before its rows, because the whole deck's measuring window was not settled. The phase drifted
+  21.65 ps over it, against the 20 ps that the bench allows. The filter's bypass was a PMOS alone,
+  which conducts little while vmid_ref is below its threshold, so the buffer's gate lagged the
+  replica through the supply ramp. vmid reached 1.4 V at 188 ns, against 171 ns with the V_mid stage
+  of 0eea81d, in the same deck rerun by hand with each. The ring's phase when the divider is released
+  moved with it, and the start error came out at 2.00 ns in place of 0.97 ns. The loop's slow tail
+  after the start leaves about 11 ps of drift in the window for each ns of start error at ss, which
+  took the drift over the bench's bound.
+- An NMOS beside the bypass, gated by the bypass's other phase, carries the start (cf19855). vmid then
+  reached 1.4 V at 177 ns, and the loop bench at ss gave a start error of 1.04 ns and a drift of
+  14.0 ps. The start error still falls anywhere within one ring period (1.27 ns at ss) after the
+  bench's 1 ns aim, so a start error above about 1.85 ns would take the drift at ss past 20 ps with
+  either bypass. The CI run of 0eea81d read 1.405 ns there.
+- The NMOS changes the bypass's step as it opens. We read the step in the V_mid deck run to 1.2 µs,
+  as vmid's mean over the second reference cycle after the opening less its mean over the cycle
+  before. It is -0.36 to +0.26 mV at the nine corners and temperatures with the NMOS, against -0.19
+  to +0.38 mV without it, the largest at ff, 27 °C and ff, 125 °C. At the loop bench's own corners
+  the bypass opens at 646 ns (tt), 942 ns (ss) and 460 ns (ff), outside the measuring window from
+  700 to 900 ns, and steps vmid by -0.04, +0.05 and -0.07 mV.

@@ -257,27 +257,94 @@ spur at the trips at -37.35 dBc, the figures of the CI run of 3dfdc5a at tt.
 on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.57 mV/ns, vreg 1.419 V). The blocks
 bench runs the same estimate on the parameters that it fits. The shares in ps:
 
-| source | 0eea81d, by hand | 056e4ef, by hand | 9cccbb2, by hand | 9cccbb2, blocks bench |
+| source | 0eea81d, by hand | 056e4ef, by hand | 9cccbb2, by hand | cf19855, blocks bench |
 |---|---|---|---|---|
 | regulator | 7.16 | 4.85 | 4.85 | 4.81 |
 | V_mid | 6.89 | 1.68 | 2.41 | 2.38 |
-| filter kT/C | 3.78 | 3.78 | 3.78 | 3.75 |
+| filter kT/C | 3.78 | 3.78 | 3.78 | 3.76 |
 | ring | 1.55 | 1.55 | 1.55 | 1.54 |
 | comparators | 1.10 | 1.10 | 1.10 | 1.09 |
 | pump | 0.98 | 0.98 | 0.98 | 0.96 |
 | reference edges | 0.08 | 0.08 | 0.08 | 0.08 |
 | estimate | 10.85 | 6.72 | 6.94 | 6.88 |
 
-The blocks column is `signoff sim signoff/aitra.toml blocks --corner tt` on 9cccbb2. The
+The last column is `signoff sim signoff/aitra.toml blocks --corner tt` on cf19855, and the same
+bench on 9cccbb2 had given the same estimate of 6.88 ps. The CI run of 0eea81d read 10.77 ps. The
 regulator's input pair at 8 µm by 1 µm (056e4ef) halved each device's flicker share, from 4.4 to
 2.3 ps, and its white share of 2.3 ps a device is now as large. V_mid's filter (2.8 MΩ and 1 pF at
 the buffer's gate) leaves 2.4 ps, 1.9 ps of it the resistor's own noise and 0.7 ps each from the
-buffer's input pair. The first cut's 2 pF read 1.68 ps but did not settle in time (doc/failures.md,
-V_mid filter, second cut).
+buffer's input pair. The first cut's 2 pF read 1.68 ps but did not settle in time (Design failures,
+V_mid filter, second cut). The NMOS beside the filter's bypass (cf19855) leaves every share as it
+was.
 
 `python3 benches/regulator.py` on 056e4ef read 62.2 MHz of bandwidth, 31.0 dB of rejection at 1 MHz
 and a fitted-load gap of 5.35% at ss, against 53.9 MHz, 30.2 dB and 5.17% in the CI run of c84d14b,
 and 185 MHz, 38.8 dB and 6.48% at tt.
+
+### Blocks bench at the three corners
+
+We ran `signoff sim signoff/aitra.toml blocks --corner X` on cf19855 for tt, ss and ff, one corner
+at a time. Every row that the bench feeds held at each corner, and the jitter rows held at tt. With
+`--corner ss` or `--corner ff` the jitter rows, which apply at tt only, give no value, and signoff
+exits 1 for that alone. The figures that moved against the CI run of 0eea81d:
+
+| figure | tt, 0eea81d | tt, cf19855 | ss, 0eea81d | ss, cf19855 | ff, 0eea81d | ff, cf19855 |
+|---|---|---|---|---|---|---|
+| jitter estimate (ps) | 10.77 | 6.88 | – | – | – | – |
+| regulator bandwidth (MHz) | 173 | 185.2 | 53.87 | 62.21 | 230.2 | 346.5 |
+| regulator_rejection (dB) | 36.84 | 38.83 | 30.21 | 31.04 | 36.67 | 36.17 |
+| regulator_fitted_load (%) | 6.041 | 6.482 | 5.171 | 5.345 | 6.789 | 7.765 |
+| band_tuning (%) | 17.13 | 17.18 | 15.95 | 15.17 | 16.18 | 16.27 |
+| band_overlap (steps) | 7.473 | 7.504 | 8.285 | 7.840 | 6.248 | 6.291 |
+| least Kv in use (1/V) | 0.942 | 0.937 | 0.908 | 0.865 | 0.8848 | 0.8893 |
+| largest G = Kv·Kpd (10⁶/s) | 18.29 | 18.37 | 17.51 | 17.20 | 17.85 | 17.93 |
+| filter_offset (mV) | -0.195 | -0.192 | -0.0581 | -0.1030 | -0.0870 | -0.0321 |
+| peaking (dB) | 1.342 | 1.353 | 1.227 | 1.186 | 1.232 | 1.238 |
+| bench wall time (minutes) | 18.04 | 7.83 | 13.14 | 6.65 | 15.37 | 7.77 |
+| bench CPU time (minutes) | 13.34 | 11.73 | 12.05 | 10.82 | 12.95 | 12.39 |
+
+Every other row of the bench is within 1% of the CI run, among them window_half (1.307, 1.295 and
+1.250 ns), filter_reset_end (14.27, 15.72 and 13.32 ns), vmid_preset_move, kpd_min and cold_start.
+Each of these benches ran alone under `signoff sim`, while CI runs every bench at once, so the
+times do not compare.
+
+- The band tuning at ss fell at -40 °C and code 0, where the regulator is short of headroom at
+  V_mid + 0.1 V. The longer input pair leaves vreg there at 1.553 V, against 1.562 V with the pair
+  of 0eea81d, in the ring deck of that run rerun by hand with each pair.
+- At ff the bandwidth figure comes from the code-0 tones, whose lowest levels scatter at the fastest
+  band. The bench's regulator_tones decks rerun by hand with each pair read +2.88 dB at 10 MHz with
+  the new pair and -2.49 dB at 20 MHz with the pair of 0eea81d, so neither the 346.5 MHz nor the
+  2.88 dB of peaking (0 dB in the run of 0eea81d) shows a resonance. The same reruns give back the
+  CI run's 173, 53.9 and 230.2 MHz with the pair of 0eea81d.
+
+### Loop bench at ss
+
+`signoff sim signoff/aitra.toml loop --corner ss` on 85fa5de stopped before its rows, its whole
+deck's phase drifting 21.65 ps over the measuring window (Design failures, V_mid filter, loop start
+at ss). On cf19855 it locked, and every row held:
+
+| figure | ss, 0eea81d | ss, cf19855 |
+|---|---|---|
+| start error of the whole loop (ns) | 1.405 | 1.039 |
+| vmid's move over the window (mV) | 0.04653 | 0.03938 |
+| w2's move over the window (%) | 0.07745 | 0.08239 |
+| phase drift over the window (ps) | 15.65 | 14.00 |
+| static_phase (ns) | 0.7343 | 0.7346 |
+| reference_spur (dBc) | -42.58 | -42.21 |
+| supply power in lock (mW) | 2.701 | 2.796 |
+| model_agreement (%) | 4.972 | 5.502 |
+| model_gain_fit (%) | 3.731 | 4.138 |
+| phase_at_trip_high (ns) | 1.675 | 1.683 |
+| phase_at_trip_low (ns) | -1.735 | -1.739 |
+| spur_at_trips (dBc) | -34.26 | -34.10 |
+| bench wall time (minutes) | 9.693 | 7.286 |
+| bench CPU time (minutes) | 15.3 | 15.75 |
+
+Each trip deck printed its settled stretch before the ramp with vmid moving 0.015 and 0.022 mV,
+w2 0.28 and 0.44% and the phase 11.4 and 13.3 ps, within the bench's 0.2 mV, 0.5% and 20 ps. At
+ss, 125 °C the filter's bypass opens 942 ns after the supply ramp, after the whole deck's measuring
+window (700 to 900 ns) and 37 ns into its step record, and steps vmid by about 0.05 mV. The rows
+cold_start (14.39 µs) and ramp_lock come from the blocks bench above.
 
 ## Ring layout
 
