@@ -1126,3 +1126,12 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   to +0.38 mV without it, the largest at ff, 27 °C and ff, 125 °C. At the loop bench's own corners
   the bypass opens at 646 ns (tt), 942 ns (ss) and 460 ns (ff), outside the measuring window from
   700 to 900 ns, and steps vmid by -0.04, +0.05 and -0.07 mV.
+- The loop bench at tt on cf19855 (`signoff sim signoff/aitra.toml loop --corner tt`) stopped in
+  its hi trip deck, where ngspice ended on "timestep too small" at 1.971 µs, four cycles after hi
+  had risen and before the deck's held cycles were counted. Its whole deck had settled, with a start
+  error of 1.96 ns and a phase drift of 17.97 ps. The same trip deck, rerun by hand, ran through with
+  the bypass of 85fa5de (the PMOS alone) and with the NMOS's body on vmid_ref in place of vss. With
+  the time step's bound at 399 ps in place of 400 ps it failed again, a cycle earlier. The failure
+  follows the NMOS's junctions on the filter node, which sit 1.4 V above vss. Open: the NMOS in its
+  own p-well on vmid_ref, which needs a deep n-well that no block has yet, or another way to carry
+  the start.
