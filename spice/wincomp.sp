@@ -208,11 +208,8 @@ XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 * The NMOS carries the start while vmid_ref is below the PMOS's threshold. With the PMOS alone
 * vmid reached V_mid 11 ns later at ss, 125 C, close to the loop's first compared edge. At V_mid
 * its gate is at most 0.5 V above its source, below its threshold, so only its overlap charge
-* reaches the filter. It sits in its own p-well on vmid_ref, in a deep n-well on vdd, so that its
-* junctions on vmid_filtered are at zero bias. With its body on vss the tt hi trip deck of the
-* loop bench ended on a time step too small. The wells' own junctions sit on driven nodes and are
-* left out.
-XFN vmid_ref bypass vmid_filtered vmid_ref sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reaches the filter.
+XFN vmid_ref bypass vmid_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The half-width dummy takes back the bypass's channel charge as it opens. Without it the opening
 * stepped vmid up by 0.5 to 0.9 mV, and it opens while the loop and window benches measure.
 XFD vmid_filtered bypass vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
