@@ -1127,11 +1127,17 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   the bypass opens at 646 ns (tt), 942 ns (ss) and 460 ns (ff), outside the measuring window from
   700 to 900 ns, and steps vmid by -0.04, +0.05 and -0.07 mV.
 - The loop bench at tt on cf19855 (`signoff sim signoff/aitra.toml loop --corner tt`) stopped in
-  its hi trip deck, where ngspice ended on "timestep too small" at 1.971 µs, four cycles after hi
-  had risen and before the deck's held cycles were counted. Its whole deck had settled, with a start
-  error of 1.96 ns and a phase drift of 17.97 ps. The same trip deck, rerun by hand, ran through with
+  its hi trip deck, where ngspice ended on "timestep too small" at 1.971 µs, on the rising edge of
+  the deck's w2 servo pulse, four cycles after hi had risen. Its whole deck had settled, with a start
+  error of 1.96 ns and a phase drift of 17.97 ps. Rerun by hand, the same trip deck ran through with
   the bypass of 85fa5de (the PMOS alone) and with the NMOS's body on vmid_ref in place of vss. With
-  the time step's bound at 399 ps in place of 400 ps it failed again, a cycle earlier. The failure
-  follows the NMOS's junctions on the filter node, which sit 1.4 V above vss. Open: the NMOS in its
-  own p-well on vmid_ref, which needs a deep n-well that no block has yet, or another way to carry
-  the start.
+  the time step's bound at 399 ps in place of 400 ps it failed a cycle earlier.
+- With the NMOS in its own p-well on vmid_ref (b80d84e) the loop bench at tt failed the same way, at
+  1.711 µs on the servo pulse's edge during the ramp, before hi had risen. The trip deck takes its
+  ring fit and presets from the run's own block runs, which moved with the netlist. The failure
+  comes and goes with small changes of the deck, always on the servo pulse's edges, so we read it
+  as the deck's numerics there rather than the NMOS's doing. No run without the NMOS has been made
+  on the later presets. The NMOS went back on vss (8e5e137), and the failure is open. Rerun by hand
+  on the presets of cf19855, the hi trip deck ran through with method=gear in place of trap (274 s
+  of wall time), and with the servo's gain cut from 100 mS to 30 mS it failed earlier, at 1.0515 µs.
+  Neither change is in the bench, since each moves the trip figures at every corner.

@@ -346,6 +346,31 @@ ss, 125 °C the filter's bypass opens 942 ns after the supply ramp, after the wh
 window (700 to 900 ns) and 37 ns into its step record, and steps vmid by about 0.05 mV. The rows
 cold_start (14.39 µs) and ramp_lock come from the blocks bench above.
 
+### Loop bench at tt
+
+`signoff sim signoff/aitra.toml loop --corner tt` on cf19855 gave no rows, because its hi trip deck
+ended on a time step too small (Design failures, V_mid filter, loop start at ss). Its lo trip deck
+and its whole deck ran through. Read from the whole deck's waveforms with the bench's own functions
+over its measuring window, it gives the figures below. The same bench on b80d84e, with the NMOS in
+its own p-well, failed in the same deck. The loop bench at ff was not run.
+
+| figure | tt, 0eea81d | tt, cf19855 |
+|---|---|---|
+| start error of the whole loop (ns) | 2.175 | 1.959 |
+| vmid's move over the window (mV) | 0.01595 | 0.02542 |
+| w2's move over the window (%) | 0.08704 | 0.07079 |
+| phase drift over the window (ps) | 15.53 | 17.97 |
+| static phase (ns) | 0.1472 | 0.1622 |
+| reference spur (dBc) | -42.08 | -41.53 |
+| supply power in lock (mW) | 2.989 | 3.100 |
+
+The supply power in lock is 3.100 mW at tt and 2.796 mW at ss, against the specification's 14 mW
+at tt. Both are about 0.1 mW above the CI run of 0eea81d, and the replica now draws four times its
+first cut's current. No power figure at ff was made.
+
+Commit 8e5e137 and those after it carry the netlist of cf19855, on which every figure of this
+section's blocks and loop benches was made.
+
 ## Ring layout
 
 The ring oscillator (cell `vco`, with its pass device, three stages with their delay resistors and
