@@ -204,7 +204,7 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * about 3 mV.
 XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 2.8 Mohm, the resistor's own noise now leads vmid's
 XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: with 2 pF vmid still moved 22 uV in the start check's last cycle at ss, -40 C
-XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; own well on vmid_ref
+XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; own well on vmid_ref, 0.84 um since 0.42 um alone tracked too slowly at ss, 125 C
 * The NMOS carries the start while vmid_ref is below the PMOS's threshold. With the PMOS alone
 * vmid reached V_mid 11 ns later at ss, 125 C, close to the loop's first compared edge. At V_mid
 * its gate is at most 0.5 V above its source, below its threshold, so only its overlap charge

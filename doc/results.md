@@ -352,7 +352,7 @@ cold_start (14.39 µs) and ramp_lock come from the blocks bench above.
 ended on a time step too small (Design failures, V_mid filter, loop start at ss). Its lo trip deck
 and its whole deck ran through. Read from the whole deck's waveforms with the bench's own functions
 over its measuring window, it gives the figures below. The same bench on b80d84e, with the NMOS in
-its own p-well, failed in the same deck. The loop bench at ff was not run.
+its own p-well, failed in the same deck.
 
 | figure | tt, 0eea81d | tt, cf19855 |
 |---|---|---|
@@ -364,12 +364,36 @@ its own p-well, failed in the same deck. The loop bench at ff was not run.
 | reference spur (dBc) | -42.08 | -41.53 |
 | supply power in lock (mW) | 2.989 | 3.100 |
 
-The supply power in lock is 3.100 mW at tt and 2.796 mW at ss, against the specification's 14 mW
-at tt. Both are about 0.1 mW above the CI run of 0eea81d, and the replica now draws four times its
-first cut's current. No power figure at ff was made.
+### Loop bench at ff
 
-Commit 8e5e137 and those after it carry the netlist of cf19855, on which every figure of this
-section's blocks and loop benches was made.
+`signoff sim signoff/aitra.toml loop --corner ff` on 8545d78, which carries the circuit of cf19855,
+locked, and every row held:
+
+| figure | ff, 0eea81d | ff, 8545d78 |
+|---|---|---|
+| start error of the whole loop (ns) | 2.174 | 1.406 |
+| phase drift over the window (ps) | 17 | 5.07 |
+| static_phase (ns) | 0.5469 | 0.5962 |
+| reference_spur (dBc) | -41.16 | -41.63 |
+| supply power in lock (mW) | 3.311 | 3.432 |
+| model_agreement (%) | 9.396 | 8.554 |
+| model_gain_fit (%) | 8.264 | 8.722 |
+| phase_at_trip_high (ns) | 1.436 | 1.448 |
+| phase_at_trip_low (ns) | -1.654 | -1.653 |
+| spur_at_trips (dBc) | -37.95 | -38.28 |
+| bench CPU time (minutes) | 17.16 | 16.00 |
+
+The supply power in lock is 3.100 mW at tt, 2.796 mW at ss and 3.432 mW at ff, against the
+specification's 14 mW at tt. Each is 0.10 to 0.12 mW above the CI run of 0eea81d, and the replica
+now draws four times its first cut's current.
+
+`signoff sim signoff/aitra.toml window_cold --corner ss` on 8545d78 read 0.564 mV at ss, -40 °C,
+as in the CI run of 0eea81d. The benches window, window_kick, modes and model_pump were not run on
+this branch.
+
+Commit 8e5e137 and those after it carry the circuit of cf19855, on which every figure of this
+section's blocks and loop benches was made. Since then only a comment in the V_mid filter has
+changed.
 
 ## Ring layout
 
