@@ -184,15 +184,42 @@ XBOFFN na pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XBOFFP np pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ring replica stack
-XBP3 vmid_ref np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; ring length, high current density
-XCR vmid_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, filters the replica
-* XBP3 alone slews vmid_ref for about 120 ns at ss, -40 C. XPC lifts it to a threshold below
-* vdd first and is cut off by more than 0.3 V once vmid_ref has settled (its 18 nA at ff, 125 C
-* lifts vmid by 0.5 mV). The LVT device leaked 5 mV onto vmid there. Its gate is pdb, so it
-* can't hold the replica on in power-down.
+* Four times the first cut's current at the same density, since through the bypass the replica
+* also charges the V_mid filter's capacitor. At the first cut's current, with 2 pF in the filter
+* and 1 pF on vmid_ref, vmid was still 230 mV low 300 ns after the supply ramp at ss, -40 C.
+* The filter now does the replica's filtering.
+XBP3 vmid_ref np vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XRP vrep vrep vmid_ref vmid_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+XRN vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=4 ; ring length, high current density
+* XPC lifts vmid_ref to a threshold below vdd first and is cut off by more than 0.3 V once
+* vmid_ref has settled (its 18 nA at ff, 125 C lifts vmid by 0.5 mV). The LVT device leaked 5 mV
+* onto vmid there. Its gate is pdb, so it can't hold the replica on in power-down.
 XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* V_MID FILTER
+* The replica and the bias core put most of vmid's noise in the loop's band. An RC at the buffer's
+* gate, which draws no current, takes it below 60 kHz. A switch across the resistor keeps the RC
+* out of the start until a one-shot from pd lets go, after vmid_ref has settled and inside the
+* 1 us before the band search. Nothing else may touch vmid_filtered: 1 nA into it moves vmid by
+* about 3 mV.
+XRF vmid_ref vmid_filtered vss sky130_fd_pr__res_high_po w=0.35 l=3000 ; 2.8 Mohm, the resistor's own noise now leads vmid's
+XCF vmid_filtered vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF: with 2 pF vmid still moved 22 uV in the start check's last cycle at ss, -40 C
+XFB vmid_ref bypassb vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; own well on vmid_ref, 0.84 um since 0.42 um alone tracked too slowly at ss, 125 C
+* The NMOS carries the start while vmid_ref is below the PMOS's threshold. With the PMOS alone
+* vmid reached V_mid 11 ns later at ss, 125 C, close to the loop's first compared edge. At V_mid
+* its gate is at most 0.5 V above its source, below its threshold, so only its overlap charge
+* reaches the filter.
+XFN vmid_ref bypass vmid_filtered vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The half-width dummy takes back the bypass's channel charge as it opens. Without it the opening
+* stepped vmid up by 0.5 to 0.9 mV, and it opens while the loop and window benches measure.
+XFD vmid_filtered bypass vmid_filtered vmid_ref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bypass one-shot
+XTR pdb timer vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 Mohm
+XTC timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, the bypass opens 0.46 to 0.94 us after pd falls
+XTK timer pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; rearms within a short pd
+XTI1 timer bypass vdd vss wincomp_slow
+XTI2 bypass bypassb vdd vss wincomp_inv
 
 * V_MID BUFFER
 * Each vp reset returns C_P times the detector step into vmid, a mean current proportional to the
@@ -202,7 +229,7 @@ XPC vdd pdb vmid_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * follows the buffer's speed over process and temperature, while the window does not, so the
 * reservoir is large enough to keep the reset's step on vmid small.
 XVT vtail na vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 ; about 220 uA, a mirror of the bias core that pd turns off with it
-XVI1 vd1 vmid_ref vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
+XVI1 vd1 vmid_filtered vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; gm near 1.6 mS
 XVI2 vmid vmid vtail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XVL1 vd1 vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; 0.25 V across at 1.71 V
 XVL2 vmid vd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -257,4 +284,5 @@ CW5 ckn vss 3f
 CW6 cmp vss 3f
 CW7 d5 vss 3f
 CW8 iwin vss 3f
+CW9 vmid_filtered vss 3f
 .ends wincomp

@@ -1113,3 +1113,65 @@ committed). The committed ring read 0.204 ns at tt and 0.255 ns at ss, every pha
   larger gate load held it on longer. Fix: one driver size for every bit, with a pull-up of
   0.84/0.15 µm, whose turn-off follows the turn-on by about the same time in both directions (Results,
   Band-switch hit).
+
+## V_mid filter, second cut
+
+Start figures are from the window bench's V_mid deck (`aitra/window.py`) run by hand to 1.2 µs, with
+vmid averaged over a reference cycle. The noise shares are from `python3 benches/jitter.py` with
+AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.57 mV/ns, vreg 1.419 V).
+
+- The first cut of 0badeb5 (2.8 MΩ and 2 pF at the buffer's gate, a 1 µm bypass) took V_mid's share
+  from 6.89 to 1.68 ps, but the replica had to charge the filter's 2 pF and its own 1 pF through the
+  bypass. vmid was still 120 mV low 250 ns after the supply ramp at tt, -40 °C and 230 mV low 300 ns
+  after it at ss, -40 °C, while the window bench reads V_mid from 280 to 320 ns and the loop decks
+  count on it within 1 mV by the seventh cycle.
+- Twice the replica's current without its own 1 pF still left vmid 1.2 mV low at 300 ns at ss,
+  -40 °C. Four times the current with 2 pF moved vmid 22 µV over the deck's last cycle there, against
+  the 20 µV that the V_mid deck allows. Four times the current with 1 pF settles within 8 µV at tt, ss
+  and ff at -40, 27 and 125 °C, at the earlier level within 0.15 mV. The 2.8 MΩ resistor's own noise
+  then leads the share, 1.9 of its 2.4 ps.
+- The bypass stepped vmid up by 0.4 to 0.8 mV as it opened, 0.46 to 0.94 µs after the ramp and
+  so inside the loop bench's measuring window at some corners. A 0.42 µm bypass alone stepped it by
+  0.15 to 0.22 mV but tracked more slowly, and vmid moved 21 µV over the last cycle at ss, 125 °C.
+  The bypass's gate taken from the timer itself, a slow opening with no inverters, weakened the
+  switch before the capacitor had charged, and vmid sat 5.8 mV low at 1.1 µs at ss, -40 °C. Neither
+  was kept. A 0.84 µm bypass with a 0.42 µm dummy on the filter side, whose gate opens as the
+  bypass closes, leaves a step of -0.18 to +0.24 mV at the nine corners and temperatures.
+
+## V_mid filter, loop start at ss
+
+- The loop bench at ss on 85fa5de (`signoff sim signoff/aitra.toml loop --corner ss`) stopped
+  before its rows, because the whole deck's measuring window was not settled. The phase drifted
+  21.65 ps over it, against the 20 ps that the bench allows. The filter's bypass was a PMOS alone,
+  which conducts little while vmid_ref is below its threshold, so the buffer's gate lagged the
+  replica through the supply ramp. vmid reached 1.4 V at 188 ns, against 171 ns with the V_mid stage
+  of 0eea81d, in the same deck rerun by hand with each. The ring's phase when the divider is released
+  moved with it, and the start error came out at 2.00 ns in place of 0.97 ns. The loop's slow tail
+  after the start leaves about 11 ps of drift in the window for each ns of start error at ss, which
+  took the drift over the bench's bound.
+- An NMOS beside the bypass, gated by the bypass's other phase, carries the start (cf19855). vmid then
+  reached 1.4 V at 177 ns, and the loop bench at ss gave a start error of 1.04 ns and a drift of
+  14.0 ps. The start error still falls anywhere within one ring period (1.27 ns at ss) after the
+  bench's 1 ns aim, so a start error above about 1.85 ns would take the drift at ss past 20 ps with
+  either bypass. The CI run of 0eea81d read 1.405 ns there.
+- The NMOS changes the bypass's step as it opens. We read the step in the V_mid deck run to 1.2 µs,
+  as vmid's mean over the second reference cycle after the opening less its mean over the cycle
+  before. It is -0.36 to +0.26 mV at the nine corners and temperatures with the NMOS, against -0.19
+  to +0.38 mV without it, the largest at ff, 27 °C and ff, 125 °C. At the loop bench's own corners
+  the bypass opens at 646 ns (tt), 942 ns (ss) and 460 ns (ff), outside the measuring window from
+  700 to 900 ns, and steps vmid by -0.04, +0.05 and -0.07 mV.
+- The loop bench at tt on cf19855 (`signoff sim signoff/aitra.toml loop --corner tt`) stopped in
+  its hi trip deck, where ngspice ended on "timestep too small" at 1.971 µs, on the rising edge of
+  the deck's w2 servo pulse, four cycles after hi had risen. Its whole deck had settled, with a start
+  error of 1.96 ns and a phase drift of 17.97 ps. Rerun by hand, the same trip deck ran through with
+  the bypass of 85fa5de (the PMOS alone) and with the NMOS's body on vmid_ref in place of vss. With
+  the time step's bound at 399 ps in place of 400 ps it failed a cycle earlier.
+- With the NMOS in its own p-well on vmid_ref (b80d84e) the loop bench at tt failed the same way, at
+  1.711 µs on the servo pulse's edge during the ramp, before hi had risen. The trip deck takes its
+  ring fit and presets from the run's own block runs, which moved with the netlist. The failure
+  comes and goes with small changes of the deck, always on the servo pulse's edges, so we read it
+  as the deck's numerics there rather than the NMOS's doing. No run without the NMOS has been made
+  on the later presets. The NMOS went back on vss (8e5e137), and the failure is open. Rerun by hand
+  on the presets of cf19855, the hi trip deck ran through with method=gear in place of trap (274 s
+  of wall time), and with the servo's gain cut from 100 mS to 30 mS it failed earlier, at 1.0515 µs.
+  Neither change is in the bench, since each moves the trip figures at every corner.
