@@ -49,7 +49,7 @@ XCIN4 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * trips read 1.2% over the design window at tt, 1.9% over at ss and 2.7% under at ff.
 XSOA bs offa smp smpb vdd vss wincomp_tg
 XSOC bs offc cmp cmpb vdd vss wincomp_tg
-XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kohm at tt, trips within 1.5% of the design window
+XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kohm: trips 0.9% over the design window at tt, 0.1% under at ss, 1.5% under at ff
 XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w={coff_side} l={coff_side}
 
 * gain stage
