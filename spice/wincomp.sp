@@ -45,11 +45,10 @@ XCIN4 bp g1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * threshold step: one unit against four moves the trip by a quarter of the step
 * The resistor delays the step on C_off against the step on C_in. The chains integrate the
-* difference, so a longer RC narrows the trips, most at ss where it is longest. At 37 kohm the
-* trips read 1.2% over the design window at tt, 1.9% over at ss and 2.7% under at ff.
+* difference, so a longer RC narrows the trips, most at ss where it is longest.
 XSOA bs offa smp smpb vdd vss wincomp_tg
 XSOC bs offc cmp cmpb vdd vss wincomp_tg
-XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=52 ; 53 kohm: trips 0.9% over the design window at tt, 0.1% under at ss, 1.5% under at ff
+XRO bs bo vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 37 kohm: trips 1.2% over the design window at tt, 1.7% over at ss, 2.7% under at ff
 XCOFF bo g1 sky130_fd_pr__cap_mim_m3_1 w={coff_side} l={coff_side}
 
 * gain stage
@@ -116,7 +115,7 @@ CW2 qd vss 1f
 * preamp sees only the signal. Alone, that drift is several millivolts at the input.
 * The signal chain's step cancels its input change at the trip point, so both chains sit at their
 * auto-zero level when it matters and a gain difference between them does not move the trip.
-.subckt wincomp_comparator vdd vss pd np ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear coff_side=2.085
+.subckt wincomp_comparator vdd vss pd np ina inc vmid offa offc ck smp smpb cmp cmpb az1 az1b trip clear coff_side=2.06
 XSIG vdd vss pd ina inc offa offc smp smpb cmp cmpb az1 az1b sig wincomp_chain coff_side={coff_side}
 XDUM vdd vss pd vmid vmid vss vss smp smpb cmp cmpb az1 az1b dum wincomp_chain
 XPRE vdd vss np sig dum az1b outs outd wincomp_preamp
@@ -222,7 +221,7 @@ XWOFFN iwin pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XWOFFP pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WINDOW STEP
-* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 81 mV, taken on C_off as a quarter of it. Each
+* Vw = (iwin/4) * Tref / (Cw + 2 Coff), near 82 mV, taken on C_off as a quarter of it. Each
 * C_off holds vss in one phase and w2 in the other: the hi chain's steps up into the compare
 * phase and the lo chain's steps down, so neither chain releases onto a ramping step node
 * except the hi chain's w2, whose mean it integrates. C_w is emptied only while the strobe is
@@ -236,7 +235,7 @@ XSHN d5 cmp sharen vdd vss wincomp_nor
 XSH sharen share vdd vss wincomp_inv
 XS2A s2 w2 share sharen vdd vss wincomp_tg
 XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
-XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=18.62 l=18.62 ; Cw + 2 Coff near 0.73 pF, a 20 mV design window at tt
+XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55 ; Cw + 2 Coff near 0.72 pF, a 20.5 mV design window at tt, narrowed from 18.7 um for the ff half-window
 XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS
@@ -248,7 +247,7 @@ XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1
 * The lo chain holds w2 as its auto-zero ends, while the hi chain follows the mean of w2 over the
 * compare phase, about 1.8% higher on the ramp. The lo C_off is 1.9% larger to match.
 XHI vdd vss pd np vctrl vmid vmid vss w2 lck d5 t6 cmp cmpb d4 t5 hi hi_clear wincomp_comparator
-XLO vdd vss pd np vctrl vmid vmid w2 vss lck d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator coff_side=2.105
+XLO vdd vss pd np vctrl vmid vmid w2 vss lck d5 t6 cmp cmpb d4 t5 lo_clear lo wincomp_comparator coff_side=2.08
 
 * wire estimates
 CW1 vctrl vss 5f

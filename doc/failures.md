@@ -887,6 +887,20 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   that tracks Kpd would widen them. The filter offset with the new reading is -0.31, +0.14 and
   -0.46 mV against ±0.5 mV.
 
+## Half-window at ff, near its floor
+
+- With 37 kΩ before C_off, C_off at 2.06 and 2.08 µm and C_w at 18.7 µm, the CI run of 0eea81d read
+  window_half at 1.307, 1.296 and 1.250 ns at tt, ss and ff. The row was met, but ff lay 1.2% over
+  its floor of 1.235 ns, where we keep 2% from both ends. The trips read 1.2% over the design window
+  at tt, 1.9% over at ss and 2.7% under at ff, and the design window over Kpd is itself lowest at ss,
+  so the corners spread by 4.5%.
+- Cause: the step on C_off lags the step on C_in through the resistor, and the chains integrate the
+  difference. The lag narrows the trips, most at ss where the RC is longest and least at ff.
+- Fix: 53 kΩ (l = 52 µm) narrows ss against ff, and C_off at 2.085 and 2.105 µm with C_w at
+  18.62 µm widens every corner again. The trips then read 0.9% over the design window at tt, 0.1%
+  under at ss and 1.5% under at ff, and the half-window 1.314, 1.281 and 1.277 ns, a spread of 2.9%
+  (Results, Half-window by hand).
+
 ## Static error at the lo trip, ss, with the comparators' trip error
 
 - With the window_trip limit over Kpd added, the steady-state trip decks read the ss lo trip at
