@@ -13,7 +13,7 @@ from aitra.waveform import MeasurementError
 
 # DESIGN VALUES
 REFERENCE_PERIOD = 20e-9
-WINDOW_CAP_SIDE_UM = 18.55  # C_w, square cap_mim_m3_1
+WINDOW_CAP_SIDE_UM = 18.56  # C_w, square cap_mim_m3_1
 UNIT_CAP_SIDE_UM = 2.0  # C_off, one of the four units of C_in
 MIRROR_RATIO = 0.25  # iwin to the window source
 STEP_RATIO = 0.25  # C_off / C_in

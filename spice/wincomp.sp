@@ -235,7 +235,7 @@ XSHN d5 cmp sharen vdd vss wincomp_nor
 XSH sharen share vdd vss wincomp_inv
 XS2A s2 w2 share sharen vdd vss wincomp_tg
 XS2B s2 strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties C_w within the 1 ns strobe
-XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55 ; Cw + 2 Coff near 0.72 pF, a 20.5 mV design window at tt, narrowed from 18.7 um for the ff half-window
+XCW2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 ; Cw + 2 Coff near 0.72 pF, a 20.5 mV design window at tt, narrowed from 18.7 um for the ff half-window
 XCH2 w2 vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; 8 pF hold, settles in about 1.4 us after pd
 
 * COMPARATORS
