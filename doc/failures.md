@@ -894,12 +894,32 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
   its floor of 1.235 ns, where we keep 2% from both ends. The trips read 1.2% over the design window
   at tt, 1.9% over at ss and 2.7% under at ff, and the design window over Kpd is itself lowest at ss,
   so the corners spread by 4.5%.
-- Cause: the step on C_off lags the step on C_in through the resistor, and the chains integrate the
-  difference. The lag narrows the trips, most at ss where the RC is longest and least at ff.
-- Fix: 53 kΩ (l = 52 µm) narrows ss against ff, and C_off at 2.085 and 2.105 µm with C_w at
-  18.62 µm widens every corner again. The trips then read 0.9% over the design window at tt, 0.1%
-  under at ss and 1.5% under at ff, and the half-window 1.314, 1.281 and 1.277 ns, a spread of 2.9%
-  (Results, Half-window by hand).
+- Cause of the spread: the step on C_off lags the step on C_in through the resistor, and the chains
+  integrate the difference. The lag narrows the trips, most at ss where the RC is longest.
+- First try: 53 kΩ (l = 52 µm) to narrow ss against ff, with C_off at 2.085 and 2.105 µm and C_w at
+  18.62 µm to widen every corner again. The trips read 0.9% over the design window at tt, 0.1% under
+  at ss and 1.5% under at ff, and the half-window 1.314, 1.281 and 1.277 ns. But the loop bench at
+  ff then read model_gain_fit at 10.16% against 10% (G fitted to the transistor step 19.14·10⁶/s
+  against the model's 17.38), where the CI run of 0eea81d had read 8.26%. Not kept.
+- Fix: the resistor and C_off as they were, and C_w at 18.56 µm, which widens the corners by 1.2 to
+  1.5%: 1.325, 1.312 and 1.269 ns (Results, Window comparators by hand). model_gain_fit at ff then
+  read 9.79%. With C_w at 18.55 µm it had read 8.91%, so the figure moves by about a point for
+  changes that barely move the window, and the 53 kΩ try's 10.16% may be no more than that scatter.
+  The row has under a point of margin at ff.
+- A window current that tracks Kpd over the corners would spread the half-window less. It is not
+  built.
+
+## Trip deck at tt: a time step that collapsed
+
+- With C_w at 18.55 µm the loop bench at tt stopped in its hi trip deck: ngspice gave "timestep too
+  small" at 1.871 µs (trouble with node vhold#branch) and the bench gave no figure
+  (`signoff sim signoff/aitra.toml loop --corner tt` on 16eeaec). The hi flag had first gone high at
+  1.831 µs. 1.871 µs is 11 ns after a reference edge, where the w2 servo's gate opens just after the
+  comparators' decision, with the loop sitting on the trip. The same deck ran at ss and ff. We have
+  not run the cause down.
+- C_w at 18.56 µm moves the window by 0.1%, and the same bench at tt then ran through and met every
+  row it judges. The deck's weakness stays. Open: keep the servo's gate edge away from the
+  comparators' decision, or hold the time step near it as the window bench's trip deck does.
 
 ## Static error at the lo trip, ss, with the comparators' trip error
 

@@ -251,6 +251,47 @@ extraction and ran the loop bench at tt in 17.3 wall and 35.4 CPU minutes (8 cor
 machine). It locked with the static phase at +0.147 ns, the trips at +1.544 and -1.679 ns and the
 spur at the trips at -37.35 dBc, the figures of the CI run of 3dfdc5a at tt.
 
+## Window comparators by hand
+
+C_w went from 18.7 to 18.56 µm in 662c83e, which widens the window by 1.2 to 1.5% over the corners,
+so that window_half keeps 2% from both ends of its band (1.2597 to 1.3377 ns) at every corner. We ran
+the rows that the window comparators bear on at that commit, each bench by itself, with `signoff sim
+signoff/aitra.toml BENCH --corner C`. The half-window comes from the blocks bench's own steps (V_mid,
+the detector runs, the window bench's trip search and the half-window in detector time) called by
+hand in the same order, not from the whole blocks bench. On 0eea81d that hand run gave 1.2502 ns and
+a filter offset of -0.08704 mV at ff, the CI run's figures.
+
+| row | limit | CI 0eea81d, tt / ss / ff | 662c83e, tt / ss / ff | bench |
+|---|---|---|---|---|
+| window_half (ns) | 1.235 to 1.365 | 1.307 / 1.296 / 1.250 | 1.325 / 1.312 / 1.269 | blocks' steps by hand |
+| filter_offset (mV) | ±0.5 | -0.195 / -0.058 / -0.087 | -0.193 / -0.061 / -0.078 | the same runs |
+| window_cold (mV) | ≤ 1.5 | 0.564 at ss, -40 °C | 0.562 at ss, -40 °C | `window_cold`, at its row's corner |
+| window_kick (mV) | ≤ 0.1 | 0.340 / 0.164 / 0.795 | 0.339 / 0.167 / 0.785 | `window_kick` |
+| window_trip (mV) | ≤ 1.5 | 0.269 to 2.663, 19 of 20 samples | 0.272 to 2.663, 19 of 20 samples | `window --corner tt -j 2` |
+| phase_at_trip_high (ns) | ≤ 1.8 | 1.544 / 1.675 / 1.436 | 1.565 / 1.688 / 1.457 | `loop` |
+| phase_at_trip_low (ns) | ≥ -1.8 | -1.679 / -1.735 / -1.654 | -1.696 / -1.754 / -1.662 | `loop` |
+| model_gain_fit (%) | ≤ 10 | 0.954 / 3.731 / 8.264 | 1.143 / 3.736 / 9.794 | `loop` |
+
+- In the window_trip run 17 of the 19 samples that gave a figure lie within 1.5 mV, and the worst,
+  sample 6, reads 2.663 mV as in the CI run. Sample 16 again gave none, because its lo comparator
+  never switched in its sweep. The row stays pending.
+- The kick moves by under 0.02 mV and stays pending.
+- At tt, ss and ff the loop benches read the static phase at 0.147, 0.734 and 0.544 ns, the
+  reference spur at -42.12, -42.57 and -41.24 dBc, the spur at the trips at -37.55, -34.18 and
+  -37.82 dBc and the model agreement at 2.62, 4.99 and 9.99% (the CI run: 0.147, 0.734 and
+  0.547 ns, -42.08, -42.58 and -41.16 dBc, -37.35, -34.26 and -37.95 dBc, 2.73, 4.97 and 9.40%).
+- The wider window moves the trips outward by 0.01 to 0.02 ns. The tt lo trip sits at -1.696 ns,
+  just inside the 1.70 ns that we aim for, and the ss lo trip at -1.754 ns, outside it as before.
+- model_gain_fit at ff moves by about a point for changes that barely move the window: 8.91% with
+  C_w at 18.55 µm (16eeaec) against 9.79% at 18.56 µm. The row is met with under a point of margin.
+- With C_w at 18.55 µm the loop bench at tt stopped on a collapsed time step in its hi trip deck
+  (Design failures, Trip deck at tt: a time step that collapsed). At that C_w the half-window read
+  1.327, 1.313 and 1.270 ns, and the loop bench at ss read the trips at 1.689 and -1.761 ns.
+- The first try, 53 kΩ before C_off with C_off at 2.085 and 2.105 µm and C_w at 18.62 µm (3fc27c9),
+  read window_half at 1.314, 1.281 and 1.277 ns, window_cold at 0.573 mV, the kick at 0.337, 0.171
+  and 0.784 mV, and at ff the trips at 1.464 and -1.665 ns with model_gain_fit at 10.16% against
+  10%. It is not kept (Design failures, Half-window at ff, near its floor).
+
 ## Ring layout
 
 The ring oscillator (cell `vco`, with its pass device, three stages with their delay resistors and
