@@ -156,7 +156,10 @@ Cw_ref_on ref_on vss 15f
 * them by up to a step; trtol=1 holds them within a few picoseconds.
 * KLU read the tt trips 0.008 and 0.000 ns from the default solver's for about three quarters of
 * its CPU time.
-.options method=trap trtol=1 klu
+* With plain trapezoidal steps the hi trip deck at tt stopped on a collapsed time step at a rising
+* edge of the w2 servo's gate, and only for some presets. xmu=0.49 damps the trapezoidal rule's
+* ringing a little, and the deck that had stopped then ran through with its trip 1.3 ps from gear's.
+.options method=trap trtol=1 xmu=0.49 klu
 .save v(ref) v(div) v(vctrl) v(vreg) v(vmid) v(vp) v(hi) v(lo) v(excess) i(vdd) v(xwincomp.w2) v(held)
 + v(xwincomp.na) v(xwincomp.np) v(xchargepump.source) v(watch) v(fired) v(after)
 .control
