@@ -909,7 +909,7 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
 - A window current that tracks Kpd over the corners would spread the half-window less. It is not
   built.
 
-## Trip deck at tt: a time step that collapsed
+## Trip deck at tt, a time step that collapsed
 
 - With C_w at 18.55 µm the loop bench at tt stopped in its hi trip deck: ngspice gave "timestep too
   small" at 1.871 µs (trouble with node vhold#branch) and the bench gave no figure
@@ -920,6 +920,14 @@ down from w2 to vss, and the two C_off charges return in the same instant of the
 - C_w at 18.56 µm moves the window by 0.1%, and the same bench at tt then ran through and met every
   row it judges. The deck's weakness stays. Open: keep the servo's gate edge away from the
   comparators' decision, or hold the time step near it as the window bench's trip deck does.
+- The V_mid filter's bypass NMOS (cf19855 and b80d84e) made the same deck stop at 1.971 and
+  1.711 µs, each at a rising edge of the servo's gate, 11 ns after a reference edge. Rerun by hand
+  from the run folder of b80d84e with the `.spiceinit` that signoff writes, the deck stopped at
+  1.711 µs again. A 1 kΩ resistor before the hold input moved the stop to 1.911 µs, and smooth steps
+  in the deck's flag counters left it at 1.711 µs. Gear ran through and read the held trip at
+  1.2596 ns, and the servo gate's edges at 200 ps ran through at 1.2622 ns. Fix: the settling deck's
+  trapezoidal steps damped with xmu=0.49, which ran through at 1.2583 ns in 3.6 CPU minutes against
+  4.2 for gear. The loop bench's whole deck keeps plain trapezoidal steps, since it has never stopped.
 
 ## Static error at the lo trip, ss, with the comparators' trip error
 
@@ -1208,4 +1216,6 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   on the later presets. The NMOS went back on vss (8e5e137), and the failure is open. Rerun by hand
   on the presets of cf19855, the hi trip deck ran through with method=gear in place of trap (274 s
   of wall time), and with the servo's gain cut from 100 mS to 30 mS it failed earlier, at 1.0515 µs.
-  Neither change is in the bench, since each moves the trip figures at every corner.
+  Neither change is in the bench, since each moves the trip figures at every corner. The fix that
+  went in, damped trapezoidal steps in the settling deck, is under Trip deck at tt, a time step that
+  collapsed.
