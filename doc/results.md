@@ -506,7 +506,7 @@ a filter offset of -0.08704 mV at ff, the CI run's figures.
 - model_gain_fit at ff moves by about a point for changes that barely move the window: 8.91% with
   C_w at 18.55 µm (16eeaec) against 9.79% at 18.56 µm. The row is met with under a point of margin.
 - With C_w at 18.55 µm the loop bench at tt stopped on a collapsed time step in its hi trip deck
-  (Design failures, Trip deck at tt: a time step that collapsed). At that C_w the half-window read
+  (Design failures, Trip deck at tt, a time step that collapsed). At that C_w the half-window read
   1.327, 1.313 and 1.270 ns, and the loop bench at ss read the trips at 1.689 and -1.761 ns.
 - The first try, 53 kΩ before C_off with C_off at 2.085 and 2.105 µm and C_w at 18.62 µm (3fc27c9),
   read window_half at 1.314, 1.281 and 1.277 ns, window_cold at 0.573 mV, the kick at 0.337, 0.171
