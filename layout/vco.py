@@ -297,42 +297,9 @@ INV_Y_N, INV_Y_P = 1100, 4900          # inverter NMOS and PMOS diffusion feet
 
 
 def inverter(d, y0):
-    """The stage inverter; returns the x of its gate line and of its drive line's right end."""
-    n_regions, n_gates = d.mos(X_INV, y0 + INV_Y_N, INV_FINGER, INV_N_L, INV_N_F, "n")
-    p_regions, p_gates = d.mos(X_INV, y0 + INV_Y_P, INV_FINGER, INV_P_L, INV_P_F, "p")
-    n_top = y0 + INV_Y_N + INV_FINGER
-    p_foot = y0 + INV_Y_P
-    gate_x = X_INV - 300
-    yn, yp = n_top + 295, p_foot - 320
-    for gx in n_gates:
-        d.box("poly", gx - INV_N_L // 2, y0 + INV_Y_N - 130, gx + INV_N_L // 2, n_top + 460)
-    for gx in p_gates:
-        d.box("poly", gx - INV_P_L // 2, yp - 165, gx + INV_P_L // 2, p_foot + INV_FINGER + 130)
-    d.box("poly", gate_x - 165, n_top + 130, n_gates[-1] + INV_N_L // 2, n_top + 460)
-    d.box("poly", gate_x - 165, yp - 165, p_gates[-1] + INV_P_L // 2, yp + 165)
-    for y in (yn, yp):
-        d.poly_contact(gate_x, y)
-        d.li_m1(gate_x - 85, y - 85, gate_x + 85, y + 85)
-    d.box("met1", gate_x - 115, yn, gate_x + 115, yp)
-    # sources to the rails, drains to the drive line between the two rows
-    drive = (y0 + Y_IN - 150, y0 + Y_IN + 150)
-    drains = []
-    for i, cx in enumerate(n_regions):
-        if i % 2 == 0:
-            d.sd_li(cx, y0 + VSS_RAIL[0] + 50, n_top - 40)
-        else:
-            d.sd_li(cx, y0 + INV_Y_N + 40, drive[1])
-            d.cuts("mcon", cx - 85, drive[0] + 65, cx + 85, drive[1] - 65, MCON, 190)
-            drains.append(cx)
-    for i, cx in enumerate(p_regions):
-        if i % 2 == 0:
-            d.sd_li(cx, p_foot + 40, y0 + VREG_RAIL[1])
-        else:
-            d.sd_li(cx, drive[0], p_foot + INV_FINGER - 40)
-            if min(abs(cx - other) for other in drains) > 360:   # else the NMOS drain's cut serves
-                d.cuts("mcon", cx - 85, drive[0] + 65, cx + 85, drive[1] - 65, MCON, 190)
-            drains.append(cx)
-    d.box("met1", min(drains) - 115, drive[0], X_RES + 300, drive[1])
+    """The stage inverter; returns the x of its gate line."""
+    gate_x, drive_left = cmos_inverter(d, X_INV, y0, INV_N_F, INV_FINGER, INV_P_F, INV_N_L, INV_P_L, lvt=True)
+    d.box("met1", drive_left, y0 + Y_IN - 150, X_RES + 300, y0 + Y_IN + 150)
     return gate_x
 
 
@@ -382,27 +349,29 @@ def dummy_pair(d, y0, x, n_w, n_l, p_w, p_l):
     d.sd_li(p_regions[0], y0 + INV_Y_P + 40, y0 + VREG_RAIL[1])
 
 
-def cmos_inverter(d, x, y0, n_fingers, p_width, p_fingers):
-    """An inverter of the band drivers at the strip's heights, vss below and vdd above.
+def cmos_inverter(d, x, y0, n_fingers, p_width, p_fingers, n_length=DRIVER_L, p_length=DRIVER_L, lvt=False):
+    """An inverter at the strip's heights, vss below and vdd above, its drains joined on met1 at Y_IN.
 
-    Returns the x of its gate line and the left end of its output line (met1 at Y_IN).
+    Returns the x of its gate line and the left end of its output line.
     """
-    n_regions, n_gates = d.mos(x, y0 + INV_Y_N, INV_FINGER, DRIVER_L, n_fingers, "n", lvt=False)
-    p_regions, p_gates = d.mos(x, y0 + INV_Y_P, p_width, DRIVER_L, p_fingers, "p", lvt=False)
+    n_regions, n_gates = d.mos(x, y0 + INV_Y_N, INV_FINGER, n_length, n_fingers, "n", lvt=lvt)
+    p_regions, p_gates = d.mos(x, y0 + INV_Y_P, p_width, p_length, p_fingers, "p", lvt=lvt)
     n_top = y0 + INV_Y_N + INV_FINGER
     p_foot = y0 + INV_Y_P
     gate_x = x - 300
     yn, yp = n_top + 295, p_foot - 320
     for gx in n_gates:
-        d.box("poly", gx - DRIVER_L // 2, y0 + INV_Y_N - 130, gx + DRIVER_L // 2, n_top + 460)
+        d.box("poly", gx - n_length // 2, y0 + INV_Y_N - 130, gx + n_length // 2, n_top + 460)
     for gx in p_gates:
-        d.box("poly", gx - DRIVER_L // 2, yp - 165, gx + DRIVER_L // 2, p_foot + p_width + 130)
-    d.box("poly", gate_x - 165, n_top + 130, n_gates[-1] + DRIVER_L // 2, n_top + 460)
-    d.box("poly", gate_x - 165, yp - 165, p_gates[-1] + DRIVER_L // 2, yp + 165)
+        d.box("poly", gx - p_length // 2, yp - 165, gx + p_length // 2, p_foot + p_width + 130)
+    d.box("poly", gate_x - 165, n_top + 130, n_gates[-1] + n_length // 2, n_top + 460)
+    d.box("poly", gate_x - 165, yp - 165, p_gates[-1] + p_length // 2, yp + 165)
     for y in (yn, yp):
         d.poly_contact(gate_x, y)
         d.li_m1(gate_x - 85, y - 85, gate_x + 85, y + 85)
     d.box("met1", gate_x - 115, yn, gate_x + 115, yp)
+
+    # sources to the rails, drains to the output line between the two rows
     out = (y0 + Y_IN - 150, y0 + Y_IN + 150)
     drains = []
     for i, cx in enumerate(n_regions):
@@ -417,7 +386,7 @@ def cmos_inverter(d, x, y0, n_fingers, p_width, p_fingers):
             d.sd_li(cx, p_foot + 40, y0 + VREG_RAIL[1])
         else:
             d.sd_li(cx, out[0], p_foot + p_width - 40)
-            if min(abs(cx - other) for other in drains) > 360:
+            if min(abs(cx - other) for other in drains) > 360:   # else the NMOS drain's cut serves
                 d.cuts("mcon", cx - 85, out[0] + 65, cx + 85, out[1] - 65, MCON, 190)
             drains.append(cx)
     return gate_x, min(drains) - 115
