@@ -37,9 +37,12 @@ def tone(t, v, freq, start, stop):
     if cycles < 1:
         raise MeasurementError("tone window is shorter than one cycle")
     stop = start + cycles / freq
-    grid = np.linspace(start, stop, int(cycles * 400) + 1)[:-1]
-    samples = np.interp(grid, t, v)
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+    # The integral runs over the simulator's own points. Resampled at 400 points a cycle, the ring's
+    # ripple on vreg aliased onto the lowest tone at ff and code 0, and read it 4 dB high.
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    product = np.interp(times, t, v) * np.exp(-2j * np.pi * freq * times)
+    return np.sum((product[1:] + product[:-1]) * np.diff(times)) / (stop - start)
 
 
 def bandwidth(freqs, gains):

@@ -15,6 +15,13 @@ def test_tone_amplitude_and_phase():
     assert abs(tone(t, v, 20e6, 0, 1e-6)) == pytest.approx(0.003, rel=1e-3)
 
 
+def test_tone_beside_a_ripple_at_the_resampling_rate():
+    # a ring ripple 5 MHz off 2 GHz, the rate of 400 points a cycle of the 5 MHz tone
+    t = np.arange(0, 200e-9 + 1e-15, 20e-12)
+    v = 1.4 + 0.002 * np.cos(2 * np.pi * 5e6 * t) + 0.02 * np.cos(2 * np.pi * 2.005e9 * t)
+    assert abs(tone(t, v, 5e6, 0, 200e-9)) == pytest.approx(0.002, rel=0.01)
+
+
 def test_bandwidth_of_single_pole():
     for corner in (30e6, 60e6):
         gains = 1.0 / (1.0 + 1j * FREQS / corner)

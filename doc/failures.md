@@ -1219,3 +1219,16 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   Neither change is in the bench, since each moves the trip figures at every corner. The fix that
   went in, damped trapezoidal steps in the settling deck, is under Trip deck at tt, a time step that
   collapsed.
+
+## Regulator bandwidth at ff, the lowest tone aliased
+
+- The CI run of 1f5c077 (`bash .ci/run` on a clean clone) read the regulator's bandwidth at ff as
+  28.3 MHz, and with that pole the model's peaking at ff read 2.15 dB against 1.5, the only row that
+  run lost. The tone at 5 MHz read a gain of 1.634 at code 0. The tone measure resampled vreg at
+  400 points a cycle of each tone, 2 GHz for the lowest, and the ring's ripple at code 0 and ff
+  aliased onto it. The same measure had read 230 MHz at ff in the CI run of 0eea81d and 346.5 MHz on
+  cf19855, and +2.88 dB of peaking there, which we had taken for scatter.
+- Fix: the tone is integrated over the simulator's own points, 20 ps apart, which resolve the
+  ripple. On the waveforms of that CI run it reads 186, 64 and 344 MHz at tt, ss and ff, the 5 MHz
+  gain 0.993 at ff and code 0, and every tone within 0.75 dB of it up to 80 MHz. A known-answer
+  test puts a ripple 5 MHz off 2 GHz beside the tone, which the resampled measure read wrong.
