@@ -499,10 +499,13 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
    * - T3
      - Several held rows stand on thin margins: the ss lo trip, window_half at ff and the peaking.
      - moderate
-     - Open: the band-switch hit and the half-window's centring are the work of the margins that
-       come after the flow and the house.
-     - Open. Each trip, window_half and peaking row's margin stands in the results note of every
-       CI run.
+     - A driver for each band bit inside the ring, whose turn-off lags its turn-on, so that the
+       capacitors that connect take part of their charge from those that leave; C_w at 18.56 µm,
+       which widens the half-window by 1.2 to 1.5%.
+     - CI run of 5f49845: band-switch hit 0.038, 0.046 and 0.025 ns at tt, ss and ff (0.204, 0.255
+       and 0.163 in the CI run of 0eea81d), trips within 1.33 to 1.55 ns against 1.8 (ss lo
+       -1.553 ns), window_half 1.326, 1.312 and 1.269 ns in its band of 1.235 to 1.365, peaking
+       1.364 dB at tt against 1.5. Each row's margin stands in the results note of every CI run.
    * - T4
      - The README's main command failed on a fresh clone: no target built the extraction.
      - moderate

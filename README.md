@@ -26,32 +26,35 @@ how each run is made. The worst margin below is the distance to the nearer limit
 corner, positive where the row is met.
 
 <!-- Begin of the table written by doc/results.py: edits between these markers are lost. -->
-Every figure in this table comes from the CI run of 0eea81d (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
+Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
 
 | figure | limit | tt | ss | ff | worst margin |
 |---|---|---|---|---|---|
-| slowest band, lowest control voltage (MHz) | ≤ 600 | 482.6 | 473.4 | 485.8 | +114 (+19.0%) at ff |
-| fastest band, highest control voltage (MHz) | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+13.9%) at ss |
-| rms jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 10.77 | – | – | +1.23 (+10.2%) |
-| cold start to lock, worst N (µs) | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.0%) |
-| reference spur, preset band (dBc) | ≤ -32 | -42.08 | -42.58 | -41.16 | +9.16 (+28.6%) at ff |
-| reference spur near the trips (dBc) | ≤ -32 | -37.35 | -34.26 | -37.95 | +2.26 (+7.1%) at ss |
-| power at 800 MHz into 20 fF (mW) | ≤ 14 | 2.989 | – | – | +11 (+78.6%) |
-| static phase error (ns) | ≥ -1.8 and ≤ 1.8 | 0.1472 | 0.7343 | 0.5469 | +1.07 (+59.2%) at ss |
-| phase error at the hi trip (ns) | ≤ 1.8 | 1.544 | 1.675 | 1.436 | +0.125 (+6.9%) at ss |
-| phase error at the lo trip (ns) | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.0652 (+3.6%) at ss |
+| slowest band, lowest control voltage (MHz) | ≤ 600 | 481.9 | 472.5 | 484.7 | +115 (+19.2%) at ff |
+| fastest band, highest control voltage (MHz) | ≥ 800 | 1024 | 909.8 | 1159 | +110 (+13.7%) at ss |
+| rms jitter, 100 kHz to 25 MHz (ps) | ≤ 12 | 6.874 | – | – | +5.13 (+42.7%) |
+| cold start to lock, worst N (µs) | ≤ 20 | 12.99 | 14.39 | 14.37 | +5.61 (+28.0%) at ss |
+| reference spur, preset band (dBc) | ≤ -32 | -43.26 | -41.22 | -41.95 | +9.22 (+28.8%) at ss |
+| reference spur near the trips (dBc) | ≤ -32 | -37.6 | -34.02 | -38.16 | +2.02 (+6.3%) at ss |
+| power at 800 MHz into 20 fF (mW) | ≤ 14 | 3.102 | – | – | +10.9 (+77.8%) |
+| static phase error (ns) | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss |
+| phase error at the hi trip (ns) | ≤ 1.8 | 1.402 | 1.488 | 1.329 | +0.312 (+17.3%) at ss |
+| phase error at the lo trip (ns) | ≥ -1.8 | -1.541 | -1.553 | -1.519 | +0.247 (+13.7%) at ss |
 <!-- End of the table written by doc/results.py. -->
 
 That run ended `SIGNOFF OPEN`, and the drawn ring's own sign-off in it ended `SIGNOFF PASS`. The
-comparators' trip error under mismatch (0.27 to 2.66 mV over 19 of 20 samples against 1.5 mV, and one
-sample that never switched) and their kick on the control line are pending. CI of 0eea81d took 22
-wall and 143.4 CPU minutes on this 8-core machine, within the bounds of 45 and 180. The same design
-took 49 wall and 320.0 CPU minutes in the CI run of c84d14b on an earlier, slower machine, with every
-figure the same.
+comparators' trip error under mismatch (0.21 to 2.76 mV over 19 of 20 samples against 1.5 mV, and one
+sample that never switched) and their kick on the control line are pending. CI of 5f49845 took 20
+wall and 138.8 CPU minutes on this 8-core machine, within the bounds of 45 and 180.
 
-The measurements moved into `aitra/` and the benches became thin runners between those two runs.
-The sign-off tables of the CI runs of c84d14b (before) and 0eea81d (after) are equal to their printed
-digits, fault and vco runs included, and only the benches' times differ.
+Against the CI run of 0eea81d, the run of 5f49845 carries band drivers inside the ring that cut the
+band-switch hit from 0.26 to 0.05 ns at ss, a filter on V_mid and a regulator input pair sized for
+noise that take the jitter estimate from 10.77 to 6.87 ps, and a smaller window capacitor that keeps
+the half-window 2.8% inside its band at ff (doc/results.md, notes).
+
+The measurements moved into `aitra/` and the benches became thin runners between the CI runs of
+c84d14b and 0eea81d. Their sign-off tables are equal to their printed digits, fault and vco runs
+included, and only the benches' times differ.
 
 ## Set-up
 

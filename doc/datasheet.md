@@ -71,7 +71,7 @@ already carry.
 | bypass | input | logic | 0.44 µm² of gate | selects the reference path at clk_out |
 | gate_en | input | logic | 0.19 µm² of gate | opens the ring path of the output buffer |
 | n4 to n0 | input | logic | pass gates of the divider's load latches (diffusion) | ratio N, binary |
-| band5 to band0 | input | logic | band switches, binary weighted from 0.19 µm² of gate (band0) to 6.0 µm² (band5) | ring band, binary, where 1 adds capacitance, so a higher code is slower |
+| band5 to band0 | input | logic | 0.62 µm² of gate each, the first inverter of the bit's driver inside the ring | ring band, binary, where 1 adds capacitance, so a higher code is slower |
 
 ## Pins of the logic
 
@@ -186,12 +186,12 @@ by one (hi means the ring is slow, so the code goes down) and then holds for 32 
 | bias and regulator wait (POWER) | 1 µs | RTL, 50 reference cycles | RTL constant |
 | band search, six trials | 8.8 µs | RTL, 6 × 73 reference cycles | RTL constant |
 | lock gates after the loop closes | two gates of 64 cycles, one about every 70 | RTL | RTL constant |
-| cold start to lock, band search included, worst and best N | 14.39 and 12.97 µs at tt, 14.39 and 12.97 µs at ss, 12.99 and 12.95 µs at ff | model with the logic | CI run of c84d14b, 2026-12-23 |
+| cold start to lock, band search included, worst and best N | 12.99 and 12.95 µs at tt, 14.39 and 12.95 µs at ss, 14.37 and 12.93 µs at ff | model with the logic | CI run of 5f49845, 2026-12-23 |
 | lock after enable, N = 13, tt | 13.0 µs | logic bench around the model | by hand on 15da674, 2026-12-20, before the watchdog's release changed |
 | lock after a RATIO write or restart while locked, N = 12 to 16, tt | 13.0 to 14.4 µs | logic bench around the model | by hand on 15da674, 2026-12-20, before the watchdog's release changed |
-| lock after a 400 ns reference stop that returns 8 ns early, N = 12 | 2.92 µs after the return | logic bench around the model | CI run of c84d14b, 2026-12-23 |
-| lock after an 80 ns reference stop in the first trial, N = 12, -40 °C | 10.62 to 12.06 µs after the stop | logic bench around the model | CI run of c84d14b, 2026-12-23 |
-| power-down entry, gate_en fall to pd rise | 2 reference cycles, checked to 2.00 ± 0.05 | logic bench around the model | CI run of c84d14b, case power_down_from_lock passed |
+| lock after a 400 ns reference stop that returns 8 ns early, N = 12 | 2.92 µs after the return | logic bench around the model | CI run of 5f49845, 2026-12-23 |
+| lock after an 80 ns reference stop in the first trial, N = 12, -40 °C | 10.62 to 12.06 µs after the stop | logic bench around the model | CI run of 5f49845, 2026-12-23 |
+| power-down entry, gate_en fall to pd rise | 2 reference cycles, checked to 2.00 ± 0.05 | logic bench around the model | CI run of 5f49845, case power_down_from_lock passed |
 | window reference recharge after power-down | about 1 µs | schematic, window bench trip deck at tt, mismatch sample 1 | by hand after the sign-off run of d0f9e96, 2026-12-21, on an earlier cut of the comparators |
 
 ## Performance
@@ -203,75 +203,75 @@ the specification gives at tt alone shows a dash at ss and ff. The results note 
 holds the bench figures behind the rows and the plan's block targets.
 
 <!-- Begin of the table written by doc/results.py: edits between these markers are lost. -->
-Every figure in this table comes from the CI run of 0eea81d (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
+Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a clean clone, 2026-12-23, 8 cores).
 
 | figure | row | limit | tt | ss | ff | worst margin | source | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | **Oscillator** | | | | | | | | | |
-| slowest band at the lowest control voltage, worst over temperature (MHz) | `range_low` | ≤ 600 | 482.6 | 473.4 | 485.8 | +114 (+19.0%) at ff | extracted ring | CI 0eea81d | met |
-| fastest band at the highest control voltage, worst over temperature (MHz) | `range_high` | ≥ 800 | 1026 | 911.6 | 1161 | +112 (+13.9%) at ss | extracted ring | CI 0eea81d | met |
-| largest step between adjacent bands at V_mid (%) | `band_step` | ≤ 6 | 2.078 | 1.763 | 2.314 | +3.69 (+61.4%) at ff | extracted ring | CI 0eea81d | met |
-| least tuning of a band over the control range (%) | `band_tuning` | ≥ 9 | 17.13 | 15.95 | 16.18 | +6.95 (+77.2%) at ss | extracted ring | CI 0eea81d | met |
-| least overlap of adjacent bands (steps) | `band_overlap` | ≥ 0.5 | 7.473 | 8.285 | 6.248 | +5.75 (+1149.5%) at ff | extracted ring | CI 0eea81d | met |
-| adjacent bands out of frequency order | `band_order` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 0eea81d | met |
-| largest gap in 600 to 800 MHz that no band reaches within the window (%) | `window_coverage` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 0eea81d | met |
-| wrong divisions for N = 12 to 16 up to the ring's highest frequency | `divider_range` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
-| ring supply rejection at 1 MHz (dB) | `regulator_rejection` | ≥ 20 (stretch) | 36.84 | 30.21 | 36.67 | +10.2 (+51.0%) at ss | schematic | CI 0eea81d | met |
-| vreg's step into the ring against the fitted ring load (%) | `regulator_fitted_load` | ≤ 10 | 6.041 | 5.171 | 6.789 | +3.21 (+32.1%) at ff | schematic | CI 0eea81d | met |
+| slowest band at the lowest control voltage, worst over temperature (MHz) | `range_low` | ≤ 600 | 481.9 | 472.5 | 484.7 | +115 (+19.2%) at ff | extracted ring | CI 5f49845 | met |
+| fastest band at the highest control voltage, worst over temperature (MHz) | `range_high` | ≥ 800 | 1024 | 909.8 | 1159 | +110 (+13.7%) at ss | extracted ring | CI 5f49845 | met |
+| largest step between adjacent bands at V_mid (%) | `band_step` | ≤ 6 | 2.077 | 1.775 | 2.311 | +3.69 (+61.5%) at ff | extracted ring | CI 5f49845 | met |
+| least tuning of a band over the control range (%) | `band_tuning` | ≥ 9 | 17.18 | 15.18 | 16.27 | +6.18 (+68.7%) at ss | extracted ring | CI 5f49845 | met |
+| least overlap of adjacent bands (steps) | `band_overlap` | ≥ 0.5 | 7.507 | 7.859 | 6.31 | +5.81 (+1161.9%) at ff | extracted ring | CI 5f49845 | met |
+| adjacent bands out of frequency order | `band_order` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 5f49845 | met |
+| largest gap in 600 to 800 MHz that no band reaches within the window (%) | `window_coverage` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring | CI 5f49845 | met |
+| wrong divisions for N = 12 to 16 up to the ring's highest frequency | `divider_range` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 5f49845 | met |
+| ring supply rejection at 1 MHz (dB) | `regulator_rejection` | ≥ 20 (stretch) | 36.48 | 32.04 | 37.59 | +12 (+60.2%) at ss | schematic | CI 5f49845 | met |
+| vreg's step into the ring against the fitted ring load (%) | `regulator_fitted_load` | ≤ 10 | 6.4 | 5.384 | 7.675 | +2.32 (+23.2%) at ff | schematic | CI 5f49845 | met |
 | **Detector, filter and window** | | | | | | | | | |
-| detector gain, lowest over temperature (mV/ns) | `kpd_min` | ≥ 14 | 16.69 | 15.09 | 16.79 | +1.09 (+7.8%) at ss | schematic | CI 0eea81d | met |
-| up against down pump current (%) | `pump_mismatch` | ≥ -5 and ≤ 5 | 0.6532 | -0.7788 | 1.706 | +3.29 (+65.9%) at ff | schematic | CI 0eea81d | met |
-| filter offset that the comparators can't see (mV) | `filter_offset` | ≥ -0.5 and ≤ 0.5 | -0.195 | -0.05813 | -0.08704 | +0.305 (+61.0%) at tt | schematic | CI 0eea81d | met |
-| end of the filter's reset after the rising reference edge (ns) | `filter_reset_end` | ≤ 17 | 14.27 | 15.72 | 13.32 | +1.28 (+7.6%) at ss | schematic | CI 0eea81d | met |
-| move of vmid while preset (mV) | `vmid_preset_move` | ≤ 1 | 1.177e-05 | 1.721e-05 | 6.31e-06 | +1 (+100.0%) at ss | schematic | CI 0eea81d | met |
-| comparator half-window in detector time (ns) | `window_half` | ≥ 1.235 and ≤ 1.365 | 1.307 | 1.296 | 1.25 | +0.0152 (+1.2%) at ff | schematic | CI 0eea81d | met |
-| trip error under mismatch, 20 samples (mV) | `window_trip` | ≤ 1.5 | 0.2692 to 2.663 over 19 of 20 samples |  |  | -1.16 (-77.5%) at tt sample 6 | schematic | CI 0eea81d | pending |
-| trip error at ss, 1.71 V, -40 °C (mV) | `window_cold` | ≤ 1.5 | 0.5639 at ss temp=-40 |  |  | +0.936 (+62.4%) at ss temp=-40 | schematic | CI 0eea81d | met |
-| comparators' move of the control line's mean (mV) | `window_kick` | ≤ 0.1 | 0.3403 | 0.1642 | 0.7948 | -0.695 (-694.8%) at ff | schematic | CI 0eea81d | pending |
+| detector gain, lowest over temperature (mV/ns) | `kpd_min` | ≥ 14 | 16.67 | 15.11 | 16.84 | +1.11 (+7.9%) at ss | schematic | CI 5f49845 | met |
+| up against down pump current (%) | `pump_mismatch` | ≥ -5 and ≤ 5 | 0.6532 | -0.7788 | 1.707 | +3.29 (+65.9%) at ff | schematic | CI 5f49845 | met |
+| filter offset that the comparators can't see (mV) | `filter_offset` | ≥ -0.5 and ≤ 0.5 | -0.1901 | -0.1055 | -0.02271 | +0.31 (+62.0%) at tt | schematic | CI 5f49845 | met |
+| end of the filter's reset after the rising reference edge (ns) | `filter_reset_end` | ≤ 17 | 14.27 | 15.72 | 13.32 | +1.28 (+7.6%) at ss | schematic | CI 5f49845 | met |
+| move of vmid while preset (mV) | `vmid_preset_move` | ≤ 1 | 1.177e-05 | 1.721e-05 | 6.31e-06 | +1 (+100.0%) at ss | schematic | CI 5f49845 | met |
+| comparator half-window in detector time (ns) | `window_half` | ≥ 1.235 and ≤ 1.365 | 1.326 | 1.312 | 1.269 | +0.0341 (+2.8%) at ff | schematic | CI 5f49845 | met |
+| trip error under mismatch, 20 samples (mV) | `window_trip` | ≤ 1.5 | 0.2124 to 2.755 over 19 of 20 samples |  |  | -1.26 (-83.7%) at tt sample 4 | schematic | CI 5f49845 | pending |
+| trip error at ss, 1.71 V, -40 °C (mV) | `window_cold` | ≤ 1.5 | 0.5618 at ss temp=-40 |  |  | +0.938 (+62.5%) at ss temp=-40 | schematic | CI 5f49845 | met |
+| comparators' move of the control line's mean (mV) | `window_kick` | ≤ 0.1 | 0.342 | 0.1684 | 0.7892 | -0.689 (-689.2%) at ff | schematic | CI 5f49845 | pending |
 | **Loop dynamics** | | | | | | | | | |
-| closed-loop bandwidth, lowest over N (MHz) | `bandwidth_low` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model | CI 0eea81d | met |
-| closed-loop bandwidth, highest over N (MHz) | `bandwidth_high` | ≤ 5 | 4.618 | 4.302 | 4.542 | +0.382 (+7.6%) at tt | model | CI 0eea81d | met |
-| closed-loop peaking, worst over N (dB) | `peaking` | ≤ 1.5 | 1.342 | 1.227 | 1.232 | +0.158 (+10.5%) at tt | model | CI 0eea81d | met |
-| lowest bandwidth with the pump refitted (MHz) | `model_bandwidth_pump` | ≥ 2 | 4.413 | 3.927 | 4.481 | +1.93 (+96.4%) at ss | model, pump refitted from the schematic | CI 0eea81d | met |
-| cold start to lock, band search included, worst N (µs) | `cold_start` | ≤ 20 | 14.39 | 14.39 | 12.99 | +5.61 (+28.0%) | model | CI 0eea81d | met |
-| cycles unlocked in the -40 to 125 to -40 °C ramp in 100 µs | `ramp_lock` | ≤ 0 | 0 | 0 | 0 | 0 | model | CI 0eea81d | met |
-| largest static phase error in the same ramp (ns) | `ramp_phase` | ≤ 2 | 1.302 | 1.205 | 1.263 | +0.698 (+34.9%) at tt | model | CI 0eea81d | met |
-| rms jitter, 100 kHz to 25 MHz, at 800 MHz (ps) | `jitter` | ≤ 12 | 10.77 | – | – | +1.23 (+10.2%) | model | CI 0eea81d | met |
-| the same estimate against the stretch goal (ps) | `jitter_stretch` | ≤ 9 (stretch) | 10.77 | – | – | -1.77 (-19.7%) | model | CI 0eea81d | stretch, not met |
+| closed-loop bandwidth, lowest over N (MHz) | `bandwidth_low` | ≥ 2 | 4.422 | 3.906 | 4.477 | +1.91 (+95.3%) at ss | model | CI 5f49845 | met |
+| closed-loop bandwidth, highest over N (MHz) | `bandwidth_high` | ≤ 5 | 4.637 | 4.293 | 4.575 | +0.363 (+7.3%) at tt | model | CI 5f49845 | met |
+| closed-loop peaking, worst over N (dB) | `peaking` | ≤ 1.5 | 1.364 | 1.163 | 1.278 | +0.136 (+9.1%) at tt | model | CI 5f49845 | met |
+| lowest bandwidth with the pump refitted (MHz) | `model_bandwidth_pump` | ≥ 2 | 4.419 | 3.931 | 4.487 | +1.93 (+96.6%) at ss | model, pump refitted from the schematic | CI 5f49845 | met |
+| cold start to lock, band search included, worst N (µs) | `cold_start` | ≤ 20 | 12.99 | 14.39 | 14.37 | +5.61 (+28.0%) at ss | model | CI 5f49845 | met |
+| cycles unlocked in the -40 to 125 to -40 °C ramp in 100 µs | `ramp_lock` | ≤ 0 | 0 | 0 | 0 | 0 | model | CI 5f49845 | met |
+| largest static phase error in the same ramp (ns) | `ramp_phase` | ≤ 2 | 1.321 | 1.225 | 1.282 | +0.679 (+33.9%) at tt | model | CI 5f49845 | met |
+| rms jitter, 100 kHz to 25 MHz, at 800 MHz (ps) | `jitter` | ≤ 12 | 6.874 | – | – | +5.13 (+42.7%) | model | CI 5f49845 | met |
+| the same estimate against the stretch goal (ps) | `jitter_stretch` | ≤ 9 (stretch) | 6.874 | – | – | +2.13 (+23.6%) | model | CI 5f49845 | met |
 | **Transistor loop** | | | | | | | | | |
-| settled lock of the transistor loop | `lock_typical` | ≥ 1 | 1 | – | – | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
-| settled lock of the transistor loop | `lock_corners` | ≥ 1 | 1 | 1 | 1 | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
-| static phase error at the detector (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.1472 | 0.7343 | 0.5469 | +1.07 (+59.2%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
-| reference spur at the output, preset band (dBc) | `reference_spur` | ≤ -32 | -42.08 | -42.58 | -41.16 | +9.16 (+28.6%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
-| supply power in lock at 800 MHz into 20 fF (mW) | `power` | ≤ 14 | 2.989 | – | – | +11 (+78.6%) | extracted ring, other blocks schematic | CI 0eea81d | met |
-| model against transistors, 1 ns step (%) | `model_agreement` | ≤ 20 | 2.733 | 4.972 | 9.396 | +10.6 (+53.0%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
-| G fitted to the transistor step against the model's (%) | `model_gain_fit` | ≤ 10 | 0.9535 | 3.731 | 8.264 | +1.74 (+17.4%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
-| static phase error at the hi trip, hit and trip error included (ns) | `phase_at_trip_high` | ≤ 1.8 | 1.544 | 1.675 | 1.436 | +0.125 (+6.9%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
-| static phase error at the lo trip, hit and trip error included (ns) | `phase_at_trip_low` | ≥ -1.8 | -1.679 | -1.735 | -1.654 | +0.0652 (+3.6%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
-| reference spur 0.1 ns inside either trip, the worse (dBc) | `spur_at_trips` | ≤ -32 | -37.35 | -34.26 | -37.95 | +2.26 (+7.1%) at ss | schematic, ring core fitted to the extracted ring | CI 0eea81d | met |
+| settled lock of the transistor loop | `lock_typical` | ≥ 1 | 1 | – | – | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
+| settled lock of the transistor loop | `lock_corners` | ≥ 1 | 1 | 1 | 1 | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
+| static phase error at the detector (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| reference spur at the output, preset band (dBc) | `reference_spur` | ≤ -32 | -43.26 | -41.22 | -41.95 | +9.22 (+28.8%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| supply power in lock at 800 MHz into 20 fF (mW) | `power` | ≤ 14 | 3.102 | – | – | +10.9 (+77.8%) | extracted ring, other blocks schematic | CI 5f49845 | met |
+| model against transistors, 1 ns step (%) | `model_agreement` | ≤ 20 | 3.681 | 6.653 | 7.419 | +12.6 (+62.9%) at ff | extracted ring, other blocks schematic | CI 5f49845 | met |
+| G fitted to the transistor step against the model's (%) | `model_gain_fit` | ≤ 10 | 2.323 | 6.775 | 8.611 | +1.39 (+13.9%) at ff | extracted ring, other blocks schematic | CI 5f49845 | met |
+| static phase error at the hi trip, hit and trip error included (ns) | `phase_at_trip_high` | ≤ 1.8 | 1.402 | 1.488 | 1.329 | +0.312 (+17.3%) at ss | schematic, ring core fitted to the extracted ring | CI 5f49845 | met |
+| static phase error at the lo trip, hit and trip error included (ns) | `phase_at_trip_low` | ≥ -1.8 | -1.541 | -1.553 | -1.519 | +0.247 (+13.7%) at ss | schematic, ring core fitted to the extracted ring | CI 5f49845 | met |
+| reference spur 0.1 ns inside either trip, the worse (dBc) | `spur_at_trips` | ≤ -32 | -37.6 | -34.02 | -38.16 | +2.02 (+6.3%) at ss | schematic, ring core fitted to the extracted ring | CI 5f49845 | met |
 | **Output and power-down** | | | | | | | | | |
-| output runts over enable and bypass toggles | `no_runt` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
-| output edges while the gate is closed | `gated_output` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 0eea81d | met |
-| reference edges missing or misplaced in bypass | `bypass` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring, other blocks schematic | CI 0eea81d | met |
-| supply current in power-down, ref_on running (µA) | `power_down` | ≤ 10 | 6.335 | – | – | +3.66 (+36.6%) | extracted ring, other blocks schematic | CI 0eea81d | met |
-| supply current in power-down, ref_on running (µA) | `power_down_corners` | ≤ 10 | – | 7.5 | 6.505 | +2.5 (+25.0%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
-| vreg in power-down (mV) | `power_down_vreg` | ≤ 20 | 0.01376 | 0.2996 | 0.001204 | +19.7 (+98.5%) at ss | extracted ring, other blocks schematic | CI 0eea81d | met |
-| vreg in power-down at 125 °C (mV) | `power_down_vreg_hot` | ≤ 20 | 1.757 | 0.2996 | 7.703 | +12.3 (+61.5%) at ff | extracted ring, other blocks schematic | CI 0eea81d | met |
+| output runts over enable and bypass toggles | `no_runt` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 5f49845 | met |
+| output edges while the gate is closed | `gated_output` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 5f49845 | met |
+| reference edges missing or misplaced in bypass | `bypass` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
+| supply current in power-down, ref_on running (µA) | `power_down` | ≤ 10 | 6.354 | – | – | +3.65 (+36.5%) | extracted ring, other blocks schematic | CI 5f49845 | met |
+| supply current in power-down, ref_on running (µA) | `power_down_corners` | ≤ 10 | – | 7.835 | 6.509 | +2.17 (+21.7%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| vreg in power-down (mV) | `power_down_vreg` | ≤ 20 | 0.01376 | 0.2996 | 0.001204 | +19.7 (+98.5%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| vreg in power-down at 125 °C (mV) | `power_down_vreg_hot` | ≤ 20 | 1.757 | 0.2996 | 7.703 | +12.3 (+61.5%) at ff | extracted ring, other blocks schematic | CI 5f49845 | met |
 | **Logic** | | | | | | | | | |
-| failed checks of the logic bench around the model | `logic_bench` | ≤ 0 | 0 | – | – | 0 | RTL with the model | CI 0eea81d | met |
-| cases run by the logic bench | `logic_cases` | ≥ 6 | 15 | – | – | +9 (+150.0%) | RTL with the model | CI 0eea81d | met |
-| logic outputs unknown after reset | `reset_known` | ≤ 0 | 0 | – | – | 0 | RTL | CI 0eea81d | met |
-| worst setup slack, slow and fast views (ns) | `setup_slack` | ≥ 0 | 1.333 | – | – | +1.33 | routed logic layout | CI 0eea81d | met |
-| worst hold slack, slow and fast views (ns) | `hold_slack` | ≥ 0 | 0.09838 | – | – | +0.0984 | routed logic layout | CI 0eea81d | met |
-| violations after detailed routing | `routed_clean` | ≤ 0 | 0 | – | – | 0 | routed logic layout | CI 0eea81d | met |
+| failed checks of the logic bench around the model | `logic_bench` | ≤ 0 | 0 | – | – | 0 | RTL with the model | CI 5f49845 | met |
+| cases run by the logic bench | `logic_cases` | ≥ 6 | 15 | – | – | +9 (+150.0%) | RTL with the model | CI 5f49845 | met |
+| logic outputs unknown after reset | `reset_known` | ≤ 0 | 0 | – | – | 0 | RTL | CI 5f49845 | met |
+| worst setup slack, slow and fast views (ns) | `setup_slack` | ≥ 0 | 1.333 | – | – | +1.33 | routed logic layout | CI 5f49845 | met |
+| worst hold slack, slow and fast views (ns) | `hold_slack` | ≥ 0 | 0.09838 | – | – | +0.0984 | routed logic layout | CI 5f49845 | met |
+| violations after detailed routing | `routed_clean` | ≤ 0 | 0 | – | – | 0 | routed logic layout | CI 5f49845 | met |
 <!-- End of the table written by doc/results.py. -->
 
 The sources are as follows:
 
 - The ring's bands are read on the extracted ring by the ring sweep of the blocks bench at -40, 27
   and 125 °C. The fastest band with the ring supply held at 1.5 V is read on the extracted ring
-  alone by the vco's own sign-off at the same temperatures (901.7 MHz at ss, the worst corner, in
-  the CI run of c84d14b).
+  alone by the vco's own sign-off at the same temperatures (900.2 MHz at ss, the worst corner, in
+  the CI run of 5f49845).
 - Kpd, pump match, filter offset, reset end and the V_mid move come from the detector bench on the
   schematic, with the window block making vmid and loading vctrl in the transfer run. The
   half-window in detector time is the window bench's trips with the pump's measured window current
@@ -296,21 +296,22 @@ The sources are as follows:
 
 ### Supplies and decoupling
 
-vdd is the only supply. The analog blocks draw 2.70 to 3.31 mW in lock at 800 MHz into 20 fF (1.6 to
-1.8 mA, whole transistor loop, CI run of c84d14b), and 6.3 to 7.5 µA in power-down (modes bench,
+vdd is the only supply. The analog blocks draw 2.80 to 3.44 mW in lock at 800 MHz into 20 fF (1.6 to
+1.8 mA, whole transistor loop, CI run of 5f49845), and 6.4 to 7.8 µA in power-down (modes bench,
 same run). The regulator makes the ring's supply vreg from vdd through an LVT pass device, and a
 10 × 10 µm MIM capacitor on vreg inside the drawn ring is its decoupling, kept small so that the
 supply pole stays well above the regulator's crossover. The regulator's compensation capacitor (11 × 11 µm
 MIM) is tied to vdd, so that the pass gate follows supply ripple, and the ring supply's rejection at
-1 MHz reads 30.2 to 36.8 dB (regulator bench, same run). Every bench drives vdd from an ideal
+1 MHz reads 32.0 to 37.6 dB (regulator bench, same run). Every bench drives vdd from an ideal
 source, so the decoupling of vdd that the chip must give has not been derived. No supply impedance,
 package or bond wire has been simulated.
 
 ### Area and what is drawn
 
 The ring (cell `vco`, with its pass device, three stages with their delay resistors, the 6-bit
-bands, the copies of the ring's loads on n1 and n2, and the vreg decoupling capacitor) is drawn in
-93.4 × 23.4 µm (2182 µm², as built and signed off in the CI run of c84d14b). It is clean in DRC (the
+bands with a driver for each band bit, the copies of the ring's loads on n1 and n2, and the vreg
+decoupling capacitor) is drawn in 114.4 × 23.4 µm (2670 µm², as built and signed off in the CI run
+of 5f49845). It is clean in DRC (the
 kit's KLayout deck and Magic's rules) and LVS, and every port is labelled on metal in the top cell.
 The other nine analog blocks (reference buffer, detector, pump, filter, regulator, level shifter,
 divider, window comparators and output buffer) are not drawn. Their figures carry estimated wire
@@ -321,7 +322,7 @@ route to the level shifter and the output buffer), not extracted ones, and their
 
 The logic goes through OpenROAD-flow-scripts' stock flow on sky130hd to a routed and filled layout.
 It has 1000 cells in 8478 µm² of cell area on a die of 134.35 × 134.35 µm (18050 µm², its core sized
-for 40% utilisation), from the flow bench of the CI run of c84d14b and the flow's own metrics in
+for 40% utilisation), from the flow bench of the CI run of 5f49845 and the flow's own metrics in
 that run. The flow times and repairs the logic at the hd library's slowest view (ss, 100 °C, 1.60 V)
 and its fastest (ff, -40 °C, 1.95 V), with 5% derate on every delay at both, because the kit gives
 no 125 °C view. ref_on is a 50 MHz clock and div a 110 MHz one, above the rate of about 100 MHz that
@@ -332,26 +333,26 @@ by hand on ddeaad2).
 
 ## Limits of use
 
-- The trip error of the window comparators under mismatch reads 0.27 to 2.66 mV over 19 of 20
-  samples at tt against its 1.5 mV row, and in sample 16 the lo comparator did not switch within the
-  bench's ±0.5 mV staircase (CI runs of 26527a4, 7c61b42 and c84d14b). The row is pending after four
-  recorded attempts. A trip moved by 2.7 mV shifts the tracker's decision by about 0.16 ns of phase
-  at Kpd 17 mV/ns. At ss, 1.71 V and -40 °C the trip error without mismatch reads 0.564 mV (CI run
-  of c84d14b).
-- The ring's band-switch hit measures 0.16 to 0.26 ns against 0.15 ns in the plan (extracted ring).
-  With it and the comparators' trip error (the window_trip limit over Kpd), the static error where
-  hi or lo has held for four cycles reads 1.44 to 1.73 ns against 1.8 ns, with 0.07 ns to spare at
-  the ss lo trip (CI run of c84d14b). The hit grows with the capacitance of the band's top bit, which
-  is why the band range at V_mid stays at 2.04 at ss against the plan's 2.15.
+- The trip error of the window comparators under mismatch reads 0.21 to 2.76 mV over 19 of 20
+  samples at tt against its 1.5 mV row, and in sample 14 a comparator did not switch within the
+  bench's ±0.5 mV staircase (CI run of 5f49845). The row is pending after four recorded attempts.
+  A trip moved by 2.8 mV shifts the tracker's decision by about 0.16 ns of phase at Kpd 17 mV/ns.
+  At ss, 1.71 V and -40 °C the trip error without mismatch reads 0.562 mV (same run).
+- The ring's band-switch hit reads 0.025 to 0.046 ns (extracted ring, same run), since each band
+  bit has a driver inside the ring whose turn-off lags its turn-on. With it and the comparators'
+  trip error (the window_trip limit over Kpd), the static error where hi or lo has held for four
+  cycles reads 1.33 to 1.55 ns against 1.8 ns, with 0.25 ns to spare at the ss lo trip (same run).
+  The band range at V_mid stays at 2.04 at ss against the plan's 2.15, because the unit capacitor
+  was kept small against the larger hit of the ring without drivers.
 - The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
-  leave on vreg and vctrl. It reads -41.2 to -42.6 dBc at the preset band against -32 dBc. The two
-  cancel near the hi trip and add near the lo trip, where the trip decks read -37.4, -34.3 and
-  -38.0 dBc at tt, ss and ff about 0.1 ns inside it (CI run of c84d14b).
-- The comparators' switch charge moves the control line's mean by -0.34, -0.16 and -0.79 mV at tt,
-  ss and ff against an aim of 0.1 mV (kick run of the window bench, CI run of c84d14b). The row is
+  leave on vreg and vctrl. It reads -41.2 to -43.3 dBc at the preset band against -32 dBc. The two
+  cancel near the hi trip and add near the lo trip, where the trip decks read -37.6, -34.0 and
+  -38.2 dBc at tt, ss and ff about 0.1 ns inside it (CI run of 5f49845).
+- The comparators' switch charge moves the control line's mean by -0.34, -0.17 and -0.79 mV at tt,
+  ss and ff against an aim of 0.1 mV (kick run of the window bench, CI run of 5f49845). The row is
   pending.
 - In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, CI run
-  of c84d14b). The leakage at 125 °C reaches 53.6 µA at ff (same run), where the specification gives
+  of 5f49845). The leakage at 125 °C reaches 66.6 µA at ff (same run), where the specification gives
   no bound.
 - The window's reference charges for about 1 µs after power-down ends, well inside the 8.8 µs of the
   band search. This comes from a hand run of the window bench's trip deck at tt on the schematic with
@@ -363,8 +364,7 @@ by hand on ddeaad2).
 - The logic is routed (1000 cells, 8478 µm² on sky130hd), but its timing stands on the hd library's
   views at 100 °C and -40 °C, since the kit gives none at 125 °C.
 - The jitter is an estimate from the model, impulse sensitivity and .noise, not a transient noise
-  simulation. It reads 10.77 ps at tt against 12 ps (CI run of c84d14b) and misses the 9 ps stretch
-  goal.
+  simulation. It reads 6.87 ps at tt against 12 ps and the 9 ps stretch goal (CI run of 5f49845).
 - The supply's own noise, a package and the chip's decoupling have not been simulated.
 
 ## Plots
@@ -372,24 +372,24 @@ by hand on ddeaad2).
 ![tuning curves](img/tuning_curves.png)
 
 Tuning curves of the 64 bands at tt and -40, 27 and 125 °C, at V_mid and 0.1 V either side, from the
-ring sweep of the blocks bench (CI run of c84d14b, 2026-12-23, extracted ring, drawn by
+ring sweep of the blocks bench (CI run of 5f49845, 2026-12-23, extracted ring, drawn by
 doc/plots.py).
 
 ![lock transient](img/lock_transient.png)
 
 Lock transient of the whole transistor loop at tt, N = 16, from presets on the preset band, with the
-1 ns reference step at about 0.9 µs (loop bench, CI run of c84d14b, extracted ring with the other
+1 ns reference step at about 0.9 µs (loop bench, CI run of 5f49845, extracted ring with the other
 blocks as schematics, drawn by doc/plots.py).
 
 ![phase noise by source](img/phase_noise.png)
 
-Output phase noise by source at 804 MHz and tt, from the jitter bench alone (`make jitter`) on
-c5e5a07 (2026-12-21) with the committed tt parameter set. It sums to 10.50 ps, against the 10.77 ps
-that the estimate of the CI run of c84d14b gives.
+Output phase noise by source at 800 MHz and tt, from the jitter estimate of the blocks bench in the
+CI run of 5f49845 (`python3 doc/plots_noise.py` on that run's spectra). It sums to 6.87 ps, the
+estimate that the jitter rows read.
 
 ![ring layout](img/vco_layout.png)
 
-The drawn ring, 93.4 × 23.4 µm (`make layout-image`, af5e018).
+The drawn ring with its band drivers at the left, 114.4 × 23.4 µm (`make layout-image`, d9ef918).
 
 ![routed logic](img/logic_layout.png)
 
