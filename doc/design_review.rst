@@ -475,7 +475,8 @@ comes with later work, the entry says so and the item stands in ``signoff/pendin
      - The project's row ``window_cold``, the window bench's trip search alone at ss with
        ``at = {temp = -40}``: 0.564 mV against 1.5 mV (signoff sim on 9c65f59). ``make crossings``
        on 6dce600 (circuits of aa7d85d, drawn ring extracted) passed all 60 checks at the four
-       crossings, the ss_cold trip at 0.548 mV (Crossings, Results).
+       crossings, the ss_cold trip at 0.548 mV, and on f73e06f (band drivers, V_mid filter) again
+       all 60, the ss_cold trip at 0.546 mV (Crossings, Results).
    * - T2
      - The spur is read only at the preset band, near the centre of the window.
      - moderate

@@ -33,20 +33,18 @@ folder and one ngspice process at a time, and writes the table below to build/cr
 
 ## Results
 
-`make crossings` ran from 15:10 UTC on 2026-12-22 on commit 6dce600, whose circuits are those of
-aa7d85d: the drawn ring's merged extraction in every check that holds the vco, and the window
-comparators with their preamp, output offset storage and the latch that regenerates from the
-falling reference edge. It took about 22 wall minutes on four cores. Every one of the 60 checks
-passed. The slow, cold crossing's window trip, which an earlier cut of the comparators never
-switched in, reads 0.548 mV; the sign-off holds the same figure as the window_cold row at ss,
-1.71 V and -40 °C, where signoff supplies the models. Code 63 at V_mid reads 560.5 MHz at ss_cold,
-the closest any crossing comes to its 600 MHz bound.
+`make crossings` ran from 08:11 UTC on 2026-12-23 on commit f73e06f: the drawn ring's merged
+extraction with its band drivers in every check that holds the vco, the V_mid filter, the
+regulator's larger input pair and C_w at 18.56 µm. It took about 10 wall minutes on four cores.
+Every one of the 60 checks passed. The slow, cold crossing's window trip reads 0.546 mV, and code 63
+at V_mid reads 559.6 MHz at ss_cold, the closest any crossing comes to its 600 MHz bound.
 
-The earlier table, run on schematics before the ring was drawn, is replaced by this one; the faults
-that run found (runts of the output buffer at ss_cold, the detector's dead-zone measure, and the
-window check's quarter current) are recorded among the design failures.
+The run of 6dce600 (2026-12-22, circuits of aa7d85d) had also passed all 60 checks, with the
+ss_cold trip at 0.548 mV and code 63 at 560.5 MHz there. The first table, run on schematics before
+the ring was drawn, found runts of the output buffer at ss_cold, a fault of the detector's dead-zone
+measure and the window check's quarter current, which the design failures record.
 
-Run 2026-12-22 15:10 UTC on commit 6dce600.
+Run 2026-12-23 08:11 UTC on commit f73e06f.
 
 | block | crossing | figure | value | row | result |
 |---|---|---|---|---|---|
@@ -57,10 +55,10 @@ Run 2026-12-22 15:10 UTC on commit 6dce600.
 | pfd | ss_cold | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
 | wincomp | ss_cold | V_mid (V) | 1.513 | 1 to 1.7 | pass |
 | chargepump | ss_cold | Kpd at V_mid (mV/ns) | 16.45 | ≥ 14 | pass |
-| vco | ss_cold | code 0 at V_mid (MHz) | 1142 | ≥ 800 | pass |
-| vco | ss_cold | code 63 at V_mid (MHz) | 560.5 | ≤ 600 | pass |
-| regulator | ss_cold | vreg minus vctrl after the start (mV) | 2.384 | ≤ 50 | pass |
-| wincomp | ss_cold | trip error at nominal (mV) | 0.5483 | ≤ 1.5 | pass |
+| vco | ss_cold | code 0 at V_mid (MHz) | 1140 | ≥ 800 | pass |
+| vco | ss_cold | code 63 at V_mid (MHz) | 559.6 | ≤ 600 | pass |
+| regulator | ss_cold | vreg minus vctrl after the start (mV) | 2.242 | ≤ 50 | pass |
+| wincomp | ss_cold | trip error at nominal (mV) | 0.5461 | ≤ 1.5 | pass |
 | divider | ss_cold | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_cold | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -72,10 +70,10 @@ Run 2026-12-22 15:10 UTC on commit 6dce600.
 | pfd | ff_hot | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
 | wincomp | ff_hot | V_mid (V) | 1.231 | 1 to 1.7 | pass |
 | chargepump | ff_hot | Kpd at V_mid (mV/ns) | 15.23 | ≥ 14 | pass |
-| vco | ff_hot | code 0 at V_mid (MHz) | 902.5 | ≥ 800 | pass |
-| vco | ff_hot | code 63 at V_mid (MHz) | 370.3 | ≤ 600 | pass |
-| regulator | ff_hot | vreg minus vctrl after the start (mV) | 9.285 | ≤ 50 | pass |
-| wincomp | ff_hot | trip error at nominal (mV) | 0.7517 | ≤ 1.5 | pass |
+| vco | ff_hot | code 0 at V_mid (MHz) | 900 | ≥ 800 | pass |
+| vco | ff_hot | code 63 at V_mid (MHz) | 369.5 | ≤ 600 | pass |
+| regulator | ff_hot | vreg minus vctrl after the start (mV) | 8.588 | ≤ 50 | pass |
+| wincomp | ff_hot | trip error at nominal (mV) | 0.7528 | ≤ 1.5 | pass |
 | divider | ff_hot | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_hot | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_hot | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -86,11 +84,11 @@ Run 2026-12-22 15:10 UTC on commit 6dce600.
 | pfd | ss_low_rc | dead zone (ps) | 0 | ≤ 0 | pass |
 | pfd | ss_low_rc | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
 | wincomp | ss_low_rc | V_mid (V) | 1.446 | 1 to 1.7 | pass |
-| chargepump | ss_low_rc | Kpd at V_mid (mV/ns) | 15.6 | ≥ 14 | pass |
-| vco | ss_low_rc | code 0 at V_mid (MHz) | 922.3 | ≥ 800 | pass |
-| vco | ss_low_rc | code 63 at V_mid (MHz) | 444.6 | ≤ 600 | pass |
-| regulator | ss_low_rc | vreg minus vctrl after the start (mV) | 0.687 | ≤ 50 | pass |
-| wincomp | ss_low_rc | trip error at nominal (mV) | 0.3802 | ≤ 1.5 | pass |
+| chargepump | ss_low_rc | Kpd at V_mid (mV/ns) | 15.58 | ≥ 14 | pass |
+| vco | ss_low_rc | code 0 at V_mid (MHz) | 920.6 | ≥ 800 | pass |
+| vco | ss_low_rc | code 63 at V_mid (MHz) | 444.5 | ≤ 600 | pass |
+| regulator | ss_low_rc | vreg minus vctrl after the start (mV) | 0.391 | ≤ 50 | pass |
+| wincomp | ss_low_rc | trip error at nominal (mV) | 0.3779 | ≤ 1.5 | pass |
 | divider | ss_low_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_low_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ss_low_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |
@@ -101,11 +99,11 @@ Run 2026-12-22 15:10 UTC on commit 6dce600.
 | pfd | ff_high_rc | dead zone (ps) | 0 | ≤ 0 | pass |
 | pfd | ff_high_rc | gain (net width over error) | 1 | 0.9 to 1.1 | pass |
 | wincomp | ff_high_rc | V_mid (V) | 1.268 | 1 to 1.7 | pass |
-| chargepump | ff_high_rc | Kpd at V_mid (mV/ns) | 15.12 | ≥ 14 | pass |
-| vco | ff_high_rc | code 0 at V_mid (MHz) | 1081 | ≥ 800 | pass |
-| vco | ff_high_rc | code 63 at V_mid (MHz) | 444.5 | ≤ 600 | pass |
-| regulator | ff_high_rc | vreg minus vctrl after the start (mV) | 5.35 | ≤ 50 | pass |
-| wincomp | ff_high_rc | trip error at nominal (mV) | 0.3863 | ≤ 1.5 | pass |
+| chargepump | ff_high_rc | Kpd at V_mid (mV/ns) | 15.13 | ≥ 14 | pass |
+| vco | ff_high_rc | code 0 at V_mid (MHz) | 1078 | ≥ 800 | pass |
+| vco | ff_high_rc | code 63 at V_mid (MHz) | 443.3 | ≤ 600 | pass |
+| regulator | ff_high_rc | vreg minus vctrl after the start (mV) | 4.582 | ≤ 50 | pass |
+| wincomp | ff_high_rc | trip error at nominal (mV) | 0.3874 | ≤ 1.5 | pass |
 | divider | ff_high_rc | miscounts, N = 12 and 16, to 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_high_rc | runts at 1300 MHz | 0 | ≤ 0 | pass |
 | outbuf | ff_high_rc | gated edges at 1300 MHz | 0 | ≤ 0 | pass |

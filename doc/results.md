@@ -619,6 +619,7 @@ minutes. `.ci/run` prints both figures at its end. CI has not been run on a 2-co
 | c84d14b | 49 | 320.0 | shared runs |
 | 0eea81d | 22 | 143.4 | a new machine, the same figures as c84d14b |
 | 5f49845 | 20 | 138.8 | band drivers, V_mid filter, regulator pair, C_w at 18.56 µm |
+| f73e06f | 20 | 126.2 | the documents of the run of 5f49845, every figure the same |
 
 In the run of c92b83f, counted from each bench's own log, the loop bench took 65.9 CPU minutes
 (22.3, 20.9 and 22.7 at tt, ss and ff, whole deck and the two trip decks) and the blocks bench 34.5.
@@ -636,4 +637,6 @@ blocks bench 38.3) with every figure the same, so both bounds are met on this ma
 left the pending list. A machine as slow as the one of c84d14b would miss them again. The design failures give
 the count by bench and how much a deck's time moves with the machine's load. The run of 5f49845 took 20 wall
 and 138.8 CPU minutes, the loop bench 42.5 and the blocks bench 42.0 by the counts that the benches
-print. The trip decks' damped steps cost no more than the plain ones had.
+print. The trip decks' damped steps cost no more than the plain ones had. The run of f73e06f, which
+added only the documents from that run, gave every figure of the run of 5f49845 to its printed
+digits, and only the benches' times differ.
