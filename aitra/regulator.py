@@ -6,7 +6,7 @@ import numpy as np
 
 from aitra.decks import ring_core_library
 from aitra.sim import ROOT, SimulationError, pool_size, read_wrdata
-from aitra.waveform import MeasurementError, checked, frequency
+from aitra.waveform import MeasurementError, checked, frequency, tone
 
 VMID = 1.4
 BASE = 5e6
@@ -27,23 +27,6 @@ LOAD_AFTER = 60e-9
 
 
 # TONE MEASUREMENTS
-
-def tone(t, v, freq, start, stop):
-    """Complex amplitude of one tone over whole cycles from start to stop."""
-    t, v = checked(t, v, minimum=16)
-    if freq <= 0 or start < t[0] or stop > t[-1] * (1 + 1e-9) or stop <= start:
-        raise MeasurementError("tone window lies outside the waveform")
-    cycles = np.floor((stop - start) * freq + 1e-6)
-    if cycles < 1:
-        raise MeasurementError("tone window is shorter than one cycle")
-    stop = start + cycles / freq
-    # The integral runs over the simulator's own points. Resampled at 400 points a cycle, the ring's
-    # ripple on vreg aliased onto the lowest tone at ff and code 0, and read it 4 dB high.
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    product = np.interp(times, t, v) * np.exp(-2j * np.pi * freq * times)
-    return np.sum((product[1:] + product[:-1]) * np.diff(times)) / (stop - start)
-
 
 def bandwidth(freqs, gains):
     """Frequency where |gain| first falls 3 dB below its lowest-frequency value."""

@@ -1,4 +1,4 @@
-"""Edge and period measurements on sampled waveforms."""
+"""Edge, period, mean and tone measurements on sampled waveforms."""
 
 import numpy as np
 
@@ -20,15 +20,37 @@ def checked(t, v, minimum=3):
     return t, v
 
 
+def window_points(t, value, start, stop):
+    """The record's points strictly inside start to stop, with both ends interpolated."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return times, np.interp(times, t, value)
+
+
 def window_mean(t, value, start, stop):
     """Time average of a sampled value from start to stop, with both ends interpolated."""
     t, value = checked(t, value)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, value)], value[inside], [np.interp(stop, t, value)]))
+    times, values = window_points(t, value, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def tone(t, v, freq, start, stop):
+    """Complex amplitude of one tone over whole cycles from start to stop.
+
+    The integral runs over the record's own points. Resampled at 400 points a cycle, the ring's
+    ripple on vreg aliased onto the regulator's lowest tone at ff and read it 4 dB high.
+    """
+    t, v = checked(t, v, minimum=16)
+    if freq <= 0 or start < t[0] or stop > t[-1] * (1 + 1e-9) or stop <= start:
+        raise MeasurementError("tone window lies outside the waveform")
+    cycles = np.floor((stop - start) * freq + 1e-6)
+    if cycles < 1:
+        raise MeasurementError("tone window is shorter than one cycle")
+    stop = start + cycles / freq
+    times, values = window_points(t, v, start, stop)
+    return 2.0 * np.trapezoid(values * np.exp(-2j * np.pi * freq * times), times) / (stop - start)
 
 
 def crossings(t, v, level, edge="rise"):

@@ -8,7 +8,7 @@ import numpy as np
 
 from aitra.decks import deck_body, temp_key
 from aitra.sim import SimulationError, pool_size, read_wrdata
-from aitra.waveform import MeasurementError
+from aitra.waveform import MeasurementError, tone
 
 
 # DESIGN VALUES
@@ -235,18 +235,11 @@ def kick_figures(offset_mv, w2_mv, first, settled):
     }
 
 
-def tone_amplitude(t, wave, period, start, cycles, points=200):
+def tone_amplitude(t, wave, period, start, cycles):
     """Amplitude of the fundamental of a waveform over whole periods from start."""
-    t = np.asarray(t, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if cycles < 1 or start < t[0] or start + cycles * period > t[-1] * (1 + 1e-9):
-        raise MeasurementError("the tone's periods lie outside the waveform")
-    grid = start + np.arange(cycles * points) * period / points
-    values = np.interp(grid, t, wave)
-    if not np.all(np.isfinite(values)):
-        raise MeasurementError("the waveform holds a non-finite sample")
-    phase = np.exp(-2j * np.pi * (grid - start) / period)
-    return float(2 * abs(np.mean(values * phase)))
+    if cycles < 1:
+        raise MeasurementError("the tone needs a whole period")
+    return float(abs(tone(t, wave, 1.0 / period, start, start + cycles * period)))
 
 
 def compare_charge(t, current, period, cycles, opens=0.0, closes=0.5):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from aitra.waveform import MeasurementError, crossings, duty_cycle, frequency, periods
+from aitra.waveform import MeasurementError, crossings, duty_cycle, frequency, periods, tone
 
 
 def square(freq, duty, stop, points=20000, delay=0.0):
@@ -72,3 +72,30 @@ def test_wrdata_columns_and_repeated_times(tmp_path):
         read_wrdata(tmp_path / "empty.txt")
     with pytest.raises(SimulationError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+def test_tone_amplitude_and_phase():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 1.4 + 0.01 * np.cos(2 * np.pi * 5e6 * t - 0.5) + 0.003 * np.cos(2 * np.pi * 20e6 * t)
+    assert abs(tone(t, v, 5e6, 0, 1e-6)) == pytest.approx(0.01, rel=1e-3)
+    assert np.angle(tone(t, v, 5e6, 0, 1e-6)) == pytest.approx(-0.5, abs=1e-3)
+    assert abs(tone(t, v, 20e6, 0, 1e-6)) == pytest.approx(0.003, rel=1e-3)
+
+
+def test_tone_beside_a_ripple_at_the_resampling_rate():
+    # a ring ripple 5 MHz off 2 GHz, the rate of 400 points a cycle of the 5 MHz tone
+    t = np.arange(0, 200e-9 + 1e-15, 20e-12)
+    v = 1.4 + 0.002 * np.cos(2 * np.pi * 5e6 * t) + 0.02 * np.cos(2 * np.pi * 2.005e9 * t)
+    assert abs(tone(t, v, 5e6, 0, 200e-9)) == pytest.approx(0.002, rel=0.01)
+
+
+def test_tone_refuses_a_garbled_record():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.sin(2 * np.pi * 5e6 * t)
+    v[10] = np.nan
+    with pytest.raises(MeasurementError):
+        tone(t, v, 5e6, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        tone(t, np.ones_like(t), 5e6, 0, 2e-6)
+    with pytest.raises(MeasurementError):
+        tone(t, np.ones_like(t), 5e6, 0, 0.1e-6)

@@ -1,9 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
 from aitra import window
 from aitra.decks import deck_body
-from aitra.sim import CORNERS, SimulationError
+from aitra.sim import CORNERS, ROOT, SimulationError
 from aitra.waveform import MeasurementError
 from aitra.window import (VMID_DECK, compare_charge, cycle_means, flags_at, half_windows, hold_start, kick_figures,
                           mismatch_sample, nominal_window_mv, search_segments, settle_drift, tone_amplitude, trip_band,
@@ -447,3 +449,14 @@ def test_half_window_needs_every_temperature_and_real_trips():
         half_windows(figures, 22.1, 27.0)
     with pytest.raises(MeasurementError):
         half_windows(detector_figures(), 0.0, 27.0)
+
+
+def test_capacitor_sizes_follow_the_netlist():
+    # the window_caps deck draws C_w and C_off at these sizes, so they must be the netlist's own
+    netlist = (ROOT / "spice" / "wincomp.sp").read_text()
+    sizes = {name: (float(w), float(l)) for name, w, l in
+             re.findall(r"^(XCW2|XCIN\d)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", netlist, flags=re.MULTILINE)}
+    assert sizes["XCW2"] == (window.WINDOW_CAP_SIDE_UM, window.WINDOW_CAP_SIDE_UM)
+    units = [size for name, size in sizes.items() if name.startswith("XCIN")]
+    assert len(units) == 4
+    assert units == [(window.UNIT_CAP_SIDE_UM, window.UNIT_CAP_SIDE_UM)] * 4
