@@ -1232,3 +1232,6 @@ AITRA_CORNER=tt on the committed tt parameter set (band 17, G 16.9e6/s, Kpd 16.5
   ripple. On the waveforms of that CI run it reads 186, 64 and 344 MHz at tt, ss and ff, the 5 MHz
   gain 0.993 at ff and code 0, and every tone within 0.75 dB of it up to 80 MHz. A known-answer
   test puts a ripple 5 MHz off 2 GHz beside the tone, which the resampled measure read wrong.
+- The window bench's kick run read its tone on the control line by the same resampling. Both now
+  use one tone measure in `aitra/waveform.py`. On the waveforms of the CI run of f73e06f the
+  regulator's bandwidths read as in that run, and the kick's tone moves by at most 0.0006 mV.
