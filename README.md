@@ -48,9 +48,10 @@ sample that never switched) and their kick on the control line are pending. CI o
 wall and 138.8 CPU minutes on this 8-core machine, within the bounds of 45 and 180.
 
 Against the CI run of 0eea81d, the run of 5f49845 carries band drivers inside the ring that cut the
-band-switch hit from 0.26 to 0.05 ns at ss, a filter on V_mid and a regulator input pair sized for
-noise that take the jitter estimate from 10.77 to 6.87 ps, and a smaller window capacitor that keeps
-the half-window 2.8% inside its band at ff (doc/results.md, notes).
+band-switch hit from 0.26 to 0.05 ns at ss (extracted ring), a filter on V_mid and a regulator input
+pair sized for noise that take the jitter estimate from 10.77 to 6.87 ps (model fitted to the
+schematic benches), and a smaller window capacitor that keeps the half-window 2.8% inside its band
+at ff (schematic). doc/results.md gives the notes.
 
 The measurements moved into `aitra/` and the benches became thin runners between the CI runs of
 c84d14b and 0eea81d. Their sign-off tables are equal to their printed digits, fault and vco runs

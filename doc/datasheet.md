@@ -335,25 +335,27 @@ by hand on ddeaad2).
 
 - The trip error of the window comparators under mismatch reads 0.21 to 2.76 mV over 19 of 20
   samples at tt against its 1.5 mV row, and in sample 14 a comparator did not switch within the
-  bench's ±0.5 mV staircase (CI run of 5f49845). The row is pending after four recorded attempts.
-  A trip moved by 2.8 mV shifts the tracker's decision by about 0.16 ns of phase at Kpd 17 mV/ns.
-  At ss, 1.71 V and -40 °C the trip error without mismatch reads 0.562 mV (same run).
+  bench's ±0.5 mV staircase (window bench on the schematic, CI run of 5f49845). The row is pending
+  after four recorded attempts. A trip moved by 2.8 mV shifts the tracker's decision by about
+  0.16 ns of phase at Kpd 17 mV/ns. At ss, 1.71 V and -40 °C the trip error without mismatch reads
+  0.562 mV (schematic, same run).
 - The ring's band-switch hit reads 0.025 to 0.046 ns (extracted ring, same run), since each band
   bit has a driver inside the ring whose turn-off lags its turn-on. With it and the comparators'
   trip error (the window_trip limit over Kpd), the static error where hi or lo has held for four
-  cycles reads 1.33 to 1.55 ns against 1.8 ns, with 0.25 ns to spare at the ss lo trip (same run).
-  The band range at V_mid stays at 2.04 at ss against the plan's 2.15, because the unit capacitor
-  was kept small against the larger hit of the ring without drivers.
+  cycles reads 1.33 to 1.55 ns against 1.8 ns, with 0.25 ns to spare at the ss lo trip (trip decks
+  on the schematic blocks with the ring core fitted to the extraction, same run). The band range at
+  V_mid stays at 2.04 at ss against the plan's 2.15, because the unit capacitor was kept small
+  against the larger hit of the ring without drivers.
 - The reference spur follows the charge that the pump's off currents and the comparators' auto-zero
   leave on vreg and vctrl. It reads -41.2 to -43.3 dBc at the preset band against -32 dBc. The two
   cancel near the hi trip and add near the lo trip, where the trip decks read -37.6, -34.0 and
-  -38.2 dBc at tt, ss and ff about 0.1 ns inside it (CI run of 5f49845).
+  -38.2 dBc at tt, ss and ff about 0.1 ns inside it (whole loop and trip decks, CI run of 5f49845).
 - The comparators' switch charge moves the control line's mean by -0.34, -0.17 and -0.79 mV at tt,
-  ss and ff against an aim of 0.1 mV (kick run of the window bench, CI run of 5f49845). The row is
-  pending.
-- In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench, CI run
-  of 5f49845). The leakage at 125 °C reaches 66.6 µA at ff (same run), where the specification gives
-  no bound.
+  ss and ff against an aim of 0.1 mV (kick run of the window bench on the schematic, CI run of
+  5f49845). The row is pending.
+- In power-down vreg is held within 8 mV of vss at every corner, also at 125 °C (modes bench,
+  extracted ring, CI run of 5f49845). The leakage at 125 °C reaches 66.6 µA at ff (same run), where
+  the specification gives no bound.
 - The window's reference charges for about 1 µs after power-down ends, well inside the 8.8 µs of the
   band search. This comes from a hand run of the window bench's trip deck at tt on the schematic with
   mismatch sample 1 and 15 settling cycles, whose hi trip read about 15.4 mV at cycle 22 against
@@ -364,7 +366,8 @@ by hand on ddeaad2).
 - The logic is routed (1000 cells, 8478 µm² on sky130hd), but its timing stands on the hd library's
   views at 100 °C and -40 °C, since the kit gives none at 125 °C.
 - The jitter is an estimate from the model, impulse sensitivity and .noise, not a transient noise
-  simulation. It reads 6.87 ps at tt against 12 ps and the 9 ps stretch goal (CI run of 5f49845).
+  simulation. It reads 6.87 ps at tt against 12 ps and the 9 ps stretch goal (model fitted to the
+  schematic benches, CI run of 5f49845).
 - The supply's own noise, a package and the chip's decoupling have not been simulated.
 
 ## Plots
