@@ -620,6 +620,7 @@ minutes. `.ci/run` prints both figures at its end. CI has not been run on a 2-co
 | 0eea81d | 22 | 143.4 | a new machine, the same figures as c84d14b |
 | 5f49845 | 20 | 138.8 | band drivers, V_mid filter, regulator pair, C_w at 18.56 µm |
 | f73e06f | 20 | 126.2 | the documents of the run of 5f49845, every figure the same |
+| 9828eeb | 19 | 120.2 | one tone measure for the regulator and window benches, every figure the same |
 
 In the run of c92b83f, counted from each bench's own log, the loop bench took 65.9 CPU minutes
 (22.3, 20.9 and 22.7 at tt, ss and ff, whole deck and the two trip decks) and the blocks bench 34.5.
