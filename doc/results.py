@@ -61,7 +61,7 @@ ROWS = [
     ("Transistor loop", [
         ("lock_typical", "settled lock of the transistor loop", WHOLE),
         ("lock_corners", "settled lock of the transistor loop", WHOLE),
-        ("static_phase", "static phase error at the detector", WHOLE),
+        ("static_phase", "static phase error at the detector, preset band", WHOLE),
         ("reference_spur", "reference spur at the output, preset band", WHOLE),
         ("power", "supply power in lock at 800 MHz into 20 fF", WHOLE),
         ("model_agreement", "model against transistors, 1 ns step", WHOLE),
@@ -74,8 +74,8 @@ ROWS = [
         ("no_runt", "output runts over enable and bypass toggles", SCHEMATIC),
         ("gated_output", "output edges while the gate is closed", SCHEMATIC),
         ("bypass", "reference edges missing or misplaced in bypass", WHOLE),
-        ("power_down", "supply current in power-down, ref_on running", WHOLE),
-        ("power_down_corners", "supply current in power-down, ref_on running", WHOLE),
+        ("power_down", "supply current in power-down, ref_on running with nothing on it outside the top", WHOLE),
+        ("power_down_corners", "supply current in power-down, ref_on running with nothing on it outside the top", WHOLE),
         ("power_down_vreg", "vreg in power-down", WHOLE),
         ("power_down_vreg_hot", "vreg in power-down at 125 °C", WHOLE),
     ]),
@@ -97,7 +97,7 @@ HEADLINE = [
     ("reference_spur", "reference spur, preset band"),
     ("spur_at_trips", "reference spur near the trips"),
     ("power", "power at 800 MHz into 20 fF"),
-    ("static_phase", "static phase error"),
+    ("static_phase", "static phase error, preset band"),
     ("phase_at_trip_high", "phase error at the hi trip"),
     ("phase_at_trip_low", "phase error at the lo trip"),
 ]

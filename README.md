@@ -37,7 +37,7 @@ Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a c
 | reference spur, preset band (dBc) | ≤ -32 | -43.26 | -41.22 | -41.95 | +9.22 (+28.8%) at ss |
 | reference spur near the trips (dBc) | ≤ -32 | -37.6 | -34.02 | -38.16 | +2.02 (+6.3%) at ss |
 | power at 800 MHz into 20 fF (mW) | ≤ 14 | 3.102 | – | – | +10.9 (+77.8%) |
-| static phase error (ns) | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss |
+| static phase error, preset band (ns) | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss |
 | phase error at the hi trip (ns) | ≤ 1.8 | 1.402 | 1.488 | 1.329 | +0.312 (+17.3%) at ss |
 | phase error at the lo trip (ns) | ≥ -1.8 | -1.541 | -1.553 | -1.519 | +0.247 (+13.7%) at ss |
 <!-- End of the table written by doc/results.py. -->

@@ -241,7 +241,7 @@ Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a c
 | **Transistor loop** | | | | | | | | | |
 | settled lock of the transistor loop | `lock_typical` | ≥ 1 | 1 | – | – | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
 | settled lock of the transistor loop | `lock_corners` | ≥ 1 | 1 | 1 | 1 | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
-| static phase error at the detector (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| static phase error at the detector, preset band (ns) | `static_phase` | ≥ -1.8 and ≤ 1.8 | 0.2517 | 0.8443 | 0.6887 | +0.956 (+53.1%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
 | reference spur at the output, preset band (dBc) | `reference_spur` | ≤ -32 | -43.26 | -41.22 | -41.95 | +9.22 (+28.8%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
 | supply power in lock at 800 MHz into 20 fF (mW) | `power` | ≤ 14 | 3.102 | – | – | +10.9 (+77.8%) | extracted ring, other blocks schematic | CI 5f49845 | met |
 | model against transistors, 1 ns step (%) | `model_agreement` | ≤ 20 | 3.681 | 6.653 | 7.419 | +12.6 (+62.9%) at ff | extracted ring, other blocks schematic | CI 5f49845 | met |
@@ -253,8 +253,8 @@ Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a c
 | output runts over enable and bypass toggles | `no_runt` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 5f49845 | met |
 | output edges while the gate is closed | `gated_output` | ≤ 0 | 0 | 0 | 0 | 0 | schematic | CI 5f49845 | met |
 | reference edges missing or misplaced in bypass | `bypass` | ≤ 0 | 0 | 0 | 0 | 0 | extracted ring, other blocks schematic | CI 5f49845 | met |
-| supply current in power-down, ref_on running (µA) | `power_down` | ≤ 10 | 6.354 | – | – | +3.65 (+36.5%) | extracted ring, other blocks schematic | CI 5f49845 | met |
-| supply current in power-down, ref_on running (µA) | `power_down_corners` | ≤ 10 | – | 7.835 | 6.509 | +2.17 (+21.7%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
+| supply current in power-down, ref_on running with nothing on it outside the top (µA) | `power_down` | ≤ 10 | 6.354 | – | – | +3.65 (+36.5%) | extracted ring, other blocks schematic | CI 5f49845 | met |
+| supply current in power-down, ref_on running with nothing on it outside the top (µA) | `power_down_corners` | ≤ 10 | – | 7.835 | 6.509 | +2.17 (+21.7%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
 | vreg in power-down (mV) | `power_down_vreg` | ≤ 20 | 0.01376 | 0.2996 | 0.001204 | +19.7 (+98.5%) at ss | extracted ring, other blocks schematic | CI 5f49845 | met |
 | vreg in power-down at 125 °C (mV) | `power_down_vreg_hot` | ≤ 20 | 1.757 | 0.2996 | 7.703 | +12.3 (+61.5%) at ff | extracted ring, other blocks schematic | CI 5f49845 | met |
 | **Logic** | | | | | | | | | |
@@ -288,7 +288,8 @@ The sources are as follows:
   ring's own switch run and the window_trip limit over Kpd.
 - Runts and gated edges come from the output buffer bench on the schematic, and bypass and the
   power-down figures from the modes bench (extracted ring, other blocks schematic). The power-down
-  current includes the 5.6 to 6.2 µA that ref_on draws while it runs.
+  current includes the 5.6 to 6.2 µA that ref_on draws while it runs with nothing on it outside the
+  top.
 - The trip error under mismatch is the window bench over 20 seeded samples at tt.
 - The logic rows come from the Icarus reset test, the logic bench around the model, and the flow.
 
@@ -297,8 +298,9 @@ The sources are as follows:
 ### Supplies and decoupling
 
 vdd is the only supply. The analog blocks draw 2.80 to 3.44 mW in lock at 800 MHz into 20 fF (1.6 to
-1.8 mA, whole transistor loop, CI run of 5f49845), and 6.4 to 7.8 µA in power-down (modes bench,
-same run). The regulator makes the ring's supply vreg from vdd through an LVT pass device, and a
+1.8 mA, whole transistor loop, CI run of 5f49845), and 6.4 to 7.8 µA in power-down with nothing on
+ref_on outside the top (modes bench, same run); the logic's clock load on ref_on adds its switching
+current, C·vdd·50 MHz. The regulator makes the ring's supply vreg from vdd through an LVT pass device, and a
 10 × 10 µm MIM capacitor on vreg inside the drawn ring is its decoupling, kept small so that the
 supply pole stays well above the regulator's crossover. The regulator's compensation capacitor (11 × 11 µm
 MIM) is tied to vdd, so that the pass gate follows supply ripple, and the ring supply's rejection at

@@ -114,7 +114,9 @@ extraction (Magic, capacitance only, parallel fingers merged) with the other nin
 schematics (transistors with junction areas and estimated wire loads), or the model fitted to that
 run's block benches. The trip decks of the loop bench take a behavioural ring core fitted to the
 extracted ring's table, and the logic bench runs the model's committed parameter sets. The whole
-transistor loop is every block as transistors with the drawn ring's extraction.
+transistor loop is every block as transistors with the drawn ring's extraction. The modes bench
+puts nothing on ref_on outside the top, so its power-down current leaves out the switching current
+of the logic's clock load on ref_on, C·vdd·50 MHz.
 
 The run of 5f49845 (2026-12-23, 8 cores, CI exit code 0) ended `SIGNOFF OPEN`. 47 of its 49 items
 held at every corner where they apply, the same 47 as in the run of 0eea81d, and the jitter estimate
@@ -177,8 +179,10 @@ raised the band-switch hit at ss to 0.30 ns and put the ss lo trip at -1.81 ns (
 hold that run). The band drivers have since cut the hit to 0.046 ns at ss, and the unit capacitor
 has not been enlarged again. Kv reaches 1.11 /V at ss against the plan's 1.1, and G runs above the plan's
 16.5·10⁶/s in the bands with the highest Kv at every corner, which the bandwidth and peaking rows
-absorb. The static phase error comes out positive because the preset band lies up to half a step
-from 800 MHz at V_mid and the loop takes the difference on its control line.
+absorb. The static_phase row is read at the preset band. It comes out positive because the preset
+band lies up to half a step from 800 MHz at V_mid and the loop takes the difference on its control
+line. After band tracking the static error sits anywhere up to the trips, which the rows
+phase_at_trip_high and phase_at_trip_low bound.
 
 ## The ring extracted against its schematic
 
