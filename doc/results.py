@@ -22,6 +22,9 @@ TRIPS = "schematic, ring core fitted to the extracted ring"
 SCHEMATIC = "schematic"
 MODEL = "model"
 
+# The modes bench loads clk_out alone, so the power-down rows hold ref_on's stage but no logic clock load.
+POWER_DOWN = "supply current in power-down, ref_on running with nothing on it outside the top"
+
 # ROWS OF THE DATASHEET, IN ITS ORDER
 ROWS = [
     ("Oscillator", [
@@ -74,8 +77,8 @@ ROWS = [
         ("no_runt", "output runts over enable and bypass toggles", SCHEMATIC),
         ("gated_output", "output edges while the gate is closed", SCHEMATIC),
         ("bypass", "reference edges missing or misplaced in bypass", WHOLE),
-        ("power_down", "supply current in power-down, ref_on running with nothing on it outside the top", WHOLE),
-        ("power_down_corners", "supply current in power-down, ref_on running with nothing on it outside the top", WHOLE),
+        ("power_down", POWER_DOWN, WHOLE),
+        ("power_down_corners", POWER_DOWN, WHOLE),
         ("power_down_vreg", "vreg in power-down", WHOLE),
         ("power_down_vreg_hot", "vreg in power-down at 125 °C", WHOLE),
     ]),
