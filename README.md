@@ -45,9 +45,10 @@ Every figure in this table comes from the CI run of 5f49845 (bash .ci/run on a c
 That run ended `SIGNOFF OPEN`, and the drawn ring's own sign-off in it ended `SIGNOFF PASS`. The
 comparators' trip error under mismatch (0.21 to 2.76 mV over 19 of 20 samples against 1.5 mV, and one
 sample that never switched) and their kick on the control line are pending. CI of 5f49845 took 20
-wall and 138.8 CPU minutes on this 8-core machine, within the bounds of 45 and 180. The last CI run,
-of 9828eeb (one tone measure shared by the regulator and window benches), gave every figure of the
-table to its printed digits in 19 wall and 120.2 CPU minutes.
+wall and 138.8 CPU minutes on this 8-core machine, within the bounds of 45 and 180. The CI runs of
+9828eeb (one tone measure shared by the regulator and window benches) and 0b6b4c1 (document labels)
+gave every figure of the table to its printed digits, in 19 wall and 120.2 CPU minutes and in 25 wall
+and 162.5 CPU minutes.
 
 Against the CI run of 0eea81d, the run of 5f49845 carries band drivers inside the ring that cut the
 band-switch hit from 0.26 to 0.05 ns at ss (extracted ring), a filter on V_mid and a regulator input

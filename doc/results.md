@@ -625,6 +625,7 @@ minutes. `.ci/run` prints both figures at its end. CI has not been run on a 2-co
 | 5f49845 | 20 | 138.8 | band drivers, V_mid filter, regulator pair, C_w at 18.56 µm |
 | f73e06f | 20 | 126.2 | the documents of the run of 5f49845, every figure the same |
 | 9828eeb | 19 | 120.2 | one tone measure for the regulator and window benches, every figure the same |
+| 0b6b4c1 | 25 | 162.5 | labels of the power-down and static phase rows, every figure the same; the benches' CPU counts rose, cause not found |
 
 In the run of c92b83f, counted from each bench's own log, the loop bench took 65.9 CPU minutes
 (22.3, 20.9 and 22.7 at tt, ss and ff, whole deck and the two trip decks) and the blocks bench 34.5.
